@@ -1,0 +1,87 @@
+afe_pulse -- AFE single-UI pulse response through the channel: main cursor
+* A 1 UI (800 ps, 80 ps edges) differential pulse of 100 mV zero-to-peak on a
+* matched load (200 mV open circuit behind 2 x 50 ohm, far-end CM 0.95 V)
+* through channel/channel.sp (which holds the 200 fF pads at both ends) into
+* the AFE loaded by the 13 slicer inputs (15 fF a side each).  100 mV keeps
+* the chain small-signal; a constant 100 mV gives the sum of all cursors.
+* Figures: pulse_main (peak / sum of cursors, sampled at UI spacing from the
+* peak), pulse_pre1 and pulse_post1..3 (the same ratio for the neighbours),
+* pulse_peak_mv, pulse_sum_mv (DC output for a 100 mV input), pulse_tpk_ns,
+* pulse_isi (sum of |cursor| / sum of cursors over -2..+20 UI, main excluded).
+* tbias: the bench stand-in afe_bias_standin.sp.
+.include cells/term.sp
+.include cells/ctle.sp
+.include cells/gain.sp
+.include lane/afe.sp
+.include channel/channel.sp
+.include bench/decks/afe_bias_standin.sp
+
+Vdd vdd 0 {vdd}
+Ven en 0 {vdd}
+Vref iref 0 0.5
+Vicm icm 0 0.5
+* 1 UI pulse starting at 1 ns
+Vsp sp 0 pwl(0 0.95 1n 0.95 1.08n 1.05 1.8n 1.05 1.88n 0.95)
+Vsn sn 0 pwl(0 0.95 1n 0.95 1.08n 0.85 1.8n 0.85 1.88n 0.95)
+Rsp sp ap 50
+Rsn sn an 50
+Xch ap an padp padn channel
+Xafe padp padn outp outn iref icm en vdd 0 afe
+Csp outp 0 195f
+Csn outn 0 195f
+* the same chain with a constant 100 mV input: the sum of all cursors
+Vsp2 sp2 0 1.05
+Vsn2 sn2 0 0.85
+Rsp2 sp2 ap2 50
+Rsn2 sn2 an2 50
+Xch2 ap2 an2 padp2 padn2 channel
+Xafe2 padp2 padn2 outp2 outn2 iref icm en vdd 0 afe
+Csp2 outp2 0 195f
+Csn2 outn2 0 195f
+
+.control
+set noaskquit
+tran 2p 20n 0 2p
+linearize v(outp) v(outn) v(outp2) v(outn2)
+let vdc = v(outp2) - v(outn2)
+let v0 = v(outp) - v(outn)
+let pulse_sum_mv = 1000*(vdc[0] - v0[0])
+let y = v0 - v0[0]
+let ymax = vecmax(y)
+let ispk = y ge (ymax - 1e-12)
+let tpk = vecmax(ispk*time)
+let ipk = floor(tpk/2p + 0.5)
+let pulse_tpk_ns = tpk/1n - 1
+let pulse_peak_mv = 1000*ymax
+let pulse_main = ymax/(pulse_sum_mv/1000)
+let ipre = ipk - 400
+let ip1 = ipk + 400
+let ip2 = ipk + 800
+let ip3 = ipk + 1200
+let pulse_pre1 = y[ipre]/(pulse_sum_mv/1000)
+let pulse_post1 = y[ip1]/(pulse_sum_mv/1000)
+let pulse_post2 = y[ip2]/(pulse_sum_mv/1000)
+let pulse_post3 = y[ip3]/(pulse_sum_mv/1000)
+* peak distortion: sum of |cursor| over -2..+20 UI around the peak, main excluded
+let pulse_isi = 0
+let k = -2
+while k le 20
+  if k ne 0
+    let ik = ipk + 400*k
+    let pulse_isi = pulse_isi + abs(y[ik])/(pulse_sum_mv/1000)
+  end
+  let k = k + 1
+end
+print pulse_isi
+* the pulse response (output minus its rest value) for the link model
+wrdata afe_pulse.txt y
+print pulse_sum_mv
+print pulse_peak_mv
+print pulse_tpk_ns
+print pulse_main
+print pulse_pre1
+print pulse_post1
+print pulse_post2
+print pulse_post3
+.endc
+.end

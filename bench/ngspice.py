@@ -1,0 +1,122 @@
+"""Run ngspice on SG13G2 decks and read back what they print.
+
+Under the sign-off tool a bench gets its models, corner and seed from
+$SIGNOFF_HEADER and its cells from $SIGNOFF_NETLIST (`signoff_inputs`), and the
+tool's SPICE_USERINIT_DIR loads the kit's OSDI models. While designing, outside
+the tool, `dev_header` writes the same corner lines from the locked corner
+table and `run_deck` writes a .spiceinit of its own beside the deck.
+"""
+import os
+import re
+import subprocess
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+PDK = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
+MODELS = PDK / "libs.tech" / "ngspice" / "models"
+OSDI = PDK / "libs.tech" / "ngspice" / "osdi"
+
+# The locked corners (the architecture, first paragraph).
+CORNERS = {
+    "tt": dict(process="tt", vdd=1.20, temp=25, res="typ", cap="typ", hbt="typ"),
+    "ss_hot": dict(process="ss", vdd=1.14, temp=105, res="wcs", cap="wcs", hbt="wcs"),
+    "ff_cold": dict(process="ff", vdd=1.26, temp=-40, res="bcs", cap="bcs", hbt="bcs"),
+}
+
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
+
+
+class SimError(RuntimeError):
+    """ngspice failed or a figure could not be measured."""
+
+
+def dev_header(corner="tt", temp=None, seed=1):
+    """Model and corner lines for design-time runs (never used under signoff)."""
+    c = CORNERS[corner]
+    p = c["process"]
+    lines = [
+        f"* design-time header, corner {corner}",
+        f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
+        f".lib {MODELS}/cornerMOShv.lib mos_{p}",
+        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
+        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
+        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
+        f".lib {MODELS}/cornerDIO.lib dio_{p}",
+        f".option seed={seed}",
+        f".temp {c['temp'] if temp is None else temp}",
+        f".param vdd={c['vdd']}",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def signoff_inputs():
+    """The header and cell netlist that the sign-off tool hands a command bench."""
+    missing = [k for k in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST") if not os.environ.get(k)]
+    if missing:
+        raise SimError(f"{' and '.join(missing)} not set: this bench runs under "
+                       "'signoff sim' or 'signoff run', which supply the models, corner and cells")
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    for f in (header, netlist):
+        if not f.is_file():
+            raise SimError(f"{f} does not exist")
+    return header, netlist
+
+
+SPICEINIT = """set num_threads=1
+set ng_nomodcheck
+set norefvalue
+set numdgt=10
+osdi {osdi}/mosvar.osdi
+osdi {osdi}/psp103.osdi
+osdi {osdi}/psp103_nqs.osdi
+osdi {osdi}/r3_cmc.osdi
+setcs sourcepath = ( $sourcepath '{root}' )
+"""
+
+
+def run_deck(deck, folder, name="run"):
+    """Write `deck` to folder/name.sp, run ngspice in batch mode there and
+    return {figure: value} for every 'name = number' line it printed.
+
+    Raises SimError on a non-zero exit, an ngspice error line, or a deck
+    that printed nothing measurable."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    env = dict(os.environ)
+    if not env.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI, root=ROOT))
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    sp = folder / f"{name}.sp"
+    sp.write_text(deck)
+    log = folder / f"{name}.log"
+    err = folder / f"{name}.err"
+    # stdout and stderr apart: warnings on stderr would otherwise split printed figures
+    with open(log, "w") as fh, open(err, "w") as fe:
+        proc = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, stdout=fh,
+                              stderr=fe, env=env)
+    text = log.read_text(errors="replace")
+    errtext = err.read_text(errors="replace")
+    errors = [ln for ln in (text + "\n" + errtext).splitlines()
+              if re.match(r"^\s*(Error|ERROR)\b", ln) or "simulation(s) aborted" in ln
+              or "Unknown model type" in ln or "failed" in ln.lower() and "meas" in ln.lower()]
+    if proc.returncode != 0 or errors:
+        raise SimError(f"ngspice failed on {sp} (exit {proc.returncode}): "
+                       + "; ".join(errors[:5]) + f"; see {log}")
+    figures = {}
+    for ln in text.splitlines():
+        m = FIGURE.match(ln)
+        if m:
+            figures[m.group(1).lower()] = float(m.group(2))
+    return figures
+
+
+def read_wrdata(path):
+    """Columns of an ngspice `wrdata` file (x1 y1 x2 y2 ...) as numpy arrays:
+    returns (time, [y1, y2, ...])."""
+    import numpy as np
+    data = np.loadtxt(path)
+    if data.ndim != 2 or data.shape[0] < 2:
+        raise SimError(f"{path}: no waveform data")
+    return data[:, 0], [data[:, i] for i in range(1, data.shape[1], 2)]

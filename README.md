@@ -1,0 +1,71 @@
+# lilpamrx
+
+A PAM4 receiver slice at 1.25 GBd (2.5 Gb/s) for linking two accelerator dies
+over an 8 cm organic-package route, in IHP SG13G2 1.2 V CMOS (sg13_lv
+devices). It terminates the line, equalises it with one CTLE, amplifies with
+two linear CML stages on a temperature-shaped bias, samples on four
+quarter-rate phases with 13 StrongARM slicers against four threshold DACs, and
+hands the 13 decisions to SystemVerilog logic that retimes them, Gray-decodes
+them and delivers 16-bit words (8 symbols) at 156.25 MHz. It has no DFE and no
+deep pipeline: it sits on a latency-critical path.
+
+```
+ far end (bench PAM4, 800 mVppd)   8 cm route (-8 dB @ 625 MHz)   pads, 200 fF each
+        |                                                               |
+        +--[channel/channel.sp]--[term]--[ctle]--[gain]--[gain]--+--> 3 slicers x 4 phases --+
+                                   |vcm    ^i     ^i     ^i       +--> roaming slicer (ph0) --+
+                                   +-----[tbias: sensor -> adaptation -> current control]     |
+                                          iref (flat) -> [dac_outer x2, dac_mid, dac_roam]    |
+ ph0..ph3 (bench, 312.5 MHz, PHASE*25 ps) -> [clkbuf x4] -> slicer clocks                    |
+ 13 SR outputs <-----------------------------------------------------------------------------+
+   -> rtl: rx_retime (312.5 MHz) -> rx_gray (8 symbols a word) -> rx_word[15:0], rx_valid @ 156.25 MHz
+                                  -> rx_prbs (PRBS7Q checker: checked and errored symbols)
+```
+
+## Status
+
+This is the first working lane (issue 3): every data-path block is a first-cut
+transistor cell and the lane carries PRBS7Q from the bench source through the
+channel into 16-bit words. Not built yet, and listed in `signoff/pending`: the
+logic's sequencer, offset calibration, adaptation and registers (the lane
+runs on the thresholds that its bench measures at 25 C, trims at zero), the
+CTLE layout, the 10 dB variant, the temperature, mismatch, RTL and flow
+benches, and the planted faults.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+Two commands do all the set-up on a fresh machine (Python packages from
+`requirements.txt`, the logic's Verilator harness) and then run:
+
+    make lane     # the main job: the whole transistor lane at the typical corner, with its results
+    make test     # the tests (pytest), then the sign-off run over every corner
+
+`make test` is what CI runs (`.ci/run`).
+
+## Sign-off
+
+The project needs the sign-off command `signoff` (on PATH on the project's
+machines). `signoff run signoff/lilpamrx.toml` judges every row of the
+specification at every corner, and its last line is the verdict: only a last
+line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
+is on the pending list, `signoff/pending`, which CI prints; it is not a
+sign-off. `signoff/lilpamrx.limits.toml` is the locked copy of the
+specification's rows and is never edited here.
+
+## Layout of the sources
+
+| folder | what |
+|---|---|
+| `cells/` | the leaf cells, one hand-written SPICE subcircuit a file, each size with its reason from the gm/ID tables |
+| `lane/` | the levels above the cells (`afe.sp`, `slicers.sp`, `lane.sp`); `lane/behavioural/` holds ideal stand-ins kept as the debugging reference, never signed off |
+| `channel/` | the route model (scikit-rf) and the SPICE ladder it generates |
+| `model/` | `gmid.py` (sizing tables from ngspice sweeps, `make tables`), `stateye.py` (pattern and statistical eye) |
+| `bench/` | `lane.py` (the `blocks` and `lane` benches), `decks/` (plain ngspice decks of each cell, run with `bench/dev.py` while designing) |
+| `rtl/` | SystemVerilog: `rx_retime`, `rx_gray`, `rx_prbs`, `rx_datapath`; `tb/` the Verilator lane harness |
+| `signoff/` | the sign-off configuration, the locked limits, the pending list |
+| `docs/` | `datasheet.md`, `review.md` (the project's review table), `failures.md`, `tbias-record.md`, plots |
+| `tests/` | pytest; `cases/` inputs the project wrote, `faults/` planted bugs (none yet) |

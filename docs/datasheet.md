@@ -1,0 +1,105 @@
+# lilpamrx datasheet
+
+PAM4 receiver slice, 1.25 GBd (2.5 Gb/s), IHP SG13G2, 1.2 V +-5 %, -40..105 C,
+sg13_lv devices. First-cut transistor cells (issue 3); the logic's
+calibration, adaptation, sequencer and registers are not built yet.
+
+Where a figure comes from: **[lane tt]** and similar name the sign-off bench and
+corner (`signoff sim signoff/lilpamrx.toml BENCH --corner C`, or the CI run
+named in the README); **[deck X, C]** names a plain deck run while designing,
+`python3 bench/dev.py bench/decks/X.sp --corner C`. All runs were made in this
+issue's session (2026-12-20) on the sources as committed; no figure is from a
+hand estimate unless it says so.
+
+## Interface
+
+| pin / signal | direction | what |
+|---|---|---|
+| padp, padn | in | receiver pads; 100 ohm on-die termination to a centre tap at vcm; 200 fF pad and ESD each (in the channel model) |
+| far-end common mode | interface limit | **0.92..0.98 V**, DC-coupled (no coupling capacitors), 25 ohm common-mode source impedance against the termination's 25 ohm; the vcm driver sources or sinks up to 0.6 mA (second review of the plan, case 5) |
+| ph0..ph3 | in | quarter-rate clock phases, 312.5 MHz, 50 % duty, ph<p> rising p x 800 ps after ph0, all moved by PHASE x 25 ps (bench clocks) |
+| en | in | bias enable; outputs settle within 0.45 us of en rising at every corner [deck tbias_start] |
+| hi[4:0], lo[4:0], mid[4:0], roam[5:0], zero | in | threshold codes and DAC zero (static CMOS levels) |
+| t<i>[5:0] | in | slicer i trim, sign-magnitude, t[5] = 1 is a negative trim |
+| sr[12:0] | out | SR-latch decisions: lo of phase p at sr[p], mid at sr[4+p], hi at sr[8+p], roaming (ph0) at sr[12] |
+| rx_word[15:0], rx_valid | out (logic) | 8 Gray-coded symbols a word at 156.25 MHz, oldest symbol in rx_word[1:0]; L0 00, L1 01, L2 11, L3 10 |
+
+## Measured at the lane level
+
+LANE_TABLE
+
+## Blocks: budgets and first-cut figures
+
+tt / ss_hot / ff_cold unless marked. A budget missed is marked **miss** and
+stands in `signoff/pending`.
+
+| block | budget (the architecture, section 2) | measured | run |
+|---|---|---|---|
+| term | 88..113 ohm over corners | 99.97 / 109.0 / 91.5 ohm | deck term_rl |
+| term | return loss >= 10 dB to 1.25 GHz with 200 fF | 27.8 / 24.4 / 24.6 dB (17.2 / 16.6 / 17.0 dB with the CTLE input attached) | deck term_rl |
+| ctle | DC gain -6 +-1 dB | -6.00 / -5.85 / -6.19 dB | deck ctle_ac |
+| ctle | peaking 6..8 dB near 625 MHz | 6.64 dB at 893 MHz / 7.18 at 814 / 6.04 at 979 | deck ctle_ac |
+| ctle | input CM 0.95 +-0.03 V | pads 0.935..0.965 V with the far end at 0.92..0.98 V | [blocks tt] `pad_cm_min_v`, `pad_cm_max_v` |
+| ctle | load drop <= 0.22 V at ss_hot | 0.157 / 0.218 / 0.118 V (stand-in bias x1.3 at 105 C) | deck afe_op |
+| ctle | <= 1 % compression at 0.45 V, ss_hot | 2.3 / 0.80 / 5.8 % | deck afe_comp |
+| ctle | 3.0 mA | 3.006 / 3.771 / 2.510 mA | deck afe_op |
+| gain | +1 dB each | +0.99 / +1.21 / +0.80 dB | deck gain_ac |
+| gain | gm R_s >= 3 | **miss**: 1.9 (R_s the whole resistor between the sources) | hand figure from the deck's gm |
+| gain | bandwidth >= 1.5 GHz | gain1 1.69 / 1.58 / 1.78 GHz; gain2 3.20 / 2.87 / 3.58 GHz | deck gain_ac |
+| gain | <= 1 % compression at 300 mV, ss_hot | **miss**: 9.9 / 4.8 / 18.7 % | deck afe_comp |
+| gain | 2.0 / 2.5 mA | 2.001, 2.501 / 2.401, 3.011 / 1.747, 2.180 mA | deck afe_op |
+| AFE | pad to slicer DC -4 dB | -4.02 / -3.42 / -4.58 dB | deck afe_ac |
+| AFE | midband (312.5 MHz) about -1 dB | -0.22 / +1.19 / -1.63 dB | deck afe_ac |
+| AFE | pad-referred noise (AFE alone) | 265 / 264 / 265 uV rms | deck afe_noise (.noise, no KLU) |
+| tbias | tail law I(-40)/I(25)/I(105) | 0.778 / 1 / 1.286 (tt); 0.789 / 1 / 1.270 (ss); 0.766 / 1 / 1.301 (ff) | deck tbias_dc |
+| tbias | iref flat (V/R_rppd) | iref x R_rppd spread 0.29 / 0.17 / 0.43 % over -40..105 C; iref alone 2.20 / 2.33 / 2.06 % (rppd's own coefficient) | deck tbias_dc |
+| tbias | vcm 0.95 +-0.03 V, +-0.6 mA | 0.944..0.953 / 0.944..0.958 / 0.940..0.954 V | deck tbias_dc |
+| tbias | 0.4 mA (sensor, amplifiers, outputs) | 0.201 / 0.178 / 0.231 mA; the vcm driver 0.157 / 0.141 / 0.179 mA on top | deck tbias_dc |
+| tbias | start from en <= 1 us | 0.31 / 0.45 / 0.21 us | deck tbias_start |
+| slicer | decision <= 350 ps at 5 mV, ss_hot | **miss**: 362 / 516 / 262 ps | deck slicer_decision |
+| slicer | noise <= 0.5 mV rms | **miss**: 1.27 / 1.67 / 1.00 mV (impulse-sensitivity analysis in the deck) | deck slicer_noise |
+| slicer | untrimmed offset sigma <= 12 mV | **miss**: 14.5 / 16.6 / 13.5 mV (Pelgrom estimate weighted by simulated sensitivities; no mismatch run) | deck slicer_noise |
+| slicer | trim step 1.8..2.7 mV | 2.36 / 2.04 / 2.59 mV at zero reference, input CM 0.95 V | deck slicer_trim |
+| slicer | trim range >= +-55 mV | +65.3/-65.1 / +56.8/-56.7 / +73.1/-72.9 mV | deck slicer_trim |
+| slicer | kickback <= 5 mV | differential 3.8 / 2.6 / 4.8 mV at 50 mV input, 120 ohm a side | deck slicer_kickback |
+| slicer | 35 uW | **miss**: 47 / 43 / 53 uW | deck slicer_power |
+| clkbuf | delay <= 150 ps, edge <= 40 ps, skew <= 10 ps, 0.2 mW | 76 / 102 / 57 ps; 28 / 37.8 / 22 ps; 0.13 / 0.16 / 0.12 ps; 70 / 61 / 80 uW | deck clkbuf_load |
+| DACs | LSB 8 / 4 / 10 mV | outer 7.980 / 7.547 / 8.401; mid 3.986 / 3.768 / 4.196; roam 9.979 / 9.439 / 10.506 mV (they follow vdd, as training at the corner's supply expects) | decks dac_*_dc |
+| DACs | INL <= 0.5 LSB | < 5e-4 LSB (nominal, no mismatch) | decks dac_*_dc |
+| DACs | zero gives 0 +-0.5 mV | < 3e-5 mV | decks dac_*_dc |
+| DACs | gain ratio within 2 % | outer/roam -0.04 %, mid/roam -0.15..-0.21 % | deck dac_ratio |
+| DACs | threshold flat over -40..105 C (DR-3) | output spread 0.06..0.37 % | decks dac_*_temp |
+| DACs | CM = AFE output CM +-30 mV over temperature | outer +-27..30 mV; mid +-8 mV; **miss** roam +-34..38 mV | decks dac_*_temp |
+| DACs | 0.3 mA each | 64..205 uA from vdd plus 20 uA into the bias pins | decks dac_*_dc |
+
+## Node common modes and VDS at tt (DR-2)
+
+The AFE with the temperature-shaped bias (deck afe_tbias, tt, 25 C) and with
+the bench's stand-in bias (deck afe_op, tt); outer peaks are 0.45 V
+differential at the pads with the far end's common mode at 0.92 and 0.98 V.
+
+| node or device | tt | budget |
+|---|---|---|
+| pad common mode (quiet) | 0.950 V (vcm 0.949 V) | 0.95 +-0.03 V |
+| CTLE output CM / load drop | 1.043 V / 0.157 V | drop <= 0.22 V at ss_hot |
+| gain1 output CM | 1.043 V | = its input CM |
+| gain2 output CM (slicer inputs) | 1.043 V (1.042 V with tbias) | DAC CM +-30 mV |
+| CTLE source node | 0.455 V | |
+| gain source nodes | 0.576 V | |
+| CTLE tail VDS at an outer peak | 0.289 V (CM 0.92) / 0.339 V (CM 0.98) | >= 0.2 V |
+| CTLE tail VDS - VDSsat at an outer peak | 0.136 / 0.186 V | > 0 |
+| CTLE input pair VDS - VDSsat at an outer peak | 0.201 / 0.146 V | > 0 |
+| gain1 tail VDS / margin | 0.547 / 0.394 V | >= 0.2 V |
+| gain1 input pair margin | 0.142 / 0.146 V | > 0 |
+| gain2 tail VDS / margin | 0.545 / 0.392 V | >= 0.2 V |
+| gain2 input pair margin | 0.134 / 0.135 V | > 0 |
+| supply current (AFE and bias) | 7.90 mA | |
+
+The ss_hot and ff_cold columns of this table come with the afe_temp bench
+(the issue that closes the corners); the AFE designer's runs at those corners
+(decks afe_op, afe_tbias) gave a least CTLE tail VDS of 0.255 V and a least
+CTLE input margin of 0.028 V at ss_hot.
+
+## Energy
+
+ENERGY_LINE

@@ -1,0 +1,38 @@
+# Design failures
+
+Each failure met while building lilpamrx: what went wrong, its cause, and the
+fix. Newest issue last.
+
+## Issue 3: the whole lane at tt
+
+### Channel
+- **Dielectric loss fitted too low (tan_d 0.002..0.013 in the ladder).** Cause: the first fit of the shunt R-C branches weighted the whole complex admittance, so the capacitive part dominated. Fix: fit the loss term alone, then set C exact at 625 MHz.
+- **Ladder 0.2 dB off at 1 GHz.** Cause: a five-cell R||L skin fit left +-4% ripple. Fix: six cells, corner frequencies placed by least squares.
+- **Pulse reference wrapped its tail.** Cause: a 25.6 ns FFT window for the pulse response of S21 folded the skin tail (0.4% of the level) back onto the pulse. Fix: a 102.4 ns window.
+
+### Logic data path
+- **Pipeline latency over 16.0 ns at the worst slip (found on paper).** Cause: the newer half of a word waited one more ph0 cycle in an aligned register. Fix: clk_w captures the newer half from the retimer's last register input (grp_d); 9.25..14.85 ns over the eight slips.
+- **All eight slip tests ran at slip 0.** Cause: every stimulus line carried slip = 0 and overrode the harness's --slip. Fix: lines carry run, slip and reseed only where a scenario sets them; a test checks where each word starts.
+- **A lint warning stopped every simulation test.** Cause: the harness was built with -Wall as fatal, so a patch that only left a signal unused failed all tests for the wrong reason. Fix: the harness builds with -Wno-fatal; lint is its own test.
+- **The checker could seed into the PRBS lock-up state (found by reasoning).** Cause: an all-L0 word satisfies the recurrence. Fix: seeding requires a nonzero state.
+
+### tbias
+- **Shaped output 9.4 uA instead of about 23 uA.** Cause: a 25 um single-finger PMOS falls in another model bin (Vth 0.415 V against 0.354 V at 5 um). Fix: every mirror is built from identical unit fingers (m or ng).
+- **4 mV temperature-dependent offset in the sensor loop.** Cause: the OTA loads ran at another current density than the mirror units. Fix: loads at the units' density (2.5 uA/um).
+- **vcm OTA offset drifted 6.6 mV over temperature.** Cause: too little gain with L = 1 um loads. Fix: loads at L = 4 um; drift within 2 mV.
+- **vcm replica of the CTLE input half circuit spread +-37 mV over corners.** Cause: its current source had no headroom at 0.19 V and its copy depended on drain voltage. Fix: vcm is a summing tap of U_FIX and V_R, buffered.
+- **Class-A vcm driver drew 0.64..0.89 mA.** Cause: class A sized for the 0.6 mA far-end load. Fix: adaptive class-AB source, 0.14..0.18 mA quiescent.
+- **vcm fell to 0.903 V at ff, 105 C, sourcing 0.6 mA.** Cause: the follower's gate needed more than the OTA's output ceiling (about 0.71 V). Fix: follower bulk tied to vdd (body effect adds VSG), width cut to 200 um.
+- **27.7 uA drawn with en low.** Cause: the gate pull-up leaked through the vcm OTA's input pair. Fix: gate pulled to vss, series switch cutting the follower path.
+
+### AFE (term, ctle, gain)
+- **rppd instance with two pins.** Cause: the interface notes gave `XR a b rppd`; the kit's subcircuit has three pins (1 2 bn). Fix: `XR a b vss rppd w= l= b=0`.
+- **Termination 107 ohm.** Cause: legs sized on sheet resistance alone; each end adds 35 ohm um / w of head resistance. Fix: l = 1.655 um, 100.0 ohm.
+- **CTLE compression 0.97% with L = 0.5 um tails.** Cause: the source swing modulated the tail current. Fix: L = 1 um tails, 0.6..0.8%.
+- **gain1 bandwidth 1.08 GHz.** Cause: gain2's gate capacitance (Miller Cgd and Cgs) on gain1's 157 ohm load. Fix: input pair 60 um a unit; 1.69 GHz.
+- **CTLE load drop 0.222 V at ss_hot.** Cause: tails mirrored at x1.25 and R_L at wcs. Fix: 4.58 um load strips (104.5 ohm), Rs retrimmed; 0.218 V.
+- **Compression deck's operating point failed.** Cause: stand-in bias outputs left on floating nodes. Fix: one B-source current a stage.
+
+### Lane bench
+- **The lane's slicer bank had no supply (clock buffers stuck at 0 V, "singular matrix: check node {vdd}").** Cause: ngspice 45 renames a node to `{vdd}` on an instance line of more than 100 nodes when a `.param` of that name exists (the corner header's `vdd`); the slicer bank's instance has 107 nodes and the lane's 120. Fix: the lane's supply port and the bench's supply node are named `vddl`. (The behavioural stand-ins' expressions were first rewritten without the supply node while the cause was unknown; they stay so.)
+- **ngspice could not find the header from a relative run folder.** Cause: the bench wrote include paths relative to the folder it was started from. Fix: every path in a deck is absolute.
