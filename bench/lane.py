@@ -59,7 +59,7 @@ N_PREAMBLE = 32            # symbols before the checked ones: reset, retime pipe
 N_CHECKED = 136            # at least 127 checked, with room for the pipeline's tail
 NOISE_PAD = 1e-3           # model: input-referred noise, V rms at the pad (specification, ser_model)
 RJ = 8e-12                 # model: random jitter, s rms
-TSTEP = 10e-12             # transient print step, and so ngspice's largest time step
+TSTEP = 20e-12             # transient print step, and so ngspice's largest time step (10 ps moved the eyes by < 0.3 mV at tt)
 
 
 class BenchError(RuntimeError):
