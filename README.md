@@ -34,7 +34,36 @@ benches, and the planted faults.
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from one run, here called **the CI run**: `bash .ci/run`
+on a clean clone of commit 4c36010 with an empty HOME, 2026-12-20, 8 cores (signoff
+1.6c, ngspice 45, the transistor cells of `cells/`, 20 ps largest time step).
+It ended **SIGNOFF OPEN** (not signed off): every row that failed stands in
+`signoff/pending`. pytest: 41 passed. Wall time of the whole CI: 1097 s.
+
+| row (specification) | limit | tt | ss_hot | ff_cold | judged at |
+|---|---|---|---|---|---|
+| symbol_errors | 0 | 0 | 0 | 0 | every corner |
+| symbols_checked | >= 127 | 136 | 136 | 136 | every corner |
+| eye_height (smallest of three, slicer inputs) | >= 60 mV | 74.6 | 77.0 | 53.4 | ss_hot |
+| mid_eye_width | >= 0.35 UI | 0.62 | 0.58 | 0.61 | ss_hot |
+| level_ratio | >= 0.90 | 0.873 | **0.892 (unmet, pending)** | 0.862 | ss_hot |
+| latency, pad to word, worst slip | <= 30 ns | 15.6 | 15.6 | 15.6 | ss_hot |
+| energy | <= 10 pJ/bit | 4.35 (10.9 mW) | 4.41 | 4.28 | tt |
+| model_match | <= 20 % | 1.5 | 12.2 | 16.0 | every corner |
+| ser_model (stretch) | log10 SER <= -12 | -14.0 | -18.4 | -5.5 | stretch, gates nothing |
+| pad_cm_low / pad_cm_high (project's rows) | 0.92..0.98 V | 0.935 / 0.965 | 0.933 / 0.965 | 0.935 / 0.963 | every corner |
+| gain_temp, offset_trimmed, rtl_*, flow_* | | not built yet (pending) | | | |
+
+Conditions: thresholds at the midpoints of the level map measured at 25 C on
+the corner's process and supply, converted to DAC codes (trims at zero; the
+logic's calibration and adaptation are not built yet); the lane then runs at
+the corner's temperature. PHASE (from the pattern eye) 15 / 16 / 14. L3 at the
+slicer 174 / 194 / 159 mV, ISI 39 / 48 / 32 mV. One lane run: 16.6 / 16.6 /
+17.7 CPU-minutes (`cpu_s`). The eye at tt: `docs/plots/eye_tt.png`; the
+channel's loss: `docs/plots/channel_loss.png`.
+
+![eye at the slicer inputs, tt](docs/plots/eye_tt.png)
+
 
 ## Commands
 

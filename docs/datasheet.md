@@ -7,9 +7,10 @@ calibration, adaptation, sequencer and registers are not built yet.
 Where a figure comes from: **[lane tt]** and similar name the sign-off bench and
 corner (`signoff sim signoff/lilpamrx.toml BENCH --corner C`, or the CI run
 named in the README); **[deck X, C]** names a plain deck run while designing,
-`python3 bench/dev.py bench/decks/X.sp --corner C`. All runs were made in this
-issue's session (2026-12-20) on the sources as committed; no figure is from a
-hand estimate unless it says so.
+`python3 bench/dev.py bench/decks/X.sp --corner C`. The deck figures are the
+block designers' last runs of those decks in this issue's session
+(2026-12-20), on the cells as they were committed; they were not run again
+after that. No figure is a hand estimate unless it says so.
 
 ## Interface
 
@@ -26,7 +27,29 @@ hand estimate unless it says so.
 
 ## Measured at the lane level
 
-LANE_TABLE
+From the CI run (README, results section; commit 4c36010); the `lane` bench of
+`signoff/lilpamrx.toml` at each corner.
+
+| figure | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| symbol errors / checked (PRBS7Q) | 0 / 136 | 0 / 136 | 0 / 136 |
+| smallest eye height at the slicer inputs | 74.6 mV | 77.0 mV | 53.4 mV |
+| middle-eye width | 0.62 UI | 0.58 UI | 0.61 UI |
+| level ratio (smallest over largest spacing) | 0.873 | 0.892 | 0.862 |
+| L3 at the slicer (pulse response, 25 C) | 174 mV | 194 mV | 159 mV |
+| L3 + ISI | 213 mV | 242 mV | 191 mV |
+| midband gain pad to slicer, 312.5 MHz | -0.65 dB | +0.11 dB | -1.68 dB |
+| PHASE chosen from the pattern eye | 15 | 16 | 14 |
+| latency pad to word, worst of 8 slips | 15.6 ns | 15.6 ns | 15.6 ns |
+| supply power (all blocks, clock buffers included) | 10.9 mW | 11.0 mW | 10.7 mW |
+| energy | 4.35 pJ/bit | 4.41 pJ/bit | 4.28 pJ/bit |
+| model (pattern eye) against transistors, smallest eye | 1.5 % | 12.2 % | 16.0 % |
+| model SER, 1 mV rms pad noise, 8 ps rms RJ | 1e-14.0 | 1e-18.4 | 1e-5.5 |
+| pad common mode, far end at 0.92 / 0.98 V | 0.935 / 0.965 V | 0.933 / 0.965 V | 0.935 / 0.963 V |
+
+The eye-height, width and level-ratio rows are judged at ss_hot only; the
+ff_cold eye (53.4 mV) and level ratios at tt and ff_cold are below those
+rows' limits and are recorded here, not judged.
 
 ## Blocks: budgets and first-cut figures
 
@@ -102,4 +125,9 @@ CTLE input margin of 0.028 V at ss_hot.
 
 ## Energy
 
-ENERGY_LINE
+10.9 mW from the 1.2 V supply at tt over the checked stretch of the lane run,
+all blocks and the four clock buffers included: **4.35 pJ/bit** against 10
+(the CI run). The plan's split (the architecture, section 5) was 12.2 mW; the
+block decks give AFE and bias 7.90 mA (deck afe_tbias, tt), four DACs about
+0.5 mA (decks dac_*_dc), slicers 13 x 47 uW and clock buffers 4 x 70 uW
+(decks slicer_power, clkbuf_load).

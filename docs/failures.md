@@ -33,6 +33,19 @@ fix. Newest issue last.
 - **CTLE load drop 0.222 V at ss_hot.** Cause: tails mirrored at x1.25 and R_L at wcs. Fix: 4.58 um load strips (104.5 ohm), Rs retrimmed; 0.218 V.
 - **Compression deck's operating point failed.** Cause: stand-in bias outputs left on floating nodes. Fix: one B-source current a stage.
 
+### Slicer and clock buffer
+- **Offset over 5 mV from the SR latch.** Cause: the NAND SR latch loaded the latch nodes differently with its stored state. Fix: the latch-node-driven NMOS at the bottom of the NAND stack; the 2.7..4.5 mV of hysteresis left (the NAND PMOS turning on while the latch nodes dip to about 0.58 V) removed by two-inverter buffers.
+- **15 mV offset at trim code 0.** Cause: NAND-decoded trim lines without decoupling recovered differently for each sign while the integrating node swung. Fix: a decoupling capacitor on each line; at about 4 times the bank, codes +0 and -0 still differed by 1.1 mV, so about 18 times (0.15 mV).
+- **Trim range only 18 mV.** Cause: one capacitor bank steered through PMOS switches; the switch resistance times the bank lagged the 50 ps integration. Fix: one hard-wired bank a side.
+- **Trim step 2.87 mV at ff_cold.** Cause: a 0.2 um trim unit. Fix: 0.18 um (2.59 mV at input CM 0.95 V).
+- **Bench errors that were not the circuit's.** The hysteresis deck read the output 0.55 ns after the edge, so undecided comparisons at ss_hot read as -11.8 mV (fix: read at 1.05 ns, previous decision forced dynamically); the kickback deck counted the input step's lag through 120 ohm as kick (fix: measure inside evaluation windows only); the noise deck's zero-width current pulse got ngspice's default width (fix: 1 fs).
+
+### Threshold DACs
+- **Mirror drifted 0.68..1.07 % over temperature.** Cause: the reference cascode left the reference source 6..15 mV lower in VDS than the unit sources, worse when hot, with L = 1 um sources. Fix: L = 2 um sources and a 1.3 times wider reference cascode; 0.06..0.37 %.
+- **Zero left 2.3 mV on a mismatched copy.** Cause: a 1 um PMOS short of about 3.7 kohm. Fix: 4 um, 0.71 mV on the same copy (scratch runs, not committed).
+
 ### Lane bench
+- **blocks took over 20 minutes at tt.** Cause: `tran 2p ...` makes 2 ps ngspice's largest step (it defaults to the print step), so 2500 steps went into each 5 ns; and 65 operating points of the whole lane measured the DACs. Fix: a 20 ps print step (10 ps moved the tt eyes by less than 0.3 mV), and the DAC transfers from 11 codes of the AFE and DACs alone, with a fitted line (INL printed).
+- **A printed figure was cut in two.** Cause: ngspice's warnings on stderr were merged into the same log as the printed figures. Fix: stdout and stderr kept apart, both searched for errors.
 - **The lane's slicer bank had no supply (clock buffers stuck at 0 V, "singular matrix: check node {vdd}").** Cause: ngspice 45 renames a node to `{vdd}` on an instance line of more than 100 nodes when a `.param` of that name exists (the corner header's `vdd`); the slicer bank's instance has 107 nodes and the lane's 120. Fix: the lane's supply port and the bench's supply node are named `vddl`. (The behavioural stand-ins' expressions were first rewritten without the supply node while the cause was unknown; they stay so.)
 - **ngspice could not find the header from a relative run folder.** Cause: the bench wrote include paths relative to the folder it was started from. Fix: every path in a deck is absolute.
