@@ -250,7 +250,7 @@ print done"""
     grid = np.arange(0, 14e-9, 1e-12)
     p = np.interp(t_p + grid, t, vs) - base
     ppad = np.interp(t_p + grid, t, vpad) - base_pad
-    return grid, p / 1.0, ppad    # per unit symbol a = +1 (L3)
+    return grid, p, ppad    # per unit symbol a = +1 (L3)
 
 
 def clock_path(lane):
@@ -366,7 +366,7 @@ def blocks(lane, out):
         raise BenchError("no pulse at the pad: pad delay unmeasured")
     d_pad = float(t[half[0]]) - SRC_EDGE / 2
     out("pad_delay_ps", d_pad * 1e12)
-    plot_pulse(lane, t, p25, pc, plan)
+    plot_pulse(lane, t, p25, pc)
     return dict(d_pad=d_pad, plan=plan, codes=codes, thresholds=th, d_clk=d_clk, t=t, pc=pc, pattern=pattern,
                 model_heights=hc, model_means=mc)
 
@@ -379,13 +379,16 @@ def midband_gain(t, p, ppad):
     return abs(np.sum(p * w) * dt) / abs(np.sum(ppad * w) * dt)
 
 
-def plot_pulse(lane, t, p25, pc, plan):
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        return
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    return plt
+
+
+def plot_pulse(lane, t, p25, pc):
+    """Both pulse responses at the slicer inputs, into the run folder."""
+    plt = pyplot()
     fig, ax = plt.subplots(figsize=(6, 3.2))
     ax.plot(t * 1e9, p25 * 1e3, label="25 C")
     ax.plot(t * 1e9, pc * 1e3, label=f"{lane.temp:g} C")
@@ -402,12 +405,7 @@ def plot_pulse(lane, t, p25, pc, plan):
 def plot_eye(lane, t, vs, ts, sym, thresholds):
     """The eye at the slicer inputs: two UI of the transient, folded on the
     sampling instants, with the thresholds."""
-    try:
-        import matplotlib
-        matplotlib.use("Agg")
-        import matplotlib.pyplot as plt
-    except ImportError:
-        return
+    plt = pyplot()
     fig, ax = plt.subplots(figsize=(5.5, 3.6))
     grid = np.linspace(-UI, UI, 161)
     colours = ["#1f77b4", "#2ca02c", "#ff7f0e", "#d62728"]
@@ -515,7 +513,7 @@ def analyse_lane(lane, plan, blk, pattern, t, cols, out):
     model = min(blk["model_heights"])
     trans = min(heights)
     out("model_error_pct", abs(model - trans) / abs(trans) * 100 if trans != 0 else 1e3)
-    return edges, srs
+    return srs
 
 
 def run_rtl(lane, t, srs, blk, pattern, out):
@@ -549,7 +547,7 @@ def main():
         blk = blocks(lane, out)
         if a.bench == "lane":
             pattern, t, cols = lane_transient(lane, blk["plan"], blk["codes"])
-            edges, srs = analyse_lane(lane, blk["plan"], blk, pattern, t, cols, out)
+            srs = analyse_lane(lane, blk["plan"], blk, pattern, t, cols, out)
             run_rtl(lane, t, srs, blk, pattern, out)
         ru = resource.getrusage(resource.RUSAGE_CHILDREN)
         out("cpu_s", ru.ru_utime + ru.ru_stime)
