@@ -95,6 +95,21 @@ stands in `signoff/pending`.
 | DACs | CM = AFE output CM +-30 mV over temperature | outer +-27..30 mV; mid +-8 mV; **miss** roam +-34..38 mV | decks dac_*_temp |
 | DACs | 0.3 mA each | 64..205 uA from vdd plus 20 uA into the bias pins | decks dac_*_dc |
 
+## Attempts on the missed block budgets
+
+Each attempt is a designer's run in this issue's session, of the committed
+deck named or of an edited copy of it (edited copies are not committed and say
+so). Best figure first; what was tried after it.
+
+- **slicer decision at 5 mV, ss_hot (350 ps): best 494..516 ps.** (1) NAND SR latch driven straight from the latch nodes: 391 ps, but 2.7..4.5 mV of hysteresis, rejected; (2) tails 3.5 um: 505 ps; (3) buffers and SR latch re-sized: 494 ps, with the inverter switching point near the latch-node dip (hysteresis risk), not kept. Committed: 516 ps (deck slicer_decision). At 50 mV it still takes 405 ps: buffers and two NAND stages add about 200 ps.
+- **slicer noise (0.5 mV rms): best 1.00 mV at tt, with a 587 ps decision.** (1) tails 1.2 um: 1.00 mV, 587 ps; (2) tails 1.6 um: 1.09 mV, 551 ps; (3) tails 1.6 um with latch NMOS 3 um: 1.07 mV. Committed: 1.27 mV (deck slicer_noise). Cause: the reference pair takes half the current on the integrating nodes, so the gain before the latch is about 1..2.
+- **slicer untrimmed offset sigma (12 mV): best 12.9 mV at tt.** (1) latch NMOS 4 um: 17.0 mV; (2) tails 1.6 um, latch 1.5/1.5 um: 12.9 mV (decision and noise worse); (3) tails 1.6 um, latch NMOS 3 um: 13.8 mV. Committed: 14.5 mV. A scratch 12-sample mismatch run at tt, outside the repository, gave 16.8 mV.
+- **slicer power (35 uW): 47 uW, not attempted.**
+- **gain-stage compression at 300 mV, ss_hot (1 %): best 4.8 % within the budgets.** (1) input pair scanned over L 0.13..0.5 um and gm/ID 12..20 at the same drop: 3.8..6.0 %, the best sizes failing the 1.5 GHz bandwidth; (2) drop raised to the CTLE's limit, 0.218 V at ss_hot: 4.8 %, committed; (3) outside the budget, for analysis only: drop x1.5 (0.326 V, CM 0.81 V) 1.13 %, x2 0.25 %. Meeting 1 % needs about 0.35 V of drop at ss_hot, against the 0.22 V budget.
+- **gain-stage gm R_s (>= 3): best about 2.4.** (1) 100 um a unit pair: about 2.4, gain1 bandwidth 1.08 GHz; (2) 150 um a unit: 0.82 GHz. Committed: 60 um a unit, 1.9, 1.69 GHz.
+- **roaming DAC CM tracking (+-30 mV): best +-34.4 mV (ss_hot).** (1) m_cm = 4, matched at 25 C: -32 / +40 mV at tt; (2) best constant offset at 25 C (deck output `cm_track_centred_mv`): +-36 mV at tt; (3) analysis only: at least half the full-scale swing (157.5 mV) of the drop does not follow icm, so about +-33 mV is the floor with this topology.
+- **slicer trim at other input CMs:** edited copies of deck slicer_trim at 0.90 V (ss_hot range 54.3 mV) and 1.05 V (ff_cold step 2.87 mV); no attempt to fix yet.
+
 ## Node common modes and VDS at tt (DR-2)
 
 The AFE with the temperature-shaped bias (deck afe_tbias, tt, 25 C) and with
