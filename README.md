@@ -39,6 +39,10 @@ on a clean clone of commit 4c36010 with an empty HOME, 2026-12-20, 8 cores (sign
 1.6c, ngspice 45, the transistor cells of `cells/`, 20 ps largest time step).
 It ended **SIGNOFF OPEN** (not signed off): every row that failed stands in
 `signoff/pending`. pytest: 41 passed. Wall time of the whole CI: 1097 s.
+The same CI was run again on commit ba029da (the last code change: a clean-up of
+`bench/lane.py` and the datasheet's record of attempts) and gave the same lane
+figures to every printed digit, SIGNOFF OPEN, 41 passed, 1084 s; only the
+CPU times differed (16.0 / 15.9 / 17.4 minutes).
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
