@@ -5,7 +5,7 @@
 * 1.25 Gbit/s" (TU Berlin 2004), section 4.2.2: a sensor of two MOS diodes, one in strong and
 * one in weak inversion (its Fig. 4.21), an amplifier that adapts their difference, and a
 * current control that adds to or subtracts from a reference current. Changes from the source
-* and their reasons: docs/tbias-record.md.
+* and their reasons: doc/tbias-record.md.
 *
 * Ports (the analog interfaces):
 *   en     digital enable, 0 / vdd; low turns every branch off (vcm is then undriven, high-Z)

@@ -30,7 +30,7 @@ Outputs (run from the work tree: `python3 channel/channel.py`):
                          coupling: K between the section inductors and Cm
                          between the lines)
   channel/channel.s4p    Touchstone, 50 ohm single-ended, ports ap an bp bn
-  docs/plots/channel_loss.png   Sdd21 of the model and of the subcircuit
+  doc/plots/channel_loss.png   Sdd21 of the model and of the subcircuit
 and prints the fitted figures, the DC loss, the delays and the pulse cursors at
 800 ps UI (`name = value` lines). `--loss-db 10` fits the 10 dB variant and
 writes it to build/channel/10db/ unless --out and --plot say otherwise.
@@ -494,7 +494,7 @@ def main(argv=None):
                     help="Sdd21 loss at 625 MHz, dB (8.0; the 10 dB variant: 10)")
     ap.add_argument("--out", help="folder for channel.sp and channel.s4p "
                     "(default channel/ at 8 dB, build/channel/<loss>db/ otherwise)")
-    ap.add_argument("--plot", help="loss plot (default docs/plots/channel_loss.png at 8 dB)")
+    ap.add_argument("--plot", help="loss plot (default doc/plots/channel_loss.png at 8 dB)")
     ap.add_argument("--run", default=str(ROOT / "build" / "channel"),
                     help="folder for the ngspice runs")
     ap.add_argument("--cost", action="store_true",

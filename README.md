@@ -63,10 +63,10 @@ the corner's process and supply, converted to DAC codes (trims at zero; the
 logic's calibration and adaptation are not built yet); the lane then runs at
 the corner's temperature. PHASE (from the pattern eye) 15 / 16 / 14. L3 at the
 slicer 174 / 194 / 159 mV, ISI 39 / 48 / 32 mV. One lane run: 16.6 / 16.6 /
-17.7 CPU-minutes (`cpu_s`). The eye at tt: `docs/plots/eye_tt.png`; the
-channel's loss: `docs/plots/channel_loss.png`.
+17.7 CPU-minutes (`cpu_s`). The eye at tt: `doc/plots/eye_tt.png`; the
+channel's loss: `doc/plots/channel_loss.png`.
 
-![eye at the slicer inputs, tt](docs/plots/eye_tt.png)
+![eye at the slicer inputs, tt](doc/plots/eye_tt.png)
 
 
 ## Commands

@@ -10,7 +10,7 @@ to Sdd21 = -8.0 dB at 625 MHz (100 ohm differential reference).
 | `channel.py` | scikit-rf model, fit, SPICE generator, checks | hand-written |
 | `channel.sp` | `.subckt channel ap an bp bn` for ngspice | generated, do not edit |
 | `channel.s4p` | Touchstone 10 MHz..5 GHz, 50 ohm, ports ap an bp bn | generated, do not edit |
-| `../docs/plots/channel_loss.png` | Sdd21 and 800 ps pulse, model and subcircuit | generated |
+| `../doc/plots/channel_loss.png` | Sdd21 and 800 ps pulse, model and subcircuit | generated |
 
 Regenerate all three from the work tree with `python3 channel/channel.py`
 (add `--cost` to time the subcircuit's transient). `--loss-db 10` fits the
