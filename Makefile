@@ -7,14 +7,14 @@
 PYTHON ?= python3
 SIGNOFF_CFG = signoff/lilpamrx.toml
 
-.PHONY: all setup lane test pytest signoff tables channel rtl clean
+.PHONY: all setup lane test pytest signoff tables channel rtl rtl-case crossed clean
 
 all: lane
 
 # Python packages the project imports, and the tools it needs on PATH.
 setup:
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	@for t in ngspice verilator yosys signoff make; do \
+	@for t in ngspice verilator iverilog yosys signoff make; do \
 	  command -v $$t >/dev/null || { echo "setup: $$t is not on PATH"; exit 1; }; done
 	$(MAKE) -C rtl harness
 
@@ -41,6 +41,17 @@ channel:
 
 rtl:
 	$(MAKE) -C rtl harness
+
+# The RTL bench's lane model (tests/cases/lane_model_tt.json) from a tt `blocks` run.
+rtl-case:
+	signoff sim $(SIGNOFF_CFG) blocks --corner tt
+	$(PYTHON) bench/rtl_bench.py --make-case
+
+# Crossed corners, outside CI: afe_temp, slicer_trim, dac_match and the
+# clock-buffer and termination decks at ss -40 C and ff 105 C at 1.14 V, and
+# with the passives crossed against the transistors; table in build/crossed/.
+crossed:
+	$(PYTHON) bench/crossed.py --jobs 2
 
 clean:
 	rm -rf build

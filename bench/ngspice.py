@@ -109,6 +109,8 @@ def run_deck(deck, folder, name="run"):
         m = FIGURE.match(ln)
         if m:
             figures[m.group(1).lower()] = float(m.group(2))
+    if not figures:
+        raise SimError(f"ngspice printed no figure for {sp}; see {log}")
     return figures
 
 
@@ -116,6 +118,9 @@ def read_wrdata(path):
     """Columns of an ngspice `wrdata` file (x1 y1 x2 y2 ...) as numpy arrays:
     returns (time, [y1, y2, ...])."""
     import numpy as np
+    path = Path(path)
+    if not path.is_file() or not path.read_text(errors="replace").strip():
+        raise SimError(f"{path}: missing or empty waveform file")
     data = np.loadtxt(path)
     if data.ndim != 2 or data.shape[0] < 2:
         raise SimError(f"{path}: no waveform data")

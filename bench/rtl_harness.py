@@ -4,8 +4,8 @@ The analog waveforms become timed events: every crossing of vdd/2 by an SR
 output, and the ideal bench clock edges (ph0..ph3 at PHASE*25 ps, clk_w
 rising with every other ph0). rtl/tb/lane_harness.cpp applies them in time
 order and writes one line a clk_w edge: time, rx_valid, rx_word and the
-checker's counters. The harness is run at every word-alignment slip; the
-checker's figures are taken at slip 0 and the latency at the worst slip.
+checker's counters. The harness, built into the run's own folder (DR-24),
+is run at every word-alignment slip.
 """
 import subprocess
 from pathlib import Path
@@ -15,14 +15,17 @@ import numpy as np
 from bench import prbs
 
 ROOT = Path(__file__).resolve().parents[1]
-HARNESS = ROOT / "build" / "rtl" / "lane_harness"
 
 
-def build():
-    subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "harness"], check=True,
+def build(folder):
+    """Build the harness into the run's own folder (DR-24); returns its path."""
+    folder = Path(folder).resolve()
+    subprocess.run(["make", "-s", "-C", str(ROOT / "rtl"), "harness", f"BUILD={folder}"], check=True,
                    stdout=subprocess.DEVNULL)
-    if not HARNESS.is_file():
-        raise RuntimeError(f"{HARNESS} was not built")
+    harness = folder / "lane_harness"
+    if not harness.is_file():
+        raise RuntimeError(f"{harness} was not built")
+    return harness
 
 
 def digital_edges(t, v, vdd):
@@ -100,19 +103,21 @@ def word_symbols(word):
     return [prbs.LEVEL_OF_GRAY[(word >> (2 * k)) & 3] for k in range(8)]
 
 
-def run(work, t, srs, vdd, phase, pattern, t_start, ui, phase_step, t_pad, out):
-    """Run the harness at every slip. t_pad(n): time symbol n reaches the pad."""
+def run(work, t, srs, vdd, phase, pattern, t_clk0, ui, phase_step, t_pad, out):
+    """Run the harness at every slip. t_pad(n): time symbol n reaches the pad.
+    Checked and errored symbols are printed at the worst slip (least checked,
+    most errors); latency at the worst slip."""
     work = Path(work)
     work.mkdir(parents=True, exist_ok=True)
-    build()
+    harness = build(work / "build")
     stim = work / "stimulus.txt"
-    stim.write_text(stimulus(t, srs, vdd, t_start, ui, phase_step, phase))
+    stim.write_text(stimulus(t, srs, vdd, t_clk0, ui, phase_step, phase))
     period = prbs.prbs7q_symbols(127 + 8)
     index = {tuple(period[n:n + 8]): n for n in range(127)}
     results = {}
     for slip in range(8):
         o = work / f"words_slip{slip}.txt"
-        subprocess.run([str(HARNESS), str(stim), str(o), "--slip", str(slip)], check=True)
+        subprocess.run([str(harness), str(stim), str(o), "--slip", str(slip)], check=True)
         rows = read_output(o)
         worst = None
         for tw, valid, word, checked, errors in rows:
@@ -125,19 +130,17 @@ def run(work, t, srs, vdd, phase, pattern, t_start, ui, phase_step, t_pad, out):
             n = n0 + 127 * int(np.floor(((tw - t_pad(0)) / ui - n0) / 127))
             lat = tw - t_pad(n)
             worst = lat if worst is None else max(worst, lat)
-        results[slip] = (rows[-1][3], rows[-1][4], worst, sum(r[1] for r in rows))
-    checked, errors, _, _ = results[0]
-    lats = [r[2] for r in results.values() if r[2] is not None]
-    out("symbols_checked", checked)
-    out("symbol_errors", errors)
-    for slip, r in results.items():
-        if r[0] != checked or r[1] != errors:
-            print(f"note: slip {slip}: {r[0]} checked, {r[1]} errors", flush=True)
-    if not lats:
-        raise RuntimeError("no valid word could be matched to the transmitted pattern: latency unmeasured")
-    worst_slip = max((r[2], s) for s, r in results.items() if r[2] is not None)[1]
-    out("latency_ns", max(lats) * 1e9)
-    if results[0][2] is not None:
-        out("latency_slip0_ns", results[0][2] * 1e9)
+        results[slip] = (rows[-1][3], rows[-1][4], worst)
+    for slip, (checked, errors, lat) in results.items():
+        out(f"symbols_checked_slip{slip}", checked)
+        out(f"symbol_errors_slip{slip}", errors)
+    out("symbols_checked", min(r[0] for r in results.values()))
+    out("symbol_errors", max(r[1] for r in results.values()))
+    lats = {s: r[2] for s, r in results.items() if r[2] is not None}
+    if len(lats) != len(results):
+        missing = sorted(set(results) - set(lats))
+        raise RuntimeError(f"no valid word matched the pattern at slip(s) {missing}: latency unmeasured")
+    worst_slip = max(lats, key=lats.get)
+    out("latency_ns", lats[worst_slip] * 1e9)
     out("latency_worst_slip", worst_slip)
     return results

@@ -1,148 +1,123 @@
-* dac_outer: 5-bit current-steering threshold DAC for the outer slicers.
-*   outp - outn = code * 8 mV  (0 .. 248 mV), code = code4..code0, MSB first
-*   zero high: every unit splits between both sides -> outp - outn = 0 (offset calibration)
-*   Outer-high uses it as drawn; outer-low is a second instance with outp/outn wired reversed
-*   at the slicers' ref pins (threshold -code * 8 mV).
-* Unit: 1 uA = iref/10 (iref 10 uA flat, k*V/R_rppd from tbias) steered by an NMOS pair into
-* outp or outn; bit k has 2^k units (m = 2^k), 31 units, plus a fixed bank of 31 units that
-* always sinks from outn: outp - outn = (2*code - 31 + 31) * 1 uA * R_L = code * 8 mV.
-* Load: R_L = 4 x R_seg per side (R_seg = rppd w 1 um l 3.62 um, 1.00 kohm tt); tbias builds its
-* iref resistor from the same segment, so LSB = 2 * (iref/10) * R_L (= 0.4*vdd * R_seg/R_ref for
-* iref = 0.5*vdd/R_ref, as in the benches)
-* holds its ratio over temperature (the segment's contact heads have -950 ppm/K, the body +170).
-* CM: vdd - R_L * (I_tot/2 + I_cm), I_tot = 62 uA flat, I_cm = m_cm * icm/10 per side (shaped).
-*   The flat part I_tot*R_L/2 = 124 mV is the least any passive load can give for a 248 mV
-*   range; I_cm adds the shaped part: m_cm = 13 -> 52 mV at tt, CM = vdd - 0.176 V.
-*   Set CM by m_cm (units of icm/10).
-* Bias: iref and icm pins are self-biased wide-swing cascode references (pin = VGS + I*R_sb);
-*   the pins of the four DACs are tied at tbias, and the identical references split 40 uA.
-* Supply: 62 uA steered + 2 x 13 uA CM from vdd; 10 uA iref + 10 uA icm into the pins.
-.subckt dac_outer code4 code3 code2 code1 code0 zero vdd vss iref icm outp outn
+* dac_outer: 5-bit threshold DAC, outp - outn = code * 8 mV, output CM held at vcmo.
+.subckt dac_outer code4 code3 code2 code1 code0 zero vdd vss bias vcmo outp outn
 
-* ---- reference: iref pin -> R_sb -> ng; cascode gate = iref pin (vcas) --------------------
-XRsb  iref ng vss rppd w=0.5u l=22u b=0          ; R_sb 11.5 kohm: 10 uA x 11.5k = 0.11 V splits VGS(Mr) 0.45 between Mr (VDS 0.18..0.24) and Mrc (VDS 0.13..0.23)
-XMrc  ng iref xr vss sg13_lv_nmos w=0.8u l=0.5u m=13   ; ref cascode, 1.3 x the unit cascode: it sits at VDS 0.13..0.23 (edge of saturation); the extra width returns the VGS it loses there, so Mr sees the units' VDS (0.18/0.18 V at -40 C, 0.24/0.24 V at 105 C, tt)
-XMr   xr ng vss vss sg13_lv_nmos w=0.3u l=2u m=10      ; ref source = 10 units: 1 uA in w 0.3 l 2 = 6.7 uA/um at L 1.0 density -> gm/ID 9, VGS 0.45, vdsat 0.20 (tt); L 2 doubles gm/gds (34 at L 1.0)
-XCng  ng vss cap_cmim w=7u l=7u                        ; 74 fF: holds the unit gate line against switch feed-through
+* loads: R_C to the common node, then R_L = 4 segments a side
+XRc1 vdd top vss rppd w=2u l=7.49u b=0   ; R_C 1.0 kohm: 62 mV of the 85..210 mV below the loads' 124 mV; the sink adds the rest
+XRp1 top rp1 vss rppd w=4u l=15.96u b=0  ; 1.05 kohm, 1.00 with R_S across; 63 um2: 0.22 % sigma; w 4: heads 1.5 % (-950 ppm/K), R_L tracks R_R (tbias)
+XRp2 rp1 rp2 vss rppd w=4u l=15.96u b=0
+XRp3 rp2 rp3 vss rppd w=4u l=15.96u b=0
+XRp4 rp3 outp vss rppd w=4u l=15.96u b=0
+XRn1 top rn1 vss rppd w=4u l=15.96u b=0
+XRn2 rn1 rn2 vss rppd w=4u l=15.96u b=0
+XRn3 rn2 rn3 vss rppd w=4u l=15.96u b=0
+XRn4 rn3 outn vss rppd w=4u l=15.96u b=0
 
-* ---- CM reference: icm pin -> R_sbc -> ngc; cascode gate = icm pin -------------------------
-XRsbc icm ngc vss rppd w=0.5u l=22u b=0          ; as R_sb (icm 10 uA at 25 C)
-XMcrc ngc icm xc vss sg13_lv_nmos w=0.8u l=0.5u m=13   ; as XMrc (1.3 x)
-XMcr  xc ngc vss vss sg13_lv_nmos w=0.3u l=2u m=10     ; as XMr: 10 units of icm/10
-XCngc ngc vss cap_cmim w=7u l=7u                       ; 74 fF decoupling
+* CM loop: R_S averages the outputs, one pair compares with vcmo, o drives the sink
+XRsp outp sense vss rppd w=0.5u l=155.4u b=0 ; R_S 80k = 20 R_L: the true CM at any code (a pair on each output saturates at full scale)
+XRsn outn sense vss rppd w=0.5u l=155.4u b=0
+XMt1 s1 bias vss vss sg13_lv_nmos w=1u l=16u m=8          ; tail, 8 units: 8 uA
+XMi1 a sense s1 vss sg13_lv_nmos w=4u l=4u           ; gm/ID 18 at 4 uA; 16 um2: offset ~1 mV sigma
+XMi3 b vcmo s1 vss sg13_lv_nmos w=4u l=4u
+XMpa a a vdd vdd sg13_lv_pmos w=8u l=2u              ; VSG ~0.5 leaves the pair 0.1 V; no wider (weak-inversion gate cap slows the loop)
+XMpo o a vdd vdd sg13_lv_pmos w=8u l=2u
+XMpb b b vdd vdd sg13_lv_pmos w=8u l=2u
+XMpc c b vdd vdd sg13_lv_pmos w=8u l=2u
+XMnc c c vss vss sg13_lv_nmos w=1u l=8u              ; a sink finger's density at 4 uA: o rests where the sink carries 4 uA a finger; 8 um2 for offset
+XMno o c vss vss sg13_lv_nmos w=1u l=8u              ; NMOS pull-down: o reaches the sink's least VGS
+XMk top o vss vss sg13_lv_nmos w=0.5u l=4u m=20  ; CM sink, 80 uA at rest (20..150 uA): at the common node it adds nothing to outp - outn
+XCo o vss cap_cmim w=26u l=26u                       ; 1.0 pF: dominant pole, ~4 MHz (common node, sense node, mirrors at 16 MHz and above)
 
-* ---- CM sinks: m_cm = 13 units of icm/10 per side (52 mV of shaped drop on 4k) ----------------
-XMcmp ycp ngc vss vss sg13_lv_nmos w=0.3u l=2u m=13    ; unit as XMcr, m_cm = 13
-XMckp outp icm ycp vss sg13_lv_nmos w=0.8u l=0.5u m=13 ; cascode: keeps the sink's ro off the load (gm/gds 28 at L 0.5)
-XMcmn ycn ngc vss vss sg13_lv_nmos w=0.3u l=2u m=13
-XMckn outn icm ycn vss sg13_lv_nmos w=0.8u l=0.5u m=13
+* outputs: kickback caps, zero short
+XCop outp vdd cap_cmim w=16.3u l=16.3u               ; 400 fF: one slicer pin's ~1 fC a phase -> 1.8 mV
+XCon outn vdd cap_cmim w=16.3u l=16.3u
+XMz outp zb outn vdd sg13_lv_pmos w=4u l=0.13u       ; zero: ~0.9 kohm across the outputs, against switching glitches
 
-* ---- loads: 4 segments a side (R_L 4.0 kohm at tt) --------------------------------------------
-XRp1 vdd rp1 vss rppd w=1u l=3.62u b=0           ; R_seg 1.00 kohm: 260 ohm/sq x 3.6 sq + 2 heads; unit I 1 uA x 4k = 4 mV = LSB/2
-XRp2 rp1 rp2 vss rppd w=1u l=3.62u b=0
-XRp3 rp2 rp3 vss rppd w=1u l=3.62u b=0
-XRp4 rp3 outp vss rppd w=1u l=3.62u b=0
-XRn1 vdd rn1 vss rppd w=1u l=3.62u b=0
-XRn2 rn1 rn2 vss rppd w=1u l=3.62u b=0
-XRn3 rn2 rn3 vss rppd w=1u l=3.62u b=0
-XRn4 rn3 outn vss rppd w=1u l=3.62u b=0
+* zero inverter
+XMzn zb zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMzp zb zero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 
-* ---- outputs: kickback caps, zero short, wire --------------------------------------------------
-XCop  outp vdd cap_cmim w=16.3u l=16.3u          ; 400 fF: 4 slicer ref pins kick (~1 fC each) -> ~2 mV a kick; tau 4k x 0.56 pF = 2.2 ns
-XCon  outn vdd cap_cmim w=16.3u l=16.3u          ; to vdd: the loads hang from vdd, so supply steps move both alike
-XMz   outp zb outn vdd sg13_lv_pmos w=4u l=0.13u ; zero: ~0.9 kohm at VSG ~1.0 V across 2 x 4k: divides what unit mismatch leaves in zero by ~9
-Cwp   outp vss 100f                              ; wire: 500 um of Metal3 along 4 slicers (one per phase) at ~0.2 fF/um -> 100 fF
-Cwn   outn vss 100f                              ; wire: as Cwp
-
-* ---- zero inverter ---------------------------------------------------------------------------
-XMzn  zb zero vss vss sg13_lv_nmos w=0.15u l=0.13u     ; minimum logic: drives 10 NAND inputs and Mz (static, no delay need)
-XMzp  zb zero vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-
-* ---- steering cells: bit k = 2^k units --------------------------------------------------------
-* unit: XMcs source (as XMr), XMca cascode (gm/ID 20 at L 0.5 (tt): 1.29 uA/um -> 1 uA in 0.8 um, VGS 0.31;
-* drain at the tail, VDS ~0.4 V, gm/gds 28), switch pair
-* w 0.15 l 0.13: 6.7 uA/um -> gm/ID 14 (tt), VGS 0.52 (0.49..0.66 over corners and -40..105 C)
-* -> tail at vdd - VGS, switch VDS >= 0.14 V at the lowest output (vdd - 0.30).
-* gn = code OR zero sinks from outn (outp - outn rises);
-* gp = (NOT code) OR zero sinks from outp. NAND2s of minimum logic (w 0.3 series, FO4 64 ps tt).
-* fixed bank (31 units): always sinks from outn (+124 mV); in zero it splits like the code bits
-XMcsf cf ng vss vss sg13_lv_nmos w=0.3u l=2u m=31
-XMcaf tf iref cf vss sg13_lv_nmos w=0.8u l=0.5u m=31
-XMspf outp zero tf vss sg13_lv_nmos w=0.15u l=0.13u m=31
-XMsnf outn vdd tf vss sg13_lv_nmos w=0.15u l=0.13u m=31
+* steering cells: bit k = 2^k units; gn = code AND NOT zero into outn, gp = NOT code AND NOT zero
+* into outp; in zero every unit goes to the common node, so R_L carries nothing (outp = outn)
+* unit source w 1 l 16 at 1 uA: gm/ID 5.5, VGS 0.5 near its VDS (vdd - VGS of a switch, ~0.6), 1.9 % over the
+* diode's current at tt; 16 um2: 0.54 % sigma; w 1 holds the kit's per-instance width spread (4 nm) at 0.4 %
+* switches and NOR2s at minimum (static)
+* fixed bank, 31 units: always into outn (outp - outn = 2 code units); to the common node in zero
+XMsf tf bias vss vss sg13_lv_nmos w=1u l=16u m=31
+XMnf outn zb tf vss sg13_lv_nmos w=0.15u l=0.13u m=31
+XMxf top zero tf vss sg13_lv_nmos w=0.15u l=0.13u m=31
 * bit 4 (16 units)
-XMcs4 c4 ng vss vss sg13_lv_nmos w=0.3u l=2u m=16
-XMca4 t4 iref c4 vss sg13_lv_nmos w=0.8u l=0.5u m=16
-XMsp4 outp gp4 t4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
-XMsn4 outn gn4 t4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+XMs4 t4 bias vss vss sg13_lv_nmos w=1u l=16u m=16
+XMp4 outp gp4 t4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+XMn4 outn gn4 t4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
+XMx4 top zero t4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
 XMi4n cb4 code4 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMi4p cb4 code4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMa4n gn4 cb4 a4 vss sg13_lv_nmos w=0.3u l=0.13u
-XMb4n a4 zb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMa4p gn4 cb4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMb4p gn4 zb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMc4n gp4 code4 d4 vss sg13_lv_nmos w=0.3u l=0.13u
-XMd4n d4 zb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMc4p gp4 code4 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMd4p gp4 zb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMa4n gn4 cb4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMb4n gn4 zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMa4p a4 zero vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMb4p gn4 cb4 a4 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMc4n gp4 code4 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMd4n gp4 zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMc4p d4 zero vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMd4p gp4 code4 d4 vdd sg13_lv_pmos w=0.6u l=0.13u
 * bit 3 (8 units)
-XMcs3 c3 ng vss vss sg13_lv_nmos w=0.3u l=2u m=8
-XMca3 t3 iref c3 vss sg13_lv_nmos w=0.8u l=0.5u m=8
-XMsp3 outp gp3 t3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
-XMsn3 outn gn3 t3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
+XMs3 t3 bias vss vss sg13_lv_nmos w=1u l=16u m=8
+XMp3 outp gp3 t3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
+XMn3 outn gn3 t3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
+XMx3 top zero t3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
 XMi3n cb3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMi3p cb3 code3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMa3n gn3 cb3 a3 vss sg13_lv_nmos w=0.3u l=0.13u
-XMb3n a3 zb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMa3p gn3 cb3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMb3p gn3 zb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMc3n gp3 code3 d3 vss sg13_lv_nmos w=0.3u l=0.13u
-XMd3n d3 zb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMc3p gp3 code3 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMd3p gp3 zb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMa3n gn3 cb3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMb3n gn3 zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMa3p a3 zero vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMb3p gn3 cb3 a3 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMc3n gp3 code3 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMd3n gp3 zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMc3p d3 zero vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMd3p gp3 code3 d3 vdd sg13_lv_pmos w=0.6u l=0.13u
 * bit 2 (4 units)
-XMcs2 c2 ng vss vss sg13_lv_nmos w=0.3u l=2u m=4
-XMca2 t2 iref c2 vss sg13_lv_nmos w=0.8u l=0.5u m=4
-XMsp2 outp gp2 t2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
-XMsn2 outn gn2 t2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
+XMs2 t2 bias vss vss sg13_lv_nmos w=1u l=16u m=4
+XMp2 outp gp2 t2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
+XMn2 outn gn2 t2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
+XMx2 top zero t2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
 XMi2n cb2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMi2p cb2 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMa2n gn2 cb2 a2 vss sg13_lv_nmos w=0.3u l=0.13u
-XMb2n a2 zb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMa2p gn2 cb2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMb2p gn2 zb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMc2n gp2 code2 d2 vss sg13_lv_nmos w=0.3u l=0.13u
-XMd2n d2 zb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMc2p gp2 code2 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMd2p gp2 zb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMa2n gn2 cb2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMb2n gn2 zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMa2p a2 zero vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMb2p gn2 cb2 a2 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMc2n gp2 code2 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMd2n gp2 zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMc2p d2 zero vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMd2p gp2 code2 d2 vdd sg13_lv_pmos w=0.6u l=0.13u
 * bit 1 (2 units)
-XMcs1 c1 ng vss vss sg13_lv_nmos w=0.3u l=2u m=2
-XMca1 t1 iref c1 vss sg13_lv_nmos w=0.8u l=0.5u m=2
-XMsp1 outp gp1 t1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
-XMsn1 outn gn1 t1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
+XMs1 t1 bias vss vss sg13_lv_nmos w=1u l=16u m=2
+XMp1 outp gp1 t1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
+XMn1 outn gn1 t1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
+XMx1 top zero t1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
 XMi1n cb1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMi1p cb1 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMa1n gn1 cb1 a1 vss sg13_lv_nmos w=0.3u l=0.13u
-XMb1n a1 zb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMa1p gn1 cb1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMb1p gn1 zb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMc1n gp1 code1 d1 vss sg13_lv_nmos w=0.3u l=0.13u
-XMd1n d1 zb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMc1p gp1 code1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMd1p gp1 zb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMa1n gn1 cb1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMb1n gn1 zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMa1p a1 zero vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMb1p gn1 cb1 a1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMc1n gp1 code1 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMd1n gp1 zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMc1p d1 zero vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMd1p gp1 code1 d1 vdd sg13_lv_pmos w=0.6u l=0.13u
 * bit 0 (1 unit)
-XMcs0 c0 ng vss vss sg13_lv_nmos w=0.3u l=2u m=1
-XMca0 t0 iref c0 vss sg13_lv_nmos w=0.8u l=0.5u m=1
-XMsp0 outp gp0 t0 vss sg13_lv_nmos w=0.15u l=0.13u m=1
-XMsn0 outn gn0 t0 vss sg13_lv_nmos w=0.15u l=0.13u m=1
+XMs0 t0 bias vss vss sg13_lv_nmos w=1u l=16u m=1
+XMp0 outp gp0 t0 vss sg13_lv_nmos w=0.15u l=0.13u m=1
+XMn0 outn gn0 t0 vss sg13_lv_nmos w=0.15u l=0.13u m=1
+XMx0 top zero t0 vss sg13_lv_nmos w=0.15u l=0.13u m=1
 XMi0n cb0 code0 vss vss sg13_lv_nmos w=0.15u l=0.13u
 XMi0p cb0 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMa0n gn0 cb0 a0 vss sg13_lv_nmos w=0.3u l=0.13u
-XMb0n a0 zb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMa0p gn0 cb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMb0p gn0 zb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMc0n gp0 code0 d0 vss sg13_lv_nmos w=0.3u l=0.13u
-XMd0n d0 zb vss vss sg13_lv_nmos w=0.3u l=0.13u
-XMc0p gp0 code0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMd0p gp0 zb vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XMa0n gn0 cb0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMb0n gn0 zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMa0p a0 zero vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMb0p gn0 cb0 a0 vdd sg13_lv_pmos w=0.6u l=0.13u
+XMc0n gp0 code0 vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMd0n gp0 zero vss vss sg13_lv_nmos w=0.15u l=0.13u
+XMc0p d0 zero vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XMd0p gp0 code0 d0 vdd sg13_lv_pmos w=0.6u l=0.13u
 .ends dac_outer

@@ -1,43 +1,10 @@
-* tbias: temperature-shaped bias for the AFE tails, flat DAC reference, CTLE input common mode.
-*
-* Technique: the gain control over temperature of the dissertation "Monolithically integrated
-* receiver circuit in 0.35 um CMOS for optical transmission systems with data rates up to
-* 1.25 Gbit/s" (TU Berlin 2004), section 4.2.2: a sensor of two MOS diodes, one in strong and
-* one in weak inversion (its Fig. 4.21), an amplifier that adapts their difference, and a
-* current control that adds to or subtracts from a reference current. Changes from the source
-* and their reasons: doc/tbias-record.md.
-*
-* Ports (the analog interfaces):
-*   en     digital enable, 0 / vdd; low turns every branch off (vcm is then undriven, high-Z)
-*   ictle, ig1, ig2  shaped tail references, 25 uA each at tt 25 C, pushed OUT of tbias into the
-*          cells' diode-connected NMOS (ibias pins)
-*   icm    shaped like the tails, 40 uA at tt 25 C, into the four DACs' icm pins tied together
-*   iref   flat reference, 40 uA = 4 x (V_R / R_R), into the four DACs' iref diodes
-*   vcm    CTLE input common mode, 0.95 V, drives the termination centre tap, sources or sinks
-*          up to 0.6 mA
-*
-* Law of the shaped outputs (one unit = the current of XMT):
-*   I_u(T) = (U_FIX - U_VAR(T)) / R_T  -  (vdd - U_FIX) / R_F
-*   U_FIX: strong-inversion diode XNs at its zero-temperature-coefficient density (flat);
-*   U_VAR: weak-inversion diode XNw, falls about 0.8 mV/K; the difference rises about
-*   0.26 %/K of itself (a near-PTAT voltage whose threshold voltages cancel).
-*   The slope of I_u is set by the ratio R_T / R_F alone; the level by their common scale.
-*   With p = I_T(25 C) / I_u(25 C) the law is I_u(T)/I_u(25) = p * dV(T)/dV(25) - (p - 1):
-*   p = 1 (XRF open) gives 0.85 / 1.19 at -40 / 105 C; p = 1.47 (as built, tt) 0.78 / 1.29.
-*   R_F to the supply subtracts (steeper); the same R_F from xt to vss adds U_FIX/R_F (flatter).
-*   Design rule: R_T = dV25 / (p * I_u25), R_F = (vdd - U_FIX) / ((p - 1) * I_u25).
-*
-* Device rule: every mirror is built from one unit (PMOS 2/1 at 5 uA, NMOS 2/2 fingers);
-* single fingers wider than about 10 um take another model bin in the kit (a design-time
-* operating-point check: a 25 um PMOS finger has Vth 0.415 V against 0.354 V for 5 um at L 1),
-* so wide devices use ng.
-*
-.subckt tbias en vdd vss ictle ig1 ig2 iref icm vcm
+* tbias: temperature-shaped tail bias, flat DAC reference, termination and output common modes.
+.subckt tbias en vdd vss ictle ig1 ig2 iref vcm vcmo
 
 * ---------------------------------------------------------------- enable
 XMe1 enb en vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; inverter, minimum size: static control only
 XMe2 enb en vss vss sg13_lv_nmos w=0.3u l=0.13u    ; (inverter)
-XMsw vb enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; switched supply for R_b, the V_R divider and R_F:
+XMsw vb enb vdd vdd sg13_lv_pmos w=4u l=0.13u ng=2 ; switched supply for R_b and the V_R divider:
 *                                                  ; 12 uA, 6 mV drop at tt (moves V_R by 0.5 %, the same at every temperature)
 
 * ---------------------------------------------------------------- OTA tail bias (resistor, not self-biased: no start-up loop)
@@ -70,32 +37,25 @@ XNw wv wv vss vss sg13_lv_nmos w=50u l=2u ng=25    ; U_VAR: weak inversion, 25 f
 *                                                  ; so the threshold voltages cancel in U_FIX - U_VAR); 0.15 uA/um
 
 * ---------------------------------------------------------------- amplifier (voltage adaptation) and current control
-* OTA_T holds xt at U_FIX, so R_T carries (U_FIX - U_VAR)/R_T; R_F takes (vdd - U_FIX)/R_F off
-* the reference branch XMT; XMT's gate o2 is the shaped gate.
+* OTA_T holds xt at U_FIX: I_u = (U_FIX - U_VAR)/R_T + U_FIX/R_F; o2 is the shaped gate
 XMt1 t1d xt tt vss sg13_lv_nmos w=8u l=1u ng=2     ; as OTA_R
 XMt2 o2 ufix tt vss sg13_lv_nmos w=8u l=1u ng=2
 XMt3 t1d t1d vdd vdd sg13_lv_pmos w=0.8u l=1u
 XMt4 o2 t1d vdd vdd sg13_lv_pmos w=0.8u l=1u
 XMt5 tt nb vss vss sg13_lv_nmos w=2u l=1u
 XMT xt o2 vdd vdd sg13_lv_pmos w=2u l=1u           ; one unit: I_u = 5 uA at tt 25 C
-XRT xt wv vss rppd w=0.5u l=64.8u b=0              ; R_T = 33.7 kohm: 0.244 V / 33.7k = 7.4 uA = p * I_u, p = 1.47
-XRF vb xt vss rppd w=0.5u l=600u b=0               ; R_F = 312 kohm: 0.72 V / 312k = 2.4 uA subtracted
+XRT xt wv vss rppd w=0.5u l=135.9u b=0             ; R_T = 70.8 kohm: p = I_T / I_u = 0.75 at tt 25 C
+XRF xt vss vss rppd w=0.5u l=790.6u b=0            ; R_F = 411 kohm to vss: adds U_FIX / R_F, flat (a quarter of I_u)
 XCo2 o2 vdd cap_cmim w=20u l=20u                   ; 0.6 pF, as XCo1
 XMo2u o2 en vdd vdd sg13_lv_pmos w=0.5u l=0.13u    ; en low: shaped gate to vdd
 
-* shaped outputs: ictle, ig1, ig2 = 5 units (25 uA); icm = 8 units (40 uA)
+* shaped outputs: ictle, ig1, ig2 = 5 units (25 uA); no icm: the DACs' common mode now follows vcmo
 XMctle ictle o2 vdd vdd sg13_lv_pmos w=2u l=1u m=5
 XMg1 ig1 o2 vdd vdd sg13_lv_pmos w=2u l=1u m=5
 XMg2 ig2 o2 vdd vdd sg13_lv_pmos w=2u l=1u m=5
-XMcm icm o2 vdd vdd sg13_lv_pmos w=2u l=1u m=8
 
-* ---------------------------------------------------------------- vcm = U_FIX + k * vdd, buffered
-* U_FIX (XNs at its zero-TC density) rises ~27 mV at ss and falls ~23 mV at ff; k * vdd falls
-* 5 % at ss (1.14 V) and rises 5 % at ff (1.26 V): with k ~ 0.4 the two cancel at the three
-* locked corners, and both are flat over temperature. The OTA holds vcm/2 at the tap vsum between
-* U_FIX and V_R (both ~0.48 V, so the tap draws < 0.3 uA); with the source impedances of ufix
-* (~12 kohm) and vr (~58 kohm) the weights are 0.47 U_FIX + 0.53 V_R, so vcm = 0.94 U_FIX + 1.06 V_R:
-* tbias_dc: 0.947..0.956 V unloaded over -40..105 C at the three corners.
+* ---------------------------------------------------------------- vcm = 0.94 U_FIX + 1.06 V_R, buffered
+* U_FIX's process shift and V_R's share of vdd cancel at the locked corners; both are flat in T
 XRs1 ufix vsum vss rppd w=0.5u l=455.8u b=0        ; 237 kohm
 XRs2 vr vsum vss rppd w=0.5u l=313.5u b=0          ; 163 kohm
 XRv1 vcm vfb vss rppd w=0.5u l=384.6u b=0          ; vcm / 2, 200 kohm each (2.4 uA)
@@ -109,10 +69,7 @@ XMv3 v1d v1d vss vss sg13_lv_nmos w=0.5u l=4u       ; mirror load, L 4 for gain:
 XMv4 gf v1d vss vss sg13_lv_nmos w=0.5u l=4u
 XCgf gf vss cap_cmim w=26u l=26u                   ; 1 pF: dominant pole of the vcm loop (25 Mrad/s with 50 uS)
 XMgfd gf enb vss vss sg13_lv_nmos w=0.3u l=0.13u   ; en low: follower gate to vss (its drain is cut by XMfs)
-* output, class AB: a PMOS follower XMF sinks any current; the source XMtop is set by the follower's
-* own current: I_top = N * (I_b0 - k * I_F) with N = 100, k = 1/16, so I_F = (N*I_b0 - I_load)/(1 + N*k).
-* No load: I_F = 1 mA / 7.25 = 0.13 mA; sourcing 0.6 mA at ss_hot (N*I_b0 = 0.9 mA): I_F ~ 40 uA;
-* sinking: XMtop turns off and XMF carries the load.
+* class AB output: follower XMF sinks; XMtop sources N (I_b0 - k I_F), N = 100, k = 1/16
 XMF fd gf vcm vdd sg13_lv_pmos w=200u l=0.13u ng=50 ; 4 um fingers; bulk at vdd: the body effect adds ~0.1 V of VSG
 *                                                  ; and keeps gf inside the OTA's range (<= 0.7 V at ff hot);
 *                                                  ; 0.13 mA: 0.65 uA/um, gm/ID ~ 20; 1.4 mA: 7 uA/um, VSG ~ 0.65
@@ -128,12 +85,14 @@ XMtop vcm ag vdd vdd sg13_lv_pmos w=300u l=0.3u ng=100 ; N = 100 fingers of XMg;
 *                                                  ; < vdd - vcm = 0.19 V at ss_hot
 XCvcm vcm vss cap_cmim w=82u l=82u                 ; 10 pF decoupling (the termination adds its own)
 
-* ---------------------------------------------------------------- wire capacitance (Metal3 at ~0.2 fF/um)
-XCw1 ictle vss cap_cmim w=5.8u l=5.8u              ; wire: 250 um to the ctle -> 50 fF
-XCw2 ig1 vss cap_cmim w=6.3u l=6.3u                ; wire: 300 um to gain1 -> 60 fF
-XCw3 ig2 vss cap_cmim w=7.3u l=7.3u                ; wire: 400 um to gain2 -> 80 fF
-XCw4 iref vss cap_cmim w=7.3u l=7.3u               ; wire: 400 um to the four DACs -> 80 fF
-XCw5 icm vss cap_cmim w=7.3u l=7.3u                ; wire: 400 um to the four DACs -> 80 fF
-XCw6 o1 vss cap_cmim w=3.7u l=3.7u                 ; wire: 100 um gate line over 13 unit gates -> 20 fF
-XCw7 o2 vss cap_cmim w=3.7u l=3.7u                 ; wire: 100 um gate line over 24 unit gates -> 20 fF
+* ---------------------------------------------------------------- vcmo: replica of gain2's output common mode
+XMrp rpd o2 vdd vdd sg13_lv_pmos w=2u l=1u m=5        ; five shaped units, as ig2
+XMrd rpd rpd vss vss sg13_lv_nmos w=10u l=1u ng=2      ; the gains' mirror diode
+XMrt rps rpd vss vss sg13_lv_nmos w=10u l=1u ng=2      ; two tail fingers: 1/9 of a gain unit's half
+XMrs vcmo vcmo rps vss sg13_lv_nmos w=3.56u l=0.13u    ; 1/9 of gain2's unit pair device (wp 32 um): holds the sink at a tail's VDS
+XRro vdd vcmo vss rppd w=2u l=79.6u b=0                ; 9 of gain2's load strips (rl 8.6 um, 1153 ohm) in one
+
+* gate lines (Metal3, ~0.2 fF/um)
+Cw6 o1 vss 20f                                     ; wire: 100 um gate line over the flat unit gates
+Cw7 o2 vss 20f                                     ; wire: 100 um gate line over the shaped unit gates
 .ends tbias

@@ -29,12 +29,13 @@
 + sr0 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 sr9 sr10 sr11 sr12
 + vddl vss
 * AFE: term, ctle, two gain stages and the temperature-shaped bias
-Xafe padp padn ainp ainn iref icm en vddl vss afe
-* threshold DACs, fed from the bias's flat iref and shaped icm (tied: each DAC's diode takes a quarter)
-Xdhi hi4 hi3 hi2 hi1 hi0 zero vddl vss iref icm hip hin dac_outer
-Xdlo lo4 lo3 lo2 lo1 lo0 zero vddl vss iref icm lop lon dac_outer
-Xdmid mid4 mid3 mid2 mid1 mid0 zero vddl vss iref icm midp midn dac_mid
-Xdroam roam5 roam4 roam3 roam2 roam1 roam0 zero vddl vss iref icm roamp roamn dac_roam
+Xafe padp padn ainp ainn iref vcmo en vddl vss afe
+* threshold DACs: one bias line from the flat iref (dacbias), output CM held at the AFE's vcmo
+Xdbias iref vss dacbias
+Xdhi hi4 hi3 hi2 hi1 hi0 zero vddl vss iref vcmo hip hin dac_outer
+Xdlo lo4 lo3 lo2 lo1 lo0 zero vddl vss iref vcmo lop lon dac_outer
+Xdmid mid4 mid3 mid2 mid1 mid0 zero vddl vss iref vcmo midp midn dac_mid
+Xdroam roam5 roam4 roam3 roam2 roam1 roam0 zero vddl vss iref vcmo roamp roamn dac_roam
 * slicer bank: four clock buffers, 13 StrongARM slicers with SR latches
 Xsl ainp ainn ph0 ph1 ph2 ph3 hip hin midp midn lop lon roamp roamn
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0

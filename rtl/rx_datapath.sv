@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // rx_datapath: the logic's data path for the lane bench: rx_retime, rx_gray
 // and rx_prbs joined (the architecture, section 3).
 //
@@ -25,7 +26,8 @@ module rx_datapath (
   output logic [31:0] symbol_errors,
   output logic        prbs_seeded,
   output logic [1:0]  rx_roam,          // retimed roaming bit, two a word, [0] older
-  output logic [3:0]  rx_roam_sym       // its phase-0 symbol in Gray, [1:0] older
+  output logic [3:0]  rx_roam_sym,      // its phase-0 symbol in Gray, [1:0] older
+  output logic [12:0] rx_slicers        // one decision of each slicer a word, sr order (calibration)
 );
   logic [11:0] grp, grp_d;
   logic        grp_roam, grp_roam_d;
@@ -62,6 +64,17 @@ module rx_datapath (
     .rx_roam_sym (rx_roam_sym),
     .realign     (realign)
   );
+
+  // Raw decisions of the word's older half for calibration: grp holds
+  // {hi, mid, lo} of phase p at [3p+2:3p]; the ph0 to clk_w path is 3.2 ns.
+  always_ff @(posedge clk_w) begin
+    for (int p = 0; p < 4; p++) begin
+      rx_slicers[p]     <= grp[3*p];
+      rx_slicers[4 + p] <= grp[3*p + 1];
+      rx_slicers[8 + p] <= grp[3*p + 2];
+    end
+    rx_slicers[12] <= grp_roam;
+  end
 
   rx_prbs u_prbs (
     .clk_w           (clk_w),

@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // rx_gray: thermometer to Gray, eight symbols a word, word alignment slip,
 // rx_valid (the architecture, section 3; DR-7).
 //

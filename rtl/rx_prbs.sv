@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // rx_prbs: PRBS7Q checker (the architecture, section 3).
 //
 // PRBS7Q: PRBS7 (x^7 + x^6 + 1, b[n] = b[n-6] ^ b[n-7]) taken two bits a

@@ -1,3 +1,4 @@
+`timescale 1ns/1ps
 // rx_retime: the 13 slicer SR outputs into the ph0 domain.
 //
 // Capture plan (the architecture, section 3; DR-8). Phase p evaluates at the

@@ -80,3 +80,21 @@ def test_subcircuit_form():
     assert pads == {n: 200e-15 for n in ("ap", "an", "bp", "bn")}
     assert all(ln.split()[2] == "0" for ln in body if ln.startswith("Cpad_"))
     assert not any(re.search(r"ltra|txl|cpl", ln, re.I) for ln in body)
+
+
+def test_spice_pulse_matches_fft_over_20_ui(tmp_path):
+    """(e) DR-23: the same comparison over -2..+20 UI around the peak, where
+    cursors 6..12 carry a third of the ISI: RMS error within 3 % of the peak
+    and each of the first 20 post-cursors within 1 % of the peak."""
+    rs = ch.fit_rs(LOSS_DB)
+    t, v = ch.pulse_response(rs)
+    ts, vs = ch.spice_pulse(SP, tmp_path, t_stop=24e-9)
+    c = ch.compare_pulse(t, v, ts, vs, span=(-2, 20))
+    assert abs(c["shift"]) < 19.9e-12, f"alignment at the end of its search: {c}"
+    assert c["rms_frac"] <= 0.03, c
+    t_pk = t[int(np.argmax(v))]
+    k = np.arange(1, 21)
+    model = np.interp(t_pk + k * ch.UI, t, v)
+    spice = np.interp(t_pk + k * ch.UI, ts - c["shift"], vs)
+    assert np.max(np.abs(model - spice)) <= 0.01 * v.max(), (model - spice) / v.max()
+    assert ts[-1] - (t_pk + c["shift"]) >= 20 * ch.UI

@@ -1,10 +1,12 @@
 """Guards of the lane script (bench/lane.py): it exits non-zero with a clear
-message when its inputs are missing, when ngspice fails, and when the level
-plan's L3 + ISI limit is exceeded (DR-1). Inputs are in tests/cases/."""
+message when its inputs are missing or ngspice fails; the level plan's
+L3 + ISI guard (DR-1). Inputs are in tests/cases/."""
 import os
 import subprocess
 import sys
 from pathlib import Path
+
+import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -45,8 +47,29 @@ def test_failed_ngspice_run_exits_nonzero(tmp_path):
     assert "ngspice failed" in r.stderr
 
 
-def test_l3_overflow_stops_blocks(tmp_path):
-    r = run_lane(["blocks", "--behavioural"], {"LANE_LEVELS_DIR": str(CASES / "l3_overflow")},
-                 tmp_path)
-    assert r.returncode != 0, r.stdout
-    assert "L3 + ISI" in r.stderr and "exceeds 300 mV" in r.stderr
+def test_l3_overflow_stops_blocks():
+    """DR-1: L3 + ISI beyond 300 mV at the slicer stops `blocks` with a message."""
+    sys.path.insert(0, str(ROOT))
+    from bench.blocks import check_level_plan
+    from bench.decks_lane import BenchError
+    check_level_plan(0.240, 0.055)
+    with pytest.raises(BenchError, match=r"L3 \+ ISI = 305\.0 mV .* exceeds 300 mV"):
+        check_level_plan(0.250, 0.055)
+
+
+def test_quiet_lane_leaves_out_the_slicer_bank(tmp_path):
+    """The DC, ac and noise decks' lane: lane/lane.sp without its slicer
+    instance, everything else the same, the bank's load as two capacitors."""
+    sys.path.insert(0, str(ROOT))
+    from bench.decks_lane import Lane
+    lane = Lane.__new__(Lane)
+    lane.work = tmp_path
+    text = lane.quiet_lane().read_text()
+    src = (ROOT / "lane" / "lane.sp").read_text()
+    body = [ln for ln in text.splitlines() if not ln.startswith("*")]
+    assert not any(ln.split()[-1] == "slicers" for ln in body if ln.split())
+    assert ".subckt lane_quiet padp padn ph0 ph1 ph2 ph3 en" in text and ".ends lane_quiet" in text
+    for ln in src.splitlines():
+        if ln.startswith(("Xafe", "Xd")):
+            assert ln in text
+    assert "Cbankp ainp vss 205f" in text and "Rsr12 sr12 vss 1meg" in text

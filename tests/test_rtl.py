@@ -5,9 +5,13 @@ p*0.8 ns into each 3.2 ns cycle, clk_w rising with every other ph0) and ideal
 slicer SR outputs that change SR_DELAY after the rising edge of their phase's
 clock to the thermometer code of the symbol evaluated there. The pattern and
 the Gray map come from bench/prbs.py, the one reference. The harness is built
-with `make -C rtl harness`; a build that fails (verilator missing included)
-fails the tests.
+with `make -C rtl harness` into a folder of this pytest process (DR-24: no
+shared build folder between parallel runs); a build that fails (verilator
+missing included) fails the tests. The closed-loop scenarios of rx_top are
+the `rtl` bench (bench/rtl_bench.py); here are lint, synthesis and short
+known-answer tests of the new modules and of the lane model.
 """
+import os
 import re
 import subprocess
 import sys
@@ -20,7 +24,7 @@ sys.path.insert(0, str(ROOT))
 from bench import prbs  # noqa: E402
 
 RTL = ROOT / "rtl"
-BUILD = ROOT / "build" / "rtl"
+BUILD = ROOT / "build" / "logic" / f"pytest_{os.getpid()}"
 HARNESS = BUILD / "lane_harness"
 
 UI = 800            # ps, one symbol
@@ -37,7 +41,7 @@ LANE_LIMIT_NS = 30.0     # pad to word (the specification's table, latency row)
 
 @pytest.fixture(scope="session")
 def harness():
-    r = subprocess.run(["make", "-C", str(RTL), "harness"], capture_output=True, text=True)
+    r = subprocess.run(["make", "-C", str(RTL), "harness", f"BUILD={BUILD}"], capture_output=True, text=True)
     if r.returncode != 0 or not HARNESS.is_file():
         pytest.fail(f"make -C rtl harness failed (rc {r.returncode}):\n{r.stdout}\n{r.stderr}")
     return HARNESS
@@ -505,7 +509,7 @@ def test_harness_rejects_missing_file(harness, tmp_path):
 # --------------------------------------------------------------------------- (6) lint, synthesis
 
 def test_lint():
-    r = subprocess.run(["make", "-C", str(RTL), "lint"], capture_output=True, text=True)
+    r = subprocess.run(["make", "-C", str(RTL), "lint", f"BUILD={BUILD}"], capture_output=True, text=True)
     assert r.returncode == 0, f"lint failed:\n{r.stdout}\n{r.stderr}"
     assert "%Warning" not in r.stdout + r.stderr
 
@@ -528,7 +532,7 @@ def test_capture_plan_netlist(capsys):
     output, at least 1.2 ns after its evaluation; every flop-to-flop path
     between clocks at least 1.6 ns; all flops on rising edges of the bench
     clocks, no latches, no clock through logic."""
-    r = subprocess.run(["make", "-C", str(RTL), "synth"], capture_output=True, text=True)
+    r = subprocess.run(["make", "-C", str(RTL), "synth", f"BUILD={BUILD}"], capture_output=True, text=True)
     assert r.returncode == 0, f"synthesis failed:\n{r.stdout}\n{r.stderr}"
     import json
     net = json.loads((BUILD / "rx_datapath_synth.json").read_text())["modules"]["rx_datapath"]
@@ -601,7 +605,7 @@ def test_capture_plan_netlist(capsys):
 
 
 def test_synth(capsys):
-    r = subprocess.run(["make", "-C", str(RTL), "synth"], capture_output=True, text=True)
+    r = subprocess.run(["make", "-C", str(RTL), "synth", f"BUILD={BUILD}"], capture_output=True, text=True)
     assert r.returncode == 0, f"synthesis failed:\n{r.stdout}\n{r.stderr}"
     stat = (BUILD / "synth_stat.txt").read_text()
     m = re.search(r"^\s+(\d+)\s+cells\s*$", stat, re.M)
@@ -610,3 +614,127 @@ def test_synth(capsys):
     with capsys.disabled():
         print(f"\nrx_datapath, yosys synth (generic cells): {m.group(1)} cells, {flops} flip-flops")
     assert flops > 0
+
+
+# --------------------------------------------------------------------------- (7) rx_top and its modules
+
+def test_synth_top(capsys):
+    """rx_top (sequencer, calibration, adaptation, registers, data path) synthesises with no latch."""
+    r = subprocess.run(["make", "-C", str(RTL), "synth-top", f"BUILD={BUILD}"], capture_output=True, text=True)
+    assert r.returncode == 0, f"synthesis of rx_top failed:\n{r.stdout}\n{r.stderr}"
+    log = (BUILD / "synth_top.log").read_text()
+    assert "Build succeeded: 0 errors, 0 warnings" in log, "read_slang reported warnings (synth_top.log)"
+    stat = (BUILD / "synth_top_stat.txt").read_text()
+    cells = re.findall(r"^\s+(\d+)\s+cells\s*$", stat, re.M)
+    assert cells, "no cell count in the yosys statistics"
+    assert not re.search(r"LATCH|\$_SR_|\$dlatch", stat)
+    flops = sum(int(n) for n, kind in re.findall(r"^\s+(\d+)\s+\$_(S?DFF\w*)_?\s*$", stat, re.M))
+    with capsys.disabled():
+        print(f"\nrx_top, yosys synth (generic cells): {cells[-1]} cells, {flops} flip-flops")
+    assert flops > 100
+
+
+OFFSET_CAL_TB = """`timescale 1ns/1ps
+module tb;
+  logic clk = 0, rst_n = 0, start = 0;
+  logic [2:0] dec;
+  logic [17:0] trim;
+  logic busy, done;
+  logic [2:0] full_scale;
+  real off [3], t;
+  rx_offset_cal #(.N(3)) dut (.clk_w(clk), .rst_n(rst_n), .start(start), .votes(8'd%d),
+    .sample(1'b1), .dec(dec), .trim(trim), .busy(busy), .done(done), .full_scale(full_scale));
+  always #3.2 clk = ~clk;
+  always @(negedge clk)
+    for (int i = 0; i < 3; i++) begin
+      t = (trim[6*i+5] ? -1.0 : 1.0) * trim[6*i +: 5] * 2.3;
+      dec[i] = (t - off[i]) > 0;
+    end
+  initial begin
+    off[0] = %f; off[1] = %f; off[2] = %f;
+    #20 rst_n = 1;
+    @(negedge clk) start = 1;
+    @(negedge clk) start = 0;
+    wait (done);
+    #1;
+    for (int i = 0; i < 3; i++)
+      $display("trim %%0d %%0d %%0d", trim[6*i+5], trim[6*i +: 5], full_scale[i]);
+    $finish;
+  end
+endmodule
+"""
+
+
+@pytest.mark.parametrize("votes", [1, 5])
+def test_offset_cal_known_answer(tmp_path, votes):
+    """rx_offset_cal against ideal slicers (2.3 mV a step): each trim is the offset's magnitude in
+    steps, rounded down, with its sign; an offset beyond 31 steps ends at full scale."""
+    offsets = (10.0, -40.0, 90.0)          # mV
+    tb = tmp_path / "tb.sv"
+    tb.write_text(OFFSET_CAL_TB % (votes, *offsets))
+    sim = tmp_path / "sim"
+    r = subprocess.run(["iverilog", "-g2012", "-o", str(sim), str(tb), str(RTL / "rx_offset_cal.sv")],
+                       capture_output=True, text=True)
+    assert r.returncode == 0, r.stderr
+    r = subprocess.run(["vvp", "-n", str(sim)], capture_output=True, text=True)
+    got = [tuple(int(x) for x in ln.split()[1:]) for ln in r.stdout.splitlines() if ln.startswith("trim")]
+    assert got == [(0, 4, 0), (1, 17, 0), (0, 31, 1)], r.stdout
+
+
+def test_lane_model_known_answer():
+    """The lane model on a one-cursor pulse, identity AFE, ideal DACs, no noise: the thermometer
+    code of every symbol is its level; a trim equal to a slicer's offset cancels it."""
+    sys.path.insert(0, str(ROOT))
+    from model import lane_model
+    ui, dt = 8e-10, 1e-11
+    pulse = [0.0] * 400
+    for i in range(70, 91):
+        pulse[i] = 0.24                    # flat top 0.7..0.9 ns
+    params = dict(ui_s=ui, pulse=dict(dt_s=dt, v=pulse), t_sample_s=8e-10,
+                  dac_v=dict(hi=[c * 8e-3 for c in range(32)], lo=[c * 8e-3 for c in range(32)],
+                             mid=[(c - 15.5) * 4e-3 for c in range(32)],
+                             roam=[(c - 31.5) * 10e-3 for c in range(64)]),
+                  trim_step_v=2e-3, offset_v=[0.0] * 13, noise_v=0.0)
+    offset = [0.0] * 13
+    offset[4] = 0.012                      # mid slicer of phase 0, +12 mV
+    lane = lane_model.Lane(params, offset_add_v=offset)
+    codes = dict(phase=0, hi=20, lo=20, mid=16, roam=0, zero=0, trims=[0] * 13)
+    levels = [0, 1, 2, 3, 2, 1, 3, 0]
+    masks = lane.word(levels, codes, [0, 0, 0, 0])
+    therm = [m & 7 for m in masks]
+    # L2 on phase 0 (slot 4) sees mid at +2 mV plus 12 mV of offset: still above (80 mV)
+    assert therm == [prbs.THERM_OF_LEVEL[lv] for lv in levels]
+    # roaming slicer (code 0, -315 mV): above on every phase-0 symbol
+    assert masks[0] & 8 and masks[4] & 8
+    # a symbol just above the mid threshold: the offset flips it, the trim (+6 steps) restores it
+    params["pulse"]["v"] = [v * 0.05 for v in pulse]      # L3 = 12 mV, L2 = 4 mV
+    lane = lane_model.Lane(params, offset_add_v=offset)
+    m = lane.word([2] * 8, codes, [2] * 4)
+    assert not (m[0] >> 1) & 1
+    lane = lane_model.Lane(params, offset_add_v=offset)
+    trims = [0] * 13
+    trims[4] = 6                           # +12 mV
+    m = lane.word([2] * 8, dict(codes, trims=trims), [2] * 4)
+    assert (m[0] >> 1) & 1
+
+
+def test_train_brings_up_the_stand_in(tmp_path):
+    """bench/train.py on the stand-in lane model: RUN with cause 0, codes and trims in range."""
+    sys.path.insert(0, str(ROOT))
+    from bench import train
+    r = train.train(ROOT / "tests" / "cases" / "lane_model_tt.json", 16, tmp_path / "train")
+    assert r["state"] == "RUN" and r["cause"] == 0, r
+    assert len(r["trims"]) == 13 and all(0 <= t <= 63 for t in r["trims"])
+    assert set(r["codes"]) == {"hi", "lo", "mid", "roam"}
+    assert 0 < r["word_clocks"] < 20000
+    assert Path(r["trace"]).is_file()
+
+
+def test_train_raises_when_the_simulation_fails(tmp_path):
+    """A lane model file that cannot be read stops the simulation: train() raises, never returns."""
+    sys.path.insert(0, str(ROOT))
+    from bench import train
+    bad = tmp_path / "bad.json"
+    bad.write_text('{"generator": "test: pulse missing", "ui_s": 8e-10}\n')
+    with pytest.raises(RuntimeError):
+        train.train(bad, 16, tmp_path / "train")

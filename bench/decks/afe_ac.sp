@@ -1,24 +1,17 @@
 afe_ac -- AFE small-signal gain from the pads to the slicer inputs
-* The pads are driven differentially from 100 ohm (2 x 50 ohm, far-end common
-* mode 0.95 V) with 200 fF of pad and ESD a side; the outputs carry the 13
-* slicer inputs (15 fF a side each, until the slicer cell reports its own).
-* tbias is the bench stand-in afe_bias_standin.sp (ideal currents, tails'
-* law as a parameter) until cells/tbias.sp exists; afe_tbias.sp runs the real one.
-* Figures: afe_gdc_db, afe_g312_db, afe_g625_db (|v(out)/v(pad)|, dB),
-* afe_peak_db (max over frequency minus DC), afe_fpk_mhz, afe_bw_ghz (-3 dB
-* below DC, upper), and the stage-by-stage DC gains.
+* Pads from 2 x 50 ohm at far-end CM 0.95 V with 200 fF a side; output load 248 fF a side
+* (bank bus and 13 slicer inputs evaluating).
 .include cells/term.sp
 .include cells/ctle.sp
 .include cells/gain.sp
 .include lane/afe.sp
 
-.include bench/decks/afe_bias_standin.sp
+.include cells/tbias.sp
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-* iref/icm land on the DACs' diodes: stand-in 0.5 V sinks
+* iref into a 0.5 V sink (the DACs' bias diode)
 Vref iref 0 0.5
-Vicm icm 0 0.5
 * source: far-end CM 0.95 V, +-0.5 V AC differential behind 2 x 50 ohm
 Vsp sp 0 dc 0.95 ac 0.5
 Vsn sn 0 dc 0.95 ac -0.5
@@ -26,10 +19,10 @@ Rsp sp padp 50
 Rsn sn padn 50
 Cpp padp 0 200f
 Cpn padn 0 200f
-Xafe padp padn outp outn iref icm en vdd 0 afe
-* 13 slicer inputs a side at 15 fF
-Csp outp 0 195f
-Csn outn 0 195f
+Xafe padp padn outp outn iref vcmo en vdd 0 afe
+* bank bus and 13 slicer inputs a side
+Csp outp 0 248f
+Csn outn 0 248f
 
 .control
 set noaskquit

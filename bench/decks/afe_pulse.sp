@@ -1,43 +1,35 @@
 afe_pulse -- AFE single-UI pulse response through the channel: main cursor
-* A 1 UI (800 ps, 80 ps edges) differential pulse of 100 mV zero-to-peak on a
-* matched load (200 mV open circuit behind 2 x 50 ohm, far-end CM 0.95 V)
-* through channel/channel.sp (which holds the 200 fF pads at both ends) into
-* the AFE loaded by the 13 slicer inputs (15 fF a side each).  100 mV keeps
-* the chain small-signal; a constant 100 mV gives the sum of all cursors.
-* Figures: pulse_main (peak / sum of cursors, sampled at UI spacing from the
-* peak), pulse_pre1 and pulse_post1..3 (the same ratio for the neighbours),
-* pulse_peak_mv, pulse_sum_mv (DC output for a 100 mV input), pulse_tpk_ns,
-* pulse_isi (sum of |cursor| / sum of cursors over -2..+20 UI, main excluded).
-* tbias: the bench stand-in afe_bias_standin.sp.
+* 1 UI pulse of 100 mV on a matched load through channel/channel.sp into the AFE (248 fF a
+* side); a second chain with a constant 100 mV gives the sum of the cursors.  L3 at the
+* slicer is the source's 400 mV L3 times the main cursor: l3_est_mv = 4 x pulse_peak_mv.
 .include cells/term.sp
 .include cells/ctle.sp
 .include cells/gain.sp
 .include lane/afe.sp
 .include channel/channel.sp
-.include bench/decks/afe_bias_standin.sp
+.include cells/tbias.sp
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vref iref 0 0.5
-Vicm icm 0 0.5
 * 1 UI pulse starting at 1 ns
 Vsp sp 0 pwl(0 0.95 1n 0.95 1.08n 1.05 1.8n 1.05 1.88n 0.95)
 Vsn sn 0 pwl(0 0.95 1n 0.95 1.08n 0.85 1.8n 0.85 1.88n 0.95)
 Rsp sp ap 50
 Rsn sn an 50
 Xch ap an padp padn channel
-Xafe padp padn outp outn iref icm en vdd 0 afe
-Csp outp 0 195f
-Csn outn 0 195f
+Xafe padp padn outp outn iref vcmo en vdd 0 afe
+Csp outp 0 248f
+Csn outn 0 248f
 * the same chain with a constant 100 mV input: the sum of all cursors
 Vsp2 sp2 0 1.05
 Vsn2 sn2 0 0.85
 Rsp2 sp2 ap2 50
 Rsn2 sn2 an2 50
 Xch2 ap2 an2 padp2 padn2 channel
-Xafe2 padp2 padn2 outp2 outn2 iref icm en vdd 0 afe
-Csp2 outp2 0 195f
-Csn2 outn2 0 195f
+Xafe2 padp2 padn2 outp2 outn2 iref vcmo en vdd 0 afe
+Csp2 outp2 0 248f
+Csn2 outn2 0 248f
 
 .control
 set noaskquit
@@ -77,6 +69,8 @@ print pulse_isi
 wrdata afe_pulse.txt y
 print pulse_sum_mv
 print pulse_peak_mv
+let l3_est_mv = 4*pulse_peak_mv
+print l3_est_mv
 print pulse_tpk_ns
 print pulse_main
 print pulse_pre1

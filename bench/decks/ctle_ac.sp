@@ -1,27 +1,19 @@
 ctle_ac -- CTLE small-signal transfer on its real load
-* The CTLE is the one inside lane/afe.sp, so its load is gain1 (loaded in turn
-* by gain2 and the 13 slicer inputs, 15 fF a side each) plus the wire between
-* them.  Its inputs are driven by ideal sources at the input CM 0.95 V (the
-* termination is in parallel and does not matter to an ideal drive).
-* tbias: the bench stand-in afe_bias_standin.sp.
-* Figures: ctle_gdc_db (DC), ctle_g312_db, ctle_g625_db, ctle_gpk_db (max),
-* ctle_peak_db (max - DC), ctle_fpk_mhz (frequency of the max),
-* ctle_boost625_db (625 MHz - DC).
+* Inputs from ideal sources at 0.95 V; the CTLE's load is gain1, gain2 and 248 fF a side.
 .include cells/term.sp
 .include cells/ctle.sp
 .include cells/gain.sp
 .include lane/afe.sp
-.include bench/decks/afe_bias_standin.sp
+.include cells/tbias.sp
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vref iref 0 0.5
-Vicm icm 0 0.5
 Vsp padp 0 dc 0.95 ac 0.5
 Vsn padn 0 dc 0.95 ac -0.5
-Xafe padp padn outp outn iref icm en vdd 0 afe
-Csp outp 0 195f
-Csn outn 0 195f
+Xafe padp padn outp outn iref vcmo en vdd 0 afe
+Csp outp 0 248f
+Csn outn 0 248f
 
 .control
 set noaskquit

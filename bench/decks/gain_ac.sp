@@ -1,28 +1,20 @@
 gain_ac -- gain stages: DC gain and -3 dB bandwidth on their real loads
-* gain1 (itail 2.0 mA) and gain2 (2.5 mA) inside lane/afe.sp: gain1 drives
-* gain2's gates plus 100 um of wire, gain2 drives the bank wire plus the 13
-* slicer inputs (15 fF a side each until the slicer cell reports).  Each
-* stage's transfer is v(out)/v(in) of that stage, so its real source (the
-* stage before) and its real load are in place; input CMs are the real ones.
-* The pads are driven by ideal sources at 0.95 V.  tbias: the bench stand-in
-* afe_bias_standin.sp.
-* Figures: g1_gdc_db, g1_g625_db, g1_bw_ghz, g2_gdc_db, g2_g625_db,
-* g2_bw_ghz (-3 dB below the stage's DC gain).
+* Each stage from its own input to its output inside lane/afe.sp, so source and load are
+* the real ones; pads from ideal sources at 0.95 V, output load 248 fF a side.
 .include cells/term.sp
 .include cells/ctle.sp
 .include cells/gain.sp
 .include lane/afe.sp
-.include bench/decks/afe_bias_standin.sp
+.include cells/tbias.sp
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vref iref 0 0.5
-Vicm icm 0 0.5
 Vsp padp 0 dc 0.95 ac 0.5
 Vsn padn 0 dc 0.95 ac -0.5
-Xafe padp padn outp outn iref icm en vdd 0 afe
-Csp outp 0 195f
-Csn outn 0 195f
+Xafe padp padn outp outn iref vcmo en vdd 0 afe
+Csp outp 0 248f
+Csn outn 0 248f
 
 .control
 set noaskquit

@@ -8,6 +8,8 @@ slicer hysteresis: threshold after a previous decision of 0 and after a previous
 * latch nodes) acts on the second.  Ten steps over +-10 mV give 0.02 mV.
 * Figures (mV): th_prev0, th_prev1, hysteresis_mv = th_prev1 - th_prev0.
 .include cells/slicer.sp
+* reltol 1e-4, trtol 1: with the defaults a threshold moved 0.8 mV with the time step
+.options reltol=1e-4 trtol=1
 .param vcm=0.95
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0.1n 60p 60p 1.54n 3.2n)

@@ -11,6 +11,8 @@ slicer trim step and range: input threshold by bisection at trim codes 0, +1, -1
 * trim_range_pos_mv = th(0) - th(+31), trim_range_neg_mv = th(-31) - th(0),
 * and the same with suffix _ref at 187 mV; ref_gain = (th_ref(0) - th(0))/187.
 .include cells/slicer.sp
+* reltol 1e-4, trtol 1: with the defaults a threshold moved 0.8 mV with the time step
+.options reltol=1e-4 trtol=1
 .param vcm=0.95 rcm=0.95 vref=0.187
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0.1n 60p 60p 1.54n 3.2n)

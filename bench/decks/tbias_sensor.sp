@@ -14,12 +14,11 @@ tbias_sensor: the sensor and current-control signals (the source's Figs. 4.20 an
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-X1 en vdd 0 ictle ig1 ig2 iref icm vcm tbias
+X1 en vdd 0 ictle ig1 ig2 iref vcm vcmo tbias
 XLctle ictle ictle 0 0 sg13_lv_nmos w=2u l=0.5u
 XLg1 ig1 ig1 0 0 sg13_lv_nmos w=2u l=0.5u
 XLg2 ig2 ig2 0 0 sg13_lv_nmos w=2u l=0.5u
 XLref iref iref 0 0 sg13_lv_nmos w=2u l=0.5u m=4
-XLcm icm icm 0 0 sg13_lv_nmos w=2u l=0.5u m=4
 
 .control
 option temp=-40

@@ -7,7 +7,7 @@ tbias_start: start-up from en, time to 1% settling of every output
 
 Vdd vdd 0 {vdd}
 Ven en 0 pwl(0 0 100n 0 100.1n {vdd})
-X1 en vdd 0 ictle_s ig1_s ig2_s iref_s icm_s vcm tbias
+X1 en vdd 0 ictle_s ig1_s ig2_s iref_s vcm vcmo tbias
 
 Vactle ictle_s ictle 0
 XLctle ictle ictle 0 0 sg13_lv_nmos w=2u l=0.5u
@@ -17,14 +17,12 @@ Vag2 ig2_s ig2 0
 XLg2 ig2 ig2 0 0 sg13_lv_nmos w=2u l=0.5u
 Varef iref_s iref 0
 XLref iref iref 0 0 sg13_lv_nmos w=2u l=0.5u m=4
-Vacm icm_s icm 0
-XLcm icm icm 0 0 sg13_lv_nmos w=2u l=0.5u m=4
 
 .control
 tran 0.5n 3u 0 2n
 let ic = i(Vactle)
 let ir = i(Varef)
-let im = i(Vacm)
+let im = v(vcmo)
 let vc = v(vcm)
 let idd = -i(Vdd)
 meas tran ic_end find ic at=2.99u
@@ -38,18 +36,18 @@ let e_im = abs(im / im_end - 1)
 let e_vc = abs(vc / vc_end - 1)
 meas tran tc_ictle when e_ic=0.01 cross=last
 meas tran tc_iref when e_ir=0.01 cross=last
-meas tran tc_icm when e_im=0.01 cross=last
+meas tran tc_vcmo when e_im=0.01 cross=last
 meas tran tc_vcm when e_vc=0.01 cross=last
 let t_ictle = tc_ictle - 100n
 let t_iref = tc_iref - 100n
-let t_icm = tc_icm - 100n
+let t_vcmo = tc_vcmo - 100n
 let t_vcm = tc_vcm - 100n
 let t_all = t_ictle
 if t_iref > t_all
   let t_all = t_iref
 end
-if t_icm > t_all
-  let t_all = t_icm
+if t_vcmo > t_all
+  let t_all = t_vcmo
 end
 if t_vcm > t_all
   let t_all = t_vcm
@@ -57,13 +55,13 @@ end
 meas tran vcm_peak max vc from=100n to=3u
 echo ictle_end = $&ic_end
 echo iref_end = $&ir_end
-echo icm_end = $&im_end
+echo vcmo_end = $&im_end
 echo vcm_end = $&vc_end
 echo idd_off = $&idd_off
 echo vcm_peak = $&vcm_peak
 echo t_ictle = $&t_ictle
 echo t_iref = $&t_iref
-echo t_icm = $&t_icm
+echo t_vcmo = $&t_vcmo
 echo t_vcm = $&t_vcm
 echo t_all = $&t_all
 wrdata tbias_start.txt ic ir im vc idd

@@ -10,12 +10,11 @@ tbias_step: vcm under load steps (loop stability of the class-AB vcm driver)
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
-X1 en vdd 0 ictle_s ig1_s ig2_s iref_s icm_s vcm tbias
+X1 en vdd 0 ictle_s ig1_s ig2_s iref_s vcm vcmo tbias
 XLctle ictle_s ictle_s 0 0 sg13_lv_nmos w=2u l=0.5u
 XLg1 ig1_s ig1_s 0 0 sg13_lv_nmos w=2u l=0.5u
 XLg2 ig2_s ig2_s 0 0 sg13_lv_nmos w=2u l=0.5u
 XLref iref_s iref_s 0 0 sg13_lv_nmos w=2u l=0.5u m=4
-XLcm icm_s icm_s 0 0 sg13_lv_nmos w=2u l=0.5u m=4
 Iload vcm 0 pwl(0 0 1u 0 1.001u 0.6m 3u 0.6m 3.001u -0.6m 5u -0.6m 5.001u 0)
 Cext vcm 0 1f
 

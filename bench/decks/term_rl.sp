@@ -1,23 +1,15 @@
 term_rl -- termination: differential resistance and return loss to 1.25 GHz
-* Circuit A: term alone with the 200 fF of pad and ESD a side (the budget's
-* case).  Circuit B: the whole AFE input (term, pad, wire, CTLE gates biased
-* by the bench stand-in afe_bias_standin.sp).  Each is driven by a 100 ohm
-* differential port (2 x 50 ohm, +-0.5 V AC); Zd = v(diff)/i(diff),
-* Sdd11 = (Zd - 100)/(Zd + 100), return loss = -20 log10 |Sdd11|.
-* Figures: term_rdiff_ohm (DC differential resistance), term_rl_min_db
-* (least return loss over 10 MHz..1.25 GHz, circuit A), term_rl_1g25_db,
-* afe_rl_min_db and afe_rl_1g25_db (circuit B), afe_cin_ff (differential
-* input capacitance of the CTLE and wire beyond the pad, at 625 MHz, per side).
+* A: term alone with 200 fF a side.  B: the whole AFE input (term, pad, wire, CTLE gates).
+* 100 ohm differential port; return loss = -20 log10 |(Zd - 100)/(Zd + 100)|.
 .include cells/term.sp
 .include cells/ctle.sp
 .include cells/gain.sp
 .include lane/afe.sp
-.include bench/decks/afe_bias_standin.sp
+.include cells/tbias.sp
 
 Vdd vdd 0 {vdd}
 Ven en 0 {vdd}
 Vref iref 0 0.5
-Vicm icm 0 0.5
 * A: term + pads, centre tap held at 0.95 V by an ideal source
 Vta sa 0 dc 0 ac 0.5
 Vtb sb 0 dc 0 ac -0.5
@@ -34,17 +26,17 @@ Rba bsa padp 50
 Rbb bsb padn 50
 Cba padp 0 200f
 Cbb padn 0 200f
-Xafe padp padn outp outn iref icm en vdd 0 afe
-Csp outp 0 195f
-Csn outn 0 195f
+Xafe padp padn outp outn iref vcmo en vdd 0 afe
+Csp outp 0 248f
+Csn outn 0 248f
 * the same AFE input without the pad capacitance: the CTLE's own load
 Vca csa 0 dc 0.95 ac 0.5
 Vcb csb 0 dc 0.95 ac -0.5
 Rca csa cpp 50
 Rcb csb cpn 50
-Xafe2 cpp cpn outp2 outn2 iref icm en vdd 0 afe
-Csp2 outp2 0 195f
-Csn2 outn2 0 195f
+Xafe2 cpp cpn outp2 outn2 iref vcmo en vdd 0 afe
+Csp2 outp2 0 248f
+Csn2 outn2 0 248f
 
 .control
 set noaskquit

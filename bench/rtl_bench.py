@@ -1,0 +1,174 @@
+"""The RTL bench: rx_top against the lane model, one closed-loop scenario a simulation.
+
+Scenarios are the cocotb tests of tests/rtl/lane_loop.py (Icarus); each runs
+to its end in its own folder and records its checks. Prints one line a
+scenario, then the figures `failures` (failed checks, plus one for each
+scenario that did not end), `scenarios` (those that ran to their end) and
+`cpu_s`. The training trace plot goes to the run folder, and with --plots
+also to doc/plots/training_trace.png.
+
+    python3 bench/rtl_bench.py [--params FILE] [--only NAME ...] [--plots] [--jobs N]
+"""
+import argparse
+import csv
+import json
+import os
+import sys
+from concurrent.futures import ProcessPoolExecutor
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from bench import train as training  # noqa: E402
+from model import lane_model  # noqa: E402
+
+PARAMS = ROOT / "tests" / "cases" / "lane_model_tt.json"
+BLOCKS_RUNS = ROOT / "build" / "signoff"
+SCENARIOS = ("bringup", "cal_range", "data_in_cal", "live_in_every_cal", "parked_l2",
+             "parked_l2_window",
+             "level_range", "level_edge", "threshold_clamp", "adapt_timeout", "common_offset", "phase_write", "slip_write",
+             "injected_errors", "restart_in_run", "registers", "reset_known", "bias_timeout")
+
+
+def run_one(args):
+    """One scenario, built and run in its own folder."""
+    name, out, settings = args
+    t0 = training.cpu_s()
+    try:
+        runner = training.build(Path(out) / "build")
+        res = training.run_case(runner, Path(out) / "build", name, out, settings)
+    except Exception as e:          # a scenario that did not end is recorded, never dropped
+        res = dict(scenario=name, completed=False, checks=[], error=str(e))
+    res["cpu_s"] = training.cpu_s() - t0
+    return res
+
+
+def best_phase(params):
+    """PHASE at the widest PRBS7Q pattern eye of the model (DR-4); (phase, eye in V)."""
+    lane = lane_model.Lane(params)
+    eyes = [(lane.pattern_eye(p), p) for p in range(32)]
+    eye, phase = max(eyes)
+    return phase, eye
+
+
+def make_case():
+    """tests/cases/lane_model_tt.json from the newest tt `blocks` run's lane model (make rtl-case)."""
+    runs = sorted(BLOCKS_RUNS.glob("**/blocks/tt/**/lane_model_tt.json"), key=lambda p: p.stat().st_mtime)
+    if not runs:
+        raise SystemExit(f"make-case: no lane_model_tt.json of a tt blocks run under {BLOCKS_RUNS}")
+    src = runs[-1]
+    params = json.loads(src.read_text())
+    stand_in = json.loads(PARAMS.read_text()) if PARAMS.exists() else {}
+    note = ""
+    if not any(params["offset_v"]) and stand_in.get("offset_v"):
+        # the blocks run simulates no mismatch: keep fixed slicer offsets for the trim search
+        params["offset_v"] = stand_in["offset_v"]
+        note = "; offset_v: the fixed offsets of the earlier stand-in (blocks simulates no mismatch)"
+    origin = params.get("generator", "")
+    params["generator"] = f"make rtl-case: the lane model of a tt `blocks` run ({origin})" + note
+    keys = list(params)
+    lines = ["{"] + [f" {json.dumps(k)}: {json.dumps(params[k])}" + ("," if i < len(keys) - 1 else "")
+                     for i, k in enumerate(keys)] + ["}"]
+    PARAMS.write_text("\n".join(lines) + "\n")
+    print(f"wrote {PARAMS} from {src}")
+
+
+def plot_trace(trace_csv, params, png):
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    rows = list(csv.DictReader(open(trace_csv)))
+    dac = {k: params["dac_v"][k] for k in ("hi", "lo", "mid", "roam")}
+    zero = params.get("zero_v", {})
+    w = [int(r["word"]) for r in rows]
+
+    def mv(r, k, bit, sign=1):
+        # a DAC in zero gives its zero output
+        v = zero.get(k, 0.0) if int(r["zero"]) >> bit & 1 else dac[k][int(r[k])]
+        return sign * v * 1e3
+    fig, ax = plt.subplots(figsize=(6.4, 3.4), dpi=100)
+    ax.plot(w, [mv(r, "roam", 3) for r in rows], lw=0.6, color="0.5", label="roaming slicer")
+    ax.plot(w, [mv(r, "hi", 0) for r in rows], lw=1.2, label="T_hi")
+    ax.plot(w, [mv(r, "mid", 2) for r in rows], lw=1.2, label="T_mid")
+    ax.plot(w, [mv(r, "lo", 1, -1) for r in rows], lw=1.2, label="-T_lo")
+    names = ("RESET", "BIAS", "IDLE", "CAL", "CHECK", "ADAPT", "RUN", "FAULT")
+    last = None
+    labels = 0
+    for r in rows:
+        s = int(r["state"])
+        if s != last:
+            ax.axvline(int(r["word"]), color="0.85", lw=0.8, zorder=0)
+            if s in (2, 3, 5, 6):
+                # staggered: the first states are close together
+                ax.text(int(r["word"]) + 40, 315 - 45 * (labels % 3), names[s], fontsize=7, va="top")
+                labels += 1
+            last = s
+    ax.set_xlabel("word clocks (6.4 ns)")
+    ax.set_ylabel("threshold at the slicer (mV)")
+    ax.set_ylim(-330, 330)
+    ax.legend(fontsize=7, loc="lower right")
+    source = "stand-in" if params.get("generator", "").startswith("hand-made") else params.get("corner", "")
+    ax.set_title(f"Training on the lane model ({source}), bring-up scenario of the rtl bench", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(png)
+    plt.close(fig)
+
+
+def main():
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--params", default=str(PARAMS))
+    ap.add_argument("--only", nargs="*")
+    ap.add_argument("--plots", action="store_true", help="also write doc/plots/training_trace.png")
+    ap.add_argument("--jobs", type=int, default=2)
+    ap.add_argument("--work", default=None)
+    ap.add_argument("--make-case", action="store_true", help="write the case file from a tt blocks run")
+    a = ap.parse_args()
+    if a.make_case:
+        make_case()
+        return 0
+    t_start = training.cpu_s()
+    work = Path(a.work or os.environ.get("SIGNOFF_DIR") or
+                ROOT / "build" / "logic" / f"rtl_bench_{os.getpid()}").resolve()
+    work.mkdir(parents=True, exist_ok=True)
+    params = lane_model.load(a.params)
+    print(f"lane model: {a.params} ({params.get('generator', 'no generator field')})", flush=True)
+    phase, eye = best_phase(params)
+    print(f"PHASE {phase} from the model's pattern eye ({eye * 1e3:.1f} mV)", flush=True)
+    settings = dict(params=str(Path(a.params).resolve()), phase=phase, votes=16, seed=1)
+    names = a.only or list(SCENARIOS)
+    jobs = [(n, work / n, settings) for n in names]
+    with ProcessPoolExecutor(max_workers=a.jobs) as pool:
+        results = list(pool.map(run_one, jobs))
+    failures = 0
+    scenarios = 0
+    for r in results:
+        bad = [c for c in r["checks"] if not c["ok"]]
+        if r.get("completed"):
+            scenarios += 1
+            failures += len(bad)
+            verdict = "pass" if not bad else f"FAIL ({len(bad)} of {len(r['checks'])} checks)"
+        else:
+            failures += 1
+            verdict = f"FAIL (did not end: {r.get('error')})"
+        print(f"scenario {r['scenario']}: {verdict}, {len(r['checks'])} checks, "
+              f"{r['cpu_s']:.1f} CPU s", flush=True)
+        for c in bad:
+            print(f"  failed: {c['name']}: {c['detail']}", flush=True)
+    (work / "results.json").write_text(json.dumps(results, indent=1) + "\n")
+    bring = next((r for r in results if r["scenario"] == "bringup" and r.get("completed")), None)
+    if bring is None:
+        # a bring-up that did not end is already counted above
+        print("note: no training trace plot: the bring-up scenario did not run to its end", flush=True)
+    else:
+        plot_trace(bring["trace"], params, work / "training_trace.png")
+        if a.plots:
+            plot_trace(bring["trace"], params, ROOT / "doc" / "plots" / "training_trace.png")
+        print(f"bringup_word_clocks = {bring['figures']['word_clocks']}")
+    print(f"failures = {failures}")
+    print(f"scenarios = {scenarios}")
+    print(f"cpu_s = {training.cpu_s() - t_start:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

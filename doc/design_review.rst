@@ -1,0 +1,289 @@
+Design review table
+===================
+
+Every finding of the three reviews of the plan and of the first lane, with
+its failing case, its severity, the fix or the reason for none, the test or
+run that covers it, and its result now. Severity: *high* breaks a row of the
+specification or the training, *medium* breaks a budget or hides a failure,
+*low* costs time or clarity. "CI run" is the sign-off run of ``.ci/run`` named
+in the README's results section; a "sim run" is
+``signoff sim signoff/lilpamrx.toml BENCH --corner C`` of this issue's
+session. A result that names no run is not claimed.
+
+Review of the plan (before any circuit)
+---------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 22 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - DR-1
+     - CTLE -6 dB and gains +3 dB put L3 at 330..390 mV, beyond the roaming DAC
+     - high
+     - AFE DC gain -4 dB; L3 200..280 mV at the slicer
+     - ``blocks`` prints ``l3_mv``, ``isi_mv`` and the midpoints and stops when L3 + ISI > 300 mV or a midpoint leaves its DAC; ``tests/test_lane_script.py`` (l3_overflow case)
+     - TBD
+   * - DR-2
+     - shaped tails pull gain2's CM down and compress the outer levels at ss_hot
+     - high
+     - gains by R_L/R_s, vcm 0.95 V from tbias, equal I*R_L, compression budgets
+     - ``afe_temp``: output CM, least saturation and tail margins, compression at every temperature; datasheet CM and VDS table; level_ratio row
+     - TBD
+   * - DR-3
+     - DAC current from the shaped bias moves the thresholds against flat levels
+     - high
+     - DAC steered current from the flat iref; train at 25 C, run at the corner's temperature
+     - ``afe_temp`` row ``dac_drift``; lane rows at ss_hot and ff_cold on 25 C codes; planted fault ``dac_shaped``
+     - TBD
+   * - DR-4
+     - nothing sets PHASE
+     - high
+     - ``blocks`` picks PHASE from the model's pattern eye and writes it through the registers
+     - ``blocks`` prints ``phase``; RTL scenario "PHASE write in RUN"
+     - TBD
+   * - DR-5
+     - a pinned roaming walk is taken as the level
+     - high
+     - pinned walk ends in FAULT LEVEL_RANGE; conversions clamp with a status bit
+     - RTL scenario "L3 beyond the roaming DAC"
+     - TBD
+   * - DR-6
+     - calibration on a live input trims against data
+     - high
+     - IDLE_CHECK before CAL, FAULT NOT_IDLE at its time-out
+     - RTL scenario "data starting during CAL"
+     - TBD
+   * - DR-7
+     - FAULT and mode changes invisible; words during CAL go out as data
+     - high
+     - lane runs only after RUN with cause 0; rx_valid; PHASE and slip writes drop rx_valid and re-seed
+     - RTL scenarios "ADAPT time-out", "PHASE write in RUN", "slip in RUN"; the lane's guard
+     - TBD
+   * - DR-8
+     - ph3 to ph0 retime path of 0.8 ns
+     - high
+     - capture plan phase 0 -> ph2 -> ph0, 1 -> ph0, 2 -> ph0, 3 -> ph1 -> ph0
+     - ``tests/test_rtl.py`` capture-plan netlist check; flow rows (next issues)
+     - TBD
+   * - DR-9
+     - trim range and step cannot both hold with 5 bits
+     - medium
+     - trim[5:0], step 1.8..2.7 mV, range >= +-55 mV
+     - ``slicer_trim`` rows; offset_trimmed row
+     - TBD
+   * - DR-10
+     - the 10 dB variant loses 6 dB
+     - high
+     - ``ctle2`` cell, level plan restated
+     - not built in this issue (pending ``variant-10db``, ``cell-ctle2``)
+     - not built yet
+   * - DR-11
+     - afe_temp never reaches 105 C
+     - medium
+     - explicit temperature list, ends printed
+     - ``afe_temp`` prints ``t_first_c`` and ``t_last_c``
+     - TBD
+   * - DR-12
+     - the model's noise assumption is unchecked
+     - medium
+     - slicer noise <= 0.5 mV; AFE and slicer noise referred to the pad
+     - ``afe_temp`` prints ``noise_pad_uv``; ``blocks`` prints SER at 1 mV and at the measured noise
+     - TBD
+   * - DR-13
+     - CI cost near the limit
+     - low
+     - faults aim at short benches; lane run budget
+     - ``cpu_s`` of every bench; CI wall time in the README
+     - TBD
+
+Review of the first lane (revision 2 of the plan)
+-------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 22 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - DR-14
+     - static level ratio 0.72..0.80 at -40 C; L3 falls 10 % cold
+     - high
+     - linear range raised within the saturation margin; milder law
+     - ``afe_temp`` rows ``level_ratio_cold``, ``level_ratio_hot``; ``make crossed``
+     - TBD
+   * - DR-15
+     - gain stages tied to the CTLE's 0.157 V drop compress 4.8..19 %
+     - high
+     - own linear range, gm*R_s >= 3
+     - ``afe_temp`` compression and margins; level_ratio row
+     - TBD
+   * - DR-16
+     - the bias law is steeper than the gain needs
+     - medium
+     - one milder law for all stages
+     - gain_temp row and its stretch row (``afe_temp``)
+     - TBD
+   * - DR-17
+     - the level ratio measures the pattern's ISI
+     - high
+     - levels by least-squares fit to four level terms plus the ISI cursors
+     - known-answer tests (linear waveform 1.000, known compression); level_ratio row
+     - TBD
+   * - DR-18
+     - the DAC common mode cannot follow the AFE's
+     - medium
+     - each DAC's CM by a loop to vcmo
+     - ``afe_temp`` row ``dac_cm``
+     - TBD
+   * - DR-19
+     - wires counted twice or drawn as kit capacitors
+     - low
+     - one plain C a wire, owned by the level that routes it
+     - ``tests/test_wires.py``
+     - TBD
+   * - DR-20
+     - the model's error is a timing offset (pulses with clocks held low)
+     - high
+     - pulses with the clocks running, kickback removed, >= 30 ns; AFE static nonlinearity in the model
+     - model_match row
+     - TBD
+   * - DR-21
+     - the clocks have no source impedance
+     - low
+     - bench phases through 100 ohm with 50 ps edges
+     - the lane decks; clkbuf deck
+     - TBD
+   * - DR-22
+     - the sampling instant is assumed
+     - medium
+     - the slicer's effective instant measured at each corner, one clock schedule
+     - ``blocks`` prints ``t_sample_ps``
+     - TBD
+   * - DR-23
+     - some tests cannot fail
+     - medium
+     - known-answer tests for every measurement
+     - pytest (``tests/test_measure.py``, ``tests/test_model.py``, ``tests/test_channel.py``)
+     - TBD
+   * - DR-24
+     - shared build folder, 40 ps latency slip, silent paths
+     - medium
+     - own folder a run; errors and clamps fail or print
+     - tests with garbled inputs
+     - TBD
+   * - DR-25
+     - the SER estimate rests on noise the slicer does not meet
+     - medium
+     - SER printed at 1 mV and at the measured noise
+     - ``blocks`` ``ser_log10``, ``ser_measured_log10``
+     - TBD
+   * - DR-26
+     - DAC matching unverified
+     - medium
+     - one shared reference, larger units
+     - ``dac_match`` row ``dac_gain_match`` (30 samples at tt)
+     - TBD
+   * - DR-27
+     - rows shown as met under other conditions
+     - medium
+     - every row states its condition
+     - README and datasheet
+     - TBD
+
+Review of revision 2
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 22 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - DR-28
+     - a common-mode step puts gain1's pair into triode when hot
+     - high
+     - >= 0.05 V saturation margin at both temperature ends, every process, both supplies
+     - ``afe_temp`` row ``saturation_margin``
+     - TBD
+   * - DR-29
+     - offset calibration cycles for ever on a quiet link with an AFE offset
+     - high
+     - judge a live input by the trims' spread about their median; count CAL retries
+     - RTL scenarios "common 35 mV offset" and "data starting during CAL"
+     - TBD
+   * - DR-30
+     - CI cost about 70 minutes
+     - medium
+     - vote-count register, offsets by bisection, per-bench budgets
+     - ``cpu_s`` of every bench; CI wall time
+     - TBD
+   * - DR-31
+     - the row meant to catch ``dac_shaped`` fails on a clean design
+     - medium
+     - the fault's row judges each DAC's own drift at a fixed code
+     - ``afe_temp`` with and without the patch (fault ``dac_shaped``)
+     - TBD
+   * - DR-32
+     - ``ctle_cap_units`` would not reach an extracted netlist
+     - low
+     - the patch changes schematic and layout together once the CTLE is drawn
+     - comes with the CTLE layout (next issue)
+     - not built yet
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 22 22 20
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - 1
+     - a live input during CAL or a source parked on L2 (inside the idle window) trims against data
+     - high
+     - idle check again after CAL; trims' spread about their median below 30 mV, else back to IDLE_CHECK; FAULT NOT_IDLE after the counted retries
+     - RTL scenarios "data starting during CAL", "source parked on L2"
+     - TBD
+   * - 2
+     - a PHASE write moves every clock edge at once; rx_valid low too briefly
+     - high
+     - PHASE steps one code a word; rx_valid held until the last step has left the pipeline; checker re-seeds
+     - RTL scenario "PHASE write in RUN"; flow timing with 25 ps less (next issues)
+     - TBD
+   * - 3
+     - trimming at zero reference hides the outer slicers' offset at +-187 mV, trimmed at 25 C and used hot
+     - medium
+     - ``slicer_cal`` measures at 0 and +-187 mV at the corner's temperature after a 25 C trim
+     - ``slicer_cal`` rows (30 samples a corner)
+     - TBD
+   * - 4
+     - the latency budget left out the alignment slip
+     - medium
+     - latency at the worst of eight slips
+     - ``lane`` ``latency_ns``; ``tests/test_rtl.py``
+     - TBD
+   * - 5
+     - nothing defined the far end's common mode
+     - medium
+     - far-end CM 0.92..0.98 V, DC-coupled; vcm class-AB
+     - rows ``pad_cm_low`` and ``pad_cm_high`` (``blocks``)
+     - TBD

@@ -1,0 +1,192 @@
+"""Pulse-response link model: cursors, pattern eye, statistical eye, SER, bathtub.
+
+p(t) is the slicer-input voltage after one far-end symbol a = +1 (L3)
+launched at t = 0, the lane otherwise at rest. A slicer sampling at t_s sees
+
+    v_n = f( sum_k a_(n-k) c_k ),      c_k = p(t_s + k*UI),
+
+a_n in {-1, -1/3, +1/3, +1}, c_0 the main cursor, f the AFE's static
+nonlinearity (identity when None).
+
+Pattern eye: v_n over one period of the actual pattern; eye j lies between
+levels j and j+1:
+
+    height_j = min{v_n : a_n = j+1} - max{v_n : a_n = j}.
+
+Statistical eye: symbols independent and equally likely, so the ISI
+sum_(k != 0) a_k c_k has the PDF of the convolution of four-point PDFs. With
+Gaussian noise sigma_v at the slicer and random jitter sigma_t on t_s:
+
+    SER = E_t E_j E_isi [ Q((v - T_below)/sigma_v) + Q((T_above - v)/sigma_v) ].
+"""
+import math
+
+import numpy as np
+from scipy.special import erfc
+
+LEVELS = np.array([-1.0, -1.0 / 3.0, 1.0 / 3.0, 1.0])
+
+
+def qfunc(x):
+    """Gaussian tail probability Q(x)."""
+    return 0.5 * erfc(np.asarray(x, dtype=float) / math.sqrt(2.0))
+
+
+def cursors(t, p, ui, t_s, n_pre=2, n_post=None):
+    """c_k = p(t_s + k*UI) for k = -n_pre .. n_post (default: to the pulse's end)."""
+    if n_post is None:
+        n_post = int(math.floor((t[-1] - t_s) / ui))
+    ks = np.arange(-n_pre, n_post + 1)
+    return ks, np.interp(t_s + ks * ui, t, p, left=0.0, right=0.0)
+
+
+def main_cursor_instant(t, p, ui, t_phase):
+    """The instant t_phase + m*UI at which the pulse is largest: the main cursor."""
+    m = np.arange(int(math.ceil((t[0] - t_phase) / ui)), int(math.floor((t[-1] - t_phase) / ui)) + 1)
+    v = np.interp(t_phase + m * ui, t, p)
+    return float(t_phase + m[int(np.argmax(v))] * ui)
+
+
+def pattern_levels(ks, c, pattern, f=None):
+    """v_n of a periodic pattern (levels 0..3), by circular convolution."""
+    a = LEVELS[np.asarray(pattern)]
+    v = np.zeros(len(a))
+    for k, ck in zip(ks, c):
+        v += ck * np.roll(a, k)
+    return f(v) if f is not None else v
+
+
+def eye_heights(v, symbols):
+    """Heights of the three eyes of samples v with symbols 0..3."""
+    s = np.asarray(symbols)
+    return [float(v[s == j + 1].min() - v[s == j].max()) for j in range(3)]
+
+
+def eye_margins(v, symbols, thresholds):
+    """Twice the least distance of each eye's levels from its threshold: the
+    eye height that a slicer at that threshold sees (negative when it errs)."""
+    s = np.asarray(symbols)
+    return [float(2 * min(v[s == j + 1].min() - th, th - v[s == j].max()))
+            for j, th in enumerate(thresholds)]
+
+
+def pattern_eye(ks, c, pattern, f=None):
+    """Heights of the three eyes, the four level means and v_n of the pattern eye."""
+    idx = np.asarray(pattern)
+    v = pattern_levels(ks, c, idx, f)
+    return eye_heights(v, idx), [float(v[idx == j].mean()) for j in range(4)], v
+
+
+def isi_pdf(c_isi, step):
+    """PDF of sum_k a_k c_k (a_k independent, uniform on LEVELS) on a grid of `step`."""
+    offsets = [np.round(ck * LEVELS / step).astype(np.int64) for ck in c_isi]
+    span = int(sum(np.abs(o).max() for o in offsets)) if offsets else 0
+    size = 2 * span + 1
+    pdf = np.zeros(size)
+    pdf[span] = 1.0
+    for o in offsets:
+        new = np.zeros(size)
+        for d in o:
+            d = int(d)
+            if d >= 0:
+                new[d:] += 0.25 * pdf[:size - d]
+            else:
+                new[:d] += 0.25 * pdf[-d:]
+        pdf = new
+    return (np.arange(-span, span + 1) * step), pdf
+
+
+def ser_at(c0, c_isi, thresholds, sigma_v, f=None, step=1e-5):
+    """SER at one sampling instant: main cursor c0, ISI cursors c_isi.
+    thresholds: (T_lo, T_mid, T_hi), ascending, at the slicer input."""
+    th = list(thresholds)
+    below = [-np.inf] + th
+    above = th + [np.inf]
+    vals, probs = isi_pdf(c_isi, step)
+    total = 0.0
+    for j, a in enumerate(LEVELS):
+        v = a * c0 + vals
+        if f is not None:
+            v = f(v)
+        err = np.zeros_like(v)
+        if np.isfinite(below[j]):
+            err += qfunc((v - below[j]) / sigma_v)
+        if np.isfinite(above[j]):
+            err += qfunc((above[j] - v) / sigma_v)
+        total += 0.25 * float(np.dot(probs, err))
+    return total
+
+
+def ser(t, p, ui, t_s, thresholds, sigma_v, sigma_t, f=None, n_jitter=25):
+    """SER at sampling instant t_s with random jitter sigma_t (a Gaussian grid
+    over +-5 sigma), noise sigma_v and the static nonlinearity f."""
+    if sigma_t > 0:
+        z = np.linspace(-5.0, 5.0, n_jitter)
+        w = np.exp(-0.5 * z * z)
+        w /= w.sum()
+    else:
+        z, w = np.array([0.0]), np.array([1.0])
+    total = 0.0
+    for wt, zj in zip(w, z):
+        ks, c = cursors(t, p, ui, t_s + zj * sigma_t)
+        total += wt * ser_at(c[ks == 0][0], c[ks != 0], thresholds, sigma_v, f)
+    return total
+
+
+def bathtub(t, p, ui, t_s, thresholds, sigmas, sigma_t, f=None, span=0.5, step=2e-12):
+    """SER against the sampling offset from t_s over +-span UI, one curve a
+    noise sigma in `sigmas`: the jitter-free SER on a grid of `step`, then
+    averaged over the Gaussian jitter (a discrete kernel to +-5 sigma_t)."""
+    n_k = int(math.ceil(5 * sigma_t / step)) if sigma_t > 0 else 0
+    n = int(round(span * ui / step))
+    grid = np.arange(-n - n_k, n + n_k + 1) * step
+    raw = np.zeros((len(sigmas), len(grid)))
+    for i, d in enumerate(grid):
+        ks, c = cursors(t, p, ui, t_s + d)
+        for m, sig in enumerate(sigmas):
+            raw[m, i] = ser_at(c[ks == 0][0], c[ks != 0], thresholds, sig, f)
+    if n_k:
+        z = np.arange(-n_k, n_k + 1) * step / sigma_t
+        w = np.exp(-0.5 * z * z)
+        w /= w.sum()
+        curves = np.array([np.convolve(r, w, mode="valid") for r in raw])
+    else:
+        curves = raw
+    return grid[n_k:len(grid) - n_k], curves
+
+
+def best_linear_pulse(t, y, symbols, t0, ui, n_pre=2, n_post=24, step=2e-12):
+    """The pulse that best explains a pattern response y(t) in least squares
+    (its best linear approximation): at each offset tau in [0, UI),
+
+        y(t0 + n*UI + tau) = sum_k h_k(tau) a_(n-k) + y0(tau),   k = -n_pre .. n_post,
+
+    over the symbols n >= n_post whose cursors all lie in the record; symbol
+    n starts at t0 + n*UI. Returns the pulse axis (from -n_pre*UI, step
+    `step`) and h on it."""
+    a = LEVELS[np.asarray(symbols)]
+    n_sym = len(a)
+    ns = np.arange(n_post, n_sym - n_pre)
+    ks = np.arange(-n_pre, n_post + 1)
+    if len(ns) < 2 * (len(ks) + 1):
+        raise ValueError(f"{len(ns)} symbols are too few for a {len(ks)}-cursor pulse")
+    m = np.stack([a[ns - k] for k in ks] + [np.ones(len(ns))], axis=1)
+    if np.linalg.matrix_rank(m) < m.shape[1]:
+        raise ValueError("the pattern does not separate the cursors")
+    taus = np.arange(int(round(ui / step))) * step
+    h = np.zeros((len(ks), len(taus)))
+    for i, tau in enumerate(taus):
+        sol, *_ = np.linalg.lstsq(m, np.interp(t0 + ns * ui + tau, t, y), rcond=None)
+        h[:, i] = sol[:-1]
+    return (ks[:, None] * ui + taus[None, :]).ravel(), h.ravel()
+
+
+def scale_pulse(t, p, ratio_f, ratio):
+    """The pulse through an extra linear transfer: ratio(f) on frequencies ratio_f
+    (held at its last value above), applied to the spectrum of p."""
+    dt = t[1] - t[0]
+    n = 1 << int(math.ceil(math.log2(4 * len(p))))
+    spec = np.fft.rfft(p, n)
+    f = np.fft.rfftfreq(n, dt)
+    r = np.interp(f, ratio_f, ratio.real) + 1j * np.interp(f, ratio_f, ratio.imag)
+    return np.fft.irfft(spec * r, n)[:len(p)]

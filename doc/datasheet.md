@@ -146,3 +146,47 @@ all blocks and the four clock buffers included: **4.35 pJ/bit** against 10
 block decks give AFE and bias 7.90 mA (deck afe_tbias, tt), four DACs about
 0.5 mA (decks dac_*_dc), slicers 13 x 47 uW and clock buffers 4 x 70 uW
 (decks slicer_power, clkbuf_load).
+
+## Registers
+
+APB3 slave on clk_w (156.25 MHz), 8-bit byte addresses, 32-bit data, no wait
+states (PREADY high); an access to an address not listed answers PSLVERR.
+Code and trim registers read the values in use at the ports; a write stores
+an override value, which replaces the logic's value while CTRL.CODE_OVR or
+CTRL.TRIM_OVR is set. Time-outs count word clocks (6.4 ns). Bits not listed
+read 0.
+
+| address | name | fields | reset | access |
+|---|---|---|---|---|
+| 0x00 | CTRL | [0] ENABLE: run the sequencer; [1] RESTART: back to RESET (pulse, reads 0); [2] RESEED: restart the checker (pulse, reads 0); [3] CODE_OVR; [4] TRIM_OVR; [10:8] SLIP | 0 | rw |
+| 0x04 | STATUS | [2:0] STATE; [6:4] CAUSE; [8] RX_VALID; [9] SEEDED (checker locked); [10] PHASE_BUSY; [11] CLAMPED (a threshold conversion clamped); [12] TRIM_VALID; [19:16] RETRIES (CAL retries) | 0 | ro |
+| 0x08 | PHASE | [4:0] TARGET (rw); [12:8] PORT: the PHASE port, one code a word towards TARGET (ro) | 0 | rw |
+| 0x0C | CODES | [4:0] HI; [12:8] LO; [20:16] MID; [29:24] ROAM | in use after reset 20, 20, 16, 32 (read); override 0 | rw |
+| 0x10 | TRIM0 | slicers 0..3 at [8j+5:8j], sign-magnitude, [8j+5] negative | 0 | rw |
+| 0x14 | TRIM1 | slicers 4..7 | 0 | rw |
+| 0x18 | TRIM2 | slicers 8..11 | 0 | rw |
+| 0x1C | TRIM3 | slicer 12 at [5:0] | 0 | rw |
+| 0x20 | CAL | [7:0] VOTES a search step (0 is stored as 1); [11:8] RETRY_MAX (0 is stored as 1); [21:16] SPREAD: trims' spread limit about their median, trim codes; [29:24] MEDIAN_LIMIT: largest median trim taken as an AFE offset, trim codes | 16, 4, 13 (30 mV), 22 (50 mV) | rw |
+| 0x24 | ADAPT | [7:0] STEPS: sign-sign steps a level a round (below 16 is stored as 16); [11:8] VOTES: qualified roaming decisions a step, majority, a tie to the newest (0 is stored as 1) | 48, 5 | rw |
+| 0x28 | T_BIAS | [15:0] BIAS_WAIT time-out | 256 | rw |
+| 0x2C | T_IDLE | [15:0] IDLE_CHECK time-out | 2048 | rw |
+| 0x30 | T_CAL | [15:0] CAL time-out | 1024 | rw |
+| 0x34 | T_ADAPT | [15:0] ADAPT time-out | 16384 | rw |
+| 0x38 | CHECKED | [31:0] symbols checked (saturates) | 0 | ro |
+| 0x3C | ERRORS | [31:0] symbol errors (saturates) | 0 | ro |
+| 0x40 | LEVELS | level k's mean roaming code at [8k+5:8k] (k = 0..3, L0..L3) | 0 | ro |
+| 0x44 | FULL_SCALE | [12:0] slicer i ended its offset search at full scale | 0 | ro |
+
+States: 0 RESET, 1 BIAS_WAIT, 2 IDLE_CHECK, 3 CAL, 4 CAL_CHECK (the idle
+check again with the trims applied, the trims' median and spread), 5 ADAPT,
+6 RUN, 7 FAULT. Causes: 0 none, 1 NOT_IDLE, 2 CAL_RANGE, 3 LEVEL_RANGE,
+4 ADAPT_TIMEOUT, 5 BIAS_TIMEOUT, 6 CAL_TIMEOUT. The idle window is the
+roaming slicer at +95 and -95 mV (codes 41 and 22, the nearest inside
++-100 mV), 64 samples each. After CAL the trims are discarded and IDLE_CHECK
+runs again when the re-check sees a hit, when the median trim reaches
+MEDIAN_LIMIT (a source parked on L2 moves every trim alike, as an AFE offset
+does, but by more than the AFE's offset can), or when a slicer not at full
+scale lies SPREAD or more from the median; the RETRY_MAX-th such retry ends in
+FAULT NOT_IDLE. A slicer at full scale after a check that passes ends in
+FAULT CAL_RANGE. Thresholds at reset are 160 / +2 / -160 mV (HI 20, MID 16,
+LO 20).

@@ -47,5 +47,32 @@ fix. Newest issue last.
 ### Lane bench
 - **blocks took over 20 minutes at tt.** Cause: `tran 2p ...` makes 2 ps ngspice's largest step (it defaults to the print step), so 2500 steps went into each 5 ns; and 65 operating points of the whole lane measured the DACs. Fix: a 20 ps print step (10 ps moved the tt eyes by less than 0.3 mV), and the DAC transfers from 11 codes of the AFE and DACs alone, with a fitted line (INL printed).
 - **A printed figure was cut in two.** Cause: ngspice's warnings on stderr were merged into the same log as the printed figures. Fix: stdout and stderr kept apart, both searched for errors.
-- **The lane's slicer bank had no supply (clock buffers stuck at 0 V, "singular matrix: check node {vdd}").** Cause: ngspice 45 renames a node to `{vdd}` on an instance line of more than 100 nodes when a `.param` of that name exists (the corner header's `vdd`); the slicer bank's instance has 107 nodes and the lane's 120. Fix: the lane's supply port and the bench's supply node are named `vddl`. (The behavioural stand-ins' expressions were first rewritten without the supply node while the cause was unknown; they stay so.)
+- **The lane's slicer bank had no supply (clock buffers stuck at 0 V, "singular matrix: check node {vdd}").** Cause: ngspice 45 renames a node to `{vdd}` on an instance line of more than 100 nodes when a `.param` of that name exists (the corner header's `vdd`); the slicer bank's instance has 107 nodes and the lane's 120. Fix: the lane's supply port and the bench's supply node are named `vddl`. (The behavioural stand-ins' expressions were first rewritten without the supply node while the cause was unknown; the stand-ins were removed in issue 7, when the lane's ports moved on.)
 - **ngspice could not find the header from a relative run folder.** Cause: the bench wrote include paths relative to the folder it was started from. Fix: every path in a deck is absolute.
+
+## Issue 7: logic, model and corners
+
+### AFE and bias
+- **Bleeders in the gain loads compressed more (3.9..9.2 % against 1.8..5.7 %).** Cause: on the rising side a PMOS bleeder sees only the drop less half the peak, about 0.09 V, and falls into triode. Fix: none kept; a level shift at the CTLE's output lets the gain stages take 0.27..0.28 V drops instead.
+- **A common-mode step alone left gain1 at -0.035 V of saturation margin (ff, 105 C, 1.14 V).** Cause: gain1's gates sit at the CTLE's output CM while its drains fall by its own larger drop. Fix: the level shift at the CTLE's output, which moves with the same law as the drops.
+- **The CTLE's pair has 0.006 V of margin at ff, 105 C, 1.14 V (row saturation_margin).** Cause: the gate rides at 0.98 + 0.225 V at ff hot while the tail needs room at ss cold, and the CTLE's linearity at cold wants the largest drop; three sizings tried (datasheet). Not fixed: listed in `signoff/pending`.
+- **During the port change the lane wired icm into the DACs' vcmo pin.** Cause: the afe's port list and the lane's DAC lines changed in two steps. Fix: one change of the afe's ports and the Xafe line together; icm removed from tbias once no DAC used it.
+
+### Logic
+- **A source parked on L2 passed calibration and ended in CAL_RANGE with its trims kept.** Cause: about 71 mV at the slicers sits inside the idle window, and a live input moves every trim the same way, so the spread about the median stays small. Fix: a median limit (CAL register, 22 codes, about 50 mV, above the AFE's 3-sigma offset of 41 mV): a median at or past it counts as a live input, the trims are discarded and CAL retried, the last retry ends in NOT_IDLE.
+- **The middle threshold landed 10 mV above the level midpoint.** Cause: a single roaming decision a sign-sign step follows the noise. Fix: each step follows the majority of 5 qualified decisions (ADAPT register); 6 mV left, from averaging only 16 positions.
+- **The L3-beyond-reach scenario reached RUN.** Cause: its fixed L3 scale put L3 only 2 mV past the roaming DAC once PHASE came from the pattern eye. Fix: the scenario sets L3 at 360 mV; the near-edge case is its own scenario (RUN within 12 mV, or FAULT).
+
+### Threshold DACs
+- **DAC gain ratio reached 2.5 % over mismatch (sigma 0.9..1.0 %).** Cause: the kit applies one width error to an instance whatever its multiplier, so 0.5 um units spread 0.8 %. Fix: units w 1 l 16 and 4 um load segments; 1.44 % worst over 30 samples.
+- **The two-pair common-mode sense saturated at +-157 mV (up to 24 mV of CM error at full scale).** Cause: each pair saw the whole output swing. Fix: the CM sensed by resistor averaging (R_S = 20 R_L).
+- **CM sinks on the outputs changed the outer and roaming gains by -0.5..-0.7 % and carried their mismatch into the threshold.** Cause: their output resistance loaded R_L. Fix: the sink at a common node feeding both loads through R_C.
+- **`zero` left up to 3 mV with mismatch.** Cause: each unit split between the two outputs. Fix: `zero` steers every unit into the common node, so outp = outn.
+- **CM error -8.5 mV at tt.** Cause: the loop amplifier's input pair in triode under strong-inversion PMOS loads. Fix: weak-inversion loads.
+- **The CM loop rang.** Cause: wide weak-inversion PMOS mirrors made a 10 ns pole. Fix: 8/2 mirrors and a 1 pF dominant pole; 76..246 ns to 1 mV after a 10 mV step.
+- **A DC sweep across codes took about 290 iterations a point.** Cause: gmin stepping on every code. Fix: one `op` a code from node sets.
+
+### Lane bench and model
+- **Latency 40 ps long (DR-24).** Cause: the pad time was taken from the source's 50 % point, half the 80 ps edge after the launch. Fix: the pad time is taken from the launch.
+- **The analog latency read 3.9 ns.** Cause: an SR edge near the end of the run was given to the sample one clock period early. Fix: each edge is matched to its own sampling instant; a test with uncounted edges.
+- **Every operating point of the whole lane needed gmin stepping (10..14 s each).** Cause: the 13 slicers' latches have no defined DC state. Fix: the DC deck runs the lane without its slicer bank.
