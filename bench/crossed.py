@@ -15,7 +15,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from bench.ngspice import MODELS, NUMBER, SimError, run_deck  # noqa: E402
+from bench.ngspice import MODELS, NUMBER, SimError, dev_header, run_deck  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "lilpamrx.toml"
 CASES = {
@@ -42,21 +42,10 @@ BUDGETS = {
 
 
 def header(case):
-    c = CASES[case]
-    p = c["process"]
-    return "\n".join([
-        f"* crossed corner {case}",
-        f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
-        f".lib {MODELS}/cornerMOShv.lib mos_{p}",
-        f".lib {MODELS}/cornerRES.lib res_{c['res']}",
-        f".lib {MODELS}/cornerCAP.lib cap_{c['cap']}",
-        f".lib {MODELS}/cornerHBT.lib hbt_{c['hbt']}",
-        f".lib {MODELS}/cornerDIO.lib dio_{p}",
-        f".include {MODELS}/sg13g2_bondpad.lib",
-        ".option seed=1",
-        f".temp {c['temp']}",
-        f".param vdd={c['vdd']}",
-    ]) + "\n"
+    """The crossing's model lines, written as the sign-off header is (with the kit's bond pad)."""
+    lines = dev_header(spec=CASES[case], seed=1, title=f"* crossed corner {case}").splitlines()
+    lines.insert(7, f".include {MODELS}/sg13g2_bondpad.lib")
+    return "\n".join(lines) + "\n"
 
 
 def rows_and_benches():

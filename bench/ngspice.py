@@ -31,12 +31,14 @@ class SimError(RuntimeError):
     """ngspice failed or a figure could not be measured."""
 
 
-def dev_header(corner="tt", temp=None, seed=1):
-    """Model and corner lines for design-time runs (never used under signoff)."""
-    c = CORNERS[corner]
+def dev_header(corner="tt", temp=None, seed=1, spec=None, title=None):
+    """Model and corner lines for design-time runs (never used under signoff).
+    `spec` gives a corner of its own (process, res, cap, hbt, vdd, temp) in
+    place of a locked one."""
+    c = spec or CORNERS[corner]
     p = c["process"]
     lines = [
-        f"* design-time header, corner {corner}",
+        title or f"* design-time header, corner {corner}",
         f".lib {MODELS}/cornerMOSlv.lib mos_{p}",
         f".lib {MODELS}/cornerMOShv.lib mos_{p}",
         f".lib {MODELS}/cornerRES.lib res_{c['res']}",

@@ -30,7 +30,7 @@ from bench.ngspice import CORNERS, SimError, dev_header, run_deck, signoff_input
 
 RTL = [ROOT / "rtl" / "tb" / "slicer_cal_loop.sv", ROOT / "rtl" / "rx_offset_cal.sv"]
 T_TRAIN = 25.0                 # the logic trains at 25 C (the architecture, training temperature)
-CM = {"tt": 1.04, "ss_hot": 0.95, "ff_cold": 1.13}   # gain2's output CM at the corner (first lane)
+CM = {"tt": 0.933, "ss_hot": 0.852, "ff_cold": 1.008}   # gain2's output CM at the corner (afe_temp, issue 7 cells)
 CM_DEFAULT = 1.00
 PERIOD = 3.2e-9                # ph0, 312.5 MHz
 T_SEARCH = 125e-9              # reset and start (4 clk_w cycles), six steps of 1 settling + 1 vote (12), margin

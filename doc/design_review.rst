@@ -28,55 +28,55 @@ Review of the plan (before any circuit)
      - high
      - AFE DC gain -4 dB; L3 200..280 mV at the slicer
      - ``blocks`` prints ``l3_mv``, ``isi_mv`` and the midpoints and stops when L3 + ISI > 300 mV or a midpoint leaves its DAC; ``tests/test_lane_script.py`` (l3_overflow case)
-     - TBD
+     - guard test passes; L3 + ISI 268 / 294 / 260 mV (tt / ss_hot / ff_cold) on the large-signal model, inside 300 mV; on the small-signal pulse ss_hot reads 376 mV (printed beside, pending ``budget-level_plan_l3``); every midpoint inside its DAC (sim runs)
    * - DR-2
      - shaped tails pull gain2's CM down and compress the outer levels at ss_hot
      - high
      - gains by R_L/R_s, vcm 0.95 V from tbias, equal I*R_L, compression budgets
      - ``afe_temp``: output CM, least saturation and tail margins, compression at every temperature; datasheet CM and VDS table; level_ratio row
-     - TBD
+     - tail VDS >= 0.245 V and every pair margin >= 0.055 V except the CTLE at ff, 105 C, 1.14 V (0.006 V, pending); datasheet table; level_ratio 0.846 at ss_hot, open (pending)
    * - DR-3
      - DAC current from the shaped bias moves the thresholds against flat levels
      - high
      - DAC steered current from the flat iref; train at 25 C, run at the corner's temperature
      - ``afe_temp`` row ``dac_drift``; lane rows at ss_hot and ff_cold on 25 C codes; planted fault ``dac_shaped``
-     - TBD
+     - dac_drift 0.18 / 0.06 / 0.43 % against 2 % (afe_temp sim runs); lane at ss_hot on 25 C codes: 0 errors of 136; ``dac_shaped`` moves the drift to 14.6..15.5 % (a copy, afe_temp): see the CI run for the catch
    * - DR-4
      - nothing sets PHASE
      - high
      - ``blocks`` picks PHASE from the model's pattern eye and writes it through the registers
      - ``blocks`` prints ``phase``; RTL scenario "PHASE write in RUN"
-     - TBD
+     - PHASE 18 / 20 / 17 from the model's pattern eye, written through APB by ``train()``; RTL scenario phase_write passes
    * - DR-5
      - a pinned roaming walk is taken as the level
      - high
      - pinned walk ends in FAULT LEVEL_RANGE; conversions clamp with a status bit
      - RTL scenario "L3 beyond the roaming DAC"
-     - TBD
+     - RTL scenarios level_range (L3 360 mV: FAULT LEVEL_RANGE, thresholds untouched) and level_edge pass
    * - DR-6
      - calibration on a live input trims against data
      - high
      - IDLE_CHECK before CAL, FAULT NOT_IDLE at its time-out
      - RTL scenario "data starting during CAL"
-     - TBD
+     - RTL scenarios data_in_cal and live_in_every_cal (NOT_IDLE after 4 retries) pass
    * - DR-7
      - FAULT and mode changes invisible; words during CAL go out as data
      - high
      - lane runs only after RUN with cause 0; rx_valid; PHASE and slip writes drop rx_valid and re-seed
      - RTL scenarios "ADAPT time-out", "PHASE write in RUN", "slip in RUN"; the lane's guard
-     - TBD
+     - RTL scenarios adapt_timeout, phase_write, slip_write pass; ``lane`` prints symbols_checked = 0 and errors = the planned count unless RUN with cause 0 (tests/test_lane_script.py)
    * - DR-8
      - ph3 to ph0 retime path of 0.8 ns
      - high
      - capture plan phase 0 -> ph2 -> ph0, 1 -> ph0, 2 -> ph0, 3 -> ph1 -> ph0
      - ``tests/test_rtl.py`` capture-plan netlist check; flow rows (next issues)
-     - TBD
+     - capture-plan netlist check passes (pytest); flow rows not built (pending)
    * - DR-9
      - trim range and step cannot both hold with 5 bits
      - medium
      - trim[5:0], step 1.8..2.7 mV, range >= +-55 mV
      - ``slicer_trim`` rows; offset_trimmed row
-     - TBD
+     - step 2.19..3.13 / 1.94..2.63 / 2.50..3.56 mV over input CM 0.85..1.15 V, range >= 55.1 mV; the largest step misses at tt and ff_cold (pending ``slicer_trim_step_max``)
    * - DR-10
      - the 10 dB variant loses 6 dB
      - high
@@ -88,19 +88,19 @@ Review of the plan (before any circuit)
      - medium
      - explicit temperature list, ends printed
      - ``afe_temp`` prints ``t_first_c`` and ``t_last_c``
-     - TBD
+     - ``t_first_c`` -40, ``t_last_c`` 105 at every corner (afe_temp sim runs)
    * - DR-12
      - the model's noise assumption is unchecked
      - medium
      - slicer noise <= 0.5 mV; AFE and slicer noise referred to the pad
      - ``afe_temp`` prints ``noise_pad_uv``; ``blocks`` prints SER at 1 mV and at the measured noise
-     - TBD
+     - pad-referred noise 1.19 / 0.97 / 1.33 mV rms against 1 mV: open (pending ``budget-pad_noise``); SER at 1 mV and at the measured noise printed by ``blocks``
    * - DR-13
      - CI cost near the limit
      - low
      - faults aim at short benches; lane run budget
      - ``cpu_s`` of every bench; CI wall time in the README
-     - TBD
+     - lane 20 / 28.7 CPU-min (tt / ss_hot), blocks 13..18: over budget (pending ``budget-lane_cost``); CI wall time in the README
 
 Review of the first lane (revision 2 of the plan)
 -------------------------------------------------
@@ -120,85 +120,85 @@ Review of the first lane (revision 2 of the plan)
      - high
      - linear range raised within the saturation margin; milder law
      - ``afe_temp`` rows ``level_ratio_cold``, ``level_ratio_hot``; ``make crossed``
-     - TBD
+     - static level ratio >= 0.926 at -40 and 105 C, every process, both supply ends; L3 drift -2.9..-0.9 %; crossed corners in the datasheet
    * - DR-15
      - gain stages tied to the CTLE's 0.157 V drop compress 4.8..19 %
      - high
      - own linear range, gm*R_s >= 3
      - ``afe_temp`` compression and margins; level_ratio row
-     - TBD
+     - gain1 compression 0.88 % (ss_hot), gain2 1.52 % (pending); gm*R_s 4.2 / 3.3 (hand product of the op gm and R_s); the lane's level ratio is set by the CTLE now
    * - DR-16
      - the bias law is steeper than the gain needs
      - medium
      - one milder law for all stages
      - gain_temp row and its stretch row (``afe_temp``)
-     - TBD
+     - law 0.88 / 1 / 1.15; gain spread 0.27 / 0.22 / 0.18 dB, gain_temp and its stretch row met (afe_temp sim runs)
    * - DR-17
      - the level ratio measures the pattern's ISI
      - high
      - levels by least-squares fit to four level terms plus the ISI cursors
      - known-answer tests (linear waveform 1.000, known compression); level_ratio row
-     - TBD
+     - known-answer tests pass (tests/test_measure.py); the lane prints fitted and raw levels; level_ratio open
    * - DR-18
      - the DAC common mode cannot follow the AFE's
      - medium
      - each DAC's CM by a loop to vcmo
      - ``afe_temp`` row ``dac_cm``
-     - TBD
+     - DAC CM error 2.05 / 2.64 / 2.45 mV, 4.1 mV at ff 1.14 V (afe_temp sim runs); 10.9 mV at one crossed corner (pending)
    * - DR-19
      - wires counted twice or drawn as kit capacitors
      - low
      - one plain C a wire, owned by the level that routes it
      - ``tests/test_wires.py``
-     - TBD
+     - tests/test_wires.py passes: 105 wire capacitors, no kit device, no pair counted twice
    * - DR-20
      - the model's error is a timing offset (pulses with clocks held low)
      - high
      - pulses with the clocks running, kickback removed, >= 30 ns; AFE static nonlinearity in the model
      - model_match row
-     - TBD
+     - clocked pulses at L2, kickback removed, 30 ns, plus the large-signal correction; model_match 20.0 % at tt, 26.7 % at ss_hot: open (pending)
    * - DR-21
      - the clocks have no source impedance
      - low
      - bench phases through 100 ohm with 50 ps edges
      - the lane decks; clkbuf deck
-     - TBD
+     - bench phases through 100 ohm with 50 ps edges in every lane deck; clkbuf edge 29.9 / 39.2 / 23.3 ps
    * - DR-22
      - the sampling instant is assumed
      - medium
      - the slicer's effective instant measured at each corner, one clock schedule
      - ``blocks`` prints ``t_sample_ps``
-     - TBD
+     - ``t_sample`` measured by bisection of a +-10 mV step across the clock edge: 135 ps after the bench edge starts at tt; used by decks, analysis and the lane model
    * - DR-23
      - some tests cannot fail
      - medium
      - known-answer tests for every measurement
      - pytest (``tests/test_measure.py``, ``tests/test_model.py``, ``tests/test_channel.py``)
-     - TBD
+     - pytest known answers: level ratio 1.000 and a known compression, pattern eye, energy, latency, 1.5 Q(d/sigma), PRBS7Q typed in, channel pulse against FFT over 20 UI
    * - DR-24
      - shared build folder, 40 ps latency slip, silent paths
      - medium
      - own folder a run; errors and clamps fail or print
      - tests with garbled inputs
-     - TBD
+     - each run builds in its own folder; latency from the launch (40 ps mended); tests with garbled inputs pass
    * - DR-25
      - the SER estimate rests on noise the slicer does not meet
      - medium
      - SER printed at 1 mV and at the measured noise
      - ``blocks`` ``ser_log10``, ``ser_measured_log10``
-     - TBD
+     - ``ser_log10`` -16.8 and ``ser_measured_log10`` -16.4 at tt (sim run)
    * - DR-26
      - DAC matching unverified
      - medium
      - one shared reference, larger units
      - ``dac_match`` row ``dac_gain_match`` (30 samples at tt)
-     - TBD
+     - dac_gain_match worst 1.44 % over 30 samples at tt (sim run)
    * - DR-27
      - rows shown as met under other conditions
      - medium
      - every row states its condition
      - README and datasheet
-     - TBD
+     - README and datasheet state every row's condition: schematic CTLE, codes from the logic
 
 Review of revision 2
 --------------------
@@ -218,25 +218,25 @@ Review of revision 2
      - high
      - >= 0.05 V saturation margin at both temperature ends, every process, both supplies
      - ``afe_temp`` row ``saturation_margin``
-     - TBD
+     - saturation_margin 0.006 V at ff, 105 C, 1.14 V: open (pending, three sizings recorded)
    * - DR-29
      - offset calibration cycles for ever on a quiet link with an AFE offset
      - high
      - judge a live input by the trims' spread about their median; count CAL retries
      - RTL scenarios "common 35 mV offset" and "data starting during CAL"
-     - TBD
+     - RTL scenarios common_offset (35 mV on all 13 slicers: RUN) and live_in_every_cal (FAULT NOT_IDLE after the retries) pass
    * - DR-30
      - CI cost about 70 minutes
      - medium
      - vote-count register, offsets by bisection, per-bench budgets
      - ``cpu_s`` of every bench; CI wall time
-     - TBD
+     - vote-count register (the bench sets 1); slicer_cal 42..70 CPU-s a sample; every bench prints ``cpu_s``
    * - DR-31
      - the row meant to catch ``dac_shaped`` fails on a clean design
      - medium
      - the fault's row judges each DAC's own drift at a fixed code
      - ``afe_temp`` with and without the patch (fault ``dac_shaped``)
-     - TBD
+     - dac_drift on the clean design 0.06..0.43 %; with the patch 14.6..15.5 % (afe_temp on a copy)
    * - DR-32
      - ``ctle_cap_units`` would not reach an extracted netlist
      - low
@@ -262,28 +262,28 @@ Second review of the plan
      - high
      - idle check again after CAL; trims' spread about their median below 30 mV, else back to IDLE_CHECK; FAULT NOT_IDLE after the counted retries
      - RTL scenarios "data starting during CAL", "source parked on L2"
-     - TBD
+     - RTL scenarios data_in_cal, parked_l2 and parked_l2_window pass (the median limit, datasheet registers)
    * - 2
      - a PHASE write moves every clock edge at once; rx_valid low too briefly
      - high
      - PHASE steps one code a word; rx_valid held until the last step has left the pipeline; checker re-seeds
      - RTL scenario "PHASE write in RUN"; flow timing with 25 ps less (next issues)
-     - TBD
+     - RTL scenario phase_write passes (4 steps, rx_valid low until 5 words after the last step, checker re-seeded); flow timing next issue
    * - 3
      - trimming at zero reference hides the outer slicers' offset at +-187 mV, trimmed at 25 C and used hot
      - medium
      - ``slicer_cal`` measures at 0 and +-187 mV at the corner's temperature after a 25 C trim
      - ``slicer_cal`` rows (30 samples a corner)
-     - TBD
+     - ``slicer_cal`` over 30 samples a corner: 8.50 / 12.40 / 7.13 mV, the worst at -187 mV; ss_hot open (pending ``offset_trimmed``)
    * - 4
      - the latency budget left out the alignment slip
      - medium
      - latency at the worst of eight slips
      - ``lane`` ``latency_ns``; ``tests/test_rtl.py``
-     - TBD
+     - latency 15.65 / 15.70 ns at the worst of eight slips (tt / ss_hot sim runs)
    * - 5
      - nothing defined the far end's common mode
      - medium
      - far-end CM 0.92..0.98 V, DC-coupled; vcm class-AB
      - rows ``pad_cm_low`` and ``pad_cm_high`` (``blocks``)
-     - TBD
+     - pad CM 0.933..0.965 V with the far end at 0.92 and 0.98 V; rows met

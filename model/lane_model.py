@@ -124,7 +124,11 @@ class Lane:
     def afe(self, x):
         if self.afe_x is None:
             return x
-        return np.interp(x, self.afe_x, self.afe_y)
+        xs, ys = self.afe_x, self.afe_y
+        y = np.interp(x, xs, ys)
+        # beyond the measured range the end segments' slopes go on: no silent clamp
+        y = np.where(x < xs[0], ys[0] + (x - xs[0]) * (ys[1] - ys[0]) / (xs[1] - xs[0]), y)
+        return np.where(x > xs[-1], ys[-1] + (x - xs[-1]) * (ys[-1] - ys[-2]) / (xs[-1] - xs[-2]), y)
 
     def thresholds(self, codes):
         z = codes["zero"]

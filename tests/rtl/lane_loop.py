@@ -457,13 +457,13 @@ async def level_edge(dut):
 
 @cocotb.test()
 async def threshold_clamp(dut):
-    """Data 60 mV above centre from ADAPT on: the middle threshold (about 75 mV) is beyond the
-    middle DAC, clamped to code 31 with STATUS.CLAMPED set; the other two convert unclamped."""
+    """Data 70 mV above centre from ADAPT on: the middle threshold (about 70 mV) is beyond the
+    middle DAC's 62 mV, clamped to code 31 with STATUS.CLAMPED set; the other two convert unclamped."""
     loop = Loop(dut, config())
 
     def start_data(lp):
         lp.source.switch(lp.n, "prbs")
-        lp.lane.dc_v = 0.060
+        lp.lane.dc_v = 0.070
     loop.on_state[ADAPT] = start_data
     await loop.reset()
     end, words = await loop.bring_up(loop.cfg["phase"])
@@ -509,13 +509,13 @@ async def common_offset(dut):
 
 @cocotb.test()
 async def phase_write(dut):
-    """PHASE moved by 4 codes in RUN: one code a word, rx_valid low until the pipeline drains,
-    checker re-seeded (second review, case 2)."""
+    """PHASE moved by 2 codes in RUN (50 ps, inside the tt lane's eye): one code a word, rx_valid
+    low until the pipeline drains, checker re-seeded (second review, case 2)."""
     loop, st = await typical_run(dut, "phase_write")
     await loop.words_pass(100)
     c0, e0 = await loop.read(CHECKED), await loop.read(ERRORS)
     w0 = len(loop.trace)
-    move = -4 if loop.cfg["phase"] >= 4 else 4
+    move = -2 if loop.cfg["phase"] >= 2 else 2
     target = loop.cfg["phase"] + move
     await loop.write(PHASE, target)
     seeded_low = False
@@ -525,7 +525,7 @@ async def phase_write(dut):
     rows = loop.trace[w0:]
     phases = [r[7] for r in rows]
     steps = [b - a for a, b in zip(phases, phases[1:]) if b != a]
-    loop.check("PHASE port steps one code a word", steps == [move // 4] * 4 and phases[-1] == target,
+    loop.check("PHASE port steps one code a word", steps == [move // abs(move)] * abs(move) and phases[-1] == target,
                f"{phases[:12]}")
     first_step = next((i for i, p in enumerate(phases) if p != phases[0]), None)
     last_step = next((i for i, p in enumerate(phases) if p == target), None)

@@ -76,3 +76,16 @@ fix. Newest issue last.
 - **Latency 40 ps long (DR-24).** Cause: the pad time was taken from the source's 50 % point, half the 80 ps edge after the launch. Fix: the pad time is taken from the launch.
 - **The analog latency read 3.9 ns.** Cause: an SR edge near the end of the run was given to the sample one clock period early. Fix: each edge is matched to its own sampling instant; a test with uncounted edges.
 - **Every operating point of the whole lane needed gmin stepping (10..14 s each).** Cause: the 13 slicers' latches have no defined DC state. Fix: the DC deck runs the lane without its slicer bank.
+
+### Slicer
+- **A threshold moved 0.8 mV with the time step.** Cause: ngspice's default tolerances. Fix: `reltol=1e-4 trtol=1` in the trim and hysteresis decks and benches; the first lane's trim and hysteresis figures were taken with the defaults.
+- **1.5 mV of hysteresis at ss_hot after the latch NMOS grew to 3 x 0.2 um.** Cause: the larger latch nodes were not fully reset in the reset half. Fix: reset PMOS 0.5 um (decision at 5 mV, ss_hot, 497 ps).
+- **Trimmed offsets up to 15.5 mV at +-187 mV reference (tt).** Cause: the two clocked tails' mismatch refers to the input when the reference pair is steered. Fix: tails 5 x 0.26 um; 8.3 mV on the same samples.
+- **The largest trim step stays over 2.7 mV at tt and ff_cold (3.13 / 3.56 mV at input CM 1.15 V).** Cause: the step rises about 1.35 x with input CM at every corner, 1.84 x over corners and CM together, against the 1.5 x the window allows. Not fixed: current-source tails (1.23 x over CM) and trim capacitors on the latch nodes (3.3 x) were tried; listed in `signoff/pending`.
+
+### Slicer calibration bench
+- **A second transient in one ngspice run hung d_cosim's Icarus.** Cause: Icarus runs once a process. Fix: two ngspice runs a sample (search, then offsets), with a check that both drew the same mismatch.
+- **The Verilog file was not found from a run folder with capitals.** Cause: ngspice lowercases the file name in the deck. Fix: a relative name; the bench fails on the message.
+- **The first decision after the operating point differed by up to 2 mV at +-187 mV.** Cause: the slicer's nodes start from the DC solution, not from a reset half. Fix: two clock cycles a bisection step.
+- **The lane's eye peaked 60..75 ps after the model's, and training put T_hi 20 mV above the real midpoint (84 % model error at tt).** Cause: the CTLE's pair steers its whole current on the boosted edges of the real pattern (its drains reach 215 mV where the linear response asks for 268 mV at tt), so every level arrives late; the model was built from an L2 pulse and the DC curve, which never see that. Fix: `blocks` corrects the model's pulse by least-squares pulses fitted to a full-swing and a tenth-swing pattern run and fits the AFE's curve to the full-swing run; 20.0 % at tt. The compression itself is open (pending).
+- **On the tt lane model made by `make rtl-case`, three scenarios no longer tested their case.** Cause: the lane model clamped its AFE curve at the end of the measured table, so no scaling put L3 beyond the roaming DAC (level_range, level_edge); a 4-code PHASE move left the real eye (phase_write); 60 mV of DC shift kept the middle threshold inside its DAC (threshold_clamp). Fix: the curve continues with its end slopes beyond the table; PHASE moves 2 codes; the shift is 70 mV. threshold_clamp still fails (the middle threshold lands at 54 mV, unclamped): listed in `signoff/pending`.
