@@ -40,7 +40,7 @@ Review of the plan (before any circuit)
      - high
      - DAC steered current from the flat iref; train at 25 C, run at the corner's temperature
      - ``afe_temp`` row ``dac_drift``; lane rows at ss_hot and ff_cold on 25 C codes; planted fault ``dac_shaped``
-     - dac_drift 0.18 / 0.06 / 0.43 % against 2 % (afe_temp sim runs); lane at ss_hot on 25 C codes: 0 errors of 136; ``dac_shaped`` moves the drift to 14.6..15.5 % (a copy, afe_temp): see the CI run for the catch
+     - dac_drift 0.18 / 0.06 / 0.43 % against 2 % (CI run); lanes at ss_hot and ff_cold on 25 C codes: 0 errors of 136 (CI run); ``dac_shaped`` caught by row dac_drift in the CI run (14.6..15.5 % on a copy, afe_temp)
    * - DR-4
      - nothing sets PHASE
      - high
@@ -100,7 +100,7 @@ Review of the plan (before any circuit)
      - low
      - faults aim at short benches; lane run budget
      - ``cpu_s`` of every bench; CI wall time in the README
-     - lane 20 / 28.7 CPU-min (tt / ss_hot), blocks 13..18: over budget (pending ``budget-lane_cost``); CI wall time in the README
+     - lane 22.4 / 30.4 / 30.4 CPU-min (CI run), over the 20 of the plan (pending ``budget-lane_cost``); CI wall time in the README
 
 Review of the first lane (revision 2 of the plan)
 -------------------------------------------------
@@ -156,7 +156,7 @@ Review of the first lane (revision 2 of the plan)
      - high
      - pulses with the clocks running, kickback removed, >= 30 ns; AFE static nonlinearity in the model
      - model_match row
-     - clocked pulses at L2, kickback removed, 30 ns, plus the large-signal correction; model_match 20.0 % at tt, 26.7 % at ss_hot: open (pending)
+     - clocked pulses at L2, kickback removed, 30 ns, plus the large-signal correction; model_match 20.0 / 26.7 / 16.2 % (CI run): open at tt and ss_hot (pending)
    * - DR-21
      - the clocks have no source impedance
      - low
@@ -186,13 +186,13 @@ Review of the first lane (revision 2 of the plan)
      - medium
      - SER printed at 1 mV and at the measured noise
      - ``blocks`` ``ser_log10``, ``ser_measured_log10``
-     - ``ser_log10`` -16.8 and ``ser_measured_log10`` -16.4 at tt (sim run)
+     - ``ser_log10`` -30.2 / -12.6 / -14.9 and ``ser_measured_log10`` -28.9 / -12.6 / -14.7 (CI run)
    * - DR-26
      - DAC matching unverified
      - medium
      - one shared reference, larger units
      - ``dac_match`` row ``dac_gain_match`` (30 samples at tt)
-     - dac_gain_match worst 1.44 % over 30 samples at tt (sim run)
+     - dac_gain_match worst 1.44 % over 30 samples at tt (sim run; CI run in the README)
    * - DR-27
      - rows shown as met under other conditions
      - medium
@@ -236,7 +236,7 @@ Review of revision 2
      - medium
      - the fault's row judges each DAC's own drift at a fixed code
      - ``afe_temp`` with and without the patch (fault ``dac_shaped``)
-     - dac_drift on the clean design 0.06..0.43 %; with the patch 14.6..15.5 % (afe_temp on a copy)
+     - dac_drift on the clean design 0.06..0.43 % (CI run); with the patch 14.6..15.5 % (afe_temp on a copy); the fault caught in the CI run
    * - DR-32
      - ``ctle_cap_units`` would not reach an extracted netlist
      - low
@@ -274,13 +274,13 @@ Second review of the plan
      - medium
      - ``slicer_cal`` measures at 0 and +-187 mV at the corner's temperature after a 25 C trim
      - ``slicer_cal`` rows (30 samples a corner)
-     - ``slicer_cal`` over 30 samples a corner: 8.50 / 12.40 / 7.13 mV, the worst at -187 mV; ss_hot open (pending ``offset_trimmed``)
+     - ``slicer_cal`` over 30 samples a corner (CI run): 8.50 / 12.40 / 7.13 mV, the worst at -187 mV; ss_hot open (pending ``offset_trimmed``)
    * - 4
      - the latency budget left out the alignment slip
      - medium
      - latency at the worst of eight slips
      - ``lane`` ``latency_ns``; ``tests/test_rtl.py``
-     - latency 15.65 / 15.70 ns at the worst of eight slips (tt / ss_hot sim runs)
+     - latency 15.65 / 15.70 / 15.63 ns at the worst of eight slips (CI run)
    * - 5
      - nothing defined the far end's common mode
      - medium

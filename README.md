@@ -5,9 +5,10 @@ over an 8 cm organic-package route, in IHP SG13G2 1.2 V CMOS (sg13_lv
 devices). It terminates the line, equalises it with one CTLE, amplifies with
 two linear CML stages on a temperature-shaped bias, samples on four
 quarter-rate phases with 13 StrongARM slicers against four threshold DACs, and
-hands the 13 decisions to SystemVerilog logic that retimes them, Gray-decodes
-them and delivers 16-bit words (8 symbols) at 156.25 MHz. It has no DFE and no
-deep pipeline: it sits on a latency-critical path.
+hands the 13 decisions to SystemVerilog logic that calibrates the slicers,
+adapts the thresholds, retimes, Gray-decodes and delivers 16-bit words (8
+symbols) at 156.25 MHz. It has no DFE and no deep pipeline: it sits on a
+latency-critical path.
 
 ```
  far end (bench PAM4, 800 mVppd)   8 cm route (-8 dB @ 625 MHz)   pads, 200 fF each
@@ -15,69 +16,85 @@ deep pipeline: it sits on a latency-critical path.
         +--[channel/channel.sp]--[term]--[ctle]--[gain]--[gain]--+--> 3 slicers x 4 phases --+
                                    |vcm    ^i     ^i     ^i       +--> roaming slicer (ph0) --+
                                    +-----[tbias: sensor -> adaptation -> current control]     |
-                                          iref (flat) -> [dac_outer x2, dac_mid, dac_roam]    |
- ph0..ph3 (bench, 312.5 MHz, PHASE*25 ps) -> [clkbuf x4] -> slicer clocks                    |
+                                          iref (flat) -> [dacbias] -> [dac_outer x2, dac_mid, dac_roam]
+                                          vcmo (gain2's CM replica) -> the DACs' CM loops    |
+ ph0..ph3 (bench, 312.5 MHz, PHASE*25 ps, 100 ohm) -> [clkbuf x4] -> slicer clocks           |
  13 SR outputs <-----------------------------------------------------------------------------+
-   -> rtl: rx_retime (312.5 MHz) -> rx_gray (8 symbols a word) -> rx_word[15:0], rx_valid @ 156.25 MHz
-                                  -> rx_prbs (PRBS7Q checker: checked and errored symbols)
+   -> rtl/rx_top: rx_retime -> rx_gray -> rx_word[15:0], rx_valid @ 156.25 MHz; rx_prbs checker
+                  rx_seq (BIAS_WAIT, IDLE_CHECK, CAL, ADAPT, RUN, FAULT), rx_offset_cal (13 trims),
+                  rx_adapt (roaming walk, thresholds), rx_regs (APB3: PHASE, codes, trims, counters)
 ```
 
 ## Status
 
-This is the first working lane (issue 3): every data-path block is a first-cut
-transistor cell and the lane carries PRBS7Q from the bench source through the
-channel into 16-bit words. Not built yet, and listed in `signoff/pending`: the
-logic's sequencer, offset calibration, adaptation and registers (the lane
-runs on the thresholds that its bench measures at 25 C, trims at zero), the
-CTLE layout, the 10 dB variant, the temperature, mismatch, RTL and flow
-benches, and the planted faults.
+Issue 7 (logic, model and corners). The lane trains itself: the `blocks`
+bench builds a lane model from the corner's own simulations, the RTL
+(sequencer, offset calibration, adaptation, registers) trains on it at 25 C
+through the registers, and the `lane` bench drives the transistor lane at the
+corner's temperature with exactly the codes and trims read back. The AFE
+keeps its static levels from -40 to 105 C at both supply ends; the benches
+`afe_temp`, `slicer_trim`, `slicer_cal`, `dac_match` and `rtl` judge the rest
+of the specification's rows that need neither the drawn CTLE nor the flow.
+Open, each in `signoff/pending` with its figure: the CTLE compresses on the
+boosted edges of the real pattern, which costs the eye and the level ratio at
+ss_hot and the model's match; the CTLE's saturation margin at ff, 105 C,
+1.14 V; the trimmed offset at ss_hot; the trim step at high input CM. Not
+built yet: the CTLE layout (issue 8), the flow and the 10 dB variant
+(issue 9).
 
 ## Results
 
-All figures below come from one run, here called **the CI run**: `bash .ci/run`
-on a clean clone of commit 4c36010 with an empty HOME, 2026-12-20, 8 cores (signoff
-1.6c, ngspice 45, the transistor cells of `cells/`, 20 ps largest time step).
-It ended **SIGNOFF OPEN** (not signed off): every row that failed stands in
-`signoff/pending`. pytest: 41 passed. Wall time of the whole CI: 1097 s.
-The same CI was run again on commit ba029da (the last code change: a clean-up of
-`bench/lane.py` and the datasheet's record of attempts) and gave the same lane
-figures to every printed digit, SIGNOFF OPEN, 41 passed, 1084 s; only the
-CPU times differed (16.0 / 15.9 / 17.4 minutes).
+All figures below come from one run, here called **the CI run**: `bash .ci/run` on a clean clone of commit e5efa2e with an empty HOME, 2026-12-20, 8 cores (signoff 1.6c, ngspice 45, Icarus 13, cocotb 2.1). pytest: 90 passed. Its sign-off part ran every row at every corner (spec 2041 s) and the planted faults (704 s); it ended **SIGNOFF FAIL** on one item only: the faults adapt_sign and ctle_cap_units aim at rows that fail on the clean design too (rtl_failures, and model_eye at ss_hot), so the sign-off cannot count their catch, and signoff asks for them to be listed as pending. They were then added to `signoff/pending` (with dac_shaped, the third fault, caught); after that, only documents and that list changed. `signoff run signoff/lilpamrx.toml --only faults` on the commit with the list: @@FAULTRUN@@. Wall time of the CI run: about 48 minutes (11:47 to 12:35 UTC), over the 45 of the plan (pending `budget-ci_time`). Every row not met stands in `signoff/pending` with its figure; a bold figure misses its row.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
 | symbol_errors | 0 | 0 | 0 | 0 | every corner |
 | symbols_checked | >= 127 | 136 | 136 | 136 | every corner |
-| eye_height (smallest of three, slicer inputs) | >= 60 mV | 74.6 | 77.0 | 53.4 | ss_hot |
-| mid_eye_width | >= 0.35 UI | 0.62 | 0.58 | 0.61 | ss_hot |
-| level_ratio | >= 0.90 | 0.873 | **0.892 (unmet, pending)** | 0.862 | ss_hot |
-| latency, pad to word, worst slip | <= 30 ns | 15.6 | 15.6 | 15.6 | ss_hot |
-| energy | <= 10 pJ/bit | 4.35 (10.9 mW) | 4.41 | 4.28 | tt |
-| model_match | <= 20 % | 1.5 | 12.2 | 16.0 | every corner |
-| ser_model (stretch) | log10 SER <= -12 | -14.0 | -18.4 | -5.5 | stretch, gates nothing |
-| pad_cm_low / pad_cm_high (project's rows) | 0.92..0.98 V | 0.935 / 0.965 | 0.933 / 0.965 | 0.935 / 0.963 | every corner |
-| gain_temp, offset_trimmed, rtl_*, flow_* | | not built yet (pending) | | | |
+| eye_height (smallest of three, slicer inputs) | >= 60 mV | 61.2 | **52.9 (unmet, pending)** | 65.5 | ss_hot |
+| mid_eye_width | >= 0.35 UI | 0.44 | 0.35 | 0.53 | ss_hot |
+| level_ratio (least-squares level fit) | >= 0.90 | 0.857 | **0.846 (unmet, pending)** | 0.878 | ss_hot |
+| latency, pad to word, worst slip | <= 30 ns | 15.6 | 15.7 | 15.6 | ss_hot |
+| energy | <= 10 pJ/bit | 4.67 (11.7 mW) | 4.34 | 5.12 | tt |
+| model_match | <= 20 % | **20.0 (unmet)** | **26.7 (unmet)** | 16.2 | every corner |
+| ser_model (stretch) | log10 SER <= -12 | -30.2 | -12.6 | -14.9 | gates nothing |
+| gain_temp / gain_temp_stretch | <= 2 dB / <= 1 dB | 0.27 / 0.22 / 0.18 dB (tt / ss_hot / ff_cold), both met | | | every corner |
+| offset_trimmed (30 samples a corner) | <= 12 mV | 8.50 / **12.40 (unmet, pending)** / 7.13 mV, worst of 30 | | | every corner |
+| offset_untrimmed, sigma (reported) | | worst 23.1 / 20.2 / 27.1 mV, sigma 10.3 / 9.6 / 11.3 mV | | | stretch |
+| rtl_failures / rtl_scenarios | 0 / >= 10 | **2 (unmet, pending)** / 18 | | | tt (no corners) |
+| flow_* | | not built yet (pending, issue 9) | | | |
 
-Conditions: thresholds at the midpoints of the level map measured at 25 C on
-the corner's process and supply, converted to DAC codes (trims at zero; the
-logic's calibration and adaptation are not built yet); the lane then runs at
-the corner's temperature. PHASE (from the pattern eye) 15 / 16 / 14. L3 at the
-slicer 174 / 194 / 159 mV, ISI 39 / 48 / 32 mV. One lane run: 16.6 / 16.6 /
-17.7 CPU-minutes (`cpu_s`). The eye at tt: `doc/plots/eye_tt.png`; the
-channel's loss: `doc/plots/channel_loss.png`.
+The project's own rows:
 
-![eye at the slicer inputs, tt](doc/plots/eye_tt.png)
+| row | limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| model_eye (model, corner's temperature, trained codes) | >= 60 mV | 71.9 | **38.1 (unmet)** | 64.1 |
+| pad_cm_low / pad_cm_high | 0.92..0.98 V | 0.935 / 0.965 | 0.933 / 0.965 | 0.935 / 0.964 |
+| level_ratio_cold / level_ratio_hot (afe_temp, static, least of 1.14 and 1.26 V) | >= 0.90 | 0.938 / 0.972 | 0.926 / 0.967 | 0.942 / 0.972 |
+| saturation_margin (afe_temp, least of 1.14 and 1.26 V) | >= 0.05 V | 0.055 | 0.111 | **0.0056 at 1.14 V (unmet)** |
+| dac_drift / dac_cm (afe_temp) | <= 2 % / <= 10 mV | 0.18 / 2.0 | 0.06 / 2.6 | 0.43 / 2.4 |
+| slicer_trim_step_min / _max / range | 1.8..2.7 mV / >= 55 mV | 2.19 / **3.13** / 62.7 | 1.94 / 2.63 / 55.1 | 2.50 / **3.56** / 71.3 |
+| dac_gain_match (30 samples) | <= 2 % | worst 1.44 % (tt) | | |
 
+Conditions: every lane row on the schematic CTLE (its layout is issue 8), with
+the codes and trims that the logic found when trained at 25 C on the lane
+model of the corner's process and supply; the transistor lane then runs at the
+corner's temperature. PHASE from the model's pattern eye 18 / 20 / 17; training reached RUN with cause 0 at every corner in 5735 / 5732 / 5735 word clocks (codes hi/lo/mid/roam 18/18/16/11, 21/21/15/7, 16/16/16/13; two or three slicers trimmed by one step). L3 at the slicer on the model 214 / 237 / 202 mV, ISI 54 / 57 / 58 mV (small-signal pulse: 237 / 280 / 215 and 74 / 96 / 71 mV). One lane run costs 22.4 / 30.4 / 30.4 CPU-minutes (`cpu_s`). The eyes: `doc/plots/eye_tt.png`, `eye_ss_hot.png`, `eye_ff_cold.png`; the model's bathtub at tt: `doc/plots/bathtub_tt.png`; training: `doc/plots/training_trace.png`; the channel's loss: `doc/plots/channel_loss.png`. The eye and bathtub plots are written by the lane bench (`bench/plots.py`) in the CI run; the training trace by `python3 bench/rtl_bench.py --only bringup --plots`.
+
+![eye at the slicer inputs, ss_hot](doc/plots/eye_ss_hot.png)
 
 ## Commands
 
 Two commands do all the set-up on a fresh machine (Python packages from
-`requirements.txt`, the logic's Verilator harness) and then run:
+`requirements.txt`, among them cocotb for the logic's closed-loop bench; the
+logic's Verilator harness) and then run:
 
-    make lane     # the main job: the whole transistor lane at the typical corner, with its results
+    make lane     # the main job: train at 25 C, then the whole transistor lane at the typical corner, with its results
     make test     # the tests (pytest), then the sign-off run over every corner
 
-`make test` is what CI runs (`.ci/run`).
+`make test` is what CI runs (`.ci/run`). Outside CI: `make rtl-case` remakes
+the RTL bench's lane model (`tests/cases/lane_model_tt.json`) from a tt
+`blocks` run, `make crossed` runs the short benches at the crossed corners,
+`make tables` the sizing tables.
 
 ## Sign-off
 
@@ -86,19 +103,19 @@ machines). `signoff run signoff/lilpamrx.toml` judges every row of the
 specification at every corner, and its last line is the verdict: only a last
 line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
 is on the pending list, `signoff/pending`, which CI prints; it is not a
-sign-off. `signoff/lilpamrx.limits.toml` is the locked copy of the
-specification's rows and is never edited here.
+sign-off. `signoff/lilpamrx.limits.toml` and `signoff/ctle.limits.toml` are
+the locked copies of the specification's rows and are never edited here.
 
 ## Layout of the sources
 
 | folder | what |
 |---|---|
-| `cells/` | the leaf cells, one hand-written SPICE subcircuit a file, each size with its reason from the gm/ID tables |
-| `lane/` | the levels above the cells (`afe.sp`, `slicers.sp`, `lane.sp`); `lane/behavioural/` holds ideal stand-ins kept as the debugging reference, never signed off |
+| `cells/` | the leaf cells, one hand-written SPICE subcircuit a file, each size with its reason |
+| `lane/` | the levels above the cells (`afe.sp`, `slicers.sp`, `lane.sp`), with the wires each routes |
 | `channel/` | the route model (scikit-rf) and the SPICE ladder it generates |
-| `model/` | `gmid.py` (sizing tables from ngspice sweeps, `make tables`), `stateye.py` (pattern and statistical eye) |
-| `bench/` | `lane.py` (the `blocks` and `lane` benches), `decks/` (plain ngspice decks of each cell, run with `bench/dev.py` while designing) |
-| `rtl/` | SystemVerilog: `rx_retime`, `rx_gray`, `rx_prbs`, `rx_datapath`; `tb/` the Verilator lane harness |
+| `model/` | `link.py` (cursors, pattern and statistical eye, SER, bathtub), `measure.py` (level fit, eyes, width, energy, latency), `afe_static.py` (the AFE's static curve), `lane_model.py` (the 13 slicer decisions for the logic's codes), `gmid.py` (sizing tables) |
+| `bench/` | the sign-off benches: `lane.py` (`blocks` and `lane`, with `blocks.py`, `block_decks.py`, `decks_lane.py`, `plots.py`), `afe_temp.py`, `slicer_trim.py`, `slicer_cal.py`, `dac_match.py`, `rtl_bench.py`, `train.py` (the RTL against the lane model); `crossed.py`; `decks/` plain ngspice decks of each cell, run with `bench/dev.py` while designing |
+| `rtl/` | SystemVerilog: `rx_top` joins `rx_seq`, `rx_offset_cal`, `rx_adapt`, `rx_regs` and the data path `rx_datapath` (`rx_retime`, `rx_gray`, `rx_prbs`); `tb/` the Verilator lane harness, the cocotb top and the slicer-calibration loop |
 | `signoff/` | the sign-off configuration, the locked limits, the pending list |
-| `docs/` | `datasheet.md`, `review.md` (the project's review table), `failures.md`, `tbias-record.md`, plots |
-| `tests/` | pytest; `cases/` inputs the project wrote, `faults/` planted bugs (none yet) |
+| `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md`, `tbias-record.md`, plots |
+| `tests/` | pytest; `rtl/` the cocotb scenarios; `cases/` inputs the project wrote; `faults/` the planted bugs |

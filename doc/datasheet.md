@@ -1,151 +1,248 @@
 # lilpamrx datasheet
 
 PAM4 receiver slice, 1.25 GBd (2.5 Gb/s), IHP SG13G2, 1.2 V +-5 %, -40..105 C,
-sg13_lv devices. First-cut transistor cells (issue 3); the logic's
-calibration, adaptation, sequencer and registers are not built yet.
+sg13_lv devices. The lane trains itself: the logic calibrates the 13 slicers'
+offsets, walks the roaming slicer onto the four levels and sets the three
+thresholds, then delivers 16-bit words at 156.25 MHz. The CTLE is still a
+schematic (its layout is the next issue); the 10 dB variant is not built.
 
-Where a figure comes from: **[lane tt]** and similar name the sign-off bench and
-corner (`signoff sim signoff/lilpamrx.toml BENCH --corner C`, or the CI run
-named in the README); **[deck X, C]** names a plain deck run while designing,
-`python3 bench/dev.py bench/decks/X.sp --corner C`. The deck figures are the
-block designers' last runs of those decks in this issue's session
-(2026-12-20), on the cells as they were committed; they were not run again
-after that. No figure is a hand estimate unless it says so.
+Where a figure comes from: **[CI]** is the sign-off run of `.ci/run` named in
+the README's results section; **[bench C]** a `signoff sim
+signoff/lilpamrx.toml BENCH --corner C` run of this issue's session; **[deck
+X, C]** a plain deck run while designing, `python3 bench/dev.py
+bench/decks/X.sp --corner C`. Deck and bench figures are the block designers'
+last runs in this issue's session (2026-12-20) on the cells as they were then;
+where a cell changed after a run, the row says so. No figure is a hand
+estimate unless it says so.
 
 ## Interface
 
 | pin / signal | direction | what |
 |---|---|---|
 | padp, padn | in | receiver pads; 100 ohm on-die termination to a centre tap at vcm; 200 fF pad and ESD each (in the channel model) |
-| far-end common mode | interface limit | **0.92..0.98 V**, DC-coupled (no coupling capacitors), 25 ohm common-mode source impedance against the termination's 25 ohm; the vcm driver sources or sinks up to 0.6 mA (second review of the plan, case 5) |
-| ph0..ph3 | in | quarter-rate clock phases, 312.5 MHz, 50 % duty, ph<p> rising p x 800 ps after ph0, all moved by PHASE x 25 ps (bench clocks) |
-| en | in | bias enable; outputs settle within 0.45 us of en rising at every corner [deck tbias_start] |
-| hi[4:0], lo[4:0], mid[4:0], roam[5:0], zero | in | threshold codes and DAC zero (static CMOS levels) |
-| t<i>[5:0] | in | slicer i trim, sign-magnitude, t[5] = 1 is a negative trim |
+| far-end common mode | interface limit | **0.92..0.98 V**, DC-coupled, 25 ohm common-mode source impedance; the vcm driver sources or sinks up to 0.6 mA (second review of the plan, case 5) |
+| ph0..ph3 | in | quarter-rate clock phases, 312.5 MHz, 50 % duty, ph<p> rising p x 800 ps after ph0, all moved by PHASE x 25 ps; benches drive each through 100 ohm with 50 ps edges (DR-21) |
+| en | in | bias enable |
+| hi[4:0], lo[4:0], mid[4:0], roam[5:0], zero | in | threshold codes and DAC zero, from the logic's code ports |
+| t<i>[5:0] | in | slicer i trim, sign-magnitude, t[5] = 1 a negative trim, from the logic |
 | sr[12:0] | out | SR-latch decisions: lo of phase p at sr[p], mid at sr[4+p], hi at sr[8+p], roaming (ph0) at sr[12] |
 | rx_word[15:0], rx_valid | out (logic) | 8 Gray-coded symbols a word at 156.25 MHz, oldest symbol in rx_word[1:0]; L0 00, L1 01, L2 11, L3 10 |
+| APB3 (pclk = clk_w) | in/out (logic) | the register block below |
+
+Thresholds: outer-high +T_hi = code x 8 mV, outer-low -T_lo = -code x 8 mV,
+middle (code - 15.5) x 4 mV, roaming (code - 31.5) x 10 mV, each referred to
+the slicer inputs. A slicer decides sign(v_in - v_th - v_off + t), t = s x
+mag x step.
+
+## Operation
+
+After reset the sequencer waits for the bias (BIAS_WAIT), checks that the
+input is idle (the roaming slicer at +95 and -95 mV sees no hit in 64 samples
+each), puts every DAC in `zero` and searches the 13 trims in parallel (CAL),
+checks again (idle, the trims' median and their spread about it), adapts the
+thresholds with the roaming slicer (two rounds of sign-sign walks onto each
+level; thresholds at the midpoints), and enters RUN, where rx_valid rises once
+the word alignment holds. PHASE is written before the start; a later write
+steps the clock phase one code a word and holds rx_valid low until the last
+step has left the pipeline, then re-seeds the checker. Every wait has a
+time-out and ends in FAULT with a cause code.
+
+The benches train at 25 C on a lane model of the corner's process and supply
+(pulse response with the clocks running, the AFE's static curve, the DAC
+transfers, the measured sampling instant, trim step and noise, all from that
+run's own simulations), read the trained codes back through the registers,
+and drive the transistor lane with them at the corner's temperature.
 
 ## Measured at the lane level
 
-From the CI run (README, results section; commit 4c36010); the `lane` bench of
-`signoff/lilpamrx.toml` at each corner.
+The `blocks` and `lane` benches at each corner, from the CI run (README,
+results section): codes and trims found by the logic at 25 C on the corner's
+process and supply, the lane at the corner's temperature, schematic CTLE.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| symbol errors / checked (PRBS7Q) | 0 / 136 | 0 / 136 | 0 / 136 |
-| smallest eye height at the slicer inputs | 74.6 mV | 77.0 mV | 53.4 mV |
-| middle-eye width | 0.62 UI | 0.58 UI | 0.61 UI |
-| level ratio (smallest over largest spacing) | 0.873 | 0.892 | 0.862 |
-| L3 at the slicer (pulse response, 25 C) | 174 mV | 194 mV | 159 mV |
-| L3 + ISI | 213 mV | 242 mV | 191 mV |
-| midband gain pad to slicer, 312.5 MHz | -0.65 dB | +0.11 dB | -1.68 dB |
-| PHASE chosen from the pattern eye | 15 | 16 | 14 |
-| latency pad to word, worst of 8 slips | 15.6 ns | 15.6 ns | 15.6 ns |
-| supply power (all blocks, clock buffers included) | 10.9 mW | 11.0 mW | 10.7 mW |
-| energy | 4.35 pJ/bit | 4.41 pJ/bit | 4.28 pJ/bit |
-| model (pattern eye) against transistors, smallest eye | 1.5 % | 12.2 % | 16.0 % |
-| model SER, 1 mV rms pad noise, 8 ps rms RJ | 1e-14.0 | 1e-18.4 | 1e-5.5 |
-| pad common mode, far end at 0.92 / 0.98 V | 0.935 / 0.965 V | 0.933 / 0.965 V | 0.935 / 0.963 V |
+| training: state, cause, word clocks | RUN, 0, 5735 | RUN, 0, 5732 | RUN, 0, 5735 |
+| PHASE (model's pattern eye, written through APB) | 18 | 20 | 17 |
+| trained codes hi / lo / mid / roam | 18 / 18 / 16 / 11 | 21 / 21 / 15 / 7 | 16 / 16 / 16 / 13 |
+| trims not zero (slicer: value) | 4, 6: -0 (32) | 6, 7, 8: -0 (32) | 4, 6: -0 (32) |
+| effective sampling instant after the bench edge starts | 135 ps | 171 ps | 111 ps |
+| L3 / ISI at the slicer, model (25 C) | 214 / 54 mV | 237 / 57 mV | 202 / 58 mV |
+| L3 / ISI, small-signal pulse | 237 / 74 mV | 280 / 96 mV | 215 / 71 mV |
+| symbol errors / checked (PRBS7Q, worst of 8 slips) | 0 / 136 | 0 / 136 | 0 / 136 |
+| eye heights at the slicer inputs (low / mid / high) | 62.5 / 71.1 / 61.2 mV | 56.9 / 58.9 / **52.9** mV | 71.8 / 68.2 / 65.5 mV |
+| middle-eye width | 0.44 UI | 0.35 UI | 0.53 UI |
+| level ratio, fitted (raw means) | 0.857 (0.850) | **0.846** (0.820) | 0.878 (0.865) |
+| L3 in the lane (fitted) | 198 mV | 232 mV | 176 mV |
+| model's smallest eye, corner's temperature, trained codes | 71.9 mV | **38.1 mV** | 64.1 mV |
+| model's level ratio | 0.888 | 0.870 | 0.910 |
+| model at the other end of temperature: eye, level ratio | 65.7 mV, 0.895 (-40 C) | 67.4 mV, 0.827 (-40 C) | 69.6 mV, 0.935 (105 C) |
+| model against transistors, smallest eye | **20.0 %** | **26.7 %** | 16.2 % |
+| model SER, 1 mV rms pad noise, 8 ps rms RJ (measured noise) | 1e-30.2 (1e-28.9) | 1e-12.6 (1e-12.6) | 1e-14.9 (1e-14.7) |
+| midband gain pad to slicer, 312.5 MHz | +1.43 dB | +2.13 dB | +0.87 dB |
+| latency pad to word, worst of 8 slips (analog part) | 15.65 ns (0.83) | 15.70 ns (1.01) | 15.63 ns (0.71) |
+| supply power (all blocks, clock buffers included) | 11.7 mW | 10.8 mW | 12.8 mW |
+| energy | 4.67 pJ/bit | 4.34 pJ/bit | 5.12 pJ/bit |
+| pad common mode, far end at 0.92 / 0.98 V | 0.935 / 0.965 V | 0.933 / 0.965 V | 0.935 / 0.964 V |
+| CPU of the run (`cpu_s`) | 22.4 min | 30.4 min | 30.4 min |
 
-The eye-height, width and level-ratio rows are judged at ss_hot only; the
-ff_cold eye (53.4 mV) and level ratios at tt and ff_cold are below those
-rows' limits and are recorded here, not judged.
+Bold figures miss their row (eye_height, level_ratio and model_match are
+judged where the locked rows say; model_eye is the project's row).
 
-## Blocks: budgets and first-cut figures
+The eye-height, width and level-ratio rows are judged at ss_hot only. The
+model's eye is the statistical-eye model at the corner's temperature with the
+trained codes (project row model_eye); "other end" is the model at the
+other end of temperature (-40 C for tt and ss_hot, 105 C for ff_cold).
+
+## The lane model and the CTLE's large-signal compression
+
+The model's pulse is the slicer-input response to one far-end symbol with
+the clocks running (taken at L2 amplitude and scaled, the kickback removed by
+a quiet clock period), corrected by the difference between least-squares
+pulses fitted to a full-swing and a tenth-swing PRBS7Q run of the lane
+without its slicers; the AFE's curve is an odd cubic fitted to the same
+full-swing run. A model built from the small-signal pulse and the DC curve
+alone put the lane's eye 60..75 ps late and its thresholds 20 mV off at tt:
+the CTLE's pair steers its whole current on the boosted edges (its drains
+reach 215 mV where the linear response asks for 268 mV at tt, and 305 mV at
+ss, 25 C), so every level arrives late and L3 falls. The slicer bank and the
+gain stages add little (lane without slicers: the same error at the sampling
+instant). With the corrected model the lane and the model peak at the same
+instant at tt; a constant 12 mV remains, and the lane's level ratio (0.857 at
+tt, 0.846 at ss_hot) stays below the model's (0.888). A model of a linear
+pulse and a static curve cannot follow compression that depends on each
+transition's history; the fix is in the CTLE (a larger drop or another
+peaking arrangement), which its saturation margin blocks today.
+
+## Blocks: budgets and figures
 
 tt / ss_hot / ff_cold unless marked. A budget missed is marked **miss** and
 stands in `signoff/pending`.
 
 | block | budget (the architecture, section 2) | measured | run |
 |---|---|---|---|
-| term | 88..113 ohm over corners | 99.97 / 109.0 / 91.5 ohm | deck term_rl |
-| term | return loss >= 10 dB to 1.25 GHz with 200 fF | 27.8 / 24.4 / 24.6 dB (17.2 / 16.6 / 17.0 dB with the CTLE input attached) | deck term_rl |
-| ctle | DC gain -6 +-1 dB | -6.00 / -5.85 / -6.19 dB | deck ctle_ac |
-| ctle | peaking 6..8 dB near 625 MHz | 6.64 dB at 893 MHz / 7.18 at 814 / 6.04 at 979 | deck ctle_ac |
-| ctle | input CM 0.95 +-0.03 V | pads 0.935..0.965 V with the far end at 0.92..0.98 V | [blocks tt] `pad_cm_min_v`, `pad_cm_max_v` |
-| ctle | load drop <= 0.22 V at ss_hot | 0.157 / 0.218 / 0.118 V (stand-in bias x1.3 at 105 C) | deck afe_op |
-| ctle | <= 1 % compression at 0.45 V, ss_hot | 2.3 / 0.80 / 5.8 % | deck afe_comp |
-| ctle | 3.0 mA | 3.006 / 3.771 / 2.510 mA | deck afe_op |
-| gain | +1 dB each | +0.99 / +1.21 / +0.80 dB | deck gain_ac |
-| gain | gm R_s >= 3 | **miss**: 1.9 (R_s the whole resistor between the sources) | hand figure from the deck's gm |
-| gain | bandwidth >= 1.5 GHz | gain1 1.69 / 1.58 / 1.78 GHz; gain2 3.20 / 2.87 / 3.58 GHz | deck gain_ac |
-| gain | <= 1 % compression at 300 mV, ss_hot | **miss**: 9.9 / 4.8 / 18.7 % | deck afe_comp |
-| gain | 2.0 / 2.5 mA | 2.001, 2.501 / 2.401, 3.011 / 1.747, 2.180 mA | deck afe_op |
-| AFE | pad to slicer DC -4 dB | -4.02 / -3.42 / -4.58 dB | deck afe_ac |
-| AFE | midband (312.5 MHz) about -1 dB | -0.22 / +1.19 / -1.63 dB | deck afe_ac |
-| AFE | pad-referred noise (AFE alone) | 265 / 264 / 265 uV rms | deck afe_noise (.noise, no KLU) |
-| tbias | tail law I(-40)/I(25)/I(105) | 0.778 / 1 / 1.286 (tt); 0.789 / 1 / 1.270 (ss); 0.766 / 1 / 1.301 (ff) | deck tbias_dc |
-| tbias | iref flat (V/R_rppd) | iref x R_rppd spread 0.29 / 0.17 / 0.43 % over -40..105 C; iref alone 2.20 / 2.33 / 2.06 % (rppd's own coefficient) | deck tbias_dc |
-| tbias | vcm 0.95 +-0.03 V, +-0.6 mA | 0.944..0.953 / 0.944..0.958 / 0.940..0.954 V | deck tbias_dc |
-| tbias | 0.4 mA (sensor, amplifiers, outputs) | 0.201 / 0.178 / 0.231 mA; the vcm driver 0.157 / 0.141 / 0.179 mA on top | deck tbias_dc |
-| tbias | start from en <= 1 us | 0.31 / 0.45 / 0.21 us | deck tbias_start |
-| slicer | decision <= 350 ps at 5 mV, ss_hot | **miss**: 362 / 516 / 262 ps | deck slicer_decision |
-| slicer | noise <= 0.5 mV rms | **miss**: 1.27 / 1.67 / 1.00 mV (impulse-sensitivity analysis in the deck) | deck slicer_noise |
-| slicer | untrimmed offset sigma <= 12 mV | **miss**: 14.5 / 16.6 / 13.5 mV (Pelgrom estimate weighted by simulated sensitivities; no mismatch run) | deck slicer_noise |
-| slicer | trim step 1.8..2.7 mV | 2.36 / 2.04 / 2.59 mV at zero reference, input CM 0.95 V | deck slicer_trim |
-| slicer | trim range >= +-55 mV | +65.3/-65.1 / +56.8/-56.7 / +73.1/-72.9 mV | deck slicer_trim |
-| slicer | kickback <= 5 mV | differential 3.8 / 2.6 / 4.8 mV at 50 mV input, 120 ohm a side | deck slicer_kickback |
-| slicer | 35 uW | **miss**: 47 / 43 / 53 uW | deck slicer_power |
-| clkbuf | delay <= 150 ps, edge <= 40 ps, skew <= 10 ps, 0.2 mW | 76 / 102 / 57 ps; 28 / 37.8 / 22 ps; 0.13 / 0.16 / 0.12 ps; 70 / 61 / 80 uW | deck clkbuf_load |
-| DACs | LSB 8 / 4 / 10 mV | outer 7.980 / 7.547 / 8.401; mid 3.986 / 3.768 / 4.196; roam 9.979 / 9.439 / 10.506 mV (they follow vdd, as training at the corner's supply expects) | decks dac_*_dc |
-| DACs | INL <= 0.5 LSB | < 5e-4 LSB (nominal, no mismatch) | decks dac_*_dc |
-| DACs | zero gives 0 +-0.5 mV | < 3e-5 mV | decks dac_*_dc |
-| DACs | gain ratio within 2 % | outer/roam -0.04 %, mid/roam -0.15..-0.21 % | deck dac_ratio |
-| DACs | threshold flat over -40..105 C (DR-3) | output spread 0.06..0.37 % | decks dac_*_temp |
-| DACs | CM = AFE output CM +-30 mV over temperature | outer +-27..30 mV; mid +-8 mV; **miss** roam +-34..38 mV | decks dac_*_temp |
-| DACs | 0.3 mA each | 64..205 uA from vdd plus 20 uA into the bias pins | decks dac_*_dc |
+| term | 88..113 ohm over corners; return loss >= 10 dB | 100 / 109 / 91.5 ohm; return loss >= 16.6 dB with the CTLE input | deck term_rl |
+| ctle | DC -6 +-1 dB | -6.60 / -6.70 / -6.51 dB | deck ctle_ac |
+| ctle | peaking 6..8 dB near 625 MHz | 6.90 dB at 538 MHz / 7.36 at 479 / 6.34 at 618 | deck ctle_ac |
+| ctle | <= 1 % compression at the real peak at ss_hot, <= 3 % at -40 C | **miss**: 3.4 % at ss_hot (1.14 V); 5.8..9.7 % at -40 C (0.40 V pad peak) | deck afe_static |
+| ctle, gain1, gain2 | input pair VDS - VDSsat >= 0.05 V at the outer peak, -40 and 105 C, every process, 1.14 and 1.26 V | **miss** at ff, 105 C, 1.14 V: CTLE 0.006 V; every other case >= 0.055 V | [bench afe_temp], row saturation_margin |
+| ctle, gain1, gain2 | tail VDS >= 0.2 V | least 0.245 V (ss_hot) | [bench afe_temp] |
+| gain | +1 dB each | +1.40..+1.77 dB (gain1), +1.35..+1.75 dB (gain2), raised on purpose for L3 (see below) | deck gain_comp |
+| gain | gm R_s >= 3 | gain1 4.2, gain2 3.3 (operating-point gm times the drawn R_s, by hand) | deck gain_comp |
+| gain | bandwidth >= 1.5 GHz on its real load | gain1 >= 1.59 GHz, gain2 >= 2.09 GHz | deck gain_ac |
+| gain | <= 1 % compression at the real peak at ss_hot, <= 2 % at -40 C | gain1 0.88 % / 1.1..1.8 %; **miss** gain2 1.52 % / 2.4..3.4 % | deck gain_comp |
+| gain | steering range >= 2.5 x its real peak at -40 C | **miss**: gain1 1.66..1.97 x, gain2 1.43..1.68 x | deck gain_comp |
+| AFE | midband gain spread over -40..105 C <= 1 dB (plan), <= 2 dB (gain_temp) | 0.27 / 0.22 / 0.18 dB | [bench afe_temp] |
+| AFE | static level ratio >= 0.90 at -40 and 105 C, both supply ends | least 0.938 / 0.926 / 0.942 | [bench afe_temp] |
+| AFE | L3 moves <= 3 % from 25 C to either end | -2.9..-0.9 % | [bench afe_temp] |
+| AFE | pad-referred noise of AFE and slicer <= 1 mV rms (DR-12) | **miss**: 1.19 / 0.97 / 1.33 mV (AFE 0.31..0.40 mV; the slicer's 1.2..1.5 mV over the gain) | [bench afe_temp] |
+| tbias | law about 0.85..0.92 / 1 / 1.08..1.19 at -40 / 25 / 105 C | 0.884 / 1 / 1.149 (tt), 0.888 / 1 / 1.143 (ss), 0.879 / 1 / 1.154 (ff) | deck tbias_dc |
+| tbias | iref x R_rppd flat within 0.5 % | 0.18..0.44 % | deck tbias_dc |
+| tbias | vcm 0.95 +-0.03 V, +-0.6 mA | 0.947..0.957 V at the locked corners; **miss** at the other supply ends: 0.886..1.015 V | deck tbias_dc |
+| tbias | vcmo = gain2's output CM | -2.7..+0.2 mV | deck afe_static |
+| tbias | 0.4 mA; start from en <= 1 us | 0.37 mA; <= 0.45 us | decks tbias_dc, tbias_start |
+| slicer | trim step 1.8..2.7 mV over the input CM range (0.85..1.15 V) | 2.19..**3.13** / 1.94..2.63 / 2.50..**3.56** mV | [bench slicer_trim tt]; ss_hot, ff_cold design-time runs of the same bench |
+| slicer | trim range >= +-55 mV | 62.7 / 55.1 / 71.3 mV | as above |
+| slicer | decision <= 350 ps at 5 mV, ss_hot | 343 / **497** / 243 ps | deck slicer_decision |
+| slicer | noise <= 0.5 mV rms | **miss**: 1.28 / 1.66 / 1.01 mV | deck slicer_noise |
+| slicer | untrimmed offset sigma <= 12 mV | **13.3** / 11.4 / **15.4** mV (8 mismatch samples each) | slicer_cal design-time runs |
+| slicer | kickback <= 5 mV | 4.0 mV at 50 mV (tt) | deck slicer_kickback |
+| slicer | 35 uW | **miss**: 54 / 49 / 60 uW | deck slicer_power |
+| clkbuf | delay <= 150 ps, 20-80 % edge <= 40 ps, skew <= 10 ps, 0.2 mW (100 ohm, 50 ps source) | 84 / 110 / 66 ps; 29.9 / 39.2 / 23.3 ps; < 0.5 ps; 156 / 136 / 181 uW | deck clkbuf_load |
+| DACs | LSB 8 / 4 / 10 mV | outer 8.10 / 7.67 / 8.56; mid 4.05 / 3.84 / 4.28; roam 10.13 / 9.58 / 10.70 mV (they follow vdd, as training at the corner's supply expects) | deck dac_temp |
+| DACs | INL <= 0.5 LSB; zero 0 +-0.5 mV | nominal < 0.004 LSB; over 30 mismatch samples at tt <= 0.20 LSB (roam); zero < 1e-6 mV | [bench dac_match tt] |
+| DACs | gain ratio to the roaming DAC within 2 % | nominal <= 0.08 %; 30 samples at tt: worst 1.44 %, mean 0.60 % | [bench dac_match], row dac_gain_match |
+| DACs | output at a fixed code within 2 % over -40..105 C | 0.18 / 0.06 / 0.43 % | [bench afe_temp], row dac_drift |
+| DACs | CM within +-10 mV of the AFE output CM over -40..105 C | 2.05 / 2.64 / 2.45 mV; 4.1 mV at ff 1.14 V | [bench afe_temp], row dac_cm |
+| DACs | threshold-to-level ratio spread within 5 % | 3.13 / 3.15 / 2.25 % | [bench afe_temp] |
+| DACs | kickback <= 5 mV (1 fC a slicer pin) | <= 4.17 mV | deck dac_settle |
+| DACs | 0.3 mA each | 145..220 uA | deck dac_temp |
 
-## Attempts on the missed block budgets
+The gain stages came out at +1.4..+1.8 dB, not +1 dB: the CTLE's DC gain was
+set to -6.6 dB to give its pair margin and linearity, and the stages make up
+L3 at the slicer.
+
+## Linear range of the gain stages (DR-15, DR-28)
+
+Three ways to raise the gain stages' linear range within the saturation
+margin were simulated (design-time runs; the scratch harness is not
+committed). The level shift was kept.
+
+| option | set-up | level ratio | compression at the 0.30 V peak | least pair margin |
+|---|---|---|---|---|
+| common-mode step only | gain drop 0.234 V, pair 28 um a unit | 0.94..0.98 | gain1 1.8..3.9 %, gain2 2.3..5.7 % | gain1 -0.035 V (ff, 105 C, 1.14 V) |
+| step, narrower pair | drop 0.225 V, pair 20 um | down to 0.919 | gain1 2.7..5.9 %, gain2 3.2..8.6 % | gain1 0.002 V |
+| bleeders in the loads | PMOS bleeders carry a third of the half current; R_L and R_s x 1.5 | | gain1 3.9..6.2 %, gain2 5.2..9.2 % (the bleeder falls into triode on the rising side) | |
+| **level shift at the CTLE output** (kept) | 550 ohm rppd into a shaped 0.25 mA sink, 0.14 V; gains take 0.27..0.28 V drops | 0.926..0.975 | gain1 0.59..1.81 %, gain2 1.12..3.43 % | gain1 and gain2 >= 0.069 V |
+
+## Attempts on the missed budgets
 
 Each attempt is a designer's run in this issue's session, of the committed
-deck named or of an edited copy of it (edited copies are not committed and say
-so). Best figure first; what was tried after it.
+deck or bench named, or of an edited copy of it (edited copies are not
+committed and say so). Best figure first.
 
-- **slicer decision at 5 mV, ss_hot (350 ps): best 494..516 ps.** (1) NAND SR latch driven straight from the latch nodes: 391 ps, but 2.7..4.5 mV of hysteresis, rejected; (2) tails 3.5 um: 505 ps; (3) buffers and SR latch re-sized: 494 ps, with the inverter switching point near the latch-node dip (hysteresis risk), not kept. Committed: 516 ps (deck slicer_decision). At 50 mV it still takes 405 ps: buffers and two NAND stages add about 200 ps.
-- **slicer noise (0.5 mV rms): best 1.00 mV at tt, with a 587 ps decision.** (1) tails 1.2 um: 1.00 mV, 587 ps; (2) tails 1.6 um: 1.09 mV, 551 ps; (3) tails 1.6 um with latch NMOS 3 um: 1.07 mV. Committed: 1.27 mV (deck slicer_noise). Cause: the reference pair takes half the current on the integrating nodes, so the gain before the latch is about 1..2.
-- **slicer untrimmed offset sigma (12 mV): best 12.9 mV at tt.** (1) latch NMOS 4 um: 17.0 mV; (2) tails 1.6 um, latch 1.5/1.5 um: 12.9 mV (decision and noise worse); (3) tails 1.6 um, latch NMOS 3 um: 13.8 mV. Committed: 14.5 mV. A scratch 12-sample mismatch run at tt, outside the repository, gave 16.8 mV.
-- **slicer power (35 uW): 47 uW, not attempted.**
-- **gain-stage compression at 300 mV, ss_hot (1 %): best 4.8 % within the budgets.** (1) input pair scanned over L 0.13..0.5 um and gm/ID 12..20 at the same drop: 3.8..6.0 %, the best sizes failing the 1.5 GHz bandwidth; (2) drop raised to the CTLE's limit, 0.218 V at ss_hot: 4.8 %, committed; (3) outside the budget, for analysis only: drop x1.5 (0.326 V, CM 0.81 V) 1.13 %, x2 0.25 %. Meeting 1 % needs about 0.35 V of drop at ss_hot, against the 0.22 V budget.
-- **gain-stage gm R_s (>= 3): best about 2.4.** (1) 100 um a unit pair: about 2.4, gain1 bandwidth 1.08 GHz; (2) 150 um a unit: 0.82 GHz. Committed: 60 um a unit, 1.9, 1.69 GHz.
-- **roaming DAC CM tracking (+-30 mV): best +-34.4 mV (ss_hot).** (1) m_cm = 4, matched at 25 C: -32 / +40 mV at tt; (2) best constant offset at 25 C (deck output `cm_track_centred_mv`): +-36 mV at tt; (3) analysis only: at least half the full-scale swing (157.5 mV) of the drop does not follow icm, so about +-33 mV is the floor with this topology.
-- **slicer trim at other input CMs:** edited copies of deck slicer_trim at 0.90 V (ss_hot range 54.3 mV) and 1.05 V (ff_cold step 2.87 mV); no attempt to fix yet.
+- **CTLE saturation margin at ff, 105 C, 1.14 V (0.05 V): best 0.033 V, not kept; built 0.006 V.** (1) pair 400 um, 0.15 V drop: -0.027 V; (2) pair 300 um, 0.136 V drop, DC -6.6 dB: +0.006 V (built); (3) pair 220 um, 71 ohm loads: +0.033 V, but the level ratio at ss, -40 C fell to 0.907 and the ff peaking to 5.57 dB. The gate rides at 0.98 + 0.225 V at ff hot while the tail needs room at ss cold.
+- **gain2 compression (1 % at ss_hot, 2 % at -40 C): best 1.52 % / 2.4 %.** The four linear-range options above; gain1 meets both.
+- **Steering range (2.5 x): best 1.97 x (gain1).** It needs about 0.37 V of drop, beyond the tails at ss, -40 C, 1.14 V and the pairs' margins; bleeders made compression worse.
+- **CTLE compression (1 % at ss_hot, 3 % at -40 C): best 3.4 % / 5.8 %.** Its drop is capped by the margin row above and the level shift's current takes steering; the first lane's 0.8 % came with a steeper law and a drop that broke the margin.
+- **Largest trim step (2.7 mV): best 3.13 mV (tt), 3.56 mV (ff_cold).** (1) current-source tails: the step's rise over input CM fell only from 1.26 x to 1.23 x; (2) trim capacitors on the latch nodes: 3.3 x over CM; (3) unit 0.18 -> 0.185 um: centres the range, not the step. Untried: a trim through the input path (binary legs on the reference pair).
+- **Slicer decision (350 ps at ss_hot): best 497 ps.** Tails 5 x 0.26 um (offset at +-187 mV), latch NMOS 3 x 0.2 um (sigma), reset PMOS 0.5 um (hysteresis); the first lane's three attempts stand (best 494 ps).
+- **Slicer noise (0.5 mV): 1.01..1.66 mV;** the first lane's three attempts stand (best 1.00 mV at tt).
+- **Slicer offset sigma (12 mV): 11.4..15.4 mV measured.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um.
+- **Slicer power (35 uW): 49..60 uW;** no attempt on power itself.
+- **vcm at the supply ends off the locked pairings: 0.886..1.015 V.** Process and supply cancel only at the locked corners; a real reference (a diode bandgap) is not built.
+- **Trimmed offset (12 mV): 12.40 mV at ss_hot over 30 samples (8.50 tt, 7.13 ff_cold).** (1) tails 5 x 0.26 um took the worst of 7 tt samples from 15.5 to 8.3 mV at +-187 mV reference. The search leaves up to one trim step; the worst samples sit at -187 mV.
+- **Model against transistors (20 %): 20.0 % at tt, 26.7 % at ss_hot.** (1) pulses with the clocks running at L2 (DR-20): the lane lagged the model 60..75 ps, 84 % at tt; (2) the large-signal correction above: 20.0 % at tt.
 
-## Node common modes and VDS at tt (DR-2)
+## Node common modes and VDS (DR-2)
 
-The AFE with the temperature-shaped bias (deck afe_tbias, tt, 25 C) and with
-the bench's stand-in bias (deck afe_op, tt); outer peaks are 0.45 V
-differential at the pads with the far end's common mode at 0.92 and 0.98 V.
+The AFE, its bias and the DACs at each process and its corner supply, at
+-40, 25 and 105 C, from `afe_temp` ([bench afe_temp C] at 10:03 UTC, on the
+cells before the gain stages' final trim of this issue; every temperature is
+in the run's `afe_temp.csv`). Volts unless marked; margins at the outer peak
+(0.45 V at the pads, pad CM 0.92 and 0.98 V).
 
-| node or device | tt | budget |
-|---|---|---|
-| pad common mode (quiet) | 0.950 V (vcm 0.949 V) | 0.95 +-0.03 V |
-| CTLE output CM / load drop | 1.043 V / 0.157 V | drop <= 0.22 V at ss_hot |
-| gain1 output CM | 1.043 V | = its input CM |
-| gain2 output CM (slicer inputs) | 1.043 V (1.042 V with tbias) | DAC CM +-30 mV |
-| CTLE source node | 0.455 V | |
-| gain source nodes | 0.576 V | |
-| CTLE tail VDS at an outer peak | 0.289 V (CM 0.92) / 0.339 V (CM 0.98) | >= 0.2 V |
-| CTLE tail VDS - VDSsat at an outer peak | 0.136 / 0.186 V | > 0 |
-| CTLE input pair VDS - VDSsat at an outer peak | 0.201 / 0.146 V | > 0 |
-| gain1 tail VDS / margin | 0.547 / 0.394 V | >= 0.2 V |
-| gain1 input pair margin | 0.142 / 0.146 V | > 0 |
-| gain2 tail VDS / margin | 0.545 / 0.392 V | >= 0.2 V |
-| gain2 input pair margin | 0.134 / 0.135 V | > 0 |
-| supply current (AFE and bias) | 7.90 mA | |
+| | tt -40 | tt 25 | tt 105 | ss -40 | ss 25 | ss 105 | ff -40 | ff 25 | ff 105 |
+|---|---|---|---|---|---|---|---|---|---|
+| vcm | .951 | .950 | .948 | .956 | .953 | .948 | .948 | .949 | .949 |
+| vcmo | .967 | .932 | .887 | .925 | .893 | .849 | 1.008 | .973 | .926 |
+| CTLE / g1 / g2 output CM | .955/.956/.967 | .925/.921/.933 | .886/.874/.889 | .908/.917/.926 | .880/.883/.894 | .842/.838/.852 | 1.001/.996/1.008 | .970/.959/.973 | .930/.911/.927 |
+| source nodes CTLE / g1 / g2 | .413/.407/.388 | .441/.407/.382 | .475/.406/.371 | .371/.327/.316 | .396/.326/.309 | .430/.326/.299 | .456/.489/.463 | .483/.487/.454 | .517/.483/.441 |
+| tails, mA, CTLE / g1 / g2 | 2.63/1.66/2.05 | 3.03/1.89/2.33 | 3.54/2.17/2.68 | 2.25/1.38/1.71 | 2.60/1.58/1.96 | 3.04/1.83/2.26 | 3.09/1.99/2.45 | 3.55/2.25/2.77 | 4.13/2.58/3.17 |
+| tail VDS at the peak | .301/.356/.338 | .310/.355/.328 | .334/.355/.318 | .271/.276/.265 | .272/.273/.255 | .292/.274/.245 | .335/.436/.410 | .348/.434/.400 | .373/.431/.387 |
+| tail VDS - VDSsat | .179/.234/.216 | .157/.201/.175 | .136/.157/.120 | .153/.157/.147 | .123/.124/.106 | .099/.082/.053 | .209/.311/.285 | .189/.276/.241 | .169/.227/.183 |
+| pair VDS - VDSsat | .249/.254/.242 | .186/.190/.186 | .108/.118/.128 | .248/.311/.287 | .187/.246/.230 | .111/.173/.170 | .251/.197/.189 | .188/.137/.138 | .110/.069/.083 |
+| supply, mA (AFE, bias, DACs) | 7.62 | 8.65 | 9.97 | 6.61 | 7.43 | 8.49 | 8.93 | 10.22 | 11.79 |
 
-The ss_hot and ff_cold columns of this table come with the afe_temp bench
-(the issue that closes the corners); the AFE designer's runs at those corners
-(decks afe_op, afe_tbias) gave a least CTLE tail VDS of 0.255 V and a least
-CTLE input margin of 0.028 V at ss_hot.
+## Crossed corners (issue 2)
+
+`make crossed` (outside CI) runs `afe_temp`, `slicer_trim`, `dac_match` and
+the clock-buffer and termination decks at four crossings that the locked
+corners leave out: ss at -40 C and 1.14 V with wcs passives (ss_cold), ff at
+105 C and 1.14 V with bcs passives (ff_hot_low), ss at 105 C and 1.14 V with
+bcs passives (ss_passive_bcs), and ff at -40 C and 1.26 V with wcs passives
+(ff_passive_wcs). Run at 10:10..10:17 UTC on the cells of that time; 9 of 88
+entries fail, the rest pass (level ratio 0.926..0.973, gain spread <= 0.26 dB,
+DAC drift <= 0.53 %, tail VDS >= 0.218 V, clock buffer, termination,
+`dac_match`).
+
+| case | failing entry | value | limit | where it stands |
+|---|---|---|---|---|
+| ss_cold | slicer trim step least / range | 1.50 / 43.9 mV | >= 1.8 / >= 55 mV | pending `budget-slicer_trim_crossed` |
+| ff_hot_low | CTLE pair saturation margin | 0.0056 V | >= 0.05 V | the same case is judged inside the ff_cold corner at 1.14 V: pending `lilpamrx:spec:saturation_margin` |
+| ff_hot_low | pad-referred noise | 1.35 mV | <= 1 mV | pending `budget-pad_noise` |
+| ff_hot_low | largest trim step | 3.69 mV | <= 2.7 mV | pending `budget-slicer_trim_crossed` |
+| ss_passive_bcs | DAC CM error | 10.9 mV | <= 10 mV | pending `budget-dac_cm_crossed` |
+| ss_passive_bcs | pad-referred noise | 1.04 mV | <= 1 mV | pending `budget-pad_noise` |
+| ff_passive_wcs | pad-referred noise | 1.21 mV | <= 1 mV | pending `budget-pad_noise` |
+| ff_passive_wcs | largest trim step | 3.69 mV | <= 2.7 mV | pending `budget-slicer_trim_crossed` |
 
 ## Energy
 
-10.9 mW from the 1.2 V supply at tt over the checked stretch of the lane run,
-all blocks and the four clock buffers included: **4.35 pJ/bit** against 10
-(the CI run). The plan's split (the architecture, section 5) was 12.2 mW; the
-block decks give AFE and bias 7.90 mA (deck afe_tbias, tt), four DACs about
-0.5 mA (decks dac_*_dc), slicers 13 x 47 uW and clock buffers 4 x 70 uW
-(decks slicer_power, clkbuf_load).
+11.7 mW from the 1.2 V supply at tt over the checked stretch of the lane run, all blocks and the four clock buffers included: **4.67 pJ/bit** against 10 [CI]. The AFE with its bias takes 8.11 mA at tt, 25 C
+(deck afe_static: CTLE 3.57 mA of which the level shift 0.5 mA, gains 1.91 and
+2.36 mA, tbias 0.37 mA); the four DACs 0.46 mA (deck dac_temp); slicers
+13 x 54 uW and clock buffers 4 x 156 uW (decks slicer_power, clkbuf_load).
+
 
 ## Registers
 
