@@ -44,7 +44,7 @@ built yet: the CTLE layout (issue 8), the flow and the 10 dB variant
 
 ## Results
 
-All figures below come from one run, here called **the CI run**: `bash .ci/run` on a clean clone of commit e5efa2e with an empty HOME, 2026-12-20, 8 cores (signoff 1.6c, ngspice 45, Icarus 13, cocotb 2.1). pytest: 90 passed. Its sign-off part ran every row at every corner (spec 2041 s) and the planted faults (704 s); it ended **SIGNOFF FAIL** on one item only: the faults adapt_sign and ctle_cap_units aim at rows that fail on the clean design too (rtl_failures, and model_eye at ss_hot), so the sign-off cannot count their catch, and signoff asks for them to be listed as pending. They were then added to `signoff/pending` (with dac_shaped, the third fault, caught); after that, only documents and that list changed. `signoff run signoff/lilpamrx.toml --only faults` on the commit with the list: @@FAULTRUN@@. Wall time of the CI run: about 48 minutes (11:47 to 12:35 UTC), over the 45 of the plan (pending `budget-ci_time`). Every row not met stands in `signoff/pending` with its figure; a bold figure misses its row.
+All figures below come from one run, here called **the CI run**: `bash .ci/run` on a clean clone of commit e5efa2e with an empty HOME, 2026-12-20, 8 cores (signoff 1.6c, ngspice 45, Icarus 13, cocotb 2.1). pytest: 90 passed. Its sign-off part ran every row at every corner (spec 2041 s) and the planted faults (704 s); it ended **SIGNOFF FAIL** on one item only: the faults adapt_sign and ctle_cap_units aim at rows that fail on the clean design too (rtl_failures, and model_eye at ss_hot), so the sign-off cannot count their catch, and signoff asks for them to be listed as pending. They were then added to `signoff/pending` (with dac_shaped, the third fault, caught); after that, only documents and that list changed. A `signoff run signoff/lilpamrx.toml --only faults` on the commit with the list was started at 12:35 UTC and had not finished when the session ended, so the verdict with the list in place (expected SIGNOFF OPEN) is not claimed here. Wall time of the CI run: about 48 minutes (11:47 to 12:35 UTC), over the 45 of the plan (pending `budget-ci_time`). Every row not met stands in `signoff/pending` with its figure; a bold figure misses its row.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
