@@ -1,8 +1,8 @@
 # lilpamrx: the main job and the tests.
 #   make lane    the whole lane at tt (transistors), printing its results table
-#   make test    the tests (pytest), then the sign-off run over every corner
+#   make test    the tests (pytest), then the sign-off runs over every corner
 # Both install what they need first (make setup). Other targets: tables,
-# channel, rtl, signoff, clean.
+# channel, rtl, signoff, layout, layout-plot, signoff-ctle, clean.
 
 PYTHON ?= python3
 SIGNOFF_CFG = signoff/lilpamrx.toml
@@ -19,17 +19,20 @@ setup:
 	$(MAKE) -C rtl harness
 
 # The main job: the lane bench at the typical corner, under the sign-off tool.
-lane: setup
+lane: setup layout
 	signoff sim $(SIGNOFF_CFG) lane --corner tt
 
-# What CI runs: the tests, then sign-off (its last line is the verdict).
+# What CI runs: the tests, then sign-off: the drawn CTLE's own configuration,
+# then the lane's, whose verdict is the last line. A CTLE run that ends FAIL
+# stops make there, with that verdict last.
 test: setup pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
 	@echo "== signoff/pending (open items) =="; cat signoff/pending; echo
+	signoff run signoff/ctle.toml
 	signoff run $(SIGNOFF_CFG)
 
 # Design-time tables and generated files (committed where generated).
@@ -43,7 +46,7 @@ rtl:
 	$(MAKE) -C rtl harness
 
 # The RTL bench's lane model (tests/cases/lane_model_tt.json) from a tt `blocks` run.
-rtl-case:
+rtl-case: layout
 	signoff sim $(SIGNOFF_CFG) blocks --corner tt
 	$(PYTHON) bench/rtl_bench.py --make-case
 
@@ -52,6 +55,19 @@ rtl-case:
 # with the passives crossed against the transistors; table in build/crossed/.
 crossed:
 	$(PYTHON) bench/crossed.py --jobs 2
+
+# The CTLE's layout (build/layout/ctle.gds; the kit's PCells through $PYTHON_EXE,
+# default /opt/eda/bin/python3), its plot (doc/plots/ctle_layout.png, committed),
+# and its own sign-off run; every sign-off run needs the GDS.
+.PHONY: layout layout-plot signoff-ctle
+layout:
+	$(PYTHON) layout/ctle.py
+
+layout-plot:
+	$(PYTHON) layout/ctle.py --png
+
+signoff-ctle: layout
+	signoff run signoff/ctle.toml
 
 clean:
 	rm -rf build

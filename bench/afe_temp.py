@@ -185,7 +185,8 @@ class Design:
             if len(pair) < 2:
                 raise BenchError(f"{s['cell']}: no input pair found (gates on inp and inn)")
             srcs = {m[3] for m in pair}
-            tails = [m for m in mos if m[1] in srcs and m not in pair]
+            # an extracted pair's dummies have drain, gate and source on sp or sn: not tails
+            tails = [m for m in mos if m[1] in srcs and m[1] != m[3] and m not in pair]
             if not tails:
                 raise BenchError(f"{s['cell']}: no tail device found (drain on the pair's source)")
             s["pair"] = [(m[0], m[4]) for m in pair]

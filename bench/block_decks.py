@@ -1,9 +1,10 @@
 """The decks of `blocks`: what the lane model is built from, at the corner.
 
-dc_deck      DAC transfers (every code), the AFE's DC transfer, small-signal
-             transfer (ac) and output noise (.noise), pad common mode
+dc_deck      DAC transfers (every code); without the DACs, the AFE's DC
+             transfer, small-signal transfer (ac), output noise (.noise) and
+             pad common mode
 pulse        clocked pulse response, kickback removed by a quiet period
-pattern      full-swing PRBS7Q response of the lane without slicers
+pattern      full-swing PRBS7Q response of the lane without slicers and DACs
 slicer_deck  effective sampling instant and trim step of one slicer
 slicer_noise the slicer deck method of bench/decks/slicer_noise.sp
 """
@@ -30,11 +31,13 @@ TRIM_TEST = 16            # trim magnitude of the trim-step measurement
 
 def dc_deck(lane, temps):
     """DC, ac and noise of the quiet lane (no slicer bank, clocks low) at each
-    temperature. DAC transfers at 25 C by superposition of the bits: code 0
-    and each bit alone, every code as their sum (the DC sweep over codes
-    takes gmin stepping at every code in these DACs); the full code beside
-    the sum is printed as the superposition error. At other temperatures the
-    25 C transfer is scaled to that temperature's code 0 and full code."""
+    temperature, in two runs: the DACs' operating points on lane_quiet, the
+    AFE's sweep, ac and noise on lane_afe (no DACs). DAC transfers at 25 C by
+    superposition of the bits: code 0 and each bit alone, every code as their
+    sum (the DC sweep over codes takes gmin stepping at every code in these
+    DACs); the full code beside the sum is printed as the superposition
+    error. At other temperatures the 25 C transfer is scaled to that
+    temperature's code 0 and full code."""
     v = lane.vdd
     bits = {name: DAC[name][0] for name in DAC}
     body = "\n".join([lane.lane_instance(None, subckt="lane_quiet"), lane.dc_source(),
@@ -49,7 +52,8 @@ def dc_deck(lane, temps):
         return [f"let {name}{tag} = v(xl.{name}p) - v(xl.{name}n)" for name in DAC] + \
                ["print " + " ".join(f"{name}{tag}" for name in DAC)]
 
-    ctl = ["option sparse"]     # KLU breaks .noise (kit notes)
+    # DAC operating points on the lane without slicers (lane_quiet)
+    ctl = []
     for k, temp in enumerate(temps):
         ctl += [f"option temp={temp}"] + set_code(lambda n: 0) + [
             "op",
@@ -62,20 +66,27 @@ def dc_deck(lane, temps):
                 ctl += set_code(lambda n, b=b: (1 << b) if b < bits[n] else 0) + ["op"] + dac_print(f"b{b}t{k}")
             ctl += set_code(lambda n: 0) + [f"alter vzero dc = {v}", "op"] + dac_print(f"zt{k}") + \
                 ["alter vzero dc = 0"]
-        ctl += set_code(lambda n: 0) + [
-            f"dc vd {-V_SWEEP} {V_SWEEP} 0.1",
-            "let y = v(xl.ainp) - v(xl.ainn)", f"wrdata afe{k}.txt y",
-            "ac dec 40 1e6 2e10",
-            "let hr = real(v(xl.ainp) - v(xl.ainn))", "let hi = imag(v(xl.ainp) - v(xl.ainn))",
-            "let pr = real(v(padp) - v(padn))", "let pim = imag(v(padp) - v(padn))",
-            f"wrdata ac{k}.txt hr hi pr pim",
-            "noise v(xl.ainp, xl.ainn) vd dec 20 1e6 2e10",
-            f"let noise{k} = onoise_total", f"print noise{k}", "setplot const"]
+    figs = lane.run("dc", "DAC operating points", body, "\n".join(ctl), lane="quiet")
+    # the AFE's sweep, ac and noise on the lane without slicers and DACs (lane_afe):
+    # nothing of the DACs reaches ainp, ainn or the pads
+    body = "\n".join([lane.lane_instance({name: 0 for name in DAC}, subckt="lane_afe"), lane.dc_source(),
+                      lane.clocks(0, run=False)])
+    ctl = ["option sparse"]     # KLU breaks .noise (kit notes)
+    for k, temp in enumerate(temps):
+        ctl += [f"option temp={temp}",
+                f"dc vd {-V_SWEEP} {V_SWEEP} 0.1",
+                "let y = v(xl.ainp) - v(xl.ainn)", f"wrdata afe{k}.txt y",
+                "ac dec 40 1e6 2e10",
+                "let hr = real(v(xl.ainp) - v(xl.ainn))", "let hi = imag(v(xl.ainp) - v(xl.ainn))",
+                "let pr = real(v(padp) - v(padn))", "let pim = imag(v(padp) - v(padn))",
+                f"wrdata ac{k}.txt hr hi pr pim",
+                "noise v(xl.ainp, xl.ainn) vd dec 20 1e6 2e10",
+                f"let noise{k} = onoise_total", f"print noise{k}", "setplot const"]
     for k, cm in enumerate(FAR_CM_RANGE):
         ctl += [f"option temp={lane.temp}", f"alter vcm dc = {cm}", "op",
                 f"let farcm{k} = (v(padp) + v(padn))/2", f"print farcm{k}"]
-    figs = lane.run("dc", "DC, ac and noise", body, "\n".join(ctl), lane="quiet")
-    folder = lane.work / "dc"
+    figs.update(lane.run("afe", "AFE DC sweep, ac and noise", body, "\n".join(ctl), lane="afe"))
+    folder = lane.work / "afe"
 
     def get(key, temp):
         if key not in figs:
@@ -142,13 +153,15 @@ print done"""
 
 
 def pattern(lane, temp, name, scale=1.0, n_sym=PATTERN_SYMBOLS):
-    """Slicer-input response of the lane without its slicer bank (clocks
-    held) to PRBS7Q from T_SRC at `scale` times full swing: at 1 the
-    large-signal behaviour that the L2 pulse leaves out (the CTLE's pair
-    steers fully on the edges), at PATTERN_SMALL its linear reference.
-    Returns the time axis, the response divided by scale and the symbols."""
+    """Slicer-input response of the lane without its slicer bank and DACs
+    (lane_afe, bench/decks_lane.py) to PRBS7Q from T_SRC at `scale` times
+    full swing: at 1 the large-signal behaviour that the L2 pulse leaves out
+    (the CTLE's pair steers fully on the edges), at PATTERN_SMALL its linear
+    reference. Returns the time axis, the response divided by scale and the
+    symbols."""
     symbols = prbs.prbs7q_symbols(n_sym)
-    body = "\n".join([lane.lane_instance(QUIET_CODES, subckt="lane_quiet"),
+    # without the DACs: 16 against 109 CPU-s at tt, the response within 2 uV
+    body = "\n".join([lane.lane_instance(QUIET_CODES, subckt="lane_afe"),
                       lane.source(symbol_pwl(LEVELS[np.asarray(symbols)] * scale)), lane.clocks(0, run=False)])
     t_end = T_SRC + n_sym * UI + 0.5e-9
     ctl = f"""save v(xl.ainp) v(xl.ainn)
@@ -157,7 +170,7 @@ let vs = v(xl.ainp) - v(xl.ainn)
 wrdata {name}.txt vs
 let done = 1
 print done"""
-    figs = lane.run(name, f"full-swing pattern response at {temp} C, no slicers", body, ctl, temp=temp, lane="quiet")
+    figs = lane.run(name, f"pattern response at {temp} C, no slicers or DACs", body, ctl, temp=temp, lane="afe")
     if figs.get("done") != 1:
         raise BenchError(f"{name}: transient did not finish")
     t, (vs,) = read_wrdata(lane.work / name / f"{name}.txt")

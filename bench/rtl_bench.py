@@ -26,7 +26,8 @@ PARAMS = ROOT / "tests" / "cases" / "lane_model_tt.json"
 BLOCKS_RUNS = ROOT / "build" / "signoff"
 SCENARIOS = ("bringup", "cal_range", "data_in_cal", "live_in_every_cal", "parked_l2",
              "parked_l2_window",
-             "level_range", "level_edge", "threshold_clamp", "adapt_timeout", "common_offset", "phase_write", "slip_write",
+             "level_range", "level_edge", "threshold_clamp", "shift_up_80", "shift_down_80", "weak_signal",
+             "adapt_timeout", "common_offset", "phase_write", "slip_write",
              "injected_errors", "restart_in_run", "registers", "reset_known", "bias_timeout")
 
 

@@ -30,13 +30,18 @@ from bench.ngspice import CORNERS, SimError, dev_header, run_deck, signoff_input
 
 RTL = [ROOT / "rtl" / "tb" / "slicer_cal_loop.sv", ROOT / "rtl" / "rx_offset_cal.sv"]
 T_TRAIN = 25.0                 # the logic trains at 25 C (the architecture, training temperature)
-CM = {"tt": 0.933, "ss_hot": 0.852, "ff_cold": 1.008}   # gain2's output CM at the corner (afe_temp, issue 7 cells)
-CM_DEFAULT = 1.00
+# gain2's output CM at the corner's process, supply and temperature (afe_temp's
+# cm_g2_out at that temperature); a corner not listed stops the bench
+CM = {"tt": 0.933, "ss_hot": 0.852, "ff_cold": 1.008}
 PERIOD = 3.2e-9                # ph0, 312.5 MHz
-T_SEARCH = 125e-9              # reset and start (4 clk_w cycles), six steps of 1 settling + 1 vote (12), margin
+T_SEARCH = 112e-9              # done at clk_w edge 16 (102.5 ns), `finished` one edge later (108.9 ns), margin
 REFS = (0.0, 0.187, -0.187)    # reference (refp - refn) for the trimmed offset, V
-BRACKET = 0.100                # offset searched within +-100 mV of the reference (5 sigma untrimmed)
-STEPS = 10                     # bisection steps: 0.2 mV resolution
+# Bisection brackets (half width V, steps), 0.195 mV resolution each: +-25 mV
+# in 8 steps lies on the grid of +-100 mV in 10, so a threshold inside it ends
+# in the same cell. A trimmed offset at the edge of +-25 mV is measured again
+# with +-100 mV.
+BRACKET = (0.100, 10)          # untrimmed: 5 sigma
+BRACKET_TRIMMED = (0.025, 8)   # trimmed: twice the worst of 90 samples
 T_EDGE = 0.1e-9                # first clock edge in each bisection transient
 CYCLES = 2                     # clock cycles a bisection step: the second decision, after one at the same input, is read
 T_READ = T_EDGE + (CYCLES - 1) * PERIOD + 1.05e-9   # 1.05 ns after the last edge
@@ -104,26 +109,27 @@ def deck_search(includes, vdd, cm, vvp):
     return "\n".join(lines + ctl + [".endc", ".end"]) + "\n"
 
 
-def deck_measure(includes, vdd, cm, temp, bits):
+def deck_measure(includes, vdd, cm, temp, bits, trimmed=BRACKET_TRIMMED):
     """Run 2, at the corner's temperature: offsets by bisection with the trim
-    found (references 0, +187, -187 mV) and with trim 0 (reference 0)."""
+    found (references 0, +187, -187 mV) and with trim 0 (reference 0).
+    Cases are (trim, reference, half width, steps)."""
     half = vdd / 2
     lines = circuit(includes, vdd, cm)
     for k in range(6):
         lines.append(f"vt{k} t{k} 0 {vdd if bits[k] else 0}")
-    cases = [("trim", r) for r in REFS] + [("zero", 0.0)]
+    cases = [("trim", r, *trimmed) for r in REFS] + [("zero", 0.0, *BRACKET)]
     # Vectors made before the first analysis live in the const plot, which
     # every later plot sees; assign them by index only: a plain `let x = ...`
     # after an analysis makes a new x in that analysis's plot.
     ctl = [".control", "let lo = vector(2)", "let hi = vector(2)", "let got = vector(4)"] + signature()
     ctl.append(f"option temp={temp}")
-    for n, (which, ref) in enumerate(cases):
+    for n, (which, ref, width, steps) in enumerate(cases):
         if which == "zero":
             ctl += [f"alter vt{k} dc = 0" for k in range(6)]
         ctl += [f"alter vr dc = {ref}",
-                f"let lo[0] = {ref - BRACKET}",
-                f"let hi[0] = {ref + BRACKET}",
-                f"repeat {STEPS}",
+                f"let lo[0] = {ref - width}",
+                f"let hi[0] = {ref + width}",
+                f"repeat {steps}",
                 "  let m = (lo[0] + hi[0])/2",
                 "  alter vd dc = $&m",
                 f"  tran 25p {T_READ:.4g}",
@@ -138,6 +144,35 @@ def deck_measure(includes, vdd, cm, temp, bits):
                 f"let th = got[{n}]",
                 f'echo "offset_case{n}_mv = $&th"']
     return "\n".join(lines + ctl + [".endc", ".end"]) + "\n", cases
+
+
+def measure(work, includes, vdd, cm, temp, bits, f1, trimmed):
+    """Run 2 (deck_measure) and its checks: the offsets in mV, or None when a
+    trimmed one ends at the edge of its bracket."""
+    text, cases = deck_measure(includes, vdd, cm, temp, bits, trimmed)
+    try:
+        f2 = run_deck(text, work, name="measure")
+    except SimError as e:
+        die(str(e))
+    temps = temps_in((work / "measure.log").read_text(errors="replace"))
+    n_steps = sum(c[3] for c in cases)
+    if len(temps) != n_steps or any(abs(t - temp) > 1e-6 for t in temps):
+        die(f"measure run: {len(temps)} analyses at {sorted(set(temps))} C, expected "
+            f"{n_steps} at {temp} C")
+    for name, _ in SIGNATURE:
+        if name not in f2 or f2[name] != f1[name]:
+            die(f"the two runs drew different mismatch ({name}: {f1[name]} against {f2.get(name)})")
+    missing = [f"offset_case{n}_mv" for n in range(len(cases)) if f"offset_case{n}_mv" not in f2]
+    if missing:
+        die(f"measure run did not print {', '.join(missing)}")
+    offs = [f2[f"offset_case{n}_mv"] for n in range(len(cases))]
+    for n, (which, ref, width, steps) in enumerate(cases):
+        if abs(offs[n]) > 1000 * width * (1 - 2.0 ** (1 - steps)):
+            if which == "trim" and width < BRACKET[0]:
+                return None
+            die(f"offset ({which} trim, reference {ref * 1000:+g} mV) at the edge of its "
+                f"+-{width * 1000:g} mV bracket")
+    return offs
 
 
 def temps_in(log):
@@ -171,7 +206,10 @@ def main():
             includes = [header, netlist]
     except (SimError, KeyError, ValueError) as e:
         die(str(e))
-    cm = CM.get(corner, CM_DEFAULT)
+    if corner not in CM:
+        die(f"no AFE output common mode for corner '{corner}': add it to CM from afe_temp's "
+            f"cm_g2_out at the corner's temperature")
+    cm = CM[corner]
 
     # the loop's Verilog, compiled into this run's folder
     vvp = work / "slicer_cal_loop.vvp"
@@ -200,27 +238,12 @@ def main():
     mag = sum(bits[k] << k for k in range(5))
     code = -mag if bits[5] else mag
 
-    # run 2: the offsets at the corner's temperature, same mismatch sample
-    text, cases = deck_measure(includes, vdd, cm, temp, bits)
-    try:
-        f2 = run_deck(text, work, name="measure")
-    except SimError as e:
-        die(str(e))
-    temps = temps_in((work / "measure.log").read_text(errors="replace"))
-    if len(temps) != len(cases) * STEPS or any(abs(t - temp) > 1e-6 for t in temps):
-        die(f"measure run: {len(temps)} analyses at {sorted(set(temps))} C, expected "
-            f"{len(cases) * STEPS} at {temp} C")
-    for name, _ in SIGNATURE:
-        if name not in f2 or f2[name] != f1[name]:
-            die(f"the two runs drew different mismatch ({name}: {f1[name]} against {f2.get(name)})")
-    missing = [f"offset_case{n}_mv" for n in range(len(cases)) if f"offset_case{n}_mv" not in f2]
-    if missing:
-        die(f"measure run did not print {', '.join(missing)}")
-    offs = [f2[f"offset_case{n}_mv"] for n in range(len(cases))]
-    for n, (which, ref) in enumerate(cases):
-        if abs(offs[n]) > 1000 * BRACKET - 0.2:
-            die(f"offset ({which} trim, reference {ref * 1000:+g} mV) at the edge of its "
-                f"+-{BRACKET * 1000:g} mV bracket")
+    # run 2: the offsets at the corner's temperature, same mismatch sample;
+    # again with the wide bracket if a trimmed offset ends at the narrow one's edge
+    offs = measure(work, includes, vdd, cm, temp, bits, f1, BRACKET_TRIMMED)
+    if offs is None:
+        print("note: a trimmed offset reached +-25 mV: measured again within +-100 mV", flush=True)
+        offs = measure(work, includes, vdd, cm, temp, bits, f1, BRACKET)
 
     print(f"trim_code = {code}")
     print(f"full_scale = {int(f1['fs_v'] > vdd / 2)}")

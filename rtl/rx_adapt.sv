@@ -1,13 +1,15 @@
 `timescale 1ns/1ps
 // rx_adapt: level and threshold adaptation with the roaming slicer on phase 0.
-// For each level k in turn the roaming code takes sign-sign steps, each on the
-// majority of `votes` roaming decisions qualified by the phase-0 decision = k;
-// the level is the mean of the last 16 positions. After each of two rounds the
-// thresholds go to the midpoints, converted to each DAC's LSB and clamped with
-// a status bit. A walk pinned at code 0 or 63 (12 of its last 16 steps
-// outward) stops adaptation with `pinned`, thresholds as they were (DR-5).
+// For each level k in turn the roaming code takes sign-sign steps and the level
+// is the mean of its last 16 positions; the first round steps on all phase-0
+// decisions towards the level's share ((2k+1)/8 of the symbols lie below it),
+// the second on the majority of `votes` decisions qualified by decision = k.
+// After each round the thresholds go to the midpoints, converted to each DAC's
+// LSB and clamped with a status bit. A walk pinned beyond code 0 or 63 (12 of
+// its last 16 steps outward) stops adaptation with `pinned` (DR-5).
 module rx_adapt #(
-  parameter int SETTLE = 4     // words dropped after each roaming code change
+  parameter int SETTLE = 4,       // words dropped after each roaming code change
+  parameter int MIN_SPACING = 6   // roaming codes (60 mV), under half the least planned level spacing
 ) (
   input  logic        clk_w,
   input  logic        rst_n,
@@ -21,7 +23,7 @@ module rx_adapt #(
   output logic [4:0]  code_lo,
   output logic [4:0]  code_mid,
   output logic [23:0] levels,         // level k's mean roaming code at [6k+5:6k]
-  output logic        clamped,        // a threshold conversion clamped since start
+  output logic        clamped,        // a threshold in use was clamped at its conversion
   output logic        busy,
   output logic        done,           // one-cycle pulse after the second round
   output logic        pinned          // one-cycle pulse: walk pinned (LEVEL_RANGE)
@@ -31,6 +33,7 @@ module rx_adapt #(
   localparam logic [4:0] LO_RESET  = 5'd20;
   localparam logic [4:0] MID_RESET = 5'd16;   // +2 mV, nearest to 0
   localparam logic [23:0] START_RESET = {6'd56, 6'd40, 6'd23, 6'd8};
+  localparam logic [4:0] ACQUIRE = 5'd16;    // first-round decisions a step; 8ths of it whole
 
   function automatic logic [1:0] gray_of(input logic [1:0] level);
     case (level)
@@ -47,38 +50,52 @@ module rx_adapt #(
   logic [1:0]  k;
   logic [7:0]  n;
   logic [7:0]  wait_words;
-  logic [9:0]  sum;
-  logic [9:0]  level_sum [4];
+  logic [6:0]  place;        // walk position + 1: 0 and 65 one code beyond the DAC's ends
+  logic [10:0] sum;          // places of the level's last 16 steps
+  logic [10:0] level_sum [4];
   logic [14:0] pin_history;  // outward flags of the last 15 steps
   logic [23:0] start_pos;
 
-  // Qualified decisions: the word's phase-0 symbols decided as level k
-  logic       q0, q1, hit, d;
+  // Decisions of the step: all in the first round, so that no reset
+  // threshold hides a level lying across it; in the second only the word's
+  // phase-0 symbols decided as level k
+  logic       q0, q1, hit, d, hold;
   logic [4:0] seen, ones;
-  assign q0   = (roam_sym[1:0] == gray_of(k));
-  assign q1   = (roam_sym[3:2] == gray_of(k));
+  assign q0   = !round || (roam_sym[1:0] == gray_of(k));
+  assign q1   = !round || (roam_sym[3:2] == gray_of(k));
   assign seen = vote_count + {4'd0, q0} + {4'd0, q1};
   assign ones = vote_ones + {4'd0, q0 && roam[0]} + {4'd0, q1 && roam[1]};
-  assign hit  = (q0 || q1) && (seen >= {1'b0, votes});
-  // Majority; a tie goes to the newest decision
-  assign d    = ({ones, 1'b0} > {1'b0, seen}) ||
-                (({ones, 1'b0} == {1'b0, seen}) && (q1 ? roam[1] : roam[0]));
+  assign hit  = (q0 || q1) && (seen >= (round ? {1'b0, votes} : ACQUIRE));
 
-  // Sign-sign step, clamped to the DAC
-  logic       at_top, at_bottom, outward;
-  logic [5:0] next_pos;
+  // Step up when more decisions lie above than the level's share in eighths
+  // (a majority when qualified); a first-round tie holds, a second-round tie
+  // goes to the newest decision
+  logic [2:0] share;
+  logic [7:0] above_8, share_of_seen;
+  assign share         = round ? 3'd4 : 3'd7 - {k, 1'b0};
+  assign above_8       = {ones, 3'b000};
+  assign share_of_seen = {5'd0, share} * {3'd0, seen};
+  assign hold = !round && (above_8 == share_of_seen);
+  assign d    = (above_8 > share_of_seen) ||
+                ((above_8 == share_of_seen) && (q1 ? roam[1] : roam[0]));
+
+  // Sign-sign step. Let the walk go one code beyond each end (the DAC stays
+  // there), so that a level at an end is not averaged inside the range (DR-5).
+  logic        at_top, at_bottom, outward;
+  logic [6:0]  next_place;
   logic [15:0] next_history;
   logic [4:0]  pin_count;
-  assign at_top    = (roam_code == 6'd63);
-  assign at_bottom = (roam_code == 6'd0);
-  assign outward   = (at_top && d) || (at_bottom && !d);
+  assign roam_code = (place == 7'd0) ? 6'd0 : (place == 7'd65) ? 6'd63 : 6'(place - 7'd1);
+  assign at_top    = (place == 7'd65);
+  assign at_bottom = (place == 7'd0);
+  assign outward   = !hold && ((at_top && d) || (at_bottom && !d));
   always_comb begin
-    if (outward)
-      next_pos = roam_code;
+    if (outward || hold)
+      next_place = place;
     else if (d)
-      next_pos = roam_code + 6'd1;
+      next_place = place + 7'd1;
     else
-      next_pos = roam_code - 6'd1;
+      next_place = place - 7'd1;
     next_history = {pin_history, outward};
     pin_count = 5'd0;
     for (int i = 0; i < 16; i++)
@@ -86,9 +103,9 @@ module rx_adapt #(
   end
 
   // Midpoint of two levels in each DAC's code. S = s_a + s_b (32 x the
-  // midpoint in roaming codes); midpoint mV = (S - 1008) * 10 / 32.
-  function automatic logic signed [15:0] scaled(input logic [9:0] sa, input logic [9:0] sb);
-    return 16'sd5 * ($signed({5'd0, {1'b0, sa} + {1'b0, sb}}) - 16'sd1008);
+  // midpoint in roaming codes, + 32); midpoint mV = (S - 1040) * 10 / 32.
+  function automatic logic signed [15:0] scaled(input logic [10:0] sa, input logic [10:0] sb);
+    return 16'sd5 * ($signed({4'd0, {1'b0, sa} + {1'b0, sb}}) - 16'sd1040);
   endfunction
   function automatic logic [5:0] clamp31(input logic signed [15:0] v);
     // bit 5 flags a clamp
@@ -111,12 +128,31 @@ module rx_adapt #(
     new_lo  = clamp31((16'sd64 - x_lo) >>> 7);              // -(midpoint) / 8 mV
   end
 
-  // Next round's start: each level's mean, rounded
+  // Next round's start: each level's mean, rounded, inside the DAC
   logic [23:0] means;
+  logic [6:0]  mean_counted;
   always_comb
-    for (int i = 0; i < 4; i++)
-      means[6*i +: 6] = 6'((level_sum[i] + 10'd8) >> 4);
+    for (int i = 0; i < 4; i++) begin
+      mean_counted = 7'((level_sum[i] + 11'd8) >> 4);
+      if (mean_counted == 7'd0)
+        means[6*i +: 6] = 6'd0;
+      else if (mean_counted > 7'd64)
+        means[6*i +: 6] = 6'd63;
+      else
+        means[6*i +: 6] = 6'(mean_counted - 7'd1);
+    end
   assign levels = means;
+
+  // A signal: each level at least MIN_SPACING above the one below. Else the
+  // round measured noise (a far end gone quiet): start over, so that the
+  // sequencer's time-out reports it
+  logic spaced;
+  always_comb begin
+    spaced = 1'b1;
+    for (int i = 0; i < 3; i++)
+      if ({1'b0, means[6*(i+1) +: 6]} < {1'b0, means[6*i +: 6]} + 7'(MIN_SPACING))
+        spaced = 1'b0;
+  end
 
   always_ff @(posedge clk_w or negedge rst_n) begin
     if (!rst_n) begin
@@ -131,30 +167,30 @@ module rx_adapt #(
       wait_words  <= 8'd0;
       vote_count  <= 5'd0;
       vote_ones   <= 5'd0;
-      sum         <= 10'd0;
+      sum         <= 11'd0;
       pin_history <= 15'd0;
       start_pos   <= START_RESET;
-      roam_code   <= 6'd32;
+      place       <= 7'd33;
       code_hi     <= HI_RESET;
       code_lo     <= LO_RESET;
       code_mid    <= MID_RESET;
       for (int i = 0; i < 4; i++)
-        level_sum[i] <= 10'd0;
+        level_sum[i] <= 11'd0;
     end else begin
       done   <= 1'b0;
       pinned <= 1'b0;
-      if (start) begin
+      if (start || (round_end && !spaced)) begin
         busy        <= 1'b1;
         clamped     <= 1'b0;
         round       <= 1'b0;
         round_end   <= 1'b0;
         k           <= 2'd0;
         n           <= 8'd0;
-        sum         <= 10'd0;
+        sum         <= 11'd0;
         pin_history <= 15'd0;
         wait_words  <= 8'(SETTLE);
         start_pos   <= START_RESET;
-        roam_code   <= START_RESET[5:0];
+        place       <= {1'b0, START_RESET[5:0]} + 7'd1;
         code_hi     <= HI_RESET;
         code_lo     <= LO_RESET;
         code_mid    <= MID_RESET;
@@ -164,9 +200,9 @@ module rx_adapt #(
         code_hi    <= new_hi[4:0];
         code_mid   <= new_mid[4:0];
         code_lo    <= new_lo[4:0];
-        clamped    <= clamped | new_hi[5] | new_mid[5] | new_lo[5];
+        clamped    <= new_hi[5] | new_mid[5] | new_lo[5];
         start_pos  <= means;
-        roam_code  <= means[5:0];
+        place      <= {1'b0, means[5:0]} + 7'd1;
         wait_words <= 8'(SETTLE);
         round      <= 1'b1;
         if (round) begin
@@ -184,25 +220,25 @@ module rx_adapt #(
         end else begin
           vote_count  <= 5'd0;
           vote_ones   <= 5'd0;
-          roam_code   <= next_pos;
+          place       <= next_place;
           pin_history <= next_history[14:0];
           wait_words  <= 8'(SETTLE);
           n           <= n + 8'd1;
           if (n >= steps - 8'd16)
-            sum <= sum + {4'd0, next_pos};
+            sum <= sum + {4'd0, next_place};
           if (pin_count >= 5'd12) begin
             // DR-5: no level, no threshold
             busy   <= 1'b0;
             pinned <= 1'b1;
           end else if (n == steps - 8'd1) begin
             // Level k found: the next level, or the round's end
-            level_sum[k] <= sum + {4'd0, next_pos};
+            level_sum[k] <= sum + {4'd0, next_place};
             n            <= 8'd0;
-            sum          <= 10'd0;
+            sum          <= 11'd0;
             pin_history  <= 15'd0;
             k            <= k + 2'd1;
             if (k != 2'd3)
-              roam_code <= start_pos[6*(k + 2'd1) +: 6];
+              place <= {1'b0, start_pos[6*(k + 2'd1) +: 6]} + 7'd1;
             else
               round_end <= 1'b1;
           end

@@ -38,34 +38,32 @@ module rx_offset_cal #(
     for (int i = 0; i < N; i++)
       majority[i] = ({ones[i] + {7'd0, dec[i]}, 1'b0} > {1'b0, votes_q});
 
+  // Search from trim 0: the sign step first, no votes, no flag
+  task automatic clear_search();
+    step       <= 3'd5;
+    taken      <= 8'd0;
+    sign       <= '0;
+    full_scale <= '0;
+    for (int i = 0; i < N; i++) begin
+      ones[i] <= 8'd0;
+      mag[i]  <= 5'd0;
+    end
+  endtask
+
   always_ff @(posedge clk_w or negedge rst_n) begin
     if (!rst_n) begin
-      busy       <= 1'b0;
-      done       <= 1'b0;
-      step       <= 3'd5;
-      settle     <= 8'd0;
-      taken      <= 8'd0;
-      votes_q    <= 8'd1;
-      sign       <= '0;
-      full_scale <= '0;
-      for (int i = 0; i < N; i++) begin
-        ones[i] <= 8'd0;
-        mag[i]  <= 5'd0;
-      end
+      busy    <= 1'b0;
+      done    <= 1'b0;
+      settle  <= 8'd0;
+      votes_q <= 8'd1;
+      clear_search();
     end else begin
       done <= 1'b0;
       if (start) begin
-        busy       <= 1'b1;
-        step       <= 3'd5;
-        settle     <= 8'(SETTLE);
-        taken      <= 8'd0;
-        votes_q    <= (votes == 8'd0) ? 8'd1 : votes;
-        sign       <= '0;
-        full_scale <= '0;
-        for (int i = 0; i < N; i++) begin
-          ones[i] <= 8'd0;
-          mag[i]  <= 5'd0;
-        end
+        busy    <= 1'b1;
+        settle  <= 8'(SETTLE);
+        votes_q <= (votes == 8'd0) ? 8'd1 : votes;
+        clear_search();
       end else if (busy && sample) begin
         if (settle != 8'd0) begin
           settle <= settle - 8'd1;

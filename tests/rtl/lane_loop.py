@@ -477,6 +477,68 @@ async def threshold_clamp(dut):
     loop.finish("threshold_clamp")
 
 
+async def shifted_data(dut, name, dc_v, mid_end):
+    """PRBS7Q shifted by dc_v at the slicers from ADAPT on: RUN, the middle threshold clamped at
+    mid_end with STATUS.CLAMPED set, the outer ones within 12 mV of the shifted level midpoints."""
+    loop = Loop(dut, config())
+
+    def start_data(lp):
+        lp.source.switch(lp.n, "prbs")
+        lp.lane.dc_v = dc_v
+    loop.on_state[ADAPT] = start_data
+    await loop.reset()
+    end, words = await loop.bring_up(loop.cfg["phase"])
+    st = await status(loop)
+    codes, _ = await loop.read_codes()
+    ideal = true_thresholds(loop)
+    dac = loop.lane.dac
+    got = dict(hi=dac["hi"][codes["hi"]], lo=dac["lo"][codes["lo"]])
+    want = dict(hi=ideal["hi"] + dc_v, lo=ideal["lo"] - dc_v)
+    loop.check("reaches RUN", end == RUN, f"{STATES[st['state']]}, {CAUSES[st['cause']]}, {words} word clocks")
+    loop.check("STATUS.CLAMPED set", st["clamped"] == 1)
+    loop.check("middle threshold at the DAC's end", codes["mid"] == mid_end, str(codes))
+    for k in ("hi", "lo"):
+        loop.check(f"{k} threshold within 12 mV of the shifted level midpoint",
+                   abs(got[k] - want[k]) <= 0.012,
+                   f"{got[k] * 1e3:.1f} mV against {want[k] * 1e3:.1f} mV")
+    loop.figures["word_clocks"] = words
+    loop.finish(name)
+
+
+@cocotb.test()
+async def shift_up_80(dut):
+    """Data 80 mV above centre from ADAPT on: L0's pattern levels all lie above the reset lower
+    threshold (-162 mV), yet adaptation finds the levels; middle threshold clamped at code 31."""
+    await shifted_data(dut, "shift_up_80", 0.080, 31)
+
+
+@cocotb.test()
+async def shift_down_80(dut):
+    """Data 80 mV below centre from ADAPT on: the mirror case; middle threshold clamped at code 0."""
+    await shifted_data(dut, "shift_down_80", -0.080, 0)
+
+
+@cocotb.test()
+async def weak_signal(dut):
+    """A far end at a tenth of the lane's scale (L3 about 21 mV, levels 14 mV apart, no usable eye)
+    from ADAPT on: levels closer than 60 mV are no signal, so no RUN; FAULT ADAPT_TIMEOUT at the
+    default time-out."""
+    loop = Loop(dut, config())
+
+    def start_data(lp):
+        lp.source.switch(lp.n, "prbs")
+        lp.lane.l3_scale = 0.1
+    loop.on_state[ADAPT] = start_data
+    await loop.reset()
+    end, words = await loop.bring_up(loop.cfg["phase"], limit=20000)
+    st = await status(loop)
+    states = {row[1] for row in loop.trace}
+    loop.check("ends in FAULT ADAPT_TIMEOUT", end == FAULT and st["cause"] == 4,
+               f"{STATES[st['state']]}, {CAUSES[st['cause']]}, {words} word clocks")
+    loop.check("never in RUN", RUN not in states, str(sorted(states)))
+    loop.finish("weak_signal")
+
+
 @cocotb.test()
 async def adapt_timeout(dut):
     """The far end stops when ADAPT starts: FAULT ADAPT_TIMEOUT after the programmed 1024 word clocks."""
