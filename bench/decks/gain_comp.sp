@@ -21,7 +21,7 @@ Vd vd 0 0
 Bip ip 0 V = '(v(c1p) + v(c1n))/2 + v(vd)/2'
 Bin in 0 V = '(v(c1p) + v(c1n))/2 - v(vd)/2'
 Xg1 ip in g1p g1n ig1 vdd 0 gain itail=2.0m rl=8.9u rs=3.9u rh=0.62u wp=48u
-Xg2 g1p g1n outp outn ig2 vdd 0 gain itail=2.5m rl=8.6u rs=3.4u rh=0.62u wp=32u
+Xg2 g1p g1n outp outn ig2 vdd 0 gain itail=2.5m rl=8.6u rs=3.65u rh=0.62u wp=32u
 Cw21 g1p 0 20f
 Cw22 g1n 0 20f
 Csp outp 0 248f

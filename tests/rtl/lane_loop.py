@@ -455,20 +455,27 @@ async def level_edge(dut):
     loop.finish("level_edge")
 
 
-@cocotb.test()
-async def threshold_clamp(dut):
-    """Data 70 mV above centre from ADAPT on: the middle threshold (about 70 mV) is beyond the
-    middle DAC's 62 mV, clamped to code 31 with STATUS.CLAMPED set; the other two convert unclamped."""
+async def run_shifted(dut, dc_v):
+    """Bring-up with PRBS7Q shifted by dc_v at the slicers from ADAPT on; the loop, its end
+    state, word clocks, STATUS and codes."""
     loop = Loop(dut, config())
 
     def start_data(lp):
         lp.source.switch(lp.n, "prbs")
-        lp.lane.dc_v = 0.070
+        lp.lane.dc_v = dc_v
     loop.on_state[ADAPT] = start_data
     await loop.reset()
     end, words = await loop.bring_up(loop.cfg["phase"])
     st = await status(loop)
     codes, _ = await loop.read_codes()
+    return loop, end, words, st, codes
+
+
+@cocotb.test()
+async def threshold_clamp(dut):
+    """Data 70 mV above centre from ADAPT on: the middle threshold (about 70 mV) is beyond the
+    middle DAC's 62 mV, clamped to code 31 with STATUS.CLAMPED set; the other two convert unclamped."""
+    loop, end, words, st, codes = await run_shifted(dut, 0.070)
     loop.check("reaches RUN", end == RUN, f"{STATES[st['state']]}, {CAUSES[st['cause']]}")
     loop.check("STATUS.CLAMPED set", st["clamped"] == 1)
     loop.check("middle threshold at the DAC's end", codes["mid"] == 31, str(codes))
@@ -480,16 +487,7 @@ async def threshold_clamp(dut):
 async def shifted_data(dut, name, dc_v, mid_end):
     """PRBS7Q shifted by dc_v at the slicers from ADAPT on: RUN, the middle threshold clamped at
     mid_end with STATUS.CLAMPED set, the outer ones within 12 mV of the shifted level midpoints."""
-    loop = Loop(dut, config())
-
-    def start_data(lp):
-        lp.source.switch(lp.n, "prbs")
-        lp.lane.dc_v = dc_v
-    loop.on_state[ADAPT] = start_data
-    await loop.reset()
-    end, words = await loop.bring_up(loop.cfg["phase"])
-    st = await status(loop)
-    codes, _ = await loop.read_codes()
+    loop, end, words, st, codes = await run_shifted(dut, dc_v)
     ideal = true_thresholds(loop)
     dac = loop.lane.dac
     got = dict(hi=dac["hi"][codes["hi"]], lo=dac["lo"][codes["lo"]])

@@ -27,20 +27,20 @@ latency-critical path.
 
 ## Status
 
-Issue 7 (logic, model and corners). The lane trains itself: the `blocks`
-bench builds a lane model from the corner's own simulations, the RTL
-(sequencer, offset calibration, adaptation, registers) trains on it at 25 C
-through the registers, and the `lane` bench drives the transistor lane at the
-corner's temperature with exactly the codes and trims read back. The AFE
-keeps its static levels from -40 to 105 C at both supply ends; the benches
-`afe_temp`, `slicer_trim`, `slicer_cal`, `dac_match` and `rtl` judge the rest
-of the specification's rows that need neither the drawn CTLE nor the flow.
-Open, each in `signoff/pending` with its figure: the CTLE compresses on the
-boosted edges of the real pattern, which costs the eye and the level ratio at
-ss_hot and the model's match; the CTLE's saturation margin at ff, 105 C,
-1.14 V; the trimmed offset at ss_hot; the trim step at high input CM. Not
-built yet: the CTLE layout (issue 8), the flow and the 10 dB variant
-(issue 9).
+Issues 7 (logic, model and corners) and 8 (the CTLE drawn). The lane trains
+itself: the `blocks` bench builds a lane model from the corner's own
+simulations, the RTL (sequencer, offset calibration, adaptation, registers)
+trains on it at 25 C through the registers, and the `lane` bench drives the
+transistor lane at the corner's temperature with exactly the codes and trims
+read back. The CTLE was redesigned for its linear range (a 0.19 V drop and a
+resistor in series with its zero capacitor), drawn with gdstk on the kit's
+PCells (`layout/ctle.py`), and signed off on its own (`signoff/ctle.toml`:
+DRC, LVS, extraction, its peaking row, two planted faults); every lane bench
+simulates its extraction. Open, each in `signoff/pending` with its figure:
+the eye height at ss_hot, the model's own eye row, the CTLE pair's saturation
+margin at 1.14 V and 105 C (traded for the linear range), the trimmed offset
+at ss_hot, the trim step at high input CM. Not built yet: the logic's flow
+and the 10 dB variant (issue 9).
 
 ## Results
 
@@ -89,19 +89,23 @@ Two commands do all the set-up on a fresh machine (Python packages from
 logic's Verilator harness) and then run:
 
     make lane     # the main job: train at 25 C, then the whole transistor lane at the typical corner, with its results
-    make test     # the tests (pytest), then the sign-off run over every corner
+    make test     # the tests (pytest), then the sign-off runs over every corner (the drawn CTLE's, then the lane's)
 
 `make test` is what CI runs (`.ci/run`). Outside CI: `make rtl-case` remakes
 the RTL bench's lane model (`tests/cases/lane_model_tt.json`) from a tt
 `blocks` run, `make crossed` runs the short benches at the crossed corners,
-`make tables` the sizing tables.
+`make tables` the sizing tables, `make layout` and `make layout-plot` the
+CTLE's GDS and its plot.
 
 ## Sign-off
 
 The project needs the sign-off command `signoff` (on PATH on the project's
 machines). `signoff run signoff/lilpamrx.toml` judges every row of the
 specification at every corner, and its last line is the verdict: only a last
-line of **SIGNOFF PASS** is signed off. SIGNOFF OPEN means that all that failed
+line of **SIGNOFF PASS** is signed off. `signoff run signoff/ctle.toml` signs
+off the drawn CTLE (DRC, LVS, extraction, its peaking row, its faults);
+`make test` runs it first, then the lane's run, whose verdict is the last
+line. SIGNOFF OPEN means that all that failed
 is on the pending list, `signoff/pending`, which CI prints; it is not a
 sign-off. `signoff/lilpamrx.limits.toml` and `signoff/ctle.limits.toml` are
 the locked copies of the specification's rows and are never edited here.
@@ -116,6 +120,7 @@ the locked copies of the specification's rows and are never edited here.
 | `model/` | `link.py` (cursors, pattern and statistical eye, SER, bathtub), `measure.py` (level fit, eyes, width, energy, latency), `afe_static.py` (the AFE's static curve), `lane_model.py` (the 13 slicer decisions for the logic's codes), `gmid.py` (sizing tables) |
 | `bench/` | the sign-off benches: `lane.py` (`blocks` and `lane`, with `blocks.py`, `block_decks.py`, `decks_lane.py`, `plots.py`), `afe_temp.py`, `slicer_trim.py`, `slicer_cal.py`, `dac_match.py`, `rtl_bench.py`, `train.py` (the RTL against the lane model); `crossed.py`; `decks/` plain ngspice decks of each cell, run with `bench/dev.py` while designing |
 | `rtl/` | SystemVerilog: `rx_top` joins `rx_seq`, `rx_offset_cal`, `rx_adapt`, `rx_regs` and the data path `rx_datapath` (`rx_retime`, `rx_gray`, `rx_prbs`); `tb/` the Verilator lane harness, the cocotb top and the slicer-calibration loop |
-| `signoff/` | the sign-off configuration, the locked limits, the pending list |
+| `layout/` | `ctle.py`: the CTLE's layout (gdstk, the kit's PCells through `$PYTHON_EXE`), `make layout` writes `build/layout/ctle.gds` |
+| `signoff/` | the sign-off configurations (`lilpamrx.toml`, the lane; `ctle.toml`, the drawn CTLE), the locked limits, the pending list |
 | `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md`, `tbias-record.md`, plots |
 | `tests/` | pytest; `rtl/` the cocotb scenarios; `cases/` inputs the project wrote; `faults/` the planted bugs |

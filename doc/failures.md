@@ -89,3 +89,23 @@ fix. Newest issue last.
 - **The first decision after the operating point differed by up to 2 mV at +-187 mV.** Cause: the slicer's nodes start from the DC solution, not from a reset half. Fix: two clock cycles a bisection step.
 - **The lane's eye peaked 60..75 ps after the model's, and training put T_hi 20 mV above the real midpoint (84 % model error at tt).** Cause: the CTLE's pair steers its whole current on the boosted edges of the real pattern (its drains reach 215 mV where the linear response asks for 268 mV at tt), so every level arrives late; the model was built from an L2 pulse and the DC curve, which never see that. Fix: `blocks` corrects the model's pulse by least-squares pulses fitted to a full-swing and a tenth-swing pattern run and fits the AFE's curve to the full-swing run; 20.0 % at tt. The compression itself is open (pending).
 - **On the tt lane model made by `make rtl-case`, three scenarios no longer tested their case.** Cause: the lane model clamped its AFE curve at the end of the measured table, so no scaling put L3 beyond the roaming DAC (level_range, level_edge); a 4-code PHASE move left the real eye (phase_write); 60 mV of DC shift kept the middle threshold inside its DAC (threshold_clamp). Fix: the curve continues with its end slopes beyond the table; PHASE moves 2 codes; the shift is 70 mV. threshold_clamp still fails (the middle threshold lands at 54 mV, unclamped): listed in `signoff/pending`.
+
+## Issue 7, second session, and issue 8: the CTLE's linear range and its layout
+
+### AFE
+- **The CTLE compressed its boosted edges by 9..20 % and held the lane's level ratio at 0.846 (ss_hot).** Cause: its steering range, 2 x R_L x I_tail = 0.23 V, equalled the boosted output peak, so the pair steered its whole current on every large edge; the drop that would widen it had been held to 0.136 V for the pair's saturation margin at ff, 105 C, 1.14 V. Fix: loads 77 -> 115 ohm (0.19 V drop), Rs 205 -> 348 ohm, Cs 6.8 -> 4.0 pF with 2 x 20 ohm in series so that the pair stays degenerated on the edges, pair 300 -> 200 um, level-shift sink 0.25 -> 0.19 mA; lane level ratio 0.943 at ss_hot. The margin at 1.14 V and 105 C fell to 0.0001 V (tt) and -0.050 V (ff): a trade, recorded in the datasheet.
+- **With the CTLE linear, the lane at ss_hot stopped at the level-plan guard: L3 + ISI = 339 mV against 300 mV.** Cause: the compression had been holding L3 down, and ss over-equalizes (post-cursors -43 and -35 mV on the small-signal pulse at ss, 25 C). Fix: the gain stages back to +1.0..+1.1 dB (R_s strips 3.4 -> 3.9 um and 2.95 -> 3.4 um) and 2 x 20 ohm in series with Cs (0.4 dB less peaking); 294.5 mV.
+- **Moving the CTLE's zero did not lower the ISI at ss_hot within its peaking row.** A larger Cs (58.6..65 um) moved the peak to 310..400 MHz and raised the ISI; a smaller one (40..45 um) gave better eyes in AFE-only runs but 4.9..5.8 dB of peaking at ff_cold, under the locked 6 dB. The peaking spreads about 1 dB over corners with the Rs x Cs product; left as built.
+
+- **On the extracted CTLE, L3 + ISI at ss, 25 C read 301.2 mV, over the guard again.** Cause: the extraction's wiring (58 fF on each drain against the schematic's 6 fF estimate) moved L3 and the ISI by 4 and 3 mV. Fix: gain2's R_s strips 3.4 -> 3.65 um (-0.28 dB); 293 mV. It cost the eye at ss_hot (54.3 -> 51.1 mV) and one step of the middle eye's width (0.325 UI).
+- **The lane on the extracted CTLE did not finish at ss_hot in its 40 minutes.** Cause: the extraction brings about 330 finger-level transistors and 200 capacitors in place of the schematic's 9 devices, and the lane's transient at tt rose from about 18 to 33 CPU-minutes. Fix: none yet; the lane benches simulate the schematic CTLE (without its wire estimates, which LVS refuses) and the drawn CTLE is signed off on its own.
+
+### Logic
+- **The middle threshold did not clamp at 70 mV of DC shift, and ADAPT timed out at 80 mV.** Cause: round 1's walks counted only symbols that the reset thresholds called level k, so a level across a reset threshold was seen only in its tail and its walk parked at the threshold. Fix: round 1 walks on all phase-0 decisions towards each level's share ((2k+1)/8 below it) and round 2 stays qualified; a round with levels under 60 mV apart restarts, and the walk may go one code beyond each DAC end.
+
+### Layout
+- **`afe_temp` read the CTLE's tail VDS as 0 on the extraction.** Cause: its tail finder took every device with a drain on the pair's sources, and the extracted pair's dummies have drain, gate and source there. Fix: devices with drain equal to source are skipped.
+- **A layout fault run on an already-patched copy ended in ERROR.** Cause: the faults group patches its own copy again ("1 out of 1 hunk ignored"). Fix: the planted bug is judged by its LVS item on a patched copy, and the faults group on the clean tree.
+
+### Lane bench
+- **`blocks` took 10..18 CPU-minutes against 8.** Cause: the four pattern decks and the AFE sweep simulated the four DACs (about 410 devices) that the slicer-input waveform does not need. Fix: a `lane_afe` subcircuit without the DAC cells (dacbias kept, the DAC gates as their capacitance); one pattern deck 108.6 -> 16.2 CPU-s at tt, its waveform within 1.5 uV.
