@@ -5,10 +5,11 @@ Every finding of the three reviews of the plan and of the first lane, with
 its failing case, its severity, the fix or the reason for none, the test or
 run that covers it, and its result now. Severity: *high* breaks a row of the
 specification or the training, *medium* breaks a budget or hides a failure,
-*low* costs time or clarity. "CI run" is the sign-off run of ``.ci/run`` named
-in the README's results section; a "sim run" is
-``signoff sim signoff/lilpamrx.toml BENCH --corner C`` of this issue's
-session. A result that names no run is not claimed.
+*low* costs time or clarity. "CI run" is the sign-off run of ``.ci/run`` of
+the first session of issue 7 (commit e5efa2e); "this session's runs" are the
+runs named in the README's results section (issues 7 and 8, second session);
+a "sim run" is ``signoff sim signoff/lilpamrx.toml BENCH --corner C``. A result
+that names no run is not claimed.
 
 Review of the plan (before any circuit)
 ---------------------------------------
@@ -28,13 +29,13 @@ Review of the plan (before any circuit)
      - high
      - AFE DC gain -4 dB; L3 200..280 mV at the slicer
      - ``blocks`` prints ``l3_mv``, ``isi_mv`` and the midpoints and stops when L3 + ISI > 300 mV or a midpoint leaves its DAC; ``tests/test_lane_script.py`` (l3_overflow case)
-     - guard test passes; L3 + ISI 268 / 294 / 260 mV (tt / ss_hot / ff_cold) on the large-signal model, inside 300 mV; on the small-signal pulse ss_hot reads 376 mV (printed beside, pending ``budget-level_plan_l3``); every midpoint inside its DAC (sim runs)
+     - guard test passes; L3 + ISI 250 / 286 / 230 mV (tt / ss_hot / ff_cold) at 25 C, inside 300 mV (this session's lane runs); the guard stopped two attempts of this session (339 and 301 mV at ss) and set gain2's gain; L3 at ff_cold 179 mV, under the plan's 200 (pending ``budget-level_plan_l3``); every midpoint inside its DAC
    * - DR-2
      - shaped tails pull gain2's CM down and compress the outer levels at ss_hot
      - high
      - gains by R_L/R_s, vcm 0.95 V from tbias, equal I*R_L, compression budgets
      - ``afe_temp``: output CM, least saturation and tail margins, compression at every temperature; datasheet CM and VDS table; level_ratio row
-     - tail VDS >= 0.245 V and every pair margin >= 0.055 V except the CTLE at ff, 105 C, 1.14 V (0.006 V, pending); datasheet table; level_ratio 0.846 at ss_hot, open (pending)
+     - gain pairs' margins >= 0.094 V; the CTLE's pair 0.0001 V (tt) and -0.050 V (ff) at 1.14 V, 105 C, given up for its linear range (pending ``saturation_margin``); the CTLE's tail VDS 0.193 V at ss, -40 C (pending ``budget-tail_vds``); datasheet table; level_ratio 0.944 at ss_hot, met (this session's runs)
    * - DR-3
      - DAC current from the shaped bias moves the thresholds against flat levels
      - high
@@ -52,7 +53,7 @@ Review of the plan (before any circuit)
      - high
      - pinned walk ends in FAULT LEVEL_RANGE; conversions clamp with a status bit
      - RTL scenario "L3 beyond the roaming DAC"
-     - RTL scenarios level_range (L3 360 mV: FAULT LEVEL_RANGE, thresholds untouched) and level_edge pass
+     - RTL scenarios level_range (L3 360 mV: FAULT LEVEL_RANGE, thresholds untouched) and level_edge pass; level_edge only at the bench's seed (pending ``rtl-level_edge_seeds``); the walk may now go one code beyond each DAC end, so a level at an end is not averaged into the range
    * - DR-6
      - calibration on a live input trims against data
      - high
@@ -100,7 +101,7 @@ Review of the plan (before any circuit)
      - low
      - faults aim at short benches; lane run budget
      - ``cpu_s`` of every bench; CI wall time in the README
-     - lane 22.4 / 30.4 / 30.4 CPU-min (CI run), over the 20 of the plan (pending ``budget-lane_cost``); CI wall time in the README
+     - lane 22.2 / 27.0 / 28.1 CPU-min (this session's runs), over the 20 of the plan (pending ``budget-lane_cost``); the pattern and DC decks without the DACs (blocks 5.5 CPU-min at tt); CI wall time in the README
 
 Review of the first lane (revision 2 of the plan)
 -------------------------------------------------
@@ -120,13 +121,13 @@ Review of the first lane (revision 2 of the plan)
      - high
      - linear range raised within the saturation margin; milder law
      - ``afe_temp`` rows ``level_ratio_cold``, ``level_ratio_hot``; ``make crossed``
-     - static level ratio >= 0.926 at -40 and 105 C, every process, both supply ends; L3 drift -2.9..-0.9 %; crossed corners in the datasheet
+     - static level ratio >= 0.966 at -40 and 105 C, every process, both supply ends; L3 drift up to 3.4 % at ff, -40 C (pending ``budget-l3_drift``); crossed corners in the datasheet
    * - DR-15
      - gain stages tied to the CTLE's 0.157 V drop compress 4.8..19 %
      - high
      - own linear range, gm*R_s >= 3
      - ``afe_temp`` compression and margins; level_ratio row
-     - gain1 compression 0.88 % (ss_hot), gain2 1.52 % (pending); gm*R_s 4.2 / 3.3 (hand product of the op gm and R_s); the lane's level ratio is set by the CTLE now
+     - gain1 compression 0.86 % (ss_hot), gain2 1.37 % (pending); gm*R_s about 4.7 / 4.0 (by hand); with the CTLE redesigned the lane's level ratio is 0.944 at ss_hot (this session's runs)
    * - DR-16
      - the bias law is steeper than the gain needs
      - medium
@@ -156,7 +157,7 @@ Review of the first lane (revision 2 of the plan)
      - high
      - pulses with the clocks running, kickback removed, >= 30 ns; AFE static nonlinearity in the model
      - model_match row
-     - clocked pulses at L2, kickback removed, 30 ns, plus the large-signal correction; model_match 20.0 / 26.7 / 16.2 % (CI run): open at tt and ss_hot (pending)
+     - clocked pulses at L2, kickback removed, 30 ns, plus the large-signal correction; with the CTLE no longer saturating, model_match 11.2 % at every corner (this session's runs): met
    * - DR-21
      - the clocks have no source impedance
      - low
@@ -218,7 +219,7 @@ Review of revision 2
      - high
      - >= 0.05 V saturation margin at both temperature ends, every process, both supplies
      - ``afe_temp`` row ``saturation_margin``
-     - saturation_margin 0.006 V at ff, 105 C, 1.14 V: open (pending, three sizings recorded)
+     - gain1 and gain2 keep >= 0.094 V; the CTLE's pair 0.0001 V (tt) and -0.050 V (ff) at 1.14 V, 105 C since its drop went to 0.19 V for its linear range: open (pending, six sizings recorded in the datasheet)
    * - DR-29
      - offset calibration cycles for ever on a quiet link with an AFE offset
      - high
@@ -230,19 +231,19 @@ Review of revision 2
      - medium
      - vote-count register, offsets by bisection, per-bench budgets
      - ``cpu_s`` of every bench; CI wall time
-     - vote-count register (the bench sets 1); slicer_cal 42..70 CPU-s a sample; every bench prints ``cpu_s``
+     - vote-count register (the bench sets 1); slicer_cal 40..50 CPU-s a sample (shorter search and bracket); every bench prints ``cpu_s``
    * - DR-31
      - the row meant to catch ``dac_shaped`` fails on a clean design
      - medium
      - the fault's row judges each DAC's own drift at a fixed code
      - ``afe_temp`` with and without the patch (fault ``dac_shaped``)
-     - dac_drift on the clean design 0.06..0.43 % (CI run); with the patch 14.6..15.5 % (afe_temp on a copy); the fault caught in the CI run
+     - dac_drift on the clean design 0.06..0.43 % (CI run); with the patch 14.6..15.5 % (afe_temp on a copy); the fault caught in the CI run, and again in the CI run of commit 1ca9173 (15.6..16.0 % on the copy)
    * - DR-32
      - ``ctle_cap_units`` would not reach an extracted netlist
      - low
      - the patch changes schematic and layout together once the CTLE is drawn
-     - comes with the CTLE layout (next issue)
-     - not built yet
+     - ``signoff run signoff/ctle.toml`` with the patch on a copy (its faults group), and the lane's fault ``ctle_cap_units``
+     - the patch changes ``cells/ctle.sp`` and ``layout/ctle.py`` together; on a copy LVS still matches and the extracted peaking falls to 0..0.26 dB, caught by ``ctle_peaking`` (run of 15:25 UTC: faults 2 of 2); the lane's row model_eye fails on the clean design, so that catch is not counted (pending)
 
 Second review of the plan
 -------------------------

@@ -35,50 +35,76 @@ transistor lane at the corner's temperature with exactly the codes and trims
 read back. The CTLE was redesigned for its linear range (a 0.19 V drop and a
 resistor in series with its zero capacitor), drawn with gdstk on the kit's
 PCells (`layout/ctle.py`), and signed off on its own (`signoff/ctle.toml`:
-DRC, LVS, extraction, its peaking row, two planted faults); every lane bench
-simulates its extraction. Open, each in `signoff/pending` with its figure:
-the eye height at ss_hot, the model's own eye row, the CTLE pair's saturation
-margin at 1.14 V and 105 C (traded for the linear range), the trimmed offset
-at ss_hot, the trim step at high input CM. Not built yet: the logic's flow
-and the 10 dB variant (issue 9).
+DRC, LVS, extraction, its peaking row, two planted faults). The lane benches
+still simulate the CTLE's schematic: on the extraction (about 330
+finger-level devices) the lane at ss_hot overran its time. Open, each in
+`signoff/pending` with its figure: the eye height and the middle eye's width
+at ss_hot, the model's own eye row, the CTLE pair's saturation margin at
+1.14 V and 105 C (traded for the linear range), the trimmed offset at ss_hot,
+the trim step at high input CM, the lane on the extracted CTLE. Not built
+yet: the logic's flow and the 10 dB variant (issue 9).
 
 ## Results
 
-All figures below come from one run, here called **the CI run**: `bash .ci/run` on a clean clone of commit e5efa2e with an empty HOME, 2026-12-20, 8 cores (signoff 1.6c, ngspice 45, Icarus 13, cocotb 2.1). pytest: 90 passed. Its sign-off part ran every row at every corner (spec 2041 s) and the planted faults (704 s); it ended **SIGNOFF FAIL** on one item only: the faults adapt_sign and ctle_cap_units aim at rows that fail on the clean design too (rtl_failures, and model_eye at ss_hot), so the sign-off cannot count their catch, and signoff asks for them to be listed as pending. They were then added to `signoff/pending` (with dac_shaped, the third fault, caught); after that, only documents and that list changed. A `signoff run signoff/lilpamrx.toml --only faults` on the commit with the list was started at 12:35 UTC and had not finished when the session ended, so the verdict with the list in place (expected SIGNOFF OPEN) is not claimed here. Wall time of the CI run: about 48 minutes (11:47 to 12:35 UTC), over the 45 of the plan (pending `budget-ci_time`). Every row not met stands in `signoff/pending` with its figure; a bold figure misses its row.
+Figures from this session's runs of commit 1ca9173's design (2026-12-20, 8
+cores, signoff 1.6c, ngspice 45, Icarus 13, cocotb 2.1): the lane rows from
+`signoff sim signoff/lilpamrx.toml lane --corner C` at the three corners
+(16:47..17:11 UTC, three side by side), the `afe_temp` rows from `signoff sim
+... afe_temp` at the three corners (16:47..17:00 UTC), and `slicer_cal`,
+`slicer_trim`, `dac_match` and `rtl` from the sign-off run of 15:59 UTC, which
+ran them on the same cells and logic and was stopped after its spec group (its
+lanes ran on the extracted CTLE and overran their time). The drawn CTLE:
+`signoff run signoff/ctle.toml` of 15:25 UTC, SIGNOFF PASS. **The CI run**:
+`bash .ci/run` on a clean clone of commit 1ca9173 with an empty HOME,
+17:12..18:01 UTC: pytest 90 passed; `signoff/ctle.toml` SIGNOFF PASS; the
+lane's configuration SIGNOFF OPEN (spec 2294 s, faults 510 s: dac_shaped and
+adapt_sign caught, ctle_cap_units open as pending); it gave the lane, blocks,
+afe_temp and slicer rows above figure for figure. Wall time 2917 s (48.6
+minutes), over the plan's 45 (pending `budget-ci_time`). Every row
+not met stands in `signoff/pending` with its figure; a bold figure misses its
+row.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
 | symbol_errors | 0 | 0 | 0 | 0 | every corner |
 | symbols_checked | >= 127 | 136 | 136 | 136 | every corner |
-| eye_height (smallest of three, slicer inputs) | >= 60 mV | 61.2 | **52.9 (unmet, pending)** | 65.5 | ss_hot |
-| mid_eye_width | >= 0.35 UI | 0.44 | 0.35 | 0.53 | ss_hot |
-| level_ratio (least-squares level fit) | >= 0.90 | 0.857 | **0.846 (unmet, pending)** | 0.878 | ss_hot |
+| eye_height (smallest of three, slicer inputs) | >= 60 mV | 57.5 | **52.4 (unmet, pending)** | 57.0 | ss_hot |
+| mid_eye_width | >= 0.35 UI | 0.43 | **0.344 (unmet, pending)** | 0.49 | ss_hot |
+| level_ratio (least-squares level fit) | >= 0.90 | 0.948 | 0.944 | 0.947 | ss_hot |
 | latency, pad to word, worst slip | <= 30 ns | 15.6 | 15.7 | 15.6 | ss_hot |
-| energy | <= 10 pJ/bit | 4.67 (11.7 mW) | 4.34 | 5.12 | tt |
-| model_match | <= 20 % | **20.0 (unmet)** | **26.7 (unmet)** | 16.2 | every corner |
-| ser_model (stretch) | log10 SER <= -12 | -30.2 | -12.6 | -14.9 | gates nothing |
-| gain_temp / gain_temp_stretch | <= 2 dB / <= 1 dB | 0.27 / 0.22 / 0.18 dB (tt / ss_hot / ff_cold), both met | | | every corner |
+| energy | <= 10 pJ/bit | 4.58 (11.5 mW) | 4.25 | 5.02 | tt |
+| model_match | <= 20 % | 11.2 | 11.2 | 11.2 | every corner |
+| ser_model (stretch) | log10 SER <= -12 | -18.5 | -13.5 | -11.4 | gates nothing |
+| gain_temp / gain_temp_stretch | <= 2 dB / <= 1 dB | 0.17 / 0.15 / 0.22 dB (tt / ss_hot / ff_cold), both met | | | every corner |
 | offset_trimmed (30 samples a corner) | <= 12 mV | 8.50 / **12.40 (unmet, pending)** / 7.13 mV, worst of 30 | | | every corner |
-| offset_untrimmed, sigma (reported) | | worst 23.1 / 20.2 / 27.1 mV, sigma 10.3 / 9.6 / 11.3 mV | | | stretch |
-| rtl_failures / rtl_scenarios | 0 / >= 10 | **2 (unmet, pending)** / 18 | | | tt (no corners) |
+| rtl_failures / rtl_scenarios | 0 / >= 10 | 0 / 21 | | | tt (no corners) |
+| ctle_peaking (signoff/ctle.toml, extracted) | 6..8 dB | 6.66 | 7.09 | 6.16 | every corner |
 | flow_* | | not built yet (pending, issue 9) | | | |
 
 The project's own rows:
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model_eye (model, corner's temperature, trained codes) | >= 60 mV | 71.9 | **38.1 (unmet)** | 64.1 |
-| pad_cm_low / pad_cm_high | 0.92..0.98 V | 0.935 / 0.965 | 0.933 / 0.965 | 0.935 / 0.964 |
-| level_ratio_cold / level_ratio_hot (afe_temp, static, least of 1.14 and 1.26 V) | >= 0.90 | 0.938 / 0.972 | 0.926 / 0.967 | 0.942 / 0.972 |
-| saturation_margin (afe_temp, least of 1.14 and 1.26 V) | >= 0.05 V | 0.055 | 0.111 | **0.0056 at 1.14 V (unmet)** |
-| dac_drift / dac_cm (afe_temp) | <= 2 % / <= 10 mV | 0.18 / 2.0 | 0.06 / 2.6 | 0.43 / 2.4 |
+| model_eye (model, corner's temperature, trained codes) | >= 60 mV | 60.4 | **40.6 (unmet)** | **48.5 (unmet)** |
+| level_ratio_cold / level_ratio_hot (afe_temp, static, least of 1.14 and 1.26 V) | >= 0.90 | 0.971 / 0.986 | 0.966 / 0.985 | 0.970 / 0.984 |
+| saturation_margin (afe_temp, least of 1.14 and 1.26 V) | >= 0.05 V | **0.0001 at 1.14 V (unmet)** | 0.056 | **-0.050 at 1.14 V (unmet)** |
+| dac_drift / dac_cm (afe_temp) | <= 2 % / <= 10 mV | 0.18 / 2.1 | 0.06 / 2.4 | 0.43 / 2.8 |
 | slicer_trim_step_min / _max / range | 1.8..2.7 mV / >= 55 mV | 2.19 / **3.13** / 62.7 | 1.94 / 2.63 / 55.1 | 2.50 / **3.56** / 71.3 |
 | dac_gain_match (30 samples) | <= 2 % | worst 1.44 % (tt) | | |
 
-Conditions: every lane row on the schematic CTLE (its layout is issue 8), with
-the codes and trims that the logic found when trained at 25 C on the lane
-model of the corner's process and supply; the transistor lane then runs at the
-corner's temperature. PHASE from the model's pattern eye 18 / 20 / 17; training reached RUN with cause 0 at every corner in 5735 / 5732 / 5735 word clocks (codes hi/lo/mid/roam 18/18/16/11, 21/21/15/7, 16/16/16/13; two or three slicers trimmed by one step). L3 at the slicer on the model 214 / 237 / 202 mV, ISI 54 / 57 / 58 mV (small-signal pulse: 237 / 280 / 215 and 74 / 96 / 71 mV). One lane run costs 22.4 / 30.4 / 30.4 CPU-minutes (`cpu_s`). The eyes: `doc/plots/eye_tt.png`, `eye_ss_hot.png`, `eye_ff_cold.png`; the model's bathtub at tt: `doc/plots/bathtub_tt.png`; training: `doc/plots/training_trace.png`; the channel's loss: `doc/plots/channel_loss.png`. The eye and bathtub plots are written by the lane bench (`bench/plots.py`) in the CI run; the training trace by `python3 bench/rtl_bench.py --only bringup --plots`.
+Conditions: every lane row on the schematic CTLE, with the codes and trims
+that the logic found when trained at 25 C on the lane model of the corner's
+process and supply; the transistor lane then runs at the corner's
+temperature. PHASE from the model's pattern eye 17 / 18 / 16; training reached
+RUN with cause 0 at every corner (codes hi/lo/mid/roam 16/16/16/12,
+20/19/15/9, 14/13/17/15). L3 at the slicer on the model (25 C) 196 / 225 /
+179 mV, ISI 53 / 60 / 51 mV. One lane run costs 22.2 / 27.0 / 28.1
+CPU-minutes (`cpu_s`). The eyes: `doc/plots/eye_tt.png`, `eye_ss_hot.png`,
+`eye_ff_cold.png`; the model's bathtub at tt: `doc/plots/bathtub_tt.png`
+(written by the lane bench, `bench/plots.py`, in the runs above); training:
+`doc/plots/training_trace.png` (`python3 bench/rtl_bench.py --only bringup
+--plots`); the CTLE's layout: `doc/plots/ctle_layout.png` (`make
+layout-plot`); the channel's loss: `doc/plots/channel_loss.png`.
 
 ![eye at the slicer inputs, ss_hot](doc/plots/eye_ss_hot.png)
 

@@ -4,9 +4,9 @@ PAM4 receiver slice, 1.25 GBd (2.5 Gb/s), IHP SG13G2, 1.2 V +-5 %, -40..105 C,
 sg13_lv devices. The lane trains itself: the logic calibrates the 13 slicers'
 offsets, walks the roaming slicer onto the four levels and sets the three
 thresholds, then delivers 16-bit words at 156.25 MHz. The CTLE is drawn
-(`layout/ctle.py`, 130.3 x 97.8 um inside its guard ring, 12,739 um2) and every
-lane bench simulates its extraction; the 10 dB variant and the logic's flow are
-not built.
+(`layout/ctle.py`, 130.3 x 97.8 um inside its guard ring, 12,739 um2) and
+signed off on its own; the lane benches still simulate its schematic. The
+10 dB variant and the logic's flow are not built.
 
 Where a figure comes from: **[CI]** is the sign-off run of `.ci/run` named in
 the README's results section; **[bench C]** a `signoff sim
@@ -61,43 +61,38 @@ and drive the transistor lane with them at the corner's temperature.
 
 ## Measured at the lane level
 
-The `blocks` and `lane` benches at each corner, from the CI run (README,
-results section): codes and trims found by the logic at 25 C on the corner's
-process and supply, the lane at the corner's temperature, schematic CTLE.
+The `lane` bench at each corner (`signoff sim signoff/lilpamrx.toml lane
+--corner C`, 16:47..17:11 UTC, the committed design of 1ca9173): codes and
+trims found by the logic at 25 C on the corner's process and supply, the lane
+at the corner's temperature, schematic CTLE.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| training: state, cause, word clocks | RUN, 0, 5735 | RUN, 0, 5732 | RUN, 0, 5735 |
-| PHASE (model's pattern eye, written through APB) | 18 | 20 | 17 |
-| trained codes hi / lo / mid / roam | 18 / 18 / 16 / 11 | 21 / 21 / 15 / 7 | 16 / 16 / 16 / 13 |
-| trims not zero (slicer: value) | 4, 6: -0 (32) | 6, 7, 8: -0 (32) | 4, 6: -0 (32) |
-| effective sampling instant after the bench edge starts | 135 ps | 171 ps | 111 ps |
-| L3 / ISI at the slicer, model (25 C) | 214 / 54 mV | 237 / 57 mV | 202 / 58 mV |
-| L3 / ISI, small-signal pulse | 237 / 74 mV | 280 / 96 mV | 215 / 71 mV |
+| training: state, cause | RUN, 0 | RUN, 0 | RUN, 0 |
+| PHASE (model's pattern eye, written through APB) | 17 | 18 | 16 |
+| trained codes hi / lo / mid / roam | 16 / 16 / 16 / 12 | 20 / 19 / 15 / 9 | 14 / 13 / 17 / 15 |
+| L3 / ISI at the slicer, model (25 C) | 196 / 53 mV | 225 / 60 mV | 179 / 51 mV |
 | symbol errors / checked (PRBS7Q, worst of 8 slips) | 0 / 136 | 0 / 136 | 0 / 136 |
-| eye heights at the slicer inputs (low / mid / high) | 62.5 / 71.1 / 61.2 mV | 56.9 / 58.9 / **52.9** mV | 71.8 / 68.2 / 65.5 mV |
-| middle-eye width | 0.44 UI | 0.35 UI | 0.53 UI |
-| level ratio, fitted (raw means) | 0.857 (0.850) | **0.846** (0.820) | 0.878 (0.865) |
-| L3 in the lane (fitted) | 198 mV | 232 mV | 176 mV |
-| model's smallest eye, corner's temperature, trained codes | 71.9 mV | **38.1 mV** | 64.1 mV |
-| model's level ratio | 0.888 | 0.870 | 0.910 |
-| model at the other end of temperature: eye, level ratio | 65.7 mV, 0.895 (-40 C) | 67.4 mV, 0.827 (-40 C) | 69.6 mV, 0.935 (105 C) |
-| model against transistors, smallest eye | **20.0 %** | **26.7 %** | 16.2 % |
-| model SER, 1 mV rms pad noise, 8 ps rms RJ (measured noise) | 1e-30.2 (1e-28.9) | 1e-12.6 (1e-12.6) | 1e-14.9 (1e-14.7) |
-| midband gain pad to slicer, 312.5 MHz | +1.43 dB | +2.13 dB | +0.87 dB |
-| latency pad to word, worst of 8 slips (analog part) | 15.65 ns (0.83) | 15.70 ns (1.01) | 15.63 ns (0.71) |
-| supply power (all blocks, clock buffers included) | 11.7 mW | 10.8 mW | 12.8 mW |
-| energy | 4.67 pJ/bit | 4.34 pJ/bit | 5.12 pJ/bit |
-| pad common mode, far end at 0.92 / 0.98 V | 0.935 / 0.965 V | 0.933 / 0.965 V | 0.935 / 0.964 V |
-| CPU of the run (`cpu_s`) | 22.4 min | 30.4 min | 30.4 min |
+| eye heights at the slicer inputs (low / mid / high) | 57.5 / 61.2 / 58.2 mV | **52.4** / 58.3 / 55.9 mV | 58.6 / 57.0 / 62.3 mV |
+| middle-eye width | 0.43 UI | **0.344 UI** | 0.49 UI |
+| level ratio, fitted (raw means) | 0.948 (0.943) | 0.944 (0.920) | 0.947 (0.942) |
+| L3 in the lane (fitted) | 182 mV | 213 mV | 160 mV |
+| model's smallest eye, corner's temperature, trained codes | 60.4 mV | **40.6 mV** | **48.5 mV** |
+| model against transistors, smallest eye | 11.2 % | 11.2 % | 11.2 % |
+| model SER, 1 mV rms pad noise, 8 ps rms RJ | 1e-18.5 | 1e-13.5 | 1e-11.4 |
+| latency pad to word, worst of 8 slips | 15.63 ns | 15.65 ns | 15.61 ns |
+| supply power (all blocks, clock buffers included) | 11.5 mW | 10.6 mW | 12.5 mW |
+| energy | 4.58 pJ/bit | 4.25 pJ/bit | 5.02 pJ/bit |
+| CPU of the run (`cpu_s`) | 22.2 min | 27.0 min | 28.1 min |
 
-Bold figures miss their row (eye_height, level_ratio and model_match are
-judged where the locked rows say; model_eye is the project's row).
+Bold figures miss their row (eye_height, mid_eye_width and level_ratio are
+judged at ss_hot only; model_eye is the project's row). The model's eye is the
+statistical-eye model at the corner's temperature with the trained codes.
 
-The eye-height, width and level-ratio rows are judged at ss_hot only. The
-model's eye is the statistical-eye model at the corner's temperature with the
-trained codes (project row model_eye); "other end" is the model at the
-other end of temperature (-40 C for tt and ss_hot, 105 C for ff_cold).
+On the extracted CTLE the same bench (the sign-off run of 15:59 UTC) gave at
+tt an eye of 53.9 mV, level ratio 0.947 and model match 14.2 % at 33
+CPU-minutes, and did not finish at ss_hot or ff_cold within its 40 minutes
+(pending `lane-extracted`).
 
 ## The CTLE: linear range, and the margin it costs
 
@@ -109,30 +104,57 @@ layout (`signoff/ctle.toml`).
 
 The first CTLE (77 ohm loads, 0.136 V drop) had a steering range, 2 x R_L x
 I_tail = 0.23 V, no larger than its boosted output peak: the pair steered its
-whole current on every large edge, and the lane lost 9..20 % of L3 and the
+whole current on every large edge, and the lane lost 11..20 % of L3 and the
 level ratio (0.846 at ss_hot). The built CTLE takes a 0.19 V drop (steering
 range 0.35 V), a larger Rs for the same DC gain, and a resistor in series with
-Cs so that the pair stays degenerated on the edges. At the AFE output, on a
-full-swing PRBS7Q behind the channel, L3 at the CTLE's output falls by
+Cs so that the pair stays degenerated on the edges. On a full-swing PRBS7Q
+behind the channel, L3 at the CTLE's output falls by
 1.6..4.5 % against a tenth-swing run (the first CTLE: 4.9..15 %), and at the
 AFE output by 1.9..6.1 % (4.4..13.3 %), over tt, ss and ff at 25 C and at the
 corner's temperature (design-time runs of the AFE alone behind the channel,
-not committed). The
-gain stages went back to +1.0..+1.1 dB, since without the compression L3 + ISI
-at ss, 25 C read 339 mV against the level plan's 300 mV.
+not committed). The gain stages went back to +0.7..+1.1 dB, since without the
+compression L3 + ISI at ss, 25 C read 339 mV against the level plan's 300 mV
+(301 mV on the extracted CTLE with gain2 at +1.1 dB).
 
 The price is the pair's saturation margin at 1.14 V and 105 C, where the gate
 rides at the pad CM plus half the 0.45 V outer peak while the larger drop
 lowers the drain: 0.0001 V at tt and -0.050 V at ff against 0.05 V, where the
 first CTLE had 0.006 V at ff (row saturation_margin, pending). At the locked
-corners' own supplies the margin is 0.05 V or more except ff_cold at 1.26 V
-(see the results table). The trade was taken for the specification's lane
-rows (level ratio, model match), which the old drop could not meet.
+corners' own supplies the margin is 0.05 V or more (0.051 V at ff_cold,
+1.26 V; the README's results table). The trade was taken for the
+specification's lane rows (level ratio, model match), which the old drop could not meet.
 
 The lane model follows the transistors within 20 % again at every corner: its
 pulse with the clocks running, corrected to full swing by a least-squares fit
 to a full-swing PRBS7Q run, and the AFE's static curve now describe a CTLE that
 no longer saturates on its edges.
+
+## The CTLE's layout
+
+`layout/ctle.py` places the kit's PCells (made through `$PYTHON_EXE`'s klayout
+module) and wires them with gdstk; `make layout` writes
+`build/layout/ctle.gds`, `make layout-plot` the plot below. The twelve tail
+units and the bias diode form one common-centroid array at the bottom, with
+the two level-shift sinks beside the diode; above it the input pair (2 x 2
+units of 20 fingers, common centroid, dummies at the row ends, its own tie
+ring), Rs and the series resistors, and the twelve load strips in a
+common-centroid order; Cs (51.4 um square) sits to the right. A substrate ring
+is vss; every port is labelled on metal in the top cell.
+
+| figure | value | run |
+|---|---|---|
+| area | 12,739 um2 (130.3 x 97.8 um inside the ring) | `signoff run signoff/ctle.toml`, 15:25 UTC |
+| extracted wiring capacitance | 808 fF (58 fF on each drain, of it 30 fF to the sources; about 180 fF on each source; 268 fF on ibias) | as above; the split from the layout helper's run of the same layout |
+| DRC, LVS | clean; 15 devices and 7 ports match | as above |
+| peaking on the extraction | 6.66 / 7.09 / 6.16 dB | as above |
+| layout fault `layout_ctle` (one tail unit left out) | caught by LVS | as above, faults 2 of 2 |
+
+The lane on the extracted CTLE ran only at tt before it was taken back to the
+schematic (the sign-off run of 15:59 UTC, gain2 as built): eye 53.9 against
+57.5 mV, level ratio 0.947 against 0.948, model match 14.2 against 11.2 %,
+33 against 22 CPU-minutes; at ss_hot and ff_cold it did not finish.
+
+![the CTLE's layout](plots/ctle_layout.png)
 
 ## Blocks: budgets and figures
 
@@ -186,8 +208,10 @@ gain2's R_s strips went from 3.4 to 3.65 um. L3 at ff_cold falls under 200 mV
 ## Linear range of the gain stages (DR-15, DR-28)
 
 Three ways to raise the gain stages' linear range within the saturation
-margin were simulated (design-time runs; the scratch harness is not
-committed). The level shift was kept.
+margin were simulated in the first session of this issue (design-time runs;
+the scratch harness is not committed), on the first CTLE. The level shift was
+kept; with the redesigned CTLE's 0.19 V drop it shrank to 0.10 V (547 ohm into
+a 0.19 mA sink), so that gain1's input CM stays near 0.90 V (tt, 25 C).
 
 | option | set-up | level ratio | compression at the 0.30 V peak | least pair margin |
 |---|---|---|---|---|
@@ -213,29 +237,29 @@ committed and say so). Best figure first.
 - **Slicer power (35 uW): 49..60 uW;** no attempt on power itself.
 - **vcm at the supply ends off the locked pairings: 0.886..1.015 V.** Process and supply cancel only at the locked corners; a real reference (a diode bandgap) is not built.
 - **Trimmed offset (12 mV): 12.40 mV at ss_hot over 30 samples (8.50 tt, 7.13 ff_cold).** (1) tails 5 x 0.26 um took the worst of 7 tt samples from 15.5 to 8.3 mV at +-187 mV reference. The search leaves up to one trim step; the worst samples sit at -187 mV.
-- **Eye height at ss_hot (60 mV): best 54.3 mV, built EYE_SS mV.** (1) the CTLE with 1.5 x the drop and gains at +1.6 dB: the lane stopped at the level-plan guard (L3 + ISI 339 mV); (2) gains at +1.0 dB, 2 x 20 ohm with Cs: 54.3 mV (a `signoff sim` lane run on an edited copy, gain2 R_s 3.4 um); (3) the zero capacitor from 40 to 65 um square and the series resistor from 24 to 80 ohm (AFE-only runs behind the channel): a smaller Cs opened the eye at ss but took the ff_cold peaking under its locked 6 dB, a larger one raised the ISI. Built: gain2 R_s 3.65 um for the guard (EYE_SS mV). The eye is limited by ISI now: ss over-equalizes (negative first and second post-cursors) while ff needs the peaking.
-- **The model's own eye (60 mV): MODEL_EYE.** Statistical eye with the trained codes; the 8 mV steps of the outer DACs and the ss over-equalization set it. Attempts as for the eye height.
-- **Model against transistors (20 %): met at every corner now (MODEL_MATCH %).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (this session).
+- **Eye height at ss_hot (60 mV): best 54.3 mV, built 52.4 mV.** (1) the CTLE with 1.5 x the drop and gains at +1.6 dB: the lane stopped at the level-plan guard (L3 + ISI 339 mV); (2) gains at +1.0 dB, 2 x 20 ohm with Cs: 54.3 mV (a `signoff sim` lane run on an edited copy, gain2 R_s 3.4 um); (3) the zero capacitor from 40 to 65 um square and the series resistor from 24 to 80 ohm (AFE-only runs behind the channel): a smaller Cs opened the eye at ss but took the ff_cold peaking under its locked 6 dB, a larger one raised the ISI. Built: gain2 R_s 3.65 um for the guard (52.4 mV, and the middle eye's width 0.344 UI). The eye is limited by ISI now: ss over-equalizes (negative first and second post-cursors) while ff needs the peaking.
+- **The model's own eye (60 mV): 60.4 / 40.6 / 48.5 mV (tt / ss_hot / ff_cold).** Statistical eye with the trained codes; the 8 mV steps of the outer DACs and the ss over-equalization set it. Attempts as for the eye height.
+- **Model against transistors (20 %): met at every corner now (11.2 % at each).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (this session).
 
 ## Node common modes and VDS (DR-2)
 
 The AFE, its bias and the DACs at each process and its corner supply, at
--40, 25 and 105 C, from `afe_temp` ([bench afe_temp C] at 10:03 UTC, on the
-cells before the gain stages' final trim of this issue; every temperature is
-in the run's `afe_temp.csv`). Volts unless marked; margins at the outer peak
-(0.45 V at the pads, pad CM 0.92 and 0.98 V).
+-40, 25 and 105 C, from `afe_temp` (`signoff sim` runs of 17:13..17:27 UTC on
+the committed design of 1ca9173, schematic CTLE; every temperature is in the
+run's `afe_temp.csv`). Volts unless marked; margins at the outer peak (0.45 V
+at the pads, pad CM 0.92 and 0.98 V).
 
 | | tt -40 | tt 25 | tt 105 | ss -40 | ss 25 | ss 105 | ff -40 | ff 25 | ff 105 |
 |---|---|---|---|---|---|---|---|---|---|
 | vcm | .951 | .950 | .948 | .956 | .953 | .948 | .948 | .949 | .949 |
 | vcmo | .967 | .932 | .887 | .925 | .893 | .849 | 1.008 | .973 | .926 |
-| CTLE / g1 / g2 output CM | .955/.956/.967 | .925/.921/.933 | .886/.874/.889 | .908/.917/.926 | .880/.883/.894 | .842/.838/.852 | 1.001/.996/1.008 | .970/.959/.973 | .930/.911/.927 |
-| source nodes CTLE / g1 / g2 | .413/.407/.388 | .441/.407/.382 | .475/.406/.371 | .371/.327/.316 | .396/.326/.309 | .430/.326/.299 | .456/.489/.463 | .483/.487/.454 | .517/.483/.441 |
-| tails, mA, CTLE / g1 / g2 | 2.63/1.66/2.05 | 3.03/1.89/2.33 | 3.54/2.17/2.68 | 2.25/1.38/1.71 | 2.60/1.58/1.96 | 3.04/1.83/2.26 | 3.09/1.99/2.45 | 3.55/2.25/2.77 | 4.13/2.58/3.17 |
-| tail VDS at the peak | .301/.356/.338 | .310/.355/.328 | .334/.355/.318 | .271/.276/.265 | .272/.273/.255 | .292/.274/.245 | .335/.436/.410 | .348/.434/.400 | .373/.431/.387 |
-| tail VDS - VDSsat | .179/.234/.216 | .157/.201/.175 | .136/.157/.120 | .153/.157/.147 | .123/.124/.106 | .099/.082/.053 | .209/.311/.285 | .189/.276/.241 | .169/.227/.183 |
-| pair VDS - VDSsat | .249/.254/.242 | .186/.190/.186 | .108/.118/.128 | .248/.311/.287 | .187/.246/.230 | .111/.173/.170 | .251/.197/.189 | .188/.137/.138 | .110/.069/.083 |
-| supply, mA (AFE, bias, DACs) | 7.62 | 8.65 | 9.97 | 6.61 | 7.43 | 8.49 | 8.93 | 10.22 | 11.79 |
+| CTLE / g1 / g2 output CM | .937/.959/.967 | .902/.924/.933 | .857/.877/.889 | .892/.919/.926 | .858/.886/.894 | .815/.841/.851 | .982/.998/1.008 | .946/.962/.973 | .899/.914/.927 |
+| source nodes CTLE / g1 / g2 | .390/.393/.390 | .414/.389/.384 | .443/.382/.374 | .350/.313/.317 | .372/.309/.311 | .401/.304/.302 | .431/.473/.464 | .455/.467/.456 | .484/.457/.444 |
+| tails, mA, CTLE / g1 / g2 | 2.60/1.64/2.05 | 2.99/1.87/2.33 | 3.49/2.15/2.68 | 2.22/1.37/1.72 | 2.57/1.56/1.96 | 3.00/1.81/2.27 | 3.05/1.97/2.45 | 3.51/2.23/2.77 | 4.08/2.55/3.18 |
+| tail VDS at the peak | .232/.334/.332 | .252/.331/.326 | .280/.327/.317 | .193/.253/.258 | .210/.249/.251 | .237/.247/.244 | .271/.414/.406 | .291/.409/.397 | .319/.402/.387 |
+| tail VDS - VDSsat | .110/.212/.210 | .098/.177/.172 | .082/.129/.119 | .074/.135/.140 | .061/.100/.101 | .045/.055/.051 | .145/.289/.280 | .133/.251/.239 | .115/.198/.183 |
+| pair VDS - VDSsat | .199/.254/.241 | .134/.204/.194 | .051/.144/.140 | .196/.302/.278 | .136/.255/.234 | .056/.194/.180 | .200/.204/.194 | .135/.156/.149 | .051/.098/.098 |
+| supply, mA (AFE, bias, DACs) | 7.45 | 8.47 | 9.76 | 6.46 | 7.27 | 8.31 | 8.74 | 10.01 | 11.56 |
 
 ## Crossed corners (issue 2)
 
@@ -271,11 +295,13 @@ margin to -0.050 V.
 
 ## Energy
 
-11.7 mW from the 1.2 V supply at tt over the checked stretch of the lane run, all blocks and the four clock buffers included: **4.67 pJ/bit** against 10 [CI]. The AFE with its bias takes 8.11 mA at tt, 25 C
-(deck afe_static: CTLE 3.57 mA of which the level shift 0.5 mA, gains 1.91 and
-2.36 mA, tbias 0.37 mA); the four DACs 0.46 mA (deck dac_temp); slicers
-13 x 54 uW and clock buffers 4 x 156 uW (decks slicer_power, clkbuf_load).
-
+11.5 mW from the 1.2 V supply at tt over the checked stretch of the lane run,
+all blocks and the four clock buffers included: **4.58 pJ/bit** against 10
+(the tt lane run of the README's results). The AFE with its bias takes
+7.93 mA at tt, 25 C (deck afe_static: CTLE tails 2.99 mA and its level shift
+0.38 mA, gains 1.87 and 2.33 mA, tbias 0.37 mA); the four DACs 0.46 mA (deck
+dac_temp); slicers 13 x 54 uW and clock buffers 4 x 156 uW (decks
+slicer_power, clkbuf_load, first session).
 
 ## Registers
 

@@ -97,7 +97,7 @@ fix. Newest issue last.
 - **With the CTLE linear, the lane at ss_hot stopped at the level-plan guard: L3 + ISI = 339 mV against 300 mV.** Cause: the compression had been holding L3 down, and ss over-equalizes (post-cursors -43 and -35 mV on the small-signal pulse at ss, 25 C). Fix: the gain stages back to +1.0..+1.1 dB (R_s strips 3.4 -> 3.9 um and 2.95 -> 3.4 um) and 2 x 20 ohm in series with Cs (0.4 dB less peaking); 294.5 mV.
 - **Moving the CTLE's zero did not lower the ISI at ss_hot within its peaking row.** A larger Cs (58.6..65 um) moved the peak to 310..400 MHz and raised the ISI; a smaller one (40..45 um) gave better eyes in AFE-only runs but 4.9..5.8 dB of peaking at ff_cold, under the locked 6 dB. The peaking spreads about 1 dB over corners with the Rs x Cs product; left as built.
 
-- **On the extracted CTLE, L3 + ISI at ss, 25 C read 301.2 mV, over the guard again.** Cause: the extraction's wiring (58 fF on each drain against the schematic's 6 fF estimate) moved L3 and the ISI by 4 and 3 mV. Fix: gain2's R_s strips 3.4 -> 3.65 um (-0.28 dB); 293 mV. It cost the eye at ss_hot (54.3 -> 51.1 mV) and one step of the middle eye's width (0.325 UI).
+- **On the extracted CTLE, L3 + ISI at ss, 25 C read 301.2 mV, over the guard again.** Cause: the extraction's wiring (58 fF on each drain against the schematic's 6 fF estimate) moved L3 and the ISI by 4 and 3 mV. Fix: gain2's R_s strips 3.4 -> 3.65 um (-0.28 dB); 293 mV. It cost the eye at ss_hot (54.3 -> 52.4 mV on the schematic CTLE) and one step of the middle eye's width (0.35 -> 0.344 UI).
 - **The lane on the extracted CTLE did not finish at ss_hot in its 40 minutes.** Cause: the extraction brings about 330 finger-level transistors and 200 capacitors in place of the schematic's 9 devices, and the lane's transient at tt rose from about 18 to 33 CPU-minutes. Fix: none yet; the lane benches simulate the schematic CTLE (without its wire estimates, which LVS refuses) and the drawn CTLE is signed off on its own.
 
 ### Logic
