@@ -95,7 +95,7 @@ Review of the plan (before any circuit)
      - medium
      - slicer noise <= 0.5 mV; AFE and slicer noise referred to the pad
      - ``afe_temp`` prints ``noise_pad_uv``; ``blocks`` prints SER at 1 mV and at the measured noise
-     - pad-referred noise 1.19 / 0.97 / 1.33 mV rms against 1 mV: open (pending ``budget-pad_noise``); SER at 1 mV and at the measured noise printed by ``blocks``
+     - pad-referred noise 1.27 / 1.02 / 1.47 mV rms against 1 mV (CI run of 1ca9173): open (pending ``budget-pad_noise``); SER at 1 mV and at the measured noise printed by ``blocks``
    * - DR-13
      - CI cost near the limit
      - low
@@ -145,7 +145,7 @@ Review of the first lane (revision 2 of the plan)
      - medium
      - each DAC's CM by a loop to vcmo
      - ``afe_temp`` row ``dac_cm``
-     - DAC CM error 2.05 / 2.64 / 2.45 mV, 4.1 mV at ff 1.14 V (afe_temp sim runs); 10.9 mV at one crossed corner (pending)
+     - DAC CM error 2.07 / 2.39 / 2.76 mV, 4.4 mV at ff 1.14 V (CI run of 1ca9173); 11.3 mV at one crossed corner (pending)
    * - DR-19
      - wires counted twice or drawn as kit capacitors
      - low

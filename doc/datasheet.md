@@ -167,17 +167,17 @@ stands in `signoff/pending`.
 | ctle | DC -6 +-1 dB | -6.55 / -6.68 / -6.43 dB extracted (schematic -6.52 / -6.63 / -6.41) | `signoff run signoff/ctle.toml` of 15:25 UTC; deck ctle_ac |
 | ctle | peaking 6..8 dB near 625 MHz (locked row ctle_peaking, on the extraction) | 6.66 dB at 468 MHz / 7.09 at 417 / 6.16 at 526 extracted (schematic 6.78 / 7.23 / 6.27) | as above |
 | ctle | <= 1 % compression at the real peak at ss_hot, <= 3 % at -40 C | 0.88 % at ss_hot; 1.14 % at tt, 1.63 % at ff_cold (-40 C), static at the 0.40 V pad peak | deck afe_static |
-| ctle, gain1, gain2 | input pair VDS - VDSsat >= 0.05 V at the outer peak, -40 and 105 C, every process, 1.14 and 1.26 V | **miss** at ff, 105 C, 1.14 V: CTLE 0.006 V; every other case >= 0.055 V | [bench afe_temp], row saturation_margin |
-| ctle, gain1, gain2 | tail VDS >= 0.2 V | least 0.245 V (ss_hot) | [bench afe_temp] |
+| ctle, gain1, gain2 | input pair VDS - VDSsat >= 0.05 V at the outer peak, -40 and 105 C, every process, 1.14 and 1.26 V | **miss** at 1.14 V, 105 C: CTLE -0.050 V (ff), 0.0001 V (tt); ss 0.056 V; gain1 and gain2 >= 0.094 V | [CI] afe_temp, row saturation_margin |
+| ctle, gain1, gain2 | tail VDS >= 0.2 V | **miss**: the CTLE's 0.193 V at ss, -40 C; tt 0.232, ff 0.270 V | [CI] afe_temp |
 | gain | +1 dB each | gain1 +0.99 / +1.10 / +1.02 dB, gain2 +0.72 / +0.82 / +0.77 dB (lowered for the level plan's L3 + ISI at ss, see below) | deck gain_comp |
 | gain | gm R_s >= 3 | gain1 about 4.7, gain2 about 4.0 (the earlier 4.2 and 3.3 scaled by the longer R_s strips, by hand) | deck gain_comp |
 | gain | bandwidth >= 1.5 GHz on its real load | gain1 1.80 / 1.69 / 1.91 GHz, gain2 2.35 / 2.14 / 2.58 GHz | deck gain_ac |
 | gain | <= 1 % compression at the real peak at ss_hot, <= 2 % at -40 C | gain1 0.86 % / 1.12 % (ff_cold); **miss** gain2 1.37 % / 2.30 % (ff_cold) | deck gain_comp |
 | gain | steering range >= 2.5 x its real peak at -40 C | **miss**: gain1 1.66..1.97 x, gain2 1.43..1.68 x on the first session's cells (R_L and I_tail unchanged since; not rerun) | deck gain_comp |
-| AFE | midband gain spread over -40..105 C <= 1 dB (plan), <= 2 dB (gain_temp) | 0.27 / 0.22 / 0.18 dB | [bench afe_temp] |
-| AFE | static level ratio >= 0.90 at -40 and 105 C, both supply ends | least 0.938 / 0.926 / 0.942 | [bench afe_temp] |
-| AFE | L3 moves <= 3 % from 25 C to either end | -2.9..-0.9 % | [bench afe_temp] |
-| AFE | pad-referred noise of AFE and slicer <= 1 mV rms (DR-12) | **miss**: 1.19 / 0.97 / 1.33 mV (AFE 0.31..0.40 mV; the slicer's 1.2..1.5 mV over the gain) | [bench afe_temp] |
+| AFE | midband gain spread over -40..105 C <= 1 dB (plan), <= 2 dB (gain_temp) | 0.18 / 0.16 / 0.23 dB (worst of both supply ends) | [CI] afe_temp |
+| AFE | static level ratio >= 0.90 at -40 and 105 C, both supply ends | least 0.971 / 0.966 / 0.970 | [CI] afe_temp |
+| AFE | L3 moves <= 3 % from 25 C to either end | up to 2.5 / 2.3 / **3.4** % | [CI] afe_temp |
+| AFE | pad-referred noise of AFE and slicer <= 1 mV rms (DR-12) | **miss**: 1.29 / 1.06 / 1.47 mV (worst of both supply ends; the slicer's 1.2..1.5 mV over the gain dominates) | [CI] afe_temp |
 | tbias | law about 0.85..0.92 / 1 / 1.08..1.19 at -40 / 25 / 105 C | 0.884 / 1 / 1.149 (tt), 0.888 / 1 / 1.143 (ss), 0.879 / 1 / 1.154 (ff) | deck tbias_dc |
 | tbias | iref x R_rppd flat within 0.5 % | 0.18..0.44 % | deck tbias_dc |
 | tbias | vcm 0.95 +-0.03 V, +-0.6 mA | 0.947..0.957 V at the locked corners; **miss** at the other supply ends: 0.886..1.015 V | deck tbias_dc |
@@ -194,9 +194,9 @@ stands in `signoff/pending`.
 | DACs | LSB 8 / 4 / 10 mV | outer 8.10 / 7.67 / 8.56; mid 4.05 / 3.84 / 4.28; roam 10.13 / 9.58 / 10.70 mV (they follow vdd, as training at the corner's supply expects) | deck dac_temp |
 | DACs | INL <= 0.5 LSB; zero 0 +-0.5 mV | nominal < 0.004 LSB; over 30 mismatch samples at tt <= 0.20 LSB (roam); zero < 1e-6 mV | [bench dac_match tt] |
 | DACs | gain ratio to the roaming DAC within 2 % | nominal <= 0.08 %; 30 samples at tt: worst 1.44 %, mean 0.60 % | [bench dac_match], row dac_gain_match |
-| DACs | output at a fixed code within 2 % over -40..105 C | 0.18 / 0.06 / 0.43 % | [bench afe_temp], row dac_drift |
-| DACs | CM within +-10 mV of the AFE output CM over -40..105 C | 2.05 / 2.64 / 2.45 mV; 4.1 mV at ff 1.14 V | [bench afe_temp], row dac_cm |
-| DACs | threshold-to-level ratio spread within 5 % | 3.13 / 3.15 / 2.25 % | [bench afe_temp] |
+| DACs | output at a fixed code within 2 % over -40..105 C | 0.18 / 0.06 / 0.43 % | [CI] afe_temp, row dac_drift |
+| DACs | CM within +-10 mV of the AFE output CM over -40..105 C | 2.07 / 2.39 / 2.76 mV; 4.4 mV at ff 1.14 V | [CI] afe_temp, row dac_cm |
+| DACs | threshold-to-level ratio spread within 5 % | 2.44 / 2.33 / 3.38 % | [CI] afe_temp |
 | DACs | kickback <= 5 mV (1 fC a slicer pin) | <= 4.17 mV | deck dac_settle |
 | DACs | 0.3 mA each | 145..220 uA | deck dac_temp |
 
