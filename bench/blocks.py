@@ -217,8 +217,8 @@ def blocks(lane, out, params_out=None, plots_to_doc=False):
     ends = other_ends(tc)
     temps = sorted({25.0, tc, *ends})
     clocked = sorted({25.0, tc})
-    # two ngspice runs at a time (one thread each)
-    with ThreadPoolExecutor(max_workers=2) as pool:
+    # four ngspice runs at a time (one thread each): both clocked pulses and the short decks
+    with ThreadPoolExecutor(max_workers=4) as pool:
         try:
             dc, far, pulses, patterns, timing, snoise = run_decks(pool, lane, temps, clocked)
         except BaseException:

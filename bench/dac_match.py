@@ -20,11 +20,16 @@ DACS = {
 VCMO_DROP = 0.265       # vdd - AFE output CM at tt, 25 C (tbias and lane/afe.sp)
 # One `op` a code, from node sets: a DC sweep across the codes takes ten times the
 # iterations (the CM loops start each step far from the new point).
-NCODES = 64
+# The DACs are binary weighted: code 0 and each bit alone give every code by
+# superposition; full scale and two codes between check it. The 5-bit DACs
+# read the low five bits of the same lines (code 32 is their code 0 again).
+NBITS = 6
+CHECKS = (63, 21, 42)
+CODES = (0,) + tuple(1 << b for b in range(NBITS)) + CHECKS
 
 
 def deck(header, netlist, vdd):
-    lines = ["dac_match: the four DACs on one bias, all codes",
+    lines = ["dac_match: the four DACs on one bias, code 0, each bit, three checks",
              f".include {header}", f".include {netlist}",
              "Vdd vdd 0 {vdd}",
              # iref as tbias makes it: V_R = 0.398 vdd across R_R, four times; vcmo as the AFE's
@@ -54,14 +59,14 @@ def deck(header, netlist, vdd):
                     f"print d_{name}_{tag} m_{name}_{tag}"]
         return out
 
-    for code in range(NCODES):
+    for code in CODES:
         ctl += [f"alter vc{b} dc = {vdd if (code >> b) & 1 else 0}" for b in range(6)]
         ctl += point(code)
         if code == 0:
             ctl += [f"let idd_{n} = i(vs{n})*1e6" for n in DACS]
             ctl += ["print " + " ".join(f"idd_{n}" for n in DACS)]
     ctl.append(f"alter vzero dc = {vdd}")
-    for tag, code in (("z0", 0), ("z1", NCODES - 1)):
+    for tag, code in (("z0", 0), ("z1", (1 << NBITS) - 1)):
         ctl += [f"alter vc{b} dc = {vdd if (code >> b) & 1 else 0}" for b in range(6)]
         ctl += point(tag)
     return "\n".join(lines + [".control"] + ctl + [".endc", ".end"]) + "\n"
@@ -73,38 +78,52 @@ def need(figs, key):
     return figs[key]
 
 
+def results(figs):
+    """The figures from what the deck printed."""
+    res = {}
+    for name, (_, bits, _) in DACS.items():
+        n = 1 << bits
+        # every code from code 0 and the bits' weights
+        measured = {c: need(figs, f"d_{name}_{c}") for c in CODES}
+        d0 = measured[0]
+        weight = np.array([measured[1 << b] - d0 for b in range(bits)])
+        codes = np.arange(n)
+        on = (codes[:, None] >> np.arange(bits)) & 1
+        d = d0 + on @ weight
+        cm = np.array([need(figs, f"m_{name}_{c}") for c in CODES])
+        lsb, icpt = np.polyfit(codes, d, 1)
+        resid = d - (lsb * codes + icpt)
+        res[f"lsb_{name}_mv"] = lsb * 1e3
+        res[f"inl_{name}_superposed_lsb"] = np.max(np.abs(resid)) / lsb
+        res[f"dnl_{name}_superposed_lsb"] = np.max(np.abs(np.diff(d) / lsb - 1))
+        # the check codes (full scale among them) against superposition
+        res[f"superposition_err_{name}_lsb"] = max(abs(measured[c] - d[c % n]) for c in CHECKS) / lsb
+        res[f"zero_{name}_mv"] = max(abs(need(figs, f"d_{name}_{t}")) for t in ("z0", "z1")) * 1e3
+        res[f"cm_err_{name}_mv"] = np.max(np.abs(cm)) * 1e3
+        res[f"idd_{name}_ua"] = need(figs, f"idd_{name}")
+    lsb_roam = res["lsb_roam_mv"] / (DACS["roam"][2] * 1e3)
+    ratios = []
+    for name in ("hi", "lo", "mid"):
+        r = (res[f"lsb_{name}_mv"] / (DACS[name][2] * 1e3) / lsb_roam - 1) * 100
+        res[f"ratio_{name}_pct"] = r
+        ratios.append(r)
+    res["ratio_err_max_pct"] = max(abs(r) for r in ratios)
+    return res
+
+
 def main():
     try:
         header, netlist = signoff_inputs()
         work = Path(os.environ.get("SIGNOFF_DIR", "build/dac_match"))
         vdd = float(os.environ["SIGNOFF_VDD"])
-        figs = run_deck(deck(header, netlist, vdd), work, name="dac_match")
-        res = {}
-        for name, (_, bits, _) in DACS.items():
-            n = 1 << bits
-            codes = np.arange(n)
-            d = np.array([need(figs, f"d_{name}_{c}") for c in codes])
-            cm = np.array([need(figs, f"m_{name}_{c}") for c in codes])
-            lsb, icpt = np.polyfit(codes, d, 1)
-            resid = d - (lsb * codes + icpt)
-            res[f"lsb_{name}_mv"] = lsb * 1e3
-            res[f"inl_{name}_lsb"] = np.max(np.abs(resid)) / lsb
-            res[f"dnl_{name}_lsb"] = np.max(np.abs(np.diff(d) / lsb - 1))
-            res[f"zero_{name}_mv"] = max(abs(need(figs, f"d_{name}_{t}")) for t in ("z0", "z1")) * 1e3
-            res[f"cm_err_{name}_mv"] = np.max(np.abs(cm)) * 1e3
-            res[f"idd_{name}_ua"] = need(figs, f"idd_{name}")
-        lsb_roam = res["lsb_roam_mv"] / (DACS["roam"][2] * 1e3)
-        ratios = []
-        for name in ("hi", "lo", "mid"):
-            r = (res[f"lsb_{name}_mv"] / (DACS[name][2] * 1e3) / lsb_roam - 1) * 100
-            res[f"ratio_{name}_pct"] = r
-            ratios.append(r)
-        res["ratio_err_max_pct"] = max(abs(r) for r in ratios)
+        res = results(run_deck(deck(header, netlist, vdd), work, name="dac_match"))
     except (SimError, KeyError, ValueError) as e:
         print(f"dac_match.py: error: {e}", file=sys.stderr)
         sys.exit(1)
     cpu = [resource.getrusage(w) for w in (resource.RUSAGE_CHILDREN, resource.RUSAGE_SELF)]
     res["cpu_s"] = sum(r.ru_utime + r.ru_stime for r in cpu)
+    print(f"note: operating points at codes {', '.join(map(str, CODES))}; lsb, inl and dnl over every "
+          "code from code 0 and the bits' weights (superposition); cm_err over the codes measured")
     for k, v in res.items():
         print(f"{k} = {v:.6g}")
 

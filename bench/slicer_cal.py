@@ -8,7 +8,9 @@ the input pair's threshold shifts and the bench checks they agree):
   1. at 25 C, zero input and zero reference, rx_offset_cal (Icarus, through
      d_cosim and rtl/tb/slicer_cal_loop.sv) searches the transistor slicer's
      trim with one vote a step. d_cosim's Icarus simulation runs once in a
-     process, so this run holds one transient only;
+     process, so this run holds one transient only. The slicer is clocked
+     only in the two cycles that end in each decision the logic reads, as
+     each bisection step below;
   2. at the corner's temperature, with that trim held, the offset is found by
      bisection at references 0, +187 and -187 mV (second review, case 3), and
      with trim 0 at reference 0. Each bisection step runs two clock cycles at
@@ -35,13 +37,32 @@ T_TRAIN = 25.0                 # the logic trains at 25 C (the architecture, tra
 CM = {"tt": 0.933, "ss_hot": 0.852, "ff_cold": 1.008}
 PERIOD = 3.2e-9                # ph0, 312.5 MHz
 T_SEARCH = 112e-9              # done at clk_w edge 16 (102.5 ns), `finished` one edge later (108.9 ns), margin
+# ph0 cycles (from 0) whose decisions rx_offset_cal reads in the loop of
+# rtl/tb/slicer_cal_loop.sv: start at clk_w edge 4, one dropped and one read
+# a step (SETTLE 1, one vote), the read one the ph0 cycle before a clk_w edge
+SEARCH_READS = (11, 15, 19, 23, 27, 31)
+T_FIRST_TRIM = 38.5e-9         # trim bit 4 rises at the sign step, ph0 edge 12, in every sample
+T_FINISHED = 108.9e-9          # `finished` rises at ph0 edge 34
+# Largest time step, given: `tran 25p` alone caps it at 25 ps, a third more
+# time points, mostly in the reset halves. The tolerances set the thresholds,
+# not this cap: one moved 0.015 mV between 12.5 and 400 ps.
+T_MAX = 200e-12
 REFS = (0.0, 0.187, -0.187)    # reference (refp - refn) for the trimmed offset, V
-# Bisection brackets (half width V, steps), 0.195 mV resolution each: +-25 mV
-# in 8 steps lies on the grid of +-100 mV in 10, so a threshold inside it ends
-# in the same cell. A trimmed offset at the edge of +-25 mV is measured again
-# with +-100 mV.
-BRACKET = (0.100, 10)          # untrimmed: 5 sigma
-BRACKET_TRIMMED = (0.025, 8)   # trimmed: twice the worst of 90 samples
+# Bisection brackets (centre and half width about the reference V, steps),
+# narrowest first, all on the grid of +-100 mV in 10 steps (0.195 mV): a
+# threshold inside a narrower one ends in the same cell. An offset in the
+# outermost cell of its bracket is measured again with the next.
+CELL = 0.200 / 2**10
+BRACKET = (0.0, 0.100, 10)     # 5 sigma of the untrimmed offset
+TRIMMED = {
+    0.0: ((0.0, 0.00625, 6), (0.0, 0.025, 8), BRACKET),     # within 3.5 mV in 12 samples
+    0.187: ((0.0, 0.0125, 7), (0.0, 0.025, 8), BRACKET),    # worst of 90 samples 12.4 mV: a few run twice
+    -0.187: ((0.0, 0.0125, 7), (0.0, 0.025, 8), BRACKET),
+}
+# The untrimmed offset lies near code x 2.6 mV: the trimmed one at reference 0
+# (within 3.5 mV in 12 samples) plus the code times a trim step of 1.5..3.7 mV
+# (slicer_trim, locked and crossed corners)
+STEP_MID, STEP_SPREAD, TRIMMED_SPREAD = 2.6e-3, 1.1e-3, 4e-3
 T_EDGE = 0.1e-9                # first clock edge in each bisection transient
 CYCLES = 2                     # clock cycles a bisection step: the second decision, after one at the same input, is read
 T_READ = T_EDGE + (CYCLES - 1) * PERIOD + 1.05e-9   # 1.05 ns after the last edge
@@ -52,15 +73,29 @@ def die(msg):
     sys.exit(1)
 
 
-def circuit(includes, vdd, cm):
+def clock(vdd, cycles=None):
+    """The slicer's clock: every cycle, or only the ph0 cycles listed (PWL)."""
+    if cycles is None:
+        return f"pulse(0 {vdd} {T_EDGE} 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD})"
+    points = [(0.0, 0.0)]
+    for p in cycles:
+        t = T_EDGE + p * PERIOD
+        points += [(t, 0.0), (t + 50e-12, vdd), (t + PERIOD / 2, vdd), (t + PERIOD / 2 + 50e-12, 0.0)]
+    return "pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")"
+
+
+def circuit(includes, vdd, cm, clk=None):
     """The slicer between ideal sources: differential input vd and reference vr about cm."""
     return [
         "* lilpamrx slicer_cal",
         *[f".include {f}" for f in includes],
         # 1e-4 and trtol 1: with ngspice's defaults a threshold moved by 0.8 mV with the time step
         ".options reltol=1e-4 trtol=1",
+        # Set the SR latch at the operating point: else it rests metastable,
+        # reached by gmin stepping in 165 iterations against 24
+        f".nodeset v(outp)={vdd} v(outn)=0",
         f"vdd vdd 0 {vdd}",
-        f"vclk clk 0 pulse(0 {vdd} {T_EDGE} 50p 50p {PERIOD / 2 - 50e-12:.4g} {PERIOD})",
+        f"vclk clk 0 {clk or clock(vdd)}",
         "vd vd 0 0",
         "vr vr 0 0",
         f"ep inp 0 vol='{cm} + v(vd)/2'",
@@ -89,9 +124,14 @@ def deck_search(includes, vdd, cm, vvp):
     """Run 1, at 25 C: rx_offset_cal searches the trim. d_cosim's Icarus
     simulation runs once a process, so this run holds one transient only."""
     half = vdd / 2
-    lines = circuit(includes, vdd, cm) + [
+    # each decision read after one at the same trim; the slicer rests in
+    # reset through the trim changes and the cycles the logic skips
+    clocked = sorted({c for r in SEARCH_READS for c in (r - 1, r)})
+    lines = circuit(includes, vdd, cm, clock(vdd, clocked)) + [
+        # the logic's clock runs on through the slicer's rests
+        f"vph0 ph0 0 {clock(vdd)}",
         # logic in the loop; the bridges and the co-simulator get explicit 1 ps delays
-        "abits [clk outp] [dclk doutp] tobits",
+        "abits [ph0 outp] [dclk doutp] tobits",
         f".model tobits adc_bridge(in_low={half} in_high={half} rise_delay=1p fall_delay=1p)",
         "aloop [dclk doutp] [d5 d4 d3 d2 d1 d0 dfin dfs] loop",
         # ngspice lowercases the deck, file names too: name the compiled loop
@@ -102,37 +142,48 @@ def deck_search(includes, vdd, cm, vvp):
     ]
     ctl = [".control"] + signature() + [
         f"option temp={T_TRAIN}",
-        f"tran 25p {T_SEARCH:.4g}",
+        f"tran 25p {T_SEARCH:.4g} 0 {T_MAX:.4g}",
+        # the logic's schedule, on which the slicer's clock is built
+        f"meas tran t_first_trim when v(t4)={half} rise=1",
+        f"meas tran t_finished when v(fin)={half} rise=1",
         "let last = length(time) - 1"]
     for node in ("fin", "fs", "t5", "t4", "t3", "t2", "t1", "t0"):
         ctl += [f"let x_{node} = v({node})[last]", f'echo "{node}_v = $&x_{node}"']
     return "\n".join(lines + ctl + [".endc", ".end"]) + "\n"
 
 
-def deck_measure(includes, vdd, cm, temp, bits, trimmed=BRACKET_TRIMMED):
+def untrimmed_brackets(code):
+    """The untrimmed offset's brackets: about its estimate from the trim code
+    when that holds it, then the full one."""
+    centre = round(code * STEP_MID / CELL) * CELL
+    spread = TRIMMED_SPREAD + abs(code) * STEP_SPREAD
+    return tuple((centre, width, steps) for width, steps in ((0.0125, 7), (0.025, 8))
+                 if spread < width - CELL)[:1] + (BRACKET,)
+
+
+def deck_measure(includes, vdd, cm, temp, bits, cases):
     """Run 2, at the corner's temperature: offsets by bisection with the trim
     found (references 0, +187, -187 mV) and with trim 0 (reference 0).
-    Cases are (trim, reference, half width, steps)."""
+    Cases are (trim or zero, reference, bracket centre, half width, steps)."""
     half = vdd / 2
     lines = circuit(includes, vdd, cm)
     for k in range(6):
         lines.append(f"vt{k} t{k} 0 {vdd if bits[k] else 0}")
-    cases = [("trim", r, *trimmed) for r in REFS] + [("zero", 0.0, *BRACKET)]
     # Vectors made before the first analysis live in the const plot, which
     # every later plot sees; assign them by index only: a plain `let x = ...`
     # after an analysis makes a new x in that analysis's plot.
-    ctl = [".control", "let lo = vector(2)", "let hi = vector(2)", "let got = vector(4)"] + signature()
-    ctl.append(f"option temp={temp}")
-    for n, (which, ref, width, steps) in enumerate(cases):
+    ctl = [".control", "let lo = vector(2)", "let hi = vector(2)", "let got = vector(4)"]
+    ctl += signature() + [f"option temp={temp}"]
+    for n, (which, ref, centre, width, steps) in enumerate(cases):
         if which == "zero":
             ctl += [f"alter vt{k} dc = 0" for k in range(6)]
         ctl += [f"alter vr dc = {ref}",
-                f"let lo[0] = {ref - width}",
-                f"let hi[0] = {ref + width}",
+                f"let lo[0] = {ref + centre - width!r}",
+                f"let hi[0] = {ref + centre + width!r}",
                 f"repeat {steps}",
                 "  let m = (lo[0] + hi[0])/2",
                 "  alter vd dc = $&m",
-                f"  tran 25p {T_READ:.4g}",
+                f"  tran 25p {T_READ:.4g} 0 {T_MAX:.4g}",
                 "  let n = length(time) - 1",
                 f"  if v(outp)[n] > {half}",
                 "    let hi[0] = m",
@@ -143,35 +194,54 @@ def deck_measure(includes, vdd, cm, temp, bits, trimmed=BRACKET_TRIMMED):
                 f"let got[{n}] = 1000*((lo[0] + hi[0])/2 - {ref})",
                 f"let th = got[{n}]",
                 f'echo "offset_case{n}_mv = $&th"']
-    return "\n".join(lines + ctl + [".endc", ".end"]) + "\n", cases
+    return "\n".join(lines + ctl + [".endc", ".end"]) + "\n"
 
 
-def measure(work, includes, vdd, cm, temp, bits, f1, trimmed):
-    """Run 2 (deck_measure) and its checks: the offsets in mV, or None when a
-    trimmed one ends at the edge of its bracket."""
-    text, cases = deck_measure(includes, vdd, cm, temp, bits, trimmed)
+def measure(work, name, includes, vdd, cm, temp, bits, f1, cases):
+    """Run 2 (deck_measure) and its checks: the offsets in mV."""
+    text = deck_measure(includes, vdd, cm, temp, bits, cases)
     try:
-        f2 = run_deck(text, work, name="measure")
+        f2 = run_deck(text, work, name=name)
     except SimError as e:
         die(str(e))
-    temps = temps_in((work / "measure.log").read_text(errors="replace"))
-    n_steps = sum(c[3] for c in cases)
+    temps = temps_in((work / f"{name}.log").read_text(errors="replace"))
+    n_steps = sum(c[4] for c in cases)
     if len(temps) != n_steps or any(abs(t - temp) > 1e-6 for t in temps):
         die(f"measure run: {len(temps)} analyses at {sorted(set(temps))} C, expected "
             f"{n_steps} at {temp} C")
-    for name, _ in SIGNATURE:
-        if name not in f2 or f2[name] != f1[name]:
-            die(f"the two runs drew different mismatch ({name}: {f1[name]} against {f2.get(name)})")
+    for sig, _ in SIGNATURE:
+        if sig not in f2 or f2[sig] != f1[sig]:
+            die(f"the two runs drew different mismatch ({sig}: {f1[sig]} against {f2.get(sig)})")
     missing = [f"offset_case{n}_mv" for n in range(len(cases)) if f"offset_case{n}_mv" not in f2]
     if missing:
         die(f"measure run did not print {', '.join(missing)}")
-    offs = [f2[f"offset_case{n}_mv"] for n in range(len(cases))]
-    for n, (which, ref, width, steps) in enumerate(cases):
-        if abs(offs[n]) > 1000 * width * (1 - 2.0 ** (1 - steps)):
-            if which == "trim" and width < BRACKET[0]:
-                return None
-            die(f"offset ({which} trim, reference {ref * 1000:+g} mV) at the edge of its "
-                f"+-{width * 1000:g} mV bracket")
+    return [f2[f"offset_case{n}_mv"] for n in range(len(cases))]
+
+
+def offsets(work, includes, vdd, cm, temp, bits, f1, code):
+    """The four offsets in mV, each within the narrowest of its brackets that
+    holds it: trimmed at each reference, then untrimmed."""
+    plans = [("trim", r, TRIMMED[r]) for r in REFS] + [("zero", 0.0, untrimmed_brackets(code))]
+    level = [0] * len(plans)
+    offs = [None] * len(plans)
+    for run in range(1, 1 + max(len(b) for _, _, b in plans)):
+        todo = [n for n in range(len(plans)) if offs[n] is None]
+        if not todo:
+            break
+        cases = [(plans[n][0], plans[n][1], *plans[n][2][level[n]]) for n in todo]
+        name = "measure" if run == 1 else f"measure{run}"
+        got = measure(work, name, includes, vdd, cm, temp, bits, f1, cases)
+        for n, off, (which, ref, centre, width, steps) in zip(todo, got, cases):
+            if abs(off - 1000 * centre) < 1000 * (width - CELL):
+                offs[n] = off
+            elif level[n] + 1 < len(plans[n][2]):
+                level[n] += 1
+                print(f"note: the {'trimmed' if which == 'trim' else 'untrimmed'} offset at reference "
+                      f"{ref * 1000:+g} mV ended in the outermost cell of +-{width * 1000:g} mV about "
+                      f"{centre * 1000:+.3f} mV: measured again within the next bracket", flush=True)
+            else:
+                die(f"offset ({which} trim, reference {ref * 1000:+g} mV) at the edge of its "
+                    f"+-{width * 1000:g} mV bracket")
     return offs
 
 
@@ -228,22 +298,23 @@ def main():
         die(f"Icarus did not run the loop: {errtext.strip().splitlines()[0]}")
     if temps_in((work / "search.log").read_text(errors="replace")) != [T_TRAIN]:
         die("the search did not run as one analysis at 25 C")
-    need = ["fin_v", "fs_v"] + [f"t{k}_v" for k in range(6)] + [n for n, _ in SIGNATURE]
+    need = (["fin_v", "fs_v", "t_first_trim", "t_finished"] + [f"t{k}_v" for k in range(6)]
+            + [n for n, _ in SIGNATURE])
     missing = [k for k in need if k not in f1]
     if missing:
         die(f"search run did not print {', '.join(missing)}")
     if f1["fin_v"] < vdd / 2:
         die(f"rx_offset_cal did not end its search within {T_SEARCH * 1e9:g} ns")
+    for name, want in (("t_first_trim", T_FIRST_TRIM), ("t_finished", T_FINISHED)):
+        if abs(f1[name] - want) > 0.5e-9:
+            die(f"the logic's schedule moved ({name} {f1[name] * 1e9:.2f} ns against "
+                f"{want * 1e9:g} ns): SEARCH_READS no longer clocks the slicer in the cycles it reads")
     bits = [int(f1[f"t{k}_v"] > vdd / 2) for k in range(6)]
     mag = sum(bits[k] << k for k in range(5))
     code = -mag if bits[5] else mag
 
-    # run 2: the offsets at the corner's temperature, same mismatch sample;
-    # again with the wide bracket if a trimmed offset ends at the narrow one's edge
-    offs = measure(work, includes, vdd, cm, temp, bits, f1, BRACKET_TRIMMED)
-    if offs is None:
-        print("note: a trimmed offset reached +-25 mV: measured again within +-100 mV", flush=True)
-        offs = measure(work, includes, vdd, cm, temp, bits, f1, BRACKET)
+    # run 2: the offsets at the corner's temperature, same mismatch sample
+    offs = offsets(work, includes, vdd, cm, temp, bits, f1, code)
 
     print(f"trim_code = {code}")
     print(f"full_scale = {int(f1['fs_v'] > vdd / 2)}")

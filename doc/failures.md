@@ -109,3 +109,8 @@ fix. Newest issue last.
 
 ### Lane bench
 - **`blocks` took 10..18 CPU-minutes against 8.** Cause: the four pattern decks and the AFE sweep simulated the four DACs (about 410 devices) that the slicer-input waveform does not need. Fix: a `lane_afe` subcircuit without the DAC cells (dacbias kept, the DAC gates as their capacitance); one pattern deck 108.6 -> 16.2 CPU-s at tt, its waveform within 1.5 uV.
+
+## Issue 7, third session: CI time
+
+### Lane bench
+- **The lane's transient in two overlapping windows, run side by side, disagreed by 1.8 mV at the seam (tt).** Cause: the channel's pulse response has a long tail (0.85 mV at 16 UI, 0.46 mV at 24 UI, 1.2 mV summed beyond 32 UI), so a window that starts 16 symbols before its seam misses the older symbols' ISI: 6 mV at 4 symbols, 1.7 mV at 19. Fix: none in the bench; the transient stays one run, and `blocks` runs four decks at a time instead of two (the lane's block part at tt 3 minutes of wall time).
