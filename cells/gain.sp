@@ -1,5 +1,5 @@
 * gain: degenerated CML gain stage with split tails, sized per 0.5 mA unit (n = itail / 0.5 mA).
-.subckt gain inp inn outp outn ibias vdd vss itail=2m rl=8.6u rs=2.95u rh=0.62u wp=32u
+.subckt gain inp inn outp outn ibias vdd vss itail=2.5m rl=8.6u rs=3.65u rh=0.62u wp=32u
 .param n = {itail/0.5m}
 * bias mirror
 XMd ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2            ; 25 uA at 2.5 uA/um: gm/ID 13.4, VGS 0.35 V (tt)
@@ -10,7 +10,7 @@ XMt2 sn ibias vss vss sg13_lv_nmos w={n*90u} l=1u ng={n*18}     ; (VDsat 0.15 V,
 XM1 outn inp sp vss sg13_lv_nmos w={n*wp} l=0.13u ng={n*wp/4u} ; 48 um: 5 uA/um, gm/ID 15.6 (tt); L 0.13 for its high
 XM2 outp inn sn vss sg13_lv_nmos w={n*wp} l=0.13u ng={n*wp/4u} ; Vth: VGS - VDsat carries the peaks
 * degeneration, n units of rppd - rhigh - rppd; Rs carries no DC current
-XRsa sp ra vss rppd w=2u l={rs} b=0 m={n}                       ; rs sets the gain, +1.5 dB, against the load
+XRsa sp ra vss rppd w=2u l={rs} b=0 m={n}                       ; rs sets the gain against the load: +0.8 dB at gain2's 3.65 um
 XRh ra rb vss rhigh w=5u l={rh} b=0 m={n}                       ; 185 ohm, a sixth of Rs: tc1 -2300 ppm/K lowers Rs when
 XRsb rb sn vss rppd w=2u l={rs} b=0 m={n}                       ; hot, where gm falls faster than the law lifts it (L3 flat)
 * loads: n rppd strips of 2 um
