@@ -2,7 +2,8 @@
 #   make lane    the whole lane at tt (transistors), printing its results table
 #   make test    the tests (pytest), then the sign-off runs over every corner
 # Both install what they need first (make setup). Other targets: tables,
-# channel, rtl, signoff, layout, layout-plot, signoff-ctle, clean.
+# channel, rtl, rtl-case, crossed, signoff, layout, extracted, layout-plot,
+# signoff-ctle, clean.
 
 PYTHON ?= python3
 SIGNOFF_CFG = signoff/lilpamrx.toml
@@ -19,7 +20,7 @@ setup:
 	$(MAKE) -C rtl harness
 
 # The main job: the lane bench at the typical corner, under the sign-off tool.
-lane: setup layout
+lane: setup extracted
 	signoff sim $(SIGNOFF_CFG) lane --corner tt
 
 # What CI runs: the tests, then sign-off: the drawn CTLE's own configuration,
@@ -30,7 +31,7 @@ test: setup pytest signoff
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: extracted
 	@echo "== signoff/pending (open items) =="; cat signoff/pending; echo
 	signoff run signoff/ctle.toml
 	signoff run $(SIGNOFF_CFG)
@@ -46,7 +47,7 @@ rtl:
 	$(MAKE) -C rtl harness
 
 # The RTL bench's lane model (tests/cases/lane_model_tt.json) from a tt `blocks` run.
-rtl-case: layout
+rtl-case: extracted
 	signoff sim $(SIGNOFF_CFG) blocks --corner tt
 	$(PYTHON) bench/rtl_bench.py --make-case
 
@@ -59,9 +60,15 @@ crossed:
 # The CTLE's layout (build/layout/ctle.gds; the kit's PCells through $PYTHON_EXE,
 # default /opt/eda/bin/python3), its plot (doc/plots/ctle_layout.png, committed),
 # and its own sign-off run; every sign-off run needs the GDS.
-.PHONY: layout layout-plot signoff-ctle
+.PHONY: layout layout-plot signoff-ctle extracted
 layout:
 	$(PYTHON) layout/ctle.py
+
+# The CTLE's compact extraction that the lane's benches simulate
+# (build/layout/ctle_extracted.spice), from signoff's extraction of the GDS.
+extracted: layout
+	signoff extract signoff/ctle.toml ctle
+	$(PYTHON) layout/ctle_extracted.py build/extracted/ctle.spice build/layout/ctle_extracted.spice
 
 layout-plot:
 	$(PYTHON) layout/ctle.py --png

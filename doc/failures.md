@@ -114,3 +114,7 @@ fix. Newest issue last.
 
 ### Lane bench
 - **The lane's transient in two overlapping windows, run side by side, disagreed by 1.8 mV at the seam (tt).** Cause: the channel's pulse response has a long tail (0.85 mV at 16 UI, 0.46 mV at 24 UI, 1.2 mV summed beyond 32 UI), so a window that starts 16 symbols before its seam misses the older symbols' ISI: 6 mV at 4 symbols, 1.7 mV at 19. Fix: none in the bench; the transient stays one run, and `blocks` runs four decks at a time instead of two (the lane's block part at tt 3 minutes of wall time).
+
+### CTLE extraction in the lane
+- **`afe_temp` read the extracted CTLE's tail current as 1.58 mA against the schematic's 2.99 mA (tt, 25 C).** Cause: the bench takes as a tail only a device whose drain is written on the pair's source, and Magic writes 54 of each side's 114 tail fingers the other way round (drain on vss), so it summed 120 of 228 fingers; an operating point of the CTLE alone gives 2.949 mA on schematic and extraction alike. Fix: the lane's benches simulate a compact extraction (`layout/ctle_extracted.py`: the fingers of each array merged into one device, drain and source named as in the schematic, every capacitor kept), on which `afe_temp` reads 2.993 mA.
+- **The lane on Magic's finger-level extraction overran its time** (above). Fix: the same compact extraction, 9 transistors from 342 fingers and the 197 wiring capacitors (808 fF); the lane at tt took 1123 CPU-s against the schematic's 1226 in the same conditions.
