@@ -47,9 +47,11 @@ rtl:
 	$(MAKE) -C rtl harness
 
 # The RTL bench's lane model (tests/cases/lane_model_tt.json) from a tt `blocks` run.
+# signoff sim exits 1 when a row misses; the case needs only the run's lane
+# model, which --make-case requires from that run's own folder
 rtl-case: extracted
-	signoff sim $(SIGNOFF_CFG) blocks --corner tt
-	$(PYTHON) bench/rtl_bench.py --make-case
+	-signoff sim $(SIGNOFF_CFG) blocks --corner tt
+	$(PYTHON) bench/rtl_bench.py --make-case build/signoff/lilpamrx.sim.blocks/spec/blocks/tt/lane_model_tt.json
 
 # Crossed corners, outside CI: afe_temp, slicer_trim, dac_match and the
 # clock-buffer and termination decks at ss -40 C and ff 105 C at 1.14 V, and

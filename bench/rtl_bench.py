@@ -23,7 +23,6 @@ from bench import train as training  # noqa: E402
 from model import lane_model  # noqa: E402
 
 PARAMS = ROOT / "tests" / "cases" / "lane_model_tt.json"
-BLOCKS_RUNS = ROOT / "build" / "signoff"
 SCENARIOS = ("bringup", "cal_range", "data_in_cal", "live_in_every_cal", "parked_l2",
              "parked_l2_window",
              "level_range", "level_edge", "threshold_clamp", "shift_up_80", "shift_down_80", "weak_signal",
@@ -52,12 +51,11 @@ def best_phase(params):
     return phase, eye
 
 
-def make_case():
-    """tests/cases/lane_model_tt.json from the newest tt `blocks` run's lane model (make rtl-case)."""
-    runs = sorted(BLOCKS_RUNS.glob("**/blocks/tt/**/lane_model_tt.json"), key=lambda p: p.stat().st_mtime)
-    if not runs:
-        raise SystemExit(f"make-case: no lane_model_tt.json of a tt blocks run under {BLOCKS_RUNS}")
-    src = runs[-1]
+def make_case(src):
+    """tests/cases/lane_model_tt.json from a tt `blocks` run's lane model (make rtl-case)."""
+    src = Path(src)
+    if not src.is_file():
+        raise SystemExit(f"make-case: {src} does not exist: the tt blocks run did not write its lane model")
     params = json.loads(src.read_text())
     stand_in = json.loads(PARAMS.read_text()) if PARAMS.exists() else {}
     note = ""
@@ -122,10 +120,10 @@ def main():
     ap.add_argument("--plots", action="store_true", help="also write doc/plots/training_trace.png")
     ap.add_argument("--jobs", type=int, default=2)
     ap.add_argument("--work", default=None)
-    ap.add_argument("--make-case", action="store_true", help="write the case file from a tt blocks run")
+    ap.add_argument("--make-case", metavar="JSON", help="write the case file from this tt blocks run's lane model")
     a = ap.parse_args()
     if a.make_case:
-        make_case()
+        make_case(a.make_case)
         return 0
     t_start = training.cpu_s()
     work = Path(a.work or os.environ.get("SIGNOFF_DIR") or

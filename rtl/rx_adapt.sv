@@ -6,7 +6,8 @@
 // the second on the majority of `votes` decisions qualified by decision = k.
 // After each round the thresholds go to the midpoints, converted to each DAC's
 // LSB and clamped with a status bit. A walk pinned beyond code 0 or 63 (12 of
-// its last 16 steps outward) stops adaptation with `pinned` (DR-5).
+// its last 16 steps outward) stops adaptation with `pinned` and the reset
+// thresholds (DR-5).
 module rx_adapt #(
   parameter int SETTLE = 4,       // words dropped after each roaming code change
   parameter int MIN_SPACING = 6   // roaming codes (60 mV), under half the least planned level spacing
@@ -227,9 +228,14 @@ module rx_adapt #(
           if (n >= steps - 8'd16)
             sum <= sum + {4'd0, next_place};
           if (pin_count >= 5'd12) begin
-            // DR-5: no level, no threshold
-            busy   <= 1'b0;
-            pinned <= 1'b1;
+            // DR-5: no level, no threshold; a pin in round 2 also takes
+            // back round 1's thresholds
+            busy     <= 1'b0;
+            pinned   <= 1'b1;
+            clamped  <= 1'b0;
+            code_hi  <= HI_RESET;
+            code_lo  <= LO_RESET;
+            code_mid <= MID_RESET;
           end else if (n == steps - 8'd1) begin
             // Level k found: the next level, or the round's end
             level_sum[k] <= sum + {4'd0, next_place};

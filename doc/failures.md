@@ -118,3 +118,7 @@ fix. Newest issue last.
 ### CTLE extraction in the lane
 - **`afe_temp` read the extracted CTLE's tail current as 1.58 mA against the schematic's 2.99 mA (tt, 25 C).** Cause: the bench takes as a tail only a device whose drain is written on the pair's source, and Magic writes 54 of each side's 114 tail fingers the other way round (drain on vss), so it summed 120 of 228 fingers; an operating point of the CTLE alone gives 2.949 mA on schematic and extraction alike. Fix: the lane's benches simulate a compact extraction (`layout/ctle_extracted.py`: the fingers of each array merged into one device, drain and source named as in the schematic, every capacitor kept), on which `afe_temp` reads 2.993 mA.
 - **The lane on Magic's finger-level extraction overran its time** (above). Fix: the same compact extraction, 9 transistors from 342 fingers and the 197 wiring capacitors (808 fF); the lane at tt took 1123 CPU-s against the schematic's 1226 in the same conditions.
+
+### Logic
+- **On the lane model remade from the extracted CTLE (`make rtl-case`), scenario level_range ended in FAULT LEVEL_RANGE with round 1's thresholds in place.** Cause: with the larger ISI the L3 samples spread across the roaming DAC's end, so round 1's walk did not pin and set the thresholds; the walk pinned only in round 2. Fix: a pin in either round puts the reset thresholds back and clears STATUS.CLAMPED (DR-5: no level, no threshold); rtl 0 failures of 21.
+- **`make rtl-case` stopped after its blocks run.** Cause: `signoff sim` exits 1 when a row misses (model_eye at tt), and the case was taken from the newest lane model anywhere under build/signoff. Fix: the target goes on past the sim's verdict and names the run's own lane model, which `--make-case` requires.
