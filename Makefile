@@ -8,7 +8,7 @@
 PYTHON ?= python3
 SIGNOFF_CFG = signoff/lilpamrx.toml
 
-.PHONY: all setup lane test pytest signoff tables channel rtl rtl-case crossed clean
+.PHONY: all setup lane test pytest signoff tables channel rtl rtl-case crossed long-runs clean
 
 all: lane
 
@@ -58,6 +58,13 @@ rtl-case: extracted
 # with the passives crossed against the transistors; table in build/crossed/.
 crossed:
 	$(PYTHON) bench/crossed.py --jobs 2
+
+# Long runs and margins, outside CI. Long: about 135 CPU-minutes, 70 of wall
+# at two simulations at once (blocks at ss_hot and ff_cold, the tt lane at
+# PHASE offsets -8, -4, 0, 4, 8, then the model's runs); results in
+# build/long_runs/, plots into doc/plots/ (phase_scan.png, ser_longrun.png).
+long-runs: extracted
+	$(PYTHON) bench/long_runs.py --plots
 
 # The CTLE's layout (build/layout/ctle.gds; the kit's PCells through $PYTHON_EXE,
 # default /opt/eda/bin/python3), its plot (doc/plots/ctle_layout.png, committed),

@@ -1,11 +1,13 @@
 """The lane benches of lilpamrx: `blocks` and `lane` (the architecture, section 4).
 
     python3 bench/lane.py blocks [--params PATH] [--plots]   # under `signoff sim|run`
-    python3 bench/lane.py lane
+    python3 bench/lane.py lane [--phase-offset N]
 
 `lane` repeats `blocks` (benches share nothing), then runs the whole
 transistor lane at the corner's temperature with the trained codes, the 13 SR
-outputs into the logic's data path under Verilator.
+outputs into the logic's data path under Verilator. --phase-offset N keeps the
+trained codes and moves PHASE by N codes (25 ps each) for the transient and
+its analysis (the margin scan, outside CI).
 """
 import argparse
 import os
@@ -22,7 +24,7 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from bench import plots, prbs, rtl_harness  # noqa: E402
-from bench.blocks import blocks  # noqa: E402
+from bench.blocks import PATTERN, blocks  # noqa: E402
 from bench.decks_lane import (CLK_EDGE, PHASE_STEP, SRC_AMP, T_SRC, TQ, TSTEP, UI, BenchError, Lane,  # noqa: E402
                               clock_start, symbol_pwl)
 from bench.ngspice import SimError, read_wrdata  # noqa: E402
@@ -64,12 +66,14 @@ print done"""
     return pattern, t, cols
 
 
-def sample_plan(blk, t_end, n_sym):
+def sample_plan(blk, t_end, n_sym, offset=0):
     """Sampling instants of the four phases (one clock schedule) and the
-    symbol each decides (symbols 0 .. n_sym-1; n_sym None: every instant)."""
+    symbol each decides (symbols 0 .. n_sym-1; n_sym None: every instant),
+    PHASE moved by `offset` codes from the trained one."""
     m = blk["model"]
-    phase = blk["phase"]
-    t_main = m.instant(phase)                     # main cursor of symbol 0 on its pulse axis
+    phase = blk["phase"] + offset
+    # main cursor of symbol 0 on its pulse axis: the trained one's, moved with the clocks
+    t_main = m.instant(blk["phase"]) + offset * PHASE_STEP
     rows = []
     k = 0
     while clock_start(phase, 0) + k * TQ < t_end:
@@ -82,9 +86,9 @@ def sample_plan(blk, t_end, n_sym):
     return rows
 
 
-def analyse(lane, blk, pattern, t, cols, out):
+def analyse(lane, blk, pattern, t, cols, out, offset=0):
     vs, idd, srs = cols[0], cols[1], cols[2:]
-    rows = [r for r in sample_plan(blk, t[-1], len(pattern)) if r[1] >= N_PREAMBLE // 2]
+    rows = [r for r in sample_plan(blk, t[-1], len(pattern), offset) if r[1] >= N_PREAMBLE // 2]
     rows.sort(key=lambda r: r[1])
     ns = np.array([r[1] for r in rows])
     if len(ns) < 127 or np.any(np.diff(ns) != 1):
@@ -114,10 +118,14 @@ def analyse(lane, blk, pattern, t, cols, out):
     out("power_mw", p_avg * 1e3)
     out("energy_pj_per_bit", measure.energy_per_bit(p_avg, BIT_RATE) * 1e12)
     model = min(blk["model_eye"]["heights"])
+    if offset:                                   # the model's pattern eye at the same instant
+        m = blk["model"]
+        ks, c = link.cursors(m.t, m.p, UI, m.instant(blk["phase"]) + offset * PHASE_STEP)
+        model = min(link.eye_heights(link.pattern_levels(ks, c, PATTERN, m.f), PATTERN))
     trans = min(heights)
     out("model_error_pct", abs(model - trans) / abs(trans) * 100 if trans > 0 else 1e3)
     # analog part of the latency: pad time of a symbol to the SR edge of its decision
-    all_rows = sample_plan(blk, t[-1], None)     # every instant: an edge belongs to the last one before it
+    all_rows = sample_plan(blk, t[-1], None, offset)   # every instant: an edge belongs to the last one before it
     pad = lambda n: T_SRC + n * UI + blk["t_pad"]
     worst = 0.0
     for p in range(4):
@@ -141,6 +149,8 @@ def main():
     ap.add_argument("--params", default=os.environ.get("LANE_PARAMS_OUT"),
                     help="also write the lane model's parameters here (or $LANE_PARAMS_OUT)")
     ap.add_argument("--plots", action="store_true", help="also write the bathtub into doc/plots/")
+    ap.add_argument("--phase-offset", type=int, default=0, metavar="N",
+                    help="lane: the transient and its analysis at the trained PHASE + N (25 ps a code)")
     a = ap.parse_args()
     work = Path(a.work or os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "model" / a.bench)
 
@@ -152,11 +162,19 @@ def main():
         print(f"note: corner {lane.corner}, {lane.vdd} V, {lane.temp:g} C; transistor cells", flush=True)
         blk = blocks(lane, out, a.params, a.plots)
         if a.bench == "lane":
-            pattern, t, cols = lane_transient(lane, blk["phase"], blk["codes"], blk["trims"])
-            srs = analyse(lane, blk, pattern, t, cols, out)
+            phase = blk["phase"] + a.phase_offset
+            if a.phase_offset:
+                out("phase_offset", a.phase_offset)
+                out("phase_lane", phase)
+                if not 0 <= phase <= 31:
+                    # beyond PHASE's 5 bits the bench's clocks still move by 25 ps a code
+                    print(f"note: PHASE {phase} is outside 0..31: the bench clocks moved by "
+                          f"{a.phase_offset * PHASE_STEP * 1e12:.0f} ps, no register value", flush=True)
+            pattern, t, cols = lane_transient(lane, phase, blk["codes"], blk["trims"])
+            srs = analyse(lane, blk, pattern, t, cols, out, a.phase_offset)
             # untrained: the data path's counts stand under other names (DR-7)
             rtl_out = out if blk["trained"] else (lambda k, v: out(f"fallback_{k}", v))
-            rtl_harness.run(lane.work / "rtl", t, srs, lane.vdd, blk["phase"], pattern,
+            rtl_harness.run(lane.work / "rtl", t, srs, lane.vdd, phase, pattern,
                             clock_start(0, 0) + CLK_EDGE / 2, UI, PHASE_STEP,
                             lambda n: T_SRC + n * UI + blk["t_pad"], rtl_out)
             if not blk["trained"]:

@@ -117,11 +117,15 @@ def ser_at(c0, c_isi, thresholds, sigma_v, f=None, step=1e-5):
     return total
 
 
-def ser(t, p, ui, t_s, thresholds, sigma_v, sigma_t, f=None, n_jitter=25):
+JITTER_SPAN = 8.0          # Gaussian jitter kept to +-8 sigma: 6e-7 of it lies past 5 sigma, not
+                           # negligible against 1e-12 where the eye closes within a few sigma
+
+
+def ser(t, p, ui, t_s, thresholds, sigma_v, sigma_t, f=None, n_jitter=41):
     """SER at sampling instant t_s with random jitter sigma_t (a Gaussian grid
-    over +-5 sigma), noise sigma_v and the static nonlinearity f."""
+    over +-JITTER_SPAN sigma), noise sigma_v and the static nonlinearity f."""
     if sigma_t > 0:
-        z = np.linspace(-5.0, 5.0, n_jitter)
+        z = np.linspace(-JITTER_SPAN, JITTER_SPAN, n_jitter)
         w = np.exp(-0.5 * z * z)
         w /= w.sum()
     else:
@@ -136,8 +140,8 @@ def ser(t, p, ui, t_s, thresholds, sigma_v, sigma_t, f=None, n_jitter=25):
 def bathtub(t, p, ui, t_s, thresholds, sigmas, sigma_t, f=None, span=0.5, step=2e-12):
     """SER against the sampling offset from t_s over +-span UI, one curve a
     noise sigma in `sigmas`: the jitter-free SER on a grid of `step`, then
-    averaged over the Gaussian jitter (a discrete kernel to +-5 sigma_t)."""
-    n_k = int(math.ceil(5 * sigma_t / step)) if sigma_t > 0 else 0
+    averaged over the Gaussian jitter (a discrete kernel to +-JITTER_SPAN sigma_t)."""
+    n_k = int(math.ceil(JITTER_SPAN * sigma_t / step)) if sigma_t > 0 else 0
     n = int(round(span * ui / step))
     grid = np.arange(-n - n_k, n + n_k + 1) * step
     raw = np.zeros((len(sigmas), len(grid)))
