@@ -53,7 +53,7 @@ Review of the plan (before any circuit)
      - high
      - pinned walk ends in FAULT LEVEL_RANGE; conversions clamp with a status bit
      - RTL scenario "L3 beyond the roaming DAC"
-     - RTL scenarios level_range (L3 360 mV: FAULT LEVEL_RANGE, thresholds untouched) and level_edge pass; level_edge only at the bench's seed (pending ``rtl-level_edge_seeds``); the walk may now go one code beyond each DAC end, so a level at an end is not averaged into the range
+     - RTL scenarios level_range (L3 360 mV: FAULT LEVEL_RANGE, thresholds untouched) and level_edge pass on the case file remade from the extracted CTLE (``python3 bench/rtl_bench.py``, this session); level_range first failed there (the walk pinned only in round 2, after round 1 had set thresholds) and a pin in either round now restores the reset thresholds; level_edge only at the bench's seed (pending ``rtl-level_edge_seeds``); the walk may go one code beyond each DAC end, so a level at an end is not averaged into the range
    * - DR-6
      - calibration on a live input trims against data
      - high
@@ -231,7 +231,7 @@ Review of revision 2
      - medium
      - vote-count register, offsets by bisection, per-bench budgets
      - ``cpu_s`` of every bench; CI wall time
-     - vote-count register (the bench sets 1); slicer_cal 40..50 CPU-s a sample (shorter search and bracket); every bench prints ``cpu_s``
+     - vote-count register (the bench sets 1); slicer_cal 30..40 CPU-s a sample alone at tt (the slicer clocked only in the cycles the logic reads, narrower brackets on one grid), dac_match 13 CPU-s a sample (every code from the bit weights); every bench prints ``cpu_s``; CI wall time in the README
    * - DR-31
      - the row meant to catch ``dac_shaped`` fails on a clean design
      - medium

@@ -241,6 +241,63 @@ committed and say so). Best figure first.
 - **The model's own eye (60 mV): 60.4 / 40.6 / 48.5 mV (tt / ss_hot / ff_cold).** Statistical eye with the trained codes; the 8 mV steps of the outer DACs and the ss over-equalization set it. Attempts as for the eye height.
 - **Model against transistors (20 %): met at every corner now (11.2 % at each).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (this session).
 
+## Long runs and margins
+
+These runs are outside CI (`make long-runs`, `bench/long_runs.py`, committed in 4f81700). Each corner's lane model comes from that corner's `blocks` run, read back deck by deck with the codes it trained; on it run a time-domain model of 2^20 symbols, with the specification's noise and jitter and with the measured noise, and a PHASE margin scan; the transistor lane at tt runs at five PHASE offsets. The figures are from runs of this session on the cells of commit 9829f3c, that is on the CTLE's schematic (before the lanes moved to its extraction), with the model's jitter kernel then cut at +-5 sigma (now +-8: at tt the statistical SER rises from 1e-18.5 to 1e-17.2, at ff_cold from 1e-11.38 to 1e-11.34, ss_hot unchanged, the same model recomputed on the same pulses).
+
+### Symbol error rate
+
+The symbols are one stretch of PRBS31 (x^31 + x^28 + 1, from state 0x2F1A3C5D), two bits a symbol, Gray PAM4. Each symbol gets its own draw of 8 ps rms random jitter, and the pulse is read at the jittered instant. Each slicer gets its own Gaussian noise draw. Each phase decides at its trained thresholds through the AFE's static curve. The seed is 20261220 plus the corner's index. The run's SER figures are estimates and were not measured: **tail fit** extrapolates a Gaussian tail, fitted on the Q scale to the lowest 1e-4..1e-3 of each eye's inner margins, down to zero margin; **mean Q** averages the noise tail over the run's noise-free margins. The statistical SER is link.ser's.
+
+| Corner | Noise at the slicer, mV rms | Errors in 2^20 symbols | SER estimate, tail fit | SER estimate, mean Q | Statistical SER |
+|---|---|---|---|---|---|
+| tt, 25 C | 1.10 (1 mV at the pad) | 0 | 1e-14.8 | 1e-70.9 | 1e-18.5 |
+| tt, 25 C | 1.28 (measured) | 0 | 1e-14.5 | 1e-53.6 | 1e-17.9 |
+| ss_hot, 105 C | 1.19 (1 mV at the pad) | 0 | 1e-10.3 | 1e-24.3 | 1e-13.5 |
+| ss_hot, 105 C | 1.28 (measured) | 0 | 1e-10.2 | 1e-22.1 | 1e-13.2 |
+| ff_cold, -40 C | 1.02 (1 mV at the pad) | 0 | 1e-10.3 | 1e-34.7 | 1e-11.4 |
+| ff_cold, -40 C | 1.27 (measured) | 0 | 1e-10.2 | 1e-25.2 | 1e-11.1 |
+
+The bathtub uses the same run, stepped over ±0.5 UI in 25 ps steps. Wherever the run counts 100 errors or more (23 to 26 offsets per corner), the counted rate matches link.bathtub within 0.07 decades. Near the centre, 2^20 symbols cannot settle an SER near 1e-12. The tail fit comes out 1 to 4 decades above the statistical SER and mean Q far below it, because the rare ISI patterns that set the statistical figure never occur in the run. The specification's noise still misses the ser_model row (1e-12) at ff_cold, as the `blocks` run already showed. The statistical bathtub stays below 1e-12 over -15..+55 ps at tt, -20..+5 ps at ss_hot and +5..+35 ps at ff_cold.
+
+### PHASE margin scan
+
+The scan moves PHASE from the trained code by -12 to +12 codes (25 ps each) and keeps the trained codes. The pattern eye is PRBS7Q with no noise. The statistical eye is taken at 1e-12 with 1 mV rms at the pad and 8 ps rms jitter. Each figure is the smallest of the three eyes. The timing margin is the PHASE shift at which the eye falls to 60 mV or to 0, interpolated, early side first.
+
+| | Eye at the trained PHASE, pattern / statistical (mV) | Pattern eye to 60 mV (ps) | Pattern eye to 0 (ps) | Statistical eye to 0 (ps) |
+|---|---|---|---|---|
+| tt model (PHASE 17) | 64.0 / 16.2 | -11, +61 | -99, +267 | -23, +157 |
+| ss_hot model (PHASE 18) | 58.2 / 19.3 | below 60 mV at the trained PHASE | -101, +208 | -35, +95 |
+| ff_cold model (PHASE 16) | 63.3 / 8.8 | -10, +85 | -100, beyond +300 | -13, +188 |
+| tt transistor lane | 57.5 / – | below 60 mV at the trained PHASE | -95, beyond +200 | – |
+
+| Offset (codes) | -8 | -4 | 0 | +4 | +8 |
+|---|---|---|---|---|---|
+| Transistor lane at tt, pattern eye (mV) | -91.1 | -2.7 | 57.5 | 41.5 | 22.9 |
+| Model at tt, pattern eye (mV) | -100.1 | -1.0 | 64.0 | 54.9 | 34.6 |
+| Transistor lane, errors / checked symbols | 41 / 104 | 12 / 120 | 0 / 136 | 0 / 136 | 0 / 136 |
+
+The eye closes about 100 ps early at every corner and much later on the late side. On the late side the transistor eye falls faster than the model's: 41.5 against 54.9 mV at +4 codes, 22.9 against 34.6 mV at +8. At no PHASE does the statistical eye at 1e-12 reach 60 mV.
+
+Plots: doc/plots/ser_longrun.png (bathtubs), doc/plots/phase_scan.png (scan).
+
+### Commands
+
+```
+make layout
+signoff sim signoff/lilpamrx.toml lane --corner tt        # tt: lane and blocks, offset 0
+signoff sim signoff/lilpamrx.toml blocks --corner ss_hot
+signoff sim signoff/lilpamrx.toml blocks --corner ff_cold --out build/signoff/long_ff_cold
+# N = -8, -4, 4, 8, with the tt run's SIGNOFF_* environment (signoff sim passes no options)
+python3 bench/lane.py lane --phase-offset N --work build/long_runs/lane_tt_pN
+python3 bench/long_runs.py --no-lane --blocks tt=build/signoff/lilpamrx.sim.lane/spec/lane/tt \
+    --blocks ss_hot=build/signoff/lilpamrx.sim.blocks/spec/blocks/ss_hot \
+    --blocks ff_cold=build/signoff/long_ff_cold/spec/blocks/ff_cold
+python3 bench/long_runs.py --replot --lane 0=build/signoff/lilpamrx.sim.lane/spec/lane/tt --plots
+```
+
+`make long-runs` does all of this in one step (`python3 bench/long_runs.py --plots`). It takes about 135 CPU-minutes. Each blocks run takes about 11, each lane run 19 to 21, and the model part 11.
+
 ## Node common modes and VDS (DR-2)
 
 The AFE, its bias and the DACs at each process and its corner supply, at
