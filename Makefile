@@ -3,12 +3,12 @@
 #   make test    the tests (pytest), then the sign-off runs over every corner
 # Both install what they need first (make setup). Other targets: tables,
 # channel, rtl, rtl-case, crossed, signoff, layout, extracted, layout-plot,
-# signoff-ctle, clean.
+# signoff-ctle, long-runs, flow, clean.
 
 PYTHON ?= python3
 SIGNOFF_CFG = signoff/lilpamrx.toml
 
-.PHONY: all setup lane test pytest signoff tables channel rtl rtl-case crossed long-runs clean
+.PHONY: all setup lane test pytest signoff tables channel rtl rtl-case crossed long-runs flow clean
 
 all: lane
 
@@ -65,6 +65,12 @@ crossed:
 # build/long_runs/, plots into doc/plots/ (phase_scan.png, ser_longrun.png).
 long-runs: extracted
 	$(PYTHON) bench/long_runs.py --plots
+
+# The logic through the kit's stock OpenROAD flow (flow/), then timing, the
+# kit's DRC and LVS: about 70 minutes of wall on 2 threads, so outside CI
+# until it is shorter; it prints the flow rows' figures.
+flow:
+	$(PYTHON) bench/flow.py --plot
 
 # The CTLE's layout (build/layout/ctle.gds; the kit's PCells through $PYTHON_EXE,
 # default /opt/eda/bin/python3), its plot (doc/plots/ctle_layout.png, committed),

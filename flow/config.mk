@@ -1,0 +1,44 @@
+# lilpamrx logic (rx_top) on the kit's stock OpenROAD flow.
+FLOW_DIR := $(dir $(abspath $(lastword $(MAKEFILE_LIST))))
+RTL_DIR  := $(abspath $(FLOW_DIR)/../rtl)
+
+export DESIGN_NAME     = rx_top
+export DESIGN_NICKNAME = lilpamrx
+export PLATFORM        = ihp-sg13g2
+
+export VERILOG_FILES      = $(addprefix $(RTL_DIR)/,rx_retime.sv rx_gray.sv rx_prbs.sv rx_datapath.sv \
+                              rx_offset_cal.sv rx_adapt.sv rx_seq.sv rx_regs.sv rx_top.sv)
+export SYNTH_HDL_FRONTEND = slang
+export SDC_FILE           = $(FLOW_DIR)/constraint.sdc
+# SDC_FILE is unset after CTS: the hook sources the SDC by this name
+export LILPAMRX_SDC       = $(FLOW_DIR)/constraint.sdc
+# The SDC's periods are expressions, which the platform's sed can't read
+export ABC_CLOCK_PERIOD_IN_PS = 3175
+
+# Repair at both library corners
+export CORNERS           = slow fast
+export HOLD_SLACK_MARGIN = 0.05
+
+# Floorplan and placement
+export CORE_UTILIZATION = 45
+export PLACE_DENSITY    = 0.55
+
+# Tracks on the cells' grid, a third of the routing time
+export MAKE_TRACKS   = $(FLOW_DIR)/tracks.tcl
+export FASTROUTE_TCL = $(FLOW_DIR)/fastroute.tcl
+
+# Clock tree: Liberty's fanout limit of 8 binds the tree; the root needs buffers
+export CTS_CLUSTER_SIZE = 8
+export CTS_BUF_DISTANCE = 100
+
+# Port budgets follow the tree: repair after the SDC is read again
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
+
+# Run time: after the tree repair a tenth of the failing endpoints (the worst
+# always); none after global routing, which moved no slack here in 4 minutes
+export TNS_END_PERCENT        = 10
+export SKIP_INCREMENTAL_REPAIR = 1
+
+# No decap cells among the fillers
+export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
