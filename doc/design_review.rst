@@ -101,7 +101,7 @@ Review of the plan (before any circuit)
      - low
      - faults aim at short benches; lane run budget
      - ``cpu_s`` of every bench; CI wall time in the README
-     - lane 22.2 / 27.0 / 28.1 CPU-min (this session's runs), over the 20 of the plan (pending ``budget-lane_cost``); the pattern and DC decks without the DACs (blocks 5.5 CPU-min at tt); CI wall time in the README
+     - CI run of b24fe06: 36.7 minutes of wall, 191 CPU-minutes in the spec group (lane 23.0 / 27.5 / 28.5 CPU-min, over the plan's 20: pending ``budget-lane_cost``); slicer_cal 29 s a sample, dac_match 11 s; blocks four decks at a time; the flow runs outside CI (about 70 minutes)
 
 Review of the first lane (revision 2 of the plan)
 -------------------------------------------------
@@ -199,7 +199,7 @@ Review of the first lane (revision 2 of the plan)
      - medium
      - every row states its condition
      - README and datasheet
-     - README and datasheet state every row's condition: schematic CTLE, codes from the logic
+     - README and datasheet state every row's condition: the CTLE's compact extraction, codes from the logic; the datasheet gives each lane row on schematic and extraction at every corner
 
 Review of revision 2
 --------------------
@@ -243,7 +243,7 @@ Review of revision 2
      - low
      - the patch changes schematic and layout together once the CTLE is drawn
      - ``signoff run signoff/ctle.toml`` with the patch on a copy (its faults group), and the lane's fault ``ctle_cap_units``
-     - the patch changes ``cells/ctle.sp`` and ``layout/ctle.py`` together; on a copy LVS still matches and the extracted peaking falls to 0..0.26 dB, caught by ``ctle_peaking`` (run of 15:25 UTC: faults 2 of 2); the lane's row model_eye fails on the clean design, so that catch is not counted (pending)
+     - the patch changes ``cells/ctle.sp`` and ``layout/ctle.py`` together; on a copy LVS still matches and the extracted peaking falls to 0..0.26 dB, caught by ``ctle_peaking`` (CI run of b24fe06: faults 2 of 2); in the lane's configuration the fault rebuilds the compact extraction (``make extracted``), but its row model_eye fails on the clean design, so that catch is not counted (pending)
 
 Second review of the plan
 -------------------------

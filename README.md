@@ -32,79 +32,79 @@ itself: the `blocks` bench builds a lane model from the corner's own
 simulations, the RTL (sequencer, offset calibration, adaptation, registers)
 trains on it at 25 C through the registers, and the `lane` bench drives the
 transistor lane at the corner's temperature with exactly the codes and trims
-read back. The CTLE was redesigned for its linear range (a 0.19 V drop and a
-resistor in series with its zero capacitor), drawn with gdstk on the kit's
-PCells (`layout/ctle.py`), and signed off on its own (`signoff/ctle.toml`:
-DRC, LVS, extraction, its peaking row, two planted faults). The lane benches
-still simulate the CTLE's schematic: on the extraction (about 330
-finger-level devices) the lane at ss_hot overran its time. Open, each in
-`signoff/pending` with its figure: the eye height and the middle eye's width
-at ss_hot, the model's own eye row, the CTLE pair's saturation margin at
-1.14 V and 105 C (traded for the linear range), the trimmed offset at ss_hot,
-the trim step at high input CM, the lane on the extracted CTLE. Not built
-yet: the logic's flow and the 10 dB variant (issue 9).
+read back. The CTLE is drawn with gdstk on the kit's PCells (`layout/ctle.py`)
+and signed off on its own (`signoff/ctle.toml`: DRC, LVS, extraction, its
+peaking row, two planted faults); every bench of the lane simulates its compact
+extraction (`make extracted`: Magic's 342 fingers merged into the schematic's
+devices, all 197 wiring capacitors kept). Open, each in `signoff/pending` with
+its figure: the eye height and the middle eye's width at ss_hot, the model's
+own eye row, the CTLE pair's saturation margin at 1.14 V and 105 C (traded for
+its linear range), the trimmed offset at ss_hot, the trim step at high input
+CM. The logic's flow is built (`make flow`) but does not close (setup slack
+-1.08 ns) and takes about 70 minutes, so CI does not run it yet; the 10 dB
+variant is not built (issue 9).
 
 ## Results
 
-Figures from this session's runs of commit 1ca9173's design (2026-12-20, 8
-cores, signoff 1.6c, ngspice 45, Icarus 13, cocotb 2.1): the lane rows from
-`signoff sim signoff/lilpamrx.toml lane --corner C` at the three corners
-(16:47..17:11 UTC, three side by side), the `afe_temp` rows from `signoff sim
-... afe_temp` at the three corners (16:47..17:00 UTC), and `slicer_cal`,
-`slicer_trim`, `dac_match` and `rtl` from the sign-off run of 15:59 UTC, which
-ran them on the same cells and logic and was stopped after its spec group (its
-lanes ran on the extracted CTLE and overran their time). The drawn CTLE:
-`signoff run signoff/ctle.toml` of 15:25 UTC, SIGNOFF PASS. **The CI run**:
-`bash .ci/run` on a clean clone of commit 1ca9173 with an empty HOME,
-17:12..18:01 UTC: pytest 90 passed; `signoff/ctle.toml` SIGNOFF PASS; the
-lane's configuration SIGNOFF OPEN (spec 2294 s, faults 510 s: dac_shaped and
-adapt_sign caught, ctle_cap_units open as pending); it gave the lane, blocks,
-afe_temp and slicer rows above figure for figure. Wall time 2917 s (48.6
-minutes), over the plan's 45 (pending `budget-ci_time`). Every row
-not met stands in `signoff/pending` with its figure; a bold figure misses its
-row.
+**The CI run**: `bash .ci/run` on a clean clone of commit b24fe06 with an
+empty HOME (2026-12-20, 21:33..22:10 UTC, 8 cores, signoff 1.6c, ngspice 45,
+Icarus 13, cocotb 2.1): pytest 106 passed; `signoff/ctle.toml` SIGNOFF PASS
+(peaking 6.74 / 7.16 / 6.24 dB on the extraction, faults 2 of 2); the lane's
+configuration SIGNOFF OPEN (spec 1630 s, faults 446 s: dac_shaped and
+adapt_sign caught, ctle_cap_units open as pending). **Wall time 2199 s (36.7
+minutes)** against the plan's 45; 191 CPU-minutes in the spec group. Every
+figure below is from that run. Every row not met stands in `signoff/pending`
+with its figure; a bold figure misses its row.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
 | symbol_errors | 0 | 0 | 0 | 0 | every corner |
 | symbols_checked | >= 127 | 136 | 136 | 136 | every corner |
-| eye_height (smallest of three, slicer inputs) | >= 60 mV | 57.5 | **52.4 (unmet, pending)** | 57.0 | ss_hot |
-| mid_eye_width | >= 0.35 UI | 0.43 | **0.344 (unmet, pending)** | 0.49 | ss_hot |
-| level_ratio (least-squares level fit) | >= 0.90 | 0.948 | 0.944 | 0.947 | ss_hot |
-| latency, pad to word, worst slip | <= 30 ns | 15.6 | 15.7 | 15.6 | ss_hot |
+| eye_height (smallest of three, slicer inputs) | >= 60 mV | 53.9 | **50.4 (unmet, pending)** | 55.7 | ss_hot |
+| mid_eye_width | >= 0.35 UI | 0.42 | **0.331 (unmet, pending)** | 0.49 | ss_hot |
+| level_ratio (least-squares level fit) | >= 0.90 | 0.947 | 0.942 | 0.945 | ss_hot |
+| latency, pad to word, worst slip | <= 30 ns | 15.65 | 15.68 | 15.61 | ss_hot |
 | energy | <= 10 pJ/bit | 4.58 (11.5 mW) | 4.25 | 5.02 | tt |
-| model_match | <= 20 % | 11.2 | 11.2 | 11.2 | every corner |
-| ser_model (stretch) | log10 SER <= -12 | -18.5 | -13.5 | -11.4 | gates nothing |
-| gain_temp / gain_temp_stretch | <= 2 dB / <= 1 dB | 0.17 / 0.15 / 0.22 dB (tt / ss_hot / ff_cold), both met | | | every corner |
-| offset_trimmed (30 samples a corner) | <= 12 mV | 8.50 / **12.40 (unmet, pending)** / 7.13 mV, worst of 30 | | | every corner |
+| model_match | <= 20 % | 14.2 | 11.8 | 9.6 | every corner |
+| ser_model (stretch) | log10 SER <= -12 | -16.9 | -9.5 | -10.4 | gates nothing |
+| gain_temp / gain_temp_stretch | <= 2 dB / <= 1 dB | 0.18 | 0.15 | 0.22 | every corner |
+| offset_trimmed (30 samples a corner) | <= 12 mV | 8.50 | **12.40 (unmet, pending)** | 7.13 | every corner |
 | rtl_failures / rtl_scenarios | 0 / >= 10 | 0 / 21 | | | tt (no corners) |
-| ctle_peaking (signoff/ctle.toml, extracted) | 6..8 dB | 6.66 | 7.09 | 6.16 | every corner |
-| flow_* | | not built yet (pending, issue 9) | | | |
+| ctle_peaking (signoff/ctle.toml, extracted) | 6..8 dB | 6.74 | 7.16 | 6.24 | every corner |
+| flow_* | | not in CI (pending; `make flow` outside CI: setup -1.08 ns, hold +0.12 ns, 8 density markers, LVS not measured) | | | |
 
 The project's own rows:
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model_eye (model, corner's temperature, trained codes) | >= 60 mV | 60.4 | **40.6 (unmet)** | **48.5 (unmet)** |
+| model_eye (model, corner's temperature, trained codes) | >= 60 mV | **51.8** | **30.7** | **44.3** (unmet, pending) |
 | level_ratio_cold / level_ratio_hot (afe_temp, static, least of 1.14 and 1.26 V) | >= 0.90 | 0.971 / 0.986 | 0.966 / 0.985 | 0.970 / 0.984 |
 | saturation_margin (afe_temp, least of 1.14 and 1.26 V) | >= 0.05 V | **0.0001 at 1.14 V (unmet)** | 0.056 | **-0.050 at 1.14 V (unmet)** |
 | dac_drift / dac_cm (afe_temp) | <= 2 % / <= 10 mV | 0.18 / 2.1 | 0.06 / 2.4 | 0.43 / 2.8 |
 | slicer_trim_step_min / _max / range | 1.8..2.7 mV / >= 55 mV | 2.19 / **3.13** / 62.7 | 1.94 / 2.63 / 55.1 | 2.50 / **3.56** / 71.3 |
+| pad_cm_low / pad_cm_high | >= 0.92 / <= 0.98 V | 0.935 / 0.965 | 0.933 / 0.965 | 0.935 / 0.964 |
 | dac_gain_match (30 samples) | <= 2 % | worst 1.44 % (tt) | | |
 
-Conditions: every lane row on the schematic CTLE, with the codes and trims
-that the logic found when trained at 25 C on the lane model of the corner's
-process and supply; the transistor lane then runs at the corner's
-temperature. PHASE from the model's pattern eye 17 / 18 / 16; training reached
-RUN with cause 0 at every corner (codes hi/lo/mid/roam 16/16/16/12,
-20/19/15/9, 14/13/17/15). L3 at the slicer on the model (25 C) 196 / 225 /
-179 mV, ISI 53 / 60 / 51 mV. One lane run costs 22.2 / 27.0 / 28.1
-CPU-minutes (`cpu_s`). The eyes: `doc/plots/eye_tt.png`, `eye_ss_hot.png`,
-`eye_ff_cold.png`; the model's bathtub at tt: `doc/plots/bathtub_tt.png`
-(written by the lane bench, `bench/plots.py`, in the runs above); training:
+Conditions: every lane row on the CTLE's compact extraction (the other cells'
+schematics with their wire estimates), with the codes and trims that the logic
+found when trained at 25 C on the lane model of the corner's process and
+supply; the transistor lane then runs at the corner's temperature. PHASE from
+the model's pattern eye 18 / 19 / 16; training reached RUN with cause 0 at
+every corner (codes hi/lo/mid/roam 17/16/16/12, 20/19/16/9, 14/13/17/15). L3
+at the slicer on the model (25 C) 201 / 229 / 180 mV, ISI 57 / 64 / 50 mV.
+The change of each lane row from the schematic CTLE to its extraction is in
+the datasheet. CPU of the spec group: lane 23.0 / 27.5 / 28.5 minutes, blocks
+7.7 / 13.7 / 13.9, afe_temp 19.5 in all, slicer_cal 43.9 (29 s a sample),
+dac_match 5.3, slicer_trim 4.7, rtl 3.3. The eyes, `doc/plots/eye_tt.png`,
+`eye_ss_hot.png`, `eye_ff_cold.png`, and the model's bathtub at tt,
+`doc/plots/bathtub_tt.png`, are the CI run's own (written by the lane bench,
+`bench/plots.py`, into its run folders and copied here); the long runs and the PHASE margin
+scan: `doc/plots/ser_longrun.png`, `doc/plots/phase_scan.png` (`make
+long-runs`, outside CI, on the schematic CTLE); training:
 `doc/plots/training_trace.png` (`python3 bench/rtl_bench.py --only bringup
 --plots`); the CTLE's layout: `doc/plots/ctle_layout.png` (`make
-layout-plot`); the channel's loss: `doc/plots/channel_loss.png`.
+layout-plot`); the routed logic: `doc/plots/flow_logic.png` (`make flow`); the
+channel's loss: `doc/plots/channel_loss.png`.
 
 ![eye at the slicer inputs, ss_hot](doc/plots/eye_ss_hot.png)
 
@@ -120,8 +120,10 @@ logic's Verilator harness) and then run:
 `make test` is what CI runs (`.ci/run`). Outside CI: `make rtl-case` remakes
 the RTL bench's lane model (`tests/cases/lane_model_tt.json`) from a tt
 `blocks` run, `make crossed` runs the short benches at the crossed corners,
-`make tables` the sizing tables, `make layout` and `make layout-plot` the
-CTLE's GDS and its plot.
+`make long-runs` the model's long runs and the PHASE margin scan, `make flow`
+the logic's OpenROAD flow with the kit's DRC and LVS, `make tables` the sizing
+tables, `make layout`, `make extracted` and `make layout-plot` the CTLE's GDS,
+its compact extraction and its plot.
 
 ## Sign-off
 
@@ -143,10 +145,11 @@ the locked copies of the specification's rows and are never edited here.
 | `cells/` | the leaf cells, one hand-written SPICE subcircuit a file, each size with its reason |
 | `lane/` | the levels above the cells (`afe.sp`, `slicers.sp`, `lane.sp`), with the wires each routes |
 | `channel/` | the route model (scikit-rf) and the SPICE ladder it generates |
-| `model/` | `link.py` (cursors, pattern and statistical eye, SER, bathtub), `measure.py` (level fit, eyes, width, energy, latency), `afe_static.py` (the AFE's static curve), `lane_model.py` (the 13 slicer decisions for the logic's codes), `gmid.py` (sizing tables) |
-| `bench/` | the sign-off benches: `lane.py` (`blocks` and `lane`, with `blocks.py`, `block_decks.py`, `decks_lane.py`, `plots.py`), `afe_temp.py`, `slicer_trim.py`, `slicer_cal.py`, `dac_match.py`, `rtl_bench.py`, `train.py` (the RTL against the lane model); `crossed.py`; `decks/` plain ngspice decks of each cell, run with `bench/dev.py` while designing |
+| `model/` | `link.py` (cursors, pattern and statistical eye, SER, bathtub), `measure.py` (level fit, eyes, width, energy, latency), `afe_static.py` (the AFE's static curve), `lane_model.py` (the 13 slicer decisions for the logic's codes), `gmid.py` (sizing tables), `long_run.py` (the long time-domain model run and its SER estimates) |
+| `bench/` | the sign-off benches: `lane.py` (`blocks` and `lane`, with `blocks.py`, `block_decks.py`, `decks_lane.py`, `plots.py`), `afe_temp.py`, `slicer_trim.py`, `slicer_cal.py`, `dac_match.py`, `rtl_bench.py`, `train.py` (the RTL against the lane model); outside CI `crossed.py`, `long_runs.py`, `flow.py`; `decks/` plain ngspice decks of each cell, run with `bench/dev.py` while designing |
 | `rtl/` | SystemVerilog: `rx_top` joins `rx_seq`, `rx_offset_cal`, `rx_adapt`, `rx_regs` and the data path `rx_datapath` (`rx_retime`, `rx_gray`, `rx_prbs`); `tb/` the Verilator lane harness, the cocotb top and the slicer-calibration loop |
-| `layout/` | `ctle.py`: the CTLE's layout (gdstk, the kit's PCells through `$PYTHON_EXE`), `make layout` writes `build/layout/ctle.gds` |
+| `layout/` | `ctle.py`: the CTLE's layout (gdstk, the kit's PCells through `$PYTHON_EXE`), `make layout` writes `build/layout/ctle.gds`; `ctle_extracted.py`: the compact extraction the lane simulates (`make extracted`) |
+| `flow/` | the logic's OpenROAD flow: `config.mk`, `constraint.sdc` and three hooks; `bench/flow.py` runs it (`make flow`) |
 | `signoff/` | the sign-off configurations (`lilpamrx.toml`, the lane; `ctle.toml`, the drawn CTLE), the locked limits, the pending list |
 | `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md`, `tbias-record.md`, plots |
 | `tests/` | pytest; `rtl/` the cocotb scenarios; `cases/` inputs the project wrote; `faults/` the planted bugs |

@@ -5,8 +5,9 @@ sg13_lv devices. The lane trains itself: the logic calibrates the 13 slicers'
 offsets, walks the roaming slicer onto the four levels and sets the three
 thresholds, then delivers 16-bit words at 156.25 MHz. The CTLE is drawn
 (`layout/ctle.py`, 130.3 x 97.8 um inside its guard ring, 12,739 um2) and
-signed off on its own; the lane benches still simulate its schematic. The
-10 dB variant and the logic's flow are not built.
+signed off on its own; every lane bench simulates its compact extraction. The
+logic's flow is built but does not close and runs outside CI; the 10 dB
+variant is not built.
 
 Where a figure comes from: **[CI]** is the sign-off run of `.ci/run` named in
 the README's results section; **[bench C]** a `signoff sim
@@ -61,38 +62,46 @@ and drive the transistor lane with them at the corner's temperature.
 
 ## Measured at the lane level
 
-The `lane` bench at each corner (`signoff sim signoff/lilpamrx.toml lane
---corner C`, 16:47..17:11 UTC, the committed design of 1ca9173): codes and
-trims found by the logic at 25 C on the corner's process and supply, the lane
-at the corner's temperature, schematic CTLE.
+The `lane` bench at each corner in the CI run of commit b24fe06 (README):
+codes and trims found by the logic at 25 C on the corner's process and supply,
+the lane at the corner's temperature, the CTLE's compact extraction. Beside
+each figure, after the arrow's tail, the same row on the CTLE's schematic in
+the CI run of commit 1ca9173 (the same cells otherwise, gain stages as built).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | training: state, cause | RUN, 0 | RUN, 0 | RUN, 0 |
-| PHASE (model's pattern eye, written through APB) | 17 | 18 | 16 |
-| trained codes hi / lo / mid / roam | 16 / 16 / 16 / 12 | 20 / 19 / 15 / 9 | 14 / 13 / 17 / 15 |
-| L3 / ISI at the slicer, model (25 C) | 196 / 53 mV | 225 / 60 mV | 179 / 51 mV |
-| symbol errors / checked (PRBS7Q, worst of 8 slips) | 0 / 136 | 0 / 136 | 0 / 136 |
-| eye heights at the slicer inputs (low / mid / high) | 57.5 / 61.2 / 58.2 mV | **52.4** / 58.3 / 55.9 mV | 58.6 / 57.0 / 62.3 mV |
-| middle-eye width | 0.43 UI | **0.344 UI** | 0.49 UI |
-| level ratio, fitted (raw means) | 0.948 (0.943) | 0.944 (0.920) | 0.947 (0.942) |
-| L3 in the lane (fitted) | 182 mV | 213 mV | 160 mV |
-| model's smallest eye, corner's temperature, trained codes | 60.4 mV | **40.6 mV** | **48.5 mV** |
-| model against transistors, smallest eye | 11.2 % | 11.2 % | 11.2 % |
-| model SER, 1 mV rms pad noise, 8 ps rms RJ | 1e-18.5 | 1e-13.5 | 1e-11.4 |
-| latency pad to word, worst of 8 slips | 15.63 ns | 15.65 ns | 15.61 ns |
-| supply power (all blocks, clock buffers included) | 11.5 mW | 10.6 mW | 12.5 mW |
-| energy | 4.58 pJ/bit | 4.25 pJ/bit | 5.02 pJ/bit |
-| CPU of the run (`cpu_s`) | 22.2 min | 27.0 min | 28.1 min |
+| PHASE (model's pattern eye, written through APB) | 17 -> 18 | 18 -> 19 | 16 -> 16 |
+| trained codes hi / lo / mid / roam | 16/16/16/12 -> 17/16/16/12 | 20/19/15/9 -> 20/19/16/9 | 14/13/17/15 -> 14/13/17/15 |
+| L3 / ISI at the slicer, model (25 C), mV | 196 / 53 -> 201 / 57 | 225 / 60 -> 229 / 64 | 179 / 51 -> 180 / 50 |
+| symbol errors / checked (PRBS7Q, worst of 8 slips) | 0 / 136 -> 0 / 136 | 0 / 136 -> 0 / 136 | 0 / 136 -> 0 / 136 |
+| smallest eye height at the slicer inputs, mV | 57.5 -> 53.9 | 52.4 -> **50.4** | 57.0 -> 55.7 |
+| eye heights low / mid / high, mV | 55.1 / 61.3 / 53.9 | 50.4 / 53.7 / 52.2 | 56.6 / 55.7 / 60.5 |
+| middle-eye width, UI | 0.43 -> 0.42 | 0.344 -> **0.331** | 0.49 -> 0.49 |
+| level ratio, fitted | 0.948 -> 0.947 | 0.944 -> 0.942 | 0.947 -> 0.945 |
+| level ratio, raw means | 0.943 -> 0.938 | 0.920 -> 0.916 | 0.942 -> 0.943 |
+| L3 in the lane (fitted), mV | 182 -> 186 | 213 -> 216 | 160 -> 160 |
+| model's smallest eye, corner's temperature, trained codes, mV | 60.4 -> **51.8** | **40.6 -> 30.7** | **48.5 -> 44.3** |
+| model against transistors, smallest eye | 11.2 -> 14.2 % | 11.2 -> 11.8 % | 11.2 -> 9.6 % |
+| model SER, 1 mV rms pad noise, 8 ps rms RJ (log10) | -18.5 -> -16.9 | -13.5 -> -9.5 | -11.4 -> -10.4 |
+| latency pad to word, worst of 8 slips, ns | 15.63 -> 15.65 | 15.65 -> 15.68 | 15.61 -> 15.61 |
+| supply power (all blocks, clock buffers included), mW | 11.5 -> 11.5 | 10.6 -> 10.6 | 12.5 -> 12.5 |
+| energy, pJ/bit | 4.58 -> 4.58 | 4.25 -> 4.25 | 5.02 -> 5.02 |
+| CPU of the run (`cpu_s`, under CI's load), min | 24.2 -> 23.0 | 29.0 -> 27.5 | 29.8 -> 28.5 |
 
 Bold figures miss their row (eye_height, mid_eye_width and level_ratio are
 judged at ss_hot only; model_eye is the project's row). The model's eye is the
-statistical-eye model at the corner's temperature with the trained codes.
+statistical-eye model at the corner's temperature with the trained codes; its
+SER between the two runs also moved with the model's jitter kernel, widened
+from +-5 to +-8 sigma in this session.
 
-On the extracted CTLE the same bench (the sign-off run of 15:59 UTC) gave at
-tt an eye of 53.9 mV, level ratio 0.947 and model match 14.2 % at 33
-CPU-minutes, and did not finish at ss_hot or ff_cold within its 40 minutes
-(pending `lane-extracted`).
+The extraction brings 58 fF on each drain of the CTLE's pair and about 180 fF
+on each source, which its schematic leaves out (LVS refuses ideal wire
+capacitors in a drawn cell): at tt its peaking rises from 6.68 to 6.74 dB with
+the DC gain unchanged (deck ctle_block_ac on schematic and extraction, this
+session), and the ISI at the slicer grows by about 3 mV at tt and ss_hot (the
+model's pulse), which the smallest eye loses there. Symbol errors, levels,
+latency and energy do not move.
 
 ## The CTLE: linear range, and the margin it costs
 
@@ -149,10 +158,15 @@ is vss; every port is labelled on metal in the top cell.
 | peaking on the extraction | 6.66 / 7.09 / 6.16 dB | as above |
 | layout fault `layout_ctle` (one tail unit left out) | caught by LVS | as above, faults 2 of 2 |
 
-The lane on the extracted CTLE ran only at tt before it was taken back to the
-schematic (the sign-off run of 15:59 UTC, gain2 as built): eye 53.9 against
-57.5 mV, level ratio 0.947 against 0.948, model match 14.2 against 11.2 %,
-33 against 22 CPU-minutes; at ss_hot and ff_cold it did not finish.
+The lane benches simulate a compact form of the extraction
+(`layout/ctle_extracted.py`, `make extracted`): signoff's extraction of the
+GDS with the fingers of each array merged into one device (342 fingers into
+9 devices: the schematic's 7 and the pair row's two dummies), drain and source
+named as in the schematic, all 197 capacitors (808 fF) kept; LVS matches it to
+the schematic. On Magic's finger-level netlist the lane at tt took 33
+CPU-minutes and at ss_hot overran 40; on the compact one the CI run's lanes
+took 23.0 / 27.5 / 28.5 CPU-minutes. The change of every lane row is in the
+table above.
 
 ![the CTLE's layout](plots/ctle_layout.png)
 
@@ -237,9 +251,9 @@ committed and say so). Best figure first.
 - **Slicer power (35 uW): 49..60 uW;** no attempt on power itself.
 - **vcm at the supply ends off the locked pairings: 0.886..1.015 V.** Process and supply cancel only at the locked corners; a real reference (a diode bandgap) is not built.
 - **Trimmed offset (12 mV): 12.40 mV at ss_hot over 30 samples (8.50 tt, 7.13 ff_cold).** (1) tails 5 x 0.26 um took the worst of 7 tt samples from 15.5 to 8.3 mV at +-187 mV reference. The search leaves up to one trim step; the worst samples sit at -187 mV.
-- **Eye height at ss_hot (60 mV): best 54.3 mV, built 52.4 mV.** (1) the CTLE with 1.5 x the drop and gains at +1.6 dB: the lane stopped at the level-plan guard (L3 + ISI 339 mV); (2) gains at +1.0 dB, 2 x 20 ohm with Cs: 54.3 mV (a `signoff sim` lane run on an edited copy, gain2 R_s 3.4 um); (3) the zero capacitor from 40 to 65 um square and the series resistor from 24 to 80 ohm (AFE-only runs behind the channel): a smaller Cs opened the eye at ss but took the ff_cold peaking under its locked 6 dB, a larger one raised the ISI. Built: gain2 R_s 3.65 um for the guard (52.4 mV, and the middle eye's width 0.344 UI). The eye is limited by ISI now: ss over-equalizes (negative first and second post-cursors) while ff needs the peaking.
-- **The model's own eye (60 mV): 60.4 / 40.6 / 48.5 mV (tt / ss_hot / ff_cold).** Statistical eye with the trained codes; the 8 mV steps of the outer DACs and the ss over-equalization set it. Attempts as for the eye height.
-- **Model against transistors (20 %): met at every corner now (11.2 % at each).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (this session).
+- **Eye height at ss_hot (60 mV): best 54.3 mV, built 52.4 mV on the CTLE's schematic and 50.4 mV on its extraction (CI run of b24fe06).** (1) the CTLE with 1.5 x the drop and gains at +1.6 dB: the lane stopped at the level-plan guard (L3 + ISI 339 mV); (2) gains at +1.0 dB, 2 x 20 ohm with Cs: 54.3 mV (a `signoff sim` lane run on an edited copy, gain2 R_s 3.4 um); (3) the zero capacitor from 40 to 65 um square and the series resistor from 24 to 80 ohm (AFE-only runs behind the channel): a smaller Cs opened the eye at ss but took the ff_cold peaking under its locked 6 dB, a larger one raised the ISI. Built: gain2 R_s 3.65 um for the guard (52.4 mV, and the middle eye's width 0.344 UI). The eye is limited by ISI now: ss over-equalizes (negative first and second post-cursors) while ff needs the peaking.
+- **The model's own eye (60 mV): 60.4 / 40.6 / 48.5 mV (tt / ss_hot / ff_cold) on the CTLE's schematic, 51.8 / 30.7 / 44.3 mV on its extraction (CI run of b24fe06).** Statistical eye with the trained codes; the 8 mV steps of the outer DACs and the ss over-equalization set it. Attempts as for the eye height.
+- **Model against transistors (20 %): met at every corner (11.2 % at each on the schematic; 14.2 / 11.8 / 9.6 % on the extraction).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (this session).
 
 ## Long runs and margins
 
@@ -304,7 +318,10 @@ The AFE, its bias and the DACs at each process and its corner supply, at
 -40, 25 and 105 C, from `afe_temp` (`signoff sim` runs of 17:13..17:27 UTC on
 the committed design of 1ca9173, schematic CTLE; every temperature is in the
 run's `afe_temp.csv`). Volts unless marked; margins at the outer peak (0.45 V
-at the pads, pad CM 0.92 and 0.98 V).
+at the pads, pad CM 0.92 and 0.98 V). The CI run of b24fe06, on the CTLE's
+compact extraction, reads the same where it prints the same figures (CTLE
+tails 2.99 / 2.57 / 3.51 mA at 25 C, least tail VDS 0.193 V at ss, least
+pair margin -0.050 V at ff, 1.14 V).
 
 | | tt -40 | tt 25 | tt 105 | ss -40 | ss 25 | ss 105 | ff -40 | ff 25 | ff 105 |
 |---|---|---|---|---|---|---|---|---|---|
@@ -349,6 +366,35 @@ The earlier run (10:10..10:17 UTC, on the first CTLE) failed 9 entries: the
 same trim, noise and DAC CM entries, and the CTLE's margin at ff_hot_low at
 0.006 V; the larger CTLE drop added the two tail VDS entries and moved the
 margin to -0.050 V.
+
+## The logic's flow
+
+`make flow` (`bench/flow.py`, `flow/config.mk`, `flow/constraint.sdc`) takes
+rx_top through the kit's stock OpenROAD flow with the slow and fast libraries,
+then times the final layout at each (the flow's extraction, RC +11 % and -11 %),
+and runs the kit's KLayout DRC and deep LVS. The clocks ph0..ph3 are one
+related group at 3.175 ns (25 ps short for the PHASE step), clk_w at 6.35 ns,
+5 % derates; the slicer outputs arrive 0..0.5 ns after their own phase's edge,
+the code ports within the word that issues them. The one run of this session
+(outside CI, logic of 40365b9, 2 threads):
+
+| figure | value | row |
+|---|---|---|
+| cells, area | 10,587 instances, 141,050 um2 of cells, die 559 x 559 um | |
+| setup slack, slow library | -1.076 ns | flow_setup, unmet |
+| hold slack, fast library | +0.119 ns | flow_hold, met there |
+| DRC markers | 8, all density minimums (no metal fill) | flow_drc, unmet |
+| LVS | not measured (not finished in 11 minutes) | flow_lvs |
+| wall time | about 70 minutes, of it 36 in detailed routing | |
+
+The failing paths are the logic's: rx_adapt's sign-sign step runs from the
+roaming decision through the share comparison, the next place, the pin count
+and the level sums in one word (90 endpoints, -1.08 ns), and rx_seq's median
+search compares 13 trims and counts them in one word (-0.71 ns); both need a
+register stage. The flow also found that rx_seq takes bias_ok without a
+synchroniser. All three are in `signoff/pending`.
+
+![the routed logic](plots/flow_logic.png)
 
 ## Energy
 

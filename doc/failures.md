@@ -122,3 +122,8 @@ fix. Newest issue last.
 ### Logic
 - **On the lane model remade from the extracted CTLE (`make rtl-case`), scenario level_range ended in FAULT LEVEL_RANGE with round 1's thresholds in place.** Cause: with the larger ISI the L3 samples spread across the roaming DAC's end, so round 1's walk did not pin and set the thresholds; the walk pinned only in round 2. Fix: a pin in either round puts the reset thresholds back and clears STATUS.CLAMPED (DR-5: no level, no threshold); rtl 0 failures of 21.
 - **`make rtl-case` stopped after its blocks run.** Cause: `signoff sim` exits 1 when a row misses (model_eye at tt), and the case was taken from the newest lane model anywhere under build/signoff. Fix: the target goes on past the sim's verdict and names the run's own lane model, which `--make-case` requires.
+
+### The logic's flow
+- **Setup slack -1.08 ns at the slow library corner.** Cause: rx_adapt does the whole sign-sign step in one word (the roaming decision against the level's Gray code, the counts, share x seen against the ones, the next place, the pin count and the level sums), and rx_seq's median search compares and counts 13 trims in one word. Fix: none yet; each needs a register stage (pending flow_setup).
+- **The flow took about 70 minutes on 2 threads.** Cause: detailed routing alone took 36 minutes for 10,587 instances at 45 % utilisation. Fix: none yet; CI does not run the flow, which stands outside it as `make flow`.
+- **bias_ok enters rx_seq's next state without a synchroniser.** Cause: the input comes from the bias, asynchronous to clk_w. Fix: none yet (pending `rtl-bias_ok_sync`).
