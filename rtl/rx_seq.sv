@@ -47,6 +47,14 @@ module rx_seq #(
   logic        timed_out;
   logic [2:0]  next_state;
 
+  // bias_ok comes from the bias, asynchronous to clk_w: two flops
+  logic [1:0]  bias_sync;
+  always_ff @(posedge clk_w or negedge rst_n)
+    if (!rst_n)
+      bias_sync <= 2'b00;
+    else
+      bias_sync <= {bias_sync[0], bias_ok};
+
   // Idle window: 32 words (64 samples) at +95 mV, then 32 at -95 mV
   logic        polarity;       // 0: +95 mV, 1: -95 mV
   logic [7:0]  settle;
@@ -108,7 +116,7 @@ module rx_seq #(
     next_state = state;
     unique case (state)
       RESET:      if (enable) next_state = BIAS_WAIT;
-      BIAS_WAIT:  if (bias_ok) next_state = IDLE_CHECK;
+      BIAS_WAIT:  if (bias_sync[1]) next_state = IDLE_CHECK;
                   else if (timed_out) next_state = FAULT;
       IDLE_CHECK: if (window_clean) next_state = CAL;
                   else if (timed_out) next_state = FAULT;

@@ -391,8 +391,9 @@ The failing paths are the logic's: rx_adapt's sign-sign step runs from the
 roaming decision through the share comparison, the next place, the pin count
 and the level sums in one word (90 endpoints, -1.08 ns), and rx_seq's median
 search compares 13 trims and counts them in one word (-0.71 ns); both need a
-register stage. The flow also found that rx_seq takes bias_ok without a
-synchroniser. All three are in `signoff/pending`.
+register stage (in `signoff/pending`). The flow's constraints also showed
+that rx_seq took bias_ok without a synchroniser; it now passes two flops on
+clk_w.
 
 ![the routed logic](plots/flow_logic.png)
 

@@ -126,4 +126,4 @@ fix. Newest issue last.
 ### The logic's flow
 - **Setup slack -1.08 ns at the slow library corner.** Cause: rx_adapt does the whole sign-sign step in one word (the roaming decision against the level's Gray code, the counts, share x seen against the ones, the next place, the pin count and the level sums), and rx_seq's median search compares and counts 13 trims in one word. Fix: none yet; each needs a register stage (pending flow_setup).
 - **The flow took about 70 minutes on 2 threads.** Cause: detailed routing alone took 36 minutes for 10,587 instances at 45 % utilisation. Fix: none yet; CI does not run the flow, which stands outside it as `make flow`.
-- **bias_ok enters rx_seq's next state without a synchroniser.** Cause: the input comes from the bias, asynchronous to clk_w. Fix: none yet (pending `rtl-bias_ok_sync`).
+- **bias_ok entered rx_seq's next state without a synchroniser.** Cause: the input comes from the bias, asynchronous to clk_w, so the state bits could disagree on its edge. Fix: two flops on clk_w ahead of BIAS_WAIT; rtl 0 failures of 21.
