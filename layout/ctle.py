@@ -3,6 +3,7 @@ import math
 import os
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 # sizes, as cells/ctle.sp (MOS: w total um, l um, ng fingers; rppd and cmim: w, l um)
@@ -65,8 +66,12 @@ VIA = {1: 19, 2: 29, 3: 49, 4: 66, 5: 125}             # 5 is TopVia1
 TEXT = 25
 
 OUT.mkdir(parents=True, exist_ok=True)
-subprocess.run([os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"), __file__, "--pcells", str(OUT / "ctle_devices.gds")],
-               check=True)
+# Give the kit's PCell library a temp folder of its own: it writes and removes
+# fixed file names there, so two layouts made at once (the faults' copies)
+# delete each other's files
+with tempfile.TemporaryDirectory(prefix="ctle_pcells_") as own_tmp:
+    subprocess.run([os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3"), __file__, "--pcells",
+                    str(OUT / "ctle_devices.gds")], check=True, env=dict(os.environ, TMPDIR=own_tmp))
 lib = gdstk.Library("ctle")
 devices = {}
 for cell in gdstk.read_gds(OUT / "ctle_devices.gds").cells:

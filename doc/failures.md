@@ -127,3 +127,6 @@ fix. Newest issue last.
 - **Setup slack -1.08 ns at the slow library corner.** Cause: rx_adapt does the whole sign-sign step in one word (the roaming decision against the level's Gray code, the counts, share x seen against the ones, the next place, the pin count and the level sums), and rx_seq's median search compares and counts 13 trims in one word. Fix: none yet; each needs a register stage (pending flow_setup).
 - **The flow took about 70 minutes on 2 threads.** Cause: detailed routing alone took 36 minutes for 10,587 instances at 45 % utilisation. Fix: none yet; CI does not run the flow, which stands outside it as `make flow`.
 - **bias_ok entered rx_seq's next state without a synchroniser.** Cause: the input comes from the bias, asynchronous to clk_w, so the state bits could disagree on its edge. Fix: two flops on clk_w ahead of BIAS_WAIT; rtl 0 failures of 21.
+
+### Layout
+- **The CI run of 6bd4027 ended SIGNOFF FAIL in the CTLE's configuration: the fault ctle_cap_units's build stopped with FileNotFoundError on /tmp/rfpmosHV_code_pre.py.** Cause: the kit's PCell library writes each preprocessed PCell module under a fixed name in the temp folder and removes it after import, and the two faults' copies made their layouts at the same time, so one removed the other's file (the CI run of b24fe06 passed the same step by chance; three concurrent runs here did not reproduce it). Fix: `layout/ctle.py` gives the PCell run a temp folder of its own; the GDS is unchanged cell by cell.
