@@ -101,7 +101,7 @@ Review of the plan (before any circuit)
      - low
      - faults aim at short benches; lane run budget
      - ``cpu_s`` of every bench; CI wall time in the README
-     - CI run of b24fe06: 36.7 minutes of wall, 191 CPU-minutes in the spec group (lane 23.0 / 27.5 / 28.5 CPU-min, over the plan's 20: pending ``budget-lane_cost``); slicer_cal 29 s a sample, dac_match 11 s; blocks four decks at a time; the flow runs outside CI (about 70 minutes)
+     - CI runs of b24fe06 and 0a5bb34: 36.7 and 30.2 minutes of wall, 191 and 170 CPU-minutes in the spec group (lane 23.0 / 27.5 / 28.5 CPU-min, over the plan's 20: pending ``budget-lane_cost``); slicer_cal 29 s a sample, dac_match 11 s; blocks four decks at a time; the flow runs outside CI (about 70 minutes)
 
 Review of the first lane (revision 2 of the plan)
 -------------------------------------------------

@@ -46,15 +46,20 @@ variant is not built (issue 9).
 
 ## Results
 
-**The CI run**: `bash .ci/run` on a clean clone of commit b24fe06 with an
-empty HOME (2026-12-20, 21:33..22:10 UTC, 8 cores, signoff 1.6c, ngspice 45,
-Icarus 13, cocotb 2.1): pytest 106 passed; `signoff/ctle.toml` SIGNOFF PASS
-(peaking 6.74 / 7.16 / 6.24 dB on the extraction, faults 2 of 2); the lane's
-configuration SIGNOFF OPEN (spec 1630 s, faults 446 s: dac_shaped and
-adapt_sign caught, ctle_cap_units open as pending). **Wall time 2199 s (36.7
-minutes)** against the plan's 45; 191 CPU-minutes in the spec group. Every
-figure below is from that run. Every row not met stands in `signoff/pending`
-with its figure; a bold figure misses its row.
+**The CI runs** (`bash .ci/run` on a clean clone with an empty HOME,
+2026-12-20, 8 cores, signoff 1.6c, ngspice 45, Icarus 13, cocotb 2.1): on
+commit b24fe06, 21:33..22:10 UTC: pytest 106 passed; `signoff/ctle.toml`
+SIGNOFF PASS (peaking 6.74 / 7.16 / 6.24 dB on the extraction, faults 2 of 2);
+the lane's configuration SIGNOFF OPEN (spec 1630 s, 191 CPU-minutes; faults
+446 s: dac_shaped and adapt_sign caught, ctle_cap_units open as pending); wall
+time 2199 s (36.7 minutes). Every figure below is from that run. The last run,
+on commit 0a5bb34 (rx_seq's bias_ok synchroniser and a private temp folder for
+the layout's PCells, after a run of 6bd4027 that failed in the CTLE's faults
+on the kit's shared temp files), 22:23..22:54 UTC, gave the same verdicts and
+every lane, block and sample figure below unchanged (spec 1337 s, 170
+CPU-minutes; faults 395 s): **wall time 1813 s (30.2 minutes)** against the
+plan's 45. Every row not met stands in `signoff/pending` with its figure; a
+bold figure misses its row.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
