@@ -35,7 +35,7 @@ from bench import blocks as blocks_module  # noqa: E402
 from bench import plots, prbs  # noqa: E402
 from bench.blocks import NOISE_PAD, PATTERN, RJ, RUN_STATE  # noqa: E402
 from bench.decks_lane import DAC, N_SLICERS, PHASE_STEP, UI, BenchError, Lane  # noqa: E402
-from bench.ngspice import FIGURE  # noqa: E402
+from bench.ngspice import figures_of  # noqa: E402
 from model import link  # noqa: E402
 from model import long_run as lr  # noqa: E402
 
@@ -53,12 +53,7 @@ CFG = "signoff/lilpamrx.toml"
 
 def figures(path):
     """Every 'name = number' line of a log, the last of each name."""
-    out = {}
-    for ln in Path(path).read_text(errors="replace").splitlines():
-        m = FIGURE.match(ln)
-        if m:
-            out[m.group(1).lower()] = float(m.group(2))
-    return out
+    return figures_of(Path(path).read_text(errors="replace"))
 
 
 class Recorded(Lane):

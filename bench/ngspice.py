@@ -106,13 +106,19 @@ def run_deck(deck, folder, name="run"):
     if proc.returncode != 0 or errors:
         raise SimError(f"ngspice failed on {sp} (exit {proc.returncode}): "
                        + "; ".join(errors[:5]) + f"; see {log}")
+    figures = figures_of(text)
+    if not figures:
+        raise SimError(f"ngspice printed no figure for {sp}; see {log}")
+    return figures
+
+
+def figures_of(text):
+    """Every `name = number` line of a log, the last of each name, names lowercased."""
     figures = {}
     for ln in text.splitlines():
         m = FIGURE.match(ln)
         if m:
             figures[m.group(1).lower()] = float(m.group(2))
-    if not figures:
-        raise SimError(f"ngspice printed no figure for {sp}; see {log}")
     return figures
 
 

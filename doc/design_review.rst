@@ -157,7 +157,7 @@ Review of the first lane (revision 2 of the plan)
      - high
      - pulses with the clocks running, kickback removed, >= 30 ns; AFE static nonlinearity in the model
      - model_match row
-     - clocked pulses at L2, kickback removed, 30 ns, plus the large-signal correction; with the CTLE no longer saturating, model_match 11.2 % at every corner (this session's runs): met
+     - clocked pulses at L2, kickback removed, 30 ns, plus the large-signal correction; with the CTLE no longer saturating, model_match 11.2 % at every corner on the schematic CTLE (CI run of 1ca9173) and 14.2 / 11.8 / 9.6 % on its extraction (CI run of b24fe06): met
    * - DR-21
      - the clocks have no source impedance
      - low

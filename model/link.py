@@ -121,15 +121,20 @@ JITTER_SPAN = 8.0          # Gaussian jitter kept to +-8 sigma: 6e-7 of it lies 
                            # negligible against 1e-12 where the eye closes within a few sigma
 
 
+def jitter_grid(sigma_t, n, span=JITTER_SPAN):
+    """Points (in sigma) and weights of a Gaussian jitter grid over +-span sigma;
+    one point without jitter."""
+    if sigma_t <= 0:
+        return np.array([0.0]), np.array([1.0])
+    z = np.linspace(-span, span, n)
+    w = np.exp(-0.5 * z * z)
+    return z, w / w.sum()
+
+
 def ser(t, p, ui, t_s, thresholds, sigma_v, sigma_t, f=None, n_jitter=41):
     """SER at sampling instant t_s with random jitter sigma_t (a Gaussian grid
     over +-JITTER_SPAN sigma), noise sigma_v and the static nonlinearity f."""
-    if sigma_t > 0:
-        z = np.linspace(-JITTER_SPAN, JITTER_SPAN, n_jitter)
-        w = np.exp(-0.5 * z * z)
-        w /= w.sum()
-    else:
-        z, w = np.array([0.0]), np.array([1.0])
+    z, w = jitter_grid(sigma_t, n_jitter)
     total = 0.0
     for wt, zj in zip(w, z):
         ks, c = cursors(t, p, ui, t_s + zj * sigma_t)

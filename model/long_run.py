@@ -34,7 +34,7 @@ import math
 import numpy as np
 from scipy.special import ndtr, ndtri
 
-from model.link import LEVELS, cursors, isi_pdf
+from model.link import LEVELS, cursors, isi_pdf, jitter_grid
 
 
 def prbs31_bits(n, seed=0x7FFFFFFF):
@@ -137,14 +137,9 @@ def ser_estimates(symbols, lower, upper, lower0, upper0, sigma_v):
     return fit, meanq
 
 
-def level_edges(t, p, ui, t_s, sigma_v, sigma_t, f=None, prob=1e-12, n_jitter=25, step=5e-5):
+def level_edges(t, p, ui, t_s, sigma_v, sigma_t, f=None, prob=1e-12, n_jitter=25, step=5e-5, span=5.0):
     """Lower and upper edges of the four levels at probability prob (module doc)."""
-    if sigma_t > 0:
-        z = np.linspace(-5.0, 5.0, n_jitter)
-        w = np.exp(-0.5 * z * z)
-        w /= w.sum()
-    else:
-        z, w = np.array([0.0]), np.array([1.0])
+    z, w = jitter_grid(sigma_t, n_jitter, span)
     vs = [[] for _ in LEVELS]
     ps = [[] for _ in LEVELS]
     for wt, zj in zip(w, z):

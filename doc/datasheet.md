@@ -155,7 +155,7 @@ is vss; every port is labelled on metal in the top cell.
 | area | 12,739 um2 (130.3 x 97.8 um inside the ring) | `signoff run signoff/ctle.toml`, 15:25 UTC |
 | extracted wiring capacitance | 808 fF (58 fF on each drain, of it 30 fF to the sources; about 180 fF on each source; 268 fF on ibias) | as above; the split from the layout helper's run of the same layout |
 | DRC, LVS | clean; 15 devices and 7 ports match | as above |
-| peaking on the extraction | 6.66 / 7.09 / 6.16 dB | as above |
+| peaking on the extraction | 6.74 / 7.16 / 6.24 dB | the CI run of b24fe06 (6.66 / 7.09 / 6.16 dB at 15:25 UTC, before the deck's gain stages followed the lane's) |
 | layout fault `layout_ctle` (one tail unit left out) | caught by LVS | as above, faults 2 of 2 |
 
 The lane benches simulate a compact form of the extraction
@@ -206,7 +206,7 @@ stands in `signoff/pending`.
 | slicer | 35 uW | **miss**: 54 / 49 / 60 uW | deck slicer_power |
 | clkbuf | delay <= 150 ps, 20-80 % edge <= 40 ps, skew <= 10 ps, 0.2 mW (100 ohm, 50 ps source) | 84 / 110 / 66 ps; 29.9 / 39.2 / 23.3 ps; < 0.5 ps; 156 / 136 / 181 uW | deck clkbuf_load |
 | DACs | LSB 8 / 4 / 10 mV | outer 8.10 / 7.67 / 8.56; mid 4.05 / 3.84 / 4.28; roam 10.13 / 9.58 / 10.70 mV (they follow vdd, as training at the corner's supply expects) | deck dac_temp |
-| DACs | INL <= 0.5 LSB; zero 0 +-0.5 mV | nominal < 0.004 LSB; over 30 mismatch samples at tt <= 0.20 LSB (roam); zero < 1e-6 mV | [bench dac_match tt] |
+| DACs | INL <= 0.5 LSB; zero 0 +-0.5 mV | nominal < 0.004 LSB; over 30 mismatch samples at tt <= 0.20 LSB (roam); zero < 1e-6 mV | [bench dac_match tt], an operating point at every code then; the bench now builds every code from the bit weights (`inl_*_superposed_lsb`, within 0.005 LSB of the all-code figures on four samples) |
 | DACs | gain ratio to the roaming DAC within 2 % | nominal <= 0.08 %; 30 samples at tt: worst 1.44 %, mean 0.60 % | [bench dac_match], row dac_gain_match |
 | DACs | output at a fixed code within 2 % over -40..105 C | 0.18 / 0.06 / 0.43 % | [CI] afe_temp, row dac_drift |
 | DACs | CM within +-10 mV of the AFE output CM over -40..105 C | 2.07 / 2.39 / 2.76 mV; 4.4 mV at ff 1.14 V | [CI] afe_temp, row dac_cm |
