@@ -58,7 +58,9 @@ the layout's PCells, after a run of 6bd4027 that failed in the CTLE's faults
 on the kit's shared temp files), 22:23..22:54 UTC, gave the same verdicts and
 every lane, block and sample figure below unchanged (spec 1337 s, 170
 CPU-minutes; faults 395 s): **wall time 1813 s (30.2 minutes)** against the
-plan's 45. Every row not met stands in `signoff/pending` with its figure; a
+plan's 45. A final run on a27f7d0 (shared figure parser and jitter grid),
+23:08..23:50 UTC, gave the same verdicts and row figures in 2471 s (41.2
+minutes). Every row not met stands in `signoff/pending` with its figure; a
 bold figure misses its row.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
