@@ -43,9 +43,11 @@ xm1 d g 0 0 sg13_lv_{kind} w=1u l={l_um}u
 vd d 0 {sgn * VDS}
 vg g 0 0
 .control
-save {saves}
+save v(g) {saves}
 dc vg 0 {sgn * 1.2} {sgn * STEP}
 wrdata sweep.txt {cols}
+let points = length(v(g))
+print points
 .endc
 .end
 """

@@ -130,3 +130,13 @@ fix. Newest issue last.
 
 ### Layout
 - **The CI run of 6bd4027 ended SIGNOFF FAIL in the CTLE's configuration: the fault ctle_cap_units's build stopped with FileNotFoundError on /tmp/rfpmosHV_code_pre.py.** Cause: the kit's PCell library writes each preprocessed PCell module under a fixed name in the temp folder and removes it after import, and the two faults' copies made their layouts at the same time, so one removed the other's file (the CI run of b24fe06 passed the same step by chance; three concurrent runs here did not reproduce it). Fix: `layout/ctle.py` gives the PCell run a temp folder of its own; the GDS is unchanged cell by cell.
+
+## Issue 14: the equaliser, the eye at the thresholds, a trim that holds
+
+### CTLE
+- **The first reshape reached only about 5.6 dB at 1.45 GHz.** Cause: the level shift's 547 ohm into gain1's gates was a 1.0 GHz pole, and the 2 x 20 ohm in series with Cs capped the degeneration's pole at about 2.5 times the zero. Fix: a capacitor across each level-shift resistor (Cf), the series resistors removed, a small capacitor across the drains (Cx) for the pole that ends the boost.
+- **LVS swapped the plates of Cf.** Cause: cap_cmim's first node is its top plate. Fix: Cf1 and Cf2 list the output node first.
+- **DRC TM1.b on the new capacitors.** Cause: the kit cell's TopMetal1 sits only 0.14 um inside a 28 um capacitor (0.5 um on the old 51.4 um one). Fix: the strap starts 2.0 um from the capacitor's edge.
+- **The extraction took 0.5 dB of peaking and 15 % of the peak frequency.** Cause: about 75 fF of drain wiring a side. Fix: Cs, Cx and Cf sized on the extracted netlist.
+- **The fault ctle_cap_units was caught on a broken layout.** Cause: the Cf row followed Cs's size and Cs's bottom-plate strap sat at a fixed height, so a small Cs left its plate open and shorted the row; the fault run judges only its own row. Fix: the row is anchored to the drain straps and a Metal5 strip runs down Cs's edge; the faulted copy is DRC and LVS clean.
+- **`make tables` stopped with "printed no figure".** Cause: model/gmid.py's sweep decks wrote their table and printed no figure, which `run_deck` refuses. Fix: each sweep prints its point count.
