@@ -6,19 +6,22 @@ XMd ibias ibias vss vss sg13_lv_nmos w=10u l=1u ng=2              ; 25 uA at 2.5
 XMt1 sp ibias vss vss sg13_lv_nmos w=570u l=1u ng=114             ; x57 the diode: 1.5 mA a side at VDS 0.41 V (tt)
 XMt2 sn ibias vss vss sg13_lv_nmos w=570u l=1u ng=114             ; (gm/ID 13.2, VDsat 0.15 V)
 * input pair
-XM1 dn inp sp vss sg13_lv_nmos w=200u l=0.13u ng=40               ; 7.5 uA/um: gm/ID 13.7, 20.6 mS (tt); L 0.13 for its high Vth,
+XM1 dn inp sp vss sg13_lv_nmos w=200u l=0.13u ng=40               ; 7.5 uA/um: gm/ID 13.7, 20.4 mS (tt); L 0.13 for its high Vth,
 XM2 dp inn sn vss sg13_lv_nmos w=200u l=0.13u ng=40               ; narrower than gm asks: VGS up for the margin at ff hot
 * degeneration and zero
-XRs sp sn vss rppd w=2u l=15.9u b=0 m=6                           ; 348 ohm: DC gain -6.4..-6.6 dB with the loads below
-XRza sp za vss rppd w=10u l=0.5u b=0                              ; 2 x 20 ohm in series with Cs: keeps the pair degenerated
-XCs za zb cap_cmim w=51.4u l=51.4u                                ; on the edges and caps the peak; 4.0 pF: zero ~100 MHz,
-XRzb zb sn vss rppd w=10u l=0.5u b=0                              ; peaking 6.2..7.1 dB at 0.42..0.53 GHz (extracted)
+XRs sp sn vss rppd w=2u l=15.9u b=0 m=6                           ; 348 ohm: 1 + gm Rs / 2 = 4.5, DC gain -6.5 dB with the loads
+XCs sp sn cap_cmim w=33u l=33u                                    ; 1.64 pF: zero 390 MHz, poles 1.23 and 3.1 GHz (fit, tt)
 * loads
-XR1 vdd dn vss rppd w=2u l=5.08u b=0 m=6                          ; 115 ohm: (1.5 + 0.19) mA, 0.19 V drop (tt). Steering range
-XR2 vdd dp vss rppd w=2u l=5.08u b=0 m=6                          ; 2 x 0.17 V against a 0.23 V boosted peak (tt)
-* level shift to gain1: 0.10 V with the law of the drops (shaped sink into rppd)
-XRl1 dp outp vss rppd w=2u l=3.96u b=0                            ; 547 ohm: with gain1's gates, the pole that ends the boost
-XRl2 dn outn vss rppd w=2u l=3.96u b=0
-XMl1 outp ibias vss vss sg13_lv_nmos w=60u l=1u ng=12             ; x6 the diode: 0.19 mA at VDS 0.8 V (tt)
-XMl2 outn ibias vss vss sg13_lv_nmos w=60u l=1u ng=12
+XR1 vdd dn vss rppd w=2u l=5.08u b=0 m=6                          ; 115 ohm: (1.5 + 0.09) mA, 0.18 V drop (tt)
+XR2 vdd dp vss rppd w=2u l=5.08u b=0 m=6
+XCx dp dn cap_cmim w=10u l=10u                                    ; 0.15 pF across the drains: the pole that ends the boost,
+*                                                                   peak 6.9 dB at 1.74 GHz, 4.3 dB at 625 MHz (tt)
+* level shift to gain1: 0.11 V, DC only
+XRl1 dp outp vss rppd w=2u l=8.8u b=0                             ; 1.17 kohm at 94 uA
+XRl2 dn outn vss rppd w=2u l=8.8u b=0
+XCf1 dp outp cap_cmim w=26u l=26u                                 ; 1.0 pF: carries the signal past Rl above 130 MHz, where Rl
+XCf2 dn outn cap_cmim w=26u l=26u                                 ; into gain1's gates would be a 0.5 GHz pole; 4 x the 0.25 pF
+*                                                                   there, so a 0.3 dB dip at 100 MHz (Cf : Cf + 0.25 pF)
+XMl1 outp ibias vss vss sg13_lv_nmos w=30u l=1u ng=6              ; x3 the diode: 93 uA at VDS 0.91 V (tt); small, as Cf carries
+XMl2 outn ibias vss vss sg13_lv_nmos w=30u l=1u ng=6              ; the signal: 11 mV less drop in the loads
 .ends ctle
