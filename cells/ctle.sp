@@ -19,8 +19,8 @@ XCx dp dn cap_cmim w=10u l=10u                                    ; 0.15 pF acro
 * level shift to gain1: 0.11 V, DC only
 XRl1 dp outp vss rppd w=2u l=8.8u b=0                             ; 1.17 kohm at 94 uA
 XRl2 dn outn vss rppd w=2u l=8.8u b=0
-XCf1 dp outp cap_cmim w=26u l=26u                                 ; 1.0 pF: carries the signal past Rl above 130 MHz, where Rl
-XCf2 dn outn cap_cmim w=26u l=26u                                 ; into gain1's gates would be a 0.5 GHz pole; 4 x the 0.25 pF
+XCf1 outp dp cap_cmim w=26u l=26u                                 ; 1.0 pF: carries the signal past Rl above 130 MHz, where Rl
+XCf2 outn dn cap_cmim w=26u l=26u                                 ; into gain1's gates would be a 0.5 GHz pole; 4 x the 0.25 pF
 *                                                                   there, so a 0.3 dB dip at 100 MHz (Cf : Cf + 0.25 pF)
 XMl1 outp ibias vss vss sg13_lv_nmos w=30u l=1u ng=6              ; x3 the diode: 93 uA at VDS 0.91 V (tt); small, as Cf carries
 XMl2 outn ibias vss vss sg13_lv_nmos w=30u l=1u ng=6              ; the signal: 11 mV less drop in the loads

@@ -1,5 +1,4 @@
 # ctle layout: the kit's device PCells (KLayout) placed and wired with gdstk.
-import math
 import os
 import subprocess
 import sys
@@ -10,13 +9,14 @@ from pathlib import Path
 PAIR = dict(w=200, l=0.13, ng=40, units=2)     # XM1, XM2
 TAIL = dict(w=570, l=1.0, ng=114, units=6)     # XMt1, XMt2
 DIODE = dict(w=10, l=1.0, ng=2)                # XMd
-SINK = dict(w=60, l=1.0, ng=12)                # XMl1, XMl2
+SINK = dict(w=30, l=1.0, ng=6)                 # XMl1, XMl2
 DUMMY = dict(w=10, l=0.13, ng=2)               # pair row ends, not in the schematic
 RS = dict(w=2, l=15.9, m=6)                    # XRs
-RZ = dict(w=10, l=0.5, m=1)                    # XRza, XRzb
-CS = dict(w=51.4, l=51.4)                      # XCs
+CS = dict(w=33, l=33)                          # XCs
+CX = dict(w=10, l=10)                          # XCx
+CF = dict(w=26, l=26)                          # XCf1, XCf2
 RL = dict(w=2, l=5.08, m=6)                    # XR1, XR2
-RSH = dict(w=2, l=3.96)                        # XRl1, XRl2
+RSH = dict(w=2, l=8.8)                         # XRl1, XRl2
 
 WF = 5.0                                       # finger width of every MOS, as drawn below
 for d in (PAIR, TAIL, DIODE, SINK, DUMMY):
@@ -41,8 +41,8 @@ def pcells(path):
         return "rppd", dict(w=f"{d['w']:g}u", l=f"{d['l']:g}u", b=0)
 
     variants = {"pair": mos(PAIR, PAIR["units"]), "tail": mos(TAIL, TAIL["units"]), "diode": mos(DIODE),
-                "sink": mos(SINK), "dummy": mos(DUMMY), "rs": res(RS), "rz": res(RZ), "rl": res(RL),
-                "rsh": res(RSH), "cs": ("cmim", dict(w=f"{CS['w']:g}u", l=f"{CS['l']:g}u"))}
+                "sink": mos(SINK), "dummy": mos(DUMMY), "rs": res(RS), "rl": res(RL), "rsh": res(RSH)}
+    variants.update({name: ("cmim", dict(w=f"{d['w']:g}u", l=f"{d['l']:g}u")) for name, d in (("cs", CS), ("cx", CX), ("cf", CF))})
     layout = pya.Layout()
     layout.dbu = 0.001
     for name, (pcell, params) in variants.items():
@@ -196,7 +196,7 @@ COL = tail_width + 4.0
 WT = 4 * COL - 4.0                                 # array width
 XT = WT / 2
 TAIL_ROWS = [0, 1, 2]
-assert 4 * len(TAIL_ROWS) == 2 * TAIL["units"] and PAIR["units"] == 2 and RZ["m"] == 1
+assert 4 * len(TAIL_ROWS) == 2 * TAIL["units"] and PAIR["units"] == 2
 MIRROR_ROW = 3
 TOP_T = MIRROR_ROW * ROW + GATE[1]
 BUS = {"sp": (TOP_T + 1.5, TOP_T + 2.9), "sn": (TOP_T + 3.7, TOP_T + 5.1), "ibias": (TOP_T + 5.9, TOP_T + 7.3)}
@@ -245,32 +245,25 @@ for side in (-1, 1):
     ex = OUT_X if side < 0 else 2 * XS - OUT_X - RAIL
     box(METAL[2], min(ex, x0), y + DRN[0], max(ex + RAIL, x0 + sw), y + DRN[1])
 
-# stack on the axis above the buses: Rs with Rza and Rzb, the pair, the loads
+# stack on the axis above the buses: Rs, its sp and sn straps
 Y_RS = BUS["ibias"][1] + 3.2
 RS_X = [XS - 3.0 * (RS["m"] - 1) / 2 - 1.0 + 3.0 * i for i in range(RS["m"])]
-RZ_X = XS - 23.5                                   # Rza's left edge; Rzb its point image
 strips("rs", RS, RS_X, Y_RS, (range(RS["m"]), range(RS["m"])))
-box(METAL[2], RZ_X, Y_RS - 1.6, XS + 12.0, Y_RS - 0.13)                     # sp strap
-box(METAL[2], XS - 12.0, Y_RS + RS["l"] + 0.13, 2 * XS - RZ_X, Y_RS + RS["l"] + 1.6)   # sn strap
+PAD_X = XS - 20.0                                  # sp's pad to Cs; sn's is its point image
+box(METAL[2], PAD_X, Y_RS - 1.6, XS + 12.0, Y_RS - 0.13)                    # sp strap
+box(METAL[2], XS - 12.0, Y_RS + RS["l"] + 0.13, 2 * XS - PAD_X, Y_RS + RS["l"] + 1.6)   # sn strap
+PAD = (0.63, 2.07)                                 # pad above the sp strap (below the sn strap)
+box(METAL[2], PAD_X, Y_RS - 1.6, PAD_X + 6.3, Y_RS + PAD[1])
+via(2, 5, PAD_X, Y_RS + PAD[0], PAD_X + 6.3, Y_RS + PAD[1])
+box(METAL[2], 2 * XS - PAD_X - 6.3, Y_RS + RS["l"] - PAD[1], 2 * XS - PAD_X, Y_RS + RS["l"] + 1.6)
+via(2, 5, 2 * XS - PAD_X - 6.3, Y_RS + RS["l"] - PAD[1], 2 * XS - PAD_X, Y_RS + RS["l"] - PAD[0])
 
-# Rz: one strip (RZ m = 1), its lower head on the sp strap; its upper head (za) on a
-# Metal1 pad that carries the via stack to Metal5, the head alone being too short for it
-rz = lib.new_cell("rz_strip")
-here.append(rz)
-strips("rz", RZ, [0], 0, ((0,), ()))
-ZA = (RZ["l"] + 0.13, RZ["l"] + 1.57)                                        # upper head and pad
-box(METAL[1], 0.02, ZA[0], RZ["w"] - 0.02, ZA[1])
-via(1, 5, 3.5, ZA[0], RZ["w"] - 0.2, ZA[1])
-here.pop()
-top.add(gdstk.Reference(rz, (RZ_X, Y_RS)))
-top.add(gdstk.Reference(rz, (2 * XS - RZ_X, Y_RS + RS["l"]), rotation=math.pi))
-
-# Cs beside the stack: za on its top plate (TopMetal1), zb on its bottom plate (Metal5)
+# Cs beside the stack: sp on its top plate (TopMetal1), sn on its bottom plate (Metal5)
 CS_X, CS_Y = 2 * XS - OUT_X + 2.5, Y_RS - 1.0
 place("cs", CS_X, CS_Y)
-box(METAL[6], RZ_X + 3.5, Y_RS + 0.2, CS_X + 6.0, Y_RS + 2.5)
-cuts(VIA[5], RZ_X + 3.5, Y_RS + ZA[0], RZ_X + RZ["w"] - 0.2, Y_RS + ZA[1], 0.42, 0.42, 0.45)
-box(METAL[5], 2 * XS - RZ_X - RZ["w"] + 0.2, Y_RS + RS["l"] - ZA[1], CS_X, Y_RS + RS["l"] - ZA[0])
+box(METAL[6], PAD_X, Y_RS + 0.2, CS_X + 6.0, Y_RS + 2.5)
+cuts(VIA[5], PAD_X, Y_RS + PAD[0], PAD_X + 6.3, Y_RS + PAD[1], 0.42, 0.42, 0.45)
+box(METAL[5], 2 * XS - PAD_X - 6.3, Y_RS + RS["l"] - PAD[1], CS_X, Y_RS + RS["l"] - PAD[0])
 
 # the pair: 2 x 2 units of 20 fingers (A B / B A) with dummies at the row ends;
 # six rails a column
@@ -292,7 +285,7 @@ ring(*PR)                                          # the pair's own ring, a tie 
 tap(XS - 0.5, PR[1] + 1.0, XS + 0.5, PR[3] - 1.0)
 box(METAL[1], RING[0], PR[1], PR[0], PR[1] + 1.0)  # to the guard ring
 Y_L = Y_P + ROW + GATE[1] + 8.0                    # load strips' lower ends
-TOP = Y_L + RL["l"] + 4.0                          # pins
+TOP = Y_L + max(RL["l"], RSH["l"]) + 4.0           # pins
 for c in range(2):
     for net0, s in PSLOT.items():
         net = net0 if c == 0 else swap(net0)
@@ -351,8 +344,41 @@ for side, x in ((-1, LX[0]), (1, LX[-1])):
                                                     (top_s, top_s + 0.8)])
     label(net, 3, ex + RAIL / 2, TOP - 0.5)
 
+# Cf1, Cx and Cf2 in a row above Cs: the drains on bottom plates (Metal5), the outputs
+# and Cx's dp on top plates (TopMetal1). dp's strap ends in a stack onto Cf1's plate;
+# dn's runs on under Cf1 and Cx to a stack on the Metal5 bridge of Cx and Cf2
+CF_X, CF_Y = CS_X + 3.0, CS_Y + CS["l"] + 3.2
+CX_X, CX2_X = CF_X + CF["w"] + 5.0, CF_X + CF["w"] + 5.0 + CX["w"] + 3.0
+DP_Y, DN_Y = (Y_L - 3.6, Y_L - 2.6), (Y_L - 2.0, Y_L - 1.0)
+CX_Y = DN_Y[0] - 4.5
+assert CF_Y - 0.6 < DP_Y[0] and CX_Y < DN_Y[0] and CX_Y + CX["l"] > DN_Y[1] + 3.0
+place("cf", CF_X, CF_Y)
+place("cx", CX_X, CX_Y)
+place("cf", CX2_X, CF_Y)
+box(METAL[2], LX[-1] + 2.0, DP_Y[0], CF_X - 0.3, DP_Y[1])
+via(2, 5, CF_X - 3.5, DP_Y[0], CF_X - 0.3, DP_Y[1])
+box(METAL[2], LX[-1] + 2.0, DN_Y[0], CX2_X - 0.3, DN_Y[1])
+via(2, 5, CX_X + CX["w"] + 0.3, DN_Y[0], CX2_X - 0.3, DN_Y[1])
+box(METAL[5], CX_X + CX["w"] - 0.5, DN_Y[0] - 1.0, CX2_X + 0.5, DN_Y[1] + 1.0)      # dn bridge
+# Cx's top plate onto dp: Cf1's bottom plate widened into the gap, TopVia1 there
+XY = (DN_Y[1] + 1.0, DN_Y[1] + 3.0)
+box(METAL[5], CF_X + CF["w"], XY[0], CF_X + CF["w"] + 3.6, XY[1])
+box(METAL[6], CF_X + CF["w"] + 1.4, XY[0], CX_X + 3.0, XY[1])
+cuts(VIA[5], CF_X + CF["w"] + 1.4, XY[0], CF_X + CF["w"] + 3.6, XY[1], 0.42, 0.42, 0.45)
+# outp: a stack from its rail onto Cf1's top plate
+OP_Y = (DP_Y[1] + 8.0, DP_Y[1] + 11.0)
+outp_x = 2 * XS - OUT_X - RAIL
+via(3, 6, outp_x, OP_Y[0], outp_x + 2.5, OP_Y[1])
+box(METAL[6], outp_x, OP_Y[0], CF_X + 2.0, OP_Y[1])
+# outn: its rail up past the loads, then TopMetal1 over the row onto Cf2's top plate
+ON_Y = (CF_Y + CF["l"] - 0.5 + 2.2, CF_Y + CF["l"] - 0.5 + 4.7)
+rail(OUT_X, TOP, ON_Y[1], RAIL)
+via(3, 6, OUT_X, ON_Y[0], OUT_X + 2.5, ON_Y[1])
+box(METAL[6], OUT_X, ON_Y[0], CX2_X + CF["w"] - 2.0, ON_Y[1])
+box(METAL[6], CX2_X + CF["w"] - 5.0, CF_Y + CF["l"] - 2.0, CX2_X + CF["w"] - 2.0, ON_Y[1])
+
 # substrate guard ring, vss
-RX1, RY1 = max(CS_X + CS["w"] + 2.6, WT - RING[0]), max(TOP, CS_Y + CS["l"] + 0.6) + 2.0
+RX1, RY1 = max(CX2_X + CF["w"] + 2.6, WT - RING[0]), max(TOP, ON_Y[1]) + 2.0
 ring(RING[0], RING[1], RX1, RY1)
 label("vss", 1, RING[0] + 0.5, RING[1] + 0.5)
 label("ibias", 4, RING[0] + 3.0, (BUS["ibias"][0] + BUS["ibias"][1]) / 2)
