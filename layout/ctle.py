@@ -12,9 +12,9 @@ DIODE = dict(w=10, l=1.0, ng=2)                # XMd
 SINK = dict(w=30, l=1.0, ng=6)                 # XMl1, XMl2
 DUMMY = dict(w=10, l=0.13, ng=2)               # pair row ends, not in the schematic
 RS = dict(w=2, l=15.9, m=6)                    # XRs
-CS = dict(w=33, l=33)                          # XCs
-CX = dict(w=10, l=10)                          # XCx
-CF = dict(w=26, l=26)                          # XCf1, XCf2
+CS = dict(w=32, l=32)                          # XCs
+CX = dict(w=7.5, l=7.5)                        # XCx
+CF = dict(w=28, l=28)                          # XCf1, XCf2
 RL = dict(w=2, l=5.08, m=6)                    # XR1, XR2
 RSH = dict(w=2, l=8.8)                         # XRl1, XRl2
 
@@ -350,8 +350,9 @@ for side, x in ((-1, LX[0]), (1, LX[-1])):
 CF_X, CF_Y = CS_X + 3.0, CS_Y + CS["l"] + 3.2
 CX_X, CX2_X = CF_X + CF["w"] + 5.0, CF_X + CF["w"] + 5.0 + CX["w"] + 3.0
 DP_Y, DN_Y = (Y_L - 3.6, Y_L - 2.6), (Y_L - 2.0, Y_L - 1.0)
-CX_Y = DN_Y[0] - 4.5
-assert CF_Y - 0.6 < DP_Y[0] and CX_Y < DN_Y[0] and CX_Y + CX["l"] > DN_Y[1] + 3.0
+CX_Y = DN_Y[0] - 3.0
+XY = (DN_Y[1] + 0.8, DN_Y[1] + 2.8)                # Cx's top plate to dp
+assert CF_Y - 0.6 < DP_Y[0] and CX_Y < DN_Y[0] - 1.0 and CX_Y + CX["l"] - 0.5 >= XY[1]
 place("cf", CF_X, CF_Y)
 place("cx", CX_X, CX_Y)
 place("cf", CX2_X, CF_Y)
@@ -361,10 +362,10 @@ box(METAL[2], LX[-1] + 2.0, DN_Y[0], CX2_X - 0.3, DN_Y[1])
 via(2, 5, CX_X + CX["w"] + 0.3, DN_Y[0], CX2_X - 0.3, DN_Y[1])
 box(METAL[5], CX_X + CX["w"] - 0.5, DN_Y[0] - 1.0, CX2_X + 0.5, DN_Y[1] + 1.0)      # dn bridge
 # Cx's top plate onto dp: Cf1's bottom plate widened into the gap, TopVia1 there
-XY = (DN_Y[1] + 1.0, DN_Y[1] + 3.0)
+# (the PCell's TopMetal1 stops only 0.14 um inside the MIM at 28 um)
 box(METAL[5], CF_X + CF["w"], XY[0], CF_X + CF["w"] + 3.6, XY[1])
-box(METAL[6], CF_X + CF["w"] + 1.4, XY[0], CX_X + 3.0, XY[1])
-cuts(VIA[5], CF_X + CF["w"] + 1.4, XY[0], CF_X + CF["w"] + 3.6, XY[1], 0.42, 0.42, 0.45)
+box(METAL[6], CF_X + CF["w"] + 2.0, XY[0], CX_X + 3.0, XY[1])
+cuts(VIA[5], CF_X + CF["w"] + 2.0, XY[0], CF_X + CF["w"] + 3.6, XY[1], 0.42, 0.42, 0.45)
 # outp: a stack from its rail onto Cf1's top plate
 OP_Y = (DP_Y[1] + 8.0, DP_Y[1] + 11.0)
 outp_x = 2 * XS - OUT_X - RAIL
