@@ -127,12 +127,18 @@ def parse_subckts(text):
     return subs
 
 
-def mos_devices(sub):
-    """(name, d, g, s, model) of every kit MOS (X or M instance) of a subcircuit."""
+def mos_devices(subs, name, path="", nets=None):
+    """(path, d, g, s, model) of every kit MOS (X or M instance) of a subcircuit and the
+    subcircuits under it, with nets named as in `name` (a child's inner nets as path.net)."""
+    nets = nets or {}
     out = []
-    for name, nodes, model, *_ in sub["elements"]:
+    for elem, nodes, model, *_ in subs[name]["elements"]:
+        here = [nets.get(n, f"{path}{n}") for n in nodes]
         if MOS.match(model) and len(nodes) >= 4:
-            out.append((name, nodes[0], nodes[1], nodes[2], model))
+            out.append((f"{path}{elem}", here[0], here[1], here[2], model))
+        elif elem.startswith("x") and model in subs:
+            inner = dict(zip(subs[model]["ports"], here))
+            out += mos_devices(subs, model, f"{path}{elem}.", inner)
     return out
 
 
@@ -173,14 +179,18 @@ class Design:
             raise BenchError(f"lane/lane.sp: DAC instances {sorted(self.dacs)}, expected {sorted(CODES)}")
         self.stages = []
         for name, nodes, model, *_ in self.subs["afe"]["elements"]:
-            if model in ("ctle", "gain"):
+            if model in ("ctle", "gain", "gain_core"):
                 p = dict(zip(self.subs[model]["ports"], nodes))
-                self.stages.append(dict(label=name[1:], cell=model, inst=name,
+                self.stages.append(dict(label=name[1:], cell=model, inst=name, ports=p,
                                         inp=p["inp"], inn=p["inn"], outp=p["outp"], outn=p["outn"]))
         if [s["cell"] for s in self.stages][:1] != ["ctle"] or len(self.stages) != 3:
             raise BenchError("lane/afe.sp: expected the ctle and two gain stages")
+        # the shelf: every kit capacitor of a gain stage's own level; the dc sweeps short it (in band)
+        self.shelves = [(f"{st['label']}_{name}", *(self.stage_net(st, n) for n in nodes[:2]))
+                        for st in self.stages[1:]
+                        for name, nodes, model, *_ in self.subs[st["cell"]]["elements"] if model.startswith("cap_")]
         for s in self.stages:
-            mos = mos_devices(self.subs[s["cell"]])
+            mos = mos_devices(self.subs, s["cell"])
             pair = [m for m in mos if m[2] in ("inp", "inn")]
             if len(pair) < 2:
                 raise BenchError(f"{s['cell']}: no input pair found (gates on inp and inn)")
@@ -221,7 +231,7 @@ class Design:
         nets = ["padp", "padn", *self.out]
         for st in self.stages:
             nets += [self.afe_net(st[k]) for k in ("inp", "inn", "outp", "outn")]
-            nets += [self.afe_net(f"{st['inst']}.{n}") for n in st["src"]]
+            nets += [self.stage_net(st, n) for n in st["src"]]
         if self.vcm:
             nets.append(self.afe_net(self.vcm))
         if "vcmo" in self.lane_nets:
@@ -233,6 +243,10 @@ class Design:
     def afe_net(self, net):
         """Top-level name of a net of the afe subcircuit."""
         return self.afe_map[net] if net in self.afe_map else f"{self.afe_inst}.{net}"
+
+    def stage_net(self, stage, net):
+        """Top-level name of a net of a stage's subcircuit (a port: the net it is wired to)."""
+        return self.afe_net(stage["ports"][net] if net in stage["ports"] else f"{stage['inst']}.{net}")
 
     def dev(self, stage, name, model):
         return f"@n.{self.afe_inst}.{stage['inst']}.{name}.n{model}"
@@ -276,6 +290,8 @@ def deck_text(design, header, netlist, vdd):
               "Cpp padp 0 200f",                  # pad and ESD (the channel model's)
               "Cpn padn 0 200f"]
     lines += [e[5] for e in design.elements] + design.load
+    # short each shelf capacitor for the dc sweeps; opened again for ac and noise
+    lines += [f"Rshort_{name} {a} {b} 1m" for name, a, b in design.shelves]
     o_p, o_n = design.out
     save = ["all"]
     for st in design.stages:
@@ -288,7 +304,7 @@ def deck_text(design, header, netlist, vdd):
         step = grp[1] - grp[0] if len(grp) > 1 else 1
         ctl += [f"dc vk 0 {len(POINTS) - 1} 1 temp {grp[0]} {grp[-1]} {step}",
                 f"wrdata dc{i}.txt " + " ".join(probes)]
-    ctl += ["alter vk dc = %d" % K_REST]
+    ctl += ["alter vk dc = %d" % K_REST] + [f"alter rshort_{name} = 1e12" for name, *_ in design.shelves]
     for t in list(TEMPS) + [T_TRAIN]:
         s = tname(t)
         ctl += [f"option temp={t}", f"ac lin 1 {F_MID:g} {F_MID:g}",
@@ -398,7 +414,7 @@ def figures_at(t, sw, f, design):
         r[f"compression_{lb}_pct"] = 100 * (1 - (yo[b] - yo[a]) / (yi[b] - yi[a]) / s0)
         r[f"peak_in_{lb}_mv"] = 1e3 * (yi[b] - yi[a]) / 2
         r[f"cm_{lb}_out_v"] = (v(design.afe_net(st["outp"]))[K_REST] + v(design.afe_net(st["outn"]))[K_REST]) / 2
-        r[f"source_{lb}_v"] = min(v(design.afe_net(f"{st['inst']}.{n}"))[K_REST] for n in st["src"])
+        r[f"source_{lb}_v"] = min(v(design.stage_net(st, n))[K_REST] for n in st["src"])
         r[f"itail_{lb}_ma"] = 1e3 * sum(abs(vec(sw, f"{design.dev(st, d, m)}[ids]")[K_REST]) for d, m in st["tails"])
         ks = list(K_OP_PEAK)
         r[f"sat_margin_{lb}_v"] = min(
@@ -443,6 +459,9 @@ def main():
               f"{', '.join(s['label'] for s in design.stages)}; DAC codes "
               + ", ".join(f"{k} {c}" for k, c in CODES.items())
               + f"; slicer bank as {len(design.load)} capacitors on the AFE output", flush=True)
+        for name, a, b in design.shelves:
+            print(f"note: shelf capacitor {name} ({a}, {b}) shorted in the dc sweeps: static levels, compression "
+                  "and margins in band; open for the midband gain and the noise", flush=True)
         folder = work / "afe"
         f = run_deck(deck_text(design, header, netlist, vdd), folder, name="afe")
         sweeps = read_sweeps(folder, design)

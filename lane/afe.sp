@@ -2,10 +2,12 @@
 .subckt afe padp padn outp outn iref vcmo en vdd vss
 Xterm padp padn vcm vss term
 Xctle padp padn c1p c1n ictle vdd vss ctle
-* gain1: drop 0.28 V (tt) over its 0.90 V input CM, the step the pair's margin allows after the CTLE's shift
-Xg1 c1p c1n g1p g1n ig1 vdd vss gain itail=2.0m rl=8.9u rs=3.9u rh=0.62u wp=48u
-* gain2: a narrower pair, so that gain1 keeps 1.5 GHz on gain2's gates; tbias's vcmo replicates this stage
-Xg2 g1p g1n outp outn ig2 vdd vss gain itail=2.5m rl=8.6u rs=3.65u rh=0.62u wp=32u
+* gain1: drop 0.28 V (tt) over its 0.90 V input CM, the step the pair's margin allows after the CTLE's shift;
+* the low-frequency shelf in its degeneration
+Xg1 c1p c1n g1p g1n ig1 vdd vss gain itail=2.0m rl=8.9u rs=4.9u rh=0.62u wp=48u rz=7.0u cz=72.6u
+* gain2: a narrower pair, so that gain1 keeps 1.5 GHz on gain2's gates; tbias's vcmo replicates this stage;
+* no shelf (its sources g2sp, g2sn go nowhere else)
+Xg2 g1p g1n outp outn ig2 g2sp g2sn vdd vss gain_core itail=2.5m rl=8.6u rs=2.6u rh=0.62u wp=32u
 Xbias en vdd vss ictle ig1 ig2 iref vcm vcmo tbias
 * wire: pad to the termination legs and on to the CTLE gates, 70 um of Metal3/Metal5 at
 * ~0.2 fF/um a side (its ~4 ohm in series is left out)

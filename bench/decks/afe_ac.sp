@@ -37,6 +37,7 @@ let f = real(frequency)
 meas ac afe_g312_db find g at=312.5e6
 meas ac afe_g625_db find g at=625e6
 let afe_gdc_db = g[0]
+let afe_boost625_db = afe_g625_db - afe_gdc_db
 let gmax = vecmax(real(g))
 let afe_peak_db = gmax - real(g[0])
 let ispk = real(g) ge (gmax - 1e-9)
@@ -50,6 +51,7 @@ let g2_gdc_db = db(h3[0])
 print afe_gdc_db
 print afe_g312_db
 print afe_g625_db
+print afe_boost625_db
 print afe_peak_db
 print afe_fpk_mhz
 print afe_bw_ghz

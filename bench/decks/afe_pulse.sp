@@ -1,4 +1,4 @@
-afe_pulse -- AFE single-UI pulse response through the channel: main cursor
+afe_pulse -- AFE single-UI pulse response through the channel: main cursor and 80 UI of tail
 * 1 UI pulse of 100 mV on a matched load through channel/channel.sp into the AFE (248 fF a
 * side); a second chain with a constant 100 mV gives the sum of the cursors.  L3 at the
 * slicer is the source's 400 mV L3 times the main cursor: l3_est_mv = 4 x pulse_peak_mv.
@@ -33,7 +33,7 @@ Csn2 outn2 0 248f
 
 .control
 set noaskquit
-tran 2p 20n 0 2p
+tran 2p 70n 0 2p
 linearize v(outp) v(outn) v(outp2) v(outn2)
 let vdc = v(outp2) - v(outn2)
 let v0 = v(outp) - v(outn)
@@ -54,10 +54,11 @@ let pulse_pre1 = y[ipre]/(pulse_sum_mv/1000)
 let pulse_post1 = y[ip1]/(pulse_sum_mv/1000)
 let pulse_post2 = y[ip2]/(pulse_sum_mv/1000)
 let pulse_post3 = y[ip3]/(pulse_sum_mv/1000)
-* peak distortion: sum of |cursor| over -2..+20 UI around the peak, main excluded
+* peak distortion: sum of |cursor| over -2..+80 UI around the peak, main excluded (the
+* channel's skin tail and the shelf reach past 30 UI)
 let pulse_isi = 0
 let k = -2
-while k le 20
+while k le 80
   if k ne 0
     let ik = ipk + 400*k
     let pulse_isi = pulse_isi + abs(y[ik])/(pulse_sum_mv/1000)

@@ -3,6 +3,8 @@ afe_static -- AFE static transfer, level ratio, compression, saturation margins,
 * CTLE compression at its real input peak, 0.40 V at the pads (the source's L3 on a matched
 * load); the gain stages' real peaks are in gain_comp.sp, since at DC the CTLE does not
 * pass them.  Margins at the outer peak as afe_temp takes them.
+* The static sweep shorts gain1's shelf capacitor (Rshort): levels, compression and margins
+* are judged with gain1's in-band degeneration, as the equalised link sees it.
 .include cells/term.sp
 .include cells/ctle.sp
 .include cells/gain.sp
@@ -26,6 +28,7 @@ Cpn padn 0 200f
 Xafe padp padn outp outn iref vcmo en vdd 0 afe
 Csp outp 0 248f
 Csn outn 0 248f
+Rshort xafe.xg1.za xafe.xg1.zb 1e12
 
 .control
 set noaskquit
@@ -40,7 +43,7 @@ let vcmo_err_mv = 1000*(vcmo_v - cm_out)
 let idd_ma = -1000*i(vdd)
 let ictle_ua = 1e6*@n.xafe.xctle.xmd.nsg13_lv_nmos[ids]
 let ctle_itail_ma = 1e3*(@n.xafe.xctle.xmt1.nsg13_lv_nmos[ids] + @n.xafe.xctle.xmt2.nsg13_lv_nmos[ids])
-let g1_itail_ma = 1e3*(@n.xafe.xg1.xmt1.nsg13_lv_nmos[ids] + @n.xafe.xg1.xmt2.nsg13_lv_nmos[ids])
+let g1_itail_ma = 1e3*(@n.xafe.xg1.xcore.xmt1.nsg13_lv_nmos[ids] + @n.xafe.xg1.xcore.xmt2.nsg13_lv_nmos[ids])
 let g2_itail_ma = 1e3*(@n.xafe.xg2.xmt1.nsg13_lv_nmos[ids] + @n.xafe.xg2.xmt2.nsg13_lv_nmos[ids])
 print cm_pad cm_ctle_out cm_g1_out cm_out vcmo_v vcmo_err_mv idd_ma ictle_ua ctle_itail_ma g1_itail_ma g2_itail_ma
 * midband and DC gain, pad to output; each gain stage's bandwidth
@@ -58,23 +61,26 @@ let ctle_peak_db = vecmax(real(c0)) - ctle_gdc_db
 let ispk = real(c0) ge (vecmax(real(c0)) - 1e-9)
 let ctle_fpk_mhz = vecmax(ispk*real(frequency))/1e6
 meas ac ctle_g625_db find c0 at=625e6
+meas ac g625_db find g at=625e6
+let boost625_db = g625_db - gdc_db
 let ctle_boost625_db = ctle_g625_db - ctle_gdc_db
-let l1 = g1_gdc_db - 3
+let l1 = vecmax(real(a1)) - 3
 let l2 = g2_gdc_db - 3
-meas ac f1 when a1=l1 fall=1
+meas ac f1 when a1=l1 fall=last
 meas ac f2 when a2=l2 fall=1
 let g1_bw_ghz = f1/1e9
 let g2_bw_ghz = f2/1e9
-print gdc_db g312_db ctle_gdc_db ctle_peak_db ctle_fpk_mhz ctle_boost625_db g1_gdc_db g2_gdc_db g1_bw_ghz g2_bw_ghz
-* static transfer
+print gdc_db g312_db boost625_db ctle_gdc_db ctle_peak_db ctle_fpk_mhz ctle_boost625_db g1_gdc_db g2_gdc_db g1_bw_ghz g2_bw_ghz
+* static transfer, in band
+alter rshort = 1m
 save v(padp) v(padn) v(xafe.c1p) v(xafe.c1n) v(xafe.g1p) v(xafe.g1n) v(outp) v(outn)
 + @n.xafe.xctle.xm1.nsg13_lv_nmos[vds] @n.xafe.xctle.xm1.nsg13_lv_nmos[vdss]
 + @n.xafe.xctle.xm2.nsg13_lv_nmos[vds] @n.xafe.xctle.xm2.nsg13_lv_nmos[vdss]
-+ @n.xafe.xg1.xm1.nsg13_lv_nmos[vds] @n.xafe.xg1.xm1.nsg13_lv_nmos[vdss]
-+ @n.xafe.xg1.xm2.nsg13_lv_nmos[vds] @n.xafe.xg1.xm2.nsg13_lv_nmos[vdss]
++ @n.xafe.xg1.xcore.xm1.nsg13_lv_nmos[vds] @n.xafe.xg1.xcore.xm1.nsg13_lv_nmos[vdss]
++ @n.xafe.xg1.xcore.xm2.nsg13_lv_nmos[vds] @n.xafe.xg1.xcore.xm2.nsg13_lv_nmos[vdss]
 + @n.xafe.xg2.xm1.nsg13_lv_nmos[vds] @n.xafe.xg2.xm1.nsg13_lv_nmos[vdss]
 + @n.xafe.xg2.xm2.nsg13_lv_nmos[vds] @n.xafe.xg2.xm2.nsg13_lv_nmos[vdss]
-+ v(xafe.xctle.sp) v(xafe.xctle.sn) v(xafe.xg1.sp) v(xafe.xg1.sn) v(xafe.xg2.sp) v(xafe.xg2.sn)
++ v(xafe.xctle.sp) v(xafe.xctle.sn) v(xafe.xg1.sp) v(xafe.xg1.sn) v(xafe.g2sp) v(xafe.g2sn)
 dc Vd 0 1.0 0.005
 let x0 = v(padp) - v(padn)
 let x1 = v(xafe.c1p) - v(xafe.c1n)
@@ -104,15 +110,15 @@ let ctle_msat2_92p = @n.xafe.xctle.xm2.nsg13_lv_nmos[vds] - @n.xafe.xctle.xm2.ns
 let ctle_tail_92p = v(xafe.xctle.sp)
 let ctle_tail2_92p = v(xafe.xctle.sn)
 print ctle_msat_92p ctle_msat2_92p ctle_tail_92p ctle_tail2_92p
-let g1_msat_92p = @n.xafe.xg1.xm1.nsg13_lv_nmos[vds] - @n.xafe.xg1.xm1.nsg13_lv_nmos[vdss]
-let g1_msat2_92p = @n.xafe.xg1.xm2.nsg13_lv_nmos[vds] - @n.xafe.xg1.xm2.nsg13_lv_nmos[vdss]
+let g1_msat_92p = @n.xafe.xg1.xcore.xm1.nsg13_lv_nmos[vds] - @n.xafe.xg1.xcore.xm1.nsg13_lv_nmos[vdss]
+let g1_msat2_92p = @n.xafe.xg1.xcore.xm2.nsg13_lv_nmos[vds] - @n.xafe.xg1.xcore.xm2.nsg13_lv_nmos[vdss]
 let g1_tail_92p = v(xafe.xg1.sp)
 let g1_tail2_92p = v(xafe.xg1.sn)
 print g1_msat_92p g1_msat2_92p g1_tail_92p g1_tail2_92p
 let g2_msat_92p = @n.xafe.xg2.xm1.nsg13_lv_nmos[vds] - @n.xafe.xg2.xm1.nsg13_lv_nmos[vdss]
 let g2_msat2_92p = @n.xafe.xg2.xm2.nsg13_lv_nmos[vds] - @n.xafe.xg2.xm2.nsg13_lv_nmos[vdss]
-let g2_tail_92p = v(xafe.xg2.sp)
-let g2_tail2_92p = v(xafe.xg2.sn)
+let g2_tail_92p = v(xafe.g2sp)
+let g2_tail2_92p = v(xafe.g2sn)
 print g2_msat_92p g2_msat2_92p g2_tail_92p g2_tail2_92p
 alter Vd dc = -0.45
 alter Vcmx dc = 0.92
@@ -122,15 +128,15 @@ let ctle_msat2_92n = @n.xafe.xctle.xm2.nsg13_lv_nmos[vds] - @n.xafe.xctle.xm2.ns
 let ctle_tail_92n = v(xafe.xctle.sp)
 let ctle_tail2_92n = v(xafe.xctle.sn)
 print ctle_msat_92n ctle_msat2_92n ctle_tail_92n ctle_tail2_92n
-let g1_msat_92n = @n.xafe.xg1.xm1.nsg13_lv_nmos[vds] - @n.xafe.xg1.xm1.nsg13_lv_nmos[vdss]
-let g1_msat2_92n = @n.xafe.xg1.xm2.nsg13_lv_nmos[vds] - @n.xafe.xg1.xm2.nsg13_lv_nmos[vdss]
+let g1_msat_92n = @n.xafe.xg1.xcore.xm1.nsg13_lv_nmos[vds] - @n.xafe.xg1.xcore.xm1.nsg13_lv_nmos[vdss]
+let g1_msat2_92n = @n.xafe.xg1.xcore.xm2.nsg13_lv_nmos[vds] - @n.xafe.xg1.xcore.xm2.nsg13_lv_nmos[vdss]
 let g1_tail_92n = v(xafe.xg1.sp)
 let g1_tail2_92n = v(xafe.xg1.sn)
 print g1_msat_92n g1_msat2_92n g1_tail_92n g1_tail2_92n
 let g2_msat_92n = @n.xafe.xg2.xm1.nsg13_lv_nmos[vds] - @n.xafe.xg2.xm1.nsg13_lv_nmos[vdss]
 let g2_msat2_92n = @n.xafe.xg2.xm2.nsg13_lv_nmos[vds] - @n.xafe.xg2.xm2.nsg13_lv_nmos[vdss]
-let g2_tail_92n = v(xafe.xg2.sp)
-let g2_tail2_92n = v(xafe.xg2.sn)
+let g2_tail_92n = v(xafe.g2sp)
+let g2_tail2_92n = v(xafe.g2sn)
 print g2_msat_92n g2_msat2_92n g2_tail_92n g2_tail2_92n
 alter Vd dc = 0.45
 alter Vcmx dc = 0.98
@@ -140,15 +146,15 @@ let ctle_msat2_98p = @n.xafe.xctle.xm2.nsg13_lv_nmos[vds] - @n.xafe.xctle.xm2.ns
 let ctle_tail_98p = v(xafe.xctle.sp)
 let ctle_tail2_98p = v(xafe.xctle.sn)
 print ctle_msat_98p ctle_msat2_98p ctle_tail_98p ctle_tail2_98p
-let g1_msat_98p = @n.xafe.xg1.xm1.nsg13_lv_nmos[vds] - @n.xafe.xg1.xm1.nsg13_lv_nmos[vdss]
-let g1_msat2_98p = @n.xafe.xg1.xm2.nsg13_lv_nmos[vds] - @n.xafe.xg1.xm2.nsg13_lv_nmos[vdss]
+let g1_msat_98p = @n.xafe.xg1.xcore.xm1.nsg13_lv_nmos[vds] - @n.xafe.xg1.xcore.xm1.nsg13_lv_nmos[vdss]
+let g1_msat2_98p = @n.xafe.xg1.xcore.xm2.nsg13_lv_nmos[vds] - @n.xafe.xg1.xcore.xm2.nsg13_lv_nmos[vdss]
 let g1_tail_98p = v(xafe.xg1.sp)
 let g1_tail2_98p = v(xafe.xg1.sn)
 print g1_msat_98p g1_msat2_98p g1_tail_98p g1_tail2_98p
 let g2_msat_98p = @n.xafe.xg2.xm1.nsg13_lv_nmos[vds] - @n.xafe.xg2.xm1.nsg13_lv_nmos[vdss]
 let g2_msat2_98p = @n.xafe.xg2.xm2.nsg13_lv_nmos[vds] - @n.xafe.xg2.xm2.nsg13_lv_nmos[vdss]
-let g2_tail_98p = v(xafe.xg2.sp)
-let g2_tail2_98p = v(xafe.xg2.sn)
+let g2_tail_98p = v(xafe.g2sp)
+let g2_tail2_98p = v(xafe.g2sn)
 print g2_msat_98p g2_msat2_98p g2_tail_98p g2_tail2_98p
 alter Vd dc = -0.45
 alter Vcmx dc = 0.98
@@ -158,15 +164,15 @@ let ctle_msat2_98n = @n.xafe.xctle.xm2.nsg13_lv_nmos[vds] - @n.xafe.xctle.xm2.ns
 let ctle_tail_98n = v(xafe.xctle.sp)
 let ctle_tail2_98n = v(xafe.xctle.sn)
 print ctle_msat_98n ctle_msat2_98n ctle_tail_98n ctle_tail2_98n
-let g1_msat_98n = @n.xafe.xg1.xm1.nsg13_lv_nmos[vds] - @n.xafe.xg1.xm1.nsg13_lv_nmos[vdss]
-let g1_msat2_98n = @n.xafe.xg1.xm2.nsg13_lv_nmos[vds] - @n.xafe.xg1.xm2.nsg13_lv_nmos[vdss]
+let g1_msat_98n = @n.xafe.xg1.xcore.xm1.nsg13_lv_nmos[vds] - @n.xafe.xg1.xcore.xm1.nsg13_lv_nmos[vdss]
+let g1_msat2_98n = @n.xafe.xg1.xcore.xm2.nsg13_lv_nmos[vds] - @n.xafe.xg1.xcore.xm2.nsg13_lv_nmos[vdss]
 let g1_tail_98n = v(xafe.xg1.sp)
 let g1_tail2_98n = v(xafe.xg1.sn)
 print g1_msat_98n g1_msat2_98n g1_tail_98n g1_tail2_98n
 let g2_msat_98n = @n.xafe.xg2.xm1.nsg13_lv_nmos[vds] - @n.xafe.xg2.xm1.nsg13_lv_nmos[vdss]
 let g2_msat2_98n = @n.xafe.xg2.xm2.nsg13_lv_nmos[vds] - @n.xafe.xg2.xm2.nsg13_lv_nmos[vdss]
-let g2_tail_98n = v(xafe.xg2.sp)
-let g2_tail2_98n = v(xafe.xg2.sn)
+let g2_tail_98n = v(xafe.g2sp)
+let g2_tail2_98n = v(xafe.g2sn)
 print g2_msat_98n g2_msat2_98n g2_tail_98n g2_tail2_98n
 .endc
 .end
