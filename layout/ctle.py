@@ -13,8 +13,8 @@ SINK = dict(w=30, l=1.0, ng=6)                 # XMl1, XMl2
 DUMMY = dict(w=10, l=0.13, ng=2)               # pair row ends, not in the schematic
 RS = dict(w=2, l=15.9, m=6)                    # XRs
 CS = dict(w=32, l=32)                          # XCs
-CX = dict(w=8.25, l=8.25)                      # XCx
-CF = dict(w=28, l=28)                          # XCf1, XCf2
+CX = dict(w=8, l=8)                            # XCx
+CF = dict(w=31, l=31)                          # XCf1, XCf2
 RL = dict(w=2, l=5.08, m=6)                    # XR1, XR2
 RSH = dict(w=2, l=8.8)                         # XRl1, XRl2
 
