@@ -185,10 +185,6 @@ class Design:
                                         inp=p["inp"], inn=p["inn"], outp=p["outp"], outn=p["outn"]))
         if [s["cell"] for s in self.stages][:1] != ["ctle"] or len(self.stages) != 3:
             raise BenchError("lane/afe.sp: expected the ctle and two gain stages")
-        # the shelf: every kit capacitor of a gain stage's own level; the dc sweeps short it (in band)
-        self.shelves = [(f"{st['label']}_{name}", *(self.stage_net(st, n) for n in nodes[:2]))
-                        for st in self.stages[1:]
-                        for name, nodes, model, *_ in self.subs[st["cell"]]["elements"] if model.startswith("cap_")]
         for s in self.stages:
             mos = mos_devices(self.subs, s["cell"])
             pair = [m for m in mos if m[2] in ("inp", "inn")]
@@ -202,6 +198,13 @@ class Design:
             s["pair"] = [(m[0], m[4]) for m in pair]
             s["tails"] = [(m[0], m[4]) for m in tails]
             s["src"] = sorted(srcs)
+        # the shelf: a kit capacitor of a gain stage's own level, not straight across the pair's
+        # sources (a source capacitor, whose short would take the degeneration away); the dc
+        # sweeps short it, so that they see the in-band degeneration
+        self.shelves = [(f"{st['label']}_{name}", *(self.stage_net(st, n) for n in nodes[:2]))
+                        for st in self.stages[1:]
+                        for name, nodes, model, *_ in self.subs[st["cell"]]["elements"]
+                        if model.startswith("cap_") and not set(nodes[:2]) <= set(st["src"])]
         term = [e for e in self.subs["afe"]["elements"] if e[2] == "term"]
         self.vcm = dict(zip(self.subs["term"]["ports"], term[0][1]))["vcm"] if term and "term" in self.subs else None
         self.lane_nets = {n for e in self.elements for n in e[1]}
