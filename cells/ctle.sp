@@ -10,14 +10,14 @@ XM1 dn inp sp vss sg13_lv_nmos w=200u l=0.13u ng=40               ; 7.5 uA/um: g
 XM2 dp inn sn vss sg13_lv_nmos w=200u l=0.13u ng=40               ; narrower than gm asks: VGS up for the margin at ff hot
 * degeneration and zero
 XRs sp sn vss rppd w=2u l=15.9u b=0 m=6                           ; 348 ohm: 1 + gm Rs / 2 = 4.5, DC gain -6.5 dB with the loads
-XCs sp sn cap_cmim w=32u l=32u                                    ; 1.54 pF: zero 360 MHz, poles 1.1 and 3.0 GHz (fit, drawn, tt)
+XCs sp sn cap_cmim w=32u l=32u                                    ; 1.54 pF: zero 360 MHz, poles 1.2 and 2.7 GHz (fit, drawn, tt)
 * loads
 XR1 vdd dn vss rppd w=2u l=5.08u b=0 m=6                          ; 115 ohm: (1.5 + 0.09) mA, 0.18 V drop (tt)
 XR2 vdd dp vss rppd w=2u l=5.08u b=0 m=6
 XCx dp dn cap_cmim w=8u l=8u                                      ; 0.10 pF across the drains, with their wiring's 75 fF a side
-*                                                                   (drawn): the pole that ends the boost, peak 7.0..7.3 dB at
-*                                                                   1.66..1.74 GHz, 4.6 dB at 625 MHz (drawn, tt); sized on the
-*                                                                   extraction, so the schematic alone peaks at 1.95 GHz
+*                                                                   (drawn): the pole that ends the boost, peak 7.0..7.2 dB at
+*                                                                   1.59..1.66 GHz, 4.6 dB at 625 MHz (drawn, tt); sized on the
+*                                                                   extraction, so the schematic alone peaks at 1.87 GHz
 * level shift to gain1: 0.11 V, DC only
 XRl1 dp outp vss rppd w=2u l=8.8u b=0                             ; 1.17 kohm at 93 uA
 XRl2 dn outn vss rppd w=2u l=8.8u b=0
