@@ -264,6 +264,7 @@ place("cs", CS_X, CS_Y)
 box(METAL[6], PAD_X, Y_RS + 0.2, CS_X + 6.0, Y_RS + 2.5)
 cuts(VIA[5], PAD_X, Y_RS + PAD[0], PAD_X + 6.3, Y_RS + PAD[1], 0.42, 0.42, 0.45)
 box(METAL[5], 2 * XS - PAD_X - 6.3, Y_RS + RS["l"] - PAD[1], CS_X, Y_RS + RS["l"] - PAD[0])
+box(METAL[5], CS_X - 1.6, CS_Y, CS_X, Y_RS + RS["l"] - PAD[0])                 # down the plate's edge, any size
 
 # the pair: 2 x 2 units of 20 fingers (A B / B A) with dummies at the row ends;
 # six rails a column
@@ -347,12 +348,12 @@ for side, x in ((-1, LX[0]), (1, LX[-1])):
 # Cf1, Cx and Cf2 in a row above Cs: the drains on bottom plates (Metal5), the outputs
 # and Cx's dp on top plates (TopMetal1). dp's strap ends in a stack onto Cf1's plate;
 # dn's runs on under Cf1 and Cx to a stack on the Metal5 bridge of Cx and Cf2
-CF_X, CF_Y = CS_X + 3.0, CS_Y + CS["l"] + 3.2
-CX_X, CX2_X = CF_X + CF["w"] + 5.0, CF_X + CF["w"] + 5.0 + CX["w"] + 3.0
 DP_Y, DN_Y = (Y_L - 3.6, Y_L - 2.6), (Y_L - 2.0, Y_L - 1.0)
+CF_X, CF_Y = CS_X + 3.0, DP_Y[0] - 4.5                  # on the straps, whatever Cs's size
+CX_X, CX2_X = CF_X + CF["w"] + 5.0, CF_X + CF["w"] + 5.0 + CX["w"] + 3.0
 CX_Y = DN_Y[0] - 3.0
 XY = (DN_Y[1] + 0.8, DN_Y[1] + 2.8)                # Cx's top plate to dp
-assert CF_Y - 0.6 < DP_Y[0] and CX_Y < DN_Y[0] - 1.0 and CX_Y + CX["l"] - 0.5 >= XY[1]
+assert CS_Y + CS["l"] + 2.6 < CF_Y - 0.6 and CX_Y < DN_Y[0] - 1.0 and CX_Y + CX["l"] - 0.5 >= XY[1]
 place("cf", CF_X, CF_Y)
 place("cx", CX_X, CX_Y)
 place("cf", CX2_X, CF_Y)
