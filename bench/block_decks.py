@@ -4,6 +4,7 @@ dc_deck      DAC transfers (every code); without the DACs, the AFE's DC
              transfer, small-signal transfer (ac), output noise (.noise) and
              pad common mode
 pulse        clocked pulse response, kickback removed by a quiet period
+tail         unclocked pulse response of the lane without slicers and DACs
 pattern      full-swing PRBS7Q response of the lane without slicers and DACs
 slicer_deck  effective sampling instant and trim step of one slicer
 slicer_noise the slicer deck method of bench/decks/slicer_noise.sp
@@ -20,7 +21,10 @@ from model.link import LEVELS
 
 V_SWEEP = 1.2             # far-end DC sweep, +- V open-circuit differential (L3 + ISI at the slicer with margin)
 PULSE_A = 1.0 / 3.0       # pulse symbol: L2; the response is scaled by 3 (near-linear, DR-20)
-PULSE_LEN = 30e-9         # pulse axis kept (DR-20: at least 30 ns)
+PULSE_LEN = 80 * UI       # pulse axis kept (DR-34: at least 80 UI)
+PULSE_CLOCKED = 20 * UI   # of it clocked; the unclocked tail beyond (DR-45)
+SPLICE_FADE = 4 * UI      # the tail takes over across the clocked window's last 4 UI
+TAIL_BEYOND = 20 * UI     # the unclocked tail run past PULSE_LEN: what the pulse leaves out
 PATTERN_SYMBOLS = 160     # one PRBS7Q period after 24 cursors of history, and a margin
 PATTERN_SMALL = 0.1       # linear reference of the pattern response (the ac transfer differs from
                           # the transient by 3 % at the peak: same deck, same time steps instead)
@@ -120,16 +124,22 @@ def dc_deck(lane, temps):
     return out, far
 
 
-def pulse(lane, temp, name):
-    """Slicer-input response to one far-end symbol a = +1 launched at t = 0,
-    clocks running (PHASE 0), kickback removed by subtracting the quiet
-    period before the launch (decisions do not change: QUIET_CODES)."""
-    t_p = T_CLK0 + 2 * TQ                # one period to settle, one quiet period recorded
+def pulse_source(t_p):
+    """One far-end symbol PULSE_A from t_p, zero otherwise."""
     pwl = symbol_pwl([PULSE_A], t0=t_p)
     pwl.append((t_p + UI, PULSE_A * SRC_AMP))
     pwl.append((t_p + UI + SRC_EDGE, 0.0))
-    body = "\n".join([lane.lane_instance(QUIET_CODES), lane.source(pwl), lane.clocks(0)])
-    t_end = t_p + PULSE_LEN + 0.1e-9
+    return pwl
+
+
+def pulse(lane, temp, name, length=PULSE_CLOCKED):
+    """Slicer-input response to one far-end symbol a = +1 launched at t = 0,
+    clocks running (PHASE 0), kickback removed by subtracting the quiet
+    period before the launch (decisions do not change: QUIET_CODES); the
+    first `length` of it."""
+    t_p = T_CLK0 + 2 * TQ                # one period to settle, one quiet period recorded
+    body = "\n".join([lane.lane_instance(QUIET_CODES), lane.source(pulse_source(t_p)), lane.clocks(0)])
+    t_end = t_p + length + 0.1e-9
     ctl = f"""save v(xl.ainp) v(xl.ainn) v(padp) v(padn)
 tran {TSTEP:.3e} {t_end:.5e}
 let vs = v(xl.ainp) - v(xl.ainn)
@@ -145,11 +155,42 @@ print done"""
     q = np.arange(t_p - TQ, t_p, dt)
     quiet = np.interp(q, t, vs)
     quiet_pad = np.interp(q, t, vpad)
-    grid = np.arange(0, PULSE_LEN, dt)
+    grid = np.arange(0, length, dt)
     idx = (np.round(grid / dt).astype(int)) % len(q)   # the quiet period, repeated
     p = (np.interp(t_p + grid, t, vs) - quiet[idx]) / PULSE_A
     ppad = (np.interp(t_p + grid, t, vpad) - quiet_pad[idx]) / PULSE_A
     return dict(t=grid, p=p, ppad=ppad, kick_pp=float(quiet.max() - quiet.min()))
+
+
+def tail(lane, temp, name, length=PULSE_LEN + TAIL_BEYOND):
+    """The pulse of `pulse` on the lane without its slicer bank and DACs
+    (lane_afe), clocks held low: no kickback and about a tenth of the cost,
+    but early by the slicers' input capacitance (the bank's stand-in is 10 fF
+    an input, kit notes), so it serves only beyond the clocked window."""
+    t_p = T_SRC
+    body = "\n".join([lane.lane_instance(QUIET_CODES, subckt="lane_afe"), lane.source(pulse_source(t_p)),
+                      lane.clocks(0, run=False)])
+    t_end = t_p + length + 0.1e-9
+    ctl = f"""save v(xl.ainp) v(xl.ainn) v(padp) v(padn)
+tran {TSTEP:.3e} {t_end:.5e}
+let vs = v(xl.ainp) - v(xl.ainn)
+let vpad = v(padp) - v(padn)
+wrdata {name}.txt vs vpad
+let done = 1
+print done"""
+    figs = lane.run(name, f"unclocked pulse response at {temp} C, no slicers or DACs", body, ctl,
+                    temp=temp, lane="afe")
+    if figs.get("done") != 1:
+        raise BenchError(f"{name}: transient did not finish")
+    t, (vs, vpad) = read_wrdata(lane.work / name / f"{name}.txt")
+    if t[-1] < t_end * 0.999:
+        raise BenchError(f"{name}: time span short")
+    dt = 1e-12
+    rest = (t > t_p - 1e-9) & (t < t_p)  # the lane at rest before the launch
+    grid = np.arange(0, length, dt)
+    p = (np.interp(t_p + grid, t, vs) - vs[rest].mean()) / PULSE_A
+    ppad = (np.interp(t_p + grid, t, vpad) - vpad[rest].mean()) / PULSE_A
+    return dict(t=grid, p=p, ppad=ppad)
 
 
 def pattern(lane, temp, name, scale=1.0, n_sym=PATTERN_SYMBOLS):

@@ -1,6 +1,7 @@
 """`blocks`: the lane model from block simulations at the corner, PHASE, training, model eyes."""
 import json
 import math
+import os
 import shutil
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -9,7 +10,8 @@ import numpy as np
 
 from bench import block_decks as decks
 from bench import plots, prbs
-from bench.decks_lane import (DAC, N_SLICERS, PHASE_STEP, ROOT, T_CLK0, T_SRC, TQ, UI, BenchError)
+from bench.decks_lane import (DAC, FIRST_SAMPLED, N_PREAMBLE, N_CHECKED, N_SLICERS, N_TRAIL, PHASE_STEP, ROOT,
+                              T_CLK0, T_SRC, TQ, UI, BenchError)
 from model import afe_static, link, measure
 
 L3_ISI_MAX = 0.300         # DR-1 guard: L3 + ISI at the slicer
@@ -120,6 +122,71 @@ def large_signal(grid, full, small):
     return corr, (x_v, y_v), rms
 
 
+def spliced(head, tail):
+    """The clocked head and the unclocked tail as one pulse of PULSE_LEN
+    (DR-34), with the splice's figures: the largest gap between the two
+    across the fade, and how early the unclocked pulse arrives."""
+    t_a, t_b = decks.PULSE_CLOCKED - decks.SPLICE_FADE, decks.PULSE_CLOCKED
+    grid = tail["t"][tail["t"] < decks.PULSE_LEN]
+    out = dict(t=grid, kick_pp=head["kick_pp"])
+    for key in ("p", "ppad"):
+        head_p = np.interp(grid, head["t"], head[key])
+        out[key] = link.splice(grid, head_p, tail[key][:len(grid)], t_a, t_b)
+    fade = (grid >= t_a) & (grid <= t_b)
+    out["splice_step"] = float(np.max(np.abs(np.interp(grid[fade], head["t"], head["p"]) - tail["p"][:len(grid)][fade])))
+    out["early"] = measure.pulse_arrival(head["t"], head["p"]) - measure.pulse_arrival(tail["t"], tail["p"])
+    out["beyond"] = (tail["t"][len(grid):], tail["p"][len(grid):])
+    return out
+
+
+def tail_figures(m, phase, beyond, out):
+    """The pulse's length, and its cursors beyond the clocked window and beyond its end (DR-34)."""
+    t_main = m.instant(phase)
+    ks, c = link.cursors(m.t, m.p, UI, t_main)
+    out("pulse_len_ui", (m.t[-1] - m.t[0] + (m.t[1] - m.t[0])) / UI)
+    out("clocked_window_ui", decks.PULSE_CLOCKED / UI)
+    out("tail_beyond_clocked_mv", float(np.sum(np.abs(c[t_main + ks * UI >= decks.PULSE_CLOCKED]))) * 1e3)
+    tb, pb = beyond
+    kb = np.arange(int(np.ceil((tb[0] - t_main) / UI)), int(np.floor((tb[-1] - t_main) / UI)) + 1)
+    out("tail_beyond_pulse_mv", float(np.sum(np.abs(np.interp(t_main + kb * UI, tb, pb)))) * 1e3)
+
+
+def lane_stream():
+    """The symbols of the lane's transient (bench/lane.py)."""
+    return prbs.prbs7q_symbols(N_PREAMBLE + N_CHECKED + N_TRAIL)
+
+
+def preamble_figures(m, phase, th, out):
+    """The eye the lane's preamble loses against the whole history, on the
+    model at the lane's sampled symbols (DR-34)."""
+    ks, c = link.cursors(m.t, m.p, UI, m.instant(phase))
+    triples = [(th[p], th[4 + p], th[8 + p]) for p in range(4)]
+    loss, loss_th = link.preamble_loss(ks, c, lane_stream(), FIRST_SAMPLED, m.f, triples)
+    out("preamble_symbols", N_PREAMBLE)
+    out("preamble_eye_loss_mv", loss * 1e3)
+    out("preamble_threshold_eye_loss_mv", loss_th * 1e3)
+
+
+def splice_check(m, phase, pr, corr, out):
+    """The spliced pulse against 80 UI clocked at 25 C (BLOCKS_SPLICE_CHECK=1,
+    once): the largest difference from the fade on, the ISI sum of the
+    cursors' differences and the smallest pattern eye with each."""
+    long = pr["long"]
+    n = min(len(long["p"]), len(m.t))
+    from_fade = m.t[:n] >= decks.PULSE_CLOCKED - decks.SPLICE_FADE
+    out("splice_check_error_mv", float(np.max(np.abs(pr["p"][:n] - long["p"][:n])[from_fade])) * 1e3)
+    t_main = m.instant(phase)
+    _, c_s = link.cursors(m.t[:n], pr["p"][:n], UI, t_main)
+    _, c_l = link.cursors(long["t"][:n], long["p"][:n], UI, t_main)
+    out("splice_check_isi_mv", float(np.sum(np.abs(c_s - c_l))) * 1e3)
+    eye = {}
+    for name, p in (("spliced", pr["p"][:n]), ("clocked", long["p"][:n])):
+        ks, c = link.cursors(m.t[:n], p + corr[:n], UI, t_main)
+        eye[name] = min(link.eye_heights(link.pattern_levels(ks, c, PATTERN, m.f), PATTERN))
+    out("splice_check_eye_spliced_mv", eye["spliced"] * 1e3)
+    out("splice_check_eye_clocked_mv", eye["clocked"] * 1e3)
+
+
 def check_level_plan(l3, isi):
     """DR-1: L3 + ISI at the slicer must stay within the roaming DAC's reach."""
     if l3 + isi > L3_ISI_MAX:
@@ -197,8 +264,12 @@ def train_codes(params_path, phase, work, m25, out):
 def run_decks(pool, lane, temps, clocked):
     """The DC deck and the pulses first, then the slicer decks, which need
     the AFE's output common mode."""
-    f_dc = pool.submit(decks.dc_deck, lane, temps)
+    f_long = None
+    if os.environ.get("BLOCKS_SPLICE_CHECK") == "1":    # once, outside CI: 80 UI clocked at 25 C
+        f_long = pool.submit(decks.pulse, lane, 25.0, "pulse25_long", decks.PULSE_LEN)
     f_pulse = {T: pool.submit(decks.pulse, lane, T, f"pulse{tag(T)}") for T in clocked}
+    f_dc = pool.submit(decks.dc_deck, lane, temps)
+    f_tail = {T: pool.submit(decks.tail, lane, T, f"tail{tag(T)}") for T in clocked}
     dc, far = f_dc.result()
     f_timing = pool.submit(decks.slicer_deck, lane, clocked,
                            [(dc[T]["cm_afe"], dc[T]["cm_dac"]) for T in clocked])
@@ -206,8 +277,10 @@ def run_decks(pool, lane, temps, clocked):
                for T in clocked}
     f_pattern = {(T, s): pool.submit(decks.pattern, lane, T, f"pattern{tag(T)}_{k}", s)
                  for T in clocked for k, s in (("full", 1.0), ("small", decks.PATTERN_SMALL))}
-    pulses = {T: f.result() for T, f in f_pulse.items()}
+    pulses = {T: spliced(f_pulse[T].result(), f_tail[T].result()) for T in clocked}
     patterns = {T: (f_pattern[(T, 1.0)].result(), f_pattern[(T, decks.PATTERN_SMALL)].result()) for T in clocked}
+    if f_long is not None:
+        pulses[25.0]["long"] = f_long.result()
     return dc, far, pulses, patterns, f_timing.result(), {T: f.result() for T, f in f_noise.items()}
 
 
@@ -217,8 +290,8 @@ def blocks(lane, out, params_out=None, plots_to_doc=False):
     ends = other_ends(tc)
     temps = sorted({25.0, tc, *ends})
     clocked = sorted({25.0, tc})
-    # four ngspice runs at a time (one thread each): both clocked pulses and the short decks
-    with ThreadPoolExecutor(max_workers=4) as pool:
+    # four ngspice runs at a time (one thread each), or $BLOCKS_POOL
+    with ThreadPoolExecutor(max_workers=int(os.environ.get("BLOCKS_POOL", "4"))) as pool:
         try:
             dc, far, pulses, patterns, timing, snoise = run_decks(pool, lane, temps, clocked)
         except BaseException:
@@ -257,6 +330,8 @@ def blocks(lane, out, params_out=None, plots_to_doc=False):
                                   f"ratio {T:g}/{base:g} C", static=large[base][1])
     for T in clocked:
         out(f"kickback_pp_{tag(T)}_mv", pulses[T]["kick_pp"] * 1e3)
+        out(f"splice_step_{tag(T)}_mv", pulses[T]["splice_step"] * 1e3)
+        out(f"unclocked_early_{tag(T)}_ps", pulses[T]["early"] * 1e12)
     m25, mc = models[25.0], models[tc]
     for T in clocked:
         out(f"t_sample_{tag(T)}_ps", timing[T]["d_sample"] * 1e12)
@@ -295,6 +370,8 @@ def blocks(lane, out, params_out=None, plots_to_doc=False):
     for j, lv in enumerate(e25["levels"]):
         out(f"level25_{j}_mv", lv * 1e3)
     check_level_plan(l3, isi)
+    if "long" in pulses[25.0]:
+        splice_check(m25, phase, pulses[25.0], large[25.0][0], out)
     # the lane model's parameters at 25 C, then training
     params = lane.work / f"lane_model_{lane.corner}.json"
     write_params(params, m25, lane.corner, math.hypot(snoise[25.0], dc[25.0]["noise_afe"]))
@@ -327,11 +404,19 @@ def blocks(lane, out, params_out=None, plots_to_doc=False):
     t_s = mc.instant(phase)
     th_c = slicer_thresholds(mc.dac, codes, trims, mc.trim_step)
     th3 = (th_c[0], th_c[4], th_c[8])
+    tail_figures(mc, phase, pulses[min(clocked, key=lambda c: abs(c - tc))]["beyond"], out)
+    preamble_figures(mc, phase, th_c, out)
     s_spec = link.ser(mc.t, mc.p, UI, t_s, th3, NOISE_PAD * gain, RJ, mc.f)
     s_meas = link.ser(mc.t, mc.p, UI, t_s, th3, noise[tc], RJ, mc.f)
     out("noise_total_mv", noise[tc] * 1e3)
     out("ser_log10", math.log10(max(s_spec, 1e-300)))
     out("ser_measured_log10", math.log10(max(s_meas, 1e-300)))
+    # each phase at its own slicers' thresholds, measured noise (DR-36)
+    s_phase = [link.ser(mc.t, mc.p, UI, t_s, (th_c[p], th_c[4 + p], th_c[8 + p]), noise[tc], RJ, mc.f)
+               for p in range(4)]
+    for p, sp in enumerate(s_phase):
+        out(f"ser_thresholds_ph{p}_log10", math.log10(max(sp, 1e-300)))
+    out("ser_thresholds_log10", math.log10(max(max(s_phase), 1e-300)))
     d, s = link.bathtub(mc.t, mc.p, UI, t_s, th3, [NOISE_PAD * gain, noise[tc]], RJ, mc.f)
     curves = [("1 mV rms at the pad", d, s[0]), (f"measured noise, {noise[tc] * 1e3:.2f} mV rms", d, s[1])]
     paths = [lane.work / "bathtub.png"]

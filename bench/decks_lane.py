@@ -22,6 +22,15 @@ SRC_CM = 0.95              # far-end common mode, nominal
 FAR_CM_RANGE = (0.92, 0.98)  # far-end common mode: the interface limit (datasheet)
 SRC_EDGE = 80e-12          # source edges
 TSTEP = 20e-12             # transient print step and ngspice's largest time step
+# The lane's transient: the pattern from rest, its history first with the
+# clocks held (slicers in reset, no decisions), then the clocked symbols.
+N_UNCLOCKED = 64           # symbols with the clocks held; set by the model's preamble loss (DR-34)
+N_LEAD = 24                # clocked symbols before the checked ones: reset, retime pipeline, checker seeding
+N_PREAMBLE = N_UNCLOCKED + N_LEAD
+N_CHECKED = 140            # planned; the checker counts 136 of the clocked symbols (reset, seeding, pipeline)
+N_TRAIL = 8
+FIRST_SAMPLED = N_UNCLOCKED + N_LEAD // 2   # the first symbol of the transistor eye
+T_LANE_CLK0 = T_CLK0 + N_UNCLOCKED * UI    # one period before the first clocked symbol
 DAC = {                    # name: (bits, lsb V, offset in codes), threshold = (code - offset) * lsb
     "hi": (5, 8e-3, 0.0), "lo": (5, 8e-3, 0.0), "mid": (5, 4e-3, 15.5), "roam": (6, 10e-3, 31.5)}
 N_SLICERS = 13
@@ -35,9 +44,9 @@ class BenchError(RuntimeError):
     pass
 
 
-def clock_start(phase, p):
-    """Start of ph<p>'s first rising edge at PHASE `phase`."""
-    return T_CLK0 + phase * PHASE_STEP + p * UI
+def clock_start(phase, p, t0=T_CLK0):
+    """Start of ph<p>'s first rising edge at PHASE `phase`, clocks from t0."""
+    return t0 + phase * PHASE_STEP + p * UI
 
 
 class Lane:
@@ -166,13 +175,13 @@ class Lane:
                           "Esp sp scm sd 0 0.5", "Esn sn scm sd 0 -0.5",
                           "Rsp sp ap 50", "Rsn sn an 50", "Xch ap an padp padn channel"])
 
-    def clocks(self, phase, run=True, nodes=("ph0", "ph1", "ph2", "ph3")):
-        """Bench phases through CLK_R with CLK_EDGE edges (DR-21), or held low."""
+    def clocks(self, phase, run=True, nodes=("ph0", "ph1", "ph2", "ph3"), t0=T_CLK0):
+        """Bench phases through CLK_R with CLK_EDGE edges (DR-21) from t0, or held low."""
         v = self.vdd
         out = []
         for p, node in enumerate(nodes):
             if run:
-                td = clock_start(phase, p)
+                td = clock_start(phase, p, t0)
                 out.append(f"Vck{p} cks{p} 0 PULSE(0 {v} {td:.5e} {CLK_EDGE:.3e} {CLK_EDGE:.3e} "
                            f"{TQ / 2 - CLK_EDGE:.5e} {TQ:.5e})")
             else:

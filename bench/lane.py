@@ -23,15 +23,13 @@ import numpy as np  # noqa: E402
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from bench import plots, prbs, rtl_harness  # noqa: E402
-from bench.blocks import PATTERN, blocks  # noqa: E402
-from bench.decks_lane import (CLK_EDGE, PHASE_STEP, SRC_AMP, T_SRC, TQ, TSTEP, UI, BenchError, Lane,  # noqa: E402
-                              clock_start, symbol_pwl)
+from bench import plots, rtl_harness  # noqa: E402
+from bench.blocks import PATTERN, blocks, lane_stream  # noqa: E402
+from bench.decks_lane import (CLK_EDGE, FIRST_SAMPLED, N_CHECKED, N_PREAMBLE, PHASE_STEP, SRC_AMP,  # noqa: E402
+                              T_LANE_CLK0, T_SRC, TQ, TSTEP, UI, BenchError, Lane, clock_start, symbol_pwl)
 from bench.ngspice import SimError, read_wrdata  # noqa: E402
 from model import link, measure  # noqa: E402
 
-N_PREAMBLE = 24            # symbols before the checked ones: reset, retime pipeline, checker seeding
-N_CHECKED = 140            # planned; the checker counts 136 of the 172 symbols (reset, seeding, pipeline)
 BIT_RATE = 2.5e9
 
 
@@ -43,11 +41,11 @@ def die(msg, out=None):
 
 
 def lane_transient(lane, phase, codes, trims):
-    n_sym = N_PREAMBLE + N_CHECKED + 8
-    pattern = prbs.prbs7q_symbols(n_sym)
+    pattern = lane_stream()
+    n_sym = len(pattern)
     body = "\n".join([lane.lane_instance(codes, trims=trims),
                       lane.source(symbol_pwl(link.LEVELS[np.asarray(pattern)], amp=SRC_AMP)),
-                      lane.clocks(phase)])
+                      lane.clocks(phase, t0=T_LANE_CLK0)])
     t_end = T_SRC + n_sym * UI + 2e-9
     srs = " ".join(f"v(sr{i})" for i in range(13))
     ctl = f"""save v(xl.ainp) v(xl.ainn) {srs} i(vdd)
@@ -76,9 +74,9 @@ def sample_plan(blk, t_end, n_sym, offset=0):
     t_main = m.instant(blk["phase"]) + offset * PHASE_STEP
     rows = []
     k = 0
-    while clock_start(phase, 0) + k * TQ < t_end:
+    while clock_start(phase, 0, T_LANE_CLK0) + k * TQ < t_end:
         for p in range(4):
-            ts = clock_start(phase, p) + k * TQ + m.d_sample
+            ts = clock_start(phase, p, T_LANE_CLK0) + k * TQ + m.d_sample
             n = int(round((ts - T_SRC - t_main) / UI))
             if ts < t_end and (n_sym is None or 0 <= n < n_sym):
                 rows.append((ts, n, p))
@@ -88,7 +86,7 @@ def sample_plan(blk, t_end, n_sym, offset=0):
 
 def analyse(lane, blk, pattern, t, cols, out, offset=0):
     vs, idd, srs = cols[0], cols[1], cols[2:]
-    rows = [r for r in sample_plan(blk, t[-1], len(pattern), offset) if r[1] >= N_PREAMBLE // 2]
+    rows = [r for r in sample_plan(blk, t[-1], len(pattern), offset) if r[1] >= FIRST_SAMPLED]
     rows.sort(key=lambda r: r[1])
     ns = np.array([r[1] for r in rows])
     if len(ns) < 127 or np.any(np.diff(ns) != 1):
@@ -117,13 +115,27 @@ def analyse(lane, blk, pattern, t, cols, out, offset=0):
     p_avg = measure.average_power(t, idd, lane.vdd, T_SRC + N_PREAMBLE * UI, T_SRC + (N_PREAMBLE + N_CHECKED) * UI)
     out("power_mw", p_avg * 1e3)
     out("energy_pj_per_bit", measure.energy_per_bit(p_avg, BIT_RATE) * 1e12)
+    m = blk["model"]
+    ks, c = link.cursors(m.t, m.p, UI, m.instant(blk["phase"]) + offset * PHASE_STEP)
     model = min(blk["model_eye"]["heights"])
     if offset:                                   # the model's pattern eye at the same instant
-        m = blk["model"]
-        ks, c = link.cursors(m.t, m.p, UI, m.instant(blk["phase"]) + offset * PHASE_STEP)
         model = min(link.eye_heights(link.pattern_levels(ks, c, PATTERN, m.f), PATTERN))
     trans = min(heights)
     out("model_error_pct", abs(model - trans) / abs(trans) * 100 if trans > 0 else 1e3)
+    # the eye at each phase's trained thresholds (DR-35), transistors and model
+    phases = np.array([r[2] for r in rows])
+    triples = [(th[p], th[4 + p], th[8 + p]) for p in range(4)]
+    eyes = measure.threshold_eyes(v, sym, phases, triples)
+    for p in range(4):
+        out(f"threshold_eye_ph{p}_mv", min(eyes[p]) * 1e3)
+        for j in range(3):
+            out(f"threshold_eye_ph{p}_{j}_mv", eyes[p][j] * 1e3)
+    v_model = link.stream_levels(ks, c, pattern, m.f)[ns]
+    trans = min(min(e) for e in eyes)
+    model = min(min(e) for e in measure.threshold_eyes(v_model, sym, phases, triples))
+    out("threshold_eye_min_mv", trans * 1e3)
+    out("threshold_eye_model_mv", model * 1e3)
+    out("threshold_eye_model_error_pct", abs(model - trans) / abs(trans) * 100 if trans > 0 else 1e3)
     # analog part of the latency: pad time of a symbol to the SR edge of its decision
     all_rows = sample_plan(blk, t[-1], None, offset)   # every instant: an edge belongs to the last one before it
     pad = lambda n: T_SRC + n * UI + blk["t_pad"]
@@ -131,7 +143,7 @@ def analyse(lane, blk, pattern, t, cols, out, offset=0):
     for p in range(4):
         mine = [r for r in all_rows if r[2] == p]
         st, pt = [r[0] for r in mine], [pad(r[1]) for r in mine]
-        counted = [N_PREAMBLE // 2 <= r[1] < len(pattern) for r in mine]
+        counted = [FIRST_SAMPLED <= r[1] < len(pattern) for r in mine]
         for i in (p, 4 + p, 8 + p):
             edges = [te for te, _ in rtl_harness.digital_edges(t, srs[i], lane.vdd)[1]]
             if edges:
@@ -175,7 +187,7 @@ def main():
             # untrained: the data path's counts stand under other names (DR-7)
             rtl_out = out if blk["trained"] else (lambda k, v: out(f"fallback_{k}", v))
             rtl_harness.run(lane.work / "rtl", t, srs, lane.vdd, phase, pattern,
-                            clock_start(0, 0) + CLK_EDGE / 2, UI, PHASE_STEP,
+                            clock_start(0, 0, T_LANE_CLK0) + CLK_EDGE / 2, UI, PHASE_STEP,
                             lambda n: T_SRC + n * UI + blk["t_pad"], rtl_out)
             if not blk["trained"]:
                 print("note: training did not reach RUN with cause 0: no symbol is counted as "

@@ -13,6 +13,15 @@ levels j and j+1:
 
     height_j = min{v_n : a_n = j+1} - max{v_n : a_n = j}.
 
+A finite stream from rest (a_n = 0 before its first symbol, its last symbol
+held after it) has the same v_n with the history it has; the eye it loses
+against the periodic pattern is what a short preamble costs.
+
+The pulse is spliced from a clocked head p_c and an unclocked tail p_u,
+which the slicers' input capacitance leaves early: across [t_a, t_b]
+
+    p = (1 - w) p_c + w p_u,      w = (t - t_a) / (t_b - t_a), 0 before, 1 after.
+
 Statistical eye: symbols independent and equally likely, so the ISI
 sum_(k != 0) a_k c_k has the PDF of the convolution of four-point PDFs. With
 Gaussian noise sigma_v at the slicer and random jitter sigma_t on t_s:
@@ -54,6 +63,40 @@ def pattern_levels(ks, c, pattern, f=None):
     for k, ck in zip(ks, c):
         v += ck * np.roll(a, k)
     return f(v) if f is not None else v
+
+
+def stream_levels(ks, c, symbols, f=None):
+    """v_n of a finite symbol stream (levels 0..3) from rest: a_n = 0 before
+    the first symbol, the last symbol held after the stream."""
+    a = LEVELS[np.asarray(symbols)]
+    n = np.arange(len(a))
+    v = np.zeros(len(a))
+    for k, ck in zip(ks, c):
+        m = n - k
+        v += ck * np.where(m < 0, 0.0, a[np.clip(m, 0, len(a) - 1)])
+    return f(v) if f is not None else v
+
+
+def preamble_loss(ks, c, symbols, first, f=None, thresholds=None):
+    """What a stream from rest of a pattern of period 127 loses against the
+    periodic pattern on its symbols from `first` on: the largest loss of the
+    three eye heights; with `thresholds` (triples, each eye's margin the least
+    over them) also the largest loss of the three eyes' margins."""
+    s = np.asarray(symbols)
+    rest = stream_levels(ks, c, s, f)[first:]
+    full = pattern_levels(ks, c, s[:127], f)[np.arange(first, len(s)) % 127]
+    s = s[first:]
+    loss = max(a - b for a, b in zip(eye_heights(full, s), eye_heights(rest, s)))
+    if thresholds is None:
+        return loss
+    margin = lambda v: [min(eye_margins(v, s, th)[j] for th in thresholds) for j in range(3)]
+    return loss, max(a - b for a, b in zip(margin(full), margin(rest)))
+
+
+def splice(t, p_clocked, p_tail, t_a, t_b):
+    """The clocked head to t_a, the unclocked tail from t_b, faded linearly between."""
+    w = np.clip((np.asarray(t) - t_a) / (t_b - t_a), 0.0, 1.0)
+    return (1 - w) * np.asarray(p_clocked) + w * np.asarray(p_tail)
 
 
 def eye_heights(v, symbols):

@@ -7,10 +7,15 @@ are fitted by least squares to four level terms plus the ISI cursors:
 
 so that the pattern's own ISI does not skew the levels. The level ratio is
 the smallest over the largest of the three spacings L_(j+1) - L_j.
+
+Eye at the thresholds (DR-35): each phase's samples against that phase's own
+thresholds T_j (its slicers' DAC references less their trims),
+
+    eye_j = 2 min( min{v_n : s_n = j+1} - T_j,  T_j - max{v_n : s_n = j} ).
 """
 import numpy as np
 
-from model.link import LEVELS
+from model.link import LEVELS, eye_margins
 
 
 def level_fit(v, symbols, n_pre=1, n_post=20):
@@ -32,6 +37,20 @@ def level_fit(v, symbols, n_pre=1, n_post=20):
         raise ValueError("level fit is singular: the pattern does not separate levels and cursors")
     sol, *_ = np.linalg.lstsq(m, v[rows], rcond=None)
     return [float(x) for x in sol[:4]], dict(zip(ks, (float(x) for x in sol[4:])))
+
+
+def threshold_eyes(v, symbols, phases, thresholds):
+    """The three eyes of each phase at its thresholds: thresholds[p] is phase
+    p's (low, mid, high); returns one list of three a phase."""
+    v, s, ph = np.asarray(v, float), np.asarray(symbols), np.asarray(phases)
+    out = []
+    for p, th in enumerate(thresholds):
+        sel = ph == p
+        missing = [j for j in range(4) if not np.any(s[sel] == j)]
+        if missing:
+            raise ValueError(f"phase {p} sampled no symbol of level(s) {missing}: its eye is unmeasured")
+        out.append(eye_margins(v[sel], s[sel], th))
+    return out
 
 
 def level_ratio(levels):

@@ -161,8 +161,9 @@ def test_deck_that_prints_nothing_fails(tmp_path):
 
 def test_lane_samples_follow_the_one_clock_schedule():
     """bench/lane.py samples symbol n at T_SRC + n*UI + (the model's main-cursor
-    instant), every symbol once, phase p deciding symbols of one residue mod 4."""
-    from bench.decks_lane import T_CLK0, T_SRC, TQ, clock_start
+    instant), every symbol once from the clocks' start on, phase p deciding
+    symbols of one residue mod 4."""
+    from bench.decks_lane import N_UNCLOCKED, T_CLK0, T_LANE_CLK0, T_SRC, TQ, clock_start
     from bench.lane import sample_plan
 
     class Model:
@@ -173,13 +174,15 @@ def test_lane_samples_follow_the_one_clock_schedule():
             return self.t_sample + phase * 25e-12 + UI
 
     m = Model()
-    rows = sample_plan(dict(model=m, phase=13), 60e-9, 60)
+    rows = sample_plan(dict(model=m, phase=13), T_SRC + (N_UNCLOCKED + 60) * UI, N_UNCLOCKED + 60)
     ns = sorted(r[1] for r in rows)
     assert ns == list(range(ns[0], ns[0] + len(ns))) and len(ns) >= 60 - 8
+    assert N_UNCLOCKED - 8 <= ns[0] <= N_UNCLOCKED
     for ts, n, p in rows:
         assert ts == pytest.approx(T_SRC + n * UI + m.instant(13), abs=1e-15)
-        assert (ts - clock_start(13, p) - m.d_sample) / TQ == pytest.approx(
-            round((ts - clock_start(13, p) - m.d_sample) / TQ), abs=1e-9)
+        assert ts > T_LANE_CLK0
+        assert (ts - clock_start(13, p, T_LANE_CLK0) - m.d_sample) / TQ == pytest.approx(
+            round((ts - clock_start(13, p, T_LANE_CLK0) - m.d_sample) / TQ), abs=1e-9)
     assert len({(n - p) % 4 for _, n, p in rows}) == 1
 
 
@@ -193,3 +196,25 @@ def test_edges_of_uncounted_samples_are_left_out():
     assert measure.analog_delay(edges, ts, pad, counted) == pytest.approx(0.75e-9, abs=1e-15)
     # without the later sample the last edge would read one period late
     assert measure.analog_delay(edges, ts[:9], pad[:9]) == pytest.approx(0.75e-9 + 3.2e-9, abs=1e-15)
+
+
+def test_threshold_eyes_of_a_synthetic_waveform():
+    """DR-35: levels -0.3, -0.1, 0.1, 0.3 with ISI spreading each by +-0.04;
+    phase 0's thresholds at the midpoints see eyes of 2 (0.1 - 0.04), phase
+    1's high threshold 0.02 above its midpoint loses 0.04 on the upper eye."""
+    v, s = samples([-0.3, -0.1, 0.1, 0.3], {1: 0.04 * 3 / 4, 2: 0.04 / 4})
+    spread = [max(abs(v[s == j] - lv).max() for j, lv in enumerate([-0.3, -0.1, 0.1, 0.3]))]
+    assert spread[0] == pytest.approx(0.04, abs=1e-12)
+    phases = np.arange(len(s)) % 2
+    eyes = measure.threshold_eyes(v, s, phases, [(-0.2, 0.0, 0.2), (-0.2, 0.0, 0.22)])
+    assert eyes[0] == pytest.approx([0.12, 0.12, 0.12], abs=1e-9)
+    assert eyes[1] == pytest.approx([0.12, 0.12, 0.08], abs=1e-9)
+    # a threshold beyond a level's samples gives a negative eye
+    assert min(measure.threshold_eyes(v, s, phases, [(-0.2, 0.0, 0.28)] * 2)[0]) == pytest.approx(-0.04, abs=1e-9)
+
+
+def test_threshold_eyes_of_a_phase_without_a_level_fail():
+    v, s = samples([-0.3, -0.1, 0.1, 0.3])
+    phases = np.where(s == 3, 1, 0)
+    with pytest.raises(ValueError, match="phase 0 sampled no symbol of level"):
+        measure.threshold_eyes(v, s, phases, [(-0.2, 0.0, 0.2)] * 2)

@@ -262,3 +262,61 @@ def test_midpoint_fallback_codes_and_roaming_clamp():
     m.dac["roam"] = 1e-3 * (np.arange(64) - 31.5)          # reaches 32 mV only
     codes, clamped = midpoint_codes(m, 12)
     assert clamped == 1 and codes["roam"] == 63
+
+
+def test_splice_of_a_known_pulse():
+    """The clocked head before the fade, the tail after it, a straight blend
+    between; two equal pulses give themselves back."""
+    t = np.arange(0, 10e-9, 1e-12)
+    head, tail = np.full_like(t, 2.0), np.full_like(t, -1.0)
+    p = link.splice(t, head, tail, 4e-9, 6e-9)
+    assert np.all(p[t <= 4e-9] == 2.0) and np.all(p[t >= 6e-9] == -1.0)
+    assert p[np.argmin(np.abs(t - 5e-9))] == pytest.approx(0.5, abs=1e-9)
+    assert p[np.argmin(np.abs(t - 4.5e-9))] == pytest.approx(1.25, abs=1e-9)
+    _, q = bump_pulse({0: 0.2, 1: 0.03, 7: 0.01})
+    assert np.array_equal(link.splice(np.arange(len(q)) * 1e-12, q, q, 4e-9, 6e-9), q)
+
+
+def test_stream_from_rest_is_the_superposed_waveform():
+    """A finite stream's v_n equal pulses superposed from rest, one a symbol,
+    the last symbol held after the stream."""
+    cur = {-1: 0.01, 0: 0.2, 1: 0.03, 5: -0.01, 30: 0.004}
+    t, p = bump_pulse(cur, t_main=3e-9)
+    t = t[:int(30e-9 / 1e-12)]
+    p = p[:len(t)]
+    sym = prbs.prbs7q_symbols(60)
+    a = link.LEVELS[np.asarray(sym)]
+    a = np.concatenate([a, np.full(40, a[-1])])      # the last symbol held
+    tt = np.arange(0, (len(a) + 40) * UI, 1e-12)
+    wave = np.zeros_like(tt)
+    for i, ai in enumerate(a):
+        wave += ai * np.interp(tt - i * UI, t, p, left=0, right=0)
+    t_s = link.main_cursor_instant(t, p, UI, 0.2e-9)
+    ks, c = link.cursors(t, p, UI, t_s)
+    v = link.stream_levels(ks, c, sym)
+    assert np.max(np.abs(v - np.interp(t_s + np.arange(60) * UI, tt, wave))) < 1e-9
+
+
+def test_preamble_loss_of_a_known_tail():
+    """One late cursor c_60 on a 150-symbol stream: symbols 12..59 from rest
+    lack it, the periodic pattern has it on every symbol, so its eye is 0.2 -
+    2 c_60 (both extremes of the ISI meet in some eye); the loss is that less
+    the stream's eye on the same symbols, and none when they start after the
+    cursor."""
+    c0, k, c_k = 0.3, 60, 0.012
+    ks, c = np.array([0, k]), np.array([c0, c_k])
+    sym = prbs.prbs7q_symbols(150)
+    s = np.asarray(sym)
+    a = link.LEVELS[s]
+    n = np.arange(12, len(s))
+    full = c0 * a[n] + c_k * a[(n - k) % 127]
+    rest = c0 * a[n] + c_k * np.where(n >= k, a[n - k], 0.0)
+    assert min(link.eye_heights(full, s[n])) == pytest.approx(0.2 - 2 * c_k, abs=1e-12)
+    want = max(x - y for x, y in zip(link.eye_heights(full, s[n]), link.eye_heights(rest, s[n])))
+    assert want > 0.005
+    assert link.preamble_loss(ks, c, sym, 12) == pytest.approx(want, abs=1e-12)
+    assert link.preamble_loss(ks, c, sym, k) == pytest.approx(0.0, abs=1e-12)
+    th = [(-0.2, 0.0, 0.2)] * 4
+    loss, loss_th = link.preamble_loss(ks, c, sym, 12, thresholds=th)
+    assert loss == pytest.approx(want, abs=1e-12) and loss_th > 0.005
+    assert link.preamble_loss(ks, c, sym, k, thresholds=th)[1] == pytest.approx(0.0, abs=1e-12)
