@@ -10,7 +10,7 @@ import numpy as np
 
 from bench import block_decks as decks
 from bench import plots, prbs
-from bench.decks_lane import (DAC, FIRST_SAMPLED, N_PREAMBLE, N_CHECKED, N_SLICERS, N_TRAIL, PHASE_STEP, ROOT,
+from bench.decks_lane import (DAC, FIRST_SAMPLED, N_CHECKED, N_LEAD, N_PREAMBLE, N_SLICERS, N_TRAIL, PHASE_STEP, ROOT,
                               T_CLK0, T_SRC, TQ, UI, BenchError)
 from model import afe_static, link, measure
 
@@ -165,6 +165,11 @@ def preamble_figures(m, phase, th, out):
     out("preamble_symbols", N_PREAMBLE)
     out("preamble_eye_loss_mv", loss * 1e3)
     out("preamble_threshold_eye_loss_mv", loss_th * 1e3)
+    # the same without the unclocked part: the clocked lead's history alone
+    short = prbs.prbs7q_symbols(N_LEAD + N_CHECKED + N_TRAIL)
+    loss, loss_th = link.preamble_loss(ks, c, short, N_LEAD // 2, m.f, triples)
+    out("preamble_lead_only_eye_loss_mv", loss * 1e3)
+    out("preamble_lead_only_threshold_eye_loss_mv", loss_th * 1e3)
 
 
 def splice_check(m, phase, pr, corr, out):
@@ -425,7 +430,7 @@ def blocks(lane, out, params_out=None, plots_to_doc=False):
     plots.bathtub(paths, lane.corner, tc, UI, curves)
     plots.pulses(lane.work / "pulse.png", lane.corner,
                  [(f"{T:g} C" + ("" if T in pulses else ", 25 C pulse scaled by the ac ratio"),
-                   models[T].t, models[T].p) for T in temps])
+                   models[T].t, models[T].p) for T in temps], decks.PULSE_CLOCKED)
     t_pad = measure.pulse_arrival(mc.t, mc.ppad)
     out("pad_arrival_ps", t_pad * 1e12)
     return dict(phase=phase, codes=codes, trims=trims, trained=trained, model=mc, t_pad=t_pad,

@@ -9,17 +9,24 @@ def pyplot():
     return plt
 
 
-def pulses(path, corner, curves):
-    """Pulse responses at the slicer inputs: curves = [(label, t, p), ...]."""
+def pulses(path, corner, curves, t_clocked):
+    """Pulse responses at the slicer inputs, the head and the tail magnified:
+    curves = [(label, t, p), ...]; clocked to t_clocked, unclocked beyond."""
     plt = pyplot()
-    fig, ax = plt.subplots(figsize=(6, 3.2))
+    fig, (ax, az) = plt.subplots(1, 2, figsize=(8, 3.2), gridspec_kw=dict(width_ratios=[2, 3]))
     for label, t, p in curves:
         ax.plot(t * 1e9, p * 1e3, label=label, lw=0.9)
+        az.plot(t * 1e9, p * 1e3, lw=0.9)
     ax.set_xlim(0, 12)
-    ax.set_xlabel("ns after the far-end symbol's edge")
+    az.set_xlim(8, max(t[-1] for _, t, _ in curves) * 1e9)
+    az.set_ylim(-5, 5)
+    az.axvline(t_clocked * 1e9, color="grey", lw=0.6, ls="--")
+    for a in (ax, az):
+        a.set_xlabel("ns after the far-end symbol's edge")
+        a.grid(alpha=0.3)
     ax.set_ylabel("mV at the slicer inputs")
-    ax.set_title(f"pulse response, one L3 symbol, clocks running, {corner}", fontsize=9)
-    ax.grid(alpha=0.3)
+    az.set_title(f"tail; clocked to {t_clocked * 1e9:.0f} ns (dashed), unclocked beyond", fontsize=9)
+    ax.set_title(f"pulse response, one L3 symbol, {corner}", fontsize=9)
     ax.legend(fontsize=8)
     fig.tight_layout()
     fig.savefig(path, dpi=90)

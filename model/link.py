@@ -78,19 +78,20 @@ def stream_levels(ks, c, symbols, f=None):
 
 
 def preamble_loss(ks, c, symbols, first, f=None, thresholds=None):
-    """What a stream from rest of a pattern of period 127 loses against the
-    periodic pattern on its symbols from `first` on: the largest loss of the
-    three eye heights; with `thresholds` (triples, each eye's margin the least
-    over them) also the largest loss of the three eyes' margins."""
+    """How far the eyes of a stream from rest of a pattern of period 127 lie
+    from the periodic pattern's on its symbols from `first` on (either way:
+    a missing history may open an eye as well as close it): the largest
+    difference of the three eye heights; with `thresholds` (triples, each
+    eye's margin the least over them) also of the three eyes' margins."""
     s = np.asarray(symbols)
     rest = stream_levels(ks, c, s, f)[first:]
     full = pattern_levels(ks, c, s[:127], f)[np.arange(first, len(s)) % 127]
     s = s[first:]
-    loss = max(a - b for a, b in zip(eye_heights(full, s), eye_heights(rest, s)))
+    loss = max(abs(a - b) for a, b in zip(eye_heights(full, s), eye_heights(rest, s)))
     if thresholds is None:
         return loss
     margin = lambda v: [min(eye_margins(v, s, th)[j] for th in thresholds) for j in range(3)]
-    return loss, max(a - b for a, b in zip(margin(full), margin(rest)))
+    return loss, max(abs(a - b) for a, b in zip(margin(full), margin(rest)))
 
 
 def splice(t, p_clocked, p_tail, t_a, t_b):

@@ -312,7 +312,7 @@ def test_preamble_loss_of_a_known_tail():
     full = c0 * a[n] + c_k * a[(n - k) % 127]
     rest = c0 * a[n] + c_k * np.where(n >= k, a[n - k], 0.0)
     assert min(link.eye_heights(full, s[n])) == pytest.approx(0.2 - 2 * c_k, abs=1e-12)
-    want = max(x - y for x, y in zip(link.eye_heights(full, s[n]), link.eye_heights(rest, s[n])))
+    want = max(abs(x - y) for x, y in zip(link.eye_heights(full, s[n]), link.eye_heights(rest, s[n])))
     assert want > 0.005
     assert link.preamble_loss(ks, c, sym, 12) == pytest.approx(want, abs=1e-12)
     assert link.preamble_loss(ks, c, sym, k) == pytest.approx(0.0, abs=1e-12)
