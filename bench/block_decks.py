@@ -164,9 +164,10 @@ print done"""
 
 def tail(lane, temp, name, length=PULSE_LEN + TAIL_BEYOND):
     """The pulse of `pulse` on the lane without its slicer bank and DACs
-    (lane_afe), clocks held low: no kickback and about a tenth of the cost,
-    but early by the slicers' input capacitance (the bank's stand-in is 10 fF
-    an input, kit notes), so it serves only beyond the clocked window."""
+    (lane_afe), clocks held low: no kickback, 8 CPU-s for 100 UI at tt
+    against 101 for the clocked 20 UI, but early (4 ps at tt: the bank's
+    stand-in is 10 fF an input against 13.3 evaluating, kit notes), so it
+    serves only beyond the clocked window."""
     t_p = T_SRC
     body = "\n".join([lane.lane_instance(QUIET_CODES, subckt="lane_afe"), lane.source(pulse_source(t_p)),
                       lane.clocks(0, run=False)])

@@ -174,6 +174,7 @@ def main():
         print(f"note: corner {lane.corner}, {lane.vdd} V, {lane.temp:g} C; transistor cells", flush=True)
         blk = blocks(lane, out, a.params, a.plots)
         if a.bench == "lane":
+            cpu_s(lambda k, v: out(f"blocks_{k}", v))      # the cost of the repeated `blocks`
             phase = blk["phase"] + a.phase_offset
             if a.phase_offset:
                 out("phase_offset", a.phase_offset)
