@@ -24,7 +24,8 @@ SRC_EDGE = 80e-12          # source edges
 TSTEP = 20e-12             # transient print step and ngspice's largest time step
 # The lane's transient: the pattern from rest, its history first with the
 # clocks held (slicers in reset, no decisions), then the clocked symbols.
-N_UNCLOCKED = 64           # symbols with the clocks held: the model loses nothing from 56 on (DR-34)
+# Held against running clocks at tt: 7 % less CPU, the eyes within 0.01 mV.
+N_UNCLOCKED = 64           # history: the model's eyes settle from 16 symbols, the transistors' from 56 (DR-34, tt)
 N_LEAD = 24                # clocked symbols before the checked ones: reset, retime pipeline, checker seeding
 N_PREAMBLE = N_UNCLOCKED + N_LEAD
 N_CHECKED = 140            # planned; the checker counts 136 of the clocked symbols (reset, seeding, pipeline)
