@@ -417,8 +417,9 @@ def blocks(lane, out, params_out=None, plots_to_doc=False):
     out("ser_log10", math.log10(max(s_spec, 1e-300)))
     out("ser_measured_log10", math.log10(max(s_meas, 1e-300)))
     # each phase at its own slicers' thresholds, measured noise (DR-36)
-    s_phase = [link.ser(mc.t, mc.p, UI, t_s, (th_c[p], th_c[4 + p], th_c[8 + p]), noise[tc], RJ, mc.f)
-               for p in range(4)]
+    triples = [(th_c[p], th_c[4 + p], th_c[8 + p]) for p in range(4)]
+    s_of = {tr: link.ser(mc.t, mc.p, UI, t_s, tr, noise[tc], RJ, mc.f) for tr in set(triples)}
+    s_phase = [s_of[tr] for tr in triples]
     for p, sp in enumerate(s_phase):
         out(f"ser_thresholds_ph{p}_log10", math.log10(max(sp, 1e-300)))
     out("ser_thresholds_log10", math.log10(max(max(s_phase), 1e-300)))
