@@ -19,7 +19,8 @@ def pulses(path, corner, curves, t_clocked):
         az.plot(t * 1e9, p * 1e3, lw=0.9)
     ax.set_xlim(0, 12)
     az.set_xlim(8, max(t[-1] for _, t, _ in curves) * 1e9)
-    az.set_ylim(-5, 5)
+    late = max(np.max(np.abs(p[t > 8e-9])) for _, t, p in curves) * 1e3
+    az.set_ylim(-1.2 * late, 1.2 * late)
     az.axvline(t_clocked * 1e9, color="grey", lw=0.6, ls="--")
     for a in (ax, az):
         a.set_xlabel("ns after the far-end symbol's edge")
