@@ -7,7 +7,9 @@
 transistor lane at the corner's temperature with the trained codes, the 13 SR
 outputs into the logic's data path under Verilator. --phase-offset N keeps the
 trained codes and moves PHASE by N codes (25 ps each) for the transient and
-its analysis (the margin scan, outside CI).
+its analysis (the margin scan, outside CI). BLOCKS_POOL=N runs N decks of
+`blocks` at a time (default 4); BLOCKS_SPLICE_CHECK=1 also runs the 25 C pulse
+clocked over all 80 UI and prints the splice's error against it (once, outside CI).
 """
 import argparse
 import os
