@@ -112,7 +112,8 @@ def analyse(lane, blk, pattern, t, cols, out, offset=0):
     out("level_ratio_raw", measure.level_ratio(raw))
     out("lane_l3_mv", levels[3] * 1e3)
     th = blk["thresholds"]
-    out("mid_eye_width_ui", measure.eye_width(t, vs, ts, sym, th[4], upper={2, 3}) / UI)
+    # scan a whole UI either side: an equalised middle eye can outlast +-0.5 UI about an off-centre instant
+    out("mid_eye_width_ui", measure.eye_width(t, vs, ts, sym, th[4], upper={2, 3}, span=UI) / UI)
     plots.eye(lane.work / "eye.png", lane.corner, UI, t, vs, ts, sym, (th[0], th[4], th[8]))
     p_avg = measure.average_power(t, idd, lane.vdd, T_SRC + N_PREAMBLE * UI, T_SRC + (N_PREAMBLE + N_CHECKED) * UI)
     out("power_mw", p_avg * 1e3)
