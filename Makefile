@@ -8,7 +8,7 @@
 PYTHON ?= python3
 SIGNOFF_CFG = signoff/lilpamrx.toml
 
-.PHONY: all setup lane test pytest signoff tables channel rtl rtl-case crossed long-runs flow clean
+.PHONY: all setup lane test pytest signoff tables channel rtl rtl-case crossed long-runs flow clean equaliser
 
 all: lane
 
@@ -42,6 +42,13 @@ tables:
 
 channel:
 	$(PYTHON) channel/channel.py
+
+# The equaliser's form fitted to the cells' AC responses (afe_ac) at each corner,
+# on the channel: zeros, poles and figures beside the whole AFE's own.
+equaliser:
+	$(PYTHON) model/equaliser.py --corner tt
+	$(PYTHON) model/equaliser.py --corner ss
+	$(PYTHON) model/equaliser.py --corner ff
 
 rtl:
 	$(MAKE) -C rtl harness

@@ -75,17 +75,23 @@ IDEAL = Shape()
 # Least squares on the complex log of the ratio, ln|H/H_sim| + j arg(H/H_sim):
 # nepers and radians weigh alike; the ratio's angle needs no unwrapping.
 
-# parameters of each part: (name in Shape, kind) with kind "log" (a frequency or
-# gain, fitted by its logarithm) or "lin" (a depth in dB)
+# parameters of each part: (name in Shape, kind, lower, upper) with kind "log" (a
+# frequency or gain, fitted by its logarithm) or "lin" (a depth in dB)
+GAIN = (1e-3, 1e3)
+POLE = (1e7, 1e11)
 PARTS = {
-    "ctle": (("ctle_gain", "log"), ("ctle_zero", "log"), ("ctle_pole1", "log"), ("ctle_pole2", "log")),
-    "gain1": (("gain1", "log"), ("shelf_zero", "log"), ("shelf_depth_db", "lin"), ("gain1_pole", "log")),
-    "gain1_flat": (("gain1", "log"), ("gain1_pole", "log")),
-    "gain2": (("gain2", "log"), ("gain2_pole", "log")),
+    "ctle": (("ctle_gain", "log", *GAIN), ("ctle_zero", "log", *POLE), ("ctle_pole1", "log", *POLE),
+             ("ctle_pole2", "log", *POLE)),
+    "gain1": (("gain1", "log", *GAIN), ("shelf_zero", "log", 1e6, 1e8), ("shelf_depth_db", "lin", -3.0, 12.0),
+              ("gain1_pole", "log", *POLE)),
+    "gain1_flat": (("gain1", "log", *GAIN), ("gain1_pole", "log", *POLE)),
+    "gain2": (("gain2", "log", *GAIN), ("gain2_pole", "log", *POLE)),
 }
-PARTS["afe"] = PARTS["ctle"] + PARTS["gain1"] + PARTS["gain2"]
-PARTS["afe_flat"] = PARTS["ctle"] + PARTS["gain1_flat"] + PARTS["gain2"]
-FIT_BAND = (1e6, 6e9)               # Hz: the pulse's energy lies below 2.5 GHz
+# the whole AFE: one gain (the CTLE's), the gain stages' held at the start's; in the
+# product the CTLE's second pole and the gains' poles are alike, so they come as a set
+PARTS["afe"] = PARTS["ctle"] + PARTS["gain1"][1:] + PARTS["gain2"][1:]
+PARTS["afe_flat"] = PARTS["ctle"] + PARTS["gain1_flat"][1:] + PARTS["gain2"][1:]
+FIT_BAND = (1e6, 3e9)               # Hz: the channel is below -20 dB past 3 GHz
 
 
 def part_response(shape, part, f):
@@ -121,8 +127,10 @@ def fit(f, h, part, start=IDEAL, band=FIT_BAND):
     f, h = f[keep], h[keep]
     if len(f) < 2 * len(PARTS[part]):
         raise ValueError(f"{len(f)} points in the fit band are too few for '{part}'")
-    names = [n for n, _ in PARTS[part]]
-    kinds = [k for _, k in PARTS[part]]
+    names = [p[0] for p in PARTS[part]]
+    kinds = [p[1] for p in PARTS[part]]
+    lower = [math.log(p[2]) if p[1] == "log" else p[2] for p in PARTS[part]]
+    upper = [math.log(p[3]) if p[1] == "log" else p[3] for p in PARTS[part]]
 
     def shape_of(x):
         return replace(start, **{n: (math.exp(v) if k == "log" else v)
@@ -130,14 +138,29 @@ def fit(f, h, part, start=IDEAL, band=FIT_BAND):
 
     def residual(x):
         r = np.log(part_response(shape_of(x), part, f) / h)
-        return np.concatenate([r.real, np.angle(np.exp(1j * r.imag))])
+        return np.concatenate([r.real, r.imag])
 
-    x0 = [math.log(getattr(start, n)) if k == "log" else getattr(start, n) for n, k in zip(names, kinds)]
-    sol = least_squares(residual, x0, method="lm", xtol=1e-12, ftol=1e-12, max_nfev=20000)
+    x0 = np.clip([math.log(getattr(start, n)) if k == "log" else getattr(start, n)
+                  for n, k in zip(names, kinds)], lower, upper)
+    sol = least_squares(residual, x0, bounds=(lower, upper), xtol=1e-12, ftol=1e-12, max_nfev=20000)
     if not sol.success:
         raise RuntimeError(f"fit of '{part}' did not converge: {sol.message}")
     shape = shape_of(sol.x)
+    if shape.ctle_pole1 > shape.ctle_pole2:
+        shape = replace(shape, ctle_pole1=shape.ctle_pole2, ctle_pole2=shape.ctle_pole1)
     return shape, *log_error(part_response(shape, part, f), h)
+
+
+def fit_best(f, h, part, starts, band=FIT_BAND):
+    """The fit of the lowest rms error (dB and degrees alike) over several starts."""
+    fits = [fit(f, h, part, s, band) for s in starts]
+    return min(fits, key=lambda r: r[1] ** 2 + r[2] ** 2)
+
+
+def has_shelf(shape):
+    """A fitted shelf is one when its depth is 0.5 dB or more and its zero is off the bounds."""
+    bounds = dict((p[0], p[2:]) for p in PARTS["gain1"])["shelf_zero"]
+    return shape.shelf_depth_db >= 0.5 and bounds[0] * 1.01 < shape.shelf_zero < bounds[1] / 1.01
 
 
 # ==== on the channel =============================================================
@@ -163,8 +186,12 @@ def channel_grid(loss_db=8.0):
 def pulse(transfer, loss_db=8.0):
     """Slicer-input pulse (V) of one L3 symbol through the channel and transfer(f): (t, p)."""
     n, f, spectrum = channel_grid(loss_db)
-    p = np.fft.irfft(spectrum * transfer(f), n) / DT
-    return np.arange(n) * DT, SOURCE_L3 * p
+    return waveform(SOURCE_L3 * spectrum * transfer(f), n)
+
+
+def waveform(spectrum, n):
+    """(t, x) on the pulse grid from a spectrum on the first frequencies of rfftfreq(n, DT)."""
+    return np.arange(n) * DT, np.fft.irfft(spectrum, n) / DT
 
 
 def interpolated(f_sim, h_sim):
@@ -239,16 +266,24 @@ def figures(f, h, loss_db=8.0):
     """The whole AFE's simulated response (pad to slicer) h at frequencies f: the form
     fitted to it with its rms errors, the form's figures and the response's own.
     Returns dict(shape, rms_db, rms_deg, form=Figures, response=Figures)."""
-    shape, rms_db, rms_deg = fit(f, h, "afe", start=start_for_afe(f, h))
+    shape, rms_db, rms_deg = fit_best(f, h, "afe", starts_for_afe(f, h))
+    if not has_shelf(shape):
+        shape, rms_db, rms_deg = fit_best(f, h, "afe_flat", [replace(s, shelf_depth_db=0.0)
+                                                             for s in starts_for_afe(f, h)])
     return dict(shape=shape, rms_db=rms_db, rms_deg=rms_deg,
                 form=shape_figures(shape, loss_db),
                 response=figures_of_pulse(*pulse(interpolated(f, h), loss_db)))
 
 
-def start_for_afe(f, h):
-    """IDEAL with the gains scaled to the response's in-band gain (at 200 MHz)."""
-    k = abs(np.interp(200e6, f, np.abs(h))) / abs(IDEAL.response(np.array([200e6]))[0])
-    return replace(IDEAL, gain1=IDEAL.gain1 * k)
+def starts_for_afe(f, h):
+    """IDEAL, a shape without shelf and the first CTLE's shape (zero 100 MHz, poles 260 MHz
+    and 1.3 GHz), each with its gain scaled to the response's at 200 MHz."""
+    starts = []
+    for s in (IDEAL, replace(IDEAL, shelf_depth_db=0.0),
+              replace(IDEAL, ctle_zero=100e6, ctle_pole1=260e6, ctle_pole2=1.3e9, shelf_depth_db=0.0)):
+        k = np.interp(200e6, f, np.abs(h)) / abs(s.response(np.array([200e6]))[0])
+        starts.append(replace(s, ctle_gain=s.ctle_gain * k))
+    return starts
 
 
 # ==== the study ==================================================================
@@ -278,6 +313,10 @@ def peak(shape):
 
 
 def print_shape(shape, prefix=""):
+    pk, fpk = peak(shape)
+    print(f"{prefix}boost625_db = {boost_db(shape):.2f}")
+    print(f"{prefix}peak_db = {pk:.2f}")
+    print(f"{prefix}fpk_mhz = {fpk / 1e6:.0f}")
     for fld in fields(Shape):
         v = getattr(shape, fld.name)
         if fld.name in ("ctle_gain", "gain1", "gain2"):
@@ -306,12 +345,8 @@ def ideal_study(loss_db=8.0):
     fig = shape_figures(IDEAL, loss_db)
     print("== ideal shape (the architecture, section 1)")
     print_shape(IDEAL, "ideal_")
-    pk, fpk = peak(IDEAL)
     ctle_only = Shape(shelf_depth_db=0.0, gain1_pole=1e15, gain2_pole=1e15)
-    print(f"ideal_ctle_boost625_db = {boost_db(replace(ctle_only, ctle_gain=1)):.2f}")
-    print(f"ideal_afe_boost625_db = {boost_db(IDEAL):.2f}")
-    print(f"ideal_afe_peak_db = {pk:.2f}")
-    print(f"ideal_afe_fpk_mhz = {fpk / 1e6:.0f}")
+    print(f"ideal_ctle_boost625_db = {boost_db(ctle_only):.2f}")
     print_figures(fig, "ideal_")
     worst = [shape_figures(s, loss_db) for s in tolerance_corners(IDEAL)]
     print(f"tolerance15_prbs7q_opening_ratio_min = {min(w.opening for w in worst):.3f}")
@@ -368,11 +403,17 @@ def corner_study(corner, loss_db=8.0):
     f, h = run_corner(LOCKED_CORNERS[corner], ROOT / "build" / "equaliser" / corner)
     shape = IDEAL
     for part, key in (("ctle", "h1"), ("gain1", "h2"), ("gain2", "h3")):
-        shape, rms_db, rms_deg = fit(f, h[key], part, start=shape)
+        fitted = fit(f, h[key], part, start=shape)
+        if part == "gain1" and not has_shelf(fitted[0]):
+            fitted = fit(f, h[key], "gain1_flat", start=replace(shape, shelf_depth_db=0.0))
+            print("fit_gain1_shelf = 0")
+        shape, rms_db, rms_deg = fitted
         print(f"fit_{part}_rms_db = {rms_db:.3f}")
         print(f"fit_{part}_rms_deg = {rms_deg:.2f}")
     print(f"== cells fitted one by one, corner {corner}")
     print_shape(shape, "cells_")
+    alone = replace(shape, shelf_depth_db=0.0, gain1_pole=1e15, gain2_pole=1e15)
+    print(f"cells_ctle_boost625_db = {boost_db(alone):.2f}")
     print_figures(shape_figures(shape, loss_db), "cells_")
     whole = figures(f, h["hp"], loss_db)
     print("== the whole AFE (pad to slicer) fitted")
