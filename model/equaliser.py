@@ -142,7 +142,7 @@ def fit(f, h, part, start=IDEAL, band=FIT_BAND):
 
     x0 = np.clip([math.log(getattr(start, n)) if k == "log" else getattr(start, n)
                   for n, k in zip(names, kinds)], lower, upper)
-    sol = least_squares(residual, x0, bounds=(lower, upper), xtol=1e-12, ftol=1e-12, max_nfev=20000)
+    sol = least_squares(residual, x0, bounds=(lower, upper), xtol=1e-10, ftol=1e-10, max_nfev=3000)
     if not sol.success:
         raise RuntimeError(f"fit of '{part}' did not converge: {sol.message}")
     shape = shape_of(sol.x)
@@ -152,8 +152,16 @@ def fit(f, h, part, start=IDEAL, band=FIT_BAND):
 
 
 def fit_best(f, h, part, starts, band=FIT_BAND):
-    """The fit of the lowest rms error (dB and degrees alike) over several starts."""
-    fits = [fit(f, h, part, s, band) for s in starts]
+    """The fit of the lowest rms error (dB and degrees alike) over the starts that converge;
+    an error when none does."""
+    fits, failed = [], []
+    for s in starts:
+        try:
+            fits.append(fit(f, h, part, s, band))
+        except RuntimeError as e:
+            failed.append(str(e))
+    if not fits:
+        raise RuntimeError(f"no start of '{part}' converged: " + "; ".join(failed))
     return min(fits, key=lambda r: r[1] ** 2 + r[2] ** 2)
 
 
@@ -262,25 +270,43 @@ def shape_figures(shape, loss_db=8.0):
     return figures_of_pulse(*pulse(shape.response, loss_db))
 
 
-def figures(f, h, loss_db=8.0):
+def figures(f, h, loss_db=8.0, starts=()):
     """The whole AFE's simulated response (pad to slicer) h at frequencies f: the form
     fitted to it with its rms errors, the form's figures and the response's own.
-    Returns dict(shape, rms_db, rms_deg, form=Figures, response=Figures)."""
-    shape, rms_db, rms_deg = fit_best(f, h, "afe", starts_for_afe(f, h))
-    if not has_shelf(shape):
-        shape, rms_db, rms_deg = fit_best(f, h, "afe_flat", [replace(s, shelf_depth_db=0.0)
-                                                             for s in starts_for_afe(f, h)])
-    return dict(shape=shape, rms_db=rms_db, rms_deg=rms_deg,
+    `starts`: shapes to start the fit from besides the usual ones (the cells' fits).
+    Returns dict(shape, rms_db, rms_deg, shelf, form=Figures, response=Figures), shelf
+    "fitted", "none" (the fit found no shelf) or the shelf fit's error."""
+    shape, rms_db, rms_deg, shelf_note = afe_fit(f, h, starts)
+    return dict(shape=shape, rms_db=rms_db, rms_deg=rms_deg, shelf=shelf_note,
                 form=shape_figures(shape, loss_db),
                 response=figures_of_pulse(*pulse(interpolated(f, h), loss_db)))
 
 
+def afe_fit(f, h, starts=()):
+    """The whole AFE without a shelf first (the shelf's zero is undefined at no depth and
+    stalls the fit), then with one from there; the shelf is kept when it is one and
+    lowers the error. Returns (Shape, rms dB, rms deg, what became of the shelf)."""
+    starts = list(starts) + starts_for_afe(f, h)
+    flat = fit_best(f, h, "afe_flat", [replace(s, shelf_depth_db=0.0) for s in starts])
+    with_shelf = [replace(flat[0], shelf_zero=25e6, shelf_depth_db=3.0)] + \
+        [s for s in starts if s.shelf_depth_db > 0]
+    try:
+        shelved = fit_best(f, h, "afe", with_shelf)
+    except RuntimeError:
+        return (*flat, "none (no fit with a shelf converged)")
+    if has_shelf(shelved[0]) and shelved[1] ** 2 + shelved[2] ** 2 < flat[1] ** 2 + flat[2] ** 2:
+        return (*shelved, "fitted")
+    return (*flat, "none")
+
+
 def starts_for_afe(f, h):
     """IDEAL, a shape without shelf and the first CTLE's shape (zero 100 MHz, poles 260 MHz
-    and 1.3 GHz), each with its gain scaled to the response's at 200 MHz."""
+    and 1.3 GHz), each with its gain scaled to the response's at 200 MHz. The gains' poles
+    start apart: equal, they leave the fit on a saddle."""
     starts = []
-    for s in (IDEAL, replace(IDEAL, shelf_depth_db=0.0),
-              replace(IDEAL, ctle_zero=100e6, ctle_pole1=260e6, ctle_pole2=1.3e9, shelf_depth_db=0.0)):
+    apart = replace(IDEAL, gain1_pole=2.7e9, gain2_pole=3.4e9)
+    for s in (apart, replace(apart, shelf_depth_db=0.0),
+              replace(apart, ctle_zero=100e6, ctle_pole1=260e6, ctle_pole2=1.3e9, shelf_depth_db=0.0)):
         k = np.interp(200e6, f, np.abs(h)) / abs(s.response(np.array([200e6]))[0])
         starts.append(replace(s, ctle_gain=s.ctle_gain * k))
     return starts
@@ -404,9 +430,10 @@ def corner_study(corner, loss_db=8.0):
     shape = IDEAL
     for part, key in (("ctle", "h1"), ("gain1", "h2"), ("gain2", "h3")):
         fitted = fit(f, h[key], part, start=shape)
-        if part == "gain1" and not has_shelf(fitted[0]):
-            fitted = fit(f, h[key], "gain1_flat", start=replace(shape, shelf_depth_db=0.0))
-            print("fit_gain1_shelf = 0")
+        if part == "gain1":
+            if not has_shelf(fitted[0]):
+                fitted = fit(f, h[key], "gain1_flat", start=replace(shape, shelf_depth_db=0.0))
+            print(f"fit_gain1_shelf = {int(fitted[0].shelf_depth_db != 0)}")
         shape, rms_db, rms_deg = fitted
         print(f"fit_{part}_rms_db = {rms_db:.3f}")
         print(f"fit_{part}_rms_deg = {rms_deg:.2f}")
@@ -415,8 +442,12 @@ def corner_study(corner, loss_db=8.0):
     alone = replace(shape, shelf_depth_db=0.0, gain1_pole=1e15, gain2_pole=1e15)
     print(f"cells_ctle_boost625_db = {boost_db(alone):.2f}")
     print_figures(shape_figures(shape, loss_db), "cells_")
-    whole = figures(f, h["hp"], loss_db)
-    print("== the whole AFE (pad to slicer) fitted")
+    keep = (f >= FIT_BAND[0]) & (f <= FIT_BAND[1])
+    rms_db, rms_deg = log_error(shape.response(f[keep]), h["hp"][keep])
+    print(f"cells_against_afe_rms_db = {rms_db:.3f}")
+    print(f"cells_against_afe_rms_deg = {rms_deg:.2f}")
+    whole = figures(f, h["hp"], loss_db, starts=[shape])
+    print(f"== the whole AFE (pad to slicer) fitted; shelf: {whole['shelf']}")
     print(f"fit_afe_rms_db = {whole['rms_db']:.3f}")
     print(f"fit_afe_rms_deg = {whole['rms_deg']:.2f}")
     print_shape(whole["shape"], "afe_")
