@@ -340,6 +340,7 @@ def peak(shape):
 
 def print_shape(shape, prefix=""):
     pk, fpk = peak(shape)
+    print(f"{prefix}dc_gain_db = {20 * math.log10(abs(shape.response(np.array([0.0]))[0])):.3f}")
     print(f"{prefix}boost625_db = {boost_db(shape):.2f}")
     print(f"{prefix}peak_db = {pk:.2f}")
     print(f"{prefix}fpk_mhz = {fpk / 1e6:.0f}")
@@ -406,18 +407,23 @@ AFE_DECK = ROOT / "bench" / "decks" / "afe_ac.sp"
 RESPONSES = ("h1", "h2", "h3", "hp")
 
 
-def run_corner(corner, folder):
-    """The AFE's AC deck at a locked corner: f and {h1, h2, h3, hp} (complex)."""
-    from bench.ngspice import dev_header, run_deck
+def corner_deck(corner):
+    """afe_ac with the corner's model lines and the responses written out."""
+    from bench.ngspice import dev_header
     text = AFE_DECK.read_text()
     if not all(re.search(rf"^let {h} = ", text, re.M) for h in RESPONSES) or ".endc" not in text:
         raise RuntimeError(f"{AFE_DECK} no longer forms {', '.join(RESPONSES)}")
     title, body = text.split("\n", 1)
     write = "".join(f"let {h}_re = real({h})\nlet {h}_im = imag({h})\n" for h in RESPONSES) \
         + "wrdata responses.txt " + " ".join(f"{h}_re {h}_im" for h in RESPONSES) + "\n"
-    body = body.replace(".endc", write + ".endc", 1)
+    return title + "\n" + dev_header(corner) + body.replace(".endc", write + ".endc", 1)
+
+
+def run_corner(corner, folder):
+    """The AFE's AC deck at a locked corner: f and {h1, h2, h3, hp} (complex)."""
+    from bench.ngspice import run_deck
     folder = Path(folder)
-    run_deck(title + "\n" + dev_header(corner) + body, folder, name="afe_ac")
+    run_deck(corner_deck(corner), folder, name="afe_ac")
     data = np.loadtxt(folder / "responses.txt")
     if data.ndim != 2 or data.shape[1] != 4 * len(RESPONSES) or data.shape[0] < 100:
         raise RuntimeError(f"{folder / 'responses.txt'}: not the {len(RESPONSES)} responses expected")
@@ -446,14 +452,18 @@ def corner_study(corner, loss_db=8.0):
     rms_db, rms_deg = log_error(shape.response(f[keep]), h["hp"][keep])
     print(f"cells_against_afe_rms_db = {rms_db:.3f}")
     print(f"cells_against_afe_rms_deg = {rms_deg:.2f}")
-    whole = figures(f, h["hp"], loss_db, starts=[shape])
+    print_whole(figures(f, h["hp"], loss_db, starts=[shape]))
+
+
+def print_whole(whole, prefix="afe_"):
+    """What figures() returns, as `name = value` lines."""
     print(f"== the whole AFE (pad to slicer) fitted; shelf: {whole['shelf']}")
-    print(f"fit_afe_rms_db = {whole['rms_db']:.3f}")
-    print(f"fit_afe_rms_deg = {whole['rms_deg']:.2f}")
-    print_shape(whole["shape"], "afe_")
-    print_figures(whole["form"], "afe_")
+    print(f"{prefix}fit_rms_db = {whole['rms_db']:.3f}")
+    print(f"{prefix}fit_rms_deg = {whole['rms_deg']:.2f}")
+    print_shape(whole["shape"], prefix)
+    print_figures(whole["form"], prefix)
     print("== the whole AFE's simulated response itself")
-    print_figures(whole["response"], "afe_sim_")
+    print_figures(whole["response"], prefix + "sim_")
 
 
 def main(argv=None):

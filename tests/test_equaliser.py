@@ -126,3 +126,13 @@ def test_window_does_not_fold():
         eq._grid.clear()
     assert longer.t_sample == pytest.approx(base.t_sample, abs=eq.DT)
     assert np.abs(longer.cursors - base.cursors).max() < 1e-3 * base.main
+
+
+def test_corner_deck():
+    """The corner's deck: afe_ac behind the corner's model lines, the four responses
+    written as real and imaginary columns before .endc."""
+    deck = eq.corner_deck("ss_hot")
+    assert "cornerMOSlv.lib mos_ss" in deck and ".temp 105" in deck
+    assert deck.index("wrdata responses.txt h1_re h1_im h2_re h2_im h3_re h3_im hp_re hp_im") \
+        < deck.index(".endc")
+    assert deck.count(".endc") == 1
