@@ -30,14 +30,22 @@ LOCKED_CORNERS = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}
 
 
 # ==== the form ===================================================================
-#   H(f) = ctle(f) * shelf(f) * prod_i gain_i(f)
+#   H(f) = ctle(f) * dip(f) * shelf(f) * prod_i gain_i(f)
 #   ctle(f)  = A_ctle (1 + jf/f_z) / ((1 + jf/f_p1)(1 + jf/f_p2))
+#   dip(f)   = (1 + jf/(f_d 10^(dip/20))) / (1 + jf/f_d)          (an in-band loss, unity at DC)
 #   shelf(f) = (f_sz + jf) / (f_sp + jf),   f_sp = f_sz 10^(depth/20)   (a DC loss, unity in band)
 #   gain(f)  = A_gain / (1 + jf/f_g)
+# dip: the CTLE's level shift, Rl bypassed by Cf into gain1's gates, a step of a few
+# tenths of a dB near 100 MHz; none in the plan's shape.
 
 def ctle(f, gain, zero, pole1, pole2):
     jf = 1j * np.asarray(f, float)
     return gain * (1 + jf / zero) / ((1 + jf / pole1) * (1 + jf / pole2))
+
+
+def dip(f, pole, depth_db):
+    jf = 1j * np.asarray(f, float)
+    return (1 + jf / (pole * 10 ** (depth_db / 20))) / (1 + jf / pole)
 
 
 def shelf(f, zero, depth_db):
@@ -55,6 +63,8 @@ class Shape:
     ctle_zero: float = 400e6
     ctle_pole1: float = 1.3e9
     ctle_pole2: float = 2.5e9
+    dip_pole: float = 125e6
+    dip_db: float = 0.0
     shelf_zero: float = 25e6
     shelf_depth_db: float = 3.0
     gain1: float = 10 ** (2.5 / 20)     # in band: +1 dB and half the shelf's depth each
@@ -62,10 +72,21 @@ class Shape:
     gain2: float = 10 ** (2.5 / 20)
     gain2_pole: float = 3e9
 
+    def part(self, name, f):
+        """The CTLE (with its dip), gain1 (with the shelf), gain2, or the whole AFE."""
+        if name == "ctle":
+            return (ctle(f, self.ctle_gain, self.ctle_zero, self.ctle_pole1, self.ctle_pole2)
+                    * dip(f, self.dip_pole, self.dip_db))
+        if name == "gain1":
+            return shelf(f, self.shelf_zero, self.shelf_depth_db) * stage(f, self.gain1, self.gain1_pole)
+        if name == "gain2":
+            return stage(f, self.gain2, self.gain2_pole)
+        if name == "afe":
+            return self.part("ctle", f) * self.part("gain1", f) * self.part("gain2", f)
+        raise ValueError(f"no part '{name}'")
+
     def response(self, f):
-        return (ctle(f, self.ctle_gain, self.ctle_zero, self.ctle_pole1, self.ctle_pole2)
-                * shelf(f, self.shelf_zero, self.shelf_depth_db)
-                * stage(f, self.gain1, self.gain1_pole) * stage(f, self.gain2, self.gain2_pole))
+        return self.part("afe", f)
 
 
 IDEAL = Shape()
@@ -75,40 +96,37 @@ IDEAL = Shape()
 # Least squares on the complex log of the ratio, ln|H/H_sim| + j arg(H/H_sim):
 # nepers and radians weigh alike; the ratio's angle needs no unwrapping.
 
-# parameters of each part: (name in Shape, kind, lower, upper) with kind "log" (a
-# frequency or gain, fitted by its logarithm) or "lin" (a depth in dB)
 GAIN = (1e-3, 1e3)
 POLE = (1e7, 1e11)
-PARTS = {
-    "ctle": (("ctle_gain", "log", *GAIN), ("ctle_zero", "log", *POLE), ("ctle_pole1", "log", *POLE),
-             ("ctle_pole2", "log", *POLE)),
-    "gain1": (("gain1", "log", *GAIN), ("shelf_zero", "log", 1e6, 1e8), ("shelf_depth_db", "lin", -3.0, 12.0),
-              ("gain1_pole", "log", *POLE)),
-    "gain1_flat": (("gain1", "log", *GAIN), ("gain1_pole", "log", *POLE)),
-    "gain2": (("gain2", "log", *GAIN), ("gain2_pole", "log", *POLE)),
+BOUNDS = {                          # "log": fitted by its logarithm; "lin": a depth in dB
+    "ctle_gain": ("log", *GAIN), "ctle_zero": ("log", *POLE), "ctle_pole1": ("log", *POLE),
+    "ctle_pole2": ("log", *POLE), "dip_pole": ("log", 1e7, 1e9), "dip_db": ("lin", -3.0, 6.0),
+    "shelf_zero": ("log", 1e6, 1e8), "shelf_depth_db": ("lin", -3.0, 12.0),
+    "gain1": ("log", *GAIN), "gain1_pole": ("log", *POLE), "gain2": ("log", *GAIN), "gain2_pole": ("log", *POLE),
 }
-# the whole AFE: one gain (the CTLE's), the gain stages' held at the start's; in the
-# product the CTLE's second pole and the gains' poles are alike, so they come as a set
-PARTS["afe"] = PARTS["ctle"] + PARTS["gain1"][1:] + PARTS["gain2"][1:]
-PARTS["afe_flat"] = PARTS["ctle"] + PARTS["gain1_flat"][1:] + PARTS["gain2"][1:]
+# free parameters of each part, and the features a fit may add
+FREE = {
+    "ctle": ("ctle_gain", "ctle_zero", "ctle_pole1", "ctle_pole2"),
+    "gain1": ("gain1", "gain1_pole"),
+    "gain2": ("gain2", "gain2_pole"),
+    # the whole AFE: one gain (the CTLE's); in the product the CTLE's second pole and the
+    # gains' poles are alike, so they come as a set
+    "afe": ("ctle_gain", "ctle_zero", "ctle_pole1", "ctle_pole2", "gain1_pole", "gain2_pole"),
+}
+FEATURES = {                        # free parameters, where a fit starts them, none
+    "dip": (("dip_pole", "dip_db"), dict(dip_pole=125e6, dip_db=0.3), dict(dip_db=0.0)),
+    "shelf": (("shelf_zero", "shelf_depth_db"), dict(shelf_zero=25e6, shelf_depth_db=3.0),
+              dict(shelf_depth_db=0.0)),
+}
 FIT_BAND = (1e6, 3e9)               # Hz: the channel is below -20 dB past 3 GHz
 
 
-def part_response(shape, part, f):
-    """The form of one part: the CTLE, gain1 (with the shelf), gain2, or the whole AFE."""
-    if part == "ctle":
-        return ctle(f, shape.ctle_gain, shape.ctle_zero, shape.ctle_pole1, shape.ctle_pole2)
-    if part == "gain1":
-        return shelf(f, shape.shelf_zero, shape.shelf_depth_db) * stage(f, shape.gain1, shape.gain1_pole)
-    if part == "gain1_flat":
-        return stage(f, shape.gain1, shape.gain1_pole)
-    if part == "gain2":
-        return stage(f, shape.gain2, shape.gain2_pole)
-    if part == "afe":
-        return shape.response(f)
-    if part == "afe_flat":
-        return replace(shape, shelf_depth_db=0.0).response(f)
-    raise ValueError(f"no part '{part}'")
+def is_feature(shape, feature):
+    """A fitted dip of 0.1 dB or more, a shelf of 0.5 dB or more, its frequency off the bounds."""
+    (corner, depth), _, _ = FEATURES[feature]
+    _, lo, hi = BOUNDS[corner]
+    least = 0.1 if feature == "dip" else 0.5
+    return getattr(shape, depth) >= least and lo * 1.01 < getattr(shape, corner) < hi / 1.01
 
 
 def log_error(h, h_ref):
@@ -118,57 +136,77 @@ def log_error(h, h_ref):
             float(np.sqrt(np.mean(np.degrees(r.imag) ** 2))))
 
 
-def fit(f, h, part, start=IDEAL, band=FIT_BAND):
-    """The form's `part` fitted to the response h at frequencies f: (Shape, rms dB, rms deg).
-    Parameters outside the part keep their values from `start`."""
+def fit(f, h, part, free, start=IDEAL, band=FIT_BAND):
+    """The form's `part` fitted to the response h at frequencies f, the parameters `free`
+    fitted, the others held at `start`'s: (Shape, rms dB, rms deg)."""
     f = np.asarray(f, float)
     h = np.asarray(h, complex)
     keep = (f >= band[0]) & (f <= band[1])
     f, h = f[keep], h[keep]
-    if len(f) < 2 * len(PARTS[part]):
+    if len(f) < 2 * len(free):
         raise ValueError(f"{len(f)} points in the fit band are too few for '{part}'")
-    names = [p[0] for p in PARTS[part]]
-    kinds = [p[1] for p in PARTS[part]]
-    lower = [math.log(p[2]) if p[1] == "log" else p[2] for p in PARTS[part]]
-    upper = [math.log(p[3]) if p[1] == "log" else p[3] for p in PARTS[part]]
+    kinds = [BOUNDS[n][0] for n in free]
+    lower = [math.log(BOUNDS[n][1]) if k == "log" else BOUNDS[n][1] for n, k in zip(free, kinds)]
+    upper = [math.log(BOUNDS[n][2]) if k == "log" else BOUNDS[n][2] for n, k in zip(free, kinds)]
 
     def shape_of(x):
-        return replace(start, **{n: (math.exp(v) if k == "log" else v)
-                                 for n, k, v in zip(names, kinds, x)})
+        return replace(start, **{n: (math.exp(v) if k == "log" else v) for n, k, v in zip(free, kinds, x)})
 
     def residual(x):
-        r = np.log(part_response(shape_of(x), part, f) / h)
+        r = np.log(shape_of(x).part(part, f) / h)
         return np.concatenate([r.real, r.imag])
 
     x0 = np.clip([math.log(getattr(start, n)) if k == "log" else getattr(start, n)
-                  for n, k in zip(names, kinds)], lower, upper)
+                  for n, k in zip(free, kinds)], lower, upper)
     sol = least_squares(residual, x0, bounds=(lower, upper), xtol=1e-10, ftol=1e-10, max_nfev=3000)
     if not sol.success:
         raise RuntimeError(f"fit of '{part}' did not converge: {sol.message}")
     shape = shape_of(sol.x)
     if shape.ctle_pole1 > shape.ctle_pole2:
         shape = replace(shape, ctle_pole1=shape.ctle_pole2, ctle_pole2=shape.ctle_pole1)
-    return shape, *log_error(part_response(shape, part, f), h)
+    return shape, *log_error(shape.part(part, f), h)
 
 
-def fit_best(f, h, part, starts, band=FIT_BAND):
+def cost(result):
+    return result[1] ** 2 + result[2] ** 2
+
+
+def fit_best(f, h, part, free, starts, band=FIT_BAND):
     """The fit of the lowest rms error (dB and degrees alike) over the starts that converge;
     an error when none does."""
     fits, failed = [], []
     for s in starts:
         try:
-            fits.append(fit(f, h, part, s, band))
+            fits.append(fit(f, h, part, free, s, band))
         except RuntimeError as e:
             failed.append(str(e))
     if not fits:
         raise RuntimeError(f"no start of '{part}' converged: " + "; ".join(failed))
-    return min(fits, key=lambda r: r[1] ** 2 + r[2] ** 2)
+    return min(fits, key=cost)
 
 
-def has_shelf(shape):
-    """A fitted shelf is one when its depth is 0.5 dB or more and its zero is off the bounds."""
-    bounds = dict((p[0], p[2:]) for p in PARTS["gain1"])["shelf_zero"]
-    return shape.shelf_depth_db >= 0.5 and bounds[0] * 1.01 < shape.shelf_zero < bounds[1] / 1.01
+def fit_features(f, h, part, features, starts, band=FIT_BAND):
+    """The part without its optional features first (a dip's or a shelf's corner is undefined
+    at no depth and stalls the fit), then with each set of them from there; a set is kept
+    when each of its features is one and the rms error falls by a fifth or more.
+    Returns dict(shape, rms_db, rms_deg, kept: the features kept, failed: sets that did
+    not converge)."""
+    bare = [replace(s, **{k: v for ft in features for k, v in FEATURES[ft][2].items()}) for s in starts]
+    first = fit_best(f, h, part, FREE[part], bare, band)
+    best, kept_best, failed = first, (), []
+    for n in range(1, len(features) + 1):
+        for kept in itertools.combinations(features, n):
+            free = FREE[part] + sum((FEATURES[ft][0] for ft in kept), ())
+            start = replace(first[0], **{k: v for ft in kept for k, v in FEATURES[ft][1].items()})
+            others = [s for s in starts if all(is_feature(s, ft) for ft in kept)]
+            try:
+                trial = fit_best(f, h, part, free, [start] + others, band)
+            except RuntimeError:
+                failed.append(kept)
+                continue
+            if all(is_feature(trial[0], ft) for ft in kept) and cost(trial) < 0.64 * cost(best):
+                best, kept_best = trial, kept
+    return dict(shape=best[0], rms_db=best[1], rms_deg=best[2], kept=kept_best, failed=failed)
 
 
 # ==== on the channel =============================================================
@@ -272,41 +310,22 @@ def shape_figures(shape, loss_db=8.0):
 
 def figures(f, h, loss_db=8.0, starts=()):
     """The whole AFE's simulated response (pad to slicer) h at frequencies f: the form
-    fitted to it with its rms errors, the form's figures and the response's own.
-    `starts`: shapes to start the fit from besides the usual ones (the cells' fits).
-    Returns dict(shape, rms_db, rms_deg, shelf, form=Figures, response=Figures), shelf
-    "fitted", "none" (the fit found no shelf) or the shelf fit's error."""
-    shape, rms_db, rms_deg, shelf_note = afe_fit(f, h, starts)
-    return dict(shape=shape, rms_db=rms_db, rms_deg=rms_deg, shelf=shelf_note,
-                form=shape_figures(shape, loss_db),
-                response=figures_of_pulse(*pulse(interpolated(f, h), loss_db)))
-
-
-def afe_fit(f, h, starts=()):
-    """The whole AFE without a shelf first (the shelf's zero is undefined at no depth and
-    stalls the fit), then with one from there; the shelf is kept when it is one and
-    lowers the error. Returns (Shape, rms dB, rms deg, what became of the shelf)."""
-    starts = list(starts) + starts_for_afe(f, h)
-    flat = fit_best(f, h, "afe_flat", [replace(s, shelf_depth_db=0.0) for s in starts])
-    with_shelf = [replace(flat[0], shelf_zero=25e6, shelf_depth_db=3.0)] + \
-        [s for s in starts if s.shelf_depth_db > 0]
-    try:
-        shelved = fit_best(f, h, "afe", with_shelf)
-    except RuntimeError:
-        return (*flat, "none (no fit with a shelf converged)")
-    if has_shelf(shelved[0]) and shelved[1] ** 2 + shelved[2] ** 2 < flat[1] ** 2 + flat[2] ** 2:
-        return (*shelved, "fitted")
-    return (*flat, "none")
+    fitted to it (fit_features: shape, rms_db, rms_deg, kept, failed), with the form's
+    Figures (form) and the response's own (response). `starts`: shapes to start the fit
+    from besides the usual ones (the cells' fits)."""
+    out = fit_features(f, h, "afe", ("dip", "shelf"), list(starts) + starts_for_afe(f, h))
+    out["form"] = shape_figures(out["shape"], loss_db)
+    out["response"] = figures_of_pulse(*pulse(interpolated(f, h), loss_db))
+    return out
 
 
 def starts_for_afe(f, h):
-    """IDEAL, a shape without shelf and the first CTLE's shape (zero 100 MHz, poles 260 MHz
-    and 1.3 GHz), each with its gain scaled to the response's at 200 MHz. The gains' poles
-    start apart: equal, they leave the fit on a saddle."""
+    """IDEAL and the first CTLE's shape (zero 100 MHz, poles 260 MHz and 1.3 GHz), each with
+    its gain scaled to the response's at 200 MHz. The gains' poles start apart: equal, they
+    leave the fit on a saddle."""
     starts = []
     apart = replace(IDEAL, gain1_pole=2.7e9, gain2_pole=3.4e9)
-    for s in (apart, replace(apart, shelf_depth_db=0.0),
-              replace(apart, ctle_zero=100e6, ctle_pole1=260e6, ctle_pole2=1.3e9, shelf_depth_db=0.0)):
+    for s in (apart, replace(apart, ctle_zero=100e6, ctle_pole1=260e6, ctle_pole2=1.3e9)):
         k = np.interp(200e6, f, np.abs(h)) / abs(s.response(np.array([200e6]))[0])
         starts.append(replace(s, ctle_gain=s.ctle_gain * k))
     return starts
@@ -434,18 +453,13 @@ def run_corner(corner, folder):
 def corner_study(corner, loss_db=8.0):
     f, h = run_corner(LOCKED_CORNERS[corner], ROOT / "build" / "equaliser" / corner)
     shape = IDEAL
-    for part, key in (("ctle", "h1"), ("gain1", "h2"), ("gain2", "h3")):
-        fitted = fit(f, h[key], part, start=shape)
-        if part == "gain1":
-            if not has_shelf(fitted[0]):
-                fitted = fit(f, h[key], "gain1_flat", start=replace(shape, shelf_depth_db=0.0))
-            print(f"fit_gain1_shelf = {int(fitted[0].shelf_depth_db != 0)}")
-        shape, rms_db, rms_deg = fitted
-        print(f"fit_{part}_rms_db = {rms_db:.3f}")
-        print(f"fit_{part}_rms_deg = {rms_deg:.2f}")
+    for part, key, features in (("ctle", "h1", ("dip",)), ("gain1", "h2", ("shelf",)), ("gain2", "h3", ())):
+        out = fit_features(f, h[key], part, features, [shape])
+        shape = out["shape"]
+        print_fit(out, f"fit_{part}_")
     print(f"== cells fitted one by one, corner {corner}")
     print_shape(shape, "cells_")
-    alone = replace(shape, shelf_depth_db=0.0, gain1_pole=1e15, gain2_pole=1e15)
+    alone = replace(shape, dip_db=0.0, shelf_depth_db=0.0, gain1_pole=1e15, gain2_pole=1e15)
     print(f"cells_ctle_boost625_db = {boost_db(alone):.2f}")
     print_figures(shape_figures(shape, loss_db), "cells_")
     keep = (f >= FIT_BAND[0]) & (f <= FIT_BAND[1])
@@ -455,11 +469,19 @@ def corner_study(corner, loss_db=8.0):
     print_whole(figures(f, h["hp"], loss_db, starts=[shape]))
 
 
+def print_fit(out, prefix):
+    for ft in FEATURES:
+        print(f"{prefix}{ft} = {int(ft in out['kept'])}")
+    for kept in out["failed"]:
+        print(f"# {prefix.rstrip('_')}: the fit with {' and '.join(kept)} did not converge")
+    print(f"{prefix}rms_db = {out['rms_db']:.3f}")
+    print(f"{prefix}rms_deg = {out['rms_deg']:.2f}")
+
+
 def print_whole(whole, prefix="afe_"):
     """What figures() returns, as `name = value` lines."""
-    print(f"== the whole AFE (pad to slicer) fitted; shelf: {whole['shelf']}")
-    print(f"{prefix}fit_rms_db = {whole['rms_db']:.3f}")
-    print(f"{prefix}fit_rms_deg = {whole['rms_deg']:.2f}")
+    print("== the whole AFE (pad to slicer) fitted")
+    print_fit(whole, prefix + "fit_")
     print_shape(whole["shape"], prefix)
     print_figures(whole["form"], prefix)
     print("== the whole AFE's simulated response itself")

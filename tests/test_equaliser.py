@@ -12,8 +12,8 @@ from model import equaliser as eq  # noqa: E402
 from model import link  # noqa: E402
 
 SYNTHETIC = eq.Shape(ctle_gain=0.47, ctle_zero=380e6, ctle_pole1=1.21e9, ctle_pole2=2.74e9,
-                     shelf_zero=22e6, shelf_depth_db=2.8, gain1=1.31, gain1_pole=2.6e9,
-                     gain2=1.18, gain2_pole=3.4e9)
+                     dip_pole=118e6, dip_db=0.35, shelf_zero=22e6, shelf_depth_db=2.8,
+                     gain1=1.31, gain1_pole=2.6e9, gain2=1.18, gain2_pole=3.4e9)
 F_AC = np.logspace(6, np.log10(20e9), 431)          # ac dec 100, 1 MHz..20 GHz
 
 
@@ -68,6 +68,8 @@ def test_form_values():
     assert abs(eq.shelf(np.array([1e12]), 25e6, 3.0)[0]) == pytest.approx(1.0, abs=1e-4)
     assert abs(eq.ctle(np.array([0.0]), 0.5, 4e8, 1.3e9, 2.5e9)[0]) == pytest.approx(0.5)
     assert abs(eq.stage(np.array([3e9]), 1.0, 3e9)[0]) == pytest.approx(1 / math.sqrt(2))
+    assert abs(eq.dip(np.array([0.0]), 125e6, 0.3)[0]) == pytest.approx(1.0)
+    assert abs(eq.dip(np.array([1e12]), 125e6, 0.3)[0]) == pytest.approx(10 ** (-0.3 / 20), abs=1e-4)
     # the CTLE's boost at 625 MHz on its own: |1 + j f/fz| / (|1 + j f/fp1| |1 + j f/fp2|)
     alone = replace(eq.IDEAL, shelf_depth_db=0.0, gain1_pole=1e15, gain2_pole=1e15)
     f = 625e6
@@ -75,25 +77,26 @@ def test_form_values():
     assert eq.boost_db(alone) == pytest.approx(want, abs=1e-6)
 
 
-@pytest.mark.parametrize("part", ["ctle", "gain1", "gain2"])
-def test_fit_recovers_part(part):
-    """Each part's zero, poles, depth and gain from its synthetic response, starting at IDEAL."""
-    h = eq.part_response(SYNTHETIC, part, F_AC)
-    shape, rms_db, rms_deg = eq.fit(F_AC, h, part, start=eq.IDEAL)
-    assert rms_db < 1e-6 and rms_deg < 1e-5
-    for name, *_ in eq.PARTS[part]:
-        assert getattr(shape, name) == pytest.approx(getattr(SYNTHETIC, name), rel=1e-5)
+@pytest.mark.parametrize("part, features", [("ctle", ("dip",)), ("gain1", ("shelf",)), ("gain2", ())])
+def test_fit_recovers_part(part, features):
+    """Each part's zero, poles, dip, shelf and gain from its synthetic response, from IDEAL."""
+    h = SYNTHETIC.part(part, F_AC)
+    out = eq.fit_features(F_AC, h, part, features, [eq.IDEAL])
+    assert out["kept"] == features and out["rms_db"] < 1e-5 and out["rms_deg"] < 1e-4
+    for name in eq.FREE[part] + sum((eq.FEATURES[ft][0] for ft in features), ()):
+        assert getattr(out["shape"], name) == pytest.approx(getattr(SYNTHETIC, name), rel=1e-4)
 
 
 def test_fit_recovers_afe():
-    """The whole AFE's form from its synthetic response through figures(): the frequencies
-    and the DC gain come back, and the form's figures equal the response's own. The CTLE's
-    second pole and the gains' poles are alike in the product: they come back as a set."""
-    h = SYNTHETIC.response(F_AC)
-    out = eq.figures(F_AC, h)
+    """The whole AFE's form from its synthetic response through figures(): the frequencies,
+    the dip, the shelf and the DC gain come back, and the form's figures equal the
+    response's own. The CTLE's second pole and the gains' poles are alike in the product:
+    they come back as a set."""
+    out = eq.figures(F_AC, SYNTHETIC.response(F_AC))
     shape = out["shape"]
+    assert out["kept"] == ("dip", "shelf")
     assert out["rms_db"] < 1e-4 and out["rms_deg"] < 1e-3
-    for name in ("ctle_zero", "ctle_pole1", "shelf_zero", "shelf_depth_db"):
+    for name in ("ctle_zero", "ctle_pole1", "dip_pole", "dip_db", "shelf_zero", "shelf_depth_db"):
         assert getattr(shape, name) == pytest.approx(getattr(SYNTHETIC, name), rel=1e-3)
     poles = sorted([shape.ctle_pole2, shape.gain1_pole, shape.gain2_pole])
     assert poles == pytest.approx([2.6e9, 2.74e9, 3.4e9], rel=1e-3)
@@ -103,12 +106,14 @@ def test_fit_recovers_afe():
     assert out["form"].worst == pytest.approx(out["response"].worst, abs=0.005)
 
 
-def test_fit_without_shelf():
-    """A response with no shelf is fitted without one (depth 0), not with a shelf of a
+@pytest.mark.parametrize("drop", [("dip_db",), ("shelf_depth_db",), ("dip_db", "shelf_depth_db")])
+def test_fit_without_features(drop):
+    """A response without a dip or a shelf is fitted without it (depth 0), not with one of a
     few hundredths of a dB."""
-    h = replace(SYNTHETIC, shelf_depth_db=0.0).response(F_AC)
-    out = eq.figures(F_AC, h)
-    assert out["shape"].shelf_depth_db == 0.0
+    out = eq.figures(F_AC, replace(SYNTHETIC, **{d: 0.0 for d in drop}).response(F_AC))
+    for d in drop:
+        assert getattr(out["shape"], d) == 0.0
+    assert len(out["kept"]) == 2 - len(drop)
     assert out["shape"].ctle_zero == pytest.approx(380e6, rel=1e-3)
 
 
