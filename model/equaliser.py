@@ -459,7 +459,7 @@ def corner_study(corner, loss_db=8.0):
         print_fit(out, f"fit_{part}_")
     print(f"== cells fitted one by one, corner {corner}")
     print_shape(shape, "cells_")
-    alone = replace(shape, dip_db=0.0, shelf_depth_db=0.0, gain1_pole=1e15, gain2_pole=1e15)
+    alone = replace(shape, shelf_depth_db=0.0, gain1_pole=1e15, gain2_pole=1e15)
     print(f"cells_ctle_boost625_db = {boost_db(alone):.2f}")
     print_figures(shape_figures(shape, loss_db), "cells_")
     keep = (f >= FIT_BAND[0]) & (f <= FIT_BAND[1])
