@@ -100,21 +100,23 @@ GAIN = (1e-3, 1e3)
 POLE = (1e7, 1e11)
 BOUNDS = {                          # "log": fitted by its logarithm; "lin": a depth in dB
     "ctle_gain": ("log", *GAIN), "ctle_zero": ("log", *POLE), "ctle_pole1": ("log", *POLE),
-    "ctle_pole2": ("log", *POLE), "dip_pole": ("log", 1e7, 1e9), "dip_db": ("lin", -3.0, 6.0),
+    "ctle_pole2": ("log", *POLE), "dip_pole": ("log", 1e7, 1e9), "dip_db": ("lin", -1.0, 3.0),
     "shelf_zero": ("log", 1e6, 1e8), "shelf_depth_db": ("lin", -3.0, 12.0),
     "gain1": ("log", *GAIN), "gain1_pole": ("log", *POLE), "gain2": ("log", *GAIN), "gain2_pole": ("log", *POLE),
+    "high_poles": ("log", *POLE),
 }
 # free parameters of each part, and the features a fit may add
 FREE = {
     "ctle": ("ctle_gain", "ctle_zero", "ctle_pole1", "ctle_pole2"),
     "gain1": ("gain1", "gain1_pole"),
     "gain2": ("gain2", "gain2_pole"),
-    # the whole AFE: one gain (the CTLE's); in the product the CTLE's second pole and the
-    # gains' poles are alike, so they come as a set
-    "afe": ("ctle_gain", "ctle_zero", "ctle_pole1", "ctle_pole2", "gain1_pole", "gain2_pole"),
+    # the whole AFE: one gain (the CTLE's) and the CTLE's second pole and the gains' poles
+    # as one: alike in the product, apart they leave the fit on a saddle
+    "afe": ("ctle_gain", "ctle_zero", "ctle_pole1", "high_poles"),
 }
+TIED = {"high_poles": ("ctle_pole2", "gain1_pole", "gain2_pole")}
 FEATURES = {                        # free parameters, where a fit starts them, none
-    "dip": (("dip_pole", "dip_db"), dict(dip_pole=125e6, dip_db=0.3), dict(dip_db=0.0)),
+    "dip": (("dip_pole", "dip_db"), dict(dip_pole=110e6, dip_db=1.0), dict(dip_db=0.0)),
     "shelf": (("shelf_zero", "shelf_depth_db"), dict(shelf_zero=25e6, shelf_depth_db=3.0),
               dict(shelf_depth_db=0.0)),
 }
@@ -150,14 +152,20 @@ def fit(f, h, part, free, start=IDEAL, band=FIT_BAND):
     upper = [math.log(BOUNDS[n][2]) if k == "log" else BOUNDS[n][2] for n, k in zip(free, kinds)]
 
     def shape_of(x):
-        return replace(start, **{n: (math.exp(v) if k == "log" else v) for n, k, v in zip(free, kinds, x)})
+        values = {}
+        for n, k, v in zip(free, kinds, x):
+            for name in TIED.get(n, (n,)):
+                values[name] = math.exp(v) if k == "log" else v
+        return replace(start, **values)
+
+    def value(n):
+        return math.exp(np.mean([math.log(getattr(start, t)) for t in TIED[n]])) if n in TIED else getattr(start, n)
 
     def residual(x):
         r = np.log(shape_of(x).part(part, f) / h)
         return np.concatenate([r.real, r.imag])
 
-    x0 = np.clip([math.log(getattr(start, n)) if k == "log" else getattr(start, n)
-                  for n, k in zip(free, kinds)], lower, upper)
+    x0 = np.clip([math.log(value(n)) if k == "log" else value(n) for n, k in zip(free, kinds)], lower, upper)
     sol = least_squares(residual, x0, bounds=(lower, upper), xtol=1e-10, ftol=1e-10, max_nfev=3000)
     if not sol.success:
         raise RuntimeError(f"fit of '{part}' did not converge: {sol.message}")
@@ -187,26 +195,33 @@ def fit_best(f, h, part, free, starts, band=FIT_BAND):
 
 def fit_features(f, h, part, features, starts, band=FIT_BAND):
     """The part without its optional features first (a dip's or a shelf's corner is undefined
-    at no depth and stalls the fit), then with each set of them from there; a set is kept
-    when each of its features is one and the rms error falls by a fifth or more.
+    at no depth and stalls the fit), then with each set of them, started from the fits of
+    its subsets; a set is kept when each of its features is one and the rms error falls by
+    a fifth and by 0.01 dB or more (a dip and a shelf on one frequency are one doublet).
     Returns dict(shape, rms_db, rms_deg, kept: the features kept, failed: sets that did
     not converge)."""
-    bare = [replace(s, **{k: v for ft in features for k, v in FEATURES[ft][2].items()}) for s in starts]
-    first = fit_best(f, h, part, FREE[part], bare, band)
-    best, kept_best, failed = first, (), []
+    def without(shape, kept):
+        return replace(shape, **{k: v for ft in features if ft not in kept for k, v in FEATURES[ft][2].items()})
+
+    fits = {(): fit_best(f, h, part, FREE[part], [without(s, ()) for s in starts], band)}
+    best, failed = (), []
     for n in range(1, len(features) + 1):
         for kept in itertools.combinations(features, n):
             free = FREE[part] + sum((FEATURES[ft][0] for ft in kept), ())
-            start = replace(first[0], **{k: v for ft in kept for k, v in FEATURES[ft][1].items()})
-            others = [s for s in starts if all(is_feature(s, ft) for ft in kept)]
+            tries = [replace(fit[0], **{k: v for ft in kept if ft not in sub for k, v in FEATURES[ft][1].items()})
+                     for sub, fit in fits.items() if set(sub) < set(kept)]
+            tries += [without(s, kept) for s in starts if all(is_feature(s, ft) for ft in kept)]
             try:
-                trial = fit_best(f, h, part, free, [start] + others, band)
+                fits[kept] = fit_best(f, h, part, free, tries, band)
             except RuntimeError:
                 failed.append(kept)
                 continue
-            if all(is_feature(trial[0], ft) for ft in kept) and cost(trial) < 0.64 * cost(best):
-                best, kept_best = trial, kept
-    return dict(shape=best[0], rms_db=best[1], rms_deg=best[2], kept=kept_best, failed=failed)
+            trial, now = fits[kept], fits[best]
+            if (all(is_feature(trial[0], ft) for ft in kept) and cost(trial) < 0.64 * cost(now)
+                    and cost(now) - cost(trial) > 1e-4):
+                best = kept
+    shape, rms_db, rms_deg = fits[best]
+    return dict(shape=shape, rms_db=rms_db, rms_deg=rms_deg, kept=best, failed=failed)
 
 
 # ==== on the channel =============================================================
@@ -321,11 +336,9 @@ def figures(f, h, loss_db=8.0, starts=()):
 
 def starts_for_afe(f, h):
     """IDEAL and the first CTLE's shape (zero 100 MHz, poles 260 MHz and 1.3 GHz), each with
-    its gain scaled to the response's at 200 MHz. The gains' poles start apart: equal, they
-    leave the fit on a saddle."""
+    its gain scaled to the response's at 200 MHz."""
     starts = []
-    apart = replace(IDEAL, gain1_pole=2.7e9, gain2_pole=3.4e9)
-    for s in (apart, replace(apart, ctle_zero=100e6, ctle_pole1=260e6, ctle_pole2=1.3e9)):
+    for s in (IDEAL, replace(IDEAL, ctle_zero=100e6, ctle_pole1=260e6, ctle_pole2=1.3e9)):
         k = np.interp(200e6, f, np.abs(h)) / abs(s.response(np.array([200e6]))[0])
         starts.append(replace(s, ctle_gain=s.ctle_gain * k))
     return starts

@@ -14,6 +14,8 @@ from model import link  # noqa: E402
 SYNTHETIC = eq.Shape(ctle_gain=0.47, ctle_zero=380e6, ctle_pole1=1.21e9, ctle_pole2=2.74e9,
                      dip_pole=118e6, dip_db=0.35, shelf_zero=22e6, shelf_depth_db=2.8,
                      gain1=1.31, gain1_pole=2.6e9, gain2=1.18, gain2_pole=3.4e9)
+# the whole AFE's fit takes the CTLE's second pole and the gains' poles as one
+SYNTHETIC_AFE = replace(SYNTHETIC, ctle_pole2=2.8e9, gain1_pole=2.8e9, gain2_pole=2.8e9)
 F_AC = np.logspace(6, np.log10(20e9), 431)          # ac dec 100, 1 MHz..20 GHz
 
 
@@ -90,18 +92,26 @@ def test_fit_recovers_part(part, features):
 def test_fit_recovers_afe():
     """The whole AFE's form from its synthetic response through figures(): the frequencies,
     the dip, the shelf and the DC gain come back, and the form's figures equal the
-    response's own. The CTLE's second pole and the gains' poles are alike in the product:
-    they come back as a set."""
-    out = eq.figures(F_AC, SYNTHETIC.response(F_AC))
+    response's own."""
+    out = eq.figures(F_AC, SYNTHETIC_AFE.response(F_AC))
     shape = out["shape"]
     assert out["kept"] == ("dip", "shelf")
     assert out["rms_db"] < 1e-4 and out["rms_deg"] < 1e-3
-    for name in ("ctle_zero", "ctle_pole1", "dip_pole", "dip_db", "shelf_zero", "shelf_depth_db"):
-        assert getattr(shape, name) == pytest.approx(getattr(SYNTHETIC, name), rel=1e-3)
-    poles = sorted([shape.ctle_pole2, shape.gain1_pole, shape.gain2_pole])
-    assert poles == pytest.approx([2.6e9, 2.74e9, 3.4e9], rel=1e-3)
+    for name in ("ctle_zero", "ctle_pole1", "ctle_pole2", "gain1_pole", "gain2_pole", "dip_pole", "dip_db",
+                 "shelf_zero", "shelf_depth_db"):
+        assert getattr(shape, name) == pytest.approx(getattr(SYNTHETIC_AFE, name), rel=1e-3)
     dc = lambda s: abs(s.response(np.array([0.0]))[0])  # noqa: E731
-    assert dc(shape) == pytest.approx(dc(SYNTHETIC), rel=1e-4)
+    assert dc(shape) == pytest.approx(dc(SYNTHETIC_AFE), rel=1e-4)
+    assert out["form"].opening == pytest.approx(out["response"].opening, abs=0.005)
+    assert out["form"].worst == pytest.approx(out["response"].worst, abs=0.005)
+
+
+def test_fit_afe_apart_poles():
+    """With the CTLE's second pole and the gains' poles apart (2.6, 2.74, 3.4 GHz) the one
+    pole of the whole AFE's fit lies among them and the figures hold."""
+    out = eq.figures(F_AC, SYNTHETIC.response(F_AC))
+    assert 2.6e9 < out["shape"].gain1_pole < 3.4e9
+    assert out["rms_db"] < 0.01
     assert out["form"].opening == pytest.approx(out["response"].opening, abs=0.005)
     assert out["form"].worst == pytest.approx(out["response"].worst, abs=0.005)
 
@@ -110,7 +120,7 @@ def test_fit_recovers_afe():
 def test_fit_without_features(drop):
     """A response without a dip or a shelf is fitted without it (depth 0), not with one of a
     few hundredths of a dB."""
-    out = eq.figures(F_AC, replace(SYNTHETIC, **{d: 0.0 for d in drop}).response(F_AC))
+    out = eq.figures(F_AC, replace(SYNTHETIC_AFE, **{d: 0.0 for d in drop}).response(F_AC))
     for d in drop:
         assert getattr(out["shape"], d) == 0.0
     assert len(out["kept"]) == 2 - len(drop)
