@@ -102,8 +102,8 @@ BOUNDS = {                          # "log": fitted by its logarithm; "lin": a d
     "ctle_gain": ("log", *GAIN), "ctle_zero": ("log", *POLE), "ctle_pole1": ("log", *POLE),
     "ctle_pole2": ("log", *POLE), "dip_pole": ("log", 1e7, 1e9), "dip_db": ("lin", -1.0, 3.0),
     "shelf_zero": ("log", 1e6, 1e8), "shelf_depth_db": ("lin", -3.0, 12.0),
-    "gain1": ("log", *GAIN), "gain1_pole": ("log", *POLE), "gain2": ("log", *GAIN), "gain2_pole": ("log", *POLE),
-    "high_poles": ("log", *POLE),
+    "gain1": ("log", *GAIN), "gain1_pole": ("log", *POLE), "gain2": ("log", *GAIN),
+    "gain2_pole": ("log", *POLE), "high_poles": ("log", *POLE),
 }
 # free parameters of each part, and the features a fit may add
 FREE = {
@@ -159,7 +159,9 @@ def fit(f, h, part, free, start=IDEAL, band=FIT_BAND):
         return replace(start, **values)
 
     def value(n):
-        return math.exp(np.mean([math.log(getattr(start, t)) for t in TIED[n]])) if n in TIED else getattr(start, n)
+        if n in TIED:
+            return math.exp(np.mean([math.log(getattr(start, t)) for t in TIED[n]]))
+        return getattr(start, n)
 
     def residual(x):
         r = np.log(shape_of(x).part(part, f) / h)
@@ -170,7 +172,7 @@ def fit(f, h, part, free, start=IDEAL, band=FIT_BAND):
     if not sol.success:
         raise RuntimeError(f"fit of '{part}' did not converge: {sol.message}")
     shape = shape_of(sol.x)
-    if shape.ctle_pole1 > shape.ctle_pole2:
+    if "ctle_pole2" in free and shape.ctle_pole1 > shape.ctle_pole2:
         shape = replace(shape, ctle_pole1=shape.ctle_pole2, ctle_pole2=shape.ctle_pole1)
     return shape, *log_error(shape.part(part, f), h)
 
@@ -196,19 +198,22 @@ def fit_best(f, h, part, free, starts, band=FIT_BAND):
 def fit_features(f, h, part, features, starts, band=FIT_BAND):
     """The part without its optional features first (a dip's or a shelf's corner is undefined
     at no depth and stalls the fit), then with each set of them, started from the fits of
-    its subsets; a set is kept when each of its features is one and the rms error falls by
-    a fifth and by 0.01 dB or more (a dip and a shelf on one frequency are one doublet).
+    its subsets; a set is kept when each of its features is one and the squared error
+    (dB^2 + deg^2) falls to 0.64 of the best so far (the rms by a fifth) and by 1e-4 or
+    more (a dip and a shelf on one frequency are one doublet, which fits a dip exactly).
     Returns dict(shape, rms_db, rms_deg, kept: the features kept, failed: sets that did
     not converge)."""
     def without(shape, kept):
-        return replace(shape, **{k: v for ft in features if ft not in kept for k, v in FEATURES[ft][2].items()})
+        return replace(shape, **{k: v for ft in features if ft not in kept
+                                 for k, v in FEATURES[ft][2].items()})
 
     fits = {(): fit_best(f, h, part, FREE[part], [without(s, ()) for s in starts], band)}
     best, failed = (), []
     for n in range(1, len(features) + 1):
         for kept in itertools.combinations(features, n):
             free = FREE[part] + sum((FEATURES[ft][0] for ft in kept), ())
-            tries = [replace(fit[0], **{k: v for ft in kept if ft not in sub for k, v in FEATURES[ft][1].items()})
+            tries = [replace(fit[0], **{k: v for ft in kept if ft not in sub
+                                        for k, v in FEATURES[ft][1].items()})
                      for sub, fit in fits.items() if set(sub) < set(kept)]
             tries += [without(s, kept) for s in starts if all(is_feature(s, ft) for ft in kept)]
             try:
@@ -515,7 +520,8 @@ def main(argv=None):
         print("ctle_zero_mhz shelf_zero_mhz shelf_depth_db prbs7q_opening_ratio worst_case_ratio"
               " worst_case_ratio_whole")
         for z, sz, d, fig in sweep(a.loss_db):
-            print(f"{z / 1e6:.0f} {sz / 1e6:.0f} {d:.1f} {fig.opening:.3f} {fig.worst:.3f} {fig.worst_whole:.3f}")
+            print(f"{z / 1e6:.0f} {sz / 1e6:.0f} {d:.1f} {fig.opening:.3f} {fig.worst:.3f} "
+                  f"{fig.worst_whole:.3f}")
     else:
         corner_study(a.corner, a.loss_db)
     return 0
