@@ -35,8 +35,10 @@ LOCKED_CORNERS = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}
 #   dip(f)   = (1 + jf/(f_d 10^(dip/20))) / (1 + jf/f_d)          (an in-band loss, unity at DC)
 #   shelf(f) = (f_sz + jf) / (f_sp + jf),   f_sp = f_sz 10^(depth/20)   (a DC loss, unity in band)
 #   gain(f)  = A_gain / (1 + jf/f_g)
-# dip: the CTLE's level shift, Rl bypassed by Cf into gain1's gates, a step of a few
-# tenths of a dB near 100 MHz; none in the plan's shape.
+#   lift(f)  = (1 + jf/f_l) / (1 + jf/(f_l 10^(lift/20)))            (gain1's source capacitor)
+# dip and lift, none in the plan's shape: the CTLE's level shift (Rl bypassed by Cf into
+# gain1's gates) steps its gain down near 100 MHz; a capacitor across gain1's sources
+# lifts it near 2 GHz.
 
 def ctle(f, gain, zero, pole1, pole2):
     jf = 1j * np.asarray(f, float)
@@ -57,6 +59,11 @@ def stage(f, gain, pole):
     return gain / (1 + 1j * np.asarray(f, float) / pole)
 
 
+def lift(f, zero, depth_db):
+    jf = 1j * np.asarray(f, float)
+    return (1 + jf / zero) / (1 + jf / (zero * 10 ** (depth_db / 20)))
+
+
 @dataclass(frozen=True)
 class Shape:
     ctle_gain: float = 10 ** (-6 / 20)
@@ -69,6 +76,8 @@ class Shape:
     shelf_depth_db: float = 3.0
     gain1: float = 10 ** (2.5 / 20)     # in band: +1 dB and half the shelf's depth each
     gain1_pole: float = 3e9
+    lift_zero: float = 2e9
+    lift_db: float = 0.0
     gain2: float = 10 ** (2.5 / 20)
     gain2_pole: float = 3e9
 
@@ -78,7 +87,8 @@ class Shape:
             return (ctle(f, self.ctle_gain, self.ctle_zero, self.ctle_pole1, self.ctle_pole2)
                     * dip(f, self.dip_pole, self.dip_db))
         if name == "gain1":
-            return shelf(f, self.shelf_zero, self.shelf_depth_db) * stage(f, self.gain1, self.gain1_pole)
+            return (shelf(f, self.shelf_zero, self.shelf_depth_db) * stage(f, self.gain1, self.gain1_pole)
+                    * lift(f, self.lift_zero, self.lift_db))
         if name == "gain2":
             return stage(f, self.gain2, self.gain2_pole)
         if name == "afe":
@@ -104,6 +114,7 @@ BOUNDS = {                          # "log": fitted by its logarithm; "lin": a d
     "shelf_zero": ("log", 1e6, 1e8), "shelf_depth_db": ("lin", -3.0, 12.0),
     "gain1": ("log", *GAIN), "gain1_pole": ("log", *POLE), "gain2": ("log", *GAIN),
     "gain2_pole": ("log", *POLE), "high_poles": ("log", *POLE),
+    "lift_zero": ("log", 1e8, 5e9), "lift_db": ("lin", -1.0, 6.0),
 }
 # free parameters of each part, and the features a fit may add
 FREE = {
@@ -119,16 +130,17 @@ FEATURES = {                        # free parameters, where a fit starts them, 
     "dip": (("dip_pole", "dip_db"), dict(dip_pole=110e6, dip_db=1.0), dict(dip_db=0.0)),
     "shelf": (("shelf_zero", "shelf_depth_db"), dict(shelf_zero=25e6, shelf_depth_db=3.0),
               dict(shelf_depth_db=0.0)),
+    "lift": (("lift_zero", "lift_db"), dict(lift_zero=2e9, lift_db=1.0), dict(lift_db=0.0)),
 }
+LEAST = {"dip": 0.1, "shelf": 0.5, "lift": 0.3}    # dB: shallower is no feature
 FIT_BAND = (1e6, 3e9)               # Hz: the channel is below -20 dB past 3 GHz
 
 
 def is_feature(shape, feature):
-    """A fitted dip of 0.1 dB or more, a shelf of 0.5 dB or more, its frequency off the bounds."""
+    """A fitted feature at least LEAST deep, its frequency off the bounds."""
     (corner, depth), _, _ = FEATURES[feature]
     _, lo, hi = BOUNDS[corner]
-    least = 0.1 if feature == "dip" else 0.5
-    return getattr(shape, depth) >= least and lo * 1.01 < getattr(shape, corner) < hi / 1.01
+    return getattr(shape, depth) >= LEAST[feature] and lo * 1.01 < getattr(shape, corner) < hi / 1.01
 
 
 def log_error(h, h_ref):
@@ -178,12 +190,13 @@ def fit(f, h, part, free, start=IDEAL, band=FIT_BAND):
 
 
 def cost(result):
-    return result[1] ** 2 + result[2] ** 2
+    """The fit's mean squared complex log error (nepers and radians) from its rms figures."""
+    return (result[1] * math.log(10) / 20) ** 2 + math.radians(result[2]) ** 2
 
 
-def fit_best(f, h, part, free, starts, band=FIT_BAND):
-    """The fit of the lowest rms error (dB and degrees alike) over the starts that converge;
-    an error when none does."""
+def fit_best(f, h, part, free, starts, band=FIT_BAND, accept=lambda shape: True):
+    """The fit of the lowest error over the starts that converge, those whose shape `accept`
+    takes first; an error when none converges."""
     fits, failed = [], []
     for s in starts:
         try:
@@ -192,15 +205,15 @@ def fit_best(f, h, part, free, starts, band=FIT_BAND):
             failed.append(str(e))
     if not fits:
         raise RuntimeError(f"no start of '{part}' converged: " + "; ".join(failed))
-    return min(fits, key=cost)
+    return min(fits, key=lambda r: (not accept(r[0]), cost(r)))
 
 
 def fit_features(f, h, part, features, starts, band=FIT_BAND):
     """The part without its optional features first (a dip's or a shelf's corner is undefined
     at no depth and stalls the fit), then with each set of them, started from the fits of
-    its subsets; a set is kept when each of its features is one and the squared error
-    (dB^2 + deg^2) falls to 0.64 of the best so far (the rms by a fifth) and by 1e-4 or
-    more (a dip and a shelf on one frequency are one doublet, which fits a dip exactly).
+    its subsets; a set is kept when each of its features is one and its error falls below
+    the best so far by a tenth (rms) and by 1e-7 in cost (a dip and a shelf on one
+    frequency are one doublet, which fits a dip exactly).
     Returns dict(shape, rms_db, rms_deg, kept: the features kept, failed: sets that did
     not converge)."""
     def without(shape, kept):
@@ -216,14 +229,16 @@ def fit_features(f, h, part, features, starts, band=FIT_BAND):
                                         for k, v in FEATURES[ft][1].items()})
                      for sub, fit in fits.items() if set(sub) < set(kept)]
             tries += [without(s, kept) for s in starts if all(is_feature(s, ft) for ft in kept)]
+            def each_one(shape, kept=kept):
+                return all(is_feature(shape, ft) for ft in kept)
             try:
-                fits[kept] = fit_best(f, h, part, free, tries, band)
+                fits[kept] = fit_best(f, h, part, free, tries, band, accept=each_one)
             except RuntimeError:
                 failed.append(kept)
                 continue
             trial, now = fits[kept], fits[best]
-            if (all(is_feature(trial[0], ft) for ft in kept) and cost(trial) < 0.64 * cost(now)
-                    and cost(now) - cost(trial) > 1e-4):
+            if (each_one(trial[0]) and cost(trial) < 0.81 * cost(now)
+                    and cost(now) - cost(trial) > 1e-7):
                 best = kept
     shape, rms_db, rms_deg = fits[best]
     return dict(shape=shape, rms_db=rms_db, rms_deg=rms_deg, kept=best, failed=failed)
@@ -333,7 +348,7 @@ def figures(f, h, loss_db=8.0, starts=()):
     fitted to it (fit_features: shape, rms_db, rms_deg, kept, failed), with the form's
     Figures (form) and the response's own (response). `starts`: shapes to start the fit
     from besides the usual ones (the cells' fits)."""
-    out = fit_features(f, h, "afe", ("dip", "shelf"), list(starts) + starts_for_afe(f, h))
+    out = fit_features(f, h, "afe", ("dip", "shelf", "lift"), list(starts) + starts_for_afe(f, h))
     out["form"] = shape_figures(out["shape"], loss_db)
     out["response"] = figures_of_pulse(*pulse(interpolated(f, h), loss_db))
     return out
@@ -471,13 +486,14 @@ def run_corner(corner, folder):
 def corner_study(corner, loss_db=8.0):
     f, h = run_corner(LOCKED_CORNERS[corner], ROOT / "build" / "equaliser" / corner)
     shape = IDEAL
-    for part, key, features in (("ctle", "h1", ("dip",)), ("gain1", "h2", ("shelf",)), ("gain2", "h3", ())):
+    for part, key, features in (("ctle", "h1", ("dip",)), ("gain1", "h2", ("shelf", "lift")),
+                                ("gain2", "h3", ())):
         out = fit_features(f, h[key], part, features, [shape])
         shape = out["shape"]
         print_fit(out, f"fit_{part}_")
     print(f"== cells fitted one by one, corner {corner}")
     print_shape(shape, "cells_")
-    alone = replace(shape, shelf_depth_db=0.0, gain1_pole=1e15, gain2_pole=1e15)
+    alone = replace(shape, shelf_depth_db=0.0, lift_db=0.0, gain1_pole=1e15, gain2_pole=1e15)
     print(f"cells_ctle_boost625_db = {boost_db(alone):.2f}")
     print_figures(shape_figures(shape, loss_db), "cells_")
     keep = (f >= FIT_BAND[0]) & (f <= FIT_BAND[1])

@@ -13,7 +13,8 @@ from model import link  # noqa: E402
 
 SYNTHETIC = eq.Shape(ctle_gain=0.47, ctle_zero=380e6, ctle_pole1=1.21e9, ctle_pole2=2.74e9,
                      dip_pole=118e6, dip_db=0.35, shelf_zero=22e6, shelf_depth_db=2.8,
-                     gain1=1.31, gain1_pole=2.6e9, gain2=1.18, gain2_pole=3.4e9)
+                     gain1=1.31, gain1_pole=2.6e9, lift_zero=1.8e9, lift_db=1.5, gain2=1.18,
+                     gain2_pole=3.4e9)
 # the whole AFE's fit takes the CTLE's second pole and the gains' poles as one
 SYNTHETIC_AFE = replace(SYNTHETIC, ctle_pole2=2.8e9, gain1_pole=2.8e9, gain2_pole=2.8e9)
 F_AC = np.logspace(6, np.log10(20e9), 431)          # ac dec 100, 1 MHz..20 GHz
@@ -79,9 +80,9 @@ def test_form_values():
     assert eq.boost_db(alone) == pytest.approx(want, abs=1e-6)
 
 
-@pytest.mark.parametrize("part, features", [("ctle", ("dip",)), ("gain1", ("shelf",)), ("gain2", ())])
+@pytest.mark.parametrize("part, features", [("ctle", ("dip",)), ("gain1", ("shelf", "lift")), ("gain2", ())])
 def test_fit_recovers_part(part, features):
-    """Each part's zero, poles, dip, shelf and gain from its synthetic response, from IDEAL."""
+    """Each part's zero, poles, dip, shelf, lift and gain from its synthetic response, from IDEAL."""
     h = SYNTHETIC.part(part, F_AC)
     out = eq.fit_features(F_AC, h, part, features, [eq.IDEAL])
     assert out["kept"] == features and out["rms_db"] < 1e-5 and out["rms_deg"] < 1e-4
@@ -91,14 +92,14 @@ def test_fit_recovers_part(part, features):
 
 def test_fit_recovers_afe():
     """The whole AFE's form from its synthetic response through figures(): the frequencies,
-    the dip, the shelf and the DC gain come back, and the form's figures equal the
-    response's own."""
+    the dip, the shelf, the lift and the DC gain come back, and the form's figures equal
+    the response's own."""
     out = eq.figures(F_AC, SYNTHETIC_AFE.response(F_AC))
     shape = out["shape"]
-    assert out["kept"] == ("dip", "shelf")
+    assert out["kept"] == ("dip", "shelf", "lift")
     assert out["rms_db"] < 1e-4 and out["rms_deg"] < 1e-3
     for name in ("ctle_zero", "ctle_pole1", "ctle_pole2", "gain1_pole", "gain2_pole", "dip_pole", "dip_db",
-                 "shelf_zero", "shelf_depth_db"):
+                 "shelf_zero", "shelf_depth_db", "lift_zero", "lift_db"):
         assert getattr(shape, name) == pytest.approx(getattr(SYNTHETIC_AFE, name), rel=1e-3)
     dc = lambda s: abs(s.response(np.array([0.0]))[0])  # noqa: E731
     assert dc(shape) == pytest.approx(dc(SYNTHETIC_AFE), rel=1e-4)
@@ -116,14 +117,15 @@ def test_fit_afe_apart_poles():
     assert out["form"].worst == pytest.approx(out["response"].worst, abs=0.005)
 
 
-@pytest.mark.parametrize("drop", [("dip_db",), ("shelf_depth_db",), ("dip_db", "shelf_depth_db")])
+@pytest.mark.parametrize("drop", [("dip_db",), ("shelf_depth_db",), ("lift_db",),
+                                  ("dip_db", "shelf_depth_db", "lift_db")])
 def test_fit_without_features(drop):
-    """A response without a dip or a shelf is fitted without it (depth 0), not with one of a
-    few hundredths of a dB."""
+    """A response without a dip, a shelf or a lift is fitted without it (depth 0), not with
+    one of a few hundredths of a dB."""
     out = eq.figures(F_AC, replace(SYNTHETIC_AFE, **{d: 0.0 for d in drop}).response(F_AC))
     for d in drop:
         assert getattr(out["shape"], d) == 0.0
-    assert len(out["kept"]) == 2 - len(drop)
+    assert len(out["kept"]) == 3 - len(drop)
     assert out["shape"].ctle_zero == pytest.approx(380e6, rel=1e-3)
 
 
