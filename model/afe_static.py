@@ -8,7 +8,9 @@ slicer-input voltage y), with g0 = dy/dv_src at v_src = 0:
 x is what a linear AFE would give, so f applied to the superposed pulse
 responses (a Wiener model: linear dynamics, then the static curve) adds the
 compression that a small-signal pulse leaves out. Outside the swept range f
-continues with its end slopes.
+continues with its end slopes. Take the sweep in band: an open DC sweep sees
+gain1 with its shelf's DC degeneration and reads its distortion about 1.8 x
+too low, so the sweep shorts the shelf's capacitor (or use `from_pattern`).
 
 From a pattern response instead (`from_pattern`): x is the prediction of the
 pattern's best linear pulse and f the odd cubic that takes x to the samples,
