@@ -30,7 +30,7 @@ LOCKED_CORNERS = {"tt": "tt", "ss": "ss_hot", "ff": "ff_cold"}
 
 
 # ==== the form ===================================================================
-#   H(f) = ctle(f) * dip(f) * shelf(f) * prod_i gain_i(f)
+#   H(f) = ctle(f) * dip(f) * shelf(f) * lift(f) * prod_i gain_i(f)
 #   ctle(f)  = A_ctle (1 + jf/f_z) / ((1 + jf/f_p1)(1 + jf/f_p2))
 #   dip(f)   = (1 + jf/(f_d 10^(dip/20))) / (1 + jf/f_d)          (an in-band loss, unity at DC)
 #   shelf(f) = (f_sz + jf) / (f_sp + jf),   f_sp = f_sz 10^(depth/20)   (a DC loss, unity in band)
