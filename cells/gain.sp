@@ -1,17 +1,17 @@
 * gain: gain1, the degenerated CML stage gain_core (also gain2) with the low-frequency shelf across R_s.
-.subckt gain inp inn outp outn ibias vdd vss itail=2.0m rl=8.9u rs=4.9u rh=0.62u wp=48u rz=7.0u cz=72.2u ch=13u
+.subckt gain inp inn outp outn ibias vdd vss itail=2.0m rl=8.9u rs=4.9u rh=0.62u wp=48u rz=7.0u cz=72.4u ch=11u
 .param n = {itail/0.5m}
 Xcore inp inn outp outn ibias sp sn vdd vss gain_core itail={itail} rl={rl} rs={rs} rh={rh} wp={wp}
 * shelf: R + C across R_s, n units of rppd - cap_cmim - rppd
 XRza sp za vss rppd w=2u l={rz} b=0 m={n}                       ; R_s 385 ohm (4.9 um): gm R_s 5.7 at DC; R 470 ohm
 XCz za zb cap_cmim w={cz} l={cz}                                ; (7.0 um): 211 in band, gm R_s 3.1, 3.0..3.1 dB of DC
-XRzb zb sn vss rppd w=2u l={rz} b=0 m={n}                       ; loss; C 7.8 pF: zero 1/(2 pi (R + R_s) C) 24 MHz
+XRzb zb sn vss rppd w=2u l={rz} b=0 m={n}                       ; loss; C 7.9 pF: zero 1/(2 pi (R + R_s) C) 24 MHz
 *                                                               ; (tt), 20.0 / 29.9 MHz at ss_hot / ff_cold
 * wire: shelf resistors to the capacitor's plates, 40 um of Metal2 a side
 Cwz1 za vss 8f
 Cwz2 zb vss 8f
 * source capacitor: gain1's bandwidth on gain2's 40 um pair
-XCh sp sn cap_cmim w={ch} l={ch}                                ; 250 fF: zero near 3 GHz with 211 ohm; 1.4 -> 2.1 GHz (tt)
+XCh sp sn cap_cmim w={ch} l={ch}                                ; 180 fF: zero near 4 GHz with 211 ohm; 1.4 -> 1.7 GHz (tt)
 .ends gain
 
 .subckt gain_core inp inn outp outn ibias sp sn vdd vss itail=2.5m rl=8.6u rs=2.35u rh=0.62u wp=40u

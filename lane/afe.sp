@@ -4,7 +4,7 @@ Xterm padp padn vcm vss term
 Xctle padp padn c1p c1n ictle vdd vss ctle
 * gain1: drop 0.28 V (tt) over its 0.90 V input CM, the step the pair's margin allows after the CTLE's shift;
 * the low-frequency shelf in its degeneration
-Xg1 c1p c1n g1p g1n ig1 vdd vss gain itail=2.0m rl=8.9u rs=4.9u rh=0.62u wp=48u rz=7.0u cz=72.2u ch=13u
+Xg1 c1p c1n g1p g1n ig1 vdd vss gain itail=2.0m rl=8.9u rs=4.9u rh=0.62u wp=48u rz=7.0u cz=72.4u ch=11u
 * gain2: 40 um pair for the level plan's gain (gain1's source capacitor keeps its bandwidth on these gates);
 * tbias's vcmo replicates this stage; no shelf (its sources g2sp, g2sn go nowhere else)
 Xg2 g1p g1n outp outn ig2 g2sp g2sn vdd vss gain_core itail=2.5m rl=8.6u rs=2.35u rh=0.62u wp=40u

@@ -22,7 +22,7 @@ Cwb3 ig2 0 80f
 Vd vd 0 0
 Bip ip 0 V = '(v(c1p) + v(c1n))/2 + v(vd)/2'
 Bin in 0 V = '(v(c1p) + v(c1n))/2 - v(vd)/2'
-Xg1 ip in g1p g1n ig1 vdd 0 gain itail=2.0m rl=8.9u rs=4.9u rh=0.62u wp=48u rz=7.0u cz=72.2u ch=13u
+Xg1 ip in g1p g1n ig1 vdd 0 gain itail=2.0m rl=8.9u rs=4.9u rh=0.62u wp=48u rz=7.0u cz=72.4u ch=11u
 Rshort xg1.za xg1.zb 1m
 Xg2 g1p g1n outp outn ig2 g2sp g2sn vdd 0 gain_core itail=2.5m rl=8.6u rs=2.35u rh=0.62u wp=40u
 Cw21 g1p 0 20f
