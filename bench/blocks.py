@@ -12,7 +12,7 @@ from bench import block_decks as decks
 from bench import plots, prbs
 from bench.decks_lane import (DAC, FIRST_SAMPLED, N_CHECKED, N_LEAD, N_PREAMBLE, N_SLICERS, N_TRAIL, PHASE_STEP, ROOT,
                               T_CLK0, T_SRC, TQ, UI, BenchError)
-from model import afe_static, link, measure
+from model import afe_static, equaliser, link, measure
 
 L3_ISI_MAX = 0.300         # DR-1 guard: L3 + ISI at the slicer
 NOISE_PAD = 1e-3           # input-referred noise at the pad, V rms (specification, ser_model)
@@ -406,6 +406,13 @@ def blocks(lane, out, params_out=None, plots_to_doc=False):
             model_c = e
     gain = mc.midband_gain()
     out("midband_gain_db", 20 * math.log10(gain))
+    # the equaliser's form fitted to the AFE (pad to slicer) at the corner's temperature,
+    # beside the lane model's own opening over its ideal eye (2/3 of the main cursor)
+    f_ac, h_ac, hp_ac = dc[tc]["ac"]
+    equaliser.print_whole(equaliser.figures(f_ac, h_ac / hp_ac), prefix="equaliser_")
+    e_c = mc.eyes(phase)
+    c0 = float(e_c["c"][e_c["ks"] == 0][0])
+    out("model_prbs7q_opening_ratio", min(e_c["heights"]) / (2 * c0 / 3))
     t_s = mc.instant(phase)
     th_c = slicer_thresholds(mc.dac, codes, trims, mc.trim_step)
     th3 = (th_c[0], th_c[4], th_c[8])
