@@ -49,6 +49,7 @@ equaliser:
 	$(PYTHON) model/equaliser.py --corner tt
 	$(PYTHON) model/equaliser.py --corner ss
 	$(PYTHON) model/equaliser.py --corner ff
+	$(PYTHON) model/equaliser.py --plot doc/plots/equaliser.png
 
 rtl:
 	$(MAKE) -C rtl harness

@@ -89,7 +89,7 @@ XCvcm vcm vss cap_cmim w=82u l=82u                 ; 10 pF decoupling (the termi
 XMrp rpd o2 vdd vdd sg13_lv_pmos w=2u l=1u m=5        ; five shaped units, as ig2
 XMrd rpd rpd vss vss sg13_lv_nmos w=10u l=1u ng=2      ; the gains' mirror diode
 XMrt rps rpd vss vss sg13_lv_nmos w=10u l=1u ng=2      ; two tail fingers: 1/9 of a gain unit's half
-XMrs vcmo vcmo rps vss sg13_lv_nmos w=3.56u l=0.13u    ; 1/9 of gain2's unit pair device (wp 32 um): holds the sink at a tail's VDS
+XMrs vcmo vcmo rps vss sg13_lv_nmos w=4.44u l=0.13u    ; 1/9 of gain2's unit pair device (wp 40 um): holds the sink at a tail's VDS
 XRro vdd vcmo vss rppd w=2u l=79.6u b=0                ; 9 of gain2's load strips (rl 8.6 um, 1153 ohm) in one
 
 * gate lines (Metal3, ~0.2 fF/um)

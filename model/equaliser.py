@@ -522,16 +522,51 @@ def print_whole(whole, prefix="afe_"):
     print_figures(whole["response"], prefix + "sim_")
 
 
+def plot(path, loss_db=8.0):
+    """The channel's loss, the AFE's response (pad to slicer) and the CTLE's at the three
+    corners, the equalised channel, and the plan's shape: one PNG."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    f = np.logspace(6, np.log10(5e9), 400)
+    ch = route.sdd21(f, route.fit_rs(loss_db))
+    fig, ax = plt.subplots(figsize=(7.5, 4.2), dpi=110)
+    ax.semilogx(f, 20 * np.log10(np.abs(ch)), "k", lw=2, label=f"channel Sdd21 ({loss_db:g} dB at 625 MHz)")
+    ax.semilogx(f, 20 * np.log10(np.abs(IDEAL.response(f) / IDEAL.response(np.array([0.0]))[0])), "k:",
+                label="plan's shape (over its DC gain)")
+    for (name, corner), colour in zip(LOCKED_CORNERS.items(), ("C0", "C3", "C2")):
+        fs, h = run_corner(corner, ROOT / "build" / "equaliser" / corner)
+        afe = np.interp(f, fs, np.abs(h["hp"]))
+        ax.semilogx(f, 20 * np.log10(afe), colour, label=f"AFE, pad to slicer, {corner}")
+        ax.semilogx(f, 20 * np.log10(np.interp(f, fs, np.abs(h["h1"]))), colour, ls="--", lw=0.9,
+                    label=f"CTLE on gain1, {corner}")
+        ax.semilogx(f, 20 * np.log10(afe * np.abs(ch)), colour, ls="-.", lw=0.9,
+                    label=f"channel x AFE, {corner}")
+    ax.axvline(625e6, color="grey", lw=0.6)
+    ax.set_xlabel("frequency (Hz)")
+    ax.set_ylabel("gain (dB)")
+    ax.set_ylim(-16, 10)
+    ax.grid(True, which="both", lw=0.3)
+    ax.legend(fontsize=6.5, ncol=2, loc="lower left")
+    ax.set_title("Equaliser: channel, CTLE and AFE (schematic cells, plain AC decks)", fontsize=9)
+    fig.tight_layout()
+    fig.savefig(path)
+    print(f"equaliser.py: plot in {path}")
+
+
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__)
     what = ap.add_mutually_exclusive_group(required=True)
     what.add_argument("--ideal", action="store_true", help="the plan's ideal shape and its tolerances")
     what.add_argument("--sweep", action="store_true", help="CTLE zero, shelf zero and depth")
     what.add_argument("--corner", choices=list(LOCKED_CORNERS), help="fit the cells at a corner")
+    what.add_argument("--plot", metavar="PNG", help="channel, CTLE and AFE at the three corners, one PNG")
     ap.add_argument("--loss-db", type=float, default=8.0, help="the channel's loss at 625 MHz")
     a = ap.parse_args(argv)
     if a.ideal:
         ideal_study(a.loss_db)
+    elif a.plot:
+        plot(a.plot, a.loss_db)
     elif a.sweep:
         print("ctle_zero_mhz shelf_zero_mhz shelf_depth_db prbs7q_opening_ratio worst_case_ratio"
               " worst_case_ratio_whole")

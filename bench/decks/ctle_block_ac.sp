@@ -15,7 +15,7 @@ Xdut inp inn outp outn ibias vdd 0 ctle
 * wire: CTLE outputs to gain1's gates, 100 um of Metal3 -> 20 fF a side
 Cw11 outp 0 20f
 Cw12 outn 0 20f
-Xg1 outp outn g1p g1n ig1 vdd 0 gain itail=2.0m rl=8.9u rs=4.9u rh=0.62u wp=48u rz=7.0u cz=72.2u ch=13u
+Xg1 outp outn g1p g1n ig1 vdd 0 gain itail=2.0m rl=8.9u rs=4.9u rh=0.62u wp=48u rz=7.0u cz=72.4u ch=11u
 Xg2 g1p g1n g2p g2n ig2 g2sp g2sn vdd 0 gain_core itail=2.5m rl=8.6u rs=2.35u rh=0.62u wp=40u
 * wire: gain1's loads to its drains and on to gain2's gates, 130 um of Metal3 -> 26 fF a side
 Cw21 g1p 0 26f
