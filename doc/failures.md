@@ -140,3 +140,28 @@ fix. Newest issue last.
 - **The extraction took 0.5 dB of peaking and 15 % of the peak frequency.** Cause: about 75 fF of drain wiring a side. Fix: Cs, Cx and Cf sized on the extracted netlist.
 - **The fault ctle_cap_units was caught on a broken layout.** Cause: the Cf row followed Cs's size and Cs's bottom-plate strap sat at a fixed height, so a small Cs left its plate open and shorted the row; the fault run judges only its own row. Fix: the row is anchored to the drain straps and a Metal5 strip runs down Cs's edge; the faulted copy is DRC and LVS clean.
 - **`make tables` stopped with "printed no figure".** Cause: model/gmid.py's sweep decks wrote their table and printed no figure, which `run_deck` refuses. Fix: each sweep prints its point count.
+
+### Gain stages and the shelf
+- **A second top-level subcircuit in `cells/gain.sp` was dropped by the sign-off netlister, and `afe_temp` stopped with a KeyError.** Cause: the netlister keeps only the cell's own subcircuit and those under it. Fix: `gain` (gain1, with the shelf) instantiates `gain_core`, which gain2 uses alone.
+- **A shelf switched by `.if` could not be built.** Cause: the netlister strips `.if` and `.endif` inside a cell. Fix: the same hierarchy.
+- **`m=0` on the kit's rppd and cap_cmim stops ngspice ("incomplete or empty netlist").** Fix: not used; the static decks short the capacitor instead.
+- **`afe_temp` read a level ratio of 0.63 and a margin of -0.16 V.** Cause: its DC sweeps shorted every kit capacitor in gain1, the source capacitor straight across the pair among them. Fix: only the shelf's capacitor is shorted.
+- **gain2's wider pair (40 um, for the shelf's depth in band) cut gain1's bandwidth to 1.39 GHz.** Fix: a 180 fF source capacitor in gain1 (1.69..1.72 GHz).
+
+### Lane bench
+- **With the 80 UI pulse the ss_hot run of the old AFE stopped at the level plan's guard (L3 + ISI 300.1 mV against 300).** Cause: the tail beyond 30 ns adds about 7 mV of ISI. Fix: the reshaped equaliser (L3 + ISI 267 mV at ss, 25 C).
+- **The middle eye's width read "open to the end of the scanned range" at ss_hot.** Cause: the equalised eye outlasted +-0.5 UI about an off-centre sampling instant. Fix: the scan spans a whole UI either side.
+- **Offline model runs billed idle BLAS threads (an SER of 9.6 CPU-s against 0.6).** Fix: `OPENBLAS_NUM_THREADS=1`, as the lane bench sets.
+- **The preamble's loss first counted only closing eyes and read 0 on a case where the history opens one.** Fix: it counts both ways.
+
+### Equaliser model
+- **The whole AFE's unbounded fit overflowed, and a shelf fitted at no depth (no defined zero) stalled it.** Fix: bounded fit; the bare form first, then each feature, kept only on a real fall of the error.
+- **Equal high poles left the fit on a saddle.** Fix: in the whole AFE's fit the CTLE's second pole and the gains' poles are one value.
+- **The choice between feature sets weighed degrees squared against dB squared, about 43 times too much phase.** Fix: nepers and radians.
+
+### Slicer trim (not merged)
+- **NMOS steering switches gated from vdd barely conducted at 0.7..1.3 V gate nodes.** Fix: PMOS switches.
+- **Banks steered between the two reference gates hung a sign-dependent capacitance on them: with mismatch, codes +0 and -0 differed by 1.5 mV.** Fix: each gate its own banks.
+- **Units switched off and on kicked their bias lines (about 1 us to recover), so the calibration kept bits a step late.** Fix: every unit runs and is steered.
+- **Removing the capacitor bank left 15 fF on the integrating nodes: noise 1.66 mV and offset sigma 15.4 mV.** Fix: 8 fF MIM on each.
+- **The trim in series with the reference collapses at 1.00 and 1.15 V input CM (-20..-69 % at +-187 and +-300 mV), and its trimmed offset at ss_hot was 14.16 mV.** Cause: the raised gate sits at CM + ref/2 + trim, within 0.1 V of vdd or above it, where no current source can feed it. Fix: none yet; the capacitor trim stays in the product, the attempts on the branch `slicer` and in `signoff/pending` (slicer-trim_reference).
