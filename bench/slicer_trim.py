@@ -1,14 +1,18 @@
-"""Slicer trim step and range over the slicer's input common-mode range.
+"""Slicer trim step and range over the slicer's input common-mode range, at
+every reference the slicers use and at two temperatures.
 
     python3 bench/slicer_trim.py                 # under `signoff sim|run`
     python3 bench/slicer_trim.py --dev ss_hot    # while designing (design-time header)
 
-One ngspice run at the corner: a slicer for each input CM and trim code
-(0, +1, -1, +31, -31), zero reference at the same CM (the DACs' CM follows the
-AFE's), thresholds by bisection. Prints the least and largest one-code step
-(from code 0 to +1 and to -1), the least and largest mean step over +-31
-(the bank compresses towards full scale: 8..12 % below the first step), and
-the least one-sided range. Steps at other codes are not measured here.
+One ngspice run at the corner: a slicer for each input CM, reference (0,
++-187 mV for the outer slicers, +-300 mV for the roaming one; the references'
+CM follows the input's, as the DACs' follows the AFE's) and trim code (0, +1,
+-1, +31, -31), thresholds by bisection at 25 C and at the corner's
+temperature. Prints the least and largest one-code step (from code 0 to +1
+and to -1), the largest distance of a step from its zero-reference value at
+the same CM, temperature and sign (%), the least and largest mean step over
++-31 and the least one-sided range, each over all of these, then cpu_s.
+Steps at other codes are not measured here.
 """
 import argparse
 import os
@@ -20,18 +24,32 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from bench.ngspice import CORNERS, SimError, dev_header, run_deck, signoff_inputs  # noqa: E402
 
-CMS = (0.85, 1.00, 1.15)         # gain2's output CM over corners and -40..105 C, with margin; the step is monotonic in CM
+CMS = (0.85, 1.00, 1.15)         # gain2's output CM over corners and -40..105 C, with margin
+REFS = (0.0, 0.187, -0.187, 0.300, -0.300)   # refp - refn, V
 CODES = (0, 1, -1, 31, -31)
-STEPS = 8                        # bisection steps: brackets end at 0.06 (codes 0, +-1) and 0.5 mV (+-31)
+T_TRAIN = 25.0                   # the calibration's temperature
+STEP_GUESS = 2.25e-3             # bracket centres: the threshold near ref - code x this
+STEPS = 11                       # bisection steps: brackets end at 0.004 (codes 0, +-1) and 0.016 mV (+-31)
 T_EDGE = 0.1e-9                  # clock's rising edge in each bisection transient
 T_READ = 1.15e-9                 # output read 1.05 ns after the edge: slow near-threshold decisions resolve
+# flat iref as tbias makes it (V_R 0.478 V on R_R, rppd), 40 uA into a copy of
+# dacbias's diode: the DACs' bias line, 1 uA a w 1 l 16 unit
+BIAS = ["vir nir 0 0.478",
+        "xrir nir nim 0 rppd w=1u l=183.8u b=0",
+        "vim nim 0 0",
+        "fir 0 bias vim 4",
+        "xmbias bias bias 0 0 sg13_lv_nmos w=1u l=16u m=40"]
 
 
-def bracket(code):
-    """Search bracket (V) of the threshold for a code; t > 0 lowers the threshold."""
-    if code == 0 or abs(code) == 1:
-        return (-0.008, 0.008)        # no mismatch here: offset ~0.1 mV, one step < 4 mV
-    return (-0.160, -0.030) if code > 0 else (0.030, 0.160)
+def bracket(ref, code):
+    """Search bracket (V) of the threshold for a code at a reference; t > 0
+    lowers the threshold."""
+    centre = ref - code * STEP_GUESS
+    if abs(code) <= 1:
+        half = 0.0012 + 0.01 * abs(ref)    # one step 1.8..2.7 mV, the reference's gain within 1 %
+    else:
+        half = 0.012 + 0.01 * abs(ref)     # 31 steps 56..84 mV
+    return (centre - half, centre + half)
 
 
 def trim_pins(code, vdd):
@@ -41,54 +59,59 @@ def trim_pins(code, vdd):
     return " ".join("vdd" if b else "0" for b in bits)
 
 
-def deck(includes, vdd):
+def deck(includes, vdd, temps):
     lines = ["* lilpamrx slicer_trim"]
     lines += [f".include {f}" for f in includes]
     # reltol 1e-4 and trtol 1: with ngspice's defaults a threshold moved by
     # 0.8 mV with the time step; so set, 25 ps steps agree with 5 ps within 0.05 mV
     lines += [".options reltol=1e-4 trtol=1",
               f"vdd vdd 0 {vdd}",
-              f"vclk clk 0 pulse(0 {vdd} {T_EDGE} 30p 30p 1.57n 3.2n)"]
+              f"vclk clk 0 pulse(0 {vdd} {T_EDGE} 30p 30p 1.57n 3.2n)"] + BIAS
     slicers = []
     for c, cm in enumerate(CMS):
-        lines.append(f"vref{c} ref{c} 0 {cm}")
-        for code in CODES:
-            i = len(slicers)
-            slicers.append((cm, code))
-            lines += [f"vd{i} vd{i} 0 0",
-                      f"ep{i} inp{i} 0 vol='{cm} + v(vd{i})/2'",
-                      f"en{i} inn{i} 0 vol='{cm} - v(vd{i})/2'",
-                      f"xs{i} inp{i} inn{i} ref{c} ref{c} clk op{i} on{i} {trim_pins(code, vdd)} vdd 0 slicer",
-                      f"cl{i} op{i} 0 4f"]   # output wire to the retimer, as in lane/slicers.sp
+        for r, ref in enumerate(REFS):
+            lines += [f"vrp{c}_{r} rp{c}_{r} 0 {cm + ref / 2:.4f}",
+                      f"vrn{c}_{r} rn{c}_{r} 0 {cm - ref / 2:.4f}"]
+            for code in CODES:
+                i = len(slicers)
+                slicers.append((cm, ref, code))
+                lines += [f"vd{i} vd{i} 0 0",
+                          f"ep{i} inp{i} 0 vol='{cm} + v(vd{i})/2'",
+                          f"en{i} inn{i} 0 vol='{cm} - v(vd{i})/2'",
+                          f"xs{i} inp{i} inn{i} rp{c}_{r} rn{c}_{r} clk op{i} on{i} {trim_pins(code, vdd)} "
+                          "bias vdd 0 slicer",
+                          f"cl{i} op{i} 0 4f"]   # output wire to the retimer, as in lane/slicers.sp
     n = len(slicers)
     idx = " ".join(str(i) for i in range(n))
     ctl = [".control", f"let lo = vector({n})*0", f"let hi = vector({n})*0"]
-    for i, (cm, code) in enumerate(slicers):
-        lo, hi = bracket(code)
-        ctl += [f"let lo[{i}] = {lo}", f"let hi[{i}] = {hi}"]
-    ctl += [f"repeat {STEPS}",
-            f"  foreach i {idx}",
-            "    let m = (lo[$i] + hi[$i])/2",
-            "    alter vd$i dc = $&m",
-            "  end",
-            f"  tran 25p {T_READ:.4g}",
-            "  let vmid = 0.5*v(vdd)[0]",
-            "  let last = length(time) - 1",
-            f"  foreach i {idx}",
-            "    let m = (lo[$i] + hi[$i])/2",
-            "    let o = v(op$i)[last]",
-            "    if o > vmid",
-            "      let hi[$i] = m",
-            "    else",
-            "      let lo[$i] = m",
-            "    end",
-            "  end",
-            "end",
-            f"foreach i {idx}",
-            "  let t = 1000*(lo[$i] + hi[$i])/2",
-            "  echo \"th$i = $&t\"",
-            "end",
-            ".endc", ".end"]
+    for k, temp in enumerate(temps):
+        ctl += [f"option temp={temp}"]
+        for i, (cm, ref, code) in enumerate(slicers):
+            lo, hi = bracket(ref, code)
+            ctl += [f"let lo[{i}] = {lo!r}", f"let hi[{i}] = {hi!r}"]
+        ctl += [f"repeat {STEPS}",
+                f"  foreach i {idx}",
+                "    let m = (lo[$i] + hi[$i])/2",
+                "    alter vd$i dc = $&m",
+                "  end",
+                f"  tran 25p {T_READ:.4g}",
+                "  let vmid = 0.5*v(vdd)[0]",
+                "  let last = length(time) - 1",
+                f"  foreach i {idx}",
+                "    let m = (lo[$i] + hi[$i])/2",
+                "    let o = v(op$i)[last]",
+                "    if o > vmid",
+                "      let hi[$i] = m",
+                "    else",
+                "      let lo[$i] = m",
+                "    end",
+                "  end",
+                "end",
+                f"foreach i {idx}",
+                "  let t = 1000*(lo[$i] + hi[$i])/2",
+                f"  echo \"th{k}_$i = $&t\"",
+                "end"]
+    ctl += [".endc", ".end"]
     return "\n".join(lines + ctl) + "\n", slicers
 
 
@@ -105,45 +128,59 @@ def main():
             hdr = work / "header.spice"
             hdr.write_text(dev_header(a.dev))
             includes = [hdr] + [Path(f).resolve() for f in (a.cell or [ROOT / "cells" / "slicer.sp"])]
-            vdd = CORNERS[a.dev]["vdd"]
+            vdd, temp = CORNERS[a.dev]["vdd"], float(CORNERS[a.dev]["temp"])
         else:
             header, netlist = signoff_inputs()
             work = Path(a.work or os.environ.get("SIGNOFF_DIR") or ".").resolve()
             includes = [header, netlist]
-            vdd = float(os.environ["SIGNOFF_VDD"])
-        text, slicers = deck(includes, vdd)
+            vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        temps = [T_TRAIN] + ([temp] if temp != T_TRAIN else [])
+        text, slicers = deck(includes, vdd, temps)
         figs = run_deck(text, work, name="slicer_trim")
     except (SimError, KeyError, ValueError) as e:
         sys.exit(f"slicer_trim.py: error: {e}")
 
     th = {}
-    for i, (cm, code) in enumerate(slicers):
-        key = f"th{i}"
-        if key not in figs:
-            sys.exit(f"slicer_trim.py: error: threshold {i} (CM {cm} V, code {code:+d}) not printed")
-        lo, hi = (1000 * v for v in bracket(code))
-        res = (hi - lo) / 2 ** STEPS
-        if not lo + 2 * res < figs[key] < hi - 2 * res:
-            sys.exit(f"slicer_trim.py: error: threshold at CM {cm} V, code {code:+d} at the edge of "
-                     f"its bracket {lo:g}..{hi:g} mV ({figs[key]:.3f} mV)")
-        th[(cm, code)] = figs[key]
+    for k, temp in enumerate(temps):
+        for i, (cm, ref, code) in enumerate(slicers):
+            key = f"th{k}_{i}"
+            if key not in figs:
+                sys.exit(f"slicer_trim.py: error: threshold {i} at {temp:g} C (CM {cm} V, reference "
+                         f"{ref * 1000:+g} mV, code {code:+d}) not printed")
+            lo, hi = (1000 * v for v in bracket(ref, code))
+            res = (hi - lo) / 2 ** STEPS
+            if not lo + 2 * res < figs[key] < hi - 2 * res:
+                sys.exit(f"slicer_trim.py: error: threshold at {temp:g} C, CM {cm} V, reference "
+                         f"{ref * 1000:+g} mV, code {code:+d} at the edge of its bracket {lo:g}..{hi:g} mV "
+                         f"({figs[key]:.3f} mV)")
+            th[(temp, cm, ref, code)] = figs[key]
 
-    steps, means, ranges = [], [], []
-    for cm in CMS:
-        t0 = th[(cm, 0)]
-        s_pos, s_neg = t0 - th[(cm, 1)], th[(cm, -1)] - t0
-        r_pos, r_neg = t0 - th[(cm, 31)], th[(cm, -31)] - t0
-        steps += [s_pos, s_neg]
-        means += [r_pos / 31, r_neg / 31]
-        ranges += [r_pos, r_neg]
-        tag = f"{round(cm * 100):03d}"
-        print(f"offset_cm{tag}_mv = {t0:.4f}")
-        print(f"step_pos_cm{tag}_mv = {s_pos:.4f}")
-        print(f"step_neg_cm{tag}_mv = {s_neg:.4f}")
-        print(f"range_pos_cm{tag}_mv = {r_pos:.3f}")
-        print(f"range_neg_cm{tag}_mv = {r_neg:.3f}")
+    steps, devs, means, ranges = [], [], [], []
+    for temp in temps:
+        for cm in CMS:
+            zero = None
+            for ref in REFS:
+                t0 = th[(temp, cm, ref, 0)]
+                s_pos, s_neg = t0 - th[(temp, cm, ref, 1)], th[(temp, cm, ref, -1)] - t0
+                r_pos, r_neg = t0 - th[(temp, cm, ref, 31)], th[(temp, cm, ref, -31)] - t0
+                if zero is None:
+                    zero = (s_pos, s_neg)
+                dev = [100 * (s - z) / z for s, z in zip((s_pos, s_neg), zero)]
+                steps += [s_pos, s_neg]
+                devs += [abs(d) for d in dev]
+                means += [r_pos / 31, r_neg / 31]
+                ranges += [r_pos, r_neg]
+                tag = f"t{round(temp):+d}_cm{round(cm * 100):03d}_ref{round(ref * 1000):+d}".replace("+", "p").replace("-", "m")
+                print(f"offset_{tag}_mv = {t0 - 1000 * ref:.4f}")
+                print(f"step_pos_{tag}_mv = {s_pos:.4f}")
+                print(f"step_neg_{tag}_mv = {s_neg:.4f}")
+                print(f"step_dev_pos_{tag}_pct = {dev[0]:.2f}")
+                print(f"step_dev_neg_{tag}_pct = {dev[1]:.2f}")
+                print(f"range_pos_{tag}_mv = {r_pos:.3f}")
+                print(f"range_neg_{tag}_mv = {r_neg:.3f}")
     print(f"trim_step_min_mv = {min(steps):.4f}")
     print(f"trim_step_max_mv = {max(steps):.4f}")
+    print(f"trim_step_ref_dev_max_pct = {max(devs):.2f}")
     print(f"trim_step_mean_min_mv = {min(means):.4f}")
     print(f"trim_step_mean_max_mv = {max(means):.4f}")
     print(f"trim_range_min_mv = {min(ranges):.3f}")

@@ -1,5 +1,5 @@
-* slicer: StrongARM comparator with a cross-wired reference pair, 6-bit capacitive trim, NAND SR latch
-.subckt slicer inp inn refp refn clk outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+* slicer: StrongARM comparator with a cross-wired reference pair, 6-bit trim in series with the reference, NAND SR latch
+.subckt slicer inp inn refp refn clk outp outn trim5 trim4 trim3 trim2 trim1 trim0 bias vdd vss
 * clocked tails, one a pair: each pair's current set by its own common mode.
 * W/L 19 (W/L 12: 561 ps decision at ss_hot); 5 x 0.26 um, not 2.5 x 0.13:
 * at +-187 mV reference the two tails' mismatch refers to the input (worst
@@ -12,8 +12,8 @@ XM1 da inp ts vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM2 db inn ts vss sg13_lv_nmos w=8u l=0.13u ng=4
 * reference pair, cross-wired (refp acts as inn): same devices and tail, so
 * its gm equals the signal pair's at every corner
-XM3 db refp tr vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM4 da refn tr vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM3 db gp tr vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM4 da gn tr vss sg13_lv_nmos w=8u l=0.13u ng=4
 * latch: NMOS W/L 15 carries the pairs' ~0.5 mA and starts regeneration at
 * Vgs ~0.7 V; 3 x 0.2 um, not 2 x 0.13: it weighs 1.4 in the input offset,
 * sigma 7.6 -> 5.0 mV a device (noise-deck estimate 16.4 -> 13.2 mV, tt) at
@@ -45,54 +45,67 @@ XMs5 outn zb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMs6 outn outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMs7 outn outp s2 vss sg13_lv_nmos w=1u l=0.13u
 XMs8 s2 zb vss vss sg13_lv_nmos w=1u l=0.13u
-* trim decode: line low = capacitor on; side a (da, t < 0) for bit & trim5,
-* side b (db, t > 0) for bit & !trim5; the sign NMOS is a shared footer
-XIs trim5 t5b vdd vss slicer_inv wp=0.3u wn=0.3u
-XFa fa trim5 vss vss sg13_lv_nmos w=1u l=0.13u
-XFb fb t5b vss vss sg13_lv_nmos w=1u l=0.13u
-XLa4 ca4 trim4 trim5 fa vdd vss slicer_line
-XLa3 ca3 trim3 trim5 fa vdd vss slicer_line
-XLa2 ca2 trim2 trim5 fa vdd vss slicer_line
-XLa1 ca1 trim1 trim5 fa vdd vss slicer_line
-XLa0 ca0 trim0 trim5 fa vdd vss slicer_line
-XLb4 cb4 trim4 t5b fb vdd vss slicer_line
-XLb3 cb3 trim3 t5b fb vdd vss slicer_line
-XLb2 cb2 trim2 t5b fb vdd vss slicer_line
-XLb1 cb1 trim1 t5b fb vdd vss slicer_line
-XLb0 cb0 trim0 t5b fb vdd vss slicer_line
-* binary MOS trim capacitors, gate on da/db, channel on the line. Unit
-* 0.185 x 0.2 um, ~0.28 fF on - off on ~23 fF: one step 1.9..3.6 mV over CM
-* 0.85..1.15 V and the corners (slicer_trim; CM alone moves it 1.35x), the
-* least range 55.1 mV (ss_hot, 0.85 V; 0.18 um: 54.6). L 0.2: at 0.13 the
-* overlap makes "off" 63 % of "on". The smallest cap_cmim (~2.1 fF) is
-* about seven steps
-XCa4 ca4 da ca4 vss sg13_lv_nmos w=0.185u l=0.2u m=16
-XCa3 ca3 da ca3 vss sg13_lv_nmos w=0.185u l=0.2u m=8
-XCa2 ca2 da ca2 vss sg13_lv_nmos w=0.185u l=0.2u m=4
-XCa1 ca1 da ca1 vss sg13_lv_nmos w=0.185u l=0.2u m=2
-XCa0 ca0 da ca0 vss sg13_lv_nmos w=0.185u l=0.2u m=1
-XCb4 cb4 db cb4 vss sg13_lv_nmos w=0.185u l=0.2u m=16
-XCb3 cb3 db cb3 vss sg13_lv_nmos w=0.185u l=0.2u m=8
-XCb2 cb2 db cb2 vss sg13_lv_nmos w=0.185u l=0.2u m=4
-XCb1 cb1 db cb1 vss sg13_lv_nmos w=0.185u l=0.2u m=2
-XCb0 cb0 db cb0 vss sg13_lv_nmos w=0.185u l=0.2u m=1
-* line decoupling, ~18x each bank's on-capacitance (~9.8 fF a unit): the
-* da/db swing moves a line by ~1/18 of it, the same for every bit; at ~4x,
-* codes +0 and -0 differed by 1.1 mV, now ~0.15 mV
-XDa4 ca4 vss cap_cmim w=10.15u l=10.15u
-XDa3 ca3 vss cap_cmim w=7.15u l=7.15u
-XDa2 ca2 vss cap_cmim w=5.05u l=5.05u
-XDa1 ca1 vss cap_cmim w=3.55u l=3.55u
-XDa0 ca0 vss cap_cmim w=2.5u l=2.5u
-XDb4 cb4 vss cap_cmim w=10.15u l=10.15u
-XDb3 cb3 vss cap_cmim w=7.15u l=7.15u
-XDb2 cb2 vss cap_cmim w=5.05u l=5.05u
-XDb1 cb1 vss cap_cmim w=3.55u l=3.55u
-XDb0 cb0 vss cap_cmim w=2.5u l=2.5u
-* wire inside the cell: da/db 20 um of Metal1/Metal2 across the bank at
-* ~0.2 fF/um; xa/xb 10 um
-Cwda da vss 4f
-Cwdb db vss 4f
+* trim: a voltage in series with each reference gate, I x R_T. t > 0 sinks
+* the bits' current from gp (lowers refp as the pair sees it), t < 0 from gn;
+* the pair sees it one to one at any reference (DR-43). A PMOS bank returns
+* the same current at the line's end of R_T, so the trim's current stays out
+* of the DAC's load
+XRp refp gp vss rppd w=1u l=34u b=0       ; R_T 8.8 kohm: x 0.256 uA = 2.26 mV a step (tt), I x R flat within 1 % over corners and -40..105 C
+XRn refn gn vss rppd w=1u l=34u b=0
+XCp refp gp cap_cmim w=8u l=8u            ; ~100 fF across R_T: the gate follows the line in the decision (kickback as before); tau ~1 ns
+XCn refn gn cap_cmim w=8u l=8u
+* sink bank: units w 1 l 16 as the DAC's, from its bias line (1.04 uA at tt);
+* stacks of 4 and 2 for the two low bits keep the ratios exact and flat
+XMu0a u0 bias u0a vss sg13_lv_nmos w=1u l=16u ; bit 0, 4 in series: 0.256 uA
+XMu0b u0a bias u0b vss sg13_lv_nmos w=1u l=16u
+XMu0c u0b bias u0c vss sg13_lv_nmos w=1u l=16u
+XMu0d u0c bias vss vss sg13_lv_nmos w=1u l=16u
+XMu1a u1 bias u1a vss sg13_lv_nmos w=1u l=16u ; bit 1, 2 in series
+XMu1b u1a bias vss vss sg13_lv_nmos w=1u l=16u
+XMu2 u2 bias vss vss sg13_lv_nmos w=1u l=16u  ; bit 2, one unit
+XMu3 u3 bias vss vss sg13_lv_nmos w=1u l=16u m=2
+XMu4 u4 bias vss vss sg13_lv_nmos w=1u l=16u m=4
+* bit switches into the bank's node s, then the sign steers s to gp
+* (trim5 low) or gn; minimum size, static
+XSb0 s trim0 u0 vss sg13_lv_nmos w=0.3u l=0.13u
+XSb1 s trim1 u1 vss sg13_lv_nmos w=0.3u l=0.13u
+XSb2 s trim2 u2 vss sg13_lv_nmos w=0.3u l=0.13u
+XSb3 s trim3 u3 vss sg13_lv_nmos w=0.3u l=0.13u
+XSb4 s trim4 u4 vss sg13_lv_nmos w=0.3u l=0.13u
+XSp gp t5b s vss sg13_lv_nmos w=0.3u l=0.13u
+XSn gn trim5 s vss sg13_lv_nmos w=0.3u l=0.13u
+* return bank: PMOS units copy a 4-stack unit's 0.256 uA into node o, then
+* the sign steers o to refp or refn. W/L 0.5 for weak inversion: saturated
+* ~0.1 V below vdd, the headroom above the line at the top of its range
+XMud pd bias pda vss sg13_lv_nmos w=1u l=16u
+XMue pda bias pdb vss sg13_lv_nmos w=1u l=16u
+XMuf pdb bias pdc vss sg13_lv_nmos w=1u l=16u
+XMug pdc bias vss vss sg13_lv_nmos w=1u l=16u
+XMpd pd pd vdd vdd sg13_lv_pmos w=2u l=4u
+XMo0 o0 pd vdd vdd sg13_lv_pmos w=2u l=4u
+XMo1 o1 pd vdd vdd sg13_lv_pmos w=2u l=4u m=2
+XMo2 o2 pd vdd vdd sg13_lv_pmos w=2u l=4u m=4
+XMo3 o3 pd vdd vdd sg13_lv_pmos w=2u l=4u m=8
+XMo4 o4 pd vdd vdd sg13_lv_pmos w=2u l=4u m=16
+* 1 um switches: 8 uA through two in series leave the units >= 0.1 V
+XQb0 o tb0 o0 vdd sg13_lv_pmos w=0.3u l=0.13u
+XQb1 o tb1 o1 vdd sg13_lv_pmos w=0.3u l=0.13u
+XQb2 o tb2 o2 vdd sg13_lv_pmos w=0.3u l=0.13u
+XQb3 o tb3 o3 vdd sg13_lv_pmos w=1u l=0.13u
+XQb4 o tb4 o4 vdd sg13_lv_pmos w=1u l=0.13u
+XQp refp trim5 o vdd sg13_lv_pmos w=1u l=0.13u
+XQn refn t5b o vdd sg13_lv_pmos w=1u l=0.13u
+* trim inverters
+XIs trim5 t5b vdd vss slicer_inv
+XI0 trim0 tb0 vdd vss slicer_inv
+XI1 trim1 tb1 vdd vss slicer_inv
+XI2 trim2 tb2 vdd vss slicer_inv
+XI3 trim3 tb3 vdd vss slicer_inv
+XI4 trim4 tb4 vdd vss slicer_inv
+* wire inside the cell: da/db 10 um of Metal1/Metal2 at ~0.2 fF/um (no
+* trim bank on them now); xa/xb 10 um
+Cwda da vss 2f
+Cwdb db vss 2f
 Cwxa xa vss 2f
 Cwxb xb vss 2f
 .ends slicer
@@ -102,11 +115,3 @@ Cwxb xb vss 2f
 XMp y a vdd vdd sg13_lv_pmos w={wp} l=0.13u
 XMn y a vss vss sg13_lv_nmos w={wn} l=0.13u
 .ends slicer_inv
-
-* slicer_line: trim line, NAND2 of bit and sign with the shared sign footer f;
-* minimum sizes, the line's decoupling holds it during evaluation
-.subckt slicer_line y bit sgn f vdd vss
-XMpb y bit vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMps y sgn vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XMnb y bit f vss sg13_lv_nmos w=0.3u l=0.13u
-.ends slicer_line
