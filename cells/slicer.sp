@@ -45,93 +45,89 @@ XMs5 outn zb vdd vdd sg13_lv_pmos w=1u l=0.13u
 XMs6 outn outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMs7 outn outp s2 vss sg13_lv_nmos w=1u l=0.13u
 XMs8 s2 zb vss vss sg13_lv_nmos w=1u l=0.13u
-* trim: a voltage in series with each reference gate. Both gates sink
-* through R_T, (31 + t) units from gp and (31 - t) from gn: t lowers gp - gn
-* by t x 2 x 1.13 mV and the pair's CM stays 35 mV below the line's at every
-* code. Sinking from one gate only (attempt 1) moved the pair's CM with |t|:
-* steps 2.54 / 1.73 mV for +-1 at +187 mV (CM 0.85, tt), since each tail
-* follows its pair's CM. The pair sees the rest one to one at any reference
-* (DR-43). A PMOS bank returns the same currents at the line's end of R_T:
-* the trim's current stays out of the DAC's load
-XRp refp gp vss rppd w=1u l=17u b=0       ; R_T 4.4 kohm: x 0.256 uA = 1.13 mV a unit (tt), I x R flat within 1 % over corners and -40..105 C
+* trim: a voltage in series with each reference gate, t x 2.26 mV split
+* CM-neutral: t > 0 sinks t units through R_T from gp and sources t units
+* through R_T into gn (t < 0 the other way), so the pair's CM stays at the
+* line's. Each tail follows its pair's CM: a trim that moved the CM (sinks
+* only) changed the step with the reference (attempts 1 and 2). The pair sees
+* gp - gn one to one at any reference (DR-43). Banks at the line's ends of
+* R_T return the same currents: the trim's current stays out of the DAC's load
+XRp refp gp vss rppd w=1u l=17u b=0       ; R_T 4.4 kohm: x 0.256 uA = 1.13 mV a unit, two per step (tt); I x R flat within 1 % over corners and -40..105 C
 XRn refn gn vss rppd w=1u l=17u b=0
 XCp refp gp cap_cmim w=14u l=14u          ; ~300 fF across R_T: the gate follows the line in the decision (100 fF: step 8 % lower at 0.85 V CM); tau 1.3 ns
 XCn refn gn cap_cmim w=14u l=14u
-* sink banks: units w 1 l 16 as the DAC's, from its bias line (1.04 uA at
-* tt); stacks of 4 and 2 for the low bits keep the ratios exact and flat
-XMu0a u0 bias u0a vss sg13_lv_nmos w=1u l=16u ; bit 0, 4 in series: 0.256 uA
-XMu0b u0a bias u0b vss sg13_lv_nmos w=1u l=16u
-XMu0c u0b bias u0c vss sg13_lv_nmos w=1u l=16u
-XMu0d u0c bias vss vss sg13_lv_nmos w=1u l=16u
-XMu1a u1 bias u1a vss sg13_lv_nmos w=1u l=16u ; bit 1, 2 in series
-XMu1b u1a bias vss vss sg13_lv_nmos w=1u l=16u
-XMu2 u2 bias vss vss sg13_lv_nmos w=1u l=16u  ; bit 2, one unit
-XMu3 u3 bias vss vss sg13_lv_nmos w=1u l=16u m=2
-XMu4 u4 bias vss vss sg13_lv_nmos w=1u l=16u m=4
-* fixed bank, 31 units, the same groups behind switches held on: always on
-* the sign's side, matched to the variable bank's drops (without the
-* switches, codes +0 and -0 differed by 0.35 mV)
-XMf0a f0 bias f0a vss sg13_lv_nmos w=1u l=16u
-XMf0b f0a bias f0b vss sg13_lv_nmos w=1u l=16u
-XMf0c f0b bias f0c vss sg13_lv_nmos w=1u l=16u
-XMf0d f0c bias vss vss sg13_lv_nmos w=1u l=16u
-XMf1a f1 bias f1a vss sg13_lv_nmos w=1u l=16u
-XMf1b f1a bias vss vss sg13_lv_nmos w=1u l=16u
-XMf2 f2 bias vss vss sg13_lv_nmos w=1u l=16u
-XMf3 f3 bias vss vss sg13_lv_nmos w=1u l=16u m=2
-XMf4 f4 bias vss vss sg13_lv_nmos w=1u l=16u m=4
-XSf0 s vss f0 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSf1 s vss f1 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSf2 s vss f2 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSf3 s vss f3 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSf4 s vss f4 vdd sg13_lv_pmos w=0.3u l=0.13u
-* a bit on joins the sign's side s, off the other side x; the sign steers
-* s to gp (trim5 low) or gn and x the other way. PMOS switches: the gates
-* sit at 0.7..1.3 V, where an NMOS switch from vdd barely turns on (its
-* drop took units out of saturation: 0.12 mV between codes +0 and -0)
-XSs0 s tb0 u0 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSs1 s tb1 u1 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSs2 s tb2 u2 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSs3 s tb3 u3 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSs4 s tb4 u4 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSx0 x trim0 u0 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSx1 x trim1 u1 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSx2 x trim2 u2 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSx3 x trim3 u3 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSx4 x trim4 u4 vdd sg13_lv_pmos w=0.3u l=0.13u
-XSsp gp trim5 s vdd sg13_lv_pmos w=1u l=0.13u   ; 1 um: up to 16 uA
-XSsn gn t5b s vdd sg13_lv_pmos w=1u l=0.13u
-XSxp gp t5b x vdd sg13_lv_pmos w=1u l=0.13u
-XSxn gn trim5 x vdd sg13_lv_pmos w=1u l=0.13u
-* return banks: PMOS units copy a 4-stack unit's 0.256 uA, steered as the
-* sinks. W/L 0.5 for weak inversion: saturated ~0.1 V below vdd, the
-* headroom above the line at the top of its range
+* NMOS banks: units w 1 l 16 as the DAC's, from its bias line (1.04 uA at
+* tt); stacks of 4 and 2 for the low bits keep the ratios exact and flat;
+* bit switches at the foot, width with the bit's current (the same drop).
+* a: sinks the lowered gate, b: the raised line
+XMa0a ao bias a0a vss sg13_lv_nmos w=1u l=16u
+XMa0b a0a bias a0b vss sg13_lv_nmos w=1u l=16u
+XMa0c a0b bias a0c vss sg13_lv_nmos w=1u l=16u
+XMa0d a0c bias a0e vss sg13_lv_nmos w=1u l=16u
+XMa1a ao bias a1a vss sg13_lv_nmos w=1u l=16u
+XMa1b a1a bias a1e vss sg13_lv_nmos w=1u l=16u
+XMa2 ao bias a2e vss sg13_lv_nmos w=1u l=16u
+XMa3 ao bias a3e vss sg13_lv_nmos w=1u l=16u m=2
+XMa4 ao bias a4e vss sg13_lv_nmos w=1u l=16u m=4
+XAb0 a0e trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XAb1 a1e trim1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XAb2 a2e trim2 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XAb3 a3e trim3 vss vss sg13_lv_nmos w=2.4u l=0.13u
+XAb4 a4e trim4 vss vss sg13_lv_nmos w=4.8u l=0.13u
+XMb0a bo bias b0a vss sg13_lv_nmos w=1u l=16u
+XMb0b b0a bias b0b vss sg13_lv_nmos w=1u l=16u
+XMb0c b0b bias b0c vss sg13_lv_nmos w=1u l=16u
+XMb0d b0c bias b0e vss sg13_lv_nmos w=1u l=16u
+XMb1a bo bias b1a vss sg13_lv_nmos w=1u l=16u
+XMb1b b1a bias b1e vss sg13_lv_nmos w=1u l=16u
+XMb2 bo bias b2e vss sg13_lv_nmos w=1u l=16u
+XMb3 bo bias b3e vss sg13_lv_nmos w=1u l=16u m=2
+XMb4 bo bias b4e vss sg13_lv_nmos w=1u l=16u m=4
+XBb0 b0e trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
+XBb1 b1e trim1 vss vss sg13_lv_nmos w=0.6u l=0.13u
+XBb2 b2e trim2 vss vss sg13_lv_nmos w=1.2u l=0.13u
+XBb3 b3e trim3 vss vss sg13_lv_nmos w=2.4u l=0.13u
+XBb4 b4e trim4 vss vss sg13_lv_nmos w=4.8u l=0.13u
+* PMOS banks copy a 4-stack unit's 0.256 uA; bit switches at vdd, width with the bit's
+* current as the diode's one held on. W/L 0.5
+* for weak inversion: saturated ~0.1 V below vdd. c: sources the raised
+* gate, d: the lowered line
 XMud pd bias pda vss sg13_lv_nmos w=1u l=16u
 XMue pda bias pdb vss sg13_lv_nmos w=1u l=16u
 XMuf pdb bias pdc vss sg13_lv_nmos w=1u l=16u
 XMug pdc bias vss vss sg13_lv_nmos w=1u l=16u
-XMpd pd pd vdd vdd sg13_lv_pmos w=2u l=4u
-XMo0 o0 pd vdd vdd sg13_lv_pmos w=2u l=4u
-XMo1 o1 pd vdd vdd sg13_lv_pmos w=2u l=4u m=2
-XMo2 o2 pd vdd vdd sg13_lv_pmos w=2u l=4u m=4
-XMo3 o3 pd vdd vdd sg13_lv_pmos w=2u l=4u m=8
-XMo4 o4 pd vdd vdd sg13_lv_pmos w=2u l=4u m=16
-XMof os pd vdd vdd sg13_lv_pmos w=2u l=4u m=31
-* 1 um switches: 16 uA through two in series leave the units >= 0.1 V
-XQs0 os tb0 o0 vdd sg13_lv_pmos w=0.3u l=0.13u
-XQs1 os tb1 o1 vdd sg13_lv_pmos w=0.3u l=0.13u
-XQs2 os tb2 o2 vdd sg13_lv_pmos w=0.3u l=0.13u
-XQs3 os tb3 o3 vdd sg13_lv_pmos w=1u l=0.13u
-XQs4 os tb4 o4 vdd sg13_lv_pmos w=1u l=0.13u
-XQx0 ox trim0 o0 vdd sg13_lv_pmos w=0.3u l=0.13u
-XQx1 ox trim1 o1 vdd sg13_lv_pmos w=0.3u l=0.13u
-XQx2 ox trim2 o2 vdd sg13_lv_pmos w=0.3u l=0.13u
-XQx3 ox trim3 o3 vdd sg13_lv_pmos w=1u l=0.13u
-XQx4 ox trim4 o4 vdd sg13_lv_pmos w=1u l=0.13u
-XQsp refp trim5 os vdd sg13_lv_pmos w=1u l=0.13u
-XQsn refn t5b os vdd sg13_lv_pmos w=1u l=0.13u
-XQxp refp t5b ox vdd sg13_lv_pmos w=1u l=0.13u
-XQxn refn trim5 ox vdd sg13_lv_pmos w=1u l=0.13u
+XMpd pd pd pds vdd sg13_lv_pmos w=2u l=4u
+XPb pds vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; held on: the units' switch drop
+XMc0 co pd c0s vdd sg13_lv_pmos w=2u l=4u m=1
+XMc1 co pd c1s vdd sg13_lv_pmos w=2u l=4u m=2
+XMc2 co pd c2s vdd sg13_lv_pmos w=2u l=4u m=4
+XMc3 co pd c3s vdd sg13_lv_pmos w=2u l=4u m=8
+XMc4 co pd c4s vdd sg13_lv_pmos w=2u l=4u m=16
+XMd0 do pd d0s vdd sg13_lv_pmos w=2u l=4u m=1
+XMd1 do pd d1s vdd sg13_lv_pmos w=2u l=4u m=2
+XMd2 do pd d2s vdd sg13_lv_pmos w=2u l=4u m=4
+XMd3 do pd d3s vdd sg13_lv_pmos w=2u l=4u m=8
+XMd4 do pd d4s vdd sg13_lv_pmos w=2u l=4u m=16
+XCb0 c0s tb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XCb1 c1s tb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XCb2 c2s tb2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XCb3 c3s tb3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XCb4 c4s tb4 vdd vdd sg13_lv_pmos w=4.8u l=0.13u
+XDb0 d0s tb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+XDb1 d1s tb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+XDb2 d2s tb2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
+XDb3 d3s tb3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
+XDb4 d4s tb4 vdd vdd sg13_lv_pmos w=4.8u l=0.13u
+* the sign steers: t >= 0 (trim5 low) lowers gp, raises gn. PMOS steering:
+* the nodes sit at 0.7..1.3 V, where an NMOS switch from vdd barely turns on
+XSap gp trim5 ao vdd sg13_lv_pmos w=1u l=0.13u
+XSan gn t5b ao vdd sg13_lv_pmos w=1u l=0.13u
+XSbn refn trim5 bo vdd sg13_lv_pmos w=1u l=0.13u
+XSbp refp t5b bo vdd sg13_lv_pmos w=1u l=0.13u
+XScn gn trim5 co vdd sg13_lv_pmos w=1u l=0.13u
+XScp gp t5b co vdd sg13_lv_pmos w=1u l=0.13u
+XSdp refp trim5 do vdd sg13_lv_pmos w=1u l=0.13u
+XSdn refn t5b do vdd sg13_lv_pmos w=1u l=0.13u
 * trim inverters
 XIs trim5 t5b vdd vss slicer_inv
 XI0 trim0 tb0 vdd vss slicer_inv
