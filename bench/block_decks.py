@@ -190,7 +190,10 @@ def slicer_deck(lane, temps, cms, steps=8):
     half = STEP_A / 2
     lines = [f"Vdd vdd 0 {v}", "Vcmi cmi 0 0.95", "Vcmr cmr 0 0.95",
              f"Vck cks 0 PULSE(0 {v} {t_e:.4e} {CLK_EDGE:.3e} {CLK_EDGE:.3e} {TQ / 2 - CLK_EDGE:.4e} {TQ:.4e})",
-             f"Rck cks ckin {CLK_R:g}", "Xcb ckin ck vdd 0 clkbuf", "Cwck ck 0 20f"]
+             f"Rck cks ckin {CLK_R:g}", "Xcb ckin ck vdd 0 clkbuf", "Cwck ck 0 20f",
+             # trims' bias: flat iref (V_R on R_R, rppd, as tbias) into dacbias
+             "Vir nir 0 0.478", "XRir nir nim 0 rppd w=1u l=183.8u b=0", "Vim nim 0 0",
+             "Fir 0 iref Vim 4", "Xdb iref 0 dacbias"]
     trim_pins = {"rise": "0 0 0 0 0 0", "fall": "0 0 0 0 0 0",
                  "tpos": "0 vdd 0 0 0 0", "tneg": "vdd vdd 0 0 0 0"}
     for s in ("rise", "fall"):
@@ -203,7 +206,7 @@ def slicer_deck(lane, temps, cms, steps=8):
                   f"Bp{s} p{s} 0 V = v(cmi) + v(x{s}) / 2", f"Bn{s} n{s} 0 V = v(cmi) - v(x{s}) / 2"]
     for s in trim_pins:
         pins = trim_pins[s].replace("vdd", "vdd")
-        lines += [f"Xs{s} p{s} n{s} cmr cmr ck o{s} on{s} {pins} vdd 0 slicer", f"Co{s} o{s} 0 4f"]
+        lines += [f"Xs{s} p{s} n{s} cmr cmr ck o{s} on{s} {pins} iref vdd 0 slicer", f"Co{s} o{s} 0 4f"]
     brackets = {"rise": (t_e - 100e-12, t_e + 412e-12), "fall": (t_e - 100e-12, t_e + 412e-12),
                 "tpos": (-0.09, 0.09), "tneg": (-0.09, 0.09)}
     # decision 1 at the low end of the bracket for a rising step (sees +A), 0 otherwise

@@ -47,6 +47,13 @@ T_FINISHED = 108.9e-9          # `finished` rises at ph0 edge 34
 # time points, mostly in the reset halves. The tolerances set the thresholds,
 # not this cap: one moved 0.015 mV between 12.5 and 400 ps.
 T_MAX = 200e-12
+# flat iref as tbias makes it (V_R 0.478 V on R_R, rppd), 40 uA into a copy of
+# dacbias's diode: the DACs' bias line, which sets the trim's unit currents
+BIAS = ["vir nir 0 0.478",
+        "xrir nir nim 0 rppd w=1u l=183.8u b=0",
+        "vim nim 0 0",
+        "fir 0 bias vim 4",
+        "xmbias bias bias 0 0 sg13_lv_nmos w=1u l=16u m=40"]
 REFS = (0.0, 0.187, -0.187)    # reference (refp - refn) for the trimmed offset, V
 # Bisection brackets (centre and half width about the reference V, steps),
 # narrowest first, all on the grid of +-100 mV in 10 steps (0.195 mV): a
@@ -102,7 +109,8 @@ def circuit(includes, vdd, cm, clk=None):
         f"en inn 0 vol='{cm} - v(vd)/2'",
         f"erp refp 0 vol='{cm} + v(vr)/2'",
         f"ern refn 0 vol='{cm} - v(vr)/2'",
-        "xs inp inn refp refn clk outp outn t5 t4 t3 t2 t1 t0 vdd 0 slicer",
+        *BIAS,
+        "xs inp inn refp refn clk outp outn t5 t4 t3 t2 t1 t0 bias vdd 0 slicer",
         "cl outp 0 4f",                     # output wire to the retimer, as in lane/slicers.sp
     ]
 

@@ -36,7 +36,8 @@ Xdhi hi4 hi3 hi2 hi1 hi0 zero vddl vss iref vcmo hip hin dac_outer
 Xdlo lo4 lo3 lo2 lo1 lo0 zero vddl vss iref vcmo lop lon dac_outer
 Xdmid mid4 mid3 mid2 mid1 mid0 zero vddl vss iref vcmo midp midn dac_mid
 Xdroam roam5 roam4 roam3 roam2 roam1 roam0 zero vddl vss iref vcmo roamp roamn dac_roam
-* slicer bank: four clock buffers, 13 StrongARM slicers with SR latches
+* slicer bank: four clock buffers, 13 StrongARM slicers with SR latches; trims
+* biased from the DACs' line
 Xsl ainp ainn ph0 ph1 ph2 ph3 hip hin midp midn lop lon roamp roamn
 + t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 t1_5 t1_4 t1_3 t1_2 t1_1 t1_0
 + t2_5 t2_4 t2_3 t2_2 t2_1 t2_0 t3_5 t3_4 t3_3 t3_2 t3_1 t3_0
@@ -46,5 +47,5 @@ Xsl ainp ainn ph0 ph1 ph2 ph3 hip hin midp midn lop lon roamp roamn
 + t10_5 t10_4 t10_3 t10_2 t10_1 t10_0 t11_5 t11_4 t11_3 t11_2 t11_1 t11_0
 + t12_5 t12_4 t12_3 t12_2 t12_1 t12_0
 + sr0 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 sr9 sr10 sr11 sr12
-+ vddl vss slicers
++ iref vddl vss slicers
 .ends lane

@@ -14,6 +14,13 @@ slicer bank connectivity: 13 slicers, 4 clock buffers (lane/slicers.sp), three i
 .include cells/slicer.sp
 .include cells/clkbuf.sp
 .include lane/slicers.sp
+* trim bias: flat iref as tbias makes it (V_R on R_R, rppd), 40 uA into a
+* copy of dacbias's diode, the DACs' bias line
+vir nir 0 0.478
+xrir nir nim 0 rppd w=1u l=183.8u b=0
+vim nim 0 0
+fir 0 bias vim 4
+xmbias bias bias 0 0 sg13_lv_nmos w=1u l=16u m=40
 .param vcm=0.95
 vdd vdd 0 {vdd}
 * the bank gets its supply on node vddl: ngspice 45 renames an actual node
@@ -49,7 +56,7 @@ xb inp inn ph0 ph1 ph2 ph3 hip hin midp midn lop lon roamp roamn
 + 0 0 0 0 0 0
 + 0 0 0 0 0 0
 + 0 0 0 0 0 0
-+ sr0 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 sr9 sr10 sr11 sr12 vddl 0 slicers
++ sr0 sr1 sr2 sr3 sr4 sr5 sr6 sr7 sr8 sr9 sr10 sr11 sr12 bias vddl 0 slicers
 .control
 tran 10p 12.3n
 let vh = 0.5*v(vdd)[0]

@@ -9,6 +9,13 @@ slicer decision time vs overdrive (5 mV, 50 mV) at zero reference and at 187 mV 
 * lane/slicers.sp).  Printed in ps: td_<vod>[_ref]_fall / _rise and the worse.
 * Common mode 0.95 V at the inputs and the reference.
 .include cells/slicer.sp
+* trim bias: flat iref as tbias makes it (V_R on R_R, rppd), 40 uA into a
+* copy of dacbias's diode, the DACs' bias line
+vir nir 0 0.478
+xrir nir nim 0 rppd w=1u l=183.8u b=0
+vim nim 0 0
+fir 0 bias vim 4
+xmbias bias bias 0 0 sg13_lv_nmos w=1u l=16u m=40
 .param vcm=0.95 rcm=0.95 vref=0.187
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 1.6n 60p 60p 1.54n 3.2n)
@@ -27,10 +34,10 @@ ep2 inp2 0 vol='vcm + (vref + v(vd0))/2'
 en2 inn2 0 vol='vcm - (vref + v(vd0))/2'
 ep3 inp3 0 vol='vcm + (vref + v(vd1))/2'
 en3 inn3 0 vol='vcm - (vref + v(vd1))/2'
-xs0 inp0 inn0 refp0 refn0 clk op0 on0 0 0 0 0 0 0 vdd 0 slicer
-xs1 inp1 inn1 refp0 refn0 clk op1 on1 0 0 0 0 0 0 vdd 0 slicer
-xs2 inp2 inn2 refp1 refn1 clk op2 on2 0 0 0 0 0 0 vdd 0 slicer
-xs3 inp3 inn3 refp1 refn1 clk op3 on3 0 0 0 0 0 0 vdd 0 slicer
+xs0 inp0 inn0 refp0 refn0 clk op0 on0 0 0 0 0 0 0 bias vdd 0 slicer
+xs1 inp1 inn1 refp0 refn0 clk op1 on1 0 0 0 0 0 0 bias vdd 0 slicer
+xs2 inp2 inn2 refp1 refn1 clk op2 on2 0 0 0 0 0 0 bias vdd 0 slicer
+xs3 inp3 inn3 refp1 refn1 clk op3 on3 0 0 0 0 0 0 bias vdd 0 slicer
 cl0 op0 0 4f
 cl1 op1 0 4f
 cl2 op2 0 4f

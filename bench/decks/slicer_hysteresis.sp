@@ -8,6 +8,13 @@ slicer hysteresis: threshold after a previous decision of 0 and after a previous
 * latch nodes) acts on the second.  Ten steps over +-10 mV give 0.02 mV.
 * Figures (mV): th_prev0, th_prev1, hysteresis_mv = th_prev1 - th_prev0.
 .include cells/slicer.sp
+* trim bias: flat iref as tbias makes it (V_R on R_R, rppd), 40 uA into a
+* copy of dacbias's diode, the DACs' bias line
+vir nir 0 0.478
+xrir nir nim 0 rppd w=1u l=183.8u b=0
+vim nim 0 0
+fir 0 bias vim 4
+xmbias bias bias 0 0 sg13_lv_nmos w=1u l=16u m=40
 * reltol 1e-4, trtol 1: with the defaults a threshold moved 0.8 mV with the time step
 .options reltol=1e-4 trtol=1
 .param vcm=0.95
@@ -22,8 +29,8 @@ ep0 inp0 0 vol='vcm + (v(vf0)*(-0.05) + (1 - v(vf0))*v(vt0))/2'
 en0 inn0 0 vol='vcm - (v(vf0)*(-0.05) + (1 - v(vf0))*v(vt0))/2'
 ep1 inp1 0 vol='vcm + (v(vf0)*0.05 + (1 - v(vf0))*v(vt1))/2'
 en1 inn1 0 vol='vcm - (v(vf0)*0.05 + (1 - v(vf0))*v(vt1))/2'
-xa inp0 inn0 refr refr clk op0 on0 0 0 0 0 0 0 vdd 0 slicer
-xb inp1 inn1 refr refr clk op1 on1 0 0 0 0 0 0 vdd 0 slicer
+xa inp0 inn0 refr refr clk op0 on0 0 0 0 0 0 0 bias vdd 0 slicer
+xb inp1 inn1 refr refr clk op1 on1 0 0 0 0 0 0 bias vdd 0 slicer
 cl0 op0 0 4f
 cl1 op1 0 4f
 .control

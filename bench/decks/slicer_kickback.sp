@@ -10,6 +10,13 @@ slicer kickback at the inputs through 120 ohm per side, and input / reference pi
 * clock held low (reset) and high (evaluated, nodes discharged); the other
 * pins at their DC values.
 .include cells/slicer.sp
+* trim bias: flat iref as tbias makes it (V_R on R_R, rppd), 40 uA into a
+* copy of dacbias's diode, the DACs' bias line
+vir nir 0 0.478
+xrir nir nim 0 rppd w=1u l=183.8u b=0
+vim nim 0 0
+fir 0 bias vim 4
+xmbias bias bias 0 0 sg13_lv_nmos w=1u l=16u m=40
 .param vcm=0.95
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 1.6n 60p 60p 1.54n 3.2n)
@@ -20,7 +27,7 @@ rsp sp inp 120
 rsn sn inn 120
 vrp refp 0 {vcm}
 vrn refn 0 {vcm}
-xk inp inn refp refn clk op on 0 0 0 0 0 0 vdd 0 slicer
+xk inp inn refp refn clk op on 0 0 0 0 0 0 bias vdd 0 slicer
 clk op 0 4f
 * the same slicer on a bus loaded like the lane's input bus (13 slicer inputs
 * 6.4..13.3 fF each, ~11 fF on average over a cycle, + 75 fF of wire, see
@@ -29,7 +36,7 @@ rbp sp inpb 120
 rbn sn innb 120
 cbp inpb 0 220f
 cbn innb 0 220f
-xkb inpb innb refp refn clk opb onb 0 0 0 0 0 0 vdd 0 slicer
+xkb inpb innb refp refn clk opb onb 0 0 0 0 0 0 bias vdd 0 slicer
 clkb opb 0 4f
 * capacitance probes: clock low (cl) and high (ch)
 vcl clkl 0 0
@@ -38,12 +45,12 @@ vil inpl 0 dc {vcm} ac 0
 vnl innl 0 {vcm}
 vrl refpl 0 dc {vcm} ac 0
 vql refnl 0 {vcm}
-xcl inpl innl refpl refnl clkl opl onl 0 0 0 0 0 0 vdd 0 slicer
+xcl inpl innl refpl refnl clkl opl onl 0 0 0 0 0 0 bias vdd 0 slicer
 vih inph 0 dc {vcm} ac 0
 vnh innh 0 {vcm}
 vrh refph 0 dc {vcm} ac 0
 vqh refnh 0 {vcm}
-xch inph innh refph refnh clkh oph onh 0 0 0 0 0 0 vdd 0 slicer
+xch inph innh refph refnh clkh oph onh 0 0 0 0 0 0 bias vdd 0 slicer
 .control
 tran 5p 12.8n
 * measured only from 0.1 ns before each rising clock edge to 1.2 ns after it

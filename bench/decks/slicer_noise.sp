@@ -20,6 +20,13 @@ slicer input-referred noise and Pelgrom offset estimate from impulse sensitivity
 * Pelgrom coefficients this gives the untrimmed offset sigma (beta mismatch
 * and the devices after the latch left out).
 .include cells/slicer.sp
+* trim bias: flat iref as tbias makes it (V_R on R_R, rppd), 40 uA into a
+* copy of dacbias's diode, the DACs' bias line
+vir nir 0 0.478
+xrir nir nim 0 rppd w=1u l=183.8u b=0
+vim nim 0 0
+fir 0 bias vim 4
+xmbias bias bias 0 0 sg13_lv_nmos w=1u l=16u m=40
 .param vcm=0.95
 vdd vdd 0 {vdd}
 vclk clk 0 pulse(0 {vdd} 0.2n 60p 60p 1.54n 3.2n)
@@ -28,7 +35,7 @@ ep inp 0 vol='vcm + v(vdi)/2'
 en inn 0 vol='vcm - v(vdi)/2'
 vrp refp 0 {vcm}
 vrn refn 0 {vcm}
-xs inp inn refp refn clk outp outn 0 0 0 0 0 0 vdd 0 slicer
+xs inp inn refp refn clk outp outn 0 0 0 0 0 0 bias vdd 0 slicer
 cl outp 0 4f
 * charge injectors (idle until altered) and AC probes for the node capacitances
 ia xs.da 0 pulse(0 0 5n 1p 1p 0 10n)

@@ -9,6 +9,13 @@ slicer supply power at 312.5 MHz
 * what a CMOS clock driver dissipates for it (budgeted in clkbuf, not here;
 * an ideal source gets its energy back, so its own average power says nothing).
 .include cells/slicer.sp
+* trim bias: flat iref as tbias makes it (V_R on R_R, rppd), 40 uA into a
+* copy of dacbias's diode, the DACs' bias line
+vir nir 0 0.478
+xrir nir nim 0 rppd w=1u l=183.8u b=0
+vim nim 0 0
+fir 0 bias vim 4
+xmbias bias bias 0 0 sg13_lv_nmos w=1u l=16u m=40
 .param vcm=0.95
 vdda vdda 0 {vdd}
 vddb vddb 0 {vdd}
@@ -22,9 +29,9 @@ en inn 0 vol='vcm - v(vd)/2'
 ep2 inp2 0 vol='vcm + 0.025'
 en2 inn2 0 vol='vcm - 0.025'
 vr refr 0 {vcm}
-xa inp inn refr refr clka opa ona 0 0 0 0 0 0 vdda 0 slicer
-xb inp2 inn2 refr refr clkb opb onb 0 0 0 0 0 0 vddb 0 slicer
-xc inp inn refr refr clkc opc onc 0 vddc vddc vddc vddc vddc vddc 0 slicer
+xa inp inn refr refr clka opa ona 0 0 0 0 0 0 bias vdda 0 slicer
+xb inp2 inn2 refr refr clkb opb onb 0 0 0 0 0 0 bias vddb 0 slicer
+xc inp inn refr refr clkc opc onc 0 vddc vddc vddc vddc vddc bias vddc 0 slicer
 cla opa 0 4f
 clb opb 0 4f
 clc opc 0 4f

@@ -11,6 +11,13 @@ slicer trim step and range: input threshold by bisection at trim codes 0, +1, -1
 * trim_range_pos_mv = th(0) - th(+31), trim_range_neg_mv = th(-31) - th(0),
 * and the same with suffix _ref at 187 mV; ref_gain = (th_ref(0) - th(0))/187.
 .include cells/slicer.sp
+* trim bias: flat iref as tbias makes it (V_R on R_R, rppd), 40 uA into a
+* copy of dacbias's diode, the DACs' bias line
+vir nir 0 0.478
+xrir nir nim 0 rppd w=1u l=183.8u b=0
+vim nim 0 0
+fir 0 bias vim 4
+xmbias bias bias 0 0 sg13_lv_nmos w=1u l=16u m=40
 * reltol 1e-4, trtol 1: with the defaults a threshold moved 0.8 mV with the time step
 .options reltol=1e-4 trtol=1
 .param vcm=0.95 rcm=0.95 vref=0.187
@@ -24,52 +31,52 @@ vrn1 refn1 0 {rcm - vref/2}
 vd0 vd0 0 0
 ep0 inp0 0 vol='vcm + v(vd0)/2'
 en0 inn0 0 vol='vcm - v(vd0)/2'
-xs0 inp0 inn0 refp0 refn0 clk op0 on0 0 0 0 0 0 0 vdd 0 slicer
+xs0 inp0 inn0 refp0 refn0 clk op0 on0 0 0 0 0 0 0 bias vdd 0 slicer
 cl0 op0 0 4f
 vd1 vd1 0 0
 ep1 inp1 0 vol='vcm + v(vd1)/2'
 en1 inn1 0 vol='vcm - v(vd1)/2'
-xs1 inp1 inn1 refp0 refn0 clk op1 on1 0 0 0 0 0 vdd vdd 0 slicer
+xs1 inp1 inn1 refp0 refn0 clk op1 on1 0 0 0 0 0 vdd bias vdd 0 slicer
 cl1 op1 0 4f
 vd2 vd2 0 0
 ep2 inp2 0 vol='vcm + v(vd2)/2'
 en2 inn2 0 vol='vcm - v(vd2)/2'
-xs2 inp2 inn2 refp0 refn0 clk op2 on2 vdd 0 0 0 0 vdd vdd 0 slicer
+xs2 inp2 inn2 refp0 refn0 clk op2 on2 vdd 0 0 0 0 vdd bias vdd 0 slicer
 cl2 op2 0 4f
 vd3 vd3 0 0
 ep3 inp3 0 vol='vcm + v(vd3)/2'
 en3 inn3 0 vol='vcm - v(vd3)/2'
-xs3 inp3 inn3 refp0 refn0 clk op3 on3 0 vdd vdd vdd vdd vdd vdd 0 slicer
+xs3 inp3 inn3 refp0 refn0 clk op3 on3 0 vdd vdd vdd vdd vdd bias vdd 0 slicer
 cl3 op3 0 4f
 vd4 vd4 0 0
 ep4 inp4 0 vol='vcm + v(vd4)/2'
 en4 inn4 0 vol='vcm - v(vd4)/2'
-xs4 inp4 inn4 refp0 refn0 clk op4 on4 vdd vdd vdd vdd vdd vdd vdd 0 slicer
+xs4 inp4 inn4 refp0 refn0 clk op4 on4 vdd vdd vdd vdd vdd vdd bias vdd 0 slicer
 cl4 op4 0 4f
 vd5 vd5 0 0
 ep5 inp5 0 vol='vcm + v(vd5)/2'
 en5 inn5 0 vol='vcm - v(vd5)/2'
-xs5 inp5 inn5 refp1 refn1 clk op5 on5 0 0 0 0 0 0 vdd 0 slicer
+xs5 inp5 inn5 refp1 refn1 clk op5 on5 0 0 0 0 0 0 bias vdd 0 slicer
 cl5 op5 0 4f
 vd6 vd6 0 0
 ep6 inp6 0 vol='vcm + v(vd6)/2'
 en6 inn6 0 vol='vcm - v(vd6)/2'
-xs6 inp6 inn6 refp1 refn1 clk op6 on6 0 0 0 0 0 vdd vdd 0 slicer
+xs6 inp6 inn6 refp1 refn1 clk op6 on6 0 0 0 0 0 vdd bias vdd 0 slicer
 cl6 op6 0 4f
 vd7 vd7 0 0
 ep7 inp7 0 vol='vcm + v(vd7)/2'
 en7 inn7 0 vol='vcm - v(vd7)/2'
-xs7 inp7 inn7 refp1 refn1 clk op7 on7 vdd 0 0 0 0 vdd vdd 0 slicer
+xs7 inp7 inn7 refp1 refn1 clk op7 on7 vdd 0 0 0 0 vdd bias vdd 0 slicer
 cl7 op7 0 4f
 vd8 vd8 0 0
 ep8 inp8 0 vol='vcm + v(vd8)/2'
 en8 inn8 0 vol='vcm - v(vd8)/2'
-xs8 inp8 inn8 refp1 refn1 clk op8 on8 0 vdd vdd vdd vdd vdd vdd 0 slicer
+xs8 inp8 inn8 refp1 refn1 clk op8 on8 0 vdd vdd vdd vdd vdd bias vdd 0 slicer
 cl8 op8 0 4f
 vd9 vd9 0 0
 ep9 inp9 0 vol='vcm + v(vd9)/2'
 en9 inn9 0 vol='vcm - v(vd9)/2'
-xs9 inp9 inn9 refp1 refn1 clk op9 on9 vdd vdd vdd vdd vdd vdd vdd 0 slicer
+xs9 inp9 inn9 refp1 refn1 clk op9 on9 vdd vdd vdd vdd vdd vdd bias vdd 0 slicer
 cl9 op9 0 4f
 .control
 * brackets (V): codes 0, +1, -1 within +-15 mV of the reference; +31 / -31
