@@ -57,23 +57,70 @@ XRn refn gn vss rppd w=1u l=17u b=0
 XCp refp gp cap_cmim w=14u l=14u          ; ~300 fF across R_T: the gate follows the line in the decision (100 fF: step 8 % lower at 0.85 V CM); tau 1.3 ns
 XCn refn gn cap_cmim w=14u l=14u
 * NMOS banks: units w 1 l 16 as the DAC's, from its bias line (1.04 uA at
-* tt); stacks of 4 and 2 for the low bits keep the ratios exact and flat;
-* bit switches at the foot, width with the bit's current (the same drop).
-* a: sinks the lowered gate, b: the raised line
-XMa0a ao bias a0a vss sg13_lv_nmos w=1u l=16u
-XMa0b a0a bias a0b vss sg13_lv_nmos w=1u l=16u
-XMa0c a0b bias a0c vss sg13_lv_nmos w=1u l=16u
-XMa0d a0c bias a0e vss sg13_lv_nmos w=1u l=16u
-XMa1a ao bias a1a vss sg13_lv_nmos w=1u l=16u
-XMa1b a1a bias a1e vss sg13_lv_nmos w=1u l=16u
-XMa2 ao bias a2e vss sg13_lv_nmos w=1u l=16u
-XMa3 ao bias a3e vss sg13_lv_nmos w=1u l=16u m=2
-XMa4 ao bias a4e vss sg13_lv_nmos w=1u l=16u m=4
-XAb0 a0e trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XAb1 a1e trim1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XAb2 a2e trim2 vss vss sg13_lv_nmos w=1.2u l=0.13u
-XAb3 a3e trim3 vss vss sg13_lv_nmos w=2.4u l=0.13u
-XAb4 a4e trim4 vss vss sg13_lv_nmos w=4.8u l=0.13u
+* tt); stacks of 4 and 2 for the low bits keep the ratios exact and flat.
+* Bit switches at the foot, width with the bit's current (the same drop),
+* over a sign switch. PMOS banks copy a 4-stack unit's 0.256 uA, switched
+* at vdd as the diode's held-on one; W/L 0.5 for weak inversion: saturated
+* ~0.1 V below vdd.
+* Each gate has its own two banks: banks steered between the gates loaded
+* gp and gn with an NMOS or a PMOS bank's drains by the sign, and with
+* mismatch codes +0 and -0 differed by 1.5 mV (tt, sample 1)
+* gp: ap sinks for t > 0, cp sources for t < 0
+XMap0a gp bias ap0a vss sg13_lv_nmos w=1u l=16u
+XMap0b ap0a bias ap0b vss sg13_lv_nmos w=1u l=16u
+XMap0c ap0b bias ap0c vss sg13_lv_nmos w=1u l=16u
+XMap0d ap0c bias ap0e vss sg13_lv_nmos w=1u l=16u
+XMap1a gp bias ap1a vss sg13_lv_nmos w=1u l=16u
+XMap1b ap1a bias ap1e vss sg13_lv_nmos w=1u l=16u
+XMap2 gp bias ap2e vss sg13_lv_nmos w=1u l=16u
+XMap3 gp bias ap3e vss sg13_lv_nmos w=1u l=16u m=2
+XMap4 gp bias ap4e vss sg13_lv_nmos w=1u l=16u m=4
+XAPb0 ap0e trim0 apf vss sg13_lv_nmos w=0.3u l=0.13u
+XAPb1 ap1e trim1 apf vss sg13_lv_nmos w=0.6u l=0.13u
+XAPb2 ap2e trim2 apf vss sg13_lv_nmos w=1.2u l=0.13u
+XAPb3 ap3e trim3 apf vss sg13_lv_nmos w=2.4u l=0.13u
+XAPb4 ap4e trim4 apf vss sg13_lv_nmos w=4.8u l=0.13u
+XAPf apf t5b vss vss sg13_lv_nmos w=9.6u l=0.13u
+XMcp0 gp pd cp0s vdd sg13_lv_pmos w=2u l=4u m=1
+XMcp1 gp pd cp1s vdd sg13_lv_pmos w=2u l=4u m=2
+XMcp2 gp pd cp2s vdd sg13_lv_pmos w=2u l=4u m=4
+XMcp3 gp pd cp3s vdd sg13_lv_pmos w=2u l=4u m=8
+XMcp4 gp pd cp4s vdd sg13_lv_pmos w=2u l=4u m=16
+XCPb0 cp0s tb0 cpf vdd sg13_lv_pmos w=0.3u l=0.13u
+XCPb1 cp1s tb1 cpf vdd sg13_lv_pmos w=0.6u l=0.13u
+XCPb2 cp2s tb2 cpf vdd sg13_lv_pmos w=1.2u l=0.13u
+XCPb3 cp3s tb3 cpf vdd sg13_lv_pmos w=2.4u l=0.13u
+XCPb4 cp4s tb4 cpf vdd sg13_lv_pmos w=4.8u l=0.13u
+XCPf cpf t5b vdd vdd sg13_lv_pmos w=9.6u l=0.13u
+* gn: an sinks for t < 0, cn sources for t > 0
+XMan0a gn bias an0a vss sg13_lv_nmos w=1u l=16u
+XMan0b an0a bias an0b vss sg13_lv_nmos w=1u l=16u
+XMan0c an0b bias an0c vss sg13_lv_nmos w=1u l=16u
+XMan0d an0c bias an0e vss sg13_lv_nmos w=1u l=16u
+XMan1a gn bias an1a vss sg13_lv_nmos w=1u l=16u
+XMan1b an1a bias an1e vss sg13_lv_nmos w=1u l=16u
+XMan2 gn bias an2e vss sg13_lv_nmos w=1u l=16u
+XMan3 gn bias an3e vss sg13_lv_nmos w=1u l=16u m=2
+XMan4 gn bias an4e vss sg13_lv_nmos w=1u l=16u m=4
+XANb0 an0e trim0 anf vss sg13_lv_nmos w=0.3u l=0.13u
+XANb1 an1e trim1 anf vss sg13_lv_nmos w=0.6u l=0.13u
+XANb2 an2e trim2 anf vss sg13_lv_nmos w=1.2u l=0.13u
+XANb3 an3e trim3 anf vss sg13_lv_nmos w=2.4u l=0.13u
+XANb4 an4e trim4 anf vss sg13_lv_nmos w=4.8u l=0.13u
+XANf anf trim5 vss vss sg13_lv_nmos w=9.6u l=0.13u
+XMcn0 gn pd cn0s vdd sg13_lv_pmos w=2u l=4u m=1
+XMcn1 gn pd cn1s vdd sg13_lv_pmos w=2u l=4u m=2
+XMcn2 gn pd cn2s vdd sg13_lv_pmos w=2u l=4u m=4
+XMcn3 gn pd cn3s vdd sg13_lv_pmos w=2u l=4u m=8
+XMcn4 gn pd cn4s vdd sg13_lv_pmos w=2u l=4u m=16
+XCNb0 cn0s tb0 cnf vdd sg13_lv_pmos w=0.3u l=0.13u
+XCNb1 cn1s tb1 cnf vdd sg13_lv_pmos w=0.6u l=0.13u
+XCNb2 cn2s tb2 cnf vdd sg13_lv_pmos w=1.2u l=0.13u
+XCNb3 cn3s tb3 cnf vdd sg13_lv_pmos w=2.4u l=0.13u
+XCNb4 cn4s tb4 cnf vdd sg13_lv_pmos w=4.8u l=0.13u
+XCNf cnf trim5 vdd vdd sg13_lv_pmos w=9.6u l=0.13u
+* line ends: the same currents back, steered by the sign. b sinks the
+* raised gate's line, d sources the lowered gate's line
 XMb0a bo bias b0a vss sg13_lv_nmos w=1u l=16u
 XMb0b b0a bias b0b vss sg13_lv_nmos w=1u l=16u
 XMb0c b0b bias b0c vss sg13_lv_nmos w=1u l=16u
@@ -83,49 +130,32 @@ XMb1b b1a bias b1e vss sg13_lv_nmos w=1u l=16u
 XMb2 bo bias b2e vss sg13_lv_nmos w=1u l=16u
 XMb3 bo bias b3e vss sg13_lv_nmos w=1u l=16u m=2
 XMb4 bo bias b4e vss sg13_lv_nmos w=1u l=16u m=4
-XBb0 b0e trim0 vss vss sg13_lv_nmos w=0.3u l=0.13u
-XBb1 b1e trim1 vss vss sg13_lv_nmos w=0.6u l=0.13u
-XBb2 b2e trim2 vss vss sg13_lv_nmos w=1.2u l=0.13u
-XBb3 b3e trim3 vss vss sg13_lv_nmos w=2.4u l=0.13u
-XBb4 b4e trim4 vss vss sg13_lv_nmos w=4.8u l=0.13u
-* PMOS banks copy a 4-stack unit's 0.256 uA; bit switches at vdd, width with the bit's
-* current as the diode's one held on. W/L 0.5
-* for weak inversion: saturated ~0.1 V below vdd. c: sources the raised
-* gate, d: the lowered line
-XMud pd bias pda vss sg13_lv_nmos w=1u l=16u
-XMue pda bias pdb vss sg13_lv_nmos w=1u l=16u
-XMuf pdb bias pdc vss sg13_lv_nmos w=1u l=16u
-XMug pdc bias vss vss sg13_lv_nmos w=1u l=16u
-XMpd pd pd pds vdd sg13_lv_pmos w=2u l=4u
-XPb pds vss vdd vdd sg13_lv_pmos w=0.3u l=0.13u   ; held on: the units' switch drop
-XMc0 co pd c0s vdd sg13_lv_pmos w=2u l=4u m=1
-XMc1 co pd c1s vdd sg13_lv_pmos w=2u l=4u m=2
-XMc2 co pd c2s vdd sg13_lv_pmos w=2u l=4u m=4
-XMc3 co pd c3s vdd sg13_lv_pmos w=2u l=4u m=8
-XMc4 co pd c4s vdd sg13_lv_pmos w=2u l=4u m=16
+XBb0 b0e trim0 bf vss sg13_lv_nmos w=0.3u l=0.13u
+XBb1 b1e trim1 bf vss sg13_lv_nmos w=0.6u l=0.13u
+XBb2 b2e trim2 bf vss sg13_lv_nmos w=1.2u l=0.13u
+XBb3 b3e trim3 bf vss sg13_lv_nmos w=2.4u l=0.13u
+XBb4 b4e trim4 bf vss sg13_lv_nmos w=4.8u l=0.13u
+XBf bf vdd vss vss sg13_lv_nmos w=9.6u l=0.13u
 XMd0 do pd d0s vdd sg13_lv_pmos w=2u l=4u m=1
 XMd1 do pd d1s vdd sg13_lv_pmos w=2u l=4u m=2
 XMd2 do pd d2s vdd sg13_lv_pmos w=2u l=4u m=4
 XMd3 do pd d3s vdd sg13_lv_pmos w=2u l=4u m=8
 XMd4 do pd d4s vdd sg13_lv_pmos w=2u l=4u m=16
-XCb0 c0s tb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XCb1 c1s tb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XCb2 c2s tb2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XCb3 c3s tb3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-XCb4 c4s tb4 vdd vdd sg13_lv_pmos w=4.8u l=0.13u
-XDb0 d0s tb0 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-XDb1 d1s tb1 vdd vdd sg13_lv_pmos w=0.6u l=0.13u
-XDb2 d2s tb2 vdd vdd sg13_lv_pmos w=1.2u l=0.13u
-XDb3 d3s tb3 vdd vdd sg13_lv_pmos w=2.4u l=0.13u
-XDb4 d4s tb4 vdd vdd sg13_lv_pmos w=4.8u l=0.13u
-* the sign steers: t >= 0 (trim5 low) lowers gp, raises gn. PMOS steering:
-* the nodes sit at 0.7..1.3 V, where an NMOS switch from vdd barely turns on
-XSap gp trim5 ao vdd sg13_lv_pmos w=1u l=0.13u
-XSan gn t5b ao vdd sg13_lv_pmos w=1u l=0.13u
+XDb0 d0s tb0 df vdd sg13_lv_pmos w=0.3u l=0.13u
+XDb1 d1s tb1 df vdd sg13_lv_pmos w=0.6u l=0.13u
+XDb2 d2s tb2 df vdd sg13_lv_pmos w=1.2u l=0.13u
+XDb3 d3s tb3 df vdd sg13_lv_pmos w=2.4u l=0.13u
+XDb4 d4s tb4 df vdd sg13_lv_pmos w=4.8u l=0.13u
+XDf df vss vdd vdd sg13_lv_pmos w=9.6u l=0.13u
+XMud pd bias pda vss sg13_lv_nmos w=1u l=16u
+XMue pda bias pdb vss sg13_lv_nmos w=1u l=16u
+XMuf pdb bias pdc vss sg13_lv_nmos w=1u l=16u
+XMug pdc bias vss vss sg13_lv_nmos w=1u l=16u
+XMpd pd pd pdf vdd sg13_lv_pmos w=2u l=4u
+XPb pdf vss pds vdd sg13_lv_pmos w=0.3u l=0.13u   ; held on: the units' bit switch
+XPf pds vss vdd vdd sg13_lv_pmos w=9.6u l=0.13u   ; and sign switch
 XSbn refn trim5 bo vdd sg13_lv_pmos w=1u l=0.13u
 XSbp refp t5b bo vdd sg13_lv_pmos w=1u l=0.13u
-XScn gn trim5 co vdd sg13_lv_pmos w=1u l=0.13u
-XScp gp t5b co vdd sg13_lv_pmos w=1u l=0.13u
 XSdp refp trim5 do vdd sg13_lv_pmos w=1u l=0.13u
 XSdn refn t5b do vdd sg13_lv_pmos w=1u l=0.13u
 * trim inverters
