@@ -4,20 +4,22 @@ every reference the slicers use and at two temperatures.
     python3 bench/slicer_trim.py                 # under `signoff sim|run`
     python3 bench/slicer_trim.py --dev ss_hot    # while designing (design-time header)
 
-One ngspice run at the corner: a slicer for each input CM, reference (0,
-+-187 mV for the outer slicers, +-300 mV for the roaming one; the references'
-CM follows the input's, as the DACs' follows the AFE's) and trim code (0, +1,
--1, +31, -31), thresholds by bisection at 25 C and at the corner's
-temperature. Prints the least and largest one-code step (from code 0 to +1
-and to -1), the largest distance of a step from its zero-reference value at
-the same CM, temperature and sign (%), the least and largest mean step over
-+-31 and the least one-sided range, each over all of these, then cpu_s.
-Steps at other codes are not measured here.
+A slicer for each input CM, reference (0, +-187 mV for the outer slicers,
++-300 mV for the roaming one; the references' CM follows the input's, as the
+DACs' follows the AFE's) and trim code (0, +1, -1, +31, -31), at 25 C and at
+the corner's temperature; thresholds by bisection. Two ngspice runs a group
+(a temperature, or at tt a share of the CMs), two groups at once: code 0
+first, then the other codes about it. Prints the least and largest one-code
+step (from code 0 to +1 and to -1), the largest distance of a step from its
+zero-reference value at the same CM, temperature and sign (%), the least and
+largest mean step over +-31 and the least one-sided range, each over all of
+these, then cpu_s. Steps at other codes are not measured here.
 """
 import argparse
 import os
 import resource
 import sys
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -26,10 +28,16 @@ from bench.ngspice import CORNERS, SimError, dev_header, run_deck, signoff_input
 
 CMS = (0.85, 1.00, 1.15)         # gain2's output CM over corners and -40..105 C, with margin
 REFS = (0.0, 0.187, -0.187, 0.300, -0.300)   # refp - refn, V
-CODES = (0, 1, -1, 31, -31)
+CODES = (1, -1, 31, -31)         # about code 0
 T_TRAIN = 25.0                   # the calibration's temperature
-STEP_GUESS = 2.25e-3             # bracket centres: the threshold near ref - code x this
-STEPS = 11                       # bisection steps: brackets end at 0.004 (codes 0, +-1) and 0.016 mV (+-31)
+RUNS = 2                         # ngspice runs at once
+# Brackets (V): code 0 about the reference, its gain within 5 %; the others
+# about code 0's threshold minus code x 2.25 mV, steps 1.7..2.8 mV; with
+# these steps all end within 0.013 mV (codes 0, +-1) and 0.24 mV (+-31)
+STEP_GUESS = 2.25e-3
+ZERO = (0.0010, 0.05, 11)        # half width: fixed, per volt of reference; steps
+ONE = (0.00055, 7)
+FULL = (0.0155, 7)
 T_EDGE = 0.1e-9                  # clock's rising edge in each bisection transient
 T_READ = 1.15e-9                 # output read 1.05 ns after the edge: slow near-threshold decisions resolve
 # flat iref as tbias makes it (V_R 0.478 V on R_R, rppd), 40 uA into a copy of
@@ -41,15 +49,15 @@ BIAS = ["vir nir 0 0.478",
         "xmbias bias bias 0 0 sg13_lv_nmos w=1u l=16u m=40"]
 
 
-def bracket(ref, code):
-    """Search bracket (V) of the threshold for a code at a reference; t > 0
+def bracket(ref, code, th0=None):
+    """(low, high, steps) of the bisection for a code at a reference, V; t > 0
     lowers the threshold."""
-    centre = ref - code * STEP_GUESS
-    if abs(code) <= 1:
-        half = 0.0012 + 0.01 * abs(ref)    # one step 1.8..2.7 mV, the reference's gain within 1 %
-    else:
-        half = 0.012 + 0.01 * abs(ref)     # 31 steps 56..84 mV
-    return (centre - half, centre + half)
+    if code == 0:
+        half = ZERO[0] + ZERO[1] * abs(ref)
+        return (ref - half, ref + half, ZERO[2])
+    half, steps = ONE if abs(code) == 1 else FULL
+    centre = th0 - code * STEP_GUESS
+    return (centre - half, centre + half, steps)
 
 
 def trim_pins(code, vdd):
@@ -59,7 +67,8 @@ def trim_pins(code, vdd):
     return " ".join("vdd" if b else "0" for b in bits)
 
 
-def deck(includes, vdd, temps):
+def deck(includes, vdd, temp, cases):
+    """One bisection run at one temperature: cases are (cm, ref, code, low, high, steps)."""
     lines = ["* lilpamrx slicer_trim"]
     lines += [f".include {f}" for f in includes]
     # reltol 1e-4 and trtol 1: with ngspice's defaults a threshold moved by
@@ -67,52 +76,80 @@ def deck(includes, vdd, temps):
     lines += [".options reltol=1e-4 trtol=1",
               f"vdd vdd 0 {vdd}",
               f"vclk clk 0 pulse(0 {vdd} {T_EDGE} 30p 30p 1.57n 3.2n)"] + BIAS
-    slicers = []
-    for c, cm in enumerate(CMS):
-        for r, ref in enumerate(REFS):
-            lines += [f"vrp{c}_{r} rp{c}_{r} 0 {cm + ref / 2:.4f}",
-                      f"vrn{c}_{r} rn{c}_{r} 0 {cm - ref / 2:.4f}"]
-            for code in CODES:
-                i = len(slicers)
-                slicers.append((cm, ref, code))
-                lines += [f"vd{i} vd{i} 0 0",
-                          f"ep{i} inp{i} 0 vol='{cm} + v(vd{i})/2'",
-                          f"en{i} inn{i} 0 vol='{cm} - v(vd{i})/2'",
-                          f"xs{i} inp{i} inn{i} rp{c}_{r} rn{c}_{r} clk op{i} on{i} {trim_pins(code, vdd)} "
-                          "bias vdd 0 slicer",
-                          f"cl{i} op{i} 0 4f"]   # output wire to the retimer, as in lane/slicers.sp
-    n = len(slicers)
+    refs = {}
+    for i, (cm, ref, code, lo, hi, steps) in enumerate(cases):
+        if (cm, ref) not in refs:
+            r = len(refs)
+            refs[(cm, ref)] = r
+            lines += [f"vrp{r} rp{r} 0 {cm + ref / 2:.4f}", f"vrn{r} rn{r} 0 {cm - ref / 2:.4f}"]
+        r = refs[(cm, ref)]
+        lines += [f"vd{i} vd{i} 0 0",
+                  f"ep{i} inp{i} 0 vol='{cm} + v(vd{i})/2'",
+                  f"en{i} inn{i} 0 vol='{cm} - v(vd{i})/2'",
+                  f"xs{i} inp{i} inn{i} rp{r} rn{r} clk op{i} on{i} {trim_pins(code, vdd)} bias vdd 0 slicer",
+                  f"cl{i} op{i} 0 4f"]   # output wire to the retimer, as in lane/slicers.sp
+    n = len(cases)
     idx = " ".join(str(i) for i in range(n))
-    ctl = [".control", f"let lo = vector({n})*0", f"let hi = vector({n})*0"]
-    for k, temp in enumerate(temps):
-        ctl += [f"option temp={temp}"]
-        for i, (cm, ref, code) in enumerate(slicers):
-            lo, hi = bracket(ref, code)
-            ctl += [f"let lo[{i}] = {lo!r}", f"let hi[{i}] = {hi!r}"]
-        ctl += [f"repeat {STEPS}",
-                f"  foreach i {idx}",
-                "    let m = (lo[$i] + hi[$i])/2",
-                "    alter vd$i dc = $&m",
-                "  end",
-                f"  tran 25p {T_READ:.4g}",
-                "  let vmid = 0.5*v(vdd)[0]",
-                "  let last = length(time) - 1",
-                f"  foreach i {idx}",
-                "    let m = (lo[$i] + hi[$i])/2",
-                "    let o = v(op$i)[last]",
-                "    if o > vmid",
-                "      let hi[$i] = m",
-                "    else",
-                "      let lo[$i] = m",
-                "    end",
-                "  end",
-                "end",
-                f"foreach i {idx}",
-                "  let t = 1000*(lo[$i] + hi[$i])/2",
-                f"  echo \"th{k}_$i = $&t\"",
-                "end"]
-    ctl += [".endc", ".end"]
-    return "\n".join(lines + ctl) + "\n", slicers
+    steps = max(c[5] for c in cases)
+    if any(c[5] != steps for c in cases):
+        raise ValueError("one run bisects every case in the same number of steps")
+    ctl = [".control", f"option temp={temp}", f"let lo = vector({n})*0", f"let hi = vector({n})*0"]
+    for i, (cm, ref, code, lo, hi, _) in enumerate(cases):
+        ctl += [f"let lo[{i}] = {lo!r}", f"let hi[{i}] = {hi!r}"]
+    ctl += [f"repeat {steps}",
+            f"  foreach i {idx}",
+            "    let m = (lo[$i] + hi[$i])/2",
+            "    alter vd$i dc = $&m",
+            "  end",
+            f"  tran 25p {T_READ:.4g}",
+            "  let vmid = 0.5*v(vdd)[0]",
+            "  let last = length(time) - 1",
+            f"  foreach i {idx}",
+            "    let m = (lo[$i] + hi[$i])/2",
+            "    let o = v(op$i)[last]",
+            "    if o > vmid",
+            "      let hi[$i] = m",
+            "    else",
+            "      let lo[$i] = m",
+            "    end",
+            "  end",
+            "end",
+            f"foreach i {idx}",
+            "  let t = 1000*(lo[$i] + hi[$i])/2",
+            "  echo \"th$i = $&t\"",
+            "end",
+            ".endc", ".end"]
+    return "\n".join(lines + ctl) + "\n"
+
+
+def thresholds(work, name, includes, vdd, temp, cases):
+    """Thresholds (mV) of the cases, each checked clear of its bracket's edges."""
+    figs = run_deck(deck(includes, vdd, temp, cases), work, name=name)
+    out = []
+    for i, (cm, ref, code, lo, hi, steps) in enumerate(cases):
+        key = f"th{i}"
+        where = f"{temp:g} C, CM {cm} V, reference {ref * 1000:+g} mV, code {code:+d}"
+        if key not in figs:
+            raise SimError(f"threshold at {where} not printed")
+        lo, hi = 1000 * lo, 1000 * hi
+        res = (hi - lo) / 2 ** steps
+        if not lo + 2 * res < figs[key] < hi - 2 * res:
+            raise SimError(f"threshold at {where} at the edge of its bracket {lo:g}..{hi:g} mV "
+                           f"({figs[key]:.3f} mV)")
+        out.append(figs[key])
+    return out
+
+
+def group(work, includes, vdd, temp, cms):
+    """Code 0, then the other codes about it: {(cm, ref, code): threshold mV}."""
+    zero = [(cm, ref, 0, *bracket(ref, 0)) for cm in cms for ref in REFS]
+    th = {c[:3]: v for c, v in zip(zero, thresholds(work, "zero", includes, vdd, temp, zero))}
+    rest = [(cm, ref, code, *bracket(ref, code, th[(cm, ref, 0)] / 1000))
+            for cm in cms for ref in REFS for code in CODES]
+    for steps in sorted({c[5] for c in rest}):
+        part = [c for c in rest if c[5] == steps]
+        th.update({c[:3]: v for c, v in zip(part, thresholds(work, f"codes{steps}", includes, vdd, temp, part))})
+    return th
 
 
 def main():
@@ -134,26 +171,20 @@ def main():
             work = Path(a.work or os.environ.get("SIGNOFF_DIR") or ".").resolve()
             includes = [header, netlist]
             vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
-        temps = [T_TRAIN] + ([temp] if temp != T_TRAIN else [])
-        text, slicers = deck(includes, vdd, temps)
-        figs = run_deck(text, work, name="slicer_trim")
     except (SimError, KeyError, ValueError) as e:
         sys.exit(f"slicer_trim.py: error: {e}")
-
+    temps = [T_TRAIN] + ([temp] if temp != T_TRAIN else [])
+    # groups: one a temperature; one temperature alone is split by CM
+    groups = [(t, CMS) for t in temps] if len(temps) > 1 else [(temps[0], CMS[:2]), (temps[0], CMS[2:])]
     th = {}
-    for k, temp in enumerate(temps):
-        for i, (cm, ref, code) in enumerate(slicers):
-            key = f"th{k}_{i}"
-            if key not in figs:
-                sys.exit(f"slicer_trim.py: error: threshold {i} at {temp:g} C (CM {cm} V, reference "
-                         f"{ref * 1000:+g} mV, code {code:+d}) not printed")
-            lo, hi = (1000 * v for v in bracket(ref, code))
-            res = (hi - lo) / 2 ** STEPS
-            if not lo + 2 * res < figs[key] < hi - 2 * res:
-                sys.exit(f"slicer_trim.py: error: threshold at {temp:g} C, CM {cm} V, reference "
-                         f"{ref * 1000:+g} mV, code {code:+d} at the edge of its bracket {lo:g}..{hi:g} mV "
-                         f"({figs[key]:.3f} mV)")
-            th[(temp, cm, ref, code)] = figs[key]
+    with ThreadPoolExecutor(RUNS) as pool:
+        jobs = [pool.submit(group, work / f"t{t:g}_{k}", includes, vdd, t, cms)
+                for k, (t, cms) in enumerate(groups)]
+        for (t, _), job in zip(groups, jobs):
+            try:
+                th.update({(t, *key): v for key, v in job.result().items()})
+            except (SimError, ValueError) as e:
+                sys.exit(f"slicer_trim.py: error: {e}")
 
     steps, devs, means, ranges = [], [], [], []
     for temp in temps:
@@ -170,7 +201,7 @@ def main():
                 devs += [abs(d) for d in dev]
                 means += [r_pos / 31, r_neg / 31]
                 ranges += [r_pos, r_neg]
-                tag = f"t{round(temp):+d}_cm{round(cm * 100):03d}_ref{round(ref * 1000):+d}".replace("+", "p").replace("-", "m")
+                tag = f"t{temp:+.0f}_cm{round(cm * 100):03d}_ref{ref * 1000:+.0f}".replace("+", "p").replace("-", "m")
                 print(f"offset_{tag}_mv = {t0 - 1000 * ref:.4f}")
                 print(f"step_pos_{tag}_mv = {s_pos:.4f}")
                 print(f"step_neg_{tag}_mv = {s_neg:.4f}")
