@@ -66,10 +66,10 @@ TRIMMED = {
     0.187: ((0.0, 0.0125, 7), (0.0, 0.025, 8), BRACKET),    # worst of 90 samples 12.4 mV: a few run twice
     -0.187: ((0.0, 0.0125, 7), (0.0, 0.025, 8), BRACKET),
 }
-# The untrimmed offset lies near code x 2.6 mV: the trimmed one at reference 0
-# (within 3.5 mV in 12 samples) plus the code times a trim step of 1.5..3.7 mV
-# (slicer_trim, locked and crossed corners)
-STEP_MID, STEP_SPREAD, TRIMMED_SPREAD = 2.6e-3, 1.1e-3, 4e-3
+# The untrimmed offset lies near code x 2.25 mV: the trimmed one at reference 0
+# (within 3.5 mV in 12 samples) plus the code times a trim step of 1.8..2.7 mV
+# (slicer_trim)
+STEP_MID, STEP_SPREAD, TRIMMED_SPREAD = 2.25e-3, 0.6e-3, 4e-3
 T_EDGE = 0.1e-9                # first clock edge in each bisection transient
 CYCLES = 2                     # clock cycles a bisection step: the second decision, after one at the same input, is read
 T_READ = T_EDGE + (CYCLES - 1) * PERIOD + 1.05e-9   # 1.05 ns after the last edge

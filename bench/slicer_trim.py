@@ -32,12 +32,13 @@ CODES = (1, -1, 31, -31)         # about code 0
 T_TRAIN = 25.0                   # the calibration's temperature
 RUNS = 2                         # ngspice runs at once
 # Brackets (V): code 0 about the reference, its gain within 5 %; the others
-# about code 0's threshold minus code x 2.25 mV, steps 1.7..2.8 mV; with
-# these steps all end within 0.013 mV (codes 0, +-1) and 0.24 mV (+-31)
-STEP_GUESS = 2.25e-3
+# about code 0's threshold minus code x 1.9 mV, steps 0.5..3.3 mV (a trim
+# short of headroom is measured, not stopped at the edge); with these steps
+# all end within 0.016 mV (codes 0, +-1) and 0.34 mV (+-31)
+STEP_GUESS = 1.9e-3
 ZERO = (0.0010, 0.05, 11)        # half width: fixed, per volt of reference; steps
-ONE = (0.00055, 7)
-FULL = (0.0155, 7)
+ONE = (0.0014, 8)
+FULL = (0.0434, 8)
 T_EDGE = 0.1e-9                  # clock's rising edge in each bisection transient
 T_READ = 1.15e-9                 # output read 1.05 ns after the edge: slow near-threshold decisions resolve
 # flat iref as tbias makes it (V_R 0.478 V on R_R, rppd), 40 uA into a copy of

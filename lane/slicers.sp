@@ -65,9 +65,9 @@ Cwsr9 sr9 vss 4f
 Cwsr10 sr10 vss 4f
 Cwsr11 sr11 vss 4f
 Cwsr12 sr12 vss 4f
-* --- trim bias: the DACs' bias line (dacbias) along the row, 13 x 25 um +
-*     50 um feed = 375 um -> 75 fF
-Cwbias bias vss 75f
+* --- trim bias: the DACs' bias line, net iref of the lane, whose one wire
+*     capacitor is the AFE level's (lane/afe.sp); its 375 um along this row
+*     are not in it yet
 * --- slicers: inp inn refp refn clk outp outn trim5..trim0 bias vdd vss
 * phase 0
 XS0 inp inn lon lop ck0 sr0 srn0 t0_5 t0_4 t0_3 t0_2 t0_1 t0_0 bias vdd vss slicer

@@ -12,7 +12,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from bench import dac_match, slicer_cal  # noqa: E402
+from bench import dac_match, slicer_cal, slicer_trim  # noqa: E402
 from bench.ngspice import SimError  # noqa: E402
 
 CYCLES = 36     # ph0 cycles in the search transient (112 ns)
@@ -216,3 +216,47 @@ def test_measure_deck_holds_its_cases(tmp_path, count):
     assert size >= max(2, count)
     assert deck.count("  tran ") == count
     assert [int(n) for n in re.findall(r"^let got\[(\d+)\]", deck, re.M)] == list(range(count))
+
+
+# --------------------------------------------------------------------------- slicer_trim
+def ideal_trim(step, gain, offset):
+    """Thresholds (mV) of an ideal trimmed slicer, as slicer_trim's runs return them."""
+    def run(work, name, includes, vdd, temp, cases):
+        out = []
+        for cm, ref, code, lo, hi, steps in cases:
+            th = ref * gain(ref) + offset - code * step(ref)
+            for _ in range(steps):
+                m = (lo + hi) / 2
+                lo, hi = (lo, m) if m > th else (m, hi)
+            out.append(1000 * (lo + hi) / 2)
+        return out
+    return run
+
+
+def test_trim_bracket_holds_every_step_the_limits_allow():
+    lo, hi, _ = slicer_trim.bracket(0.187, 1, 0.187)
+    res = (hi - lo) / 2 ** slicer_trim.ONE[1]
+    assert 0.187 - hi + 2 * res < 1.0e-3 and 0.187 - lo - 2 * res > 3.0e-3
+    lo, hi, _ = slicer_trim.bracket(0.0, -31, 0.0)
+    res = (hi - lo) / 2 ** slicer_trim.FULL[1]
+    assert lo + 2 * res < 31 * 1.0e-3 and hi - 2 * res > 31 * 3.0e-3
+
+
+def test_trim_group_finds_steps_within_resolution(monkeypatch):
+    step = lambda ref: 2.2e-3 * (1 + 0.04 * abs(ref) / 0.3)   # noqa: E731
+    monkeypatch.setattr(slicer_trim, "thresholds",
+                        ideal_trim(step, lambda ref: 1 - 0.03 * abs(ref) / 0.3, 1e-4))
+    th = slicer_trim.group(None, [], 1.2, 25.0, (0.85,))
+    for ref in slicer_trim.REFS:
+        t0 = th[(0.85, ref, 0)]
+        assert t0 - th[(0.85, ref, 1)] == pytest.approx(1000 * step(ref), abs=0.015)
+        assert th[(0.85, ref, -31)] - t0 == pytest.approx(31000 * step(ref), abs=0.3)
+
+
+def test_trim_run_bisects_alike():
+    cases = [(0.85, 0.0, 0, *slicer_trim.bracket(0.0, 0)), (0.85, 0.0, 1, *slicer_trim.bracket(0.0, 1, 0.0))]
+    with pytest.raises(ValueError):
+        slicer_trim.deck(["h"], 1.2, 25.0, cases)
+    deck = slicer_trim.deck(["h"], 1.2, 25.0, cases[:1])
+    assert re.search(r"^xs0 .* 0 0 0 0 0 0 bias vdd 0 slicer$", deck, re.M)
+    assert "option temp=25.0" in deck

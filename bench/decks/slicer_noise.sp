@@ -13,6 +13,7 @@ slicer input-referred noise and Pelgrom offset estimate from impulse sensitivity
 * + 2 kT (C_da h_da(t0)^2 + C_xa h_xa(t0)^2)   reset kT/C frozen at the clock edge
 * all divided by g^2.  h is sampled at 14 times from 20 ps before the clock
 * edge (50%) to tend.  Node capacitances from an AC run in the reset state.
+* + 2 kT / C_gp                          trim resistors' kT/C at the reference gates
 * Not included: tail devices (common mode), reset PMOS channel noise after
 * the edge, the buffers and SR latch (after regeneration).
 * Offset: a threshold error dv on one device moves X(tend) by
@@ -42,6 +43,7 @@ ia xs.da 0 pulse(0 0 5n 1p 1p 0 10n)
 ix xs.xa 0 pulse(0 0 5n 1p 1p 0 10n)
 ica xs.da 0 dc 0 ac 0
 icx xs.xa 0 dc 0 ac 0
+icg xs.gp 0 dc 0 ac 0
 btk tk 0 v=temper
 .control
 set kappa = 0.9
@@ -60,6 +62,11 @@ ac lin 1 1e10 1e10
 let cxa = abs(imag(1/v(xs.xa)))/(2*pi*1e10)
 set cxa = "$&cxa"
 alter icx ac = 0
+alter icg ac = 1
+ac lin 1 1e10 1e10
+let cgp = abs(imag(1/v(xs.gp)))/(2*pi*1e10)
+set cgp = "$&cgp"
+alter icg ac = 0
 * signal run: 1 mV, find tend where X has moved by 20 mV
 alter vdi dc = 1m
 tran 2p 0.8n
@@ -152,7 +159,11 @@ let noise_pairs_mv = 1000*sqrt($vin)/abs(gg)
 let noise_latch_n_mv = 1000*sqrt($vn)/abs(gg)
 let noise_latch_p_mv = 1000*sqrt($vp)/abs(gg)
 let noise_reset_mv = 1000*sqrt(vr)/abs(gg)
-let noise_mv = 1000*sqrt($vin + $vn + $vp + vr)/abs(gg)
+* trim resistors: kT/C on each reference gate, frozen over the decision
+* (R_T C ~1.3 ns), one to one at the input
+let vt = 2*($kt)/($cgp)
+let noise_trim_mv = 1000*sqrt(vt)
+let noise_mv = 1000*sqrt(($vin + $vn + $vp + vr)/gg^2 + vt)
 * offset weights: X(tend) moved by a gate-voltage error dv of one device is
 * dv * integral(gm h dt); divided by g this is the input-referred weight
 * (1 for an input device by construction: a check of the sampling)
@@ -177,6 +188,7 @@ echo "noise_pairs_mv = $&noise_pairs_mv"
 echo "noise_latch_n_mv = $&noise_latch_n_mv"
 echo "noise_latch_p_mv = $&noise_latch_p_mv"
 echo "noise_reset_mv = $&noise_reset_mv"
+echo "noise_trim_mv = $&noise_trim_mv"
 echo "noise_mv = $&noise_mv"
 echo "offset_weight_pair = $&wgt1"
 echo "offset_weight_latch_n = $&wgt5"
