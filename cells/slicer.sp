@@ -47,117 +47,118 @@ XMs7 outn outp s2 vss sg13_lv_nmos w=1u l=0.13u
 XMs8 s2 zb vss vss sg13_lv_nmos w=1u l=0.13u
 * trim: a voltage in series with each reference gate, t x 2.26 mV split
 * CM-neutral: t > 0 sinks t units through R_T from gp and sources t units
-* through R_T into gn (t < 0 the other way), so the pair's CM stays at the
-* line's. Each tail follows its pair's CM: a trim that moved the CM (sinks
-* only) changed the step with the reference (attempts 1 and 2). The pair sees
-* gp - gn one to one at any reference (DR-43). Banks at the line's ends of
-* R_T return the same currents: the trim's current stays out of the DAC's load
+* through R_T into gn (t < 0 the other way); the pair sees gp - gn one to
+* one at any reference (DR-43). Each tail follows its pair's CM, so the CM
+* must not move: a sink on one gate only gave steps 2.54 / 1.73 mV for +-1
+* at +187 mV (0.85 V CM, tt); standing sinks on both gates, 35 mV low, -16 %.
+* Hazard: the sourcing bank needs ~0.1 V under vdd; with the line at CM +
+* ref/2 above ~1.1 V (tt) that side's step falls. Banks at the line's ends
+* of R_T return the same currents: the trim's current stays out of the
+* DAC's load
 XRp refp gp vss rppd w=1u l=17u b=0       ; R_T 4.4 kohm: x 0.256 uA = 1.13 mV a unit, two per step (tt); I x R flat within 1 % over corners and -40..105 C
 XRn refn gn vss rppd w=1u l=17u b=0
-XCp refp gp cap_cmim w=14u l=14u          ; ~300 fF across R_T: the gate follows the line in the decision (100 fF: step 8 % lower at 0.85 V CM); tau 1.3 ns
+XCp refp gp cap_cmim w=14u l=14u          ; ~300 fF across R_T: the gate follows the line in the decision (100 fF: step 6 % lower at 0.85 V CM); tau 1.3 ns
 XCn refn gn cap_cmim w=14u l=14u
 * NMOS banks: units w 1 l 16 as the DAC's, from its bias line (1.04 uA at
 * tt); stacks of 4 and 2 for the low bits keep the ratios exact and flat.
-* Bit switches at the foot, width with the bit's current (the same drop),
-* over a sign switch. PMOS banks copy a 4-stack unit's 0.256 uA, switched
-* at vdd as the diode's held-on one; W/L 0.5 for weak inversion: saturated
-* ~0.1 V below vdd.
-* Each gate has its own two banks: banks steered between the gates loaded
-* gp and gn with an NMOS or a PMOS bank's drains by the sign, and with
-* mismatch codes +0 and -0 differed by 1.5 mV (tt, sample 1)
+* PMOS banks copy a 4-stack unit's 0.256 uA; W/L 0.5 for weak inversion:
+* saturated ~0.1 V below vdd. Bit and sign switches in the drains, PMOS (the
+* nodes sit at 0.7..1.3 V, where an NMOS switch from vdd barely turns on):
+* switched sources kicked the PMOS gate line (~6 pF on 0.26 uA, ~1 us), and
+* the search kept bits a step too late
+* Banks of its own for each gate: banks steered by the sign hung an NMOS or
+* a PMOS bank's drains on gp and gn, and with mismatch codes +0 and -0
+* differed by 1.5 mV (tt, sample 1)
 * gp: ap sinks for t > 0, cp sources for t < 0
-XMap0a gp bias ap0a vss sg13_lv_nmos w=1u l=16u
+XMap0a ap0 bias ap0a vss sg13_lv_nmos w=1u l=16u
 XMap0b ap0a bias ap0b vss sg13_lv_nmos w=1u l=16u
 XMap0c ap0b bias ap0c vss sg13_lv_nmos w=1u l=16u
-XMap0d ap0c bias ap0e vss sg13_lv_nmos w=1u l=16u
-XMap1a gp bias ap1a vss sg13_lv_nmos w=1u l=16u
-XMap1b ap1a bias ap1e vss sg13_lv_nmos w=1u l=16u
-XMap2 gp bias ap2e vss sg13_lv_nmos w=1u l=16u
-XMap3 gp bias ap3e vss sg13_lv_nmos w=1u l=16u m=2
-XMap4 gp bias ap4e vss sg13_lv_nmos w=1u l=16u m=4
-XAPb0 ap0e trim0 apf vss sg13_lv_nmos w=0.3u l=0.13u
-XAPb1 ap1e trim1 apf vss sg13_lv_nmos w=0.6u l=0.13u
-XAPb2 ap2e trim2 apf vss sg13_lv_nmos w=1.2u l=0.13u
-XAPb3 ap3e trim3 apf vss sg13_lv_nmos w=2.4u l=0.13u
-XAPb4 ap4e trim4 apf vss sg13_lv_nmos w=4.8u l=0.13u
-XAPf apf t5b vss vss sg13_lv_nmos w=9.6u l=0.13u
-XMcp0 gp pd cp0s vdd sg13_lv_pmos w=2u l=4u m=1
-XMcp1 gp pd cp1s vdd sg13_lv_pmos w=2u l=4u m=2
-XMcp2 gp pd cp2s vdd sg13_lv_pmos w=2u l=4u m=4
-XMcp3 gp pd cp3s vdd sg13_lv_pmos w=2u l=4u m=8
-XMcp4 gp pd cp4s vdd sg13_lv_pmos w=2u l=4u m=16
-XCPb0 cp0s tb0 cpf vdd sg13_lv_pmos w=0.3u l=0.13u
-XCPb1 cp1s tb1 cpf vdd sg13_lv_pmos w=0.6u l=0.13u
-XCPb2 cp2s tb2 cpf vdd sg13_lv_pmos w=1.2u l=0.13u
-XCPb3 cp3s tb3 cpf vdd sg13_lv_pmos w=2.4u l=0.13u
-XCPb4 cp4s tb4 cpf vdd sg13_lv_pmos w=4.8u l=0.13u
-XCPf cpf t5b vdd vdd sg13_lv_pmos w=9.6u l=0.13u
+XMap0d ap0c bias vss vss sg13_lv_nmos w=1u l=16u
+XMap1a ap1 bias ap1a vss sg13_lv_nmos w=1u l=16u
+XMap1b ap1a bias vss vss sg13_lv_nmos w=1u l=16u
+XMap2 ap2 bias vss vss sg13_lv_nmos w=1u l=16u
+XMap3 ap3 bias vss vss sg13_lv_nmos w=1u l=16u m=2
+XMap4 ap4 bias vss vss sg13_lv_nmos w=1u l=16u m=4
+XAPb0 apf tb0 ap0 vdd sg13_lv_pmos w=0.3u l=0.13u
+XAPb1 apf tb1 ap1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XAPb2 apf tb2 ap2 vdd sg13_lv_pmos w=1.2u l=0.13u
+XAPb3 apf tb3 ap3 vdd sg13_lv_pmos w=2.4u l=0.13u
+XAPb4 apf tb4 ap4 vdd sg13_lv_pmos w=4.8u l=0.13u
+XAPf gp trim5 apf vdd sg13_lv_pmos w=1u l=0.13u
+XMcp0 cp0 pd vdd vdd sg13_lv_pmos w=2u l=4u m=1
+XMcp1 cp1 pd vdd vdd sg13_lv_pmos w=2u l=4u m=2
+XMcp2 cp2 pd vdd vdd sg13_lv_pmos w=2u l=4u m=4
+XMcp3 cp3 pd vdd vdd sg13_lv_pmos w=2u l=4u m=8
+XMcp4 cp4 pd vdd vdd sg13_lv_pmos w=2u l=4u m=16
+XCPb0 cp0 tb0 cpf vdd sg13_lv_pmos w=0.3u l=0.13u
+XCPb1 cp1 tb1 cpf vdd sg13_lv_pmos w=0.6u l=0.13u
+XCPb2 cp2 tb2 cpf vdd sg13_lv_pmos w=1.2u l=0.13u
+XCPb3 cp3 tb3 cpf vdd sg13_lv_pmos w=2.4u l=0.13u
+XCPb4 cp4 tb4 cpf vdd sg13_lv_pmos w=4.8u l=0.13u
+XCPf cpf t5b gp vdd sg13_lv_pmos w=1u l=0.13u
 * gn: an sinks for t < 0, cn sources for t > 0
-XMan0a gn bias an0a vss sg13_lv_nmos w=1u l=16u
+XMan0a an0 bias an0a vss sg13_lv_nmos w=1u l=16u
 XMan0b an0a bias an0b vss sg13_lv_nmos w=1u l=16u
 XMan0c an0b bias an0c vss sg13_lv_nmos w=1u l=16u
-XMan0d an0c bias an0e vss sg13_lv_nmos w=1u l=16u
-XMan1a gn bias an1a vss sg13_lv_nmos w=1u l=16u
-XMan1b an1a bias an1e vss sg13_lv_nmos w=1u l=16u
-XMan2 gn bias an2e vss sg13_lv_nmos w=1u l=16u
-XMan3 gn bias an3e vss sg13_lv_nmos w=1u l=16u m=2
-XMan4 gn bias an4e vss sg13_lv_nmos w=1u l=16u m=4
-XANb0 an0e trim0 anf vss sg13_lv_nmos w=0.3u l=0.13u
-XANb1 an1e trim1 anf vss sg13_lv_nmos w=0.6u l=0.13u
-XANb2 an2e trim2 anf vss sg13_lv_nmos w=1.2u l=0.13u
-XANb3 an3e trim3 anf vss sg13_lv_nmos w=2.4u l=0.13u
-XANb4 an4e trim4 anf vss sg13_lv_nmos w=4.8u l=0.13u
-XANf anf trim5 vss vss sg13_lv_nmos w=9.6u l=0.13u
-XMcn0 gn pd cn0s vdd sg13_lv_pmos w=2u l=4u m=1
-XMcn1 gn pd cn1s vdd sg13_lv_pmos w=2u l=4u m=2
-XMcn2 gn pd cn2s vdd sg13_lv_pmos w=2u l=4u m=4
-XMcn3 gn pd cn3s vdd sg13_lv_pmos w=2u l=4u m=8
-XMcn4 gn pd cn4s vdd sg13_lv_pmos w=2u l=4u m=16
-XCNb0 cn0s tb0 cnf vdd sg13_lv_pmos w=0.3u l=0.13u
-XCNb1 cn1s tb1 cnf vdd sg13_lv_pmos w=0.6u l=0.13u
-XCNb2 cn2s tb2 cnf vdd sg13_lv_pmos w=1.2u l=0.13u
-XCNb3 cn3s tb3 cnf vdd sg13_lv_pmos w=2.4u l=0.13u
-XCNb4 cn4s tb4 cnf vdd sg13_lv_pmos w=4.8u l=0.13u
-XCNf cnf trim5 vdd vdd sg13_lv_pmos w=9.6u l=0.13u
+XMan0d an0c bias vss vss sg13_lv_nmos w=1u l=16u
+XMan1a an1 bias an1a vss sg13_lv_nmos w=1u l=16u
+XMan1b an1a bias vss vss sg13_lv_nmos w=1u l=16u
+XMan2 an2 bias vss vss sg13_lv_nmos w=1u l=16u
+XMan3 an3 bias vss vss sg13_lv_nmos w=1u l=16u m=2
+XMan4 an4 bias vss vss sg13_lv_nmos w=1u l=16u m=4
+XANb0 anf tb0 an0 vdd sg13_lv_pmos w=0.3u l=0.13u
+XANb1 anf tb1 an1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XANb2 anf tb2 an2 vdd sg13_lv_pmos w=1.2u l=0.13u
+XANb3 anf tb3 an3 vdd sg13_lv_pmos w=2.4u l=0.13u
+XANb4 anf tb4 an4 vdd sg13_lv_pmos w=4.8u l=0.13u
+XANf gn t5b anf vdd sg13_lv_pmos w=1u l=0.13u
+XMcn0 cn0 pd vdd vdd sg13_lv_pmos w=2u l=4u m=1
+XMcn1 cn1 pd vdd vdd sg13_lv_pmos w=2u l=4u m=2
+XMcn2 cn2 pd vdd vdd sg13_lv_pmos w=2u l=4u m=4
+XMcn3 cn3 pd vdd vdd sg13_lv_pmos w=2u l=4u m=8
+XMcn4 cn4 pd vdd vdd sg13_lv_pmos w=2u l=4u m=16
+XCNb0 cn0 tb0 cnf vdd sg13_lv_pmos w=0.3u l=0.13u
+XCNb1 cn1 tb1 cnf vdd sg13_lv_pmos w=0.6u l=0.13u
+XCNb2 cn2 tb2 cnf vdd sg13_lv_pmos w=1.2u l=0.13u
+XCNb3 cn3 tb3 cnf vdd sg13_lv_pmos w=2.4u l=0.13u
+XCNb4 cn4 tb4 cnf vdd sg13_lv_pmos w=4.8u l=0.13u
+XCNf cnf trim5 gn vdd sg13_lv_pmos w=1u l=0.13u
 * line ends: the same currents back, steered by the sign. b sinks the
 * raised gate's line, d sources the lowered gate's line
-XMb0a bo bias b0a vss sg13_lv_nmos w=1u l=16u
+XMb0a b0 bias b0a vss sg13_lv_nmos w=1u l=16u
 XMb0b b0a bias b0b vss sg13_lv_nmos w=1u l=16u
 XMb0c b0b bias b0c vss sg13_lv_nmos w=1u l=16u
-XMb0d b0c bias b0e vss sg13_lv_nmos w=1u l=16u
-XMb1a bo bias b1a vss sg13_lv_nmos w=1u l=16u
-XMb1b b1a bias b1e vss sg13_lv_nmos w=1u l=16u
-XMb2 bo bias b2e vss sg13_lv_nmos w=1u l=16u
-XMb3 bo bias b3e vss sg13_lv_nmos w=1u l=16u m=2
-XMb4 bo bias b4e vss sg13_lv_nmos w=1u l=16u m=4
-XBb0 b0e trim0 bf vss sg13_lv_nmos w=0.3u l=0.13u
-XBb1 b1e trim1 bf vss sg13_lv_nmos w=0.6u l=0.13u
-XBb2 b2e trim2 bf vss sg13_lv_nmos w=1.2u l=0.13u
-XBb3 b3e trim3 bf vss sg13_lv_nmos w=2.4u l=0.13u
-XBb4 b4e trim4 bf vss sg13_lv_nmos w=4.8u l=0.13u
-XBf bf vdd vss vss sg13_lv_nmos w=9.6u l=0.13u
-XMd0 do pd d0s vdd sg13_lv_pmos w=2u l=4u m=1
-XMd1 do pd d1s vdd sg13_lv_pmos w=2u l=4u m=2
-XMd2 do pd d2s vdd sg13_lv_pmos w=2u l=4u m=4
-XMd3 do pd d3s vdd sg13_lv_pmos w=2u l=4u m=8
-XMd4 do pd d4s vdd sg13_lv_pmos w=2u l=4u m=16
-XDb0 d0s tb0 df vdd sg13_lv_pmos w=0.3u l=0.13u
-XDb1 d1s tb1 df vdd sg13_lv_pmos w=0.6u l=0.13u
-XDb2 d2s tb2 df vdd sg13_lv_pmos w=1.2u l=0.13u
-XDb3 d3s tb3 df vdd sg13_lv_pmos w=2.4u l=0.13u
-XDb4 d4s tb4 df vdd sg13_lv_pmos w=4.8u l=0.13u
-XDf df vss vdd vdd sg13_lv_pmos w=9.6u l=0.13u
+XMb0d b0c bias vss vss sg13_lv_nmos w=1u l=16u
+XMb1a b1 bias b1a vss sg13_lv_nmos w=1u l=16u
+XMb1b b1a bias vss vss sg13_lv_nmos w=1u l=16u
+XMb2 b2 bias vss vss sg13_lv_nmos w=1u l=16u
+XMb3 b3 bias vss vss sg13_lv_nmos w=1u l=16u m=2
+XMb4 b4 bias vss vss sg13_lv_nmos w=1u l=16u m=4
+XBb0 bf tb0 b0 vdd sg13_lv_pmos w=0.3u l=0.13u
+XBb1 bf tb1 b1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XBb2 bf tb2 b2 vdd sg13_lv_pmos w=1.2u l=0.13u
+XBb3 bf tb3 b3 vdd sg13_lv_pmos w=2.4u l=0.13u
+XBb4 bf tb4 b4 vdd sg13_lv_pmos w=4.8u l=0.13u
+XMd0 d0 pd vdd vdd sg13_lv_pmos w=2u l=4u m=1
+XMd1 d1 pd vdd vdd sg13_lv_pmos w=2u l=4u m=2
+XMd2 d2 pd vdd vdd sg13_lv_pmos w=2u l=4u m=4
+XMd3 d3 pd vdd vdd sg13_lv_pmos w=2u l=4u m=8
+XMd4 d4 pd vdd vdd sg13_lv_pmos w=2u l=4u m=16
+XDb0 d0 tb0 df vdd sg13_lv_pmos w=0.3u l=0.13u
+XDb1 d1 tb1 df vdd sg13_lv_pmos w=0.6u l=0.13u
+XDb2 d2 tb2 df vdd sg13_lv_pmos w=1.2u l=0.13u
+XDb3 d3 tb3 df vdd sg13_lv_pmos w=2.4u l=0.13u
+XDb4 d4 tb4 df vdd sg13_lv_pmos w=4.8u l=0.13u
 XMud pd bias pda vss sg13_lv_nmos w=1u l=16u
 XMue pda bias pdb vss sg13_lv_nmos w=1u l=16u
 XMuf pdb bias pdc vss sg13_lv_nmos w=1u l=16u
 XMug pdc bias vss vss sg13_lv_nmos w=1u l=16u
-XMpd pd pd pdf vdd sg13_lv_pmos w=2u l=4u
-XPb pdf vss pds vdd sg13_lv_pmos w=0.3u l=0.13u   ; held on: the units' bit switch
-XPf pds vss vdd vdd sg13_lv_pmos w=9.6u l=0.13u   ; and sign switch
-XSbn refn trim5 bo vdd sg13_lv_pmos w=1u l=0.13u
-XSbp refp t5b bo vdd sg13_lv_pmos w=1u l=0.13u
-XSdp refp trim5 do vdd sg13_lv_pmos w=1u l=0.13u
-XSdn refn t5b do vdd sg13_lv_pmos w=1u l=0.13u
+XMpd pd pd vdd vdd sg13_lv_pmos w=2u l=4u
+* line-end steering
+XSbn refn trim5 bf vdd sg13_lv_pmos w=1u l=0.13u
+XSbp refp t5b bf vdd sg13_lv_pmos w=1u l=0.13u
+XSdp refp trim5 df vdd sg13_lv_pmos w=1u l=0.13u
+XSdn refn t5b df vdd sg13_lv_pmos w=1u l=0.13u
 * trim inverters
 XIs trim5 t5b vdd vss slicer_inv
 XI0 trim0 tb0 vdd vss slicer_inv
