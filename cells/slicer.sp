@@ -46,15 +46,18 @@ XMs6 outn outp vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 XMs7 outn outp s2 vss sg13_lv_nmos w=1u l=0.13u
 XMs8 s2 zb vss vss sg13_lv_nmos w=1u l=0.13u
 * trim: a voltage in series with each reference gate, t x 2.26 mV split
-* CM-neutral: t > 0 sinks t units through R_T from gp and sources t units
+* CM-neutral: t > 0 draws t units through R_T from gp and drives t units
 * through R_T into gn (t < 0 the other way); the pair sees gp - gn one to
 * one at any reference (DR-43). Each tail follows its pair's CM, so the CM
 * must not move: a sink on one gate only gave steps 2.54 / 1.73 mV for +-1
 * at +187 mV (0.85 V CM, tt); standing sinks on both gates, 35 mV low, -16 %.
 * Hazard: the sourcing bank needs ~0.1 V under vdd; with the line at CM +
-* ref/2 above ~1.1 V (tt) that side's step falls. Banks at the line's ends
-* of R_T return the same currents: the trim's current stays out of the
-* DAC's load
+* ref/2 above ~1.1 V (tt) that side's step falls.
+* Every unit runs all the time and is steered: a bit on through R_T, off
+* straight to the line. Each line gets an NMOS and a PMOS bank of equal
+* current, so it carries nothing at any code (the banks' mismatch, constant)
+* and the DAC's load sees no trim. Units switched off and on kicked their gate
+* lines (the PMOS one ~6 pF on 0.26 uA, ~1 us): the search kept bits a step late
 XRp refp gp vss rppd w=1u l=17u b=0       ; R_T 4.4 kohm: x 0.256 uA = 1.13 mV a unit, two per step (tt); I x R flat within 1 % over corners and -40..105 C
 XRn refn gn vss rppd w=1u l=17u b=0
 XCp refp gp cap_cmim w=14u l=14u          ; ~300 fF across R_T: the gate follows the line in the decision (100 fF: step 6 % lower at 0.85 V CM); tau 1.3 ns
@@ -62,14 +65,13 @@ XCn refn gn cap_cmim w=14u l=14u
 * NMOS banks: units w 1 l 16 as the DAC's, from its bias line (1.04 uA at
 * tt); stacks of 4 and 2 for the low bits keep the ratios exact and flat.
 * PMOS banks copy a 4-stack unit's 0.256 uA; W/L 0.5 for weak inversion:
-* saturated ~0.1 V below vdd. Bit and sign switches in the drains, PMOS (the
-* nodes sit at 0.7..1.3 V, where an NMOS switch from vdd barely turns on):
-* switched sources kicked the PMOS gate line (~6 pF on 0.26 uA, ~1 us), and
-* the search kept bits a step too late
-* Banks of its own for each gate: banks steered by the sign hung an NMOS or
-* a PMOS bank's drains on gp and gn, and with mismatch codes +0 and -0
-* differed by 1.5 mV (tt, sample 1)
-* gp: ap sinks for t > 0, cp sources for t < 0
+* saturated ~0.1 V below vdd. PMOS switches, width with the bit's current:
+* the nodes sit at 0.7..1.3 V, where an NMOS switch from vdd barely turns on.
+* Each bank's bits meet in its node c, which the sign gives to the gate or
+* to the line: at code 0 gp and gn carry alike nodes at either sign (banks
+* steered between the gates made codes +0 and -0 differ by 1.5 mV with
+* mismatch, tt, sample 1)
+* gp: ap draws for t > 0, cp drives for t < 0
 XMap0a ap0 bias ap0a vss sg13_lv_nmos w=1u l=16u
 XMap0b ap0a bias ap0b vss sg13_lv_nmos w=1u l=16u
 XMap0c ap0b bias ap0c vss sg13_lv_nmos w=1u l=16u
@@ -79,24 +81,36 @@ XMap1b ap1a bias vss vss sg13_lv_nmos w=1u l=16u
 XMap2 ap2 bias vss vss sg13_lv_nmos w=1u l=16u
 XMap3 ap3 bias vss vss sg13_lv_nmos w=1u l=16u m=2
 XMap4 ap4 bias vss vss sg13_lv_nmos w=1u l=16u m=4
-XAPb0 apf tb0 ap0 vdd sg13_lv_pmos w=0.3u l=0.13u
-XAPb1 apf tb1 ap1 vdd sg13_lv_pmos w=0.6u l=0.13u
-XAPb2 apf tb2 ap2 vdd sg13_lv_pmos w=1.2u l=0.13u
-XAPb3 apf tb3 ap3 vdd sg13_lv_pmos w=2.4u l=0.13u
-XAPb4 apf tb4 ap4 vdd sg13_lv_pmos w=4.8u l=0.13u
-XAPf gp trim5 apf vdd sg13_lv_pmos w=1u l=0.13u
+XAPs0 apc tb0 ap0 vdd sg13_lv_pmos w=0.3u l=0.13u
+XAPl0 refp trim0 ap0 vdd sg13_lv_pmos w=0.3u l=0.13u
+XAPs1 apc tb1 ap1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XAPl1 refp trim1 ap1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XAPs2 apc tb2 ap2 vdd sg13_lv_pmos w=1.2u l=0.13u
+XAPl2 refp trim2 ap2 vdd sg13_lv_pmos w=1.2u l=0.13u
+XAPs3 apc tb3 ap3 vdd sg13_lv_pmos w=2.4u l=0.13u
+XAPl3 refp trim3 ap3 vdd sg13_lv_pmos w=2.4u l=0.13u
+XAPs4 apc tb4 ap4 vdd sg13_lv_pmos w=4.8u l=0.13u
+XAPl4 refp trim4 ap4 vdd sg13_lv_pmos w=4.8u l=0.13u
+XAPg gp trim5 apc vdd sg13_lv_pmos w=1u l=0.13u
+XAPr refp t5b apc vdd sg13_lv_pmos w=1u l=0.13u
 XMcp0 cp0 pd vdd vdd sg13_lv_pmos w=2u l=4u m=1
 XMcp1 cp1 pd vdd vdd sg13_lv_pmos w=2u l=4u m=2
 XMcp2 cp2 pd vdd vdd sg13_lv_pmos w=2u l=4u m=4
 XMcp3 cp3 pd vdd vdd sg13_lv_pmos w=2u l=4u m=8
 XMcp4 cp4 pd vdd vdd sg13_lv_pmos w=2u l=4u m=16
-XCPb0 cp0 tb0 cpf vdd sg13_lv_pmos w=0.3u l=0.13u
-XCPb1 cp1 tb1 cpf vdd sg13_lv_pmos w=0.6u l=0.13u
-XCPb2 cp2 tb2 cpf vdd sg13_lv_pmos w=1.2u l=0.13u
-XCPb3 cp3 tb3 cpf vdd sg13_lv_pmos w=2.4u l=0.13u
-XCPb4 cp4 tb4 cpf vdd sg13_lv_pmos w=4.8u l=0.13u
-XCPf cpf t5b gp vdd sg13_lv_pmos w=1u l=0.13u
-* gn: an sinks for t < 0, cn sources for t > 0
+XCPs0 cpc tb0 cp0 vdd sg13_lv_pmos w=0.3u l=0.13u
+XCPl0 refp trim0 cp0 vdd sg13_lv_pmos w=0.3u l=0.13u
+XCPs1 cpc tb1 cp1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XCPl1 refp trim1 cp1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XCPs2 cpc tb2 cp2 vdd sg13_lv_pmos w=1.2u l=0.13u
+XCPl2 refp trim2 cp2 vdd sg13_lv_pmos w=1.2u l=0.13u
+XCPs3 cpc tb3 cp3 vdd sg13_lv_pmos w=2.4u l=0.13u
+XCPl3 refp trim3 cp3 vdd sg13_lv_pmos w=2.4u l=0.13u
+XCPs4 cpc tb4 cp4 vdd sg13_lv_pmos w=4.8u l=0.13u
+XCPl4 refp trim4 cp4 vdd sg13_lv_pmos w=4.8u l=0.13u
+XCPg gp t5b cpc vdd sg13_lv_pmos w=1u l=0.13u
+XCPr refp trim5 cpc vdd sg13_lv_pmos w=1u l=0.13u
+* gn: an draws for t < 0, cn drives for t > 0
 XMan0a an0 bias an0a vss sg13_lv_nmos w=1u l=16u
 XMan0b an0a bias an0b vss sg13_lv_nmos w=1u l=16u
 XMan0c an0b bias an0c vss sg13_lv_nmos w=1u l=16u
@@ -106,59 +120,41 @@ XMan1b an1a bias vss vss sg13_lv_nmos w=1u l=16u
 XMan2 an2 bias vss vss sg13_lv_nmos w=1u l=16u
 XMan3 an3 bias vss vss sg13_lv_nmos w=1u l=16u m=2
 XMan4 an4 bias vss vss sg13_lv_nmos w=1u l=16u m=4
-XANb0 anf tb0 an0 vdd sg13_lv_pmos w=0.3u l=0.13u
-XANb1 anf tb1 an1 vdd sg13_lv_pmos w=0.6u l=0.13u
-XANb2 anf tb2 an2 vdd sg13_lv_pmos w=1.2u l=0.13u
-XANb3 anf tb3 an3 vdd sg13_lv_pmos w=2.4u l=0.13u
-XANb4 anf tb4 an4 vdd sg13_lv_pmos w=4.8u l=0.13u
-XANf gn t5b anf vdd sg13_lv_pmos w=1u l=0.13u
+XANs0 anc tb0 an0 vdd sg13_lv_pmos w=0.3u l=0.13u
+XANl0 refn trim0 an0 vdd sg13_lv_pmos w=0.3u l=0.13u
+XANs1 anc tb1 an1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XANl1 refn trim1 an1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XANs2 anc tb2 an2 vdd sg13_lv_pmos w=1.2u l=0.13u
+XANl2 refn trim2 an2 vdd sg13_lv_pmos w=1.2u l=0.13u
+XANs3 anc tb3 an3 vdd sg13_lv_pmos w=2.4u l=0.13u
+XANl3 refn trim3 an3 vdd sg13_lv_pmos w=2.4u l=0.13u
+XANs4 anc tb4 an4 vdd sg13_lv_pmos w=4.8u l=0.13u
+XANl4 refn trim4 an4 vdd sg13_lv_pmos w=4.8u l=0.13u
+XANg gn t5b anc vdd sg13_lv_pmos w=1u l=0.13u
+XANr refn trim5 anc vdd sg13_lv_pmos w=1u l=0.13u
 XMcn0 cn0 pd vdd vdd sg13_lv_pmos w=2u l=4u m=1
 XMcn1 cn1 pd vdd vdd sg13_lv_pmos w=2u l=4u m=2
 XMcn2 cn2 pd vdd vdd sg13_lv_pmos w=2u l=4u m=4
 XMcn3 cn3 pd vdd vdd sg13_lv_pmos w=2u l=4u m=8
 XMcn4 cn4 pd vdd vdd sg13_lv_pmos w=2u l=4u m=16
-XCNb0 cn0 tb0 cnf vdd sg13_lv_pmos w=0.3u l=0.13u
-XCNb1 cn1 tb1 cnf vdd sg13_lv_pmos w=0.6u l=0.13u
-XCNb2 cn2 tb2 cnf vdd sg13_lv_pmos w=1.2u l=0.13u
-XCNb3 cn3 tb3 cnf vdd sg13_lv_pmos w=2.4u l=0.13u
-XCNb4 cn4 tb4 cnf vdd sg13_lv_pmos w=4.8u l=0.13u
-XCNf cnf trim5 gn vdd sg13_lv_pmos w=1u l=0.13u
-* line ends: the same currents back, steered by the sign. b sinks the
-* raised gate's line, d sources the lowered gate's line
-XMb0a b0 bias b0a vss sg13_lv_nmos w=1u l=16u
-XMb0b b0a bias b0b vss sg13_lv_nmos w=1u l=16u
-XMb0c b0b bias b0c vss sg13_lv_nmos w=1u l=16u
-XMb0d b0c bias vss vss sg13_lv_nmos w=1u l=16u
-XMb1a b1 bias b1a vss sg13_lv_nmos w=1u l=16u
-XMb1b b1a bias vss vss sg13_lv_nmos w=1u l=16u
-XMb2 b2 bias vss vss sg13_lv_nmos w=1u l=16u
-XMb3 b3 bias vss vss sg13_lv_nmos w=1u l=16u m=2
-XMb4 b4 bias vss vss sg13_lv_nmos w=1u l=16u m=4
-XBb0 bf tb0 b0 vdd sg13_lv_pmos w=0.3u l=0.13u
-XBb1 bf tb1 b1 vdd sg13_lv_pmos w=0.6u l=0.13u
-XBb2 bf tb2 b2 vdd sg13_lv_pmos w=1.2u l=0.13u
-XBb3 bf tb3 b3 vdd sg13_lv_pmos w=2.4u l=0.13u
-XBb4 bf tb4 b4 vdd sg13_lv_pmos w=4.8u l=0.13u
-XMd0 d0 pd vdd vdd sg13_lv_pmos w=2u l=4u m=1
-XMd1 d1 pd vdd vdd sg13_lv_pmos w=2u l=4u m=2
-XMd2 d2 pd vdd vdd sg13_lv_pmos w=2u l=4u m=4
-XMd3 d3 pd vdd vdd sg13_lv_pmos w=2u l=4u m=8
-XMd4 d4 pd vdd vdd sg13_lv_pmos w=2u l=4u m=16
-XDb0 d0 tb0 df vdd sg13_lv_pmos w=0.3u l=0.13u
-XDb1 d1 tb1 df vdd sg13_lv_pmos w=0.6u l=0.13u
-XDb2 d2 tb2 df vdd sg13_lv_pmos w=1.2u l=0.13u
-XDb3 d3 tb3 df vdd sg13_lv_pmos w=2.4u l=0.13u
-XDb4 d4 tb4 df vdd sg13_lv_pmos w=4.8u l=0.13u
+XCNs0 cnc tb0 cn0 vdd sg13_lv_pmos w=0.3u l=0.13u
+XCNl0 refn trim0 cn0 vdd sg13_lv_pmos w=0.3u l=0.13u
+XCNs1 cnc tb1 cn1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XCNl1 refn trim1 cn1 vdd sg13_lv_pmos w=0.6u l=0.13u
+XCNs2 cnc tb2 cn2 vdd sg13_lv_pmos w=1.2u l=0.13u
+XCNl2 refn trim2 cn2 vdd sg13_lv_pmos w=1.2u l=0.13u
+XCNs3 cnc tb3 cn3 vdd sg13_lv_pmos w=2.4u l=0.13u
+XCNl3 refn trim3 cn3 vdd sg13_lv_pmos w=2.4u l=0.13u
+XCNs4 cnc tb4 cn4 vdd sg13_lv_pmos w=4.8u l=0.13u
+XCNl4 refn trim4 cn4 vdd sg13_lv_pmos w=4.8u l=0.13u
+XCNg gn trim5 cnc vdd sg13_lv_pmos w=1u l=0.13u
+XCNr refn t5b cnc vdd sg13_lv_pmos w=1u l=0.13u
+* PMOS gate line: a 4-stack unit into a unit diode
 XMud pd bias pda vss sg13_lv_nmos w=1u l=16u
 XMue pda bias pdb vss sg13_lv_nmos w=1u l=16u
 XMuf pdb bias pdc vss sg13_lv_nmos w=1u l=16u
 XMug pdc bias vss vss sg13_lv_nmos w=1u l=16u
 XMpd pd pd vdd vdd sg13_lv_pmos w=2u l=4u
-* line-end steering
-XSbn refn trim5 bf vdd sg13_lv_pmos w=1u l=0.13u
-XSbp refp t5b bf vdd sg13_lv_pmos w=1u l=0.13u
-XSdp refp trim5 df vdd sg13_lv_pmos w=1u l=0.13u
-XSdn refn t5b df vdd sg13_lv_pmos w=1u l=0.13u
 * trim inverters
 XIs trim5 t5b vdd vss slicer_inv
 XI0 trim0 tb0 vdd vss slicer_inv
