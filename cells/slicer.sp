@@ -162,6 +162,10 @@ XI1 trim1 tb1 vdd vss slicer_inv
 XI2 trim2 tb2 vdd vss slicer_inv
 XI3 trim3 tb3 vdd vss slicer_inv
 XI4 trim4 tb4 vdd vss slicer_inv
+* integrating nodes: ~8 fF each, what the capacitor trim left on da/db;
+* without it noise 1.28 -> 1.66 mV rms and offset sigma 13.2 -> 15.4 mV (tt)
+XCda da vss cap_cmim w=2.3u l=2.3u
+XCdb db vss cap_cmim w=2.3u l=2.3u
 * wire inside the cell: da/db 10 um of Metal1/Metal2 at ~0.2 fF/um (no
 * trim bank on them now); xa/xb 10 um
 Cwda da vss 2f

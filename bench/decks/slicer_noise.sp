@@ -47,7 +47,7 @@ icg xs.gp 0 dc 0 ac 0
 btk tk 0 v=temper
 .control
 set kappa = 0.9
-save v(xs.da) v(xs.xa) v(xs.xb) v(clk) v(vdd) v(tk) @n.xs.xm1.nsg13_lv_nmos[gm] @n.xs.xm1.nsg13_lv_nmos[gds] @n.xs.xm4.nsg13_lv_nmos[gm] @n.xs.xm4.nsg13_lv_nmos[gds] @n.xs.xm5.nsg13_lv_nmos[gm] @n.xs.xm5.nsg13_lv_nmos[gds] @n.xs.xm7.nsg13_lv_pmos[gm] @n.xs.xm7.nsg13_lv_pmos[gds]
+save v(xs.da) v(xs.xa) v(xs.xb) v(xs.gp) v(clk) v(vdd) v(tk) @n.xs.xm1.nsg13_lv_nmos[gm] @n.xs.xm1.nsg13_lv_nmos[gds] @n.xs.xm4.nsg13_lv_nmos[gm] @n.xs.xm4.nsg13_lv_nmos[gds] @n.xs.xm5.nsg13_lv_nmos[gm] @n.xs.xm5.nsg13_lv_nmos[gds] @n.xs.xm7.nsg13_lv_pmos[gm] @n.xs.xm7.nsg13_lv_pmos[gds]
 * node capacitances in the reset state (clk low at t = 0)
 op
 let kt = 1.380649e-23*(273.15 + v(tk))
