@@ -133,14 +133,8 @@ def pulse_source(t_p):
     return pwl
 
 
-def pulse(lane, temp, name, length=PULSE_CLOCKED):
-    """Slicer-input response to one far-end symbol a = +1 launched at t = 0,
-    clocks running (PHASE 0), kickback removed by subtracting the quiet
-    period before the launch (decisions do not change: QUIET_CODES); the
-    first `length` of it."""
-    t_p = T_CLK0 + 2 * TQ                # one period to settle, one quiet period recorded
-    body = "\n".join([lane.lane_instance(QUIET_CODES), lane.source(pulse_source(t_p)), lane.clocks(0)])
-    t_end = t_p + length + 0.1e-9
+def pulse_run(lane, name, what, body, t_end, **run):
+    """One pulse transient to t_end: time, slicer-input and pad differential voltages."""
     ctl = f"""save v(xl.ainp) v(xl.ainn) v(padp) v(padn)
 tran {TSTEP:.3e} {t_end:.5e}
 let vs = v(xl.ainp) - v(xl.ainn)
@@ -148,10 +142,22 @@ let vpad = v(padp) - v(padn)
 wrdata {name}.txt vs vpad
 let done = 1
 print done"""
-    figs = lane.run(name, f"clocked pulse response at {temp} C", body, ctl, temp=temp)
+    figs = lane.run(name, what, body, ctl, **run)
     if figs.get("done") != 1:
         raise BenchError(f"{name}: transient did not finish")
     t, (vs, vpad) = read_wrdata(lane.work / name / f"{name}.txt")
+    return t, vs, vpad
+
+
+def pulse(lane, temp, name, length=PULSE_CLOCKED):
+    """Slicer-input response to one far-end symbol a = +1 launched at t = 0,
+    clocks running (PHASE 0), kickback removed by subtracting the quiet
+    period before the launch (decisions do not change: QUIET_CODES); the
+    first `length` of it."""
+    t_p = T_CLK0 + 2 * TQ                # one period to settle, one quiet period recorded
+    body = "\n".join([lane.lane_instance(QUIET_CODES), lane.source(pulse_source(t_p)), lane.clocks(0)])
+    t, vs, vpad = pulse_run(lane, name, f"clocked pulse response at {temp} C", body, t_p + length + 0.1e-9,
+                            temp=temp)
     dt = 1e-12
     q = np.arange(t_p - TQ, t_p, dt)
     quiet = np.interp(q, t, vs)
@@ -173,18 +179,8 @@ def tail(lane, temp, name, length=PULSE_LEN + TAIL_BEYOND):
     body = "\n".join([lane.lane_instance(QUIET_CODES, subckt="lane_afe"), lane.source(pulse_source(t_p)),
                       lane.clocks(0, run=False)])
     t_end = t_p + length + 0.1e-9
-    ctl = f"""save v(xl.ainp) v(xl.ainn) v(padp) v(padn)
-tran {TSTEP:.3e} {t_end:.5e}
-let vs = v(xl.ainp) - v(xl.ainn)
-let vpad = v(padp) - v(padn)
-wrdata {name}.txt vs vpad
-let done = 1
-print done"""
-    figs = lane.run(name, f"unclocked pulse response at {temp} C, no slicers or DACs", body, ctl,
-                    temp=temp, lane="afe")
-    if figs.get("done") != 1:
-        raise BenchError(f"{name}: transient did not finish")
-    t, (vs, vpad) = read_wrdata(lane.work / name / f"{name}.txt")
+    t, vs, vpad = pulse_run(lane, name, f"unclocked pulse response at {temp} C, no slicers or DACs", body,
+                            t_end, temp=temp, lane="afe")
     if t[-1] < t_end * 0.999:
         raise BenchError(f"{name}: time span short")
     dt = 1e-12
