@@ -133,8 +133,8 @@ def pulse_source(t_p):
     return pwl
 
 
-def pulse_run(lane, name, what, body, t_end, **run):
-    """One pulse transient to t_end: time, slicer-input and pad differential voltages."""
+def pulse_run(bench, name, what, body, t_end, **run):
+    """One pulse transient of the Lane `bench` to t_end: time, slicer-input and pad differential voltages."""
     ctl = f"""save v(xl.ainp) v(xl.ainn) v(padp) v(padn)
 tran {TSTEP:.3e} {t_end:.5e}
 let vs = v(xl.ainp) - v(xl.ainn)
@@ -142,10 +142,10 @@ let vpad = v(padp) - v(padn)
 wrdata {name}.txt vs vpad
 let done = 1
 print done"""
-    figs = lane.run(name, what, body, ctl, **run)
+    figs = bench.run(name, what, body, ctl, **run)
     if figs.get("done") != 1:
         raise BenchError(f"{name}: transient did not finish")
-    t, (vs, vpad) = read_wrdata(lane.work / name / f"{name}.txt")
+    t, (vs, vpad) = read_wrdata(bench.work / name / f"{name}.txt")
     return t, vs, vpad
 
 
