@@ -1,13 +1,14 @@
 Design review table
 ===================
 
-Every finding of the three reviews of the plan and of the first lane, with
+Every finding of the reviews of the plan and of the lanes, with
 its failing case, its severity, the fix or the reason for none, the test or
 run that covers it, and its result now. Severity: *high* breaks a row of the
 specification or the training, *medium* breaks a budget or hides a failure,
 *low* costs time or clarity. "CI run" is the sign-off run of ``.ci/run`` of
-the first session of issue 7 (commit e5efa2e); "this session's runs" are the
-runs named in the README's results section (issues 7 and 8, second session);
+the first session of issue 7 (commit e5efa2e) unless a row names another
+commit; "this session's runs" are the runs named in the README's results
+section of issues 7 and 8 (second session);
 a "sim run" is ``signoff sim signoff/lilpamrx.toml BENCH --corner C``. A result
 that names no run is not claimed.
 
@@ -29,7 +30,7 @@ Review of the plan (before any circuit)
      - high
      - AFE DC gain -4 dB; L3 200..280 mV at the slicer
      - ``blocks`` prints ``l3_mv``, ``isi_mv`` and the midpoints and stops when L3 + ISI > 300 mV or a midpoint leaves its DAC; ``tests/test_lane_script.py`` (l3_overflow case)
-     - guard test passes; L3 + ISI 250 / 286 / 230 mV (tt / ss_hot / ff_cold) at 25 C, inside 300 mV (this session's lane runs); the guard stopped two attempts of this session (339 and 301 mV at ss) and set gain2's gain; L3 at ff_cold 179 mV, under the plan's 200 (pending ``budget-level_plan_l3``); every midpoint inside its DAC
+     - guard test passes; L3 + ISI 242 / 278 / 223 mV (tt / ss_hot / ff_cold) at 25 C with 80 UI pulses, inside 300 mV (CI run of c20def4); the guard stopped the 80 UI pulse on the earlier equaliser at ss (300.1 mV); L3 211 / 240 / 191 mV against the plan's window of 225..260 (revision 3; pending ``budget-level_plan_l3``); every midpoint inside its DAC
    * - DR-2
      - shaped tails pull gain2's CM down and compress the outer levels at ss_hot
      - high
@@ -95,7 +96,7 @@ Review of the plan (before any circuit)
      - medium
      - slicer noise <= 0.5 mV; AFE and slicer noise referred to the pad
      - ``afe_temp`` prints ``noise_pad_uv``; ``blocks`` prints SER at 1 mV and at the measured noise
-     - pad-referred noise 1.27 / 1.02 / 1.47 mV rms against 1 mV (CI run of 1ca9173): open (pending ``budget-pad_noise``); SER at 1 mV and at the measured noise printed by ``blocks``
+     - pad-referred noise 1.40 / 1.08 / 1.66 mV rms against 1 mV (CI run of c20def4; the reshaped CTLE's lower gain at 312.5 MHz refers more of the slicer's noise to the pad): open (pending ``budget-pad_noise``); SER at 1 mV and at the measured noise printed by ``blocks``
    * - DR-13
      - CI cost near the limit
      - low
@@ -157,7 +158,7 @@ Review of the first lane (revision 2 of the plan)
      - high
      - pulses with the clocks running, kickback removed, >= 30 ns; AFE static nonlinearity in the model
      - model_match row
-     - clocked pulses at L2, kickback removed, 30 ns, plus the large-signal correction; with the CTLE no longer saturating, model_match 11.2 % at every corner on the schematic CTLE (CI run of 1ca9173) and 14.2 / 11.8 / 9.6 % on its extraction (CI run of b24fe06): met
+     - clocked pulses at L2, kickback removed, 30 ns, plus the large-signal correction; with the CTLE no longer saturating, model_match 11.2 % at every corner on the schematic CTLE (CI run of 1ca9173), 14.2 / 11.8 / 9.6 % on its extraction (CI run of b24fe06), 11.9 / 9.0 / 8.1 % with this issue's equaliser and 80 UI pulses (CI run of c20def4): met
    * - DR-21
      - the clocks have no source impedance
      - low
@@ -187,7 +188,7 @@ Review of the first lane (revision 2 of the plan)
      - medium
      - SER printed at 1 mV and at the measured noise
      - ``blocks`` ``ser_log10``, ``ser_measured_log10``
-     - ``ser_log10`` -30.2 / -12.6 / -14.9 and ``ser_measured_log10`` -28.9 / -12.6 / -14.7 (CI run)
+     - ``ser_log10`` -102.5 / -66.0 / -108.2 and, at the worst phase's thresholds with the measured noise, ``ser_thresholds_log10`` -80.7 / -60.1 / -79.8 (CI run of c20def4)
    * - DR-26
      - DAC matching unverified
      - medium
@@ -244,6 +245,112 @@ Review of revision 2
      - the patch changes schematic and layout together once the CTLE is drawn
      - ``signoff run signoff/ctle.toml`` with the patch on a copy (its faults group), and the lane's fault ``ctle_cap_units``
      - the patch changes ``cells/ctle.sp`` and ``layout/ctle.py`` together; on a copy LVS still matches and the extracted peaking falls to 0..0.26 dB, caught by ``ctle_peaking`` (CI run of b24fe06: faults 2 of 2); in the lane's configuration the fault rebuilds the compact extraction (``make extracted``), but its row model_eye fails on the clean design, so that catch is not counted (pending)
+
+Review of the trained lane
+--------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 22 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - DR-33
+     - the CTLE is a mid-band shelf (zero 103 MHz, poles 263 MHz and 1.27 GHz) that over-corrects post-cursor 2 and leaves the channel's tail: PRBS7Q opening 0.47 / 0.37 of the ideal eye
+     - high
+     - CTLE reshaped (Cs straight across the sources, Cf past the level shift, Cx across the drains: zero about 360 MHz, poles 1.2 and 2.7 GHz, tt, drawn); a low-frequency shelf in gain1 (zero 20..30 MHz, 3 dB); ``model/equaliser.py``
+     - ``blocks`` prints the lane model's and the equaliser's PRBS7Q opening over the ideal eye; ``make equaliser``; eye_height and mid_eye_width rows; ``signoff/ctle.toml``
+     - opening 0.83 / 0.72 / 0.78 (lane model) and 0.848 / 0.745 / 0.815 (form fitted to the AFE) at tt / ss_hot / ff_cold; eye_height 106.2 mV and mid_eye_width 0.74 UI at ss_hot, met (CI run of c20def4); 0.72 at ss_hot is under the review's 0.75 (pending ``budget-prbs_opening``); the CTLE's peak and 625 MHz boost leave the plan's window at ss_hot and ff_cold (pending ``budget-ctle_shape``), its locked peaking met
+   * - DR-34
+     - a 30 UI pulse leaves about 0.07 L3 of tail out of the model; the lane's 24-symbol preamble starts the pattern from rest
+     - medium
+     - 80 UI pulses: a 16 UI clocked head spliced onto an unclocked tail; 64 symbols with the clocks held before the 24-symbol lead
+     - ``blocks`` prints ``pulse_len_ui``, the tail beyond the clocked window and the pulse, and the model's eye with the whole history against the preamble's; ``tests/test_model.py`` (splice, stream from rest, preamble loss)
+     - 80 UI; tail beyond the pulse 2.15..2.19 mV; preamble loss 0 mV at every corner (CI run of c20def4); the splice against 80 UI clocked at tt: cursors within 0.27 mV summed, pattern eye within 0.02 mV (a run outside CI on the cells before the reshape)
+   * - DR-35
+     - the eye rows read the opening between levels, not the eye at the trained thresholds (30.4 mV at tt against an opening of 53.9 mV)
+     - high
+     - ``lane`` prints the smallest eye at each phase's trained thresholds, each phase with its own trims, and the model's at the same thresholds
+     - project rows threshold_eye and threshold_eye_match; ``tests/test_measure.py`` (the eye at the thresholds of a synthetic waveform)
+     - threshold_eye 86.8 / 86.2 / 68.5 mV, met; threshold_eye_match 24.2 / 32.9 / 37.1 %, unmet (the model's levels stand 6..9 % above the transistors' at the instant; pending) (CI run of c20def4)
+   * - DR-36
+     - 136 noise-free symbols show little margin: the model's SER at ss_hot was 10^-9.45
+     - high
+     - the model's SER at the trained thresholds of the worst phase, measured noise, 8 ps rms RJ
+     - project row ser_thresholds (``blocks``)
+     - log10 SER -80.7 / -60.1 / -79.8, met (CI run of c20def4)
+   * - DR-37
+     - thresholds at the midpoints of level medians miss the eye centres and drift with temperature
+     - high
+     - the equaliser tightens each level's spread (this issue); background adaptation in RUN (issue 15)
+     - threshold_eye row; RTL scenarios of warm-up drift and cold training (issue 15)
+     - the eye at the trained thresholds at the corner's temperature with 25 C codes 86.8 / 86.2 / 68.5 mV (CI run of c20def4); tracking not built yet (issue 15)
+   * - DR-38
+     - a trim found at zero reference is used at 130..190 mV, where its weight has grown (step 2.42 -> 3.13 mV at tt)
+     - high
+     - a trim whose weight does not depend on the reference: three attempts with a trim in series with the reference (commits 02596c2..934a98c, not taken), none kept: the raised gate runs out of headroom at 1.00 and 1.15 V input CM
+     - ``slicer_trim`` at references 0 and +-187 / +-300 mV (in those commits); offset_trimmed over 30 samples a corner
+     - not reached: the capacitor trim stays (pending ``slicer-trim_reference``); offset_trimmed 8.50 / 12.40 / 7.13 mV, ss_hot open (CI run of c20def4); the series trim gave 14.16 mV at ss_hot
+   * - DR-39
+     - the logic's flow cannot close nor run inside CI (setup -1.08 ns, about 70 minutes)
+     - high
+     - issue 15
+     - flow rows in CI (issue 15)
+     - not in CI yet; flow rows pending
+   * - DR-40
+     - two channel variants and the flow do not fit CI's budget
+     - medium
+     - per-bench budgets; cheaper simulation: blocks' clocked head 16 UI spliced onto an unclocked tail, held clocks in the lane's preamble
+     - ``cpu_s`` of every bench; CI wall time in the README
+     - one variant: lane 22.2 / 26.3 / 26.6 CPU-minutes against 20, blocks 5.6 / 9.9 / 10.1 against 8 (pending ``budget-lane_cost``); CI wall time in the README (CI run of c20def4); the 10 dB variant is issue 16
+
+Review of revision 3
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 22 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - DR-41
+     - the level plan left out the shelf's DC loss; DC sweeps read gain1's distortion too low
+     - high
+     - the gains carry the shelf's depth in band (gain1 +3.1 dB, gain2 +2.5 dB in band, gm R_s >= 3); the static decks short the shelf's capacitor
+     - ``blocks`` ``l3_mv`` and its L3 + ISI guard; ``afe_temp`` static rows in band
+     - L3 211 / 240 / 191 mV on the lane model (25 C), L3 + ISI <= 278 mV; tt and ff_cold under the 225 mV window (pending ``budget-level_plan_l3``); static level ratios >= 0.936 in band (CI run of c20def4)
+   * - DR-42
+     - the CTLE's 6.5 dB at 625 MHz was impossible with its zero and poles
+     - medium
+     - the CTLE about 4 dB at 625 MHz, the AFE about 6..6.5 dB over its DC gain
+     - ``ctle_block_ac`` prints the boost at 625 MHz and the peak frequency beside the locked peaking
+     - CTLE 4.62 / 5.72 / 3.39 dB (CI run of c20def4); AFE 6.51 / 7.45 / 5.41 dB (design-time runs on the extraction); ss_hot and ff_cold outside (pending ``budget-ctle_shape``, ``budget-afe_shape``)
+   * - DR-43
+     - a trim beside the reference pair cannot be calibrated at zero reference
+     - high
+     - as DR-38
+     - as DR-38
+     - as DR-38: not reached
+   * - DR-44
+     - threshold errors counted once in the eye budget; a hysteresis wider than the drift
+     - medium
+     - displacements counted twice (threshold_eye >= 60 mV); a 1/2 LSB band with a persistence count (issue 15)
+     - threshold_eye row; RTL scenario of warm-up drift (issue 15)
+     - threshold_eye met at every corner (CI run of c20def4); the band and count are issue 15's
+   * - DR-45
+     - the CPU plan did not add up; 80 UI clocked pulses would cost about 23 CPU-minutes
+     - medium
+     - a short clocked pulse spliced onto an unclocked tail; the 10 dB rows on a parameter (issue 16)
+     - ``cpu_s`` of every bench in the CI run
+     - blocks 5.6 / 9.9 / 10.1 CPU-minutes with 80 UI pulses (CI run of c20def4; 16 UI clocked)
 
 Second review of the plan
 -------------------------

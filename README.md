@@ -27,67 +27,72 @@ latency-critical path.
 
 ## Status
 
-Issues 7 (logic, model and corners) and 8 (the CTLE drawn). The lane trains
-itself: the `blocks` bench builds a lane model from the corner's own
-simulations, the RTL (sequencer, offset calibration, adaptation, registers)
-trains on it at 25 C through the registers, and the `lane` bench drives the
-transistor lane at the corner's temperature with exactly the codes and trims
-read back. The CTLE is drawn with gdstk on the kit's PCells (`layout/ctle.py`)
-and signed off on its own (`signoff/ctle.toml`: DRC, LVS, extraction, its
-peaking row, two planted faults); every bench of the lane simulates its compact
-extraction (`make extracted`: Magic's 342 fingers merged into the schematic's
-devices, all 197 wiring capacitors kept). Open, each in `signoff/pending` with
-its figure: the eye height and the middle eye's width at ss_hot, the model's
-own eye row, the CTLE pair's saturation margin at 1.14 V and 105 C (traded for
-its linear range), the trimmed offset at ss_hot, the trim step at high input
-CM. The logic's flow is built (`make flow`) but does not close (setup slack
--1.08 ns) and takes about 70 minutes, so CI does not run it yet; the 10 dB
-variant is not built (issue 9).
+Issue 14 (the eye at the thresholds). The equaliser is reshaped for the
+channel's tail: the CTLE now boosts at 1.4..1.8 GHz (zero about 360 MHz,
+drawn and signed off on its own), gain1 carries a low-frequency shelf (zero
+20..30 MHz, 3 dB of DC loss), and `model/equaliser.py` fits their analytic
+form to the cells and applies it to the channel. The lane's smallest eye at
+ss_hot went from 50.4 to 106 mV, and the eye as the slicers see it, about each
+phase's trained thresholds, is 69..87 mV at every corner. Pulses and the
+model run 80 UI, and the lane's transient carries 88 symbols of history
+before the checked ones. The lane trains itself as before: `blocks` builds a
+lane model from the corner's own simulations, the RTL trains on it at 25 C
+through the registers, and `lane` drives the transistor lane at the corner's
+temperature with exactly the codes and trims read back, on the CTLE's compact
+extraction.
+
+Open, each in `signoff/pending` with its figure: the model's eye at the
+thresholds against the transistors' (24..37 % against 20 %), the CTLE's and
+gain2's saturation margins at the supply ends, the trimmed offset at ss_hot
+and the trim step at high input CM, the logic's flow (issue 15), the 10 dB
+variant (issue 16). A trim whose weight does not depend on the reference was
+tried three times and not reached (the datasheet's attempts); the capacitor
+trim stays.
 
 ## Results
 
-**The CI runs** (`bash .ci/run` on a clean clone with an empty HOME,
-2026-12-20, 8 cores, signoff 1.6c, ngspice 45, Icarus 13, cocotb 2.1): on
-commit b24fe06, 21:33..22:10 UTC: pytest 106 passed; `signoff/ctle.toml`
-SIGNOFF PASS (peaking 6.74 / 7.16 / 6.24 dB on the extraction, faults 2 of 2);
-the lane's configuration SIGNOFF OPEN (spec 1630 s, 191 CPU-minutes; faults
-446 s: dac_shaped and adapt_sign caught, ctle_cap_units open as pending); wall
-time 2199 s (36.7 minutes). Every figure below is from that run. The last run,
-on commit 0a5bb34 (rx_seq's bias_ok synchroniser and a private temp folder for
-the layout's PCells, after a run of 6bd4027 that failed in the CTLE's faults
-on the kit's shared temp files), 22:23..22:54 UTC, gave the same verdicts and
-every lane, block and sample figure below unchanged (spec 1337 s, 170
-CPU-minutes; faults 395 s): **wall time 1813 s (30.2 minutes)** against the
-plan's 45. A final run on a27f7d0 (shared figure parser and jitter grid),
-23:08..23:50 UTC, gave the same verdicts and row figures in 2471 s (41.2
-minutes). Every row not met stands in `signoff/pending` with its figure; a
-bold figure misses its row.
+**The CI run** (`bash .ci/run` on a clean clone with an empty HOME,
+2026-12-21, 8 cores, ngspice 45, Icarus 13, cocotb 2.1) of commit c20def4,
+05:14..05:48 UTC: pytest 129 passed; `signoff/ctle.toml` SIGNOFF PASS
+(peaking on the extraction 6.99 / 7.45 / 6.44 dB, faults 2 of 2); the lane's configuration
+SIGNOFF OPEN (spec group 1441 s, every miss on the pending list; faults 3 of
+3 caught in 433 s); **wall time 2064 s (34.4 minutes)**. Every figure below is from that run
+unless it says otherwise. The first run of this issue, of 8925bff (the same
+cells and benches; the pending list without threshold_eye_match, and the
+pulse decks before their transient was folded into one function), gave the
+same lane and block figures and ended SIGNOFF FAIL on threshold_eye_match,
+which it did not list yet; a run of 493f2e8 was stopped during pytest in
+favour of one of af3eeab, whose lane and blocks benches stopped on a
+TypeError of that commit's new pulse function (fixed in c20def4). A bold figure misses its row.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
 | symbol_errors | 0 | 0 | 0 | 0 | every corner |
 | symbols_checked | >= 127 | 136 | 136 | 136 | every corner |
-| eye_height (smallest of three, slicer inputs) | >= 60 mV | 53.9 | **50.4 (unmet, pending)** | 55.7 | ss_hot |
-| mid_eye_width | >= 0.35 UI | 0.42 | **0.331 (unmet, pending)** | 0.49 | ss_hot |
-| level_ratio (least-squares level fit) | >= 0.90 | 0.947 | 0.942 | 0.945 | ss_hot |
-| latency, pad to word, worst slip | <= 30 ns | 15.65 | 15.68 | 15.61 | ss_hot |
-| energy | <= 10 pJ/bit | 4.58 (11.5 mW) | 4.25 | 5.02 | tt |
-| model_match | <= 20 % | 14.2 | 11.8 | 9.6 | every corner |
-| ser_model (stretch) | log10 SER <= -12 | -16.9 | -9.5 | -10.4 | gates nothing |
-| gain_temp / gain_temp_stretch | <= 2 dB / <= 1 dB | 0.18 | 0.15 | 0.22 | every corner |
+| eye_height (smallest of three, slicer inputs) | >= 60 mV | 104.0 | 106.2 | 90.9 | ss_hot |
+| mid_eye_width | >= 0.35 UI | 0.756 | 0.738 | 0.763 | ss_hot |
+| level_ratio (least-squares level fit) | >= 0.90 | 0.971 | 0.964 | 0.972 | ss_hot |
+| latency, pad to word, worst slip | <= 30 ns | 15.43 | 15.38 | 15.48 | ss_hot |
+| energy | <= 10 pJ/bit | 4.50 | 4.18 | 4.93 | tt |
+| model_match | <= 20 % | 11.9 | 9.0 | 8.1 | every corner |
+| ser_model (stretch) | log10 SER <= -12 | -102.5 | -66.0 | -108.2 | gates nothing |
+| gain_temp / gain_temp_stretch | <= 2 dB / <= 1 dB | 0.24 | 0.24 | 0.35 | every corner |
 | offset_trimmed (30 samples a corner) | <= 12 mV | 8.50 | **12.40 (unmet, pending)** | 7.13 | every corner |
 | rtl_failures / rtl_scenarios | 0 / >= 10 | 0 / 21 | | | tt (no corners) |
-| ctle_peaking (signoff/ctle.toml, extracted) | 6..8 dB | 6.74 | 7.16 | 6.24 | every corner |
-| flow_* | | not in CI (pending; `make flow` outside CI: setup -1.08 ns, hold +0.12 ns, 8 density markers, LVS not measured) | | | |
+| ctle_peaking (signoff/ctle.toml, extracted) | 6..8 dB | 6.99 | 7.45 | 6.44 | every corner |
+| flow_* | | not in CI (pending, issue 15; `make flow` outside CI on the logic of an earlier issue: setup -1.08 ns, hold +0.12 ns, 8 density markers, LVS not measured) | | | |
 
 The project's own rows:
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| model_eye (model, corner's temperature, trained codes) | >= 60 mV | **51.8** | **30.7** | **44.3** (unmet, pending) |
-| level_ratio_cold / level_ratio_hot (afe_temp, static, least of 1.14 and 1.26 V) | >= 0.90 | 0.971 / 0.986 | 0.966 / 0.985 | 0.970 / 0.984 |
-| saturation_margin (afe_temp, least of 1.14 and 1.26 V) | >= 0.05 V | **0.0001 at 1.14 V (unmet)** | 0.056 | **-0.050 at 1.14 V (unmet)** |
-| dac_drift / dac_cm (afe_temp) | <= 2 % / <= 10 mV | 0.18 / 2.1 | 0.06 / 2.4 | 0.43 / 2.8 |
+| threshold_eye (lane: the smallest eye at each phase's trained thresholds, transistors) | >= 60 mV | 86.8 | 86.2 | 68.5 |
+| threshold_eye_match (the model's eye at the same thresholds) | <= 20 % | **24.2** | **32.9** | **37.1** (unmet, pending) |
+| ser_thresholds (blocks: the model's SER at the worst phase's trained thresholds, measured noise, 8 ps rms RJ) | log10 <= -12 | -80.7 | -60.1 | -79.8 |
+| model_eye (the model's smallest eye at the corner's temperature with the trained codes) | >= 60 mV | 107.8 | 114.6 | 94.0 |
+| level_ratio_cold / level_ratio_hot (afe_temp, static in band, least of 1.14 and 1.26 V) | >= 0.90 | 0.949 / 0.976 | 0.936 / 0.972 | 0.949 / 0.973 |
+| saturation_margin (afe_temp, least of 1.14 and 1.26 V) | >= 0.05 V | **0.011 at 1.14 V (unmet)** | 0.066 | **-0.040 at 1.14 V, 0.010 at 1.26 V (unmet)** |
+| dac_drift / dac_cm (afe_temp) | <= 2 % / <= 10 mV | 0.18 / 2.1 | 0.06 / 2.7 | 0.44 / 2.6 |
 | slicer_trim_step_min / _max / range | 1.8..2.7 mV / >= 55 mV | 2.19 / **3.13** / 62.7 | 1.94 / 2.63 / 55.1 | 2.50 / **3.56** / 71.3 |
 | pad_cm_low / pad_cm_high | >= 0.92 / <= 0.98 V | 0.935 / 0.965 | 0.933 / 0.965 | 0.935 / 0.964 |
 | dac_gain_match (30 samples) | <= 2 % | worst 1.44 % (tt) | | |
@@ -96,24 +101,30 @@ Conditions: every lane row on the CTLE's compact extraction (the other cells'
 schematics with their wire estimates), with the codes and trims that the logic
 found when trained at 25 C on the lane model of the corner's process and
 supply; the transistor lane then runs at the corner's temperature. PHASE from
-the model's pattern eye 18 / 19 / 16; training reached RUN with cause 0 at
-every corner (codes hi/lo/mid/roam 17/16/16/12, 20/19/16/9, 14/13/17/15). L3
-at the slicer on the model (25 C) 201 / 229 / 180 mV, ISI 57 / 64 / 50 mV.
-The change of each lane row from the schematic CTLE to its extraction is in
-the datasheet. CPU of the spec group: lane 23.0 / 27.5 / 28.5 minutes, blocks
-7.7 / 13.7 / 13.9, afe_temp 19.5 in all, slicer_cal 43.9 (29 s a sample),
-dac_match 5.3, slicer_trim 4.7, rtl 3.3. The eyes, `doc/plots/eye_tt.png`,
-`eye_ss_hot.png`, `eye_ff_cold.png`, and the model's bathtub at tt,
-`doc/plots/bathtub_tt.png`, are the CI run's own (written by the lane bench,
-`bench/plots.py`, into its run folders and copied here); the long runs and the PHASE margin
-scan: `doc/plots/ser_longrun.png`, `doc/plots/phase_scan.png` (`make
-long-runs`, outside CI, on the schematic CTLE); training:
-`doc/plots/training_trace.png` (`python3 bench/rtl_bench.py --only bringup
---plots`); the CTLE's layout: `doc/plots/ctle_layout.png` (`make
-layout-plot`); the routed logic: `doc/plots/flow_logic.png` (`make flow`); the
-channel's loss: `doc/plots/channel_loss.png`.
+the model's pattern eye 9 / 7 / 11; training reached RUN with cause 0 at every
+corner. L3 at the slicer on the model (25 C) 211 / 240 / 191 mV, ISI 31 / 38 /
+31 mV; fitted in the lane at the corner's temperature 196 / 225 / 174 mV. The
+PRBS7Q opening over the ideal eye is 0.83 / 0.72 / 0.78 on the lane model and
+0.848 / 0.745 / 0.815 on the equaliser's form fitted to the AFE (it was 0.47 /
+0.37 before this issue). CPU of the spec group: lane 22.2 / 26.3 / 26.6
+minutes, of it blocks 5.6 / 9.7 / 10.0 (the blocks bench alone 5.6 / 9.9 / 10.1);
+afe_temp 17.9 minutes in all (three corners at two supplies), slicer_cal 45.0
+(90 samples), dac_match 5.0, slicer_trim 4.6, rtl 2.5.
+The eyes, `doc/plots/eye_tt.png`, `eye_ss_hot.png`, `eye_ff_cold.png`, and the
+model's bathtub at tt, `doc/plots/bathtub_tt.png`, are the CI run's own
+(written by the lane bench, `bench/plots.py`, into its run folders and copied
+here); the channel with the CTLE and the AFE at three corners:
+`doc/plots/equaliser.png` (`make equaliser`, plain AC decks on the schematic
+cells); the long runs and the PHASE margin scan, `doc/plots/ser_longrun.png`,
+`doc/plots/phase_scan.png`, are of the cells before this issue's equaliser
+(`make long-runs`, not rerun); training: `doc/plots/training_trace.png`; the
+CTLE's layout: `doc/plots/ctle_layout.png` (`make layout-plot`); the routed
+logic: `doc/plots/flow_logic.png` (`make flow`, an earlier issue's logic);
+the channel's loss: `doc/plots/channel_loss.png`.
 
 ![eye at the slicer inputs, ss_hot](doc/plots/eye_ss_hot.png)
+
+![channel, CTLE and AFE](doc/plots/equaliser.png)
 
 ## Commands
 
@@ -127,7 +138,8 @@ logic's Verilator harness) and then run:
 `make test` is what CI runs (`.ci/run`). Outside CI: `make rtl-case` remakes
 the RTL bench's lane model (`tests/cases/lane_model_tt.json`) from a tt
 `blocks` run, `make crossed` runs the short benches at the crossed corners,
-`make long-runs` the model's long runs and the PHASE margin scan, `make flow`
+`make long-runs` the model's long runs and the PHASE margin scan, `make
+equaliser` the equaliser's fits at the three corners and its plot, `make flow`
 the logic's OpenROAD flow with the kit's DRC and LVS, `make tables` the sizing
 tables, `make layout`, `make extracted` and `make layout-plot` the CTLE's GDS,
 its compact extraction and its plot.
@@ -152,7 +164,7 @@ the locked copies of the specification's rows and are never edited here.
 | `cells/` | the leaf cells, one hand-written SPICE subcircuit a file, each size with its reason |
 | `lane/` | the levels above the cells (`afe.sp`, `slicers.sp`, `lane.sp`), with the wires each routes |
 | `channel/` | the route model (scikit-rf) and the SPICE ladder it generates |
-| `model/` | `link.py` (cursors, pattern and statistical eye, SER, bathtub), `measure.py` (level fit, eyes, width, energy, latency), `afe_static.py` (the AFE's static curve), `lane_model.py` (the 13 slicer decisions for the logic's codes), `gmid.py` (sizing tables), `long_run.py` (the long time-domain model run and its SER estimates) |
+| `model/` | `link.py` (cursors, pattern and statistical eye, SER, bathtub), `measure.py` (level fit, eyes, width, energy, latency), `afe_static.py` (the AFE's static curve), `lane_model.py` (the 13 slicer decisions for the logic's codes), `gmid.py` (sizing tables), `equaliser.py` (the equaliser's analytic form, fitted to the cells and applied to the channel), `long_run.py` (the long time-domain model run and its SER estimates) |
 | `bench/` | the sign-off benches: `lane.py` (`blocks` and `lane`, with `blocks.py`, `block_decks.py`, `decks_lane.py`, `plots.py`), `afe_temp.py`, `slicer_trim.py`, `slicer_cal.py`, `dac_match.py`, `rtl_bench.py`, `train.py` (the RTL against the lane model); outside CI `crossed.py`, `long_runs.py`, `flow.py`; `decks/` plain ngspice decks of each cell, run with `bench/dev.py` while designing |
 | `rtl/` | SystemVerilog: `rx_top` joins `rx_seq`, `rx_offset_cal`, `rx_adapt`, `rx_regs` and the data path `rx_datapath` (`rx_retime`, `rx_gray`, `rx_prbs`); `tb/` the Verilator lane harness, the cocotb top and the slicer-calibration loop |
 | `layout/` | `ctle.py`: the CTLE's layout (gdstk, the kit's PCells through `$PYTHON_EXE`), `make layout` writes `build/layout/ctle.gds`; `ctle_extracted.py`: the compact extraction the lane simulates (`make extracted`) |

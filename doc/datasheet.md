@@ -4,10 +4,11 @@ PAM4 receiver slice, 1.25 GBd (2.5 Gb/s), IHP SG13G2, 1.2 V +-5 %, -40..105 C,
 sg13_lv devices. The lane trains itself: the logic calibrates the 13 slicers'
 offsets, walks the roaming slicer onto the four levels and sets the three
 thresholds, then delivers 16-bit words at 156.25 MHz. The CTLE is drawn
-(`layout/ctle.py`, 130.3 x 97.8 um inside its guard ring, 12,739 um2) and
-signed off on its own; every lane bench simulates its compact extraction. The
-logic's flow is built but does not close and runs outside CI; the 10 dB
-variant is not built.
+(`layout/ctle.py`, 147.0 x 115.8 um, 17,025 um2) and signed off on its own;
+every lane bench simulates its compact extraction. The equaliser, the CTLE
+with gain1's low-frequency shelf, is shaped for the channel's skin and
+dielectric tail. The logic's flow is built but does not close and runs
+outside CI; the 10 dB variant is not built.
 
 Where a figure comes from: **[CI]** is the sign-off run of `.ci/run` named in
 the README's results section; **[bench C]** a `signoff sim
@@ -58,85 +59,249 @@ The benches train at 25 C on a lane model of the corner's process and supply
 (pulse response with the clocks running, the AFE's static curve, the DAC
 transfers, the measured sampling instant, trim step and noise, all from that
 run's own simulations), read the trained codes back through the registers,
-and drive the transistor lane with them at the corner's temperature.
+and drive the transistor lane with them at the corner's temperature. The
+figures of the CI run are those of commit c20def4 (README); design-time runs
+of this issue's session (2026-12-21) say so.
 
 ## Measured at the lane level
 
-The `lane` bench at each corner in the CI run of commit b24fe06 (README):
+The `lane` bench at each corner in the CI run of commit c20def4 (README):
 codes and trims found by the logic at 25 C on the corner's process and supply,
-the lane at the corner's temperature, the CTLE's compact extraction. Beside
-each figure, after the arrow's tail, the same row on the CTLE's schematic in
-the CI run of commit 1ca9173 (the same cells otherwise, gain stages as built).
+the lane at the corner's temperature, the CTLE's compact extraction.
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | training: state, cause | RUN, 0 | RUN, 0 | RUN, 0 |
-| PHASE (model's pattern eye, written through APB) | 17 -> 18 | 18 -> 19 | 16 -> 16 |
-| trained codes hi / lo / mid / roam | 16/16/16/12 -> 17/16/16/12 | 20/19/15/9 -> 20/19/16/9 | 14/13/17/15 -> 14/13/17/15 |
-| L3 / ISI at the slicer, model (25 C), mV | 196 / 53 -> 201 / 57 | 225 / 60 -> 229 / 64 | 179 / 51 -> 180 / 50 |
-| symbol errors / checked (PRBS7Q, worst of 8 slips) | 0 / 136 -> 0 / 136 | 0 / 136 -> 0 / 136 | 0 / 136 -> 0 / 136 |
-| smallest eye height at the slicer inputs, mV | 57.5 -> 53.9 | 52.4 -> **50.4** | 57.0 -> 55.7 |
-| eye heights low / mid / high, mV | 55.1 / 61.3 / 53.9 | 50.4 / 53.7 / 52.2 | 56.6 / 55.7 / 60.5 |
-| middle-eye width, UI | 0.43 -> 0.42 | 0.344 -> **0.331** | 0.49 -> 0.49 |
-| level ratio, fitted | 0.948 -> 0.947 | 0.944 -> 0.942 | 0.947 -> 0.945 |
-| level ratio, raw means | 0.943 -> 0.938 | 0.920 -> 0.916 | 0.942 -> 0.943 |
-| L3 in the lane (fitted), mV | 182 -> 186 | 213 -> 216 | 160 -> 160 |
-| model's smallest eye, corner's temperature, trained codes, mV | 60.4 -> **51.8** | **40.6 -> 30.7** | **48.5 -> 44.3** |
-| model against transistors, smallest eye | 11.2 -> 14.2 % | 11.2 -> 11.8 % | 11.2 -> 9.6 % |
-| model SER, 1 mV rms pad noise, 8 ps rms RJ (log10) | -18.5 -> -16.9 | -13.5 -> -9.5 | -11.4 -> -10.4 |
-| latency pad to word, worst of 8 slips, ns | 15.63 -> 15.65 | 15.65 -> 15.68 | 15.61 -> 15.61 |
-| supply power (all blocks, clock buffers included), mW | 11.5 -> 11.5 | 10.6 -> 10.6 | 12.5 -> 12.5 |
-| energy, pJ/bit | 4.58 -> 4.58 | 4.25 -> 4.25 | 5.02 -> 5.02 |
-| CPU of the run (`cpu_s`, under CI's load), min | 24.2 -> 23.0 | 29.0 -> 27.5 | 29.8 -> 28.5 |
+| PHASE | 9 | 7 | 11 |
+| trained codes hi / lo / mid / roam | 17/18/16/11 | 21/21/16/6 | 15/15/16/14 |
+| L3 / ISI at the slicer, model (25 C), mV | 211 / 31 | 240 / 38 | 191 / 31 |
+| symbol errors / checked (PRBS7Q, worst of 8 slips) | 0 / 136 | 0 / 136 | 0 / 136 |
+| smallest eye height at the slicer inputs, mV | 104.0 | 106.2 | 90.9 |
+| eye heights low / mid / high, mV | 109.9 / 108.7 / 104.0 | 113.1 / 107.5 / 106.2 | 96.3 / 99.8 / 90.9 |
+| eye at the trained thresholds, smallest, mV | 86.8 | 86.2 | 68.5 |
+| eye at the thresholds, phase 0 / 1 / 2 / 3, mV | 89.7 / 86.8 / 91.9 / 93.2 | 86.2 / 108.1 / 102.1 / 90.7 | 72.8 / 80.2 / 68.5 / 69.0 |
+| the model's eye at the same thresholds, mV | 107.8 | 114.6 | 94.0 |
+| middle-eye width, UI | 0.756 | 0.738 | 0.762 |
+| level ratio, fitted / raw means | 0.971 / 0.950 | 0.964 / 0.943 | 0.972 / 0.952 |
+| L3 in the lane (fitted), mV | 196 | 225 | 174 |
+| model's smallest eye, corner's temperature, trained codes, mV | 107.8 | 114.6 | 94.0 |
+| model against transistors: opening / at the thresholds | 11.9 / 24.2 % | 9.0 / 32.9 % | 8.1 / 37.1 % |
+| PRBS7Q opening over the ideal eye: lane model / equaliser's form / AFE response | 0.83 / 0.85 / 0.85 | 0.72 / 0.74 / 0.76 | 0.78 / 0.81 / 0.80 |
+| model SER (log10): 1 mV at the pad / worst phase's thresholds, measured noise | -102.5 / -80.7 | -66.0 / -60.1 | -108.2 / -79.8 |
+| noise at the slicer, mV rms | 1.28 | 1.28 | 1.26 |
+| latency pad to word, worst of 8 slips, ns | 15.43 | 15.38 | 15.48 |
+| supply power, mW | 11.3 | 10.4 | 12.3 |
+| energy, pJ/bit | 4.50 | 4.18 | 4.93 |
+| CPU of the run, lane / of it blocks, min | 22.2 / 5.6 | 26.3 / 9.7 | 26.6 / 10.0 |
+| CPU of the blocks bench alone, min | 5.6 | 9.9 | 10.1 |
 
-Bold figures miss their row (eye_height, mid_eye_width and level_ratio are
-judged at ss_hot only; model_eye is the project's row). The model's eye is the
-statistical-eye model at the corner's temperature with the trained codes; its
-SER between the two runs also moved with the model's jitter kernel, widened
-from +-5 to +-8 sigma in this session.
+Before this issue's equaliser (CI run of b24fe06, the same conditions) the
+smallest eye was 53.9 / **50.4** / 55.7 mV, the middle eye 0.42 / **0.331** /
+0.49 UI, the model's eye 51.8 / 30.7 / 44.3 mV, the eye at phase 0's trained
+thresholds 30.4 mV at tt (design review DR-35, from that run's waveforms), and
+L3 + ISI at ss, 25 C 293 mV. The middle eye's width is now scanned a whole UI
+either side of the instant (it outlasted +-0.5 UI). The model's eye at the
+thresholds stands 24..37 % above the transistors' (row threshold_eye_match,
+pending): the lane model's levels at the instant are 6..9 % above the lane's
+(L3 in the table, model at 25 C against lane at the corner's temperature), so
+thresholds trained on the model sit off the transistor eye's centres.
 
-The extraction brings 58 fF on each drain of the CTLE's pair and about 180 fF
-on each source, which its schematic leaves out (LVS refuses ideal wire
-capacitors in a drawn cell): at tt its peaking rises from 6.68 to 6.74 dB with
-the DC gain unchanged (deck ctle_block_ac on schematic and extraction, this
-session), and the ISI at the slicer grows by about 3 mV at tt and ss_hot (the
-model's pulse), which the smallest eye loses there. Symbol errors, levels,
-latency and energy do not move.
+## The CTLE: an equaliser for the channel's tail
 
-## The CTLE: linear range, and the margin it costs
+The channel loses 8 dB at 625 MHz, but also 1.8 dB at 10 MHz and 2.7 dB at
+30 MHz through its skin and dielectric tail. The first CTLE (zero about
+100 MHz, poles 263 MHz and 1.27 GHz) was a mid-band shelf: its boost was done
+by 300 MHz, it over-corrected post-cursor 2 and left the tail, so the PRBS7Q
+opening was 0.48 / 0.39 of the ideal eye at tt / ss_hot (design review DR-33;
+`make equaliser` on those cells gives the same). The equaliser now has two
+parts: the CTLE reshaped to boost at 1.5..1.8 GHz, and a low-frequency shelf
+in gain1 (the next section), chosen with `model/equaliser.py`.
 
-The CTLE is a source-degenerated NMOS pair on split tails (1.5 mA a side),
-Rs 348 ohm between the sources, Cs 4.0 pF with 2 x 20 ohm in series across
-them, 115 ohm loads and a 0.10 V level shift into gain1. Its DC gain is
--6.4..-6.6 dB and its peaking 6.2..7.1 dB at 0.42..0.53 GHz on the extracted
-layout (`signoff/ctle.toml`).
+The CTLE keeps its pair (200 um), split tails (1.5 mA a side), Rs (348 ohm)
+and 115 ohm loads, so its DC circuit and drop are unchanged; its AC parts are
+new:
+
+| device | value | why |
+|---|---|---|
+| Cs, straight across the sources | 1.54 pF (32 um square) | the zero, about 360 MHz drawn at tt; the 2 x 20 ohm that capped the degeneration's pole at 2.5 x the zero are gone |
+| Cx, across the drains | 0.10 pF (8 um) | with the drains' 75 fF of wiring a side, the pole that ends the boost |
+| Cf, across each level-shift resistor | 1.45 pF (31 um) | carries the signal past Rl above 95 MHz: Rl into gain1's gates was a 1.0 GHz pole |
+| Rl, level shift | 1.17 kohm at 93 uA (sink x3 the diode) | 0.11 V of DC shift only; the lighter sink takes 11 mV off the loads' drop |
+
+On signoff's extraction of the drawn cell, loaded by gain1 with its shelf as
+in the lane (`signoff/ctle.toml` in the CI run; the fitted zero and poles from
+design-time runs of the same layout, before the deck followed gain1's last
+capacitor change, which moved the peaking by at most 0.04 dB):
+
+| corner | DC gain | boost at 625 MHz | peak over DC | peak at | fitted zero; poles |
+|---|---|---|---|---|---|
+| tt | -6.53 dB | 4.62 dB | 6.99 dB | 1.62 GHz | 360 MHz; 1.18, 2.66 GHz |
+| ss_hot | -6.66 dB | **5.72 dB** | 7.45 dB | **1.38 GHz** | 281 MHz; 0.91, 2.50 GHz |
+| ff_cold | -6.42 dB | **3.39 dB** | 6.44 dB | **1.87 GHz** | 472 MHz; 1.61, 2.70 GHz |
+
+The plan's zero is 400 MHz +-15 % with 3.5..5 dB at 625 MHz and the peak at
+1.5..1.8 GHz: tt meets it, while ss_hot and ff_cold move out with the
+passives' spread (rppd and cap_cmim about +-10 % each, so about +-20 % on the
+RC; pending `budget-ctle_shape`). The locked peaking, 6..8 dB, holds at every
+corner (the CI figures in the README). The Cf/Rl doublet leaves a dip of
+0.25..0.55 dB below the DC gain near 100 MHz, which the equaliser's form
+fits as a term of its own.
+
+The CTLE's saturation margin at 1.14 V, 105 C is still the price of its
+linear range (0.19 V of drop, kept): -0.040 V at ff (it was -0.050; the
+lighter level-shift sink gave the 10 mV) and 0.011 V at tt against 0.05 V
+(pending `lilpamrx:spec:saturation_margin`); its attempts are below.
+
+### Linear range (issue 7)
 
 The first CTLE (77 ohm loads, 0.136 V drop) had a steering range, 2 x R_L x
 I_tail = 0.23 V, no larger than its boosted output peak: the pair steered its
 whole current on every large edge, and the lane lost 11..20 % of L3 and the
 level ratio (0.846 at ss_hot). The built CTLE takes a 0.19 V drop (steering
-range 0.35 V), a larger Rs for the same DC gain, and a resistor in series with
-Cs so that the pair stays degenerated on the edges. On a full-swing PRBS7Q
+range 0.35 V) and a larger Rs for the same DC gain (a resistor in series with
+Cs, which kept the pair degenerated on the edges, went with this issue's
+reshape). On a full-swing PRBS7Q
 behind the channel, L3 at the CTLE's output falls by
 1.6..4.5 % against a tenth-swing run (the first CTLE: 4.9..15 %), and at the
 AFE output by 1.9..6.1 % (4.4..13.3 %), over tt, ss and ff at 25 C and at the
 corner's temperature (design-time runs of the AFE alone behind the channel,
-not committed). The gain stages went back to +0.7..+1.1 dB, since without the
-compression L3 + ISI at ss, 25 C read 339 mV against the level plan's 300 mV
-(301 mV on the extracted CTLE with gain2 at +1.1 dB).
+not committed).
 
-The price is the pair's saturation margin at 1.14 V and 105 C, where the gate
-rides at the pad CM plus half the 0.45 V outer peak while the larger drop
-lowers the drain: 0.0001 V at tt and -0.050 V at ff against 0.05 V, where the
-first CTLE had 0.006 V at ff (row saturation_margin, pending). At the locked
-corners' own supplies the margin is 0.05 V or more (0.051 V at ff_cold,
-1.26 V; the README's results table). The trade was taken for the
-specification's lane rows (level ratio, model match), which the old drop could not meet.
+## Gain stages and the low-frequency shelf
 
-The lane model follows the transistors within 20 % again at every corner: its
-pulse with the clocks running, corrected to full swing by a least-squares fit
-to a full-swing PRBS7Q run, and the AFE's static curve now describe a CTLE that
-no longer saturates on its edges.
+gain1 carries the shelf: R + C across its degeneration R_s (rppd and
+cap_cmim), so that R_s (385 ohm, gm R_s 5.7) sets the DC gain and R_s in
+parallel with R (211 ohm, gm R_s 3.1) the in-band gain. The step between
+them is a DC loss, not a high-frequency gain: the shelf lifts everything above
+its zero against the channel's skin and dielectric tail. gain2 is the plain
+stage (`gain_core`, the same subcircuit without the shelf), widened to a
+40 um pair and R_s 2.35 um so that the two stages carry the shelf's depth in
+band (an equalised link settles near its in-band gain, design review DR-41).
+A 180 fF source capacitor in gain1 gives back the bandwidth that gain2's
+wider gates took (1.39 -> 1.70 GHz). Plain decks at each corner (design-time
+runs of this issue on the cells as built):
+
+| figure | tt | ss_hot | ff_cold | budget |
+|---|---|---|---|---|
+| gain1 DC / in-band gain | 0.00 / +3.07 dB | +0.10 / +3.11 dB | +0.03 / +3.14 dB | |
+| shelf depth / zero | 3.07 dB / 24.3 MHz | 3.01 dB / 20.0 MHz | 3.11 dB / 29.9 MHz | 2.5..3.5 dB, 20..30 MHz |
+| gain1 gm R_s in band / bandwidth | 3.10 / 1.70 GHz | 3.12 / 1.72 GHz | 3.07 / 1.69 GHz | >= 3 / >= 1.5 GHz |
+| gain2 gain / gm R_s / bandwidth | +2.46 dB / 3.05 / 2.13 GHz | +2.60 dB / 3.01 / 1.93 GHz | +2.49 dB / 3.06 / 2.34 GHz | / >= 3 / >= 1.5 GHz |
+| AFE DC gain / gain at 312.5 MHz | -4.05 / +0.29 dB | -3.92 / +1.34 dB | -3.88 / -0.44 dB | about -7 / -4 dB |
+| AFE boost at 625 MHz over DC / peak at | 6.51 dB / 914 MHz | **7.45 dB / 814 MHz** | **5.41 dB** / 1002 MHz | 6..6.5 dB / 0.9..1.0 GHz |
+| gain1 / gain2 compression at the 0.30 V peak (shelf shorted) | | 0.71 / **1.53 %** | 0.98 / **2.30 %** (-40 C) | 1 % at ss_hot, 2 % at -40 C |
+
+The AFE's gains sit above the plan's stack (-4 dB at DC against about -7,
++0.3 dB at 312.5 MHz against about -4, tt): they were set by L3 at the
+slicer, which is what the level plan judges, not by the stack. The static curve, the level ratios and the compression are taken in
+band: `afe_temp`, `afe_static` and `gain_comp` short the shelf's capacitor
+for their DC sweeps (a DC sweep sees gain1 with its larger DC degeneration
+and reads its distortion about 1.8 x too low, DR-41), and open it again for
+the AC and noise runs. In `blocks` the lane model takes its static curve from
+the full-swing pattern response, so in band already.
+
+The level plan asks for L3 at the slicer between 225 and 260 mV at every
+corner: the lane model at 25 C gives 211 / 240 / 191 mV (tt / ss_hot /
+ff_cold; the CI run's `blocks`), inside the roaming DAC's reach (L3 + ISI
+242 / 278 / 223 mV against 300), but tt and ff_cold sit below the window
+(pending `budget-level_plan_l3`): L3 at ss is 1.24 x that at ff, wider than
+the window's 1.16, from the termination (109 against 91.5 ohm) and the CTLE's
+zero moving with the passives. More gain is held back by gm R_s >= 3, gain1's
+bandwidth and gain2's margin; the CTLE's DC gain (-6.5 dB, budget -6 +-1) is
+the lift left.
+
+## The equaliser model
+
+`model/equaliser.py` holds the equaliser's analytic form, each part as its
+equation: the CTLE (a zero, two poles and its DC gain, with the dip of its
+level shift as an optional term), gain1's shelf (a zero and a DC loss) and
+its source capacitor's lift, and each gain stage's pole. It fits the form to
+a simulated AC response by least squares on log magnitude and phase
+(1 MHz..3 GHz), applies it to the channel's Sdd21 for one L3 symbol (800 ps,
+80 ps edges, 1.6 us FFT window), and prints the cursors, the PRBS7Q opening
+over the ideal eye (2/3 of the main cursor) and the worst-case ratio
+(1 - 3 sum|c_k| / c0, cursors -4..+122 UI). `blocks` prints the same figures
+for the form fitted to the AFE at the corner's temperature beside the lane
+model's own opening. Known-answer tests: a one-pole response gives its
+analytic cursors, and the fit recovers the parts of synthetic responses.
+
+The plan's shape (CTLE zero 400 MHz, poles 1.3 and 2.5 GHz; shelf 25 MHz,
+3 dB; gains' poles 3 GHz) gives an opening of 0.905 and a worst case of 0.647
+(0.59 over all 32 corners at +-15 %), against the architecture's 0.91 and
+0.62; the worst case depends on how much of the skin tail is counted (0.493
+with the tail to 1.6 us), which the plan does not state. A sweep put the
+optimum flat over a shelf zero of 20..30 MHz and a depth of 2.5..3 dB; a
+deeper shelf over-corrects the tail, a shallower one leaves it (`python3
+model/equaliser.py --ideal`, `--sweep`; no simulator).
+
+Fitted to the built cells at each corner (`make equaliser`: plain AC decks on
+the schematic cells; design-time runs of this issue):
+
+| corner | CTLE zero / poles | CTLE dip | shelf zero, depth | gain1 / gain2 pole | opening / worst, cells' forms | AFE's own response |
+|---|---|---|---|---|---|---|
+| tt | 317 MHz / 1.22, 2.84 GHz | 86 MHz, 1.3 dB | 22.8 MHz, 2.97 dB | 1.40 / 2.01 GHz | 0.83 / 0.58 | 0.85 / 0.57 |
+| ss_hot | 260 MHz / 1.00, 2.62 GHz | 71 MHz, 1.1 dB | 18.5 MHz, 2.89 dB | 1.42 / 1.87 GHz | 0.80 / 0.54 | 0.79 / 0.53 |
+| ff_cold | 389 MHz / 1.53, 3.02 GHz | 105 MHz, 1.6 dB | 28.6 MHz, 3.05 dB | 1.36 / 2.16 GHz | 0.79 / 0.52 | 0.80 / 0.51 |
+
+The shelf sits at the sweep's optimum; what is left is the CTLE's spread over
+the corners (its zero 260..389 MHz with the dip in the form; 281..472 MHz
+without it), ss_hot's low zero the worst. The first CTLE's cells fitted the
+same way give 0.48 / 0.39 at tt / ss_hot, as design review DR-33 found.
+
+![channel, CTLE and AFE at three corners](plots/equaliser.png)
+
+## The eye at the thresholds (DR-35, DR-36)
+
+A slicer sees the eye about its trained threshold, not the opening between
+the levels. `lane` prints, on transistors, the smallest eye at each phase's
+trained thresholds: twice the least distance of a level's samples from its
+slicer's threshold (the DAC's reference less that slicer's trim), each of the
+four phases with its own trims, and the model's eye at the same thresholds
+and instants. `blocks` prints the model's SER at the thresholds of the worst
+phase with the measured noise and 8 ps rms RJ.
+
+In the CI run of c20def4 (rows threshold_eye >= 60 mV, met; threshold_eye_match <= 20 %, unmet; ser_thresholds <= -12, met):
+
+| phase | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0: low / middle / high eye, mV | 90.6 / 106.8 / 89.7 | 111.4 / 103.5 / 86.2 | 75.9 / 97.0 / 72.8 |
+| 1: low / middle / high eye, mV | 86.8 / 110.6 / 105.0 | 108.5 / 118.9 / 108.1 | 80.2 / 102.3 / 82.7 |
+| 2: low / middle / high eye, mV | 91.9 / 112.6 / 102.2 | 102.1 / 111.4 / 109.7 | 87.9 / 100.1 / 68.5 |
+| 3: low / middle / high eye, mV | 93.2 / 111.6 / 98.0 | 113.4 / 127.8 / 90.7 | 80.7 / 100.3 / 69.0 |
+| smallest, transistors / model, mV | 86.8 / 107.8 | 86.2 / 114.6 | 68.5 / 94.0 |
+| the specification's opening (eye_height), mV | 104.0 | 106.2 | 90.9 |
+| SER at the worst phase's thresholds, measured noise, 8 ps RJ (log10) | -80.7 | -60.1 | -79.8 |
+
+## Pulse window and preamble (DR-34)
+
+The channel's tail is long: a 30 UI pulse left about 0.07 of the main cursor
+out of the model's ISI, and the lane's 24-symbol preamble started the pattern
+from rest. `blocks` now takes an 80 UI pulse as a 16 UI pulse with the clocks
+running (kickback removed by a quiet run, as before) spliced onto an
+unclocked tail from the lane without slicers and DACs, blended linearly over
+the clocked window's last 4 UI; the tail deck runs 20 UI past the pulse's end
+so that what is left out is printed. The lane's transient starts from rest
+with 64 symbols run with the clocks held (slicers in reset), then the clocks,
+the 24-symbol lead and the checked symbols.
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| pulse length | 80 UI | 80 UI | 80 UI | [CI] blocks |
+| tail beyond the 16 UI clocked window | 10.7 mV | 10.5 mV | 12.9 mV | [CI] blocks |
+| tail beyond the 80 UI pulse (the next 20 UI) | 2.15 mV | 2.17 mV | 2.19 mV | [CI] blocks |
+| the model's eye, whole history against the preamble's | 0 mV lost | 0 mV | 0 mV | [CI] blocks (`preamble_eye_loss_mv`) |
+
+The splice was checked once at tt against an 80 UI pulse clocked all along
+(`BLOCKS_SPLICE_CHECK=1`, outside CI, on the cells before this issue's
+equaliser): the cursors differ by 0.27 mV summed and the pattern eye by
+0.02 mV (61.77 against 61.75 mV); the unclocked pulse is 3.9 ps early. On the
+same run the old 24-symbol lead alone lost 0.82 mV of the model's opening
+and 1.70 mV at the thresholds; the transistor waveform of that run settled
+only from 56 symbols of history (its eye at the thresholds 30.4 mV from
+symbol 12, 42.9 mV from symbol 68 onward), which is why the lane keeps 64
+held symbols rather than the 16 that the model alone would ask for. Holding
+the clocks through the preamble saves 7 % of the lane's CPU and moves no eye
+by more than 0.006 mV.
 
 ## The CTLE's layout
 
@@ -146,27 +311,32 @@ module) and wires them with gdstk; `make layout` writes
 units and the bias diode form one common-centroid array at the bottom, with
 the two level-shift sinks beside the diode; above it the input pair (2 x 2
 units of 20 fingers, common centroid, dummies at the row ends, its own tie
-ring), Rs and the series resistors, and the twelve load strips in a
-common-centroid order; Cs (51.4 um square) sits to the right. A substrate ring
-is vss; every port is labelled on metal in the top cell.
+ring), Rs and the twelve load strips in a common-centroid order. Cs (32 um
+square) sits straight on the sources' straps; Cf1, Cx and Cf2 stand in a row
+above it on the drain straps, and outn crosses the top of the cell on
+TopMetal1. A substrate ring is vss; every port is labelled on metal in the
+top cell. The row is anchored to the drain straps and a Metal5 strip runs down
+Cs's edge to its bottom plate, so that the planted fault ctle_cap_units (a
+smaller Cs) draws the same circuit: its copy is DRC and LVS clean.
 
 | figure | value | run |
 |---|---|---|
-| area | 12,739 um2 (130.3 x 97.8 um inside the ring) | `signoff run signoff/ctle.toml`, 15:25 UTC |
-| extracted wiring capacitance | 808 fF (58 fF on each drain, of it 30 fF to the sources; about 180 fF on each source; 268 fF on ibias) | as above; the split from the layout helper's run of the same layout |
-| DRC, LVS | clean; 15 devices and 7 ports match | as above |
-| peaking on the extraction | 6.74 / 7.16 / 6.24 dB | the CI run of b24fe06 (6.66 / 7.09 / 6.16 dB at 15:25 UTC, before the deck's gain stages followed the lane's) |
-| layout fault `layout_ctle` (one tail unit left out) | caught by LVS | as above, faults 2 of 2 |
+| area | 17,025 um2 (147.0 x 115.8 um) | [CI] `signoff/ctle.toml` |
+| extracted wiring capacitance | 827 fF (about 75 fF on each drain) | [CI] `signoff/ctle.toml` |
+| DRC, LVS | clean | [CI] `signoff/ctle.toml` |
+| peaking on the extraction | 6.99 / 7.45 / 6.44 dB at 1.62 / 1.38 / 1.87 GHz | [CI] `signoff/ctle.toml` |
+| layout fault `layout_ctle` (one tail unit left out) | caught by LVS | [CI], faults 2 of 2 |
+| fault `ctle_cap_units` (Cs at a tenth, schematic and layout) | caught by ctle_peaking (1.22 / 1.63 / 0.78 dB on the copy); in the lane's configuration by model_eye | [CI], both configurations |
 
 The lane benches simulate a compact form of the extraction
 (`layout/ctle_extracted.py`, `make extracted`): signoff's extraction of the
-GDS with the fingers of each array merged into one device (342 fingers into
-9 devices: the schematic's 7 and the pair row's two dummies), drain and source
-named as in the schematic, all 197 capacitors (808 fF) kept; LVS matches it to
-the schematic. On Magic's finger-level netlist the lane at tt took 33
-CPU-minutes and at ss_hot overran 40; on the compact one the CI run's lanes
-took 23.0 / 27.5 / 28.5 CPU-minutes. The change of every lane row is in the
-table above.
+GDS with the fingers of each array merged into one device, drain and source
+named as in the schematic, every capacitor kept; LVS matches it to the
+schematic. It peaks about 0.3 dB higher than signoff's finger-level
+extraction (the kit divides a device's outer fringe capacitance by its
+finger count, so Magic's single fingers carry more of it): 7.23 / 7.68 /
+6.69 dB at tt / ss_hot / ff_cold against 6.96 / 7.42 / 6.41 dB (design-time
+runs of this issue).
 
 ![the CTLE's layout](plots/ctle_layout.png)
 
@@ -178,24 +348,24 @@ stands in `signoff/pending`.
 | block | budget (the architecture, section 2) | measured | run |
 |---|---|---|---|
 | term | 88..113 ohm over corners; return loss >= 10 dB | 100 / 109 / 91.5 ohm; return loss >= 16.6 dB with the CTLE input | deck term_rl |
-| ctle | DC -6 +-1 dB | -6.55 / -6.68 / -6.43 dB extracted (schematic -6.52 / -6.63 / -6.41) | `signoff run signoff/ctle.toml` of 15:25 UTC; deck ctle_ac |
-| ctle | peaking 6..8 dB near 625 MHz (locked row ctle_peaking, on the extraction) | 6.66 dB at 468 MHz / 7.09 at 417 / 6.16 at 526 extracted (schematic 6.78 / 7.23 / 6.27) | as above |
-| ctle | <= 1 % compression at the real peak at ss_hot, <= 3 % at -40 C | 0.88 % at ss_hot; 1.14 % at tt, 1.63 % at ff_cold (-40 C), static at the 0.40 V pad peak | deck afe_static |
-| ctle, gain1, gain2 | input pair VDS - VDSsat >= 0.05 V at the outer peak, -40 and 105 C, every process, 1.14 and 1.26 V | **miss** at 1.14 V, 105 C: CTLE -0.050 V (ff), 0.0001 V (tt); ss 0.056 V; gain1 and gain2 >= 0.094 V | [CI] afe_temp, row saturation_margin |
+| ctle | DC -6 +-1 dB | -6.53 / -6.66 / -6.42 dB extracted (schematic -6.53 at tt) | [CI] `signoff/ctle.toml`; deck ctle_block_ac |
+| ctle | peaking 6..8 dB (locked row ctle_peaking, on the extraction); peak at 1.5..1.8 GHz; 3.5..5 dB at 625 MHz | 6.99 / 7.45 / 6.44 dB; peak at 1.62 / **1.38** / **1.87** GHz, boost at 625 MHz 4.62 / **5.72** / **3.39** dB (extracted) | [CI] `signoff/ctle.toml`; deck ctle_block_ac |
+| ctle | <= 1 % compression at the real peak at ss_hot, <= 3 % at -40 C | **1.18 %** at ss_hot and **3.19 %** at ss, -40 C, 1.14 V (0.45 V pad peak); 2.2..2.7 % at -40 C elsewhere | [CI] afe_temp and design-time afe_temp runs |
+| ctle, gain1, gain2 | input pair VDS - VDSsat >= 0.05 V at the outer peak, -40 and 105 C, every process, 1.14 and 1.26 V | **miss**: CTLE -0.040 V (ff, 105 C, 1.14 V) and 0.011 V (tt, 1.14 V); gain2 0.0096 V (ff, 105 C, 1.26 V, shelf shorted); ss 0.066 V; gain1 >= 0.070 V | [CI] afe_temp, row saturation_margin |
 | ctle, gain1, gain2 | tail VDS >= 0.2 V | **miss**: the CTLE's 0.193 V at ss, -40 C; tt 0.232, ff 0.270 V | [CI] afe_temp |
-| gain | +1 dB each | gain1 +0.99 / +1.10 / +1.02 dB, gain2 +0.72 / +0.82 / +0.77 dB (lowered for the level plan's L3 + ISI at ss, see below) | deck gain_comp |
-| gain | gm R_s >= 3 | gain1 about 4.7, gain2 about 4.0 (the earlier 4.2 and 3.3 scaled by the longer R_s strips, by hand) | deck gain_comp |
-| gain | bandwidth >= 1.5 GHz on its real load | gain1 1.80 / 1.69 / 1.91 GHz, gain2 2.35 / 2.14 / 2.58 GHz | deck gain_ac |
-| gain | <= 1 % compression at the real peak at ss_hot, <= 2 % at -40 C | gain1 0.86 % / 1.12 % (ff_cold); **miss** gain2 1.37 % / 2.30 % (ff_cold) | deck gain_comp |
-| gain | steering range >= 2.5 x its real peak at -40 C | **miss**: gain1 1.66..1.97 x, gain2 1.43..1.68 x on the first session's cells (R_L and I_tail unchanged since; not rerun) | deck gain_comp |
-| AFE | midband gain spread over -40..105 C <= 1 dB (plan), <= 2 dB (gain_temp) | 0.18 / 0.16 / 0.23 dB (worst of both supply ends) | [CI] afe_temp |
-| AFE | static level ratio >= 0.90 at -40 and 105 C, both supply ends | least 0.971 / 0.966 / 0.970 | [CI] afe_temp |
-| AFE | L3 moves <= 3 % from 25 C to either end | up to 2.5 / 2.3 / **3.4** % | [CI] afe_temp |
-| AFE | pad-referred noise of AFE and slicer <= 1 mV rms (DR-12) | **miss**: 1.29 / 1.06 / 1.47 mV (worst of both supply ends; the slicer's 1.2..1.5 mV over the gain dominates) | [CI] afe_temp |
+| gain | in band about +1 dB each plus the shelf's depth | gain1 +3.07 / +3.11 / +3.14 dB in band (DC 0.00 / +0.10 / +0.03), gain2 +2.46 / +2.60 / +2.49 dB | decks gain_ac, gain_comp (design-time) |
+| gain | gm R_s >= 3 (R_s in band) | gain1 3.10 / 3.12 / 3.07, gain2 3.05 / 3.01 / 3.06 | deck gain_comp (design-time) |
+| gain | bandwidth >= 1.5 GHz on its real load | gain1 1.70 / 1.72 / 1.69 GHz, gain2 2.13 / 1.93 / 2.34 GHz | deck gain_ac (design-time) |
+| gain | <= 1 % compression at the real peak at ss_hot, <= 2 % at -40 C | gain1 0.71 % / 0.98 % (ff_cold); **miss** gain2 1.53 % / 2.30 % (ff_cold), 3.32 % at ss, -40 C | deck gain_comp, shelf shorted (design-time) |
+| gain | steering range >= 2.5 x its real peak at -40 C | **miss**: gain1 2.06 x, gain2 1.48 x | deck gain_comp (design-time) |
+| AFE | midband gain spread over -40..105 C <= 1 dB (plan), <= 2 dB (gain_temp) | 0.24 / 0.25 / 0.35 dB (worst of both supply ends) | [CI] afe_temp |
+| AFE | static level ratio >= 0.90 at -40 and 105 C, both supply ends, in band | least 0.949 / 0.936 / 0.949 | [CI] afe_temp |
+| AFE | L3 moves <= 3 % from 25 C to either end | up to **3.18 / 3.00 / 3.98** % | [CI] afe_temp |
+| AFE | pad-referred noise of AFE and slicer <= 1 mV rms (DR-12) | **miss**: 1.42 / 1.13 / 1.66 mV (worst of both supply ends) | [CI] afe_temp |
 | tbias | law about 0.85..0.92 / 1 / 1.08..1.19 at -40 / 25 / 105 C | 0.884 / 1 / 1.149 (tt), 0.888 / 1 / 1.143 (ss), 0.879 / 1 / 1.154 (ff) | deck tbias_dc |
 | tbias | iref x R_rppd flat within 0.5 % | 0.18..0.44 % | deck tbias_dc |
 | tbias | vcm 0.95 +-0.03 V, +-0.6 mA | 0.947..0.957 V at the locked corners; **miss** at the other supply ends: 0.886..1.015 V | deck tbias_dc |
-| tbias | vcmo = gain2's output CM | -2.7..+0.2 mV | deck afe_static |
+| tbias | vcmo = gain2's output CM | -0.2..+1.9 mV with the replica at gain2's earlier 32 um pair; the replica now follows the 40 um pair (4.44 um), not rerun | design-time deck afe_static |
 | tbias | 0.4 mA; start from en <= 1 us | 0.37 mA; <= 0.45 us | decks tbias_dc, tbias_start |
 | slicer | trim step 1.8..2.7 mV over the input CM range (0.85..1.15 V) | 2.19..**3.13** / 1.94..2.63 / 2.50..**3.56** mV | [bench slicer_trim tt]; ss_hot, ff_cold design-time runs of the same bench |
 | slicer | trim range >= +-55 mV | 62.7 / 55.1 / 71.3 mV | as above |
@@ -208,16 +378,13 @@ stands in `signoff/pending`.
 | DACs | LSB 8 / 4 / 10 mV | outer 8.10 / 7.67 / 8.56; mid 4.05 / 3.84 / 4.28; roam 10.13 / 9.58 / 10.70 mV (they follow vdd, as training at the corner's supply expects) | deck dac_temp |
 | DACs | INL <= 0.5 LSB; zero 0 +-0.5 mV | nominal < 0.004 LSB; over 30 mismatch samples at tt <= 0.20 LSB (roam); zero < 1e-6 mV | [bench dac_match tt], an operating point at every code then; the bench now builds every code from the bit weights (`inl_*_superposed_lsb`, within 0.005 LSB of the all-code figures on four samples) |
 | DACs | gain ratio to the roaming DAC within 2 % | nominal <= 0.08 %; 30 samples at tt: worst 1.44 %, mean 0.60 % | [bench dac_match], row dac_gain_match |
-| DACs | output at a fixed code within 2 % over -40..105 C | 0.18 / 0.06 / 0.43 % | [CI] afe_temp, row dac_drift |
-| DACs | CM within +-10 mV of the AFE output CM over -40..105 C | 2.07 / 2.39 / 2.76 mV; 4.4 mV at ff 1.14 V | [CI] afe_temp, row dac_cm |
+| DACs | output at a fixed code within 2 % over -40..105 C | 0.18 / 0.06 / 0.44 % | [CI] afe_temp, row dac_drift |
+| DACs | CM within +-10 mV of the AFE output CM over -40..105 C | 2.07 / 2.66 / 2.61 mV; 4.4 mV at ff 1.14 V | [CI] afe_temp, row dac_cm |
 | DACs | threshold-to-level ratio spread within 5 % | 2.44 / 2.33 / 3.38 % | [CI] afe_temp |
 | DACs | kickback <= 5 mV (1 fC a slicer pin) | <= 4.17 mV | deck dac_settle |
 | DACs | 0.3 mA each | 145..220 uA | deck dac_temp |
 
-The gain stages are at +0.7..+1.1 dB: with the CTLE linear, L3 + ISI at ss,
-25 C reached 301 mV on the extracted CTLE against the level plan's 300 mV, so
-gain2's R_s strips went from 3.4 to 3.65 um. L3 at ff_cold falls under 200 mV
-(pending `budget-level_plan_l3`).
+The gain stages' own section above gives their shelf and the level plan.
 
 ## Linear range of the gain stages (DR-15, DR-28)
 
@@ -236,26 +403,30 @@ a 0.19 mA sink), so that gain1's input CM stays near 0.90 V (tt, 25 C).
 
 ## Attempts on the missed budgets
 
-Each attempt is a designer's run in this issue's session, of the committed
-deck or bench named, or of an edited copy of it (edited copies are not
-committed and say so). Best figure first.
+Each attempt is a design-time run of the committed deck or bench named, or of
+an edited copy of it (edited copies are not committed and say so), in the
+session named. Best figure first.
 
-- **CTLE saturation margin at 1.14 V, 105 C (0.05 V): best 0.033 V at ff, not kept; built -0.050 V (ff) and 0.0001 V (tt).** First session: (1) pair 400 um, 0.15 V drop: -0.027 V; (2) pair 300 um, 0.136 V drop: +0.006 V; (3) pair 220 um, 71 ohm loads: +0.033 V, but the level ratio at ss, -40 C fell to 0.907 and the ff peaking to 5.57 dB. This session: (4) 1.5 x the drop for the linear range (above), pair 300 um: -0.074 V; (5) pair 200 um: -0.056 V; (6) the level shift's sink 0.25 -> 0.19 mA, built: -0.050 V. The gate rides at 0.98 + 0.225 V at ff hot; the margin was given up for the lane's level ratio and model match (the CTLE section).
-- **gain2 compression (1 % at ss_hot, 2 % at -40 C): best 1.37 % / 2.30 % (deck gain_comp, built).** The four linear-range options above; lower gain (+0.7..+0.8 dB) this session. gain1 meets both.
-- **Steering range (2.5 x): best 1.97 x (gain1).** It needs about 0.37 V of drop, beyond the tails at ss, -40 C, 1.14 V and the pairs' margins; bleeders made compression worse.
-- **CTLE compression (1 % at ss_hot, 3 % at -40 C): 0.88 % at ss_hot (deck afe_static, 0.40 V pad peak; 1.20 % at afe_temp's 0.45 V), 2.2..3.2 % at -40 C (afe_temp, 0.45 V; 3.24 % at ss, 1.14 V).** The first session's 3.4 % / 5.8 % were held by the margin; the redesign of this session (the CTLE section) took the drop to 0.19 V.
+- **CTLE saturation margin at 1.14 V, 105 C (0.05 V): best 0.033 V at ff, not kept; built -0.040 V (ff) and 0.011 V (tt).** First session of issue 7: (1) pair 400 um, 0.15 V drop: -0.027 V; (2) pair 300 um, 0.136 V drop: +0.006 V; (3) pair 220 um, 71 ohm loads: +0.033 V, but the level ratio at ss, -40 C fell to 0.907 and the ff peaking to 5.57 dB. Second session: (4) 1.5 x the drop for the linear range, pair 300 um: -0.074 V; (5) pair 200 um: -0.056 V; (6) the level shift's sink 0.25 -> 0.19 mA: -0.050 V. This issue (plain static deck at its 0.40 V peak): (7) sink x3 with Rl 1.17 kohm, built: -0.040 V; (8) loads 108 ohm and Rs 316 ohm: -0.024 V, compression 1.09 % at ss_hot and 2.90 % at ss, -40 C; (9) loads 101 ohm and Rs 290 ohm: -0.012 V, 1.34 % and 3.57 %. The gate rides at 0.98 + 0.225 V at ff hot, above the 1.14 V supply; every millivolt of drop saved costs linear range at the same DC gain.
+- **gain2 compression (1 % at ss_hot, 2 % at -40 C): best 1.37 % / 2.30 % (the earlier 32 um pair at +0.8 dB); built 1.53 % / 2.30 % (deck gain_comp, 40 um pair at +2.5 dB in band for the shelf's depth).** The four linear-range options above; gain1 meets both.
+- **Steering range (2.5 x): best 2.06 x (gain1), gain2 1.48 x (deck gain_comp, this issue).** It needs about 0.37 V of drop, beyond the tails at ss, -40 C, 1.14 V and the pairs' margins; bleeders made compression worse.
+- **CTLE compression (1 % at ss_hot, 3 % at -40 C): 1.18 % at ss_hot, 3.19 % at ss, -40 C, 1.14 V (afe_temp, 0.45 V pad peak).** The first session's 3.4 % / 5.8 % were held by the margin; issue 7 took the drop to 0.19 V; the attempts (8) and (9) on the margin above trade the other way.
 - **Largest trim step (2.7 mV): best 3.13 mV (tt), 3.56 mV (ff_cold).** (1) current-source tails: the step's rise over input CM fell only from 1.26 x to 1.23 x; (2) trim capacitors on the latch nodes: 3.3 x over CM; (3) unit 0.18 -> 0.185 um: centres the range, not the step. Untried: a trim through the input path (binary legs on the reference pair).
+- **A trim whose weight does not depend on the reference (DR-38, DR-43): not reached; the capacitor trim stays.** The capacitor trim's step grows with the reference pair's steering: 2.32 -> 3.00 -> 4.39 mV from 0 to 187 to 300 mV at tt, 0.85 V CM. Three attempts at a trim in series with the reference gates (a resistor R_T in each gate's line, binary currents from the flat DAC bias through it; design-time runs of commits 02596c2..934a98c, kept in the history by d1aa05b and not taken): (1) a sink on one gate, R_T 8.8 kohm: 2.17 -> 2.54 / 1.73 mV at +187 mV (each tail follows its pair's CM); (2) standing sinks on both gates, a constant CM drop: -16 % at 187 mV and -20 % at 300 mV, the threshold 23..44 mV off; (3) CM-neutral banks, one gate lowered and the other raised, R_T 4.4 kohm, 0.256 uA units, every unit always running and steered: within 3.1 % from 0 to +-187 mV at 0.85 V CM (tt) and -5.9 % at +-300 mV (ss, 105 C), but at 1.00 and 1.15 V CM the raised gate sits within 0.1 V of vdd or above it and the step collapses (-20..-69 %); its trimmed offset at ss_hot was 14.16 mV over 30 samples (the capacitor trim's 12.40), slicer_cal cost 58..74 CPU-s a sample and slicer_trim 16..33 minutes of wall. Pending `slicer-trim_reference`; the next try wants the gates' CM held below vdd by more than the trim (a lower reference CM, or a sinking-only trim with its current returned beside the DAC line).
 - **Slicer decision (350 ps at ss_hot): best 497 ps.** Tails 5 x 0.26 um (offset at +-187 mV), latch NMOS 3 x 0.2 um (sigma), reset PMOS 0.5 um (hysteresis); the first lane's three attempts stand (best 494 ps).
 - **Slicer noise (0.5 mV): 1.01..1.66 mV;** the first lane's three attempts stand (best 1.00 mV at tt).
 - **Slicer offset sigma (12 mV): 11.4..15.4 mV measured.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um.
 - **Slicer power (35 uW): 49..60 uW;** no attempt on power itself.
 - **vcm at the supply ends off the locked pairings: 0.886..1.015 V.** Process and supply cancel only at the locked corners; a real reference (a diode bandgap) is not built.
-- **Trimmed offset (12 mV): 12.40 mV at ss_hot over 30 samples (8.50 tt, 7.13 ff_cold).** (1) tails 5 x 0.26 um took the worst of 7 tt samples from 15.5 to 8.3 mV at +-187 mV reference. The search leaves up to one trim step; the worst samples sit at -187 mV.
-- **Eye height at ss_hot (60 mV): best 54.3 mV, built 52.4 mV on the CTLE's schematic and 50.4 mV on its extraction (CI run of b24fe06).** (1) the CTLE with 1.5 x the drop and gains at +1.6 dB: the lane stopped at the level-plan guard (L3 + ISI 339 mV); (2) gains at +1.0 dB, 2 x 20 ohm with Cs: 54.3 mV (a `signoff sim` lane run on an edited copy, gain2 R_s 3.4 um); (3) the zero capacitor from 40 to 65 um square and the series resistor from 24 to 80 ohm (AFE-only runs behind the channel): a smaller Cs opened the eye at ss but took the ff_cold peaking under its locked 6 dB, a larger one raised the ISI. Built: gain2 R_s 3.65 um for the guard (52.4 mV, and the middle eye's width 0.344 UI). The eye is limited by ISI now: ss over-equalizes (negative first and second post-cursors) while ff needs the peaking.
-- **The model's own eye (60 mV): 60.4 / 40.6 / 48.5 mV (tt / ss_hot / ff_cold) on the CTLE's schematic, 51.8 / 30.7 / 44.3 mV on its extraction (CI run of b24fe06).** Statistical eye with the trained codes; the 8 mV steps of the outer DACs and the ss over-equalization set it. Attempts as for the eye height.
-- **Model against transistors (20 %): met at every corner (11.2 % at each on the schematic; 14.2 / 11.8 / 9.6 % on the extraction).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (this session).
+- **Trimmed offset (12 mV): 12.40 mV at ss_hot over 30 samples (8.50 tt, 7.13 ff_cold; CI run of c20def4).** (1) tails 5 x 0.26 um took the worst of 7 tt samples from 15.5 to 8.3 mV at +-187 mV reference; (2) the trim in series with the reference (above) gave 14.16 mV. The search leaves up to one trim step; the worst samples sit at -187 mV.
+- **Eye height at ss_hot (60 mV): met by this issue's equaliser, 106.2 mV (CI run of c20def4).** Before it: best 54.3 mV, built 50.4 mV on the extraction; the three attempts of issue 7 (gains at +1.6 dB against the level-plan guard, gains at +1.0 dB, the zero capacitor's size and series resistor) could not move a mid-band shelf's ISI, which the equaliser's reshape removed.
+- **The model's own eye (60 mV): met, 107.8 / 114.6 / 94.0 mV (CI run of c20def4;** it was 51.8 / 30.7 / 44.3 mV on the first equaliser).
+- **Model against transistors (20 %): met at every corner, 11.9 / 9.0 / 8.1 % (CI run of c20def4).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (issue 7); (4) 80 UI pulses (this issue).
+- **The model's eye at the thresholds against the transistors' (threshold_eye_match, 20 %): 24.2 / 32.9 / 37.1 % (CI run of c20def4); no attempt yet.** The model's levels at the sampling instant stand 6..9 % above the lane's (L3 211 / 240 / 191 against 196 / 225 / 174 mV), so the thresholds that the logic trains on the model sit off the transistor eye's centres and the eye at a threshold loses twice that. On the cells before this issue the transistor levels agreed with the model within 1 mV 60..80 ps either side of the instant: the deciding slicers' kickback, which the pulse deck subtracts, sits on the node at the instant.
 
 ## Long runs and margins
+
+These runs are of the cells before this issue's equaliser (the first CTLE, no shelf) and were not rerun on the reshaped AFE; they stand as the record of that design.
 
 These runs are outside CI (`make long-runs`, `bench/long_runs.py`, committed in 4f81700). Each corner's lane model comes from that corner's `blocks` run, read back deck by deck with the codes it trained; on it run a time-domain model of 2^20 symbols, with the specification's noise and jitter and with the measured noise, and a PHASE margin scan; the transistor lane at tt runs at five PHASE offsets. The figures are from runs of this session on the cells of commit 9829f3c, that is on the CTLE's schematic (before the lanes moved to its extraction), with the model's jitter kernel then cut at +-5 sigma (now +-8: at tt the statistical SER rises from 1e-18.5 to 1e-17.2, at ff_cold from 1e-11.38 to 1e-11.34, ss_hot unchanged, the same model recomputed on the same pulses).
 
@@ -313,6 +484,13 @@ python3 bench/long_runs.py --replot --lane 0=build/signoff/lilpamrx.sim.lane/spe
 `make long-runs` does all of this in one step (`python3 bench/long_runs.py --plots`). It takes about 135 CPU-minutes. Each blocks run takes about 11, each lane run 19 to 21, and the model part 11.
 
 ## Node common modes and VDS (DR-2)
+
+This table is of the cells before this issue's equaliser (not rerun in this
+form); the CTLE's DC circuit is unchanged by the reshape, gain2's pair and
+R_s changed. The CI run of c20def4 prints the least margins: CTLE pair
+0.062 V at tt, 25 C and -0.040 V at ff, 105 C, 1.14 V, gain2's pair 0.0096 V
+at ff, 105 C, 1.26 V, least tail VDS 0.193 V (ss, -40 C); every temperature
+is in its `afe_temp.csv`.
 
 The AFE, its bias and the DACs at each process and its corner supply, at
 -40, 25 and 105 C, from `afe_temp` (`signoff sim` runs of 17:13..17:27 UTC on
@@ -399,13 +577,14 @@ clk_w.
 
 ## Energy
 
-11.5 mW from the 1.2 V supply at tt over the checked stretch of the lane run,
-all blocks and the four clock buffers included: **4.58 pJ/bit** against 10
-(the tt lane run of the README's results). The AFE with its bias takes
-7.93 mA at tt, 25 C (deck afe_static: CTLE tails 2.99 mA and its level shift
-0.38 mA, gains 1.87 and 2.33 mA, tbias 0.37 mA); the four DACs 0.46 mA (deck
-dac_temp); slicers 13 x 54 uW and clock buffers 4 x 156 uW (decks
-slicer_power, clkbuf_load, first session).
+11.3 mW from the 1.2 V supply at tt over the checked stretch of the lane run,
+all blocks and the four clock buffers included: **4.50 pJ/bit** against 10
+(10.4 / 12.3 mW, 4.18 / 4.93 pJ/bit at ss_hot / ff_cold; CI run of c20def4).
+The AFE with its bias took 7.93 mA at tt, 25 C before this issue (deck
+afe_static: CTLE tails 2.99 mA and its level shift 0.38 mA, gains 1.87 and
+2.33 mA, tbias 0.37 mA); the reshaped CTLE's level shift now sinks 0.19 mA;
+the four DACs 0.46 mA (deck dac_temp); slicers 13 x 54 uW and clock buffers
+4 x 156 uW (decks slicer_power, clkbuf_load, first session).
 
 ## Registers
 

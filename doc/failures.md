@@ -149,10 +149,11 @@ fix. Newest issue last.
 - **gain2's wider pair (40 um, for the shelf's depth in band) cut gain1's bandwidth to 1.39 GHz.** Fix: a 180 fF source capacitor in gain1 (1.69..1.72 GHz).
 
 ### Lane bench
-- **With the 80 UI pulse the ss_hot run of the old AFE stopped at the level plan's guard (L3 + ISI 300.1 mV against 300).** Cause: the tail beyond 30 ns adds about 7 mV of ISI. Fix: the reshaped equaliser (L3 + ISI 267 mV at ss, 25 C).
+- **With the 80 UI pulse the ss_hot run of the old AFE stopped at the level plan's guard (L3 + ISI 300.1 mV against 300).** Cause: the tail beyond 30 ns adds about 7 mV of ISI. Fix: the reshaped equaliser (L3 + ISI 278 mV at ss, 25 C, CI run of c20def4).
 - **The middle eye's width read "open to the end of the scanned range" at ss_hot.** Cause: the equalised eye outlasted +-0.5 UI about an off-centre sampling instant. Fix: the scan spans a whole UI either side.
 - **Offline model runs billed idle BLAS threads (an SER of 9.6 CPU-s against 0.6).** Fix: `OPENBLAS_NUM_THREADS=1`, as the lane bench sets.
 - **The preamble's loss first counted only closing eyes and read 0 on a case where the history opens one.** Fix: it counts both ways.
+- **The CI run of af3eeab stopped in every `blocks` and `lane` run with a TypeError.** Cause: the pulse decks' transient, folded into one function, took the Lane object as `lane` while the tail passed its `lane="afe"` option through to it. Fix: the argument is named `bench` (c20def4).
 
 ### Equaliser model
 - **The whole AFE's unbounded fit overflowed, and a shelf fitted at no depth (no defined zero) stalled it.** Fix: bounded fit; the bare form first, then each feature, kept only on a real fall of the error.
@@ -164,4 +165,4 @@ fix. Newest issue last.
 - **Banks steered between the two reference gates hung a sign-dependent capacitance on them: with mismatch, codes +0 and -0 differed by 1.5 mV.** Fix: each gate its own banks.
 - **Units switched off and on kicked their bias lines (about 1 us to recover), so the calibration kept bits a step late.** Fix: every unit runs and is steered.
 - **Removing the capacitor bank left 15 fF on the integrating nodes: noise 1.66 mV and offset sigma 15.4 mV.** Fix: 8 fF MIM on each.
-- **The trim in series with the reference collapses at 1.00 and 1.15 V input CM (-20..-69 % at +-187 and +-300 mV), and its trimmed offset at ss_hot was 14.16 mV.** Cause: the raised gate sits at CM + ref/2 + trim, within 0.1 V of vdd or above it, where no current source can feed it. Fix: none yet; the capacitor trim stays in the product, the attempts on the branch `slicer` and in `signoff/pending` (slicer-trim_reference).
+- **The trim in series with the reference collapses at 1.00 and 1.15 V input CM (-20..-69 % at +-187 and +-300 mV), and its trimmed offset at ss_hot was 14.16 mV.** Cause: the raised gate sits at CM + ref/2 + trim, within 0.1 V of vdd or above it, where no current source can feed it. Fix: none yet; the capacitor trim stays in the product, the attempts in commits 02596c2..934a98c (kept in the history, not taken) and in `signoff/pending` (slicer-trim_reference).
