@@ -12,12 +12,13 @@ outside CI; the 10 dB variant is not built.
 
 Where a figure comes from: **[CI]** is the sign-off run of `.ci/run` named in
 the README's results section; **[bench C]** a `signoff sim
-signoff/lilpamrx.toml BENCH --corner C` run of this issue's session; **[deck
-X, C]** a plain deck run while designing, `python3 bench/dev.py
-bench/decks/X.sp --corner C`. Deck and bench figures are the block designers'
-last runs in this issue's session (2026-12-20) on the cells as they were then;
-where a cell changed after a run, the row says so. No figure is a hand
-estimate unless it says so.
+signoff/lilpamrx.toml BENCH --corner C` run while designing; **[deck X, C]**
+or "design-time" a plain deck run while designing, `python3 bench/dev.py
+bench/decks/X.sp --corner C`. Design-time figures marked as of this issue
+are from its session (2026-12-21) on the cells as built; rows not touched by
+this issue keep the figures of the earlier sessions (2026-12-20), and a row
+whose cell changed since says so. No figure is a hand estimate unless it
+says so.
 
 ## Interface
 
