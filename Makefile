@@ -3,7 +3,7 @@
 #   make test    the tests (pytest), then the sign-off runs over every corner
 # Both install what they need first (make setup). Other targets: tables,
 # channel, rtl, rtl-case, crossed, signoff, layout, extracted, layout-plot,
-# signoff-ctle, long-runs, flow, clean.
+# signoff-ctle, long-runs, equaliser, flow, clean.
 
 PYTHON ?= python3
 SIGNOFF_CFG = signoff/lilpamrx.toml
