@@ -1,6 +1,6 @@
 # lilpamrx: the main job and the tests.
 #   make lane    the whole lane at tt (transistors), printing its results table
-#   make test    the tests (pytest), then the sign-off runs over every corner
+#   make test    the tests (pytest) beside the sign-off runs over every corner
 # Both install what they need first (make setup). Other targets: tables,
 # channel, rtl, rtl-case, crossed, signoff, layout, extracted, layout-plot,
 # signoff-ctle, long-runs, equaliser, flow, clean.
@@ -23,10 +23,11 @@ setup:
 lane: setup extracted
 	signoff sim $(SIGNOFF_CFG) lane --corner tt
 
-# What CI runs: the tests, then sign-off: the drawn CTLE's own configuration,
-# then the lane's, whose verdict is the last line. A CTLE run that ends FAIL
-# stops make there, with that verdict last.
-test: setup pytest signoff
+# What CI runs: the tests beside sign-off (the drawn CTLE's own
+# configuration, then the lane's, whose verdict is the last line). Each
+# prints when it ends; a CTLE run that ends FAIL stops make there.
+test: setup
+	@$(MAKE) --no-print-directory -j2 --output-sync=target pytest signoff
 
 pytest:
 	$(PYTHON) -m pytest -q tests
