@@ -30,9 +30,11 @@ CODES = {"hi": 24, "lo": 24, "mid": 27, "roam": 55}   # fixed mid-to-high codes:
 NOISE_TEMPS = (-40, 25, 105)
 SLICER_NOISE_TEMPS = (-40, 105)
 SLICER_NOISE_DECK = ROOT / "bench" / "decks" / "slicer_noise.sp"
+TEND_MARGIN = 20e-12             # the slicer noise runs stop this long after tend
 SLICER_CIN = 13.3e-15            # a slicer's input capacitance a side while evaluating (6.4 fF in reset): the larger
 LEVEL_FILES = {f: ROOT / "lane" / f"{f}.sp" for f in ("afe", "slicers", "lane")}
 NOISE_BAND = (3.125e6, 10e9)     # dec grid through 312.5 MHz
+RELTOL = 1e-5
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
 
 
@@ -260,11 +262,8 @@ def pwl(values):
     return ", ".join(f"{k},{v:.6g}" for k, v in enumerate(values))
 
 
-def deck_text(design, header, netlist, vdd):
-    """The lane's elements at the top level, its ports driven by sources.
-    One dc analysis over the index k and a run of temperatures gives the levels,
-    compression, rest point and the pairs' and tails' operating points at the
-    peak with one operating point from scratch; ac and noise each pay their own."""
+def circuit_lines(design, header, netlist, vdd):
+    """The lane's elements at the top level, its ports driven by sources."""
     lines = ["* lilpamrx afe_temp"] + [f".include {f}" for f in (header, netlist, LEVEL_FILES["afe"])]
     lines += [f"Vsup vddl 0 {vdd}"]
     for p in sorted(design.lane_nets & design.lane_ports):
@@ -295,13 +294,41 @@ def deck_text(design, header, netlist, vdd):
     lines += [e[5] for e in design.elements] + design.load
     # short each shelf capacitor for the dc sweeps; opened again for ac and noise
     lines += [f"Rshort_{name} {a} {b} 1m" for name, a, b in design.shelves]
+    return lines
+
+
+def rest_deck(design, header, netlist, vdd):
+    """The rest point at 25 C, every node printed: the node sets of the main deck."""
+    lines = circuit_lines(design, header, netlist, vdd)
+    ctl = ["set noaskquit", "option numdgt=12", f"option temp={T_TRAIN}", f"alter vk dc = {K_REST}", "op", "print all"]
+    return "\n".join(lines + [".control"] + ctl + [".endc", ".end"]) + "\n"
+
+
+def nodeset_lines(rest):
+    """.nodeset lines from the rest deck's printed nodes (device-inner nodes and
+    branch currents, named with '#', are not printed as figures)."""
+    nodes = sorted(k for k in rest if k not in ("vk", "temp"))
+    return [".nodeset " + " ".join(f"v({n})={rest[n]:.9g}" for n in nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
+
+
+def deck_text(design, header, netlist, vdd, nodesets):
+    """One dc analysis over the index k and a run of temperatures gives the levels,
+    compression, rest point and the pairs' and tails' operating points at the
+    peak; ac and noise each solve their own operating point."""
+    lines = circuit_lines(design, header, netlist, vdd)
+    # start every operating point from the 25 C rest point: an ac or noise analysis
+    # solves its point from zero, and gmin stepping takes about 400 iterations there,
+    # against about 10 from the node sets
+    lines += nodesets
     o_p, o_n = design.out
     save = ["all"]
     for st in design.stages:
         for d, mdl in st["pair"] + st["tails"]:
             save += [f"{design.dev(st, d, mdl)}[{q}]" for q in ("vds", "vdss", "ids")]
     probes = [f"v({n})" for n in design.probe_nets()] + ["i(vsup)"] + save[1:]
-    ctl = ["set noaskquit", "set wr_vecnames", "set wr_singlescale", "option numdgt=9",
+    # a tighter reltol: Newton from the node sets stops 2e-4 off the point that gmin stepping
+    # reached at the default (the midband gain at -40 C), three iterations more close it
+    ctl = ["set noaskquit", "set wr_vecnames", "set wr_singlescale", "option numdgt=9", f"option reltol={RELTOL:g}",
            "save " + " ".join(save)]
     for i, grp in enumerate(temp_groups(TEMPS) + temp_groups([T_TRAIN])):
         step = grp[1] - grp[0] if len(grp) > 1 else 1
@@ -334,6 +361,16 @@ def slicer_noise_deck(header, netlist, cm, temp):
     for what, rx in (("'.include cells/slicer.sp'", inc), ("'.param vcm='", vcm), ("'.control'", ctl)):
         if len(rx.findall(text)) != 1:
             raise BenchError(f"{SLICER_NOISE_DECK}: expected one {what} line; the deck changed")
+    # the base run and the injected runs read X at tend and gm at tau <= tend: they stop
+    # just after tend, not at the signal run's 0.8 ns (half the time points)
+    tran = re.compile(r"^(\s*)tran 2p 0\.8n\s*$", re.M)
+    tend = re.compile(r'^set tend = "\$&tend"\s*$', re.M)
+    for what, rx, n in (("'tran 2p 0.8n'", tran, 4), ("'set tend = \"$&tend\"'", tend, 1)):
+        if len(rx.findall(text)) != n:
+            raise BenchError(f"{SLICER_NOISE_DECK}: expected {n} {what} lines; the deck changed")
+    text = tend.sub(f'set tend = "$&tend"\nlet tstop = tend + {TEND_MARGIN:g}\nset tstop = "$&tstop"', text)
+    first = tran.search(text)
+    text = text[:first.end()] + tran.sub(r"\1tran 2p $tstop", text[first.end():])
     text = inc.sub(f".include {header}\n.include {netlist}", text)
     text = vcm.sub(f".param vcm={cm:.4f}", text)
     return ctl.sub(f".control\noption temp={temp}", text)
@@ -465,8 +502,12 @@ def main():
         for name, a, b in design.shelves:
             print(f"note: shelf capacitor {name} ({a}, {b}) shorted in the dc sweeps: static levels, compression "
                   "and margins in band; open for the midband gain and the noise", flush=True)
+        rest = run_deck(rest_deck(design, header, netlist, vdd), work / "rest", name="rest")
+        missing = [n for n in design.probe_nets() if n not in rest]
+        if missing:
+            raise BenchError(f"the rest deck printed no voltage for {', '.join(missing[:5])}")
         folder = work / "afe"
-        f = run_deck(deck_text(design, header, netlist, vdd), folder, name="afe")
+        f = run_deck(deck_text(design, header, netlist, vdd, nodeset_lines(rest)), folder, name="afe")
         sweeps = read_sweeps(folder, design)
         temps = list(TEMPS) + [T_TRAIN]
         rows = {t: figures_at(t, sweeps[t], f, design) for t in temps}
