@@ -300,7 +300,9 @@ def circuit_lines(design, header, netlist, vdd):
 def rest_deck(design, header, netlist, vdd):
     """The rest point at 25 C, every node printed: the node sets of the main deck."""
     lines = circuit_lines(design, header, netlist, vdd)
-    ctl = ["set noaskquit", "option numdgt=12", f"option temp={T_TRAIN}", f"alter vk dc = {K_REST}", "op", "print all"]
+    # straight to gmin stepping: Newton from zero fails here after its 100 iterations
+    ctl = ["set noaskquit", "option numdgt=12", "option noopiter", f"option temp={T_TRAIN}",
+           f"alter vk dc = {K_REST}", "op", "print all"]
     return "\n".join(lines + [".control"] + ctl + [".endc", ".end"]) + "\n"
 
 
