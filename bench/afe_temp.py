@@ -308,8 +308,8 @@ def rest_deck(design, header, netlist, vdd):
 
 def nodeset_lines(rest):
     """.nodeset lines from the rest deck's printed nodes (device-inner nodes and
-    branch currents, named with '#', are not printed as figures)."""
-    nodes = sorted(k for k in rest if k not in ("vk", "temp"))
+    branch currents, named with '#', are not read as figures)."""
+    nodes = sorted(rest)
     return [".nodeset " + " ".join(f"v({n})={rest[n]:.9g}" for n in nodes[i:i + 8]) for i in range(0, len(nodes), 8)]
 
 
@@ -328,8 +328,8 @@ def deck_text(design, header, netlist, vdd, nodesets):
         for d, mdl in st["pair"] + st["tails"]:
             save += [f"{design.dev(st, d, mdl)}[{q}]" for q in ("vds", "vdss", "ids")]
     probes = [f"v({n})" for n in design.probe_nets()] + ["i(vsup)"] + save[1:]
-    # a tighter reltol: Newton from the node sets stops 2e-4 off the point that gmin stepping
-    # reached at the default (the midband gain at -40 C), three iterations more close it
+    # reltol 1e-5: at the default 1e-3 Newton stops up to 5e-4 short of the point (level
+    # ratio at -40 C, midband gain); a few more iterations agree with 1e-7 to 1e-6
     ctl = ["set noaskquit", "set wr_vecnames", "set wr_singlescale", "option numdgt=9", f"option reltol={RELTOL:g}",
            "save " + " ".join(save)]
     for i, grp in enumerate(temp_groups(TEMPS) + temp_groups([T_TRAIN])):
