@@ -329,7 +329,8 @@ def deck_text(design, header, netlist, vdd, nodesets):
             save += [f"{design.dev(st, d, mdl)}[{q}]" for q in ("vds", "vdss", "ids")]
     probes = [f"v({n})" for n in design.probe_nets()] + ["i(vsup)"] + save[1:]
     # reltol 1e-5: at the default 1e-3 Newton stops up to 5e-4 short of the point (level
-    # ratio at -40 C, midband gain); a few more iterations agree with 1e-7 to 1e-6
+    # ratio at -40 C, midband gain); a few more iterations, and the figures agree with a
+    # 1e-7 run within 0.01 %
     ctl = ["set noaskquit", "set wr_vecnames", "set wr_singlescale", "option numdgt=9", f"option reltol={RELTOL:g}",
            "save " + " ".join(save)]
     for i, grp in enumerate(temp_groups(TEMPS) + temp_groups([T_TRAIN])):
