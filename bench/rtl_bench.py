@@ -38,12 +38,11 @@ PLOTTED = "warm_up_drift"      # the training trace: training, then tracking thr
 
 
 def run_one(args):
-    """One scenario, built and run in its own folder."""
-    name, out, settings = args
+    """One scenario in its own folder, on the shared build."""
+    name, out, runner, build, settings = args
     t0 = training.cpu_s()
     try:
-        runner = training.build(Path(out) / "build")
-        res = training.run_case(runner, Path(out) / "build", name, out, settings)
+        res = training.run_case(runner, build, name, out, settings)
     except Exception as e:          # a scenario that did not end is recorded, never dropped
         res = dict(scenario=name, completed=False, checks=[], error=str(e))
     res["cpu_s"] = training.cpu_s() - t0
@@ -156,9 +155,16 @@ def main():
     settings = dict(params=str(Path(a.params).resolve()), phase=phase, votes=16, seed=1,
                     ss_cold=str(SS_CASES["m40"]), ss_hot=str(SS_CASES["105"]), ss_phase=ss_phase)
     names = a.only or list(SCENARIOS)
-    jobs = [(n, work / n, settings) for n in names]
-    with ProcessPoolExecutor(max_workers=a.jobs) as pool:
-        results = list(pool.map(run_one, jobs))
+    build = work / "build"
+    try:
+        runner = training.build(build)
+    except Exception as e:          # every scenario then counts as one that did not end
+        results = [dict(scenario=n, completed=False, checks=[], error=f"build: {e}", cpu_s=0.0)
+                   for n in names]
+    else:
+        jobs = [(n, work / n, runner, build, settings) for n in names]
+        with ProcessPoolExecutor(max_workers=a.jobs) as pool:
+            results = list(pool.map(run_one, jobs))
     failures = 0
     scenarios = 0
     for r in results:

@@ -17,6 +17,7 @@ from pathlib import Path
 
 import cocotb
 import numpy as np
+from cocotb.handle import Immediate
 from cocotb.triggers import FallingEdge
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -39,6 +40,19 @@ UNMAPPED = 0x4C
 ENABLE, RESTART, RESEED, CODE_OVR, TRIM_OVR = 1, 2, 4, 8, 16
 
 
+KNOWN = frozenset("01")
+
+
+def known(handle, name, word):
+    """A signal's value as an integer; raises if any bit is X or Z."""
+    # read the simulator's bit string itself: a LogicArray and its is_resolvable (an object a
+    # bit) cost 0.1 ms a word over the eight signals read every word
+    text = handle._handle.get_signal_val_binstr()
+    if not KNOWN.issuperset(text):
+        raise RuntimeError(f"{name} is unknown ({text}) at word {word}")
+    return int(text, 2)
+
+
 def config():
     return json.loads(Path(os.environ["LANE_LOOP_CONFIG"]).read_text())
 
@@ -48,6 +62,7 @@ class Loop:
 
     def __init__(self, dut, cfg, offset_add_v=None, l3_scale=1.0, source=None):
         self.dut = dut
+        self.clk = dut.clk_w
         self.cfg = cfg
         self.out = Path(cfg["out"])
         self.out.mkdir(parents=True, exist_ok=True)
@@ -65,13 +80,19 @@ class Loop:
         self.on_word = None        # callback every word clock
         self.injected = 0
         self.state = 0
+        self.handles = {}
+        self.feeding = False       # the lane model feeds the logic (from the end of reset)
+        self.pending = False       # the word of the last edge is still to be made
 
     # ------------------------------------------------------------- signals
     def get(self, name):
-        h = getattr(self.dut, name)
-        if not h.value.is_resolvable:
-            raise RuntimeError(f"{name} is unknown ({h.value}) at word {self.words}")
-        return int(h.value)
+        return known(self.handle(name), name, self.words)
+
+    def handle(self, name):
+        h = self.handles.get(name)
+        if h is None:
+            h = self.handles[name] = getattr(self.dut, name)
+        return h
 
     def codes(self):
         t = self.get("trim")
@@ -91,8 +112,10 @@ class Loop:
         self.lane = lane
 
     def seq(self, name):
-        h = getattr(self.dut.u_top.u_seq, name)
-        return int(h.value)
+        h = self.handles.get(("seq", name))
+        if h is None:
+            h = self.handles[("seq", name)] = getattr(self.dut.u_top.u_seq, name)
+        return known(h, name, self.words)
 
     # ------------------------------------------------------------- bring-up
     async def reset(self, words=8):
@@ -106,46 +129,54 @@ class Loop:
         d.pwdata.value = 0
         d.next_word.value = 0
         for _ in range(words):
-            await FallingEdge(d.clk_w)
+            await self.edge()
         d.rst_n.value = 1
-        cocotb.start_soon(self.feeder())
+        self.feeding = True
 
-    async def feeder(self):
-        d = self.dut
-        while True:
-            await FallingEdge(d.clk_w)
-            self.words += 1
-            self.state = self.seq("state")
-            hook = self.on_state.pop(self.state, None)
-            if hook:
-                hook(self)
-            if self.on_word:
-                self.on_word(self)
-            c = self.codes()
-            levels = self.source.levels(self.n, 8)
-            ahead = self.source.levels(self.n + 8, 4)
-            masks = self.lane.word(levels, c, ahead)
-            if self.words in self.inject and levels[self.inject[self.words]] is not None:
-                # a symbol error: the level two away from the one sent
-                slot = self.inject[self.words]
-                masks[slot] = (masks[slot] & 8) | prbs.THERM_OF_LEVEL[(levels[slot] + 2) % 4]
-                self.injected += 1
-            self.n += 8
-            v = 0
-            for s, m in enumerate(masks):
-                v |= m << (4 * s)
-            d.next_word.value = v
-            self.trace.append((self.words, self.state, c["roam"], c["hi"], c["lo"], c["mid"],
-                               c["zero"], c["phase"], int(d.rx_valid.value)))
+    async def edge(self):
+        """The next falling clk_w edge, every wait of the bench goes through here."""
+        # make the last edge's word only now, when the test's own actions at that edge are done:
+        # the order of the feeder task this replaces, with one wake-up a word instead of two
+        if self.pending:
+            self.feed()
+        await FallingEdge(self.clk)
+        self.pending = self.feeding
+
+    def feed(self):
+        """The lane model's decisions of the next word, from the codes at this edge."""
+        self.words += 1
+        self.state = self.seq("state")
+        hook = self.on_state.pop(self.state, None)
+        if hook:
+            hook(self)
+        if self.on_word:
+            self.on_word(self)
+        c = self.codes()
+        levels = self.source.levels(self.n, 8)
+        ahead = self.source.levels(self.n + 8, 4)
+        masks = self.lane.word(levels, c, ahead)
+        if self.words in self.inject and levels[self.inject[self.words]] is not None:
+            # a symbol error: the level two away from the one sent
+            slot = self.inject[self.words]
+            masks[slot] = (masks[slot] & 8) | prbs.THERM_OF_LEVEL[(levels[slot] + 2) % 4]
+            self.injected += 1
+        self.n += 8
+        v = 0
+        for s, m in enumerate(masks):
+            v |= m << (4 * s)
+        # taken by the bench at the next rising clk_w edge, half a word later
+        self.handle("next_word").value = Immediate(v)
+        self.trace.append((self.words, self.state, c["roam"], c["hi"], c["lo"], c["mid"],
+                           c["zero"], c["phase"], self.get("rx_valid")))
 
     async def write(self, addr, data):
         d = self.dut
-        await FallingEdge(d.clk_w)
+        await self.edge()
         d.psel.value, d.penable.value, d.pwrite.value = 1, 0, 1
         d.paddr.value, d.pwdata.value = addr, data
-        await FallingEdge(d.clk_w)
+        await self.edge()
         d.penable.value = 1
-        await FallingEdge(d.clk_w)
+        await self.edge()
         err = int(d.pslverr.value)
         d.psel.value, d.penable.value, d.pwrite.value = 0, 0, 0
         return err
@@ -156,12 +187,12 @@ class Loop:
     async def read_full(self, addr):
         """(prdata, pslverr) of an APB read."""
         d = self.dut
-        await FallingEdge(d.clk_w)
+        await self.edge()
         d.psel.value, d.penable.value, d.pwrite.value = 1, 0, 0
         d.paddr.value = addr
-        await FallingEdge(d.clk_w)
+        await self.edge()
         d.penable.value = 1
-        await FallingEdge(d.clk_w)
+        await self.edge()
         if not d.prdata.value.is_resolvable:
             raise RuntimeError(f"prdata unknown reading {addr:#04x}")
         v, err = int(d.prdata.value), int(d.pslverr.value)
@@ -170,12 +201,12 @@ class Loop:
 
     async def words_pass(self, n):
         for _ in range(n):
-            await FallingEdge(self.dut.clk_w)
+            await self.edge()
 
     async def wait_state(self, states, limit):
         """Wait for one of `states`; the state, or None after `limit` word clocks."""
         for _ in range(limit):
-            await FallingEdge(self.dut.clk_w)
+            await self.edge()
             s = self.seq("state")
             if s in states:
                 return s
@@ -609,7 +640,7 @@ async def phase_write(dut):
     await loop.write(PHASE, target)
     seeded_low = False
     for _ in range(40):
-        await FallingEdge(dut.clk_w)
+        await loop.edge()
         seeded_low |= not int(dut.u_top.seeded.value)
     rows = loop.trace[w0:]
     phases = [r[7] for r in rows]
@@ -762,7 +793,7 @@ async def reset_known(dut):
     loop.check("outputs known at the end of reset", not bad, str(bad))
     later = set()
     for _ in range(100):
-        await FallingEdge(dut.clk_w)
+        await loop.edge()
         later |= {n for n in OUTPUTS if not getattr(dut, n).value.is_resolvable}
     loop.check("outputs known for 100 words after reset", not later, str(sorted(later)))
     unknown = []
