@@ -1,10 +1,12 @@
-"""The RTL bench: rx_top against the lane model, one closed-loop scenario a simulation.
+"""The RTL bench: rx_top against the lane model in closed-loop scenarios.
 
-Scenarios are the cocotb tests of tests/rtl/lane_loop.py (Icarus); each runs
-to its end in its own folder and records its checks. The tt lane model is
+Scenarios are the cocotb tests of tests/rtl/lane_loop.py (Icarus), run one
+after another in --jobs simulator processes on one build; each runs to its end,
+from its own reset, and records its checks in its own folder. The tt lane model is
 tests/cases/lane_model_tt.json; cold_to_hot trains on the ss model at -40 C
 and runs on the one at 105 C (lane_model_ss_m40.json, lane_model_ss_105.json).
-Prints one line a scenario, then the figures `failures` (failed checks, plus
+Prints one line a scenario (CPU seconds from its start to its end) and one a
+process (the simulator's start beside), then the figures `failures` (failed checks, plus
 one for each scenario that did not end), `scenarios` (those that ran to their
 end) and `cpu_s`. The training trace plot (the warm-up drift scenario:
 training, then tracking in RUN) goes to the run folder, and with --plots also
@@ -19,6 +21,7 @@ import os
 import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
+from xml.etree import ElementTree
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
@@ -37,16 +40,50 @@ SCENARIOS = ("bringup", "cal_range", "data_in_cal", "live_in_every_cal", "parked
 PLOTTED = "warm_up_drift"      # the training trace: training, then tracking through a drift
 
 
-def run_one(args):
-    """One scenario in its own folder, on the shared build."""
-    name, out, runner, build, settings = args
+def verdicts(xml):
+    """Test name -> True (passed) or False (failure or error) from cocotb's results file."""
+    if not xml.exists():
+        return {}
+    out = {}
+    for case in ElementTree.parse(xml).getroot().iter("testcase"):
+        out[case.get("name")] = case.find("failure") is None and case.find("error") is None
+    return out
+
+
+def run_process(args):
+    """Scenarios one after another in one simulator process, on the shared build; each writes
+    its own folder. Returns the results (a scenario that did not end is recorded, never
+    dropped) and the process's CPU seconds, its start included."""
+    index, names, work, runner, build, settings = args
     t0 = training.cpu_s()
+    folder = work / f"process{index}"
+    folder.mkdir(parents=True, exist_ok=True)
+    for n in names:
+        (work / n / "result.json").unlink(missing_ok=True)
+    (folder / "config.json").write_text(json.dumps(dict(settings, out=str(work)), indent=1) + "\n")
+    # the runner hands this process's sys.path to the simulator as PYTHONPATH
+    for path in (str(ROOT), str(ROOT / "tests" / "rtl")):
+        if path not in sys.path:
+            sys.path.insert(0, path)
+    env = {"LANE_LOOP_CONFIG": str(folder / "config.json"), "COCOTB_ANSI_OUTPUT": "0"}
+    stopped = None
     try:
-        res = training.run_case(runner, build, name, out, settings)
-    except Exception as e:          # a scenario that did not end is recorded, never dropped
-        res = dict(scenario=name, completed=False, checks=[], error=str(e))
-    res["cpu_s"] = training.cpu_s() - t0
-    return res
+        runner.test(test_module="lane_loop", hdl_toplevel="train_tb", build_dir=build, test_dir=folder,
+                    test_filter=r"^lane_loop\.(" + "|".join(names) + r")$", extra_env=env,
+                    results_xml=str(folder / "results.xml"), log_file=folder / "sim.log")
+    except SystemExit as e:
+        # the runner exits on a failed simulator: the scenarios it left are recorded below
+        stopped = f"the simulator stopped (exit {e.code})"
+    passed = verdicts(folder / "results.xml")
+    results = []
+    for n in names:
+        res = work / n / "result.json"
+        if passed.get(n) and res.exists():
+            results.append(json.loads(res.read_text()))
+            continue
+        why = ("an exception" if n in passed else stopped or "not run") + f", see {folder / 'sim.log'}"
+        results.append(dict(scenario=n, completed=False, checks=[], error=why, cpu_s=None))
+    return results, training.cpu_s() - t0
 
 
 def best_phase(params):
@@ -159,12 +196,21 @@ def main():
     try:
         runner = training.build(build)
     except Exception as e:          # every scenario then counts as one that did not end
-        results = [dict(scenario=n, completed=False, checks=[], error=f"build: {e}", cpu_s=0.0)
+        results = [dict(scenario=n, completed=False, checks=[], error=f"build: {e}", cpu_s=None)
                    for n in names]
     else:
-        jobs = [(n, work / n, runner, build, settings) for n in names]
+        # reset_known starts at power-up: first in the first process (it is also the first
+        # scenario of lane_loop.py, whose order the simulator keeps)
+        order = sorted(names, key=lambda n: n != "reset_known")
+        processes = [order[i::a.jobs] for i in range(a.jobs) if order[i::a.jobs]]
+        jobs = [(i, p, work, runner, build, settings) for i, p in enumerate(processes)]
         with ProcessPoolExecutor(max_workers=a.jobs) as pool:
-            results = list(pool.map(run_one, jobs))
+            done = list(pool.map(run_process, jobs))
+        by_name = {r["scenario"]: r for rs, _ in done for r in rs}
+        results = [by_name[n] for n in names]
+        for (rs, cpu), p in zip(done, processes):
+            print(f"process of {len(p)} scenarios: {cpu:.1f} CPU s ({cpu - sum(r['cpu_s'] or 0 for r in rs):.1f} "
+                  f"beside the scenarios: the simulator's and Python's start)", flush=True)
     failures = 0
     scenarios = 0
     for r in results:
@@ -176,8 +222,8 @@ def main():
         else:
             failures += 1
             verdict = f"FAIL (did not end: {r.get('error')})"
-        print(f"scenario {r['scenario']}: {verdict}, {len(r['checks'])} checks, "
-              f"{r['cpu_s']:.1f} CPU s", flush=True)
+        cpu = "?" if r["cpu_s"] is None else f"{r['cpu_s']:.1f}"
+        print(f"scenario {r['scenario']}: {verdict}, {len(r['checks'])} checks, {cpu} CPU s", flush=True)
         for c in bad:
             print(f"  failed: {c['name']}: {c['detail']}", flush=True)
     (work / "results.json").write_text(json.dumps(results, indent=1) + "\n")

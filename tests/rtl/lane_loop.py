@@ -5,19 +5,24 @@ rest. The run's settings come from the JSON file named by $LANE_LOOP_CONFIG
 (params, phase, votes, seed, out, and optionally adapt: a value for the ADAPT
 register; track_params and track_words: the lane model that `train` switches
 to in RUN and the words it tracks there; ss_cold and ss_hot: the ss lane
-models at -40 and 105 C); each test writes out/result.json (its checks
-and figures) and out/trace.csv (codes and state a word clock). A check that
-fails is recorded and the scenario goes on to its end; an exception ends it.
+models at -40 and 105 C). Each scenario writes out/NAME/result.json (its checks,
+figures and CPU seconds) and out/NAME/trace.csv (codes and state a word clock),
+`train` the same two files in out. A check that fails is recorded and the
+scenario goes on to its end; an exception ends it. The rtl bench runs several
+scenarios in one simulator, one after another: each resets rx_top for 8 words,
+which also flushes the data registers that have no reset.
 """
 import csv
 import json
 import os
 import sys
+import time
 from pathlib import Path
 
 import cocotb
 import numpy as np
 from cocotb.handle import Immediate
+from cocotb.simtime import get_sim_time
 from cocotb.triggers import FallingEdge
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -65,7 +70,7 @@ class Loop:
         self.clk = dut.clk_w
         self.cfg = cfg
         self.out = Path(cfg["out"])
-        self.out.mkdir(parents=True, exist_ok=True)
+        self.cpu_start = time.process_time()
         self.params = lane_model.load(cfg["params"])
         self.lane = lane_model.Lane(self.params, seed=cfg.get("seed", 1),
                                     offset_add_v=offset_add_v, l3_scale=l3_scale)
@@ -242,14 +247,16 @@ class Loop:
         self.checks.append(dict(name=name, ok=bool(ok), detail=str(detail)))
         self.dut._log.info(f"check {name}: {'pass' if ok else 'FAIL'} {detail}")
 
-    def finish(self, name):
-        with open(self.out / "trace.csv", "w", newline="") as f:
+    def finish(self, name, folder=None):
+        folder = Path(folder or self.out / name)
+        folder.mkdir(parents=True, exist_ok=True)
+        with open(folder / "trace.csv", "w", newline="") as f:
             w = csv.writer(f)
             w.writerow(["word", "state", "roam", "hi", "lo", "mid", "zero", "phase", "rx_valid"])
             w.writerows(self.trace)
         res = dict(scenario=name, checks=self.checks, figures=self.figures, completed=True,
-                   trace=str(self.out / "trace.csv"))
-        (self.out / "result.json").write_text(json.dumps(res, indent=1) + "\n")
+                   trace=str(folder / "trace.csv"), cpu_s=round(time.process_time() - self.cpu_start, 2))
+        (folder / "result.json").write_text(json.dumps(res, indent=1) + "\n")
 
 
 REGISTERS = (CTRL, STATUS, PHASE, CODES, *TRIM, CALCFG, ADAPTCFG, T_BIAS, T_IDLE, T_CAL, T_ADAPT,
@@ -315,7 +322,7 @@ async def train(dut):
         loop.figures.update(state=STATES[st["state"]], cause=st["cause"], codes=codes, trims=trims,
                             levels=[(lv >> (8 * k)) & 0x3F for k in range(4)], track_words=len(rows),
                             valid_low_words=sum(1 for r in rows if not r[8]), track_errors=e1 - e0)
-    loop.finish("train")
+    loop.finish("train", loop.out)
 
 
 # ============================================================= scenarios (bench/rtl_bench.py)
@@ -342,6 +349,31 @@ async def typical_run(dut, name, offset_add_v=None, words_in_run=200):
     loop.check("cause 0", st["cause"] == 0, CAUSES[st["cause"]])
     loop.figures["word_clocks"] = words
     return loop, st
+
+
+@cocotb.test()
+async def reset_known(dut):
+    """Icarus four-state: no output unknown (X/Z) from the end of an 8-word reset on."""
+    # from power-up, so first in its simulator: the first scenario defined in this file
+    if get_sim_time() != 0:
+        raise RuntimeError("reset_known must start at power-up: it ran after another scenario")
+    loop = Loop(dut, config())
+    await loop.reset(words=8)
+    bad = [n for n in OUTPUTS if not getattr(dut, n).value.is_resolvable]
+    loop.check("outputs known at the end of reset", not bad, str(bad))
+    later = set()
+    for _ in range(100):
+        await loop.edge()
+        later |= {n for n in OUTPUTS if not getattr(dut, n).value.is_resolvable}
+    loop.check("outputs known for 100 words after reset", not later, str(sorted(later)))
+    unknown = []
+    for a in REGISTERS:
+        try:
+            await loop.read(a)
+        except RuntimeError:
+            unknown.append(a)
+    loop.check("every register reads known", not unknown, str(unknown))
+    loop.finish("reset_known")
 
 
 @cocotb.test()
@@ -782,28 +814,6 @@ async def registers(dut):
                all(back[k] == adapted[k] for k in ("hi", "lo", "mid")) and tback == trims,
                f"{back} against {adapted}")
     loop.finish("registers")
-
-
-@cocotb.test()
-async def reset_known(dut):
-    """Icarus four-state: no output unknown (X/Z) from the end of an 8-word reset on."""
-    loop = Loop(dut, config())
-    await loop.reset(words=8)
-    bad = [n for n in OUTPUTS if not getattr(dut, n).value.is_resolvable]
-    loop.check("outputs known at the end of reset", not bad, str(bad))
-    later = set()
-    for _ in range(100):
-        await loop.edge()
-        later |= {n for n in OUTPUTS if not getattr(dut, n).value.is_resolvable}
-    loop.check("outputs known for 100 words after reset", not later, str(sorted(later)))
-    unknown = []
-    for a in REGISTERS:
-        try:
-            await loop.read(a)
-        except RuntimeError:
-            unknown.append(a)
-    loop.check("every register reads known", not unknown, str(unknown))
-    loop.finish("reset_known")
 
 
 @cocotb.test()
