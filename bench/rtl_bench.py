@@ -23,6 +23,10 @@ from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 from xml.etree import ElementTree
 
+# one thread a simulator, before numpy loads: OpenBLAS's idle threads spin beside the loop
+# (4 % of the bench's CPU)
+os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
+
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from bench import train as training  # noqa: E402
