@@ -752,3 +752,22 @@ def test_train_raises_when_the_simulation_fails(tmp_path):
     bad.write_text('{"generator": "test: pulse missing", "ui_s": 8e-10}\n')
     with pytest.raises(RuntimeError):
         train.train(bad, 16, tmp_path / "train")
+
+
+def test_rtl_bench_records_every_scenario_of_a_process(tmp_path):
+    """Scenarios one after another in one simulator: those that end are read back with their
+    CPU seconds, reset_known first from power-up; a name the simulator did not run is recorded
+    as a scenario that did not end, never dropped."""
+    sys.path.insert(0, str(ROOT))
+    from bench import rtl_bench, train
+    runner = train.build(tmp_path / "build")
+    settings = dict(params=str(rtl_bench.PARAMS), phase=9, votes=16, seed=1)
+    results, cpu = rtl_bench.run_process((0, ["reset_known", "bias_timeout", "no_such_scenario"], tmp_path,
+                                          runner, tmp_path / "build", settings))
+    done = {r["scenario"]: r for r in results}
+    assert [r["scenario"] for r in results] == ["reset_known", "bias_timeout", "no_such_scenario"]
+    for name in ("reset_known", "bias_timeout"):
+        assert done[name]["completed"] and all(c["ok"] for c in done[name]["checks"]), done[name]
+        assert done[name]["cpu_s"] > 0
+    assert not done["no_such_scenario"]["completed"] and "not run" in done["no_such_scenario"]["error"]
+    assert cpu > done["reset_known"]["cpu_s"] + done["bias_timeout"]["cpu_s"]

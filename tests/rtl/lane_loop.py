@@ -139,7 +139,7 @@ class Loop:
         self.feeding = True
 
     async def edge(self):
-        """The next falling clk_w edge, every wait of the bench goes through here."""
+        """The next falling clk_w edge; every wait of the bench goes through here."""
         # make the last edge's word only now, when the test's own actions at that edge are done:
         # the order of the feeder task this replaces, with one wake-up a word instead of two
         if self.pending:
