@@ -13,6 +13,7 @@ scenarios in one simulator, one after another: each resets rx_top for 8 words,
 which also flushes the data registers that have no reset.
 """
 import csv
+import gc
 import json
 import os
 import sys
@@ -43,6 +44,9 @@ CALCFG, ADAPTCFG, T_BIAS, T_IDLE, T_CAL, T_ADAPT = 0x20, 0x24, 0x28, 0x2C, 0x30,
 CHECKED, ERRORS, LEVELS, FULL_SCALE, TRACK = 0x38, 0x3C, 0x40, 0x44, 0x48
 UNMAPPED = 0x4C
 ENABLE, RESTART, RESEED, CODE_OVR, TRIM_OVR = 1, 2, 4, 8, 16
+
+# the imported modules' objects live as long as the simulator: kept out of the collector's passes
+gc.freeze()
 
 
 KNOWN = frozenset("01")
