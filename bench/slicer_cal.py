@@ -9,12 +9,14 @@ the input pair's threshold shifts and the bench checks they agree):
      d_cosim and rtl/tb/slicer_cal_loop.sv) searches the transistor slicer's
      trim with one vote a step. d_cosim's Icarus simulation runs once in a
      process, so this run holds one transient only. The slicer is clocked
-     only in the two cycles that end in each decision the logic reads, as
-     each bisection step below;
-  2. at the corner's temperature, with that trim held, the offset is found by
-     bisection at references 0, +187 and -187 mV (second review, case 3), and
-     with trim 0 at reference 0. Each bisection step runs two clock cycles at
-     one input and reads the second decision.
+     only in the two cycles that end in each decision the logic reads: the
+     first leaves the tails as a clocked cycle does (a decision from rest
+     moved thresholds up to 0.5 mV);
+  2. at the corner's temperature, the offset is found by bisection with
+     trim 0 at reference 0, then with the trim found at references 0, +187
+     and -187 mV (second review, case 3). One transient, the clock running:
+     after the first cycle each is a bisection step, stopped at its read to
+     set the next input.
 Prints the worst absolute trimmed offset, the signed and absolute untrimmed
 offset, the trim found and whether the search ended at full scale, and cpu_s.
 """
@@ -36,36 +38,44 @@ T_TRAIN = 25.0                 # the logic trains at 25 C (the architecture, tra
 # cm_g2_out at that temperature); a corner not listed stops the bench
 CM = {"tt": 0.933, "ss_hot": 0.852, "ff_cold": 1.008}
 PERIOD = 3.2e-9                # ph0, 312.5 MHz
-T_SEARCH = 112e-9              # done at clk_w edge 16 (102.5 ns), `finished` one edge later (108.9 ns), margin
+T_SEARCH = 91e-9               # done and `finished` at clk_w edge 14 (89.7 ns), margin
 # ph0 cycles (from 0) whose decisions rx_offset_cal reads in the loop of
-# rtl/tb/slicer_cal_loop.sv: start at clk_w edge 4, one dropped and one read
+# rtl/tb/slicer_cal_loop.sv: start at clk_w edge 2, one dropped and one read
 # a step (SETTLE 1, one vote), the read one the ph0 cycle before a clk_w edge
-SEARCH_READS = (11, 15, 19, 23, 27, 31)
-T_FIRST_TRIM = 38.5e-9         # trim bit 4 rises at the sign step, ph0 edge 12, in every sample
-T_FINISHED = 108.9e-9          # `finished` rises at ph0 edge 34
+SEARCH_READS = (7, 11, 15, 19, 23, 27)
+T_FIRST_TRIM = 25.7e-9         # trim bit 4 rises at the sign step, ph0 edge 8, in every sample
+T_FINISHED = 89.7e-9           # `finished` rises at ph0 edge 28
 # Largest time step, given: `tran 25p` alone caps it at 25 ps, a third more
-# time points, mostly in the reset halves. The tolerances set the thresholds,
-# not this cap: one moved 0.015 mV between 12.5 and 400 ps.
-T_MAX = 200e-12
+# time points, mostly in the reset halves and the search's resting cycles. The
+# tolerances set the thresholds, not this cap: one moved 0.015 mV between
+# 12.5 and 400 ps.
+T_MAX = 400e-12
 REFS = (0.0, 0.187, -0.187)    # reference (refp - refn) for the trimmed offset, V
 # Bisection brackets (centre and half width about the reference V, steps),
-# narrowest first, all on the grid of +-100 mV in 10 steps (0.195 mV): a
-# threshold inside a narrower one ends in the same cell. An offset in the
-# outermost cell of its bracket is measured again with the next.
-CELL = 0.200 / 2**10
-BRACKET = (0.0, 0.100, 10)     # 5 sigma of the untrimmed offset
+# narrowest first, all on the grid of +-100 mV in 9 steps: a threshold inside
+# a narrower one ends in the same cell. An offset in the outermost cell of its
+# bracket is measured again with the next. Cells of 0.39 mV, read at their
+# centre (+-0.2 mV), a sixth of a trim step: thresholds of one sample moved
+# 0.1..0.27 mV between decks that differ only in cycles or tolerances, so a
+# finer cell adds steps but no accuracy.
+CELL = 0.200 / 2**9
+BRACKET = (0.0, 0.100, 9)      # 5 sigma of the untrimmed offset
 TRIMMED = {
-    0.0: ((0.0, 0.00625, 6), (0.0, 0.025, 8), BRACKET),     # within 3.5 mV in 12 samples
-    0.187: ((0.0, 0.0125, 7), (0.0, 0.025, 8), BRACKET),    # worst of 90 samples 12.4 mV: a few run twice
-    -0.187: ((0.0, 0.0125, 7), (0.0, 0.025, 8), BRACKET),
+    0.0: ((0.0, 0.00625, 5), (0.0, 0.025, 7), BRACKET),     # within 3.5 mV in 12 samples
+    0.187: ((0.0, 0.0125, 6), (0.0, 0.025, 7), BRACKET),    # worst of 90 samples 12.4 mV: a few run twice
+    -0.187: ((0.0, 0.0125, 6), (0.0, 0.025, 7), BRACKET),
 }
 # The untrimmed offset lies near code x 2.6 mV: the trimmed one at reference 0
 # (within 3.5 mV in 12 samples) plus the code times a trim step of 1.5..3.7 mV
 # (slicer_trim, locked and crossed corners)
 STEP_MID, STEP_SPREAD, TRIMMED_SPREAD = 2.6e-3, 1.1e-3, 4e-3
-T_EDGE = 0.1e-9                # first clock edge in each bisection transient
-CYCLES = 2                     # clock cycles a bisection step: the second decision, after one at the same input, is read
-T_READ = T_EDGE + (CYCLES - 1) * PERIOD + 1.05e-9   # 1.05 ns after the last edge
+T_EDGE = 0.1e-9                # first clock edge
+READ_AFTER = 1.05e-9           # a decision read after its rising edge: slow near-threshold ones resolve
+# Cycles dropped after the measure run's trim change, which comes 1.05 ns
+# after an edge: the first read 11.75 ns after the change. A read 3.2 ns
+# after a change moved a threshold by 2.6 mV (line rising) and 6.4 ns after
+# it by 0.13 mV (line falling); the search reads 9.6 ns after one.
+SETTLE_CYCLES = 3
 
 
 def die(msg):
@@ -89,8 +99,10 @@ def circuit(includes, vdd, cm, clk=None):
     return [
         "* lilpamrx slicer_cal",
         *[f".include {f}" for f in includes],
-        # 1e-4 and trtol 1: with ngspice's defaults a threshold moved by 0.8 mV with the time step
-        ".options reltol=1e-4 trtol=1",
+        # reltol 3e-4 and trtol 1: with ngspice's defaults a threshold moved
+        # by 0.8 mV with the time step; 3e-4 against 1e-5 moved thresholds
+        # 0.15 mV at most (tt and ss_hot sample 1) for 30 % less CPU
+        ".options reltol=3e-4 trtol=1",
         # Set the SR latch at the operating point: else it rests metastable,
         # reached by gmin stepping in 165 iterations against 24
         f".nodeset v(outp)={vdd} v(outn)=0",
@@ -157,43 +169,88 @@ def untrimmed_brackets(code):
     when that holds it, then the full one."""
     centre = round(code * STEP_MID / CELL) * CELL
     spread = TRIMMED_SPREAD + abs(code) * STEP_SPREAD
-    return tuple((centre, width, steps) for width, steps in ((0.0125, 7), (0.025, 8))
+    return tuple((centre, width, steps) for width, steps in ((0.0125, 6), (0.025, 7))
                  if spread < width - CELL)[:1] + (BRACKET,)
+
+
+def read_time(cycle):
+    """When a measure run reads a cycle's decision: 1.05 ns after its rising
+    edge (the clock runs every cycle)."""
+    return T_EDGE + cycle * PERIOD + READ_AFTER
+
+
+def order(cases):
+    """The order in which a measure run takes its cases: untrimmed first, so
+    that the trim changes once, to the lines' faster direction (falling)."""
+    return sorted(range(len(cases)), key=lambda n: cases[n][0] != "zero")
+
+
+def schedule(cases):
+    """The cycles of a measure run whose decisions the bisections read (in
+    the run's order), and the number of cycles: the first is dropped, and
+    SETTLE_CYCLES after the trim change."""
+    read, cycle = [], 1
+    trimmed = cases[order(cases)[0]][0] != "zero"
+    for n in order(cases):
+        which, *_, steps = cases[n]
+        if (which != "zero") != trimmed:
+            trimmed = which != "zero"
+            cycle += SETTLE_CYCLES
+        read += range(cycle, cycle + steps)
+        cycle += steps
+    return read, cycle
 
 
 def deck_measure(includes, vdd, cm, temp, bits, cases):
     """Run 2, at the corner's temperature: offsets by bisection with the trim
     found (references 0, +187, -187 mV) and with trim 0 (reference 0).
-    Cases are (trim or zero, reference, bracket centre, half width, steps)."""
+    Cases are (trim or zero, reference, bracket centre, half width, steps).
+    One transient with the clock running every cycle, stopped after each
+    decision to read it and set the next input: each cycle is a bisection
+    step, and each starts from a clocked cycle's reset as in the lane."""
     half = vdd / 2
+    trimmed = cases[order(cases)[0]][0] != "zero"
     lines = circuit(includes, vdd, cm)
     for k in range(6):
-        lines.append(f"vt{k} t{k} 0 {vdd if bits[k] else 0}")
+        lines.append(f"vt{k} t{k} 0 {vdd if bits[k] and trimmed else 0}")
     # Vectors made before the first analysis live in the const plot, which
     # every later plot sees; assign them by index only: a plain `let x = ...`
     # after an analysis makes a new x in that analysis's plot.
-    ctl = [".control", "let lo = vector(2)", "let hi = vector(2)", "let got = vector(4)"]
+    ctl = [".control", "let lo = vector(2)", "let hi = vector(2)", f"let got = vector({max(2, len(cases))})",
+           "let at = vector(2)*0"]
     ctl += signature() + [f"option temp={temp}"]
-    for n, (which, ref, centre, width, steps) in enumerate(cases):
-        if which == "zero":
-            ctl += [f"alter vt{k} dc = 0" for k in range(6)]
-        ctl += [f"alter vr dc = {ref}",
-                f"let lo[0] = {ref + centre - width!r}",
-                f"let hi[0] = {ref + centre + width!r}",
-                f"repeat {steps}",
-                "  let m = (lo[0] + hi[0])/2",
-                "  alter vd dc = $&m",
-                f"  tran 25p {T_READ:.4g} 0 {T_MAX:.4g}",
-                "  let n = length(time) - 1",
-                f"  if v(outp)[n] > {half}",
-                "    let hi[0] = m",
-                "  else",
-                "    let lo[0] = m",
-                "  end",
-                "end",
-                f"let got[{n}] = 1000*((lo[0] + hi[0])/2 - {ref})",
-                f"let th = got[{n}]",
-                f'echo "offset_case{n}_mv = $&th"']
+    body = []
+    for n in order(cases):
+        which, ref, centre, width, steps = cases[n]
+        if (which != "zero") != trimmed:
+            trimmed = which != "zero"
+            body += [f"alter vt{k} dc = {vdd if bits[k] and trimmed else 0}" for k in range(6)]
+            body += ["resume"] * SETTLE_CYCLES
+        body += [f"alter vr dc = {ref}",
+                 f"let lo[0] = {ref + centre - width!r}",
+                 f"let hi[0] = {ref + centre + width!r}",
+                 f"repeat {steps}",
+                 "  let m = (lo[0] + hi[0])/2",
+                 "  alter vd dc = $&m",
+                 "  resume",
+                 "  let n = length(time) - 1",
+                 "  let at[0] = at[0] + 1e9*time[n]",
+                 f"  if v(outp)[n] > {half}",
+                 "    let hi[0] = m",
+                 "  else",
+                 "    let lo[0] = m",
+                 "  end",
+                 "end",
+                 f"let got[{n}] = 1000*((lo[0] + hi[0])/2 - {ref})",
+                 f"let th = got[{n}]",
+                 f'echo "offset_case{n}_mv = $&th"']
+    # stopped at every read but the last, where the transient ends; the
+    # first cycle starts from the operating point's rest: dropped
+    _, cycles = schedule(cases)
+    ctl += [f"stop when time = {read_time(k):.6g}" for k in range(cycles - 1)]
+    ctl += [f"tran 25p {read_time(cycles - 1):.6g} 0 {T_MAX:.4g}"] + body
+    # the sum of the decisions' read times, ns: a stop missed reads a wrong cycle
+    ctl += ["let sum = at[0]", 'echo "read_times_ns = $&sum"']
     return "\n".join(lines + ctl + [".endc", ".end"]) + "\n"
 
 
@@ -204,17 +261,23 @@ def measure(work, name, includes, vdd, cm, temp, bits, f1, cases):
         f2 = run_deck(text, work, name=name)
     except SimError as e:
         die(str(e))
+    # ngspice reports the analysis again at each resume
+    read, cycles = schedule(cases)
     temps = temps_in((work / f"{name}.log").read_text(errors="replace"))
-    n_steps = sum(c[4] for c in cases)
-    if len(temps) != n_steps or any(abs(t - temp) > 1e-6 for t in temps):
+    if len(temps) != cycles or any(abs(t - temp) > 1e-6 for t in temps):
         die(f"measure run: {len(temps)} analyses at {sorted(set(temps))} C, expected "
-            f"{n_steps} at {temp} C")
+            f"{cycles} at {temp} C")
     for sig, _ in SIGNATURE:
         if sig not in f2 or f2[sig] != f1[sig]:
             die(f"the two runs drew different mismatch ({sig}: {f1[sig]} against {f2.get(sig)})")
     missing = [f"offset_case{n}_mv" for n in range(len(cases)) if f"offset_case{n}_mv" not in f2]
+    missing += [] if "read_times_ns" in f2 else ["read_times_ns"]
     if missing:
         die(f"measure run did not print {', '.join(missing)}")
+    want = sum(1e9 * read_time(k) for k in read)
+    if abs(f2["read_times_ns"] - want) > 1e-3 * len(read):
+        die(f"measure run read its decisions at other times (sum {f2['read_times_ns']:.4f} ns "
+            f"against {want:.4f} ns): a stop was missed")
     return [f2[f"offset_case{n}_mv"] for n in range(len(cases))]
 
 

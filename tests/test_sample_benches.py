@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT))
 from bench import dac_match, slicer_cal  # noqa: E402
 from bench.ngspice import SimError  # noqa: E402
 
-CYCLES = 36     # ph0 cycles in the search transient (112 ns)
+CYCLES = 36     # ph0 cycles run (112 ns), past the search transient's end
 
 # One loop a ph0 cycle, each with that cycle's decision inverted, and one
 # unchanged; the decision of cycle p appears 0.4 ns after its rising edge
@@ -214,5 +214,26 @@ def test_measure_deck_holds_its_cases(tmp_path, count):
     deck = slicer_cal.deck_measure([tmp_path / "header.spice"], 1.2, 0.933, 25, [0] * 6, cases)
     size = int(re.search(r"^let got = vector\((\d+)\)$", deck, re.M).group(1))
     assert size >= max(2, count)
-    assert deck.count("  tran ") == count
-    assert [int(n) for n in re.findall(r"^let got\[(\d+)\]", deck, re.M)] == list(range(count))
+    assert sorted(int(n) for n in re.findall(r"^let got\[(\d+)\]", deck, re.M)) == list(range(count))
+
+
+def test_measure_deck_reads_one_decision_a_cycle(tmp_path):
+    """One transient; the first cycle and SETTLE_CYCLES after the trim change
+    are dropped, every other cycle is one bisection step, stopped at its read.
+    The untrimmed case runs first, from trim 0."""
+    cases = [("trim", 0.0, 0.0, 0.00625, 5), ("trim", 0.187, 0.0, 0.0125, 6), ("zero", 0.0, 0.0, 0.0125, 6)]
+    assert slicer_cal.order(cases) == [2, 0, 1]
+    read, cycles = slicer_cal.schedule(cases)
+    settle = slicer_cal.SETTLE_CYCLES
+    assert read == list(range(1, 7)) + list(range(7 + settle, 18 + settle))
+    assert cycles == 18 + settle
+    deck = slicer_cal.deck_measure([tmp_path / "header.spice"], 1.2, 0.933, 25, [1, 0, 1, 0, 0, 0], cases)
+    assert len(re.findall(r"^tran ", deck, re.M)) == 1
+    stops = [float(t) for t in re.findall(r"^stop when time = (\S+)$", deck, re.M)]
+    assert stops == pytest.approx([slicer_cal.read_time(k) for k in range(cycles - 1)], abs=1e-15)
+    end = float(re.search(r"^tran \S+ (\S+) ", deck, re.M).group(1))
+    assert end == pytest.approx(slicer_cal.read_time(cycles - 1), abs=1e-15)
+    # every trim bit low for the untrimmed case, then bits 0 and 2 high
+    assert all(re.search(rf"^vt{k} t{k} 0 0$", deck, re.M) for k in range(6))
+    assert "alter vt0 dc = 1.2" in deck and "alter vt2 dc = 1.2" in deck
+    assert len(re.findall(r"^resume$", deck, re.M)) == settle

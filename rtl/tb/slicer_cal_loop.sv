@@ -25,24 +25,26 @@ module slicer_cal_loop (
   // Capture the decision in the reset half, where the SR latch holds it
   always @(negedge ph0) dec_q <= outp;
 
-  // Reset for two clk_w cycles, then one start pulse
+  // Reset at the first clk_w edge, then one start pulse
   always @(posedge clk_w) begin
     if (count != 4'd15) count <= count + 4'd1;
-    rst_n <= (count >= 4'd2);
-    start <= (count == 4'd3);
+    rst_n <= 1'b1;
+    start <= (count == 4'd1);
   end
 
   // Vote count 1: the transient has no noise, so more votes repeat one
   // decision. One sample dropped after a trim change (SETTLE 1): here the
-  // decision reaches the logic without the retimer's pipeline, and the trim
-  // lines settle within about 1 ns of the 6.4 ns that one sample leaves them.
+  // decision reaches the logic without the retimer's pipeline. Keep it: the
+  // read decision comes 9.6 ns after the trim change; read 3.2 ns after it,
+  // a threshold moved 2.6 mV (tt, bit 4 switched off: its line still rising).
   rx_offset_cal #(.N(1), .SETTLE(1)) cal (
     .clk_w(clk_w), .rst_n(rst_n), .start(start), .votes(8'd1), .sample(1'b1),
     .dec(dec_q), .trim(trim), .busy(busy), .done(done), .full_scale(at_full));
 
-  always @(posedge clk_w or negedge rst_n)
-    if (!rst_n) finished <= 1'b0;
-    else if (done) finished <= 1'b1;
+  // Finished from the edge that sets the last trim bit, with done
+  logic ended = 1'b0;
+  always @(posedge clk_w) if (done) ended <= 1'b1;
+  assign finished = ended | done;
 
   assign {t5, t4, t3, t2, t1, t0} = trim;
   assign full_scale = at_full[0];
