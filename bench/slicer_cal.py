@@ -15,8 +15,8 @@ the input pair's threshold shifts and the bench checks they agree):
   2. at the corner's temperature, the offset is found by bisection with
      trim 0 at reference 0, then with the trim found at references 0, +187
      and -187 mV (second review, case 3). One transient, the clock running:
-     after the first cycle each is a bisection step, stopped at its read to
-     set the next input.
+     after the first cycle each is a bisection step, stopped at its read
+     (the falling edge) to set the next input.
 Prints the worst absolute trimmed offset, the signed and absolute untrimmed
 offset, the trim found and whether the search ended at full scale, and cpu_s.
 """
@@ -70,9 +70,12 @@ TRIMMED = {
 # (slicer_trim, locked and crossed corners)
 STEP_MID, STEP_SPREAD, TRIMMED_SPREAD = 2.6e-3, 1.1e-3, 4e-3
 T_EDGE = 0.1e-9                # first clock edge
-READ_AFTER = 1.05e-9           # a decision read after its rising edge: slow near-threshold ones resolve
-# Cycles dropped after the measure run's trim change, which comes 1.05 ns
-# after an edge: the first read 11.75 ns after the change. A read 3.2 ns
+# The measure run reads a decision where the loop's dec_q and the retimer
+# take it, at the clock's falling edge, and sets the next input there: the
+# stop falls on the clock's breakpoint (5 % fewer iterations than at 1.05 ns)
+READ_AFTER = 1.6e-9
+# Cycles dropped after the measure run's trim change, which comes at a
+# falling edge: the first read 11.2 ns after the change. A read 3.2 ns
 # after a change moved a threshold by 2.6 mV (line rising) and 6.4 ns after
 # it by 0.13 mV (line falling); the search reads 9.6 ns after one.
 SETTLE_CYCLES = 3
@@ -99,10 +102,12 @@ def circuit(includes, vdd, cm, clk=None):
     return [
         "* lilpamrx slicer_cal",
         *[f".include {f}" for f in includes],
-        # reltol 3e-4 and trtol 1: with ngspice's defaults a threshold moved
-        # by 0.8 mV with the time step; 3e-4 against 1e-5 moved thresholds
-        # 0.15 mV at most (tt and ss_hot sample 1) for 30 % less CPU
-        ".options reltol=3e-4 trtol=1",
+        # reltol 5e-4 and trtol 1: with ngspice's defaults a threshold moved
+        # by 0.8 mV with the time step. Against reltol 1e-5 and TMAX 50 ps,
+        # 16 thresholds (tt samples 1 and 3, ss_hot 1 and 5, fine bisection)
+        # moved 0.19 mV at most, as with 1e-4 and 3e-4, for 40 % fewer
+        # iterations than 1e-4
+        ".options reltol=5e-4 trtol=1",
         # Set the SR latch at the operating point: else it rests metastable,
         # reached by gmin stepping in 165 iterations against 24
         f".nodeset v(outp)={vdd} v(outn)=0",
@@ -174,8 +179,8 @@ def untrimmed_brackets(code):
 
 
 def read_time(cycle):
-    """When a measure run reads a cycle's decision: 1.05 ns after its rising
-    edge (the clock runs every cycle)."""
+    """When a measure run reads a cycle's decision (the clock runs every
+    cycle)."""
     return T_EDGE + cycle * PERIOD + READ_AFTER
 
 
