@@ -61,8 +61,8 @@ REFS = (0.0, 0.187, -0.187)    # reference (refp - refn) for the trimmed offset,
 CELL = 0.200 / 2**9
 BRACKET = (0.0, 0.100, 9)      # 5 sigma of the untrimmed offset
 TRIMMED = {
-    0.0: ((0.0, 0.00625, 5), (0.0, 0.025, 7), BRACKET),     # within 3.5 mV in 12 samples
-    0.187: ((0.0, 0.0125, 6), (0.0, 0.025, 7), BRACKET),    # worst of 90 samples 12.4 mV: a few run twice
+    0.0: ((0.0, 0.00625, 5), (0.0, 0.025, 7), BRACKET),     # -4.9..3.7 mV in 90 samples
+    0.187: ((0.0, 0.0125, 6), (0.0, 0.025, 7), BRACKET),    # worst of 90 samples 12.3 mV: two run twice
     -0.187: ((0.0, 0.0125, 6), (0.0, 0.025, 7), BRACKET),
 }
 # The untrimmed offset lies near code x 2.6 mV: the trimmed one at reference 0
