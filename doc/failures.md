@@ -187,3 +187,15 @@ fix. Newest issue last.
 - **The kit's filler read the wrong kit.** Cause: `$PDK` names another kit on this machine. Fix: the bench sets `PDK=ihp-sg13g2` for it.
 - **Flat LVS said "Netlists don't match" with no mismatched net.** Cause: flat extraction merged the leaf cells' pin labels into the top port names (`X|trim[75]`). Fix: LVS reads a copy without the leaf cells' labels; the top cell's labels stay.
 - **The kit's LVS script exits 0 on a mismatch, and its DRC script carries on past a crashed part.** Fix: the bench reads the LVS database and fails when its count and the log's verdict disagree; it fails on a DRC part's exception and ends the whole process tree of a failed step.
+
+### Cost
+- **afe_temp spent most of its time solving each ac and noise operating point from zero by gmin stepping (335..435 iterations each).** Fix: a small deck solves the 25 C rest point once, and the main deck starts every point from its node values (5..30 iterations).
+- **Operating points started from those values stopped up to 2e-4 off (the old deck's DC figures up to 5.5e-4).** Cause: Newton stops within reltol 1e-3. Fix: reltol 1e-5, within 0.01 % of a 1e-7 run.
+- **Seeding dac_match's points from code 0's nodes sent the other 11 to gmin stepping.** Cause: the unit cells' inner nodes start from code 0's state. Not kept.
+- **slicer_cal's one-transient measurement reported 29 analyses where one was expected.** Cause: ngspice announces the analysis again at every resume. Fix: the bench expects one a cycle.
+- **A decision from rest differed from a clocked one by 0.1..0.5 mV.** Cause: the tail nodes sit at 0.856 V at rest and 0.666 V after clocking. Fix: the first cycle of the measuring transient is dropped, and three after its trim change.
+- **Reading the slicer 3.2 ns after a trim change moved a threshold 2.6 mV.** Cause: a trim line switching off settles in several ns, not the 1 ns the loop's comment said. Fix: SETTLE stays 1 and the comment gives the measured reason.
+- **A new cocotb runner can't run a build made by another (`'Icarus' object has no attribute '_vhdl_sources'`).** Fix: the runner that built is handed to the workers.
+- **Reading the 78-bit trim bus through `is_resolvable` built an object a bit, every word.** Fix: the rtl loop reads the simulator's bit string.
+- **OpenBLAS's idle threads spun in every bench process and billed their cores.** Fix: one BLAS thread, set before numpy loads.
+- **CPU seconds on the shared machine varied about 15 % for the same work.** Fix: small changes compared by instruction counts (callgrind) and by before/after pairs run back to back.
