@@ -471,7 +471,8 @@ def blocks(lane, out, params_out=None, plots_to_doc=False):
     for p, sp in enumerate(s_phase):
         out(f"ser_thresholds_ph{p}_log10", math.log10(max(sp, 1e-300)))
     out("ser_thresholds_log10", math.log10(max(max(s_phase), 1e-300)))
-    d, s = link.bathtub(mc.t, mc.p, UI, t_s, th3, [NOISE_PAD * gain, noise[tc]], RJ, mc.f)
+    # the bathtub is only plotted: 4 ps a point (its default 2 ps doubles the cost, not the picture)
+    d, s = link.bathtub(mc.t, mc.p, UI, t_s, th3, [NOISE_PAD * gain, noise[tc]], RJ, mc.f, step=4e-12)
     curves = [("1 mV rms at the pad", d, s[0]), (f"measured noise, {noise[tc] * 1e3:.2f} mV rms", d, s[1])]
     paths = [lane.work / "bathtub.png"]
     if plots_to_doc:

@@ -25,7 +25,8 @@ TSTEP = 20e-12             # transient print step and ngspice's largest time ste
 # The lane's transient: the pattern from rest, its history first with the
 # clocks held (slicers in reset, no decisions), then the clocked symbols.
 # Held against running clocks at tt: 7 % less CPU, the eyes within 0.01 mV.
-N_UNCLOCKED = 64           # history: the model's eyes settle from 16 symbols, the transistors' from 56 (DR-34, tt)
+N_UNCLOCKED = 56           # history: the model's eyes settle from 16 symbols, the transistors' from 56 (DR-34, tt),
+                           # so the first sampled symbol (N_UNCLOCKED + N_LEAD / 2) is the 68th
 N_LEAD = 24                # clocked symbols before the checked ones: reset, retime pipeline, checker seeding
 N_PREAMBLE = N_UNCLOCKED + N_LEAD
 N_CHECKED = 140            # planned; the checker counts 136 of the clocked symbols (reset, seeding, pipeline)
@@ -126,8 +127,10 @@ class Lane:
             files.append(self.quiet_lane(dacs=False))
         inc = "\n".join(f".include {f}" for f in files)
         opt = f"option temp={temp}\n" if temp is not None else ""
+        # Straight to gmin stepping: every operating point of these decks ends there after 100 lost
+        # Newton iterations (the SR latches, the DACs); same solutions within 1 nV, dc 39 -> 28 CPU-s at tt.
         return (f"* lilpamrx {title}, corner {self.corner}\n{inc}\n"
-                f".param vdd_n={self.vdd}\n{body}\n.control\n{opt}{control}\n.endc\n.end\n")
+                f".param vdd_n={self.vdd}\n.option noopiter\n{body}\n.control\n{opt}{control}\n.endc\n.end\n")
 
     def run(self, name, title, body, control, temp=None, lane=True):
         try:

@@ -175,21 +175,34 @@ def pattern_eye(ks, c, pattern, f=None):
 
 def isi_pdf(c_isi, step):
     """PDF of sum_k a_k c_k (a_k independent, uniform on LEVELS) on a grid of `step`."""
+    c_isi = np.asarray(c_isi, dtype=float)
+    key = (c_isi.tobytes(), float(step))
+    if key not in _ISI_PDF:
+        if len(_ISI_PDF) >= 4096:
+            _ISI_PDF.clear()
+        _ISI_PDF[key] = _isi_pdf(c_isi, step)
+    return _ISI_PDF[key]
+
+
+# bathtub and ser ask again for the same cursors (each noise and threshold set)
+_ISI_PDF = {}
+
+
+def _isi_pdf(c_isi, step):
     offsets = [np.round(ck * LEVELS / step).astype(np.int64) for ck in c_isi]
-    span = int(sum(np.abs(o).max() for o in offsets)) if offsets else 0
-    size = 2 * span + 1
-    pdf = np.zeros(size)
-    pdf[span] = 1.0
+    # the support grows by each cursor's largest offset either side
+    pdf = np.ones(1)
     for o in offsets:
-        new = np.zeros(size)
+        grow = int(np.abs(o).max())
+        new = np.zeros(len(pdf) + 2 * grow)
         for d in o:
-            d = int(d)
-            if d >= 0:
-                new[d:] += 0.25 * pdf[:size - d]
-            else:
-                new[:d] += 0.25 * pdf[-d:]
+            new[grow + d:grow + d + len(pdf)] += 0.25 * pdf
         pdf = new
-    return (np.arange(-span, span + 1) * step), pdf
+    span = len(pdf) // 2
+    vals, probs = np.arange(-span, span + 1) * step, pdf
+    vals.flags.writeable = False
+    probs.flags.writeable = False
+    return vals, probs
 
 
 def ser_at(c0, c_isi, thresholds, sigma_v, f=None, step=1e-5):
