@@ -178,7 +178,7 @@ def isi_pdf(c_isi, step):
     c_isi = np.asarray(c_isi, dtype=float)
     key = (c_isi.tobytes(), float(step))
     if key not in _ISI_PDF:
-        if len(_ISI_PDF) >= 4096:
+        if len(_ISI_PDF) >= 256:           # about 50 MB
             _ISI_PDF.clear()
         _ISI_PDF[key] = _isi_pdf(c_isi, step)
     return _ISI_PDF[key]
@@ -195,8 +195,9 @@ def _isi_pdf(c_isi, step):
     for o in offsets:
         grow = int(np.abs(o).max())
         new = np.zeros(len(pdf) + 2 * grow)
+        quarter = 0.25 * pdf
         for d in o:
-            new[grow + d:grow + d + len(pdf)] += 0.25 * pdf
+            new[grow + d:grow + d + len(pdf)] += quarter
         pdf = new
     span = len(pdf) // 2
     vals, probs = np.arange(-span, span + 1) * step, pdf
