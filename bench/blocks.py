@@ -11,7 +11,7 @@ import numpy as np
 from bench import block_decks as decks
 from bench import plots, prbs
 from bench.decks_lane import (DAC, FIRST_SAMPLED, N_CHECKED, N_LEAD, N_PREAMBLE, N_SLICERS, N_TRAIL, PHASE_STEP, ROOT,
-                              T_CLK0, T_SRC, TQ, UI, BenchError)
+                              STREAM_START, T_CLK0, T_SRC, TQ, UI, BenchError)
 from model import afe_static, equaliser, link, measure
 
 L3_ISI_MAX = 0.300         # DR-1 guard: L3 + ISI at the slicer
@@ -165,8 +165,8 @@ def tail_figures(m, phase, beyond, out):
 
 
 def lane_stream():
-    """The symbols of the lane's transient (bench/lane.py)."""
-    return prbs.prbs7q_symbols(N_PREAMBLE + N_CHECKED + N_TRAIL)
+    """The symbols of the lane's transient (bench/lane.py), from PRBS7Q's symbol STREAM_START."""
+    return prbs.prbs7q_symbols(STREAM_START + N_PREAMBLE + N_CHECKED + N_TRAIL)[STREAM_START:]
 
 
 def preamble_figures(m, phase, th, out):

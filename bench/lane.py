@@ -28,7 +28,8 @@ sys.path.insert(0, str(ROOT))
 from bench import plots, rtl_harness  # noqa: E402
 from bench.blocks import PATTERN, blocks, lane_stream  # noqa: E402
 from bench.decks_lane import (CLK_EDGE, FIRST_SAMPLED, N_CHECKED, N_PREAMBLE, PHASE_STEP, SRC_AMP,  # noqa: E402
-                              T_LANE_CLK0, T_SRC, TQ, TSTEP, UI, BenchError, Lane, clock_start, symbol_pwl)
+                              STREAM_START, T_LANE_CLK0, T_SRC, TQ, TSTEP, UI, BenchError, Lane, clock_start,
+                              symbol_pwl)
 from bench.ngspice import SimError, read_wrdata  # noqa: E402
 from model import link, measure  # noqa: E402
 
@@ -195,7 +196,7 @@ def main():
             rtl_out = out if blk["trained"] else (lambda k, v: out(f"fallback_{k}", v))
             rtl_harness.run(lane.work / "rtl", t, srs, lane.vdd, phase, pattern,
                             clock_start(0, 0, T_LANE_CLK0) + CLK_EDGE / 2, UI, PHASE_STEP,
-                            lambda n: T_SRC + n * UI + blk["t_pad"], rtl_out)
+                            lambda n: T_SRC + (n - STREAM_START) * UI + blk["t_pad"], rtl_out)
             if not blk["trained"]:
                 print("note: training did not reach RUN with cause 0: no symbol is counted as "
                       "checked (DR-7); the transient ran on the midpoint fallback codes", flush=True)
