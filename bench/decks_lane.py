@@ -27,9 +27,10 @@ TSTEP = 20e-12             # transient print step and ngspice's largest time ste
 # Held against running clocks at tt: 7 % less CPU, the eyes within 0.01 mV.
 N_UNCLOCKED = 56           # history: the model's eyes settle from 16 symbols, the transistors' from 56 (DR-34, tt),
                            # so the first sampled symbol (N_UNCLOCKED + N_LEAD / 2) is the 68th
-# Start the stream 8 symbols into PRBS7Q: the sampled and checked symbols stay the pattern's
-# symbols 76.. of the 64 held symbols before, each phase its own (pattern indices, not stream indices).
-STREAM_START = 8
+# Start the stream this far into PRBS7Q, so that the sampled and checked symbols stay the pattern's
+# symbols of 64 held ones: a phase samples about 40, less than a period, and other symbols moved its
+# eyes by up to 0.8 mV (tt).
+STREAM_START = 64 - N_UNCLOCKED
 N_LEAD = 24                # clocked symbols before the checked ones: reset, retime pipeline, checker seeding
 N_PREAMBLE = N_UNCLOCKED + N_LEAD
 N_CHECKED = 140            # planned; the checker counts 136 of the clocked symbols (reset, seeding, pipeline)
