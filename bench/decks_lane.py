@@ -131,8 +131,8 @@ class Lane:
             files.append(self.quiet_lane(dacs=False))
         inc = "\n".join(f".include {f}" for f in files)
         opt = f"option temp={temp}\n" if temp is not None else ""
-        # Straight to gmin stepping: every operating point of these decks ends there after 100 lost
-        # Newton iterations (the SR latches, the DACs); same solutions within 1 nV, dc 39 -> 28 CPU-s at tt.
+        # Straight to gmin stepping: the DC deck's 13 operating points (the DACs) each end there after
+        # 100 lost Newton iterations; 5555 -> 4429 iterations at tt, the same solutions within 1 nV.
         return (f"* lilpamrx {title}, corner {self.corner}\n{inc}\n"
                 f".param vdd_n={self.vdd}\n.option noopiter\n{body}\n.control\n{opt}{control}\n.endc\n.end\n")
 
