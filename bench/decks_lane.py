@@ -131,10 +131,12 @@ class Lane:
             files.append(self.quiet_lane(dacs=False))
         inc = "\n".join(f".include {f}" for f in files)
         opt = f"option temp={temp}\n" if temp is not None else ""
-        # Straight to gmin stepping: the DC deck's 13 operating points (the DACs) each end there after
-        # 100 lost Newton iterations; 5555 -> 4429 iterations at tt, the same solutions within 1 nV.
+        # Straight to gmin stepping on the lane: the DC deck's 13 operating points (the DACs) each end there
+        # after 100 lost Newton iterations; 5555 -> 4429 iterations at tt, the same solutions within 1 nV.
+        # Not on the one-slicer decks: no iteration saved (6079 -> 6104), and slicer noise moved 0.08 % (ff_cold).
+        noopiter = ".option noopiter\n" if lane else ""
         return (f"* lilpamrx {title}, corner {self.corner}\n{inc}\n"
-                f".param vdd_n={self.vdd}\n.option noopiter\n{body}\n.control\n{opt}{control}\n.endc\n.end\n")
+                f".param vdd_n={self.vdd}\n{noopiter}{body}\n.control\n{opt}{control}\n.endc\n.end\n")
 
     def run(self, name, title, body, control, temp=None, lane=True):
         try:
