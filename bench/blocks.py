@@ -11,7 +11,7 @@ import numpy as np
 from bench import block_decks as decks
 from bench import plots, prbs
 from bench.decks_lane import (DAC, FIRST_SAMPLED, N_CHECKED, N_LEAD, N_PREAMBLE, N_SLICERS, N_TRAIL, PHASE_STEP, ROOT,
-                              T_CLK0, T_SRC, TQ, UI, BenchError)
+                              STREAM_START, T_CLK0, T_SRC, TQ, UI, BenchError)
 from model import afe_static, equaliser, link, measure
 
 L3_ISI_MAX = 0.300         # DR-1 guard: L3 + ISI at the slicer
@@ -165,8 +165,8 @@ def tail_figures(m, phase, beyond, out):
 
 
 def lane_stream():
-    """The symbols of the lane's transient (bench/lane.py)."""
-    return prbs.prbs7q_symbols(N_PREAMBLE + N_CHECKED + N_TRAIL)
+    """The symbols of the lane's transient (bench/lane.py), from PRBS7Q's symbol STREAM_START."""
+    return prbs.prbs7q_symbols(STREAM_START + N_PREAMBLE + N_CHECKED + N_TRAIL)[STREAM_START:]
 
 
 def preamble_figures(m, phase, th, out):
@@ -471,7 +471,8 @@ def blocks(lane, out, params_out=None, plots_to_doc=False):
     for p, sp in enumerate(s_phase):
         out(f"ser_thresholds_ph{p}_log10", math.log10(max(sp, 1e-300)))
     out("ser_thresholds_log10", math.log10(max(max(s_phase), 1e-300)))
-    d, s = link.bathtub(mc.t, mc.p, UI, t_s, th3, [NOISE_PAD * gain, noise[tc]], RJ, mc.f)
+    # the bathtub is only plotted: 4 ps a point (its default 2 ps doubles the cost, not the picture)
+    d, s = link.bathtub(mc.t, mc.p, UI, t_s, th3, [NOISE_PAD * gain, noise[tc]], RJ, mc.f, step=4e-12)
     curves = [("1 mV rms at the pad", d, s[0]), (f"measured noise, {noise[tc] * 1e3:.2f} mV rms", d, s[1])]
     paths = [lane.work / "bathtub.png"]
     if plots_to_doc:

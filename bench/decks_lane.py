@@ -25,7 +25,12 @@ TSTEP = 20e-12             # transient print step and ngspice's largest time ste
 # The lane's transient: the pattern from rest, its history first with the
 # clocks held (slicers in reset, no decisions), then the clocked symbols.
 # Held against running clocks at tt: 7 % less CPU, the eyes within 0.01 mV.
-N_UNCLOCKED = 64           # history: the model's eyes settle from 16 symbols, the transistors' from 56 (DR-34, tt)
+N_UNCLOCKED = 56           # history: the model's eyes settle from 16 symbols, the transistors' from 56 (DR-34, tt),
+                           # so the first sampled symbol (N_UNCLOCKED + N_LEAD / 2) is the 68th
+# Start the stream this far into PRBS7Q, so that the sampled and checked symbols stay the pattern's
+# symbols of 64 held ones: a phase samples about 40, less than a period, and other symbols moved its
+# eyes by up to 0.8 mV (tt).
+STREAM_START = 64 - N_UNCLOCKED
 N_LEAD = 24                # clocked symbols before the checked ones: reset, retime pipeline, checker seeding
 N_PREAMBLE = N_UNCLOCKED + N_LEAD
 N_CHECKED = 140            # planned; the checker counts 136 of the clocked symbols (reset, seeding, pipeline)
@@ -126,8 +131,12 @@ class Lane:
             files.append(self.quiet_lane(dacs=False))
         inc = "\n".join(f".include {f}" for f in files)
         opt = f"option temp={temp}\n" if temp is not None else ""
+        # Straight to gmin stepping on the lane: the DC deck's 13 operating points (the DACs) each end there
+        # after 100 lost Newton iterations; 5555 -> 4429 iterations at tt, the same solutions within 1 nV.
+        # Not on the one-slicer decks: no iteration saved (6079 -> 6104), and slicer noise moved 0.08 % (ff_cold).
+        noopiter = ".option noopiter\n" if lane else ""
         return (f"* lilpamrx {title}, corner {self.corner}\n{inc}\n"
-                f".param vdd_n={self.vdd}\n{body}\n.control\n{opt}{control}\n.endc\n.end\n")
+                f".param vdd_n={self.vdd}\n{noopiter}{body}\n.control\n{opt}{control}\n.endc\n.end\n")
 
     def run(self, name, title, body, control, temp=None, lane=True):
         try:
