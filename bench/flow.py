@@ -33,6 +33,13 @@ read_liberty -corner slow {platform}/lib/sg13g2_stdcell_slow_1p08V_125C.lib
 read_liberty -corner fast {platform}/lib/sg13g2_stdcell_fast_1p32V_m40C.lib
 read_db {results}/6_final.odb
 write_cdl -masters {platform}/cdl/sg13g2_stdcell.cdl {work}/6_final.cdl
+# Decaps are physical-only to write_cdl, but their transistors are in the layout
+set decaps [open {work}/decaps.cdl w]
+foreach inst [[ord::get_db_block] getInsts] {{
+  set master [[$inst getMaster] getName]
+  if {{[string match sg13g2_decap_* $master]}} {{ puts $decaps "X[$inst getName] VDD VSS $master" }}
+}}
+close $decaps
 # Rename the ph[p] tree's buffers in this session: the SPEF reader misses
 # instance names with brackets, which would leave their nets unannotated
 foreach inst [[ord::get_db_block] getInsts] {{
@@ -209,6 +216,14 @@ def drc_markers(run_dir, log):
     return rules
 
 
+def densities(log):
+    """Each layer's density in percent, as the kit's density deck logs it."""
+    found = re.findall(r"^.*: (\w+) +Density % = ([\d.]+)%", log, re.M)
+    if not found:
+        fail("the DRC logged no densities (drc.log)")
+    return {layer: float(value) for layer, value in found}
+
+
 def lvs_errors(lvsdb):
     """Unmatched objects of the LVS cross-reference."""
     import klayout.db as kdb
@@ -229,6 +244,14 @@ def lvs_errors(lvsdb):
     if circuits == 0:
         fail(f"{lvsdb} compares no circuit")
     return errors
+
+
+def with_instances(cdl, top, lines):
+    """The netlist with lines added at the end of the top circuit."""
+    end = f".ENDS {top}"
+    if cdl.count(end) != 1:
+        fail(f"the netlist has {cdl.count(end)} ends of {top}, not one")
+    return cdl.replace(end, "".join(line if line.endswith("\n") else line + "\n" for line in lines) + end)
 
 
 def plot(work, gds, png, title):
@@ -325,9 +348,12 @@ def main():
         (work / "unlabel.py").write_text(UNLABEL.format(source=str(gds), top=TOP, target=str(lvs_gds)))
         steps.run("unlabel", [KIT_PYTHON, work / "unlabel.py"])
 
-        # The flow's netlist as the kit's LVS reads it: the design, then the cells
+        # The flow's netlist as the kit's LVS reads it: the design with its
+        # decaps, then the cells
         netlist = work / "6_final_concat.cdl"
-        netlist.write_text((work / "6_final.cdl").read_text() + (PLATFORM / "cdl" / "sg13g2_stdcell.cdl").read_text())
+        decaps = (work / "decaps.cdl").read_text().splitlines()
+        netlist.write_text(with_instances((work / "6_final.cdl").read_text(), TOP, decaps)
+                           + (PLATFORM / "cdl" / "sg13g2_stdcell.cdl").read_text())
 
         # Kit DRC (its default rule set; exit 1 means markers) and LVS against the
         # flow's netlist, side by side: the DRC's extra rules run on one core
@@ -342,7 +368,9 @@ def main():
                                       "--run_mode=flat"])
         steps.finish(lvs_run, ok=(0, 1))
         steps.finish(drc_run, ok=(0, 1))
-        rules = drc_markers(drc_dir, (work / "drc.log").read_text(errors="replace"))
+        drc_log = (work / "drc.log").read_text(errors="replace")
+        rules = drc_markers(drc_dir, drc_log)
+        density = densities(drc_log)
         drc = sum(rules.values())
         lvsdb = lvs_dir / f"{lvs_gds.stem}.lvsdb"
         if not lvsdb.exists():
@@ -366,8 +394,10 @@ def main():
         print(f"step {name}: wall {wall:.0f} s, cpu {cpu:.0f} s")
     for rule, count in sorted(rules.items()):
         print(f"drc {rule}: {count}")
+    for layer, value in density.items():
+        print(f"density {layer}: {value:.2f} %")
 
-    print(f"rx_top: {cells} instances, design area {area} um2 (standard cells)")
+    print(f"rx_top: {cells} instances and {len(decaps)} decaps, design area {area} um2 (standard cells)")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
     print(f"drc_violations = {drc}")

@@ -46,12 +46,15 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 export TNS_END_PERCENT        = 10
 export SKIP_INCREMENTAL_REPAIR = 1
 
-# No decap cells among the fillers (they break M1.b); the wide fillers carry
-# dummy Activ and GatPoly, towards the Activ density minimum of 35 %
+# Decap cells before detailed routing (after it they break M1.b); the fillers
+# after routing, the wide ones with dummy Activ and GatPoly
+export PRE_DETAIL_ROUTE_TCL = $(FLOW_DIR)/decaps.tcl
 export FILL_CELLS = sg13g2_fill_8 sg13g2_fill_4 sg13g2_fill_2 sg13g2_fill_1
 
 # Metal fill (Metal1..5, TopMetal1..2): the platform's rules, with smaller
 # shapes at the kit's least spacings on Metal1..3 (density minimum 35 %);
-# override, because the platform sets its own after this file
-export USE_FILL    = 1
+# override, because the platform sets its own after this file. The flow's own
+# fill covers only the core: off here, the hook fills the whole die instead
+export USE_FILL    = 0
 override export FILL_CONFIG = $(FLOW_DIR)/fill.json
+export POST_DENSITY_FILL_TCL = $(FLOW_DIR)/die_fill.tcl

@@ -5,7 +5,7 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from bench.flow import clock, drc_markers, orfs_stages  # noqa: E402
+from bench.flow import clock, densities, drc_markers, orfs_stages, with_instances  # noqa: E402
 
 ELAPSED = "Elapsed time: {}[h:]min:sec. CPU time: user {} sys {} (99%). Peak memory: 1000KB.\n"
 DATABASE = """<?xml version="1.0" encoding="utf-8"?>
@@ -61,3 +61,26 @@ def test_unread_results_fail(tmp_path, case):
         (tmp_path / "a.lyrdb").write_text(DATABASE.format(items="<items><item><cell>x</cell></item></items>"))
     with pytest.raises(SystemExit):
         drc_markers(tmp_path, log)
+
+
+DENSITY_LOG = """2026-12-21 09:54:10 +0000: Memory Usage (504560K) : Total Area     = 371953.61 um^2
+2026-12-21 09:54:10 +0000: Memory Usage (504560K) : Activ      Density % = 33.84%  [Min = 35.00%,  Max = 55.00%]
+2026-12-21 09:54:10 +0000: Memory Usage (504560K) : Metal2     Density % = 30.59%  [Min = 35.00%,  Max = 60.00%]
+"""
+
+
+def test_densities_by_layer():
+    assert densities(DENSITY_LOG) == {"Activ": 33.84, "Metal2": 30.59}
+
+
+def test_no_densities_fail():
+    with pytest.raises(SystemExit):
+        densities("done\n")
+
+
+def test_instances_end_the_top_circuit():
+    cdl = ".SUBCKT cell A\n.ENDS cell\n.SUBCKT top A\nX1 A cell\n.ENDS top\n"
+    out = with_instances(cdl, "top", ["XD1 VDD VSS sg13g2_decap_4"])
+    assert out.endswith("X1 A cell\nXD1 VDD VSS sg13g2_decap_4\n.ENDS top\n")
+    with pytest.raises(SystemExit):
+        with_instances(cdl.replace(".ENDS top", ""), "top", [])
