@@ -45,6 +45,8 @@ export POST_CTS_TCL           = $(FLOW_DIR)/post_cts.tcl
 # always); none after global routing, which moved no slack here in 4 minutes
 export TNS_END_PERCENT        = 10
 export SKIP_INCREMENTAL_REPAIR = 1
+# No metrics reports at each stage: the bench times the final layout itself
+export SKIP_REPORT_METRICS     = 1
 
 # Decap cells before detailed routing (after it they break M1.b); the fillers
 # after routing, the wide ones with dummy Activ and GatPoly
