@@ -30,7 +30,6 @@ CODES = {"hi": 24, "lo": 24, "mid": 27, "roam": 55}   # fixed mid-to-high codes:
 NOISE_TEMPS = (-40, 25, 105)
 SLICER_NOISE_TEMPS = (-40, 105)
 SLICER_NOISE_DECK = ROOT / "bench" / "decks" / "slicer_noise.sp"
-TEND_MARGIN = 20e-12             # the slicer noise runs stop this long after tend
 SLICER_CIN = 13.3e-15            # a slicer's input capacitance a side while evaluating (6.4 fF in reset): the larger
 LEVEL_FILES = {f: ROOT / "lane" / f"{f}.sp" for f in ("afe", "slicers", "lane")}
 NOISE_BAND = (3.125e6, 10e9)     # dec grid through 312.5 MHz
@@ -364,16 +363,6 @@ def slicer_noise_deck(header, netlist, cm, temp):
     for what, rx in (("'.include cells/slicer.sp'", inc), ("'.param vcm='", vcm), ("'.control'", ctl)):
         if len(rx.findall(text)) != 1:
             raise BenchError(f"{SLICER_NOISE_DECK}: expected one {what} line; the deck changed")
-    # the base run and the injected runs read X at tend and gm at tau <= tend: they stop
-    # just after tend, not at the signal run's 0.8 ns (half the time points)
-    tran = re.compile(r"^(\s*)tran 2p 0\.8n\s*$", re.M)
-    tend = re.compile(r'^set tend = "\$&tend"\s*$', re.M)
-    for what, rx, n in (("'tran 2p 0.8n'", tran, 4), ("'set tend = \"$&tend\"'", tend, 1)):
-        if len(rx.findall(text)) != n:
-            raise BenchError(f"{SLICER_NOISE_DECK}: expected {n} {what} lines; the deck changed")
-    text = tend.sub(f'set tend = "$&tend"\nlet tstop = tend + {TEND_MARGIN:g}\nset tstop = "$&tstop"', text)
-    first = tran.search(text)
-    text = text[:first.end()] + tran.sub(r"\1tran 2p $tstop", text[first.end():])
     text = inc.sub(f".include {header}\n.include {netlist}", text)
     text = vcm.sub(f".param vcm={cm:.4f}", text)
     return ctl.sub(f".control\noption temp={temp}", text)

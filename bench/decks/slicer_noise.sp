@@ -63,10 +63,13 @@ meas tran tend when xd=-0.02 fall=1
 meas tran xsig find xd at=$&tend
 set t0 = "$&t0"
 set tend = "$&tend"
+* later runs read X at tend and gm at tau <= tend: stop 20 ps after it
+let tstop = tend + 20p
+set tstop = "$&tstop"
 set xsig = "$&xsig"
 * base run
 alter vdi dc = 0
-tran 2p 0.8n
+tran 2p $tstop
 let xd = v(xs.xa)-v(xs.xb)
 meas tran xbase find xd at=$tend
 let g = (($xsig) - xbase)/1m
@@ -89,7 +92,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   set tau = "$&tau"
   set tau1 = "$&tau1"
   alter @ia[pulse] = [ 0 20u $tau1 1p 1p 1f 10n ]
-  tran 2p 0.8n
+  tran 2p $tstop
   let xd = v(xs.xa)-v(xs.xb)
   meas tran xa_k find xd at=$tend
   meas tran g1 find @n.xs.xm1.nsg13_lv_nmos[gm] at=$tau
@@ -117,7 +120,7 @@ foreach k 0 1 2 3 4 5 6 7 8 9 10 11 12 13
   set sp = "$&sp"
   alter @ia[pulse] = [ 0 0 5n 1p 1p 0 10n ]
   alter @ix[pulse] = [ 0 20u $tau1 1p 1p 1f 10n ]
-  tran 2p 0.8n
+  tran 2p $tstop
   let xd = v(xs.xa)-v(xs.xb)
   meas tran xx_k find xd at=$tend
   let hx = (xx_k - ($xbase))/2e-17
