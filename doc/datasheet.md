@@ -307,8 +307,11 @@ running (kickback removed by a quiet run, as before) spliced onto an
 unclocked tail from the lane without slicers and DACs, blended linearly over
 the clocked window's last 4 UI; the tail deck runs 20 UI past the pulse's end
 so that what is left out is printed. The lane's transient starts from rest
-with 64 symbols run with the clocks held (slicers in reset), then the clocks,
-the 24-symbol lead and the checked symbols.
+with 56 symbols run with the clocks held (slicers in reset), then the clocks,
+the 24-symbol lead and the checked symbols. Since the second session of
+issue 15 the stream starts 8 symbols into PRBS7Q, so the sampled, checked and
+energy symbols are the pattern's same symbols as with the earlier 64 held
+ones; the transient is 3 % shorter in time points.
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
@@ -328,8 +331,9 @@ equaliser): the cursors differ by 0.27 mV summed and the pattern eye by
 same run the old 24-symbol lead alone lost 0.82 mV of the model's opening
 and 1.70 mV at the thresholds; the transistor waveform of that run settled
 only from 56 symbols of history (its eye at the thresholds 30.4 mV from
-symbol 12, 42.9 mV from symbol 68 onward), which is why the lane keeps 64
-held symbols rather than the 16 that the model alone would ask for. Holding
+symbol 12, 42.9 mV from symbol 68 onward), which is why the lane kept 64
+held symbols (now 56, the least that history asks for) rather than the 16
+that the model alone would ask for. Holding
 the clocks through the preamble saves 7 % of the lane's CPU and moves no eye
 by more than 0.006 mV.
 

@@ -187,6 +187,11 @@ fix. Newest issue last.
 - **The kit's filler read the wrong kit.** Cause: `$PDK` names another kit on this machine. Fix: the bench sets `PDK=ihp-sg13g2` for it.
 - **Flat LVS said "Netlists don't match" with no mismatched net.** Cause: flat extraction merged the leaf cells' pin labels into the top port names (`X|trim[75]`). Fix: LVS reads a copy without the leaf cells' labels; the top cell's labels stay.
 - **The kit's LVS script exits 0 on a mismatch, and its DRC script carries on past a crashed part.** Fix: the bench reads the LVS database and fails when its count and the log's verdict disagree; it fails on a DRC part's exception and ends the whole process tree of a failed step.
+- **Metal fill over the die put an M2Fil.c marker beside a Metal2 port at the die's edge.** Cause: density fill over the die keeps no spacing to the ports' shapes. Fix: fill shapes within the fill spacing of a port's shape are deleted (`flow/die_fill.tcl`).
+- **Decap cells alone could not fill three-site gaps (DPL-0002).** Fix: the decap hook fills with decap_4, fill_2 and fill_1, then removes the two fillers.
+- **Every decap was kept, whatever its row.** Cause: rows were matched by instance origin, which misses flipped rows. Fix: match on the bounding box's bottom edge.
+- **The decaps were missing from the LVS netlist.** Cause: `write_cdl` treats decap_4 (a core spacer) as physical only. Fix: the bench adds them to the top circuit.
+- **Decaps in three rows of four made the kit's extra-rules deck 70 % slower.** Cause: its latch-up rules grow every contact inside its source or drain step by step (29 steps of 0.21 um), so each step's cost follows the contact count (690k -> 861k). Fix: decaps in every other row (Activ 36.6 %, deck time as before).
 
 ### Cost
 - **afe_temp spent most of its time solving each ac and noise operating point from zero by gmin stepping (335..435 iterations each).** Fix: a small deck solves the 25 C rest point once, and the main deck starts every point from its node values (5..30 iterations).
@@ -199,3 +204,6 @@ fix. Newest issue last.
 - **Reading the 78-bit trim bus through `is_resolvable` built an object a bit, every word.** Fix: the rtl loop reads the simulator's bit string.
 - **OpenBLAS's idle threads spun in every bench process and billed their cores.** Fix: one BLAS thread, set before numpy loads.
 - **CPU seconds on the shared machine varied about 15 % for the same work.** Fix: small changes compared by instruction counts (callgrind) and by before/after pairs run back to back.
+- **Eight fewer held symbols before the lane's lead moved the per-phase eyes by up to 0.8 mV.** Cause: other pattern symbols were then sampled. Fix: the stream starts 8 symbols into PRBS7Q, so the sampled, checked and energy symbols are the same.
+- **`noopiter` on the slicer noise deck moved ff_cold's SER at the thresholds.** Cause: slicer noise 1.3102 -> 1.3112 mV, with no iteration saved. Fix: `noopiter` on the lane's decks only.
+- **A second `signoff sim` of one bench from one tree emptied the run folder of every corner.** Fix: copy the folder first, or give `--out`.
