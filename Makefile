@@ -32,10 +32,12 @@ test: setup
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+# Run sign-off without make's flags: under `make -j` the flow bench's own make
+# of the stock flow inherits the jobs and races its stages
 signoff: extracted
 	@echo "== signoff/pending (open items) =="; cat signoff/pending; echo
-	signoff run signoff/ctle.toml
-	signoff run $(SIGNOFF_CFG)
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run signoff/ctle.toml
+	env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL signoff run $(SIGNOFF_CFG)
 
 # Design-time tables and generated files (committed where generated).
 tables:

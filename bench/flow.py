@@ -310,6 +310,9 @@ def main():
     scratch = Path(tempfile.mkdtemp(prefix="flow", dir="/tmp"))
     env = dict(os.environ, TMPDIR=str(scratch), HOME=str(scratch), KLAYOUT_HOME=str(scratch / "klayout"),
                KLAYOUT_PATH=str(KLAYOUT), PDK_ROOT=str(PDK_ROOT), PDK="ihp-sg13g2")
+    # Drop a calling make's jobs: the stock flow's stages race under -j
+    for flag in ("MAKEFLAGS", "MFLAGS", "MAKELEVEL"):
+        env.pop(flag, None)
     steps = Steps(work, env)
     try:
         # Flow: a whole run from synthesis

@@ -207,3 +207,4 @@ fix. Newest issue last.
 - **Eight fewer held symbols before the lane's lead moved the per-phase eyes by up to 0.8 mV.** Cause: other pattern symbols were then sampled. Fix: the stream starts 8 symbols into PRBS7Q, so the sampled, checked and energy symbols are the same.
 - **`noopiter` on the slicer noise deck moved ff_cold's SER at the thresholds.** Cause: slicer noise 1.3102 -> 1.3112 mV, with no iteration saved. Fix: `noopiter` on the lane's decks only.
 - **A second `signoff sim` of one bench from one tree emptied the run folder of every corner.** Fix: copy the folder first, or give `--out`.
+- **With pytest beside sign-off under `make -j2`, the flow bench's make of the stock flow inherited the jobs and raced its stages (no rule for 2_1_floorplan.sdc; the first CI run of the second session, stopped).** Fix: the Makefile runs sign-off without make's flags, and the flow bench drops them from its steps' environment.
