@@ -34,72 +34,78 @@ in a row (background adaptation, register TRACK), with rx_valid untouched.
 The benches train at 25 C on the corner's lane model as before, then let the
 logic track for 20,000 words on the model at the corner's temperature, read
 the codes back through APB and drive the transistor lane with them. The lane
-model now carries the dip that the evaluating slicers put on their shared
-input at the instant, so the model's eye at the trained thresholds matches
-the transistors' within 0.3..4.3 % (it was 24..37 %). The logic's word-clock
-paths are registered (rx_adapt's step applied a word later, rx_seq's median
-search serial, the checker's prediction registered), and the logic goes
-through the kit's stock OpenROAD flow inside CI, with the kit's filler, DRC
-and LVS: setup +0.224 ns, hold +0.112 ns, LVS clean, and two density
-minimums of the kit's DRC still missed (Activ 33.8 %, Metal2 30.6 % against
-35 %).
+model carries the dip that the evaluating slicers put on their shared input
+at the instant, so the model's eye at the trained thresholds matches the
+transistors' within 0.7..4.6 %. The logic's word-clock paths are registered,
+and the logic goes through the kit's stock OpenROAD flow inside CI with the
+kit's filler, DRC and LVS: setup +0.224 ns, hold +0.112 ns, LVS clean and
+no DRC marker (decap cells in every other row before detailed routing bring
+Activ to 36.6 %, metal fill over the whole die Metal2 to 38.0 %). The
+benches' cost came down (slicer_cal 54 -> 23 CPU-minutes, afe_temp 18.8 ->
+7.4, rtl 3.8 -> 2.5), and pytest runs beside sign-off.
 
-Open, each in `signoff/pending` with its figure: the flow's density markers
-(three attempts) and its cost (37.6 minutes and 92 CPU-minutes against 15 and
-60), so that CI took 65.3 minutes against 45; the CTLE's and gain2's saturation
-margins at the supply ends; the trimmed offset at ss_hot and the trim step at
-high input CM; the 10 dB variant (issue 16). A trim whose weight does not
-depend on the reference was tried three times and not reached (the
-datasheet's attempts); the capacitor trim stays.
+Open, each in `signoff/pending` with its figure: CI's wall time (63.1
+minutes against 45), set by the flow bench (42.6 minutes and 107 CPU-minutes
+against 15 and 60; the kit's extra-rules DRC deck alone takes about 19
+minutes on one core, and signoff starts the flow after the lanes,
+slicer_cal's samples and rtl); the lanes' cost (22.4..25.7 CPU-minutes a
+corner against 20); the CTLE's and gain2's saturation margins at the supply
+ends; the trimmed offset at ss_hot and the trim step at high input CM; the
+10 dB variant (issue 16). A trim whose weight does not depend on the
+reference was tried three times and not reached (the datasheet's attempts);
+the capacitor trim stays.
 
 ## Results
 
 **The CI run** (`bash .ci/run` on a clean clone with an empty HOME,
-2026-12-21, 8 cores, ngspice 45, Icarus 13, cocotb 2.1) of commit a535ae5,
-09:14..10:19 UTC: pytest 142 passed; `signoff/ctle.toml` SIGNOFF PASS
-(peaking on the extraction 6.99 / 7.45 / 6.44 dB, faults 2 of 2); the lane's
-configuration SIGNOFF OPEN (spec group 3321 s, every miss on the pending
-list; faults 3 of 3 caught in 427 s); **wall time 3919 s (65.3 minutes)**,
-over the 45 minutes asked (pending `budget-ci_wall`): the logic's flow, new in
-CI, took 37.6 minutes beside the lanes. Every figure below is from that run
-unless it says otherwise. A bold figure misses its row.
+2026-12-21, 8 cores, ngspice 45, Icarus 13, cocotb 2.1) of commit 5e7b13a,
+14:42..15:45 UTC, with two helpers' design runs on the machine beside it:
+pytest 147 passed (beside sign-off, 422 s); `signoff/ctle.toml` SIGNOFF PASS
+(faults 2 of 2); the lane's configuration SIGNOFF OPEN (spec group 3340 s,
+every miss on the pending list; faults 3 of 3 caught in 409 s); **wall time
+3784 s (63.1 minutes)**, over the 45 minutes asked (pending
+`budget-ci_wall`). Every figure below is from that run unless it says
+otherwise. A bold figure misses its row.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
 | symbol_errors | 0 | 0 | 0 | 0 | every corner |
 | symbols_checked | >= 127 | 136 | 136 | 136 | every corner |
-| eye_height (smallest of three, slicer inputs) | >= 60 mV | 107.1 | 108.4 | 90.7 | ss_hot |
+| eye_height (smallest of three, slicer inputs) | >= 60 mV | 107.1 | 108.3 | 90.7 | ss_hot |
 | mid_eye_width | >= 0.35 UI | 0.744 | 0.738 | 0.762 | ss_hot |
 | level_ratio (least-squares level fit) | >= 0.90 | 0.969 | 0.962 | 0.970 | ss_hot |
 | latency, pad to word, worst slip | <= 30 ns | 15.43 | 15.38 | 15.48 | ss_hot |
 | energy | <= 10 pJ/bit | 4.50 | 4.18 | 4.93 | tt |
-| model_match | <= 20 % | 1.1 | 0.4 | 0.3 | every corner |
+| model_match | <= 20 % | 1.1 | 0.5 | 0.3 | every corner |
 | ser_model (stretch) | log10 SER <= -12 | -82.3 | -57.9 | -92.9 | gates nothing |
 | gain_temp / gain_temp_stretch | <= 2 dB / <= 1 dB | 0.24 | 0.24 | 0.35 | every corner |
-| offset_trimmed (30 samples a corner) | <= 12 mV | 8.50 | **12.40 (unmet, pending)** | 7.13 | every corner |
+| offset_trimmed (30 samples a corner) | <= 12 mV | 8.40 | **12.31 (unmet, pending)** | 7.23 | every corner |
 | rtl_failures / rtl_scenarios | 0 / >= 10 | 0 / 25 | | | tt (no corners) |
 | ctle_peaking (signoff/ctle.toml, extracted) | 6..8 dB | 6.99 | 7.45 | 6.44 | every corner |
 | flow_setup / flow_hold (slow / fast library) | >= 0 ns | +0.224 / +0.112 | | | tt (no corners) |
-| flow_drc (the kit's DRC markers) | 0 | **2 (density: Activ 33.8 %, Metal2 30.6 % against 35 %; pending)** | | | tt (no corners) |
+| flow_drc (the kit's DRC markers, full rule set) | 0 | 0 (Activ 36.6 %, Metal2 38.0 %) | | | tt (no corners) |
 | flow_lvs | 0 | 0 | | | tt (no corners) |
 
 The project's own rows:
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| threshold_eye (lane: the smallest eye at each phase's trained and tracked thresholds, transistors) | >= 60 mV | 97.7 | 105.9 | 85.4 |
-| threshold_eye_match (the model's eye at the same thresholds) | <= 20 % | 4.30 | 2.00 | 0.28 |
+| threshold_eye (lane: the smallest eye at each phase's trained and tracked thresholds, transistors) | >= 60 mV | 97.3 | 106.3 | 85.7 |
+| threshold_eye_match (the model's eye at the same thresholds) | <= 20 % | 4.64 | 2.36 | 0.67 |
 | ser_thresholds (blocks: the model's SER at the worst phase's thresholds, measured noise, 8 ps rms RJ) | log10 <= -12 | -66.5 | -53.2 | -70.0 |
 | model_eye (the model's smallest eye at the corner's temperature with the tracked codes) | >= 60 mV | 101.9 | 103.8 | 85.1 |
-| level_ratio_cold / level_ratio_hot (afe_temp, static in band, least of 1.14 and 1.26 V) | >= 0.90 | 0.949 / 0.976 | 0.936 / 0.972 | 0.949 / 0.973 |
+| level_ratio_cold / level_ratio_hot (afe_temp, static in band, least of 1.14 and 1.26 V) | >= 0.90 | 0.948 / 0.976 | 0.936 / 0.972 | 0.948 / 0.973 |
 | saturation_margin (afe_temp, least of 1.14 and 1.26 V) | >= 0.05 V | **0.011 at 1.14 V (unmet)** | 0.066 | **-0.040 at 1.14 V, 0.010 at 1.26 V (unmet)** |
 | dac_drift / dac_cm (afe_temp) | <= 2 % / <= 10 mV | 0.18 / 2.1 | 0.06 / 2.7 | 0.44 / 2.6 |
 | slicer_trim_step_min / _max / range | 1.8..2.7 mV / >= 55 mV | 2.19 / **3.13** / 62.7 | 1.94 / 2.63 / 55.1 | 2.50 / **3.56** / 71.3 |
 | pad_cm_low / pad_cm_high | >= 0.92 / <= 0.98 V | 0.935 / 0.965 | 0.933 / 0.965 | 0.935 / 0.964 |
 | dac_gain_match (30 samples) | <= 2 % | worst 1.44 % (tt) | | |
 
-The afe_temp, slicer_cal, slicer_trim, dac_match and pad figures in both
-tables are the same as in the CI run of c20def4 (their cells did not change).
+The benches made cheaper in this session move their figures only within
+their simulation's accuracy: afe_temp's DC figures in the fourth digit (its
+operating points now start from the rest point's node values at reltol
+1e-5), slicer_cal's offsets by up to 0.49 mV (one sample by one trim step),
+the transistor lane's eyes by up to 0.4 mV (56 held symbols).
 
 Conditions: every lane row on the CTLE's compact extraction (the other cells'
 schematics with their wire estimates), with the codes and trims that the logic
@@ -114,11 +120,22 @@ RUN with cause 0 at every corner. L3 at the slicer on the model's pulse (25 C)
 less at their instant (their own dip); fitted in the lane at the corner's
 temperature 197 / 226 / 175 mV. The PRBS7Q opening over the ideal eye is
 0.77 / 0.68 / 0.72 on the lane model with the dip and 0.848 / 0.745 / 0.815
-on the equaliser's form fitted to the AFE. CPU of the spec group: lane 23.6 /
-26.6 / 27.2 minutes, of it blocks 5.2 / 8.5 / 8.8 (the blocks bench alone 5.3
-/ 8.6 / 8.9); afe_temp 18.8 minutes in all (three corners at two supplies),
-slicer_cal 54.0 (90 samples), dac_match 4.9, slicer_trim 4.3, rtl 3.8, flow
-92.0: 278 CPU-minutes before the faults.
+on the equaliser's form fitted to the AFE.
+
+CPU of the spec group (`cpu_s` of each bench in that run, CPU-minutes; the
+architecture's budget for one variant beside it):
+
+| bench | CPU-minutes | budget |
+|---|---|---|
+| lane (tt / ss_hot / ff_cold, its repeated blocks included) | 22.4 / 24.9 / 25.7 | 20 a corner |
+| blocks | 4.6 / 7.9 / 8.0 | 8 a corner |
+| afe_temp (three corners at three supplies) | 7.4 | 9 |
+| slicer_cal (90 samples) | 23.0 | 30 |
+| slicer_trim | 3.7 | 5 |
+| dac_match (30 samples) | 4.1 | 5 |
+| rtl | 2.5 | 3 |
+| flow | 106.8 | 60 |
+| sum before the faults | 241 | |
 
 The eyes, `doc/plots/eye_tt.png`, `eye_ss_hot.png`, `eye_ff_cold.png`, and the
 model's bathtub at tt, `doc/plots/bathtub_tt.png`, are the CI run's own
@@ -169,7 +186,7 @@ Two commands do all the set-up on a fresh machine (Python packages from
 logic's Verilator harness) and then run:
 
     make lane     # the main job: train at 25 C, then the whole transistor lane at the typical corner, with its results
-    make test     # the tests (pytest), then the sign-off runs over every corner (the drawn CTLE's, then the lane's)
+    make test     # the tests (pytest) beside the sign-off runs over every corner (the drawn CTLE's, then the lane's)
 
 `make test` is what CI runs (`.ci/run`). Outside CI: `make rtl-case` remakes
 the RTL bench's lane models (`tests/cases/lane_model_tt.json` from a tt
@@ -205,7 +222,7 @@ the locked copies of the specification's rows and are never edited here.
 | `bench/` | the sign-off benches: `lane.py` (`blocks` and `lane`, with `blocks.py`, `block_decks.py`, `decks_lane.py`, `plots.py`), `afe_temp.py`, `slicer_trim.py`, `slicer_cal.py`, `dac_match.py`, `rtl_bench.py`, `train.py` (the RTL against the lane model), `flow.py` (the logic's OpenROAD flow, DRC and LVS); outside CI `crossed.py`, `long_runs.py`; `decks/` plain ngspice decks of each cell, run with `bench/dev.py` while designing |
 | `rtl/` | SystemVerilog: `rx_top` joins `rx_seq`, `rx_offset_cal`, `rx_adapt`, `rx_regs` and the data path `rx_datapath` (`rx_retime`, `rx_gray`, `rx_prbs`); `tb/` the Verilator lane harness, the cocotb top and the slicer-calibration loop |
 | `layout/` | `ctle.py`: the CTLE's layout (gdstk, the kit's PCells through `$PYTHON_EXE`), `make layout` writes `build/layout/ctle.gds`; `ctle_extracted.py`: the compact extraction the lane simulates (`make extracted`) |
-| `flow/` | the logic's OpenROAD flow: `config.mk`, `constraint.sdc`, `fill.json` (metal fill rules) and three hooks; `bench/flow.py` runs it (the `flow` bench, `make flow`) |
+| `flow/` | the logic's OpenROAD flow: `config.mk`, `constraint.sdc`, `fill.json` (metal fill rules) and its hooks (tracks, global routing, the tree's repair, decaps, die fill); `bench/flow.py` runs it (the `flow` bench, `make flow`) |
 | `signoff/` | the sign-off configurations (`lilpamrx.toml`, the lane; `ctle.toml`, the drawn CTLE), the locked limits, the pending list |
 | `doc/` | `datasheet.md`, `design_review.rst` (the review table), `failures.md`, `tbias-record.md`, plots |
 | `tests/` | pytest; `rtl/` the cocotb scenarios; `cases/` inputs the project wrote; `faults/` the planted bugs |

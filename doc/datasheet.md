@@ -66,8 +66,12 @@ sampling instant, trim step and noise, all from that run's own simulations),
 then switch the model to the corner's temperature and let the logic track in
 RUN for 20,000 words (about 16 passes), read the codes back through the
 registers, and drive the transistor lane with them at the corner's
-temperature. The figures of the CI run are those of commit a535ae5 (README);
-design-time runs say so.
+temperature. The lane-level tables below are those of the CI run of
+a535ae5. The CI run of 5e7b13a (README), with this session's cheaper benches
+(56 held symbols before the lead), left the codes, PHASE and the model's
+figures as they were and moved the transistor eyes by at most 0.4 mV (the
+smallest at the thresholds 97.3 / 106.3 / 85.7 mV, eye height 107.1 / 108.3
+/ 90.7 mV); design-time runs say so.
 
 ![training, then tracking in RUN through a drift of the levels](plots/training_trace.png)
 
@@ -452,7 +456,7 @@ session named. Best figure first.
 - **Slicer offset sigma (12 mV): 11.4..15.4 mV measured.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um.
 - **Slicer power (35 uW): 49..60 uW;** no attempt on power itself.
 - **vcm at the supply ends off the locked pairings: 0.886..1.015 V.** Process and supply cancel only at the locked corners; a real reference (a diode bandgap) is not built.
-- **Trimmed offset (12 mV): 12.40 mV at ss_hot over 30 samples (8.50 tt, 7.13 ff_cold; CI runs of c20def4 and a535ae5).** (1) tails 5 x 0.26 um took the worst of 7 tt samples from 15.5 to 8.3 mV at +-187 mV reference; (2) the trim in series with the reference (above) gave 14.16 mV. The search leaves up to one trim step; the worst samples sit at -187 mV.
+- **Trimmed offset (12 mV): 12.31 mV at ss_hot over 30 samples (8.40 tt, 7.23 ff_cold; CI run of 5e7b13a, with the one-transient measurement; 12.40 in the CI runs of c20def4 and a535ae5).** (1) tails 5 x 0.26 um took the worst of 7 tt samples from 15.5 to 8.3 mV at +-187 mV reference; (2) the trim in series with the reference (above) gave 14.16 mV. The search leaves up to one trim step; the worst samples sit at -187 mV.
 - **Eye height at ss_hot (60 mV): met by issue 14's equaliser, 108.4 mV (CI run of a535ae5; 106.2 mV in that of c20def4).** Before it: best 54.3 mV, built 50.4 mV on the extraction; the three attempts of issue 7 (gains at +1.6 dB against the level-plan guard, gains at +1.0 dB, the zero capacitor's size and series resistor) could not move a mid-band shelf's ISI, which the equaliser's reshape removed.
 - **The model's own eye (60 mV): met, 101.9 / 103.8 / 85.1 mV (CI run of a535ae5, the slicers' dip in the model and the codes tracked;** 107.8 / 114.6 / 94.0 mV in the CI run of c20def4, 51.8 / 30.7 / 44.3 mV on the first equaliser).
 - **Model against transistors (20 %): met at every corner, 1.1 / 0.4 / 0.3 % (CI run of a535ae5).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (issue 7); (4) 80 UI pulses (issue 14): 11.9 / 9.0 / 8.1 %; (5) the slicers' dip at the instant (issue 15).
@@ -597,29 +601,35 @@ runs on the phases); utilisation 35 %, placement density 0.50 and a site of
 padding either side of each cell keep a routing pass near 2.4 minutes (7.4 at
 55 %); global routing holds back capacity on Metal2..5 for the metal fill,
 whose rules (`flow/fill.json`) place smaller shapes at the kit's least
-spacings; the fillers are the kit's fill cells without decaps, the wide ones
-carrying dummy Activ. The kit's filler fills only inside a seal ring's hole,
-so the bench draws a temporary frame about the die for it and removes it
-after.
+spacings, over the whole die and clear of the ports' shapes (`flow/die_fill.tcl`,
+in place of the flow's own fill, which covers only the core). Decap cells
+(decap_4) go into every other row before detailed routing and are locked
+(`flow/decaps.tcl`): they bring Activ to 36.6 %; in three rows of four they
+also made the kit's extra-rules deck 70 % slower, as its latch-up rules grow
+every contact step by step. After routing the fillers are the kit's fill
+cells, the wide ones carrying dummy Activ. The kit's filler fills only inside
+a seal ring's hole, so the bench draws a temporary frame about the die for it
+and removes it after.
 
-In the CI run of a535ae5 (the logic of this issue: rx_adapt's step applied a
-word later, rx_seq's median search serial, the checker's prediction
-registered):
+In the CI run of 5e7b13a:
 
 | figure | value | row |
 |---|---|---|
-| instances, cell area, die | 9,248; 136,953 um2; 609.9 x 609.9 um | |
+| instances, cell area, die | 9,248 and 11,471 decaps; 136,953 um2; 609.9 x 609.9 um | |
 | setup slack, slow library | +0.224 ns | flow_setup, met |
 | hold slack, fast library | +0.112 ns | flow_hold, met |
-| the kit's DRC markers | 2: AFil.g (Activ 33.8 % against 35 %), M2.j (Metal2 30.6 % against 35 %); the extra-rules deck 0 | flow_drc, missed (pending) |
+| the kit's DRC markers (full rule set) | 0; densities Activ 36.6, GatPoly 25.6, Metal1 47.8, Metal2 38.0, Metal3 43.5, Metal4 50.9, Metal5 52.4, TopMetal1 37.6, TopMetal2 37.7 % | flow_drc, met |
 | the kit's LVS | 0 errors (netlists match) | flow_lvs, met |
-| wall / CPU | 37.6 minutes / 92 CPU-minutes: ORFS 16.4 (routing 10.4), the kit's filler 1.6, DRC 19.1, LVS 5.2 beside it | against 15 / 60 (pending) |
+| wall / CPU | 42.6 minutes / 106.8 CPU-minutes: ORFS 19.5 (detailed routing 13.8), the kit's filler 2.1, DRC 20.4 (its extra-rules deck about 19 on one core), LVS 6.0 beside it | against 15 / 60 (pending) |
 
-The densities are counted on the filled GDS here (the deck's markers carry
-none). Before this issue the flow, outside CI on 2 threads, took about 70
-minutes and ended at -1.08 ns of setup slack (rx_adapt's sign-sign step in
-one word), with 8 density markers and no LVS figure. Three attempts on the
-density minimums are in `signoff/pending` (flow_drc).
+The densities are read from the deck's own log. In the CI run of a535ae5,
+without decaps and with the flow's core-only fill, two density minimums were
+missed (Activ 33.8 %, Metal2 30.6 % against 35 %) in 37.6 minutes; before
+issue 15 the flow, outside CI on 2 threads, took about 70 minutes and ended
+at -1.08 ns of setup slack. The attempts on the flow's time are in
+`signoff/pending` (budget-flow_cost): about half of the extra-rules deck's
+time is its latch-up rules' step-by-step growth (200 steps for LU.a), whose
+cost follows the layout's contacts.
 
 ![the routed logic](plots/flow_logic.png)
 
