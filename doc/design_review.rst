@@ -232,7 +232,7 @@ Review of revision 2
      - medium
      - vote-count register, offsets by bisection, per-bench budgets
      - ``cpu_s`` of every bench; CI wall time
-     - vote-count register (the bench sets 1); slicer_cal 30..40 CPU-s a sample alone at tt (the slicer clocked only in the cycles the logic reads, narrower brackets on one grid), dac_match 13 CPU-s a sample (every code from the bit weights); every bench prints ``cpu_s``; CI wall time in the README
+     - vote-count register (the bench sets 1); slicer_cal 15 CPU-s a sample in the CI run of 5e7b13a (its four bisections in one clocked transient, a step a cycle, 0.39 mV cells; 30..43 before), dac_match 8 CPU-s a sample (every code from the bit weights); every bench prints ``cpu_s``; CI wall time in the README
    * - DR-31
      - the row meant to catch ``dac_shaped`` fails on a clean design
      - medium
@@ -300,13 +300,13 @@ Review of the trained lane
      - high
      - rx_adapt's sign-sign step decided from a balance accumulator (no multiply) and applied a word later, the pin count an up/down count, the round's end over four registered stages; rx_seq's median and spread checks serial; the checker's prediction registered; synthesis at the word clock's period with area recovery, utilisation 35, density 0.50, 4 threads; USE_FILL with the project's fill rules and the kit's filler for Activ and GatPoly; the kit's LVS in flat mode (about 5 minutes)
      - the ``flow`` bench in ``signoff/lilpamrx.toml`` (rows flow_setup, flow_hold, flow_drc, flow_lvs; it prints its wall time and CPU); ``tests/test_flow.py`` (its readers)
-     - setup +0.224 ns, hold +0.112 ns, LVS 0 errors, met; DRC 2 density markers (Activ 33.8 %, Metal2 30.6 % against 35 %; three attempts, pending); 9,248 instances; 37.6 minutes and 92 CPU-minutes against 15 and 60 (pending ``budget-flow_cost``), so CI took 65.3 minutes (CI run of a535ae5)
+     - setup +0.224 ns, hold +0.112 ns, LVS 0 errors, DRC 0 markers of the kit's full rule set (decap cells in every other row before detailed routing, metal fill over the die: Activ 36.6 %, Metal2 38.0 %), met; 9,248 instances; 42.6 minutes and 106.8 CPU-minutes against 15 and 60 (pending ``budget-flow_cost``: the kit's extra-rules deck about 19 minutes on one core, half of it its latch-up rules), so CI took 63.1 minutes (CI run of 5e7b13a; 65.3 in that of a535ae5 with 2 density markers)
    * - DR-40
      - two channel variants and the flow do not fit CI's budget
      - medium
-     - per-bench budgets; cheaper simulation: blocks' clocked head 16 UI spliced onto an unclocked tail, held clocks in the lane's preamble
+     - per-bench budgets; cheaper simulation: blocks' clocked head 16 UI spliced onto an unclocked tail, held clocks in the lane's preamble; since issue 15 afe_temp's operating points from the rest point's node values, slicer_cal's offsets in one clocked transient, the rtl bench's scenarios in one simulator process each, the slicer noise deck stopped after its instant, 56 held symbols; pytest beside sign-off
      - ``cpu_s`` of every bench; CI wall time in the README
-     - one variant: lane 23.6 / 26.6 / 27.2 CPU-minutes against 20, blocks 5.3 / 8.6 / 8.9 against 8 (the clocked head 8 UI since issue 15), the flow 92 against 60, rtl 3.8 against 3 (pending ``budget-lane_cost``, ``budget-flow_cost``, ``budget-rtl_cost``); CI 65.3 minutes (CI run of a535ae5; pending ``budget-ci_wall``); the 10 dB variant is issue 16
+     - one variant (CI run of 5e7b13a): lane 22.4 / 24.9 / 25.7 CPU-minutes against 20, blocks 4.6 / 7.9 / 8.0 against 8 (pending ``budget-lane_cost``), the flow 106.8 against 60 (pending ``budget-flow_cost``); met: afe_temp 7.4 against 9, slicer_cal 23.0 against 30, slicer_trim 3.7 against 5, dac_match 4.1 against 5, rtl 2.5 against 3; 241 CPU-minutes before the faults; CI 63.1 minutes (pending ``budget-ci_wall``; 65.3 in the CI run of a535ae5); the 10 dB variant is issue 16
 
 Review of revision 3
 --------------------
