@@ -20,8 +20,11 @@ setup:
 	$(MAKE) -C rtl harness
 
 # The main job: the lane bench at the typical corner, under the sign-off tool.
+# signoff prints its table only at the end: bench/follow.py prints the bench's
+# log beside it, a line a stage, and exits with signoff's status.
+LANE_LOG = build/signoff/lilpamrx.sim.lane/spec/lane/tt/command.log
 lane: setup extracted
-	signoff sim $(SIGNOFF_CFG) lane --corner tt
+	$(PYTHON) bench/follow.py $(LANE_LOG) -- signoff sim $(SIGNOFF_CFG) lane --corner tt
 
 # What CI runs: the tests beside sign-off (the drawn CTLE's own
 # configuration, then the lane's, whose verdict is the last line). Each

@@ -325,12 +325,17 @@ def blocks(lane, out, params_out=None, plots_to_doc=False):
     temps = sorted({25.0, tc, *ends})
     clocked = sorted({25.0, tc})
     # four ngspice runs at a time (one thread each), or $BLOCKS_POOL
-    with ThreadPoolExecutor(max_workers=int(os.environ.get("BLOCKS_POOL", "4"))) as pool:
+    workers = int(os.environ.get("BLOCKS_POOL", "4"))
+    listed = lambda ts: ", ".join(f"{T:g}" for T in ts)
+    print(f"blocks: the DC, ac and noise decks at {listed(temps)} C, the pulse, pattern and slicer decks "
+          f"at {listed(clocked)} C, {workers} at a time", flush=True)
+    with ThreadPoolExecutor(max_workers=workers) as pool:
         try:
             dc, far, pulses, patterns, timing, snoise = run_decks(pool, lane, temps, clocked)
         except BaseException:
             pool.shutdown(wait=False, cancel_futures=True)    # queued decks never start
             raise
+    print("blocks: the lane model from the decks, PHASE and the level plan", flush=True)
     out("pad_cm_min_v", min(far))
     out("pad_cm_max_v", max(far))
     for T in temps:
@@ -425,7 +430,9 @@ def blocks(lane, out, params_out=None, plots_to_doc=False):
         Path(params_out).parent.mkdir(parents=True, exist_ok=True)
         shutil.copyfile(params, params_out)
         print(f"note: lane model parameters written to {params_out}", flush=True)
+    print(f"blocks: training through the logic at 25 C, then tracking at {tc:g} C", flush=True)
     codes, trims, trained = train_codes(params, phase, lane.work, m25, out, track_path=at_temp[tc])
+    print("blocks: the model's eyes, SER and bathtub with the codes", flush=True)
     for name in DAC:
         out(f"code_{name}", codes[name])
     for i, t in enumerate(trims):

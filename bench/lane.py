@@ -30,7 +30,7 @@ from bench.blocks import PATTERN, blocks, lane_stream  # noqa: E402
 from bench.decks_lane import (CLK_EDGE, FIRST_SAMPLED, N_CHECKED, N_PREAMBLE, PHASE_STEP, SRC_AMP,  # noqa: E402
                               STREAM_START, T_LANE_CLK0, T_SRC, TQ, TSTEP, UI, BenchError, Lane, clock_start,
                               symbol_pwl)
-from bench.ngspice import SimError, read_wrdata  # noqa: E402
+from bench.ngspice import SimError, read_wrdata, run_deck  # noqa: E402
 from model import link, measure  # noqa: E402
 
 BIT_RATE = 2.5e9
@@ -58,13 +58,29 @@ let idd = -i(vdd)
 wrdata lane.txt vs idd {srs}
 let done = 1
 print done"""
-    figs = lane.run("lane", "whole lane, PRBS7Q", body, ctl)
+    print(f"lane: the whole transistor lane, {n_sym} symbols of PRBS7Q, {t_end * 1e9:.0f} ns", flush=True)
+    try:
+        figs = run_deck(lane.deck("whole lane, PRBS7Q", body, ctl), lane.work / "lane", name="lane",
+                        progress=transient_progress(t_end))
+    except SimError as e:
+        raise BenchError(str(e))
     if figs.get("done") != 1:
         raise BenchError("lane transient did not finish")
     t, cols = read_wrdata(lane.work / "lane" / "lane.txt")
     if len(cols) != 15 or t[-1] < t_end * 0.999:
         raise BenchError("lane transient: output columns or time span short")
     return pattern, t, cols
+
+
+def transient_progress(t_end, every=20):
+    """A progress function that prints the simulated time each `every` UI."""
+    shown = [0]
+
+    def show(t):
+        if t >= (shown[0] + 1) * every * UI:
+            shown[0] = int(t / (every * UI))
+            print(f"lane: transient at {t / UI:.0f} of {t_end / UI:.0f} UI ({t * 1e9:.1f} ns)", flush=True)
+    return show
 
 
 def sample_plan(blk, t_end, n_sym, offset=0):
@@ -191,7 +207,9 @@ def main():
                     print(f"note: PHASE {phase} is outside 0..31: the bench clocks moved by "
                           f"{a.phase_offset * PHASE_STEP * 1e12:.0f} ps, no register value", flush=True)
             pattern, t, cols = lane_transient(lane, phase, blk["codes"], blk["trims"])
+            print("lane: measuring the eyes, levels, power and latency", flush=True)
             srs = analyse(lane, blk, pattern, t, cols, out, a.phase_offset)
+            print("lane: the logic's data path on the 13 SR outputs", flush=True)
             # untrained: the data path's counts stand under other names (DR-7)
             rtl_out = out if blk["trained"] else (lambda k, v: out(f"fallback_{k}", v))
             rtl_harness.run(lane.work / "rtl", t, srs, lane.vdd, phase, pattern,

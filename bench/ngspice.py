@@ -78,9 +78,11 @@ setcs sourcepath = ( $sourcepath '{root}' )
 """
 
 
-def run_deck(deck, folder, name="run"):
+def run_deck(deck, folder, name="run", progress=None):
     """Write `deck` to folder/name.sp, run ngspice in batch mode there and
     return {figure: value} for every 'name = number' line it printed.
+    With `progress`, the control section first traces time, and
+    progress(seconds) is called with the simulated time every few seconds.
 
     Raises SimError on a non-zero exit, an ngspice error line, or a deck
     that printed nothing measurable."""
@@ -91,13 +93,24 @@ def run_deck(deck, folder, name="run"):
         (folder / ".spiceinit").write_text(SPICEINIT.format(osdi=OSDI, root=ROOT))
         env["SPICE_USERINIT_DIR"] = str(folder)
     sp = folder / f"{name}.sp"
+    if progress:
+        # trace only prints each accepted point: the same steps and waveforms
+        deck = deck.replace("\n.control\n", "\n.control\ntrace time\n", 1)
     sp.write_text(deck)
     log = folder / f"{name}.log"
     err = folder / f"{name}.err"
     # stdout and stderr apart: warnings on stderr would otherwise split printed figures
     with open(log, "w") as fh, open(err, "w") as fe:
-        proc = subprocess.run(["ngspice", "-b", sp.name], cwd=folder, stdout=fh,
-                              stderr=fe, env=env)
+        proc = subprocess.Popen(["ngspice", "-b", sp.name], cwd=folder, stdout=fh,
+                                stderr=fe, env=env)
+        try:
+            if progress:
+                follow_time(proc, log, progress)
+            proc.wait()
+        except BaseException:
+            proc.kill()
+            proc.wait()
+            raise
     text = log.read_text(errors="replace")
     errtext = err.read_text(errors="replace")
     errors = [ln for ln in (text + "\n" + errtext).splitlines()
@@ -110,6 +123,28 @@ def run_deck(deck, folder, name="run"):
     if not figures:
         raise SimError(f"ngspice printed no figure for {sp}; see {log}")
     return figures
+
+
+TRACED_TIME = re.compile(rb"^\s*time:\s*(" + NUMBER.encode() + rb")\S*\r?$", re.M)
+
+
+def follow_time(proc, log, progress, every=5.0):
+    """Call progress(seconds) with the last time that `trace time` wrote to
+    the log, every `every` seconds until proc ends."""
+    with open(log, "rb") as fh:
+        rest = b""
+        while True:
+            try:
+                proc.wait(every)
+                return
+            except subprocess.TimeoutExpired:
+                pass
+            # whole lines only: ngspice writes the log in blocks
+            text = rest + fh.read()
+            whole, _, rest = text.rpartition(b"\n")
+            times = TRACED_TIME.findall(whole)
+            if times:
+                progress(float(times[-1]))
 
 
 def figures_of(text):
