@@ -87,3 +87,14 @@ def test_lane_progress_every_20_ui(capsys):
     lines = capsys.readouterr().out.splitlines()
     assert lines == ["lane: transient at 20 of 235 UI (16.4 ns)", "lane: transient at 45 of 235 UI (36.0 ns)",
                      "lane: transient at 61 of 235 UI (48.8 ns)"]
+
+
+def test_traced_deck_prints_the_same(tmp_path):
+    from bench.ngspice import run_deck
+    deck = ("* rc\nV1 a 0 PULSE(0 1 0 1n 1n 5n 10n)\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 10p 100n\n"
+            "meas tran vb avg v(b) from=10n to=100n\nprint vb\n.endc\n.end\n")
+    plain = run_deck(deck, tmp_path / "plain", name="rc")
+    traced = run_deck(deck, tmp_path / "traced", name="rc", progress=lambda t: None)
+    assert plain == traced and "vb" in plain
+    assert "\ntrace time\n" in (tmp_path / "traced" / "rc.sp").read_text()
+    assert "time:" in (tmp_path / "traced" / "rc.log").read_text()
