@@ -57,11 +57,21 @@ read_spef -corner fast {work}/rc_min.spef
 set ::clock_tree_built 1
 source {root}/flow/constraint.sdc
 set_propagated_clock [all_clocks]
-report_checks -path_delay max -scenes slow -format full_clock_expanded -digits 3
-report_checks -path_delay min -scenes fast -format full_clock_expanded -digits 3
+foreach scene {{slow fast}} {{
+  report_checks -path_delay max -scenes $scene -format full_clock_expanded -digits 3
+  report_checks -path_delay min -scenes $scene -format full_clock_expanded -digits 3
+}}
+# Endpoints that no check reaches, each named
+puts "constrained [check_setup -verbose -unconstrained_endpoints]"
 report_check_types -max_slew -max_capacitance -max_fanout -violators
-puts "setup_slack_ns [sta::worst_slack -max -corner slow]"
-puts "hold_slack_ns [sta::worst_slack -min -corner fast]"
+# Counts after the report: the fanout count alone crashes (it needs the
+# report's set-up)
+puts "electrical_violations slew [sta::max_slew_violation_count]\
+ capacitance [sta::max_capacitance_violation_count] fanout [sta::max_fanout_violation_count]"
+foreach scene {{slow fast}} {{
+  puts "setup_slack_ns $scene [sta::worst_slack -max -scene $scene]"
+  puts "hold_slack_ns $scene [sta::worst_slack -min -scene $scene]"
+}}
 report_design_area
 set cells 0
 foreach inst [[ord::get_db_block] getInsts] {{ if {{![[$inst getMaster] isFiller]}} {{ incr cells }} }}
@@ -170,6 +180,32 @@ def figure(pattern, text, what):
     if not m:
         fail(f"no {what} in the output")
     return m.group(1)
+
+
+def timing(log):
+    """Worst setup and hold over both library corners and the electrical
+    violations, from the timer's log; no figure where a path or a check is missing."""
+    if "No paths found." in log:
+        fail("the timer found no path at a corner (sta.log)")
+    unconstrained = sum(int(n) for n in re.findall(r"^Warning: There (?:is|are) (\d+) unconstrained endpoints?\.$",
+                                                   log, re.M))
+    constrained = figure(r"^constrained ([01])$", log, "unconstrained endpoint check")
+    if unconstrained:
+        fail(f"unconstrained endpoints: {unconstrained} (sta.log)")
+    if constrained != "1":
+        fail("the unconstrained endpoint check failed without naming an endpoint (sta.log)")
+    worst = {}
+    for check in ("setup", "hold"):
+        for scene in ("slow", "fast"):
+            value = float(figure(rf"^{check}_slack_ns {scene} (\S+)$", log, f"{check} slack at {scene}"))
+            # OpenSTA's slack of an unconstrained design is 1e39
+            if not abs(value) <= 1e3:
+                fail(f"{check} slack at {scene} is {value:g} ns: no constrained path")
+            worst[check] = min(worst.get(check, value), value)
+    m = re.search(r"^electrical_violations slew (\d+) capacitance (\d+) fanout (\d+)$", log, re.M)
+    if not m:
+        fail("no electrical violation counts in the output")
+    return worst["setup"], worst["hold"], sum(int(n) for n in m.groups())
 
 
 def clock(text):
@@ -328,8 +364,7 @@ def main():
         (work / "sta.tcl").write_text(STA.format(platform=PLATFORM, results=results, work=work, root=ROOT))
         steps.run("sta", ["openroad", "-no_init", "-no_splash", "-threads", THREADS, "-exit", work / "sta.tcl"])
         sta = (work / "sta.log").read_text()
-        setup = float(figure(r"^setup_slack_ns (\S+)$", sta, "setup slack"))
-        hold = float(figure(r"^hold_slack_ns (\S+)$", sta, "hold slack"))
+        setup, hold, electrical = timing(sta)
         area = figure(r"^Design area (\S+) um\^2", sta, "design area")
         cells = figure(r"^cells (\d+)$", sta, "cell count")
 
@@ -403,6 +438,7 @@ def main():
     print(f"rx_top: {cells} instances and {len(decaps)} decaps, design area {area} um2 (standard cells)")
     print(f"setup_slack_ns = {setup:.4f}")
     print(f"hold_slack_ns = {hold:.4f}")
+    print(f"electrical_violations = {electrical}")
     print(f"drc_violations = {drc}")
     print(f"lvs_errors = {lvs}")
     print(f"wall_s = {time.monotonic() - start:.0f}")

@@ -15,7 +15,8 @@ foreach bterm [$block getBTerms] {
       set space [expr {[string match TopMetal* $layer] ? 4900 : 420}]
       dict lappend keepouts $layer [list [expr {[$box xMin] - $space}] [expr {[$box yMin] - $space}] \
                                       [expr {[$box xMax] + $space}] [expr {[$box yMax] + $space}]]
-      set depth [expr {max([$box xMax] - [$die xMin], [$box yMax] - [$die yMin],
+      # Reach into the die from the nearest edge
+      set depth [expr {min([$box xMax] - [$die xMin], [$box yMax] - [$die yMin],
                            [$die xMax] - [$box xMin], [$die yMax] - [$box yMin]) + $space}]
       if {![dict exists $reach $layer] || $depth > [dict get $reach $layer]} { dict set reach $layer $depth }
     }
