@@ -58,6 +58,9 @@ set codes [get_ports {trim[*] code_hi[*] code_lo[*] code_mid[*] code_roam[*] zer
 set_output_delay -clock clk_w -max 0.0 $codes
 set_false_path -hold -to $codes
 
-# bias_ok comes from the bias, asynchronous to clk_w: bound it, no hold
+# bias_ok comes from the bias, asynchronous to clk_w: bound it, no hold.
+# Its input delay on clk_w only makes the synchroniser's first stage a timed
+# endpoint: the bound replaces that clock's setup check
+set_input_delay {*}$outside -max 0.0 [get_ports bias_ok]
 set_max_delay $ph_period -from [get_ports bias_ok] -ignore_clock_latency
 set_false_path -hold -from [get_ports bias_ok]

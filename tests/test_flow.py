@@ -5,7 +5,9 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from bench.flow import clock, densities, drc_markers, orfs_stages, with_instances  # noqa: E402
+from bench.flow import clock, densities, drc_markers, orfs_stages, timing, with_instances  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
 
 ELAPSED = "Elapsed time: {}[h:]min:sec. CPU time: user {} sys {} (99%). Peak memory: 1000KB.\n"
 DATABASE = """<?xml version="1.0" encoding="utf-8"?>
@@ -84,3 +86,40 @@ def test_instances_end_the_top_circuit():
     assert out.endswith("X1 A cell\nXD1 VDD VSS sg13g2_decap_4\n.ENDS top\n")
     with pytest.raises(SystemExit):
         with_instances(cdl.replace(".ENDS top", ""), "top", [])
+
+
+def test_timing_of_a_normal_run():
+    setup, hold, electrical = timing((CASES / "flow_sta_normal.log").read_text())
+    assert setup == pytest.approx(SETUP_NORMAL)
+    assert hold == pytest.approx(HOLD_NORMAL)
+    assert electrical == ELECTRICAL_NORMAL
+
+
+def test_timing_worst_of_both_corners():
+    log = ("constrained 1\nelectrical_violations slew 1 capacitance 2 fanout 3\n"
+           "setup_slack_ns slow 0.5\nhold_slack_ns slow 0.05\nsetup_slack_ns fast 0.2\nhold_slack_ns fast 0.3\n")
+    assert timing(log) == (pytest.approx(0.2), pytest.approx(0.05), 6)
+
+
+@pytest.mark.parametrize("case, why", [("flow_sta_no_path.log", "no path"),
+                                       ("flow_sta_unconstrained.log", "unconstrained endpoints: 1")])
+def test_timing_without_a_figure(case, why, capsys):
+    with pytest.raises(SystemExit):
+        timing((CASES / case).read_text())
+    assert why in capsys.readouterr().out
+
+
+def test_unconstrained_slack_fails(capsys):
+    # The no-path log without its reports' lines: the 1e39 slack alone
+    log = (CASES / "flow_sta_no_path.log").read_text().replace("No paths found.", "")
+    with pytest.raises(SystemExit):
+        timing(log)
+    assert "no constrained path" in capsys.readouterr().out
+
+
+@pytest.mark.parametrize("drop", ["constrained", "electrical_violations", "hold_slack_ns fast"])
+def test_timing_missing_line_fails(drop):
+    log = "".join(line for line in (CASES / "flow_sta_normal.log").read_text().splitlines(True)
+                  if not line.startswith(drop))
+    with pytest.raises(SystemExit):
+        timing(log)
