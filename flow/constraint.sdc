@@ -59,8 +59,9 @@ set_output_delay -clock clk_w -max 0.0 $codes
 set_false_path -hold -to $codes
 
 # bias_ok comes from the bias, asynchronous to clk_w: bound it, no hold.
-# Its input delay on clk_w only makes the synchroniser's first stage a timed
-# endpoint: the bound replaces that clock's setup check
+# Its input delay on clk_w makes the synchroniser's first stage a timed
+# endpoint (check_setup); the bound replaces that clock's setup check and
+# counts from the registers' mean clock arrival, as the other ports' budgets
 set_input_delay {*}$outside -max 0.0 [get_ports bias_ok]
 set_max_delay $ph_period -from [get_ports bias_ok] -ignore_clock_latency
 set_false_path -hold -from [get_ports bias_ok]

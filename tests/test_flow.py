@@ -1,4 +1,5 @@
-"""The flow bench's readers of the flow's logs and the kit's DRC results."""
+"""The flow bench's readers of the flow's and the timer's logs and the kit's DRC results."""
+import re
 import sys
 from pathlib import Path
 
@@ -90,9 +91,10 @@ def test_instances_end_the_top_circuit():
 
 def test_timing_of_a_normal_run():
     setup, hold, electrical = timing((CASES / "flow_sta_normal.log").read_text())
-    assert setup == pytest.approx(SETUP_NORMAL)
-    assert hold == pytest.approx(HOLD_NORMAL)
-    assert electrical == ELECTRICAL_NORMAL
+    # Setup at the slow library, hold at the fast
+    assert setup == pytest.approx(0.224194)
+    assert hold == pytest.approx(0.112253)
+    assert electrical == 0
 
 
 def test_timing_worst_of_both_corners():
@@ -102,7 +104,7 @@ def test_timing_worst_of_both_corners():
 
 
 @pytest.mark.parametrize("case, why", [("flow_sta_no_path.log", "no path"),
-                                       ("flow_sta_unconstrained.log", "unconstrained endpoints: 1")])
+                                       ("flow_sta_unconstrained.log", "unconstrained endpoints: 1 (")])
 def test_timing_without_a_figure(case, why, capsys):
     with pytest.raises(SystemExit):
         timing((CASES / case).read_text())
@@ -110,8 +112,9 @@ def test_timing_without_a_figure(case, why, capsys):
 
 
 def test_unconstrained_slack_fails(capsys):
-    # The no-path log without its reports' lines: the 1e39 slack alone
-    log = (CASES / "flow_sta_no_path.log").read_text().replace("No paths found.", "")
+    # The normal log with OpenSTA's slack of no path at one corner
+    log = re.sub(r"^setup_slack_ns fast .*$", "setup_slack_ns fast 1.0000000433293989e+39",
+                 (CASES / "flow_sta_normal.log").read_text(), flags=re.M)
     with pytest.raises(SystemExit):
         timing(log)
     assert "no constrained path" in capsys.readouterr().out
