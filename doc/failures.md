@@ -208,3 +208,10 @@ fix. Newest issue last.
 - **`noopiter` on the slicer noise deck moved ff_cold's SER at the thresholds.** Cause: slicer noise 1.3102 -> 1.3112 mV, with no iteration saved. Fix: `noopiter` on the lane's decks only.
 - **A second `signoff sim` of one bench from one tree emptied the run folder of every corner.** Fix: copy the folder first, or give `--out`.
 - **With pytest beside sign-off under `make -j2`, the flow bench's make of the stock flow inherited the jobs and raced its stages (no rule for 2_1_floorplan.sdc; the first CI run of the second session, stopped).** Fix: the Makefile runs sign-off without make's flags, and the flow bench drops them from its steps' environment.
+
+## Issue 21: the flow's timing
+
+### Flow
+- **The flow's timing would pass a design with no constrained path (DR-54).** Cause: OpenSTA's worst slack is 1e39 with no path and the run exits 0; setup was judged at the slow library only and hold at the fast only. Fix: the bench prints no figure on "No paths found.", a slack beyond 1e3 ns or an endpoint that `check_setup -unconstrained_endpoints` names; setup and hold each the worst of both libraries.
+- **bias_ok's synchroniser was an unconstrained endpoint.** Cause: bias_ok had its bound (set_max_delay) but no input delay, so its arrival carried no clock. Fix: an input delay on clk_w under the bound.
+- **The die fill's port shortcut never skipped.** Cause: it took a port's largest distance to the die's edges, not the smallest. Fix: the smallest; the same 3 shapes removed (the kept 175,001 compared one by one), the loop 5.9 -> 1.1 s.
