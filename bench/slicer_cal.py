@@ -3,22 +3,26 @@
     python3 bench/slicer_cal.py                          # under `signoff sim|run` (samples)
     python3 bench/slicer_cal.py --dev tt --seed 3        # while designing, kit mismatch on
 
-Two ngspice runs on the same header (so the same mismatch sample; both print
-the input pair's threshold shifts and the bench checks they agree):
-  1. at 25 C, zero input and zero reference, rx_offset_cal (Icarus, through
-     d_cosim and rtl/tb/slicer_cal_loop.sv) searches the transistor slicer's
-     trim with one vote a step. d_cosim's Icarus simulation runs once in a
+First the AFE's operating point on the same header gives the slicer's input
+CM: at 25 C for the search, at the corner's temperature for the measurement
+(DR-47). Then two ngspice runs on the same header (so the same mismatch
+sample; both print the input pair's threshold shifts and the bench checks
+they agree):
+  1. at 25 C and its CM, zero input and zero reference, rx_offset_cal
+     (Icarus, through d_cosim and rtl/tb/slicer_cal_loop.sv) searches the
+     transistor slicer's trim with one vote a step. d_cosim's Icarus simulation runs once in a
      process, so this run holds one transient only. The slicer is clocked
      only in the two cycles that end in each decision the logic reads: the
      first leaves the tails as a clocked cycle does (a decision from rest
      moved thresholds up to 0.5 mV);
-  2. at the corner's temperature, the offset is found by bisection with
-     trim 0 at reference 0, then with the trim found at references 0, +187
-     and -187 mV (second review, case 3). One transient, the clock running:
+  2. at the corner's temperature and its CM, the offset is found by
+     bisection with trim 0 at reference 0, then with the trim found at
+     references 0, +187 and -187 mV (second review, case 3). One transient, the clock running:
      after the first cycle each is a bisection step, stopped at its read
      (the falling edge) to set the next input.
-Prints the worst absolute trimmed offset, the signed and absolute untrimmed
-offset, the trim found and whether the search ended at full scale, and cpu_s.
+Prints both CMs, the worst absolute trimmed offset, the signed and absolute
+untrimmed offset, the trim found and whether the search ended at full scale,
+and cpu_s.
 """
 import argparse
 import os
@@ -30,13 +34,16 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
+from bench.decks_lane import SRC_CM  # noqa: E402
 from bench.ngspice import CORNERS, SimError, dev_header, run_deck, signoff_inputs  # noqa: E402
 
 RTL = [ROOT / "rtl" / "tb" / "slicer_cal_loop.sv", ROOT / "rtl" / "rx_offset_cal.sv"]
 T_TRAIN = 25.0                 # the logic trains at 25 C (the architecture, training temperature)
-# gain2's output CM at the corner's process, supply and temperature (afe_temp's
-# cm_g2_out at that temperature); a corner not listed stops the bench
-CM = {"tt": 0.933, "ss_hot": 0.852, "ff_cold": 1.008}
+AFE = ROOT / "lane" / "afe.sp"
+# Cells while designing (schematics; signoff/lilpamrx.toml lists the same for
+# the bench): the AFE's, dacbias on iref as in lane/lane.sp (the DACs hang
+# only gates on iref and vcmo), and the slicer
+DEV_CELLS = ("term", "ctle", "gain", "tbias", "dacbias", "slicer")
 PERIOD = 3.2e-9                # ph0, 312.5 MHz
 T_SEARCH = 91e-9               # done and `finished` at clk_w edge 14 (89.7 ns), margin
 # ph0 cycles (from 0) whose decisions rx_offset_cal reads in the loop of
@@ -135,6 +142,38 @@ def signature():
     for name, expr in SIGNATURE:
         out += [f"let {name} = 1e6*{expr}", f'echo "{name} = $&{name}"']
     return out
+
+
+def deck_cm(includes, vdd, temps):
+    """Run 0: the AFE's output CM, the slicers' input CM in the lane, at each
+    temperature, with the sample's own mismatch in the AFE; the pads at the
+    far end's nominal CM, as afe_temp's rest point."""
+    lines = ["* lilpamrx slicer_cal, AFE common mode", *[f".include {f}" for f in [*includes, AFE]],
+             f"vdd vdd 0 {vdd}",
+             f"ven en 0 {vdd}",
+             f"vpadp padp 0 {SRC_CM}",
+             f"vpadn padn 0 {SRC_CM}",
+             "xafe padp padn outp outn iref vcmo en vdd 0 afe",
+             "xbias iref 0 dacbias"]
+    ctl = [".control"]
+    for k, t in enumerate(temps):
+        ctl += [f"option temp={t}", "op", f"let cm{k} = (v(outp) + v(outn))/2", f'echo "cm{k}_v = $&cm{k}"']
+    return "\n".join(lines + ctl + [".endc", ".end"]) + "\n"
+
+
+def afe_cm(work, includes, vdd, temps):
+    """Run 0 (deck_cm) and its checks: the CM at each temperature, V."""
+    try:
+        f = run_deck(deck_cm(includes, vdd, temps), work, name="cm")
+    except SimError as e:
+        die(str(e))
+    got = temps_in((work / "cm.log").read_text(errors="replace"))
+    if len(got) != len(temps) or any(abs(a - b) > 1e-6 for a, b in zip(got, temps)):
+        die(f"CM run: analyses at {got} C, expected {list(temps)} C")
+    missing = [f"cm{k}_v" for k in range(len(temps)) if f"cm{k}_v" not in f]
+    if missing:
+        die(f"CM run did not print {', '.join(missing)}")
+    return [f[f"cm{k}_v"] for k in range(len(temps))]
 
 
 def deck_search(includes, vdd, cm, vvp):
@@ -321,12 +360,12 @@ def main():
     ap = argparse.ArgumentParser()
     ap.add_argument("--dev", choices=list(CORNERS), help="outside sign-off: design-time header at this corner")
     ap.add_argument("--seed", type=int, default=1, help="with --dev: mismatch seed")
-    ap.add_argument("--cell", action="append", help="with --dev: cell files (default cells/slicer.sp)")
+    ap.add_argument("--cell", action="append", help="with --dev: cell files (default cells/NAME.sp of DEV_CELLS)")
     ap.add_argument("--work", default=None)
     a = ap.parse_args()
     try:
         if a.dev:
-            corner, temp, vdd = a.dev, CORNERS[a.dev]["temp"], CORNERS[a.dev]["vdd"]
+            temp, vdd = CORNERS[a.dev]["temp"], CORNERS[a.dev]["vdd"]
             work = Path(a.work or ROOT / "build" / "slicer" / "cal" / f"{a.dev}_{a.seed}").resolve()
             work.mkdir(parents=True, exist_ok=True)
             # the sign-off header's sample lines: every kit library but the diodes' with mismatch
@@ -334,20 +373,20 @@ def main():
                           dev_header(a.dev, seed=a.seed))
             hdr = work / "header.spice"
             hdr.write_text(text)
-            includes = [hdr] + [Path(f).resolve() for f in (a.cell or [ROOT / "cells" / "slicer.sp"])]
+            cells = a.cell or [ROOT / "cells" / f"{c}.sp" for c in DEV_CELLS]
+            includes = [hdr] + [Path(f).resolve() for f in cells]
         else:
             header, netlist = signoff_inputs()
-            corner = os.environ.get("SIGNOFF_CORNER", "")
             temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
             work = Path(a.work or os.environ.get("SIGNOFF_DIR") or ".").resolve()
             work.mkdir(parents=True, exist_ok=True)
             includes = [header, netlist]
     except (SimError, KeyError, ValueError) as e:
         die(str(e))
-    if corner not in CM:
-        die(f"no AFE output common mode for corner '{corner}': add it to CM from afe_temp's "
-            f"cm_g2_out at the corner's temperature")
-    cm = CM[corner]
+    # the slicer's input CM: at 25 C at the corner's process and supply, where
+    # the logic trains, and at the corner's temperature
+    cms = afe_cm(work, includes, vdd, [T_TRAIN] if temp == T_TRAIN else [T_TRAIN, temp])
+    search_cm, measure_cm = cms[0], cms[-1]
 
     # the loop's Verilog, compiled into this run's folder
     vvp = work / "slicer_cal_loop.vvp"
@@ -358,7 +397,7 @@ def main():
 
     # run 1: the search at 25 C
     try:
-        f1 = run_deck(deck_search(includes, vdd, cm, vvp), work, name="search")
+        f1 = run_deck(deck_search(includes, vdd, search_cm, vvp), work, name="search")
     except SimError as e:
         die(str(e))
     errtext = (work / "search.err").read_text(errors="replace")
@@ -382,8 +421,10 @@ def main():
     code = -mag if bits[5] else mag
 
     # run 2: the offsets at the corner's temperature, same mismatch sample
-    offs = offsets(work, includes, vdd, cm, temp, bits, f1, code)
+    offs = offsets(work, includes, vdd, measure_cm, temp, bits, f1, code)
 
+    print(f"search_cm_v = {search_cm:.4f}")
+    print(f"measure_cm_v = {measure_cm:.4f}")
     print(f"trim_code = {code}")
     print(f"full_scale = {int(f1['fs_v'] > vdd / 2)}")
     for n, ref in enumerate(REFS):
