@@ -5,6 +5,7 @@ import random
 import re
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -95,6 +96,59 @@ def test_search_clocks_each_read_and_the_cycle_before(tmp_path):
     # the logic's clock runs every cycle, as the measurement's
     assert f"vph0 ph0 0 {slicer_cal.clock(1.2)}" in deck
     assert "abits [ph0 outp]" in deck
+
+
+def subckt_ports(path, name):
+    text = re.sub(r"\n\+", " ", Path(path).read_text())
+    return re.search(rf"^\.subckt {name} (.*)$", text, re.M | re.I).group(1).split()
+
+
+def test_cm_deck_holds_the_lanes_afe(tmp_path):
+    """The AFE instance wired by lane/afe.sp's port names, dacbias on iref as
+    in lane/lane.sp, one operating point a temperature; the bench's cell list
+    holds every cell the deck instantiates."""
+    deck = slicer_cal.deck_cm([tmp_path / "header.spice"], 1.14, [25.0, 105.0])
+    ports = subckt_ports(slicer_cal.AFE, "afe")
+    inst = re.search(r"^xafe (.*) afe$", deck, re.M).group(1).split()
+    wired = {"vdd": "vdd", "vss": "0"}
+    assert inst == [wired.get(p, p) for p in ports]
+    assert re.search(r"^Xdbias iref vss dacbias$", (ROOT / "lane" / "lane.sp").read_text(), re.M)
+    assert "xbias iref 0 dacbias" in deck
+    assert f"vpadp padp 0 {slicer_cal.SRC_CM}" in deck and f"vpadn padn 0 {slicer_cal.SRC_CM}" in deck
+    temps = re.findall(r"^option temp=(\S+)\nop$", deck, re.M)
+    assert [float(t) for t in temps] == [25.0, 105.0]
+    assert re.findall(r'^echo "(cm\d_v) = ', deck, re.M) == ["cm0_v", "cm1_v"]
+    config = tomllib.loads((ROOT / "signoff" / "lilpamrx.toml").read_text())
+    cells = next(b["cell"] for b in config["bench"] if b["name"] == "slicer_cal")
+    home = {m: f.stem for f in (ROOT / "cells").glob("*.sp")
+            for m in re.findall(r"^\.subckt (\S+)", f.read_text(), re.M)}
+    used = {home[[t for t in ln.split() if "=" not in t][-1]]
+            for ln in slicer_cal.AFE.read_text().splitlines() if ln[:1] in "Xx"}
+    assert used | {"dacbias", "slicer"} <= set(cells)
+    assert set(slicer_cal.DEV_CELLS) == set(cells)
+
+
+@pytest.mark.parametrize("fault", ["missing", "temperature"])
+def test_cm_run_that_misses_a_figure_or_temperature_fails(tmp_path, monkeypatch, fault):
+    def fake(deck, work, name):
+        at = [25.0, 80.0 if fault == "temperature" else 105.0]
+        (work / f"{name}.log").write_text("".join(f"Doing analysis at TEMP = {t:f} and TNOM = 27.000000\n"
+                                                  for t in at))
+        return {"cm0_v": 0.89} if fault == "missing" else {"cm0_v": 0.89, "cm1_v": 0.85}
+
+    monkeypatch.setattr(slicer_cal, "run_deck", fake)
+    with pytest.raises(SystemExit):
+        slicer_cal.afe_cm(tmp_path, [], 1.14, [25.0, 105.0])
+
+
+def test_cm_run_gives_each_temperatures_cm(tmp_path, monkeypatch):
+    def fake(deck, work, name):
+        (work / f"{name}.log").write_text("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
+                                          "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n")
+        return {"cm0_v": 0.971, "cm1_v": 1.006}
+
+    monkeypatch.setattr(slicer_cal, "run_deck", fake)
+    assert slicer_cal.afe_cm(tmp_path, [], 1.26, [25.0, -40.0]) == [0.971, 1.006]
 
 
 def printed(transfer, cm=0.0):
