@@ -10,16 +10,16 @@ sample; both print the input pair's threshold shifts and the bench checks
 they agree):
   1. at 25 C and its CM, zero input and zero reference, rx_offset_cal
      (Icarus, through d_cosim and rtl/tb/slicer_cal_loop.sv) searches the
-     transistor slicer's trim with one vote a step. d_cosim's Icarus simulation runs once in a
-     process, so this run holds one transient only. The slicer is clocked
-     only in the two cycles that end in each decision the logic reads: the
-     first leaves the tails as a clocked cycle does (a decision from rest
-     moved thresholds up to 0.5 mV);
+     transistor slicer's trim with one vote a step. d_cosim's Icarus
+     simulation runs once in a process, so this run holds one transient
+     only. The slicer is clocked only in the two cycles that end in each
+     decision the logic reads: the first leaves the tails as a clocked cycle
+     does (a decision from rest moved thresholds up to 0.5 mV);
   2. at the corner's temperature and its CM, the offset is found by
      bisection with trim 0 at reference 0, then with the trim found at
-     references 0, +187 and -187 mV (second review, case 3). One transient, the clock running:
-     after the first cycle each is a bisection step, stopped at its read
-     (the falling edge) to set the next input.
+     references 0, +187 and -187 mV (second review, case 3). One transient,
+     the clock running: after the first cycle each is a bisection step,
+     stopped at its read (the falling edge) to set the next input.
 Prints both CMs, the worst absolute trimmed offset, the signed and absolute
 untrimmed offset, the trim found and whether the search ended at full scale,
 and cpu_s.
