@@ -208,3 +208,8 @@ fix. Newest issue last.
 - **`noopiter` on the slicer noise deck moved ff_cold's SER at the thresholds.** Cause: slicer noise 1.3102 -> 1.3112 mV, with no iteration saved. Fix: `noopiter` on the lane's decks only.
 - **A second `signoff sim` of one bench from one tree emptied the run folder of every corner.** Fix: copy the folder first, or give `--out`.
 - **With pytest beside sign-off under `make -j2`, the flow bench's make of the stock flow inherited the jobs and raced its stages (no rule for 2_1_floorplan.sdc; the first CI run of the second session, stopped).** Fix: the Makefile runs sign-off without make's flags, and the flow bench drops them from its steps' environment.
+
+## Issue 21: the slicer's trimmed offset
+
+### slicer_cal
+- **The 25 C trim search ran at the CM of the corner's temperature (0.852 V at ss_hot, where the lane trains at 0.892 V; ff_cold 1.008 against 0.971 V; DR-47).** Cause: one CM table, copied by hand from afe_temp at the corner's temperature, served both runs. Fix: the bench solves the AFE's operating point on the sample's header at 25 C and at the corner's temperature, and prints both CMs; at ss_hot 2 of 298 samples over 12 mV against 15 of 298 before (300-sample runs on the same seeds).
