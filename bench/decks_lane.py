@@ -21,7 +21,10 @@ SRC_AMP = 0.8              # open-circuit zero-to-peak of L3 (1.6 Vppd open, 800
 SRC_CM = 0.95              # far-end common mode, nominal
 FAR_CM_RANGE = (0.92, 0.98)  # far-end common mode: the interface limit (datasheet)
 SRC_EDGE = 80e-12          # source edges
-TSTEP = 20e-12             # transient print step and ngspice's largest time step
+TSTEP = 20e-12             # blocks' transients: print step and ngspice's largest time step
+# The lane's transient puts a breakpoint at each sampling instant and takes steps up to LANE_TMAX:
+# the samples are then computed points (DR-50). Without the breakpoints, 25..50 ps moved them 1.0..1.2 mV.
+LANE_TMAX = 40e-12
 # The lane's transient: the pattern from rest, its history first with the
 # clocks held (slicers in reset, no decisions), then the clocked symbols.
 # Held against running clocks at tt: 7 % less CPU, the eyes within 0.01 mV.
@@ -33,7 +36,7 @@ N_UNCLOCKED = 56           # history: the model's eyes settle from 16 symbols, t
 STREAM_START = 64 - N_UNCLOCKED
 N_LEAD = 24                # clocked symbols before the checked ones: reset, retime pipeline, checker seeding
 N_PREAMBLE = N_UNCLOCKED + N_LEAD
-N_CHECKED = 140            # planned; the checker counts 136 of the clocked symbols (reset, seeding, pipeline)
+N_CHECKED = 131            # planned; the checker counts 128 at every slip (reset, seeding, pipeline; 129 gives 120)
 N_TRAIL = 8
 FIRST_SAMPLED = N_UNCLOCKED + N_LEAD // 2   # the first symbol of the transistor eye
 T_LANE_CLK0 = T_CLK0 + N_UNCLOCKED * UI    # one period before the first clocked symbol
@@ -178,6 +181,12 @@ class Lane:
         pts_n = " ".join(f"{t:.5e} {cm - v / 2:.6f}" for t, v in pwl_diff)
         return "\n".join([f"Vsp sp 0 PWL({pts_p})", f"Vsn sn 0 PWL({pts_n})",
                           "Rsp sp ap 50", "Rsn sn an 50", "Xch ap an padp padn channel"])
+
+    def breakpoints(self, times):
+        """A zero source on a node of its own with a corner at each time: ngspice
+        ends a time step on each corner."""
+        pts = " ".join(f"{t:.12e} 0" for t in sorted(times))
+        return f"Vbrk brk 0 PWL(0 0 {pts})\nRbrk brk 0 1meg"
 
     def dc_source(self):
         """Far-end source for DC, AC and noise: common mode from Vcm, differential from Vd."""

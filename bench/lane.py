@@ -27,8 +27,8 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from bench import plots, rtl_harness  # noqa: E402
 from bench.blocks import PATTERN, blocks, lane_stream  # noqa: E402
-from bench.decks_lane import (CLK_EDGE, FIRST_SAMPLED, N_CHECKED, N_PREAMBLE, PHASE_STEP, SRC_AMP,  # noqa: E402
-                              STREAM_START, T_LANE_CLK0, T_SRC, TQ, TSTEP, UI, BenchError, Lane, clock_start,
+from bench.decks_lane import (CLK_EDGE, FIRST_SAMPLED, LANE_TMAX, N_CHECKED, N_PREAMBLE, PHASE_STEP,  # noqa: E402
+                              SRC_AMP, STREAM_START, T_LANE_CLK0, T_SRC, TQ, UI, BenchError, Lane, clock_start,
                               symbol_pwl)
 from bench.ngspice import SimError, read_wrdata  # noqa: E402
 from model import link, measure  # noqa: E402
@@ -43,16 +43,17 @@ def die(msg, out=None):
     sys.exit(1)
 
 
-def lane_transient(lane, phase, codes, trims):
+def lane_transient(lane, blk, offset=0):
     pattern = lane_stream()
     n_sym = len(pattern)
-    body = "\n".join([lane.lane_instance(codes, trims=trims),
-                      lane.source(symbol_pwl(link.LEVELS[np.asarray(pattern)], amp=SRC_AMP)),
-                      lane.clocks(phase, t0=T_LANE_CLK0)])
     t_end = T_SRC + n_sym * UI + 2e-9
+    instants = [r[0] for r in sampled_rows(blk, t_end, n_sym, offset)]
+    body = "\n".join([lane.lane_instance(blk["codes"], trims=blk["trims"]),
+                      lane.source(symbol_pwl(link.LEVELS[np.asarray(pattern)], amp=SRC_AMP)),
+                      lane.clocks(blk["phase"] + offset, t0=T_LANE_CLK0), lane.breakpoints(instants)])
     srs = " ".join(f"v(sr{i})" for i in range(13))
     ctl = f"""save v(xl.ainp) v(xl.ainn) {srs} i(vdd)
-tran {TSTEP:.3e} {t_end:.5e}
+tran {LANE_TMAX:.3e} {t_end:.5e} 0 {LANE_TMAX:.3e}
 let vs = v(xl.ainp) - v(xl.ainn)
 let idd = -i(vdd)
 wrdata lane.txt vs idd {srs}
@@ -87,14 +88,29 @@ def sample_plan(blk, t_end, n_sym, offset=0):
     return rows
 
 
+def sampled_rows(blk, t_end, n_sym, offset=0):
+    """The instants of the transistor eye, by symbol."""
+    rows = [r for r in sample_plan(blk, t_end, n_sym, offset) if r[1] >= FIRST_SAMPLED]
+    return sorted(rows, key=lambda r: r[1])
+
+
+def check_on_points(t, ts, tol=1e-15):
+    """Each sampling instant must be a computed time point (its breakpoint)."""
+    j = np.clip(np.searchsorted(t, ts), 1, len(t) - 1)
+    off = np.minimum(np.abs(t[j] - ts), np.abs(t[j - 1] - ts))
+    if off.max() > tol:
+        raise BenchError(f"sampling instant {ts[np.argmax(off)] * 1e9:.6f} ns lies {off.max() * 1e12:.3f} ps "
+                         "from the nearest time point: its breakpoint was missed")
+
+
 def analyse(lane, blk, pattern, t, cols, out, offset=0):
     vs, idd, srs = cols[0], cols[1], cols[2:]
-    rows = [r for r in sample_plan(blk, t[-1], len(pattern), offset) if r[1] >= FIRST_SAMPLED]
-    rows.sort(key=lambda r: r[1])
+    rows = sampled_rows(blk, t[-1], len(pattern), offset)
     ns = np.array([r[1] for r in rows])
     if len(ns) < 127 or np.any(np.diff(ns) != 1):
         raise BenchError("sampled symbols are not one consecutive run of at least 127")
     ts = np.array([r[0] for r in rows])
+    check_on_points(t, ts)
     sym = np.asarray(pattern)[ns]
     v = np.interp(ts, t, vs)
     # samples kept for comparing decks
@@ -193,7 +209,7 @@ def main():
                     # beyond PHASE's 5 bits the bench's clocks still move by 25 ps a code
                     print(f"note: PHASE {phase} is outside 0..31: the bench clocks moved by "
                           f"{a.phase_offset * PHASE_STEP * 1e12:.0f} ps, no register value", flush=True)
-            pattern, t, cols = lane_transient(lane, phase, blk["codes"], blk["trims"])
+            pattern, t, cols = lane_transient(lane, blk, a.phase_offset)
             srs = analyse(lane, blk, pattern, t, cols, out, a.phase_offset)
             # untrained: the data path's counts stand under other names (DR-7)
             rtl_out = out if blk["trained"] else (lambda k, v: out(f"fallback_{k}", v))

@@ -73,3 +73,23 @@ def test_quiet_lane_leaves_out_the_slicer_bank(tmp_path):
         if ln.startswith(("Xafe", "Xd")):
             assert ln in text
     assert "Cbankp ainp vss 205f" in text and "Rsr12 sr12 vss 1meg" in text
+
+
+def test_breakpoints_put_a_time_point_on_each_instant(tmp_path):
+    """The lane's transient samples on computed points (DR-50): ngspice ends a
+    step on each corner of the zero source at the lane's step cap, and the
+    analysis stops on an instant between points."""
+    sys.path.insert(0, str(ROOT))
+    import numpy as np
+    from bench.decks_lane import LANE_TMAX, BenchError, Lane
+    from bench.lane import check_on_points
+    instants = [0.1234e-9, 0.5678e-9, 1.0001e-9, 2.3456e-9]
+    deck = "\n".join(["* breakpoints", "V1 a 0 SIN(0 1 1e9)", "R1 a b 1k", "C1 b 0 100f",
+                      Lane.breakpoints(None, instants), ".control",
+                      f"tran {LANE_TMAX:.3e} 3n 0 {LANE_TMAX:.3e}", "wrdata t.txt v(b)", ".endc", ".end", ""])
+    (tmp_path / "t.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, check=True)
+    t = np.loadtxt(tmp_path / "t.txt")[:, 0]
+    check_on_points(t, np.array(instants))
+    with pytest.raises(BenchError, match="breakpoint was missed"):
+        check_on_points(t, np.array(instants) + 3e-12)
