@@ -214,6 +214,8 @@ def symbol_pwl(levels, t0=T_SRC, amp=SRC_AMP):
     pwl = [(0, 0), (t0, 0)]
     prev = 0.0
     for n, a in enumerate(levels):
+        if a * amp == prev:
+            continue                         # no corner for a repeated symbol: each corner is a breakpoint
         ts = t0 + n * UI
         if n:
             pwl.append((ts, prev))           # hold the previous symbol up to the edge

@@ -93,3 +93,20 @@ def test_breakpoints_put_a_time_point_on_each_instant(tmp_path):
     check_on_points(t, np.array(instants))
     with pytest.raises(BenchError, match="breakpoint was missed"):
         check_on_points(t, np.array(instants) + 3e-12)
+
+
+def test_symbol_pwl_has_no_corner_at_a_repeated_symbol():
+    """The far-end source: each symbol held from its edge, SRC_EDGE edges, and no
+    corner (a breakpoint) where a symbol repeats."""
+    sys.path.insert(0, str(ROOT))
+    import numpy as np
+    from bench.decks_lane import SRC_AMP, SRC_EDGE, T_SRC, UI, symbol_pwl
+    levels = [1 / 3, 1 / 3, -1, -1, -1, 1, 1 / 3]
+    pwl = symbol_pwl(levels)
+    t, v = np.array(pwl).T
+    assert np.all(np.diff(t) > 0) and len(pwl) == 2 + 1 + 2 * 3
+    for n, a in enumerate(levels):
+        mid = T_SRC + n * UI + SRC_EDGE + (UI - SRC_EDGE) / 2
+        assert np.interp(mid, t, v) == a * SRC_AMP
+    for n in (1, 3, 4):                   # the repeats
+        assert not np.any(np.isclose(t, T_SRC + n * UI + SRC_EDGE, rtol=0, atol=1e-15))
