@@ -115,7 +115,7 @@ def analyse(lane, blk, pattern, t, cols, out, offset=0):
     v = np.interp(ts, t, vs)
     # samples kept for comparing decks
     np.savetxt(lane.work / "samples.txt", np.column_stack([ns, [r[2] for r in rows], ts, v]),
-               fmt=["%d", "%d", "%.6e", "%.9f"], header="symbol phase t_s v_V")
+               fmt=["%d", "%d", "%.12e", "%.9f"], header="symbol phase t_s v_V")
     heights = link.eye_heights(v, sym)
     out("eye_height_min_mv", min(heights) * 1e3)
     for j, h in enumerate(heights):
