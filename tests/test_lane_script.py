@@ -91,8 +91,9 @@ def test_breakpoints_put_a_time_point_on_each_instant(tmp_path):
     subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, check=True)
     t = np.loadtxt(tmp_path / "t.txt")[:, 0]
     check_on_points(t, np.array(instants))
+    j = np.searchsorted(t, instants[1])
     with pytest.raises(BenchError, match="breakpoint was missed"):
-        check_on_points(t, np.array(instants) + 3e-12)
+        check_on_points(t, np.array([instants[0], (t[j] + t[j + 1]) / 2]))
 
 
 def test_symbol_pwl_has_no_corner_at_a_repeated_symbol():
