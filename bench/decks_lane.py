@@ -22,9 +22,9 @@ SRC_CM = 0.95              # far-end common mode, nominal
 FAR_CM_RANGE = (0.92, 0.98)  # far-end common mode: the interface limit (datasheet)
 SRC_EDGE = 80e-12          # source edges
 TSTEP = 20e-12             # blocks' transients: print step and ngspice's largest time step
-# The lane's transient ends a step on each sampling instant (DR-50): the firing slicer's kickback moves the
-# node by up to 0.5 mV a ps there, and 20 ps steps interpolated across it sampled 1.2 mV rms off 10 ps steps.
-# 30 ps with the breakpoints: 0.41 mV rms, 15 % fewer iterations; 40 ps as many iterations, SR edges 8 ps late.
+# The lane's transient ends a step on each sampling instant (DR-50): there the firing slicer's kickback moves
+# the node by up to 0.5 mV a ps, and 20 ps steps without the breakpoints sampled it 1.2 mV rms off 10 ps steps
+# with them (tt). 30 ps: 0.41 mV rms, 15 % less CPU; 40 ps: as many iterations, the SR edges 8 ps late.
 LANE_TMAX = 30e-12
 # The lane's transient: the pattern from rest, its history first with the
 # clocks held (slicers in reset, no decisions), then the clocked symbols.
