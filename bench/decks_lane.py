@@ -21,7 +21,11 @@ SRC_AMP = 0.8              # open-circuit zero-to-peak of L3 (1.6 Vppd open, 800
 SRC_CM = 0.95              # far-end common mode, nominal
 FAR_CM_RANGE = (0.92, 0.98)  # far-end common mode: the interface limit (datasheet)
 SRC_EDGE = 80e-12          # source edges
-TSTEP = 20e-12             # transient print step and ngspice's largest time step
+TSTEP = 20e-12             # blocks' transients: print step and ngspice's largest time step
+# The lane's transient ends a step on each sampling instant (DR-50): there the firing slicer's kickback moves
+# the node by up to 0.5 mV a ps, and 20 ps steps without the breakpoints sampled it 1.2 mV rms off 10 ps steps
+# with them (tt). 30 ps: 0.41 mV rms, 15 % less CPU; 40 ps: as many iterations, the SR edges 8 ps late.
+LANE_TMAX = 30e-12
 # The lane's transient: the pattern from rest, its history first with the
 # clocks held (slicers in reset, no decisions), then the clocked symbols.
 # Held against running clocks at tt: 7 % less CPU, the eyes within 0.01 mV.
@@ -33,7 +37,7 @@ N_UNCLOCKED = 56           # history: the model's eyes settle from 16 symbols, t
 STREAM_START = 64 - N_UNCLOCKED
 N_LEAD = 24                # clocked symbols before the checked ones: reset, retime pipeline, checker seeding
 N_PREAMBLE = N_UNCLOCKED + N_LEAD
-N_CHECKED = 140            # planned; the checker counts 136 of the clocked symbols (reset, seeding, pipeline)
+N_CHECKED = 131            # planned; the checker counts 128 at every slip (reset, seeding, pipeline; 129 gives 120)
 N_TRAIL = 8
 FIRST_SAMPLED = N_UNCLOCKED + N_LEAD // 2   # the first symbol of the transistor eye
 T_LANE_CLK0 = T_CLK0 + N_UNCLOCKED * UI    # one period before the first clocked symbol
@@ -138,9 +142,10 @@ class Lane:
         return (f"* lilpamrx {title}, corner {self.corner}\n{inc}\n"
                 f".param vdd_n={self.vdd}\n{noopiter}{body}\n.control\n{opt}{control}\n.endc\n.end\n")
 
-    def run(self, name, title, body, control, temp=None, lane=True):
+    def run(self, name, title, body, control, temp=None, lane=True, progress=None):
         try:
-            return run_deck(self.deck(title, body, control, temp, lane), self.work / name, name=name)
+            return run_deck(self.deck(title, body, control, temp, lane), self.work / name, name=name,
+                            progress=progress)
         except SimError as e:
             raise BenchError(str(e))
 
@@ -179,6 +184,12 @@ class Lane:
         return "\n".join([f"Vsp sp 0 PWL({pts_p})", f"Vsn sn 0 PWL({pts_n})",
                           "Rsp sp ap 50", "Rsn sn an 50", "Xch ap an padp padn channel"])
 
+    def breakpoints(self, times):
+        """A zero source on a node of its own with a corner at each time: ngspice
+        ends a time step on each corner."""
+        pts = " ".join(f"{t:.12e} 0" for t in sorted(times))
+        return f"Vbrk brk 0 PWL(0 0 {pts})\nRbrk brk 0 1meg"
+
     def dc_source(self):
         """Far-end source for DC, AC and noise: common mode from Vcm, differential from Vd."""
         return "\n".join([f"Vcm scm 0 {SRC_CM}", "Vd sd 0 dc 0 ac 1",
@@ -205,6 +216,8 @@ def symbol_pwl(levels, t0=T_SRC, amp=SRC_AMP):
     pwl = [(0, 0), (t0, 0)]
     prev = 0.0
     for n, a in enumerate(levels):
+        if a * amp == prev:
+            continue                         # no corner for a repeated symbol: each corner is a breakpoint
         ts = t0 + n * UI
         if n:
             pwl.append((ts, prev))           # hold the previous symbol up to the edge

@@ -67,7 +67,7 @@ class Recorded(Lane):
         self.temp = float(re.search(r"^\.temp\s+(\S+)", header, re.M).group(1))
         self.vdd = float(re.search(r"^\.param vdd=(\S+)", header, re.M).group(1))
 
-    def run(self, name, title, body, control, temp=None, lane=True):
+    def run(self, name, title, body, control, temp=None, lane=True, progress=None):
         log = self.work / name / f"{name}.log"
         if not log.is_file():
             raise BenchError(f"{log} is missing: the run folder holds no deck '{name}'")

@@ -73,3 +73,41 @@ def test_quiet_lane_leaves_out_the_slicer_bank(tmp_path):
         if ln.startswith(("Xafe", "Xd")):
             assert ln in text
     assert "Cbankp ainp vss 205f" in text and "Rsr12 sr12 vss 1meg" in text
+
+
+def test_breakpoints_put_a_time_point_on_each_instant(tmp_path):
+    """The lane's transient samples on computed points (DR-50): ngspice ends a
+    step on each corner of the zero source at the lane's step cap, and the
+    analysis stops on an instant between points."""
+    sys.path.insert(0, str(ROOT))
+    import numpy as np
+    from bench.decks_lane import LANE_TMAX, BenchError, Lane
+    from bench.lane import check_on_points
+    instants = [0.1234e-9, 0.5678e-9, 1.0001e-9, 2.3456e-9]
+    deck = "\n".join(["* breakpoints", "V1 a 0 SIN(0 1 1e9)", "R1 a b 1k", "C1 b 0 100f",
+                      Lane.breakpoints(None, instants), ".control",
+                      f"tran {LANE_TMAX:.3e} 3n 0 {LANE_TMAX:.3e}", "wrdata t.txt v(b)", ".endc", ".end", ""])
+    (tmp_path / "t.sp").write_text(deck)
+    subprocess.run(["ngspice", "-b", "t.sp"], cwd=tmp_path, capture_output=True, check=True)
+    t = np.loadtxt(tmp_path / "t.txt")[:, 0]
+    check_on_points(t, np.array(instants))
+    j = np.searchsorted(t, instants[1])
+    with pytest.raises(BenchError, match="breakpoint was missed"):
+        check_on_points(t, np.array([instants[0], (t[j] + t[j + 1]) / 2]))
+
+
+def test_symbol_pwl_has_no_corner_at_a_repeated_symbol():
+    """The far-end source: each symbol held from its edge, SRC_EDGE edges, and no
+    corner (a breakpoint) where a symbol repeats."""
+    sys.path.insert(0, str(ROOT))
+    import numpy as np
+    from bench.decks_lane import SRC_AMP, SRC_EDGE, T_SRC, UI, symbol_pwl
+    levels = [1 / 3, 1 / 3, -1, -1, -1, 1, 1 / 3]
+    pwl = symbol_pwl(levels)
+    t, v = np.array(pwl).T
+    assert np.all(np.diff(t) > 0) and len(pwl) == 2 + 1 + 2 * 3
+    for n, a in enumerate(levels):
+        mid = T_SRC + n * UI + SRC_EDGE + (UI - SRC_EDGE) / 2
+        assert np.interp(mid, t, v) == a * SRC_AMP
+    for n in (1, 3, 4):                   # the repeats
+        assert not np.any(np.isclose(t, T_SRC + n * UI + SRC_EDGE, rtol=0, atol=1e-15))
