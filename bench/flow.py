@@ -332,6 +332,7 @@ def main():
     ap.add_argument("--plot-only", action="store_true", help="draw the plot of the run folder's last run")
     args = ap.parse_args()
     start = time.monotonic()
+    print(f"flow: started {time.strftime('%H:%M:%S', time.gmtime())} UTC", flush=True)
 
     # Run folder: signoff's for this run, else build/flow
     work = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
@@ -441,6 +442,7 @@ def main():
     print(f"electrical_violations = {electrical}")
     print(f"drc_violations = {drc}")
     print(f"lvs_errors = {lvs}")
+    print(f"flow: ended {time.strftime('%H:%M:%S', time.gmtime())} UTC")
     print(f"wall_s = {time.monotonic() - start:.0f}")
     ru = [resource.getrusage(w) for w in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(r.ru_utime + r.ru_stime for r in ru):.0f}")
