@@ -96,6 +96,8 @@ def run_deck(deck, folder, name="run", progress=None):
     if progress:
         # trace only prints each accepted point: the same steps and waveforms
         deck = deck.replace("\n.control\n", "\n.control\ntrace time\n", 1)
+        # Name a terminal type: ngspice 45's trace crashes (signal 11) when TERM is unset or dumb, as under CI
+        env["TERM"] = "xterm"
     sp.write_text(deck)
     log = folder / f"{name}.log"
     err = folder / f"{name}.err"
