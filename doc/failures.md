@@ -218,3 +218,10 @@ fix. Newest issue last.
 
 ### slicer_cal
 - **The 25 C trim search ran at the CM of the corner's temperature (0.852 V at ss_hot, where the lane trains at 0.892 V; ff_cold 1.008 against 0.971 V; DR-47).** Cause: one CM table, copied by hand from afe_temp at the corner's temperature, served both runs. Fix: the bench solves the AFE's operating point on the sample's header at 25 C and at the corner's temperature, and prints both CMs; at ss_hot 2 of 298 samples over 12 mV against 15 of 298 before (300-sample runs on the same seeds).
+
+### The main job's progress
+- **The first CI run of this issue (commit 5dba6fd) failed in pytest: the traced deck of `tests/test_follow.py` ended with signal 11.** Cause: ngspice 45's `trace` crashes when TERM is unset or `dumb`, as in CI's environment; the lane's transient would have crashed the same way in every lane bench. Fix: traced runs get TERM=xterm (`bench/ngspice.py`); the test passes under `env -i`.
+
+### The lane's transient
+- **The check that breakpoints move the lane's samples by <= 0.3 mV failed at tt (1.94 mV, eyes up to 1.69 mV).** Cause: each instant sits on the firing slicer's kickback (up to 0.5 mV a ps), and the 20 ps deck it was checked against interpolated its own samples up to 2.3 mV off a 10 ps reference. Fix: none to the deck, whose samples lie nearer the reference (0.41 mV rms); the miss stands in `signoff/pending` (budget-lane_samples).
+- **A 40 ps step cap with breakpoints saved nothing over 30 ps.** Cause: rejected steps made up the difference (41,417 against 41,781 iterations), and the SR edges came 8 ps late. Fix: 30 ps.
