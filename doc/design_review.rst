@@ -352,6 +352,160 @@ Review of revision 3
      - ``cpu_s`` of every bench in the CI run
      - blocks 5.6 / 9.9 / 10.1 CPU-minutes with 80 UI pulses (CI run of c20def4; 16 UI clocked)
 
+Review of the tracked lane and its flow
+---------------------------------------
+
+Issue 21 took DR-47, DR-48, DR-50, DR-54, DR-58 and the measurement of
+DR-59; the rows whose work belongs to later issues read "not yet".
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 22 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - DR-46
+     - a trim found at zero reference over-corrects at the threshold (1.64 mV a code at zero reference, 2.42 / 2.60 at +187 / -187 mV and 105 C), and the offset itself moves with the reference
+     - high
+     - attempts 2 and 3 at the slicer, chosen on slicer_cal's Monte Carlo (one shared tail, tails at 4 x area, a finer trim step, or these together); the step's budget within +-5 % of its zero-reference value withdrawn
+     - offset_trimmed over 30 samples a corner, each attempt recorded
+     - not yet (issue 22); offset_trimmed @OFFSET@
+   * - DR-47
+     - slicer_cal searched at the corner temperature's common mode (0.852 V at ss_hot) while the logic trains at 25 C (0.894 V)
+     - medium
+     - the search at the AFE's output CM at 25 C on the corner's process and supply, the measurement at the corner temperature's; both from the AFE's operating points in the same sample
+     - ``slicer_cal`` prints ``search_cm_v`` and ``measure_cm_v``; ``tests/test_sample_benches.py``
+     - @DR47@
+   * - DR-48
+     - threshold_eye's min of 60 mV could not catch a 12 mV trimmed offset counted twice
+     - high
+     - the row's min at the plan's 84 mV
+     - threshold_eye at every corner
+     - @DR48@
+   * - DR-49
+     - model_match compares the lane with a refit of its own pattern
+     - medium
+     - the static curve fitted on another pattern
+     - model_match and threshold_eye_match
+     - not yet (issue 23)
+   * - DR-50
+     - the lane is too dear for two variants (4.7 CPU-s a clocked UI at a 20 ps step cap)
+     - medium
+     - @DR50FIX@
+     - the lane's ``cpu_s`` at every corner; the samples at the instants against the earlier deck's (``samples.txt`` in the run folder)
+     - @DR50@
+   * - DR-51
+     - overriding the codes in RUN takes the link down
+     - high
+     - tracking stops while overridden; the idle window's code first
+     - RTL scenario: override held in RUN
+     - not yet (issue 23)
+   * - DR-52
+     - the PRBS checker is not re-seeded after retraining
+     - high
+     - the checker held unseeded outside RUN
+     - RTL scenario: restart, then 0 errors in RUN
+     - not yet (issue 23)
+   * - DR-53
+     - CHECKED saturates after 3.44 s and only rst_n clears it
+     - low
+     - CTRL.RESEED clears CHECKED and ERRORS
+     - RTL scenario: counts cleared by RESEED
+     - not yet (issue 23)
+   * - DR-54
+     - the flow's timing passed a design with no constrained path; setup judged at the slow library only, hold at the fast only
+     - high
+     - the bench prints no figure and exits non-zero on no path, a slack beyond +-1e3 ns or an unconstrained endpoint (``check_setup -unconstrained_endpoints``); setup and hold each the worst of both libraries; max slew, capacitance and fanout violations counted (row flow_electrical, max 0); the check found bias_ok's synchroniser unconstrained, now timed under its bound
+     - ``tests/test_flow.py`` with three short recorded logs (no path, one unconstrained endpoint, a normal run); the ``flow`` bench
+     - @DR54@
+   * - DR-55
+     - a STEPS write during a walk wraps its count
+     - medium
+     - STEPS and PERSIST taken at the start of a walk
+     - RTL scenario: STEPS written mid-walk
+     - not yet (issue 23)
+   * - DR-56
+     - the tracking test cannot fail (1,000 words, about one pass)
+     - medium
+     - 4,000 words and a move required
+     - the test on a copy with tracking off
+     - not yet (issue 23)
+   * - DR-57
+     - the trim step is judged at 1.15 V, above gain2's highest CM
+     - low
+     - none: 1.15 V stays as the row's upper CM, a margin over the supply ends
+     - slicer_trim rows
+     - slicer_trim_step_max 3.13 / 3.56 mV at tt / ff_cold stays pending (CI run of 5e7b13a)
+   * - DR-58
+     - the flow started 13 minutes into CI, after the lanes
+     - medium
+     - the lock lists the flow's rows first
+     - CI's wall time in the README, with the flow's start and end
+     - @DR58@
+
+Review of revision 4
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 22 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - DR-59
+     - the calibration puts the AFE's output offset into every trim at zero reference, where the trim weighs 1.3..1.5 x at the outer thresholds, and no bench measured it
+     - medium
+     - measured over mismatch and carried into the eye budget (issue 21); the lane model's slicers carrying it and an RTL scenario at 1 and 3 sigma (issue 23); an AFE offset correction once the specification stands
+     - ``afe_offset`` bench, stretch rows afe_offset and afe_offset_sigma (30 samples a corner); ``tests/test_afe_offset.py``
+     - @DR59@; the RTL scenario not yet (issue 23)
+   * - DR-60
+     - a calibration switch in series with each slicer cannot meet both load and RC
+     - medium
+     - the search at the operating reference is not taken
+     - none needed
+     - not taken
+   * - DR-61
+     - with the input off the bus for calibration, RUN's first word would carry calibration samples
+     - low
+     - moot with DR-60
+     - none needed
+     - moot
+   * - DR-62
+     - that calibration would break the cost budgets
+     - low
+     - moot with DR-60
+     - none needed
+     - moot
+
+A held-out run of the slicer bench
+----------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 6 22 22 20
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+     - result now
+   * - DR-63
+     - the offset row's 30 samples are one draw (15 of 298 samples over 12 mV at ss_hot), and the bench lost 2 of 300 samples to a missed stop
+     - high
+     - slicer attempts judged by the distribution (<= 1 % over 12 mV); the bench's stops made robust
+     - a 300-sample run of ``slicer_cal`` at ss_hot
+     - not yet (issue 22)
+
+
 Second review of the plan
 -------------------------
 

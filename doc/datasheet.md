@@ -341,6 +341,42 @@ that the model alone would ask for. Holding
 the clocks through the preamble saves 7 % of the lane's CPU and moves no eye
 by more than 0.006 mV.
 
+## The lane's transient: a computed point at each instant (DR-50)
+
+The lane's transient puts a time point on every sampling instant: a
+zero-valued PWL source on a node of its own has a corner at each instant, and
+the bench stops if an instant is not a computed point (ngspice 45 lands on
+every one exactly). With the samples no longer interpolated, the step cap
+rose from 20 to 30 ps; the far-end source has no PWL corner where a symbol
+repeats (the same waveform, a quarter fewer breakpoints); the stream plans 131
+symbols, of which the checker counts 128 at every slip (130 also give 128,
+129 give 120). 40 and 50 ps took as many iterations as 30 ps, the rejected
+steps making up the difference, and put the SR edges 8 ps late on average, so
+30 ps stays.
+
+The check against the 20 ps deck, asked at <= 0.3 mV for the samples and
+<= 0.5 mV for the eye figures, is met at ss_hot for the eyes and missed
+elsewhere: each instant sits on the firing slicer's kickback, where the node
+moves up to 0.5 mV a ps, and the 20 ps deck's own interpolated samples lie
+up to 2.3 mV off a 10 ps reference (1.2 mV rms at tt). The new samples lie
+nearer that reference (0.41 mV rms at tt, 0.50 at ss_hot), so the 0.3 mV bar
+is finer than the 20 ps deck's own accuracy (pending `budget-lane_samples`).
+Design-time `signoff sim` runs of the old deck (commit b0d4f10, today's deck
+writing its samples) and the new (commit 5583e65), with a 10 ps reference
+deck beside them; new minus old:
+
+| figure | tt | ss_hot |
+|---|---|---|
+| largest sample move, 151 common samples (rms) | 1.94 mV (0.88) | 0.81 mV (0.19) |
+| samples against the 10 ps reference, rms: old / new | 1.22 / 0.41 mV | 0.51 / 0.50 mV |
+| smallest eye height | -0.99 mV (old +1.09, new +0.11 off the reference) | -0.02 mV |
+| eye at the thresholds, phase 0 / 1 / 2 / 3 | -1.69 / -1.11 / +0.44 / +0.62 mV | +0.13 / -0.39 / +0.04 / -0.13 mV |
+| level fit L0..L3 | +1.19 / +0.61 / -0.30 / -0.84 mV | +0.03 / +0.20 / +0.14 / +0.10 mV |
+| middle-eye width | -0.006 UI (one 5 ps scan step) | -0.006 UI |
+| latency, energy | 0 ns, +0.00002 pJ/bit | 0 ns, +0.00009 pJ/bit |
+| symbols checked / errors | 136 -> 128 / 0 | 136 -> 128 / 0 |
+| transient CPU at the same load (iterations) | 673 -> 568 s, -15.6 % (48,990 -> 41,781) | 627 -> 550 s, -12.3 % (47,285 -> 40,621) |
+
 ## The CTLE's layout
 
 `layout/ctle.py` places the kit's PCells (made through `$PYTHON_EXE`'s klayout
