@@ -332,7 +332,6 @@ def main():
     ap.add_argument("--plot-only", action="store_true", help="draw the plot of the run folder's last run")
     args = ap.parse_args()
     start = time.monotonic()
-    print(f"flow: started {time.strftime('%H:%M:%S', time.gmtime())} UTC", flush=True)
 
     # Run folder: signoff's for this run, else build/flow
     work = Path(os.environ["SIGNOFF_DIR"]) if os.environ.get("SIGNOFF_DIR") else ROOT / "build" / "flow"
@@ -341,6 +340,7 @@ def main():
         cells = figure(r"^cells (\d+)$", (work / "sta.log").read_text(), "cell count")
         plot(work, work / "6_final_filled.gds", PLOT, TITLE.format(cells=cells))
         return
+    print(f"flow: started {time.strftime('%H:%M:%S', time.gmtime())} UTC", flush=True)
     results = work / "results" / "ihp-sg13g2" / "lilpamrx" / "base"
 
     # Tools' scratch: short (Yosys's abc hangs on a long TMPDIR), nothing from HOME

@@ -27,62 +27,59 @@ latency-critical path.
 
 ## Status
 
-Issue 15 (the logic tracks temperature; its flow in CI). In RUN the roaming
-slicer goes on walking the four levels, and a threshold moves one code when
-its midpoint has lain more than half an LSB away for a set number of passes
-in a row (background adaptation, register TRACK), with rx_valid untouched.
-The benches train at 25 C on the corner's lane model as before, then let the
-logic track for 20,000 words on the model at the corner's temperature, read
-the codes back through APB and drive the transistor lane with them. The lane
-model carries the dip that the evaluating slicers put on their shared input
-at the instant, so the model's eye at the trained thresholds matches the
-transistors' within 0.7..4.6 %. The logic's word-clock paths are registered,
-and the logic goes through the kit's stock OpenROAD flow inside CI with the
-kit's filler, DRC and LVS: setup +0.224 ns, hold +0.112 ns, LVS clean and
-no DRC marker (decap cells in every other row before detailed routing bring
-Activ to 36.6 %, metal fill over the whole die Metal2 to 38.0 %). The
-benches' cost came down (slicer_cal 54 -> 23 CPU-minutes, afe_temp 18.8 ->
-7.4, rtl 3.8 -> 2.5), and pytest runs beside sign-off.
+Issues 15 and 21. The logic tracks temperature in RUN (background adaptation,
+register TRACK) and goes through the kit's stock OpenROAD flow inside CI with
+the kit's filler, DRC and LVS. Since issue 21 the flow's rows stand first in
+the lock, so sign-off starts the flow at once and CI ends a few minutes after
+it; the flow's timing fails without a figure when the timer finds no path, a
+slack beyond +-1e3 ns or an unconstrained endpoint, judges setup and hold
+each at the worse of both libraries, and counts slew, capacitance and fanout
+violations (row flow_electrical). The lane's transient puts a computed point
+on every sampling instant and steps up to 30 ps (from 20), over 131 planned
+symbols; slicer_cal searches at the AFE's common mode at 25 C, where the
+logic trains, and measures at the corner's own, which brought offset_trimmed
+within its 12 mV at every corner; the new `afe_offset` bench measures the
+AFE's output offset that the calibration folds into every trim; threshold_eye
+is judged at the plan's 84 mV; and `make lane` prints its progress as it
+runs.
 
-Open, each in `signoff/pending` with its figure: CI's wall time (63.1
-minutes against 45), set by the flow bench (42.6 minutes and 107 CPU-minutes
-against 15 and 60; the kit's extra-rules DRC deck alone takes about 19
-minutes on one core, and signoff starts the flow after the lanes,
-slicer_cal's samples and rtl); the lanes' cost (22.4..25.7 CPU-minutes a
-corner against 20); the CTLE's and gain2's saturation margins at the supply
-ends; the trimmed offset at ss_hot and the trim step at high input CM; the
-10 dB variant (issue 16). A trim whose weight does not depend on the
-reference was tried three times and not reached (the datasheet's attempts);
-the capacitor trim stays.
+Open, each in `signoff/pending` with its figure: the flow's wall time (19.0
+minutes against the architecture's 15; its CPU is within budget); the check of
+the lane's samples against the 20 ps deck (the old deck's own interpolation
+error is larger than the bar); slicer_cal's lost samples in 300-sample runs
+(issue 22); the CTLE's and gain2's saturation margins at the supply ends; the
+trim step at high input CM; the budgets listed there; the 10 dB variant
+(issue 16).
 
 ## Results
 
-**The CI run** (`bash .ci/run` on a clean clone with an empty HOME,
-2026-12-21, 8 cores, ngspice 45, Icarus 13, cocotb 2.1) of commit 5e7b13a,
-14:42..15:45 UTC, with two helpers' design runs on the machine beside it:
-pytest 147 passed (beside sign-off, 422 s); `signoff/ctle.toml` SIGNOFF PASS
-(faults 2 of 2); the lane's configuration SIGNOFF OPEN (spec group 3340 s,
-every miss on the pending list; faults 3 of 3 caught in 409 s); **wall time
-3784 s (63.1 minutes)**, over the 45 minutes asked (pending
-`budget-ci_wall`). Every figure below is from that run unless it says
-otherwise. A bold figure misses its row.
+**The CI run** (`bash .ci/run` on a clean clone with an empty HOME and
+nothing else on the machine, 2026-12-21, 8 cores, ngspice 45, Icarus 13,
+cocotb 2.1) of commit fc79647, 21:26:45..21:49:22 UTC: pytest 174 passed
+(beside sign-off, 157 s); `signoff/ctle.toml` SIGNOFF PASS (faults 2 of 2);
+the lane's configuration SIGNOFF OPEN (spec group 1197 s, every miss on the
+pending list; faults 3 of 3 caught in 140 s); **wall time 1357 s (22.6
+minutes)**. The flow bench started 19 s in (21:27:04) and ended 20.3 minutes
+in (21:47:01), beside every other bench: the spec group ends with it. Every
+figure below is from that run unless it says otherwise. A bold figure misses
+its row.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
 | symbol_errors | 0 | 0 | 0 | 0 | every corner |
-| symbols_checked | >= 127 | 136 | 136 | 136 | every corner |
-| eye_height (smallest of three, slicer inputs) | >= 60 mV | 107.1 | 108.3 | 90.7 | ss_hot |
-| mid_eye_width | >= 0.35 UI | 0.744 | 0.738 | 0.762 | ss_hot |
-| level_ratio (least-squares level fit) | >= 0.90 | 0.969 | 0.962 | 0.970 | ss_hot |
+| symbols_checked | >= 127 | 128 | 128 | 128 | every corner |
+| eye_height (smallest of three, slicer inputs) | >= 60 mV | 106.1 | 108.2 | 90.5 | ss_hot |
+| mid_eye_width | >= 0.35 UI | 0.7375 | 0.7313 | 0.7625 | ss_hot |
+| level_ratio (least-squares level fit) | >= 0.90 | 0.972 | 0.964 | 0.973 | ss_hot |
 | latency, pad to word, worst slip | <= 30 ns | 15.43 | 15.38 | 15.48 | ss_hot |
 | energy | <= 10 pJ/bit | 4.50 | 4.18 | 4.93 | tt |
-| model_match | <= 20 % | 1.1 | 0.5 | 0.3 | every corner |
-| ser_model (stretch) | log10 SER <= -12 | -82.3 | -57.9 | -92.9 | gates nothing |
+| model_match | <= 20 % | 2.0 | 0.5 | 0.5 | every corner |
+| ser_model (stretch) | log10 SER <= -12 | -82.5 | -58.0 | -92.7 | gates nothing |
 | gain_temp / gain_temp_stretch | <= 2 dB / <= 1 dB | 0.24 | 0.24 | 0.35 | every corner |
-| offset_trimmed (30 samples a corner) | <= 12 mV | 8.40 | **12.31 (unmet, pending)** | 7.23 | every corner |
+| offset_trimmed (30 samples a corner) | <= 12 mV | 8.79 | 9.96 | 9.57 | every corner |
 | rtl_failures / rtl_scenarios | 0 / >= 10 | 0 / 25 | | | tt (no corners) |
 | ctle_peaking (signoff/ctle.toml, extracted) | 6..8 dB | 6.99 | 7.45 | 6.44 | every corner |
-| flow_setup / flow_hold (slow / fast library) | >= 0 ns | +0.224 / +0.112 | | | tt (no corners) |
+| flow_setup / flow_hold (each the worse of the slow and fast libraries) | >= 0 ns | +0.224 / +0.112 | | | tt (no corners) |
 | flow_drc (the kit's DRC markers, full rule set) | 0 | 0 (Activ 36.6 %, Metal2 38.0 %) | | | tt (no corners) |
 | flow_lvs | 0 | 0 | | | tt (no corners) |
 
@@ -90,9 +87,9 @@ The project's own rows:
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| threshold_eye (lane: the smallest eye at each phase's trained and tracked thresholds, transistors) | >= 60 mV | 97.3 | 106.3 | 85.7 |
-| threshold_eye_match (the model's eye at the same thresholds) | <= 20 % | 4.64 | 2.36 | 0.67 |
-| ser_thresholds (blocks: the model's SER at the worst phase's thresholds, measured noise, 8 ps rms RJ) | log10 <= -12 | -66.5 | -53.2 | -70.0 |
+| threshold_eye (lane: the smallest eye at each phase's trained and tracked thresholds, transistors) | >= 84 mV | 95.6 | 106.1 | 84.6 |
+| threshold_eye_match (the model's eye at the same thresholds) | <= 20 % | 6.49 | 2.23 | 0.63 |
+| ser_thresholds (blocks: the model's SER at the worst phase's thresholds, measured noise, 8 ps rms RJ) | log10 <= -12 | -66.6 | -53.3 | -69.9 |
 | model_eye (the model's smallest eye at the corner's temperature with the tracked codes) | >= 60 mV | 101.9 | 103.8 | 85.1 |
 | level_ratio_cold / level_ratio_hot (afe_temp, static in band, least of 1.14 and 1.26 V) | >= 0.90 | 0.948 / 0.976 | 0.936 / 0.972 | 0.948 / 0.973 |
 | saturation_margin (afe_temp, least of 1.14 and 1.26 V) | >= 0.05 V | **0.011 at 1.14 V (unmet)** | 0.066 | **-0.040 at 1.14 V, 0.010 at 1.26 V (unmet)** |
@@ -100,12 +97,17 @@ The project's own rows:
 | slicer_trim_step_min / _max / range | 1.8..2.7 mV / >= 55 mV | 2.19 / **3.13** / 62.7 | 1.94 / 2.63 / 55.1 | 2.50 / **3.56** / 71.3 |
 | pad_cm_low / pad_cm_high | >= 0.92 / <= 0.98 V | 0.935 / 0.965 | 0.933 / 0.965 | 0.935 / 0.964 |
 | dac_gain_match (30 samples) | <= 2 % | worst 1.44 % (tt) | | |
+| flow_electrical (max slew, capacitance and fanout violations, both libraries) | 0 | 0 | | |
+| afe_offset / afe_offset_sigma (stretch, 30 samples; gate nothing) | 41 / 13.7 mV | 11.96 / 4.98 | 14.03 / 5.68 | 10.78 / 4.72 |
 
-The benches made cheaper in this session move their figures only within
-their simulation's accuracy: afe_temp's DC figures in the fourth digit (its
-operating points now start from the rest point's node values at reltol
-1e-5), slicer_cal's offsets by up to 0.49 mV (one sample by one trim step),
-the transistor lane's eyes by up to 0.4 mV (56 held symbols).
+Against the CI run of 5e7b13a, the lane's figures moved by the new transient
+(a computed point at each instant, 30 ps steps; the datasheet's DR-50 section
+gives each move against a 10 ps reference): tt's eye at the thresholds by
+-1.7 mV, ss_hot's and ff_cold's figures within 0.4 mV, and symbols_checked
+from 136 to 128 with 131 planned. offset_trimmed moved with slicer_cal's
+search at the training common mode (0.882..0.902 V at ss_hot, where the
+measurement runs at 0.841..0.859 V; 0.961..0.982 against 0.995..1.018 V at
+ff_cold), 12.31 -> 9.96 mV at ss_hot and 7.23 -> 9.57 mV at ff_cold.
 
 Conditions: every lane row on the CTLE's compact extraction (the other cells'
 schematics with their wire estimates), with the codes and trims that the logic
@@ -118,24 +120,30 @@ temperature. PHASE from the model's pattern eye 9 / 7 / 11; training reached
 RUN with cause 0 at every corner. L3 at the slicer on the model's pulse (25 C)
 211 / 240 / 191 mV, ISI 31 / 38 / 31 mV, of which the slicers see 6.7..7.0 %
 less at their instant (their own dip); fitted in the lane at the corner's
-temperature 197 / 226 / 175 mV. The PRBS7Q opening over the ideal eye is
+temperature 196 / 226 / 174 mV. The PRBS7Q opening over the ideal eye is
 0.77 / 0.68 / 0.72 on the lane model with the dip and 0.848 / 0.745 / 0.815
 on the equaliser's form fitted to the AFE.
 
-CPU of the spec group (`cpu_s` of each bench in that run, CPU-minutes; the
-architecture's budget for one variant beside it):
+CPU of every bench in that run (`cpu_s` summed over its runs, CPU-minutes;
+the architecture's budget for one variant beside it):
 
 | bench | CPU-minutes | budget |
 |---|---|---|
-| lane (tt / ss_hot / ff_cold, its repeated blocks included) | 22.4 / 24.9 / 25.7 | 20 a corner |
-| blocks | 4.6 / 7.9 / 8.0 | 8 a corner |
-| afe_temp (three corners at three supplies) | 7.4 | 9 |
-| slicer_cal (90 samples) | 23.0 | 30 |
-| slicer_trim | 3.7 | 5 |
-| dac_match (30 samples) | 4.1 | 5 |
-| rtl | 2.5 | 3 |
-| flow | 106.8 | 60 |
-| sum before the faults | 241 | |
+| lane (tt / ss_hot / ff_cold, its repeated blocks included) | 8.6 / 9.4 / 9.9 | 20 a corner (issue 21's goal 12) |
+| blocks (tt / ss_hot / ff_cold) | 1.88 / 3.15 / 3.20 | 8 a corner |
+| afe_temp (three corners at three supplies) | 3.3 | 9 |
+| afe_offset (30 samples at each of three corners) | 1.2 | |
+| slicer_cal (90 samples) | 10.0 | 30 |
+| slicer_trim | 1.7 | 5 |
+| dac_match (30 samples) | 2.1 | 5 |
+| rtl | 0.8 | 3 |
+| flow | 44.2 | 60 (its wall 20.0 minutes against 15, pending) |
+| sum before the faults | 99.3 | |
+
+The CI run of 5e7b13a, with two helpers' design runs beside it, took 63.1
+minutes and 241 CPU-minutes before the faults; that of e07ed2a, alone on the
+machine, 39.2 minutes with the flow started 7.5 minutes in. CPU time rises
+about 40 % under load, so only a run with nothing beside it is compared.
 
 The eyes, `doc/plots/eye_tt.png`, `eye_ss_hot.png`, `eye_ff_cold.png`, and the
 model's bathtub at tt, `doc/plots/bathtub_tt.png`, are the CI run's own
@@ -188,6 +196,15 @@ logic's Verilator harness) and then run:
     make lane     # the main job: train at 25 C, then the whole transistor lane at the typical corner, with its results
     make test     # the tests (pytest) beside the sign-off runs over every corner (the drawn CTLE's, then the lane's)
 
+`make lane` prints a line at each stage of the bench as it runs, with the
+minutes since its start: the block decks, the lane model and PHASE, training
+and tracking, the model's eyes, the transistor lane with its simulated time
+every 20 UI, the measurement and the logic's data path (a run of commit
+9277bcd: 7.6 minutes to its last stage, no gap over 45 s). The lines come from
+the bench's log, which `bench/follow.py` follows beside `signoff sim`; the
+run ends with the results that `signoff sim` prints, and make exits with its
+status.
+
 `make test` is what CI runs (`.ci/run`). Outside CI: `make rtl-case` remakes
 the RTL bench's lane models (`tests/cases/lane_model_tt.json` from a tt
 `blocks` run, `lane_model_ss_m40.json` and `lane_model_ss_105.json` from a
@@ -219,7 +236,7 @@ the locked copies of the specification's rows and are never edited here.
 | `lane/` | the levels above the cells (`afe.sp`, `slicers.sp`, `lane.sp`), with the wires each routes |
 | `channel/` | the route model (scikit-rf) and the SPICE ladder it generates |
 | `model/` | `link.py` (cursors, pattern and statistical eye, SER, bathtub), `measure.py` (level fit, eyes, width, energy, latency), `afe_static.py` (the AFE's static curve), `lane_model.py` (the 13 slicer decisions for the logic's codes), `gmid.py` (sizing tables), `equaliser.py` (the equaliser's analytic form, fitted to the cells and applied to the channel), `long_run.py` (the long time-domain model run and its SER estimates) |
-| `bench/` | the sign-off benches: `lane.py` (`blocks` and `lane`, with `blocks.py`, `block_decks.py`, `decks_lane.py`, `plots.py`), `afe_temp.py`, `slicer_trim.py`, `slicer_cal.py`, `dac_match.py`, `rtl_bench.py`, `train.py` (the RTL against the lane model), `flow.py` (the logic's OpenROAD flow, DRC and LVS); outside CI `crossed.py`, `long_runs.py`; `decks/` plain ngspice decks of each cell, run with `bench/dev.py` while designing |
+| `bench/` | the sign-off benches: `lane.py` (`blocks` and `lane`, with `blocks.py`, `block_decks.py`, `decks_lane.py`, `plots.py`), `afe_temp.py`, `afe_offset.py` (the AFE's output offset over mismatch), `slicer_trim.py`, `slicer_cal.py`, `dac_match.py`, `rtl_bench.py`, `train.py` (the RTL against the lane model), `flow.py` (the logic's OpenROAD flow, DRC and LVS), `follow.py` (the main job's progress); outside CI `crossed.py`, `long_runs.py`; `decks/` plain ngspice decks of each cell, run with `bench/dev.py` while designing |
 | `rtl/` | SystemVerilog: `rx_top` joins `rx_seq`, `rx_offset_cal`, `rx_adapt`, `rx_regs` and the data path `rx_datapath` (`rx_retime`, `rx_gray`, `rx_prbs`); `tb/` the Verilator lane harness, the cocotb top and the slicer-calibration loop |
 | `layout/` | `ctle.py`: the CTLE's layout (gdstk, the kit's PCells through `$PYTHON_EXE`), `make layout` writes `build/layout/ctle.gds`; `ctle_extracted.py`: the compact extraction the lane simulates (`make extracted`) |
 | `flow/` | the logic's OpenROAD flow: `config.mk`, `constraint.sdc`, `fill.json` (metal fill rules) and its hooks (tracks, global routing, the tree's repair, decaps, die fill); `bench/flow.py` runs it (the `flow` bench, `make flow`) |
