@@ -7,8 +7,9 @@ thresholds, then delivers 16-bit words at 156.25 MHz. The CTLE is drawn
 (`layout/ctle.py`, 147.0 x 115.8 um, 17,025 um2) and signed off on its own;
 every lane bench simulates its compact extraction. The equaliser, the CTLE
 with gain1's low-frequency shelf, is shaped for the channel's skin and
-dielectric tail. The logic's flow is built but does not close and runs
-outside CI; the 10 dB variant is not built.
+dielectric tail. The logic goes through the kit's stock OpenROAD flow inside
+CI with positive slack at both libraries and the kit's DRC and LVS clean; the
+10 dB variant is not built.
 
 Where a figure comes from: **[CI]** is the sign-off run of `.ci/run` named in
 the README's results section; **[bench C]** a `signoff sim
@@ -83,10 +84,11 @@ time while rx_valid stays high.
 
 ## Measured at the lane level
 
-The `lane` bench at each corner in the CI run of commit a535ae5 (README):
+The `lane` bench at each corner in the CI run of commit fc79647 (README):
 codes and trims found by the logic at 25 C on the corner's process and supply
 and tracked in RUN on the model at the corner's temperature, the lane at the
-corner's temperature, the CTLE's compact extraction.
+corner's temperature, the CTLE's compact extraction, a computed time point at
+each sampling instant (DR-50).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
@@ -95,25 +97,32 @@ corner's temperature, the CTLE's compact extraction.
 | codes hi / lo / mid at 25 C -> tracked hi / lo / mid / roam | 16/16/16 -> 16/17/15/39 | 20/19/16 -> 20/20/16/41 | 14/14/16 -> 14/14/16/38 |
 | L3 / ISI at the slicer, model (25 C), mV | 211 / 31 | 240 / 38 | 191 / 31 |
 | the slicers' dip at the instant, 25 C, % of the node | 7.0 | 6.9 | 6.7 |
-| symbol errors / checked (PRBS7Q, worst of 8 slips) | 0 / 136 | 0 / 136 | 0 / 136 |
-| smallest eye height at the slicer inputs, mV | 107.1 | 108.4 | 90.7 |
-| eye heights low / mid / high, mV | 109.6 / 108.6 / 107.1 | 113.2 / 111.4 / 108.4 | 93.2 / 100.0 / 90.7 |
-| eye at the trained thresholds, smallest, mV | 97.7 | 105.9 | 85.4 |
-| eye at the thresholds, phase 0 / 1 / 2 / 3, mV | 97.7 / 102.6 / 102.4 / 102.5 | 109.2 / 108.8 / 111.0 / 105.9 | 86.9 / 96.1 / 85.4 / 86.1 |
+| symbol errors / checked (PRBS7Q, worst of 8 slips) | 0 / 128 | 0 / 128 | 0 / 128 |
+| smallest eye height at the slicer inputs, mV | 106.1 | 108.2 | 90.5 |
+| eye heights low / mid / high, mV | 107.8 / 107.4 / 106.1 | 112.9 / 111.2 / 108.2 | 92.8 / 99.4 / 90.5 |
+| eye at the trained thresholds, smallest, mV | 95.6 | 106.1 | 84.6 |
+| eye at the thresholds, phase 0 / 1 / 2 / 3, mV | 95.6 / 100.4 / 102.5 / 102.2 | 110.0 / 108.8 / 110.7 / 106.1 | 84.7 / 94.7 / 84.6 / 86.1 |
 | the model's eye at the same thresholds, mV | 101.9 | 103.8 | 85.1 |
-| middle-eye width, UI | 0.744 | 0.738 | 0.762 |
-| level ratio, fitted / raw means | 0.969 / 0.950 | 0.962 / 0.942 | 0.970 / 0.951 |
-| L3 in the lane (fitted), mV | 197 | 226 | 175 |
+| middle-eye width, UI | 0.7375 | 0.7313 | 0.7625 |
+| level ratio, fitted / raw means | 0.972 / 0.943 | 0.964 / 0.934 | 0.973 / 0.949 |
+| L3 in the lane (fitted), mV | 196 | 226 | 174 |
 | model's smallest eye, corner's temperature, tracked codes, mV | 101.9 | 103.8 | 85.1 |
-| model against transistors: opening / at the thresholds | 1.1 / 4.3 % | 0.4 / 2.0 % | 0.3 / 0.3 % |
-| PRBS7Q opening over the ideal eye: lane model (with the dip) / equaliser's form / AFE response | 0.77 / 0.85 / 0.85 | 0.68 / 0.74 / 0.76 | 0.72 / 0.81 / 0.80 |
-| model SER (log10): 1 mV at the pad / worst phase's thresholds, measured noise | -82.3 / -66.5 | -57.9 / -53.2 | -92.9 / -70.0 |
+| model against transistors: opening / at the thresholds | 2.0 / 6.5 % | 0.5 / 2.2 % | 0.5 / 0.6 % |
+| PRBS7Q opening over the ideal eye: lane model (with the dip) / equaliser's form / AFE response | 0.77 / 0.85 / 0.85 | 0.68 / 0.75 / 0.76 | 0.72 / 0.82 / 0.80 |
+| model SER (log10): 1 mV at the pad / worst phase's thresholds, measured noise | -82.5 / -66.6 | -58.0 / -53.3 | -92.7 / -69.9 |
 | noise at the slicer, mV rms | 1.28 | 1.28 | 1.26 |
 | latency pad to word, worst of 8 slips, ns | 15.43 | 15.38 | 15.48 |
 | supply power, mW | 11.3 | 10.4 | 12.3 |
 | energy, pJ/bit | 4.50 | 4.18 | 4.93 |
-| CPU of the run, lane / of it blocks, min | 23.6 / 5.2 | 26.6 / 8.5 | 27.2 / 8.8 |
-| CPU of the blocks bench alone, min | 5.3 | 8.6 | 8.9 |
+| CPU of the run, lane / of it blocks, min | 8.6 / 1.9 | 9.4 / 3.1 | 9.9 / 3.2 |
+| CPU of the blocks bench alone, min | 1.9 | 3.2 | 3.2 |
+
+Against the CI run of 5e7b13a (20 ps steps, 140 planned symbols) tt's eye at
+the thresholds fell 1.7 mV (95.6 against 97.3) and ff_cold's 1.1 mV (84.6
+against 85.7); the section on the lane's transient below gives each move
+against a 10 ps reference. The CPU of that run, 22.4 / 24.9 / 25.7 minutes,
+was taken beside two helpers' design runs; alone on the machine the lanes of
+e07ed2a took 15.5 / 17.0 / 17.6.
 
 Before this issue's equaliser (CI run of b24fe06, the same conditions) the
 smallest eye was 53.9 / **50.4** / 55.7 mV, the middle eye 0.42 / **0.331** /
@@ -289,18 +298,54 @@ four phases with its own trims, and the model's eye at the same thresholds
 and instants. `blocks` prints the model's SER at the thresholds of the worst
 phase with the measured noise and 8 ps rms RJ.
 
-In the CI run of a535ae5, on the codes tracked at the corner's temperature (rows threshold_eye >= 60 mV, threshold_eye_match <= 20 % and ser_thresholds <= -12, all met; the model's figure in brackets is the smallest of the phase's three eyes):
+In the CI run of fc79647, on the codes tracked at the corner's temperature
+(rows threshold_eye >= 84 mV, the plan's figure since issue 21 (DR-48),
+threshold_eye_match <= 20 % and ser_thresholds <= -12, all met; the model's
+figure in brackets is the smallest of the phase's three eyes):
 
 | phase | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0: low / middle / high eye, transistors (model), mV | 100.6 / 97.7 / 106.0 (103.1) | 119.0 / 111.3 / 109.2 (111.6) | 86.9 / 100.1 / 95.9 (94.8) |
-| 1: low / middle / high eye, transistors (model), mV | 103.1 / 102.6 / 104.3 (101.9) | 108.8 / 118.9 / 123.4 (115.4) | 97.3 / 102.3 / 96.1 (96.1) |
-| 2: low / middle / high eye, transistors (model), mV | 108.4 / 104.7 / 102.4 (103.4) | 117.6 / 111.6 / 111.0 (113.9) | 105.3 / 99.9 / 85.4 (85.1) |
-| 3: low / middle / high eye, transistors (model), mV | 109.6 / 115.4 / 102.5 (103.4) | 119.8 / 127.7 / 105.9 (103.8) | 97.8 / 100.3 / 86.1 (87.5) |
-| smallest, transistors / model, mV | 97.7 / 101.9 | 105.9 / 103.8 | 85.4 / 85.1 |
-| model against transistors (threshold_eye_match) | 4.30 % | 2.00 % | 0.28 % |
-| the specification's opening (eye_height), mV | 107.1 | 108.4 | 90.7 |
-| SER at the worst phase's thresholds, measured noise, 8 ps RJ (log10) | -66.5 | -53.2 | -70.0 |
+| 0: low / middle / high eye, transistors (model), mV | 96.4 / 95.6 / 105.9 (103.1) | 117.9 / 111.5 / 110.0 (111.6) | 84.7 / 98.8 / 94.3 (94.8) |
+| 1: low / middle / high eye, transistors (model), mV | 101.9 / 100.4 / 104.6 (101.9) | 108.8 / 117.4 / 122.7 (115.4) | 94.7 / 101.6 / 96.5 (96.1) |
+| 2: low / middle / high eye, transistors (model), mV | 105.5 / 102.8 / 102.5 (103.3) | 116.9 / 110.9 / 110.7 (113.9) | 103.6 / 100.2 / 84.6 (85.1) |
+| 3: low / middle / high eye, transistors (model), mV | 107.1 / 114.6 / 102.2 (103.3) | 120.6 / 128.3 / 106.1 (103.8) | 96.5 / 100.1 / 86.1 (87.5) |
+| smallest, transistors / model, mV | 95.6 / 101.9 | 106.1 / 103.8 | 84.6 / 85.1 |
+| model against transistors (threshold_eye_match) | 6.49 % | 2.23 % | 0.63 % |
+| the specification's opening (eye_height), mV | 106.1 | 108.2 | 90.5 |
+| SER at the worst phase's thresholds, measured noise, 8 ps RJ (log10) | -66.6 | -53.3 | -69.9 |
+
+ff_cold holds the 84 mV by 0.6 mV. The plan's budget behind that figure
+counts a threshold's displacement twice: DAC step, training error and drift
+within 12 mV leave 84 mV on the nominal lane, and a trimmed offset within
+12 mV, also twice, leaves the specification's 60.
+
+### The AFE's offset in the eye budget (DR-59)
+
+The calibration trims every slicer on the idle input at zero reference, so
+each trim also cancels the AFE's output offset; at the outer thresholds the
+trim weighs 1.3..1.5 x, and 0.3..0.5 of that offset is left there. The
+`afe_offset` bench measures the offset at the slicer bus with the pad idle, at
+the corner's temperature and at 25 C where the calibration runs (rows
+afe_offset and afe_offset_sigma, stretch, 30 samples a corner).
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| worst of 30 / sigma, mV | 11.96 / 4.98 | 14.03 / 5.68 | 10.78 / 4.72 | afe_offset, CI run of fc79647 |
+| sigma over 300 samples at 25 C / 3 sigma, mV | 5.86 / 17.6 | 6.11 / 18.3 | 5.84 / 17.5 | design-time `--samples 300` runs of c76e739 |
+| worst of 300, mV | 18.6 | 20.9 | 17.7 | the same runs |
+| drift from 25 C to the corner's temperature, sigma, mV | | 0.78 | 0.57 | the same runs |
+| left at the outer thresholds at 3 sigma (0.3..0.5 x), mV | 5.3..8.8 | 5.5..9.2 | 5.3..8.8 | from the line above |
+
+The plan's 41 mV at 3 sigma is met about 2.2 times over. The seeds 1..30
+read low: over ten blocks of 30 samples the sigma spans 4.6..7.4 mV and the
+worst 9.8..19.3 mV. With rerun groups of the kit's mismatch terms (outside
+sign-off, 30 tt samples each) the threshold and mobility terms alone gave
+4.0 mV sigma, the fixed length and width terms 5.3 mV and the resistors
+1.7 mV: half the variance is the 2 nm of length that does not shrink with the
+pairs' area, so larger pairs would buy little and the plan's offset correction
+ahead of the slicers is the remedy. At 3 sigma this term takes 5.3..9.2 mV of
+the 12 mV of threshold displacement that the budget above allows, against
+12..20 mV at the plan's 41 mV.
 
 ## Pulse window and preamble (DR-34)
 
@@ -445,7 +490,7 @@ stands in `signoff/pending`.
 | slicer | trim range >= +-55 mV | 62.7 / 55.1 / 71.3 mV | as above |
 | slicer | decision <= 350 ps at 5 mV, ss_hot | 343 / **497** / 243 ps | deck slicer_decision |
 | slicer | noise <= 0.5 mV rms | **miss**: 1.28 / 1.66 / 1.01 mV | deck slicer_noise |
-| slicer | untrimmed offset sigma <= 12 mV | **13.3** / 11.4 / **15.4** mV (8 mismatch samples each) | slicer_cal design-time runs |
+| slicer | untrimmed offset sigma <= 12 mV | 10.4 / 9.5 / 11.3 mV (30 mismatch samples a corner; 13.3 / 11.4 / 15.4 over 8 samples in earlier design-time runs) | slicer_cal, CI run of fc79647 |
 | slicer | kickback <= 5 mV | 4.0 mV at 50 mV (tt) | deck slicer_kickback |
 | slicer | 35 uW | **miss**: 54 / 49 / 60 uW | deck slicer_power |
 | clkbuf | delay <= 150 ps, 20-80 % edge <= 40 ps, skew <= 10 ps, 0.2 mW (100 ohm, 50 ps source) | 84 / 110 / 66 ps; 29.9 / 39.2 / 23.3 ps; < 0.5 ps; 156 / 136 / 181 uW | deck clkbuf_load |
@@ -489,10 +534,10 @@ session named. Best figure first.
 - **A trim whose weight does not depend on the reference (DR-38, DR-43): not reached; the capacitor trim stays.** The capacitor trim's step grows with the reference pair's steering: 2.32 -> 3.00 -> 4.39 mV from 0 to 187 to 300 mV at tt, 0.85 V CM. Three attempts at a trim in series with the reference gates (a resistor R_T in each gate's line, binary currents from the flat DAC bias through it; design-time runs of commits 02596c2..934a98c, kept in the history by d1aa05b and not taken): (1) a sink on one gate, R_T 8.8 kohm: 2.17 -> 2.54 / 1.73 mV at +187 mV (each tail follows its pair's CM); (2) standing sinks on both gates, a constant CM drop: -16 % at 187 mV and -20 % at 300 mV, the threshold 23..44 mV off; (3) CM-neutral banks, one gate lowered and the other raised, R_T 4.4 kohm, 0.256 uA units, every unit always running and steered: within 3.1 % from 0 to +-187 mV at 0.85 V CM (tt) and -5.9 % at +-300 mV (ss, 105 C), but at 1.00 and 1.15 V CM the raised gate sits within 0.1 V of vdd or above it and the step collapses (-20..-69 %); its trimmed offset at ss_hot was 14.16 mV over 30 samples (the capacitor trim's 12.40), slicer_cal cost 58..74 CPU-s a sample and slicer_trim 16..33 minutes of wall. Pending `slicer-trim_reference`; the next try wants the gates' CM held below vdd by more than the trim (a lower reference CM, or a sinking-only trim with its current returned beside the DAC line).
 - **Slicer decision (350 ps at ss_hot): best 497 ps.** Tails 5 x 0.26 um (offset at +-187 mV), latch NMOS 3 x 0.2 um (sigma), reset PMOS 0.5 um (hysteresis); the first lane's three attempts stand (best 494 ps).
 - **Slicer noise (0.5 mV): 1.01..1.66 mV;** the first lane's three attempts stand (best 1.00 mV at tt).
-- **Slicer offset sigma (12 mV): 11.4..15.4 mV measured.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um.
+- **Slicer offset sigma (12 mV): met over 30 samples a corner, 9.5..11.3 mV (CI run of fc79647); 11.4..15.4 mV over 8 samples in earlier design-time runs.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um.
 - **Slicer power (35 uW): 49..60 uW;** no attempt on power itself.
 - **vcm at the supply ends off the locked pairings: 0.886..1.015 V.** Process and supply cancel only at the locked corners; a real reference (a diode bandgap) is not built.
-- **Trimmed offset (12 mV): 12.31 mV at ss_hot over 30 samples (8.40 tt, 7.23 ff_cold; CI run of 5e7b13a, with the one-transient measurement; 12.40 in the CI runs of c20def4 and a535ae5).** (1) tails 5 x 0.26 um took the worst of 7 tt samples from 15.5 to 8.3 mV at +-187 mV reference; (2) the trim in series with the reference (above) gave 14.16 mV. The search leaves up to one trim step; the worst samples sit at -187 mV.
+- **Trimmed offset (12 mV): met, 8.79 / 9.96 / 9.57 mV over 30 samples a corner (tt / ss_hot / ff_cold, CI run of fc79647).** Since issue 21 slicer_cal searches at the AFE's output CM at 25 C on the corner's process and supply, where the logic trains, and measures at the corner temperature's (DR-47; both CMs from the AFE's operating points on the sample's own header: 0.882..0.902 against 0.841..0.859 V at ss_hot, 0.961..0.982 against 0.995..1.018 V at ff_cold). That corrects a condition and is no attempt: ss_hot went 12.31 -> 9.96 mV and ff_cold 7.23 -> 9.57 mV. The ss_hot drop is one trim step on one sample that sits on a code boundary (sample 17, code -7 -> -6); the distribution says more: over 300 samples at ss_hot (design-time `--samples 300` run of 8aef646, the same seeds) 2 of 298 are over 12 mV (0.67 %, worst 13.48 mV, the worst of each block of 30 8.4..13.5 mV) against 15 of 298 (worst 15.04 mV) with the old CM; 2 samples of 300 were lost to the bench (pending `bench-slicer_cal_stops`). Attempts before: (1) tails 5 x 0.26 um took the worst of 7 tt samples from 15.5 to 8.3 mV at +-187 mV reference; (2) the trim in series with the reference (above) gave 14.16 mV. The search leaves up to one trim step; the worst samples sit at +-187 mV.
 - **Eye height at ss_hot (60 mV): met by issue 14's equaliser, 108.4 mV (CI run of a535ae5; 106.2 mV in that of c20def4).** Before it: best 54.3 mV, built 50.4 mV on the extraction; the three attempts of issue 7 (gains at +1.6 dB against the level-plan guard, gains at +1.0 dB, the zero capacitor's size and series resistor) could not move a mid-band shelf's ISI, which the equaliser's reshape removed.
 - **The model's own eye (60 mV): met, 101.9 / 103.8 / 85.1 mV (CI run of a535ae5, the slicers' dip in the model and the codes tracked;** 107.8 / 114.6 / 94.0 mV in the CI run of c20def4, 51.8 / 30.7 / 44.3 mV on the first equaliser).
 - **Model against transistors (20 %): met at every corner, 1.1 / 0.4 / 0.3 % (CI run of a535ae5).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (issue 7); (4) 80 UI pulses (issue 14): 11.9 / 9.0 / 8.1 %; (5) the slicers' dip at the instant (issue 15).
@@ -647,16 +692,35 @@ cells, the wide ones carrying dummy Activ. The kit's filler fills only inside
 a seal ring's hole, so the bench draws a temporary frame about the die for it
 and removes it after.
 
-In the CI run of 5e7b13a:
+The timing script reports setup and hold at both libraries, and the bench
+takes the worse of each. It prints no figure, and fails, when the timer finds
+no constrained path ("No paths found", or OpenSTA's 1e39 for a slack: any
+slack beyond +-1e3 ns), or when `check_setup -unconstrained_endpoints` names
+an endpoint (DR-54; `tests/test_flow.py` reads three short recorded logs: no
+path, one unconstrained endpoint, a normal run). That check found bias_ok's
+synchroniser unconstrained: bias_ok had its bound but no input delay, so its
+arrival carried no clock; it now has an input delay on clk_w under the bound.
+Max slew, capacitance and fanout violations at both libraries are counted as
+`electrical_violations` (row flow_electrical). OpenROAD 26Q2 crashes on the
+fanout count unless `report_check_types -max_fanout` runs first, so the
+script runs it first.
+
+In the CI run of fc79647 (the flow started 19 s into CI, beside the lanes):
 
 | figure | value | row |
 |---|---|---|
 | instances, cell area, die | 9,248 and 11,471 decaps; 136,953 um2; 609.9 x 609.9 um | |
-| setup slack, slow library | +0.224 ns | flow_setup, met |
-| hold slack, fast library | +0.112 ns | flow_hold, met |
+| setup slack, worse of slow (+0.224) and fast (+0.956) | +0.224 ns | flow_setup, met |
+| hold slack, worse of slow (+0.280) and fast (+0.112) | +0.112 ns | flow_hold, met |
+| max slew, capacitance and fanout violations | 0 | flow_electrical, met |
 | the kit's DRC markers (full rule set) | 0; densities Activ 36.6, GatPoly 25.6, Metal1 47.8, Metal2 38.0, Metal3 43.5, Metal4 50.9, Metal5 52.4, TopMetal1 37.6, TopMetal2 37.7 % | flow_drc, met |
 | the kit's LVS | 0 errors (netlists match) | flow_lvs, met |
-| wall / CPU | 42.6 minutes / 106.8 CPU-minutes: ORFS 19.5 (detailed routing 13.8), the kit's filler 2.1, DRC 20.4 (its extra-rules deck about 19 on one core), LVS 6.0 beside it | against 15 / 60 (pending) |
+| wall / CPU | 20.0 minutes / 44.2 CPU-minutes: ORFS 10.1 (routing 6.1), the kit's filler 0.9, DRC 8.8 (its extra-rules deck on one core), LVS 2.7 beside it | against 15 / 60 (the wall pending) |
+
+The slow and fast figures of each slack are from the design-time flow run of
+299dbae (the same layout and figures; the CI run prints only the worse). In
+the CI run of 5e7b13a the flow took 42.6 minutes and 106.8 CPU-minutes,
+started 13 minutes in after the lanes and beside two helpers' design runs.
 
 The densities are read from the deck's own log. In the CI run of a535ae5,
 without decaps and with the flow's core-only fill, two density minimums were
@@ -673,7 +737,7 @@ cost follows the layout's contacts.
 
 11.3 mW from the 1.2 V supply at tt over the checked stretch of the lane run,
 all blocks and the four clock buffers included: **4.50 pJ/bit** against 10
-(10.4 / 12.3 mW, 4.18 / 4.93 pJ/bit at ss_hot / ff_cold; CI runs of c20def4 and a535ae5).
+(10.4 / 12.3 mW, 4.18 / 4.93 pJ/bit at ss_hot / ff_cold; CI runs of c20def4, a535ae5 and fc79647).
 The AFE with its bias took 7.93 mA at tt, 25 C before this issue (deck
 afe_static: CTLE tails 2.99 mA and its level shift 0.38 mA, gains 1.87 and
 2.33 mA, tbias 0.37 mA); the reshaped CTLE's level shift now sinks 0.19 mA;
