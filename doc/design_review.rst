@@ -300,13 +300,13 @@ Review of the trained lane
      - high
      - rx_adapt's sign-sign step decided from a balance accumulator (no multiply) and applied a word later, the pin count an up/down count, the round's end over four registered stages; rx_seq's median and spread checks serial; the checker's prediction registered; synthesis at the word clock's period with area recovery, utilisation 35, density 0.50, 4 threads; USE_FILL with the project's fill rules and the kit's filler for Activ and GatPoly; the kit's LVS in flat mode (about 5 minutes)
      - the ``flow`` bench in ``signoff/lilpamrx.toml`` (rows flow_setup, flow_hold, flow_drc, flow_lvs; it prints its wall time and CPU); ``tests/test_flow.py`` (its readers)
-     - setup +0.224 ns, hold +0.112 ns, LVS 0 errors, DRC 0 markers of the kit's full rule set (decap cells in every other row before detailed routing, metal fill over the die: Activ 36.6 %, Metal2 38.0 %), met; 9,248 instances; 42.6 minutes and 106.8 CPU-minutes against 15 and 60 (pending ``budget-flow_cost``: the kit's extra-rules deck about 19 minutes on one core, half of it its latch-up rules), so CI took 63.1 minutes (CI run of 5e7b13a; 65.3 in that of a535ae5 with 2 density markers)
+     - setup +0.224 ns, hold +0.112 ns, LVS 0 errors, DRC 0 markers of the kit's full rule set (decap cells in every other row before detailed routing, metal fill over the die: Activ 36.6 %, Metal2 38.0 %), met; 9,248 instances; 42.6 minutes and 106.8 CPU-minutes against 15 and 60 (pending ``budget-flow_cost``: the kit's extra-rules deck about 19 minutes on one core, half of it its latch-up rules), so CI took 63.1 minutes (CI run of 5e7b13a; 65.3 in that of a535ae5 with 2 density markers); with the flow's rows first in the lock (DR-58), the flow took 20.0 minutes and 44.2 CPU-minutes and CI 22.6 minutes (CI run of fc79647, alone on the machine)
    * - DR-40
      - two channel variants and the flow do not fit CI's budget
      - medium
      - per-bench budgets; cheaper simulation: blocks' clocked head 16 UI spliced onto an unclocked tail, held clocks in the lane's preamble; since issue 15 afe_temp's operating points from the rest point's node values, slicer_cal's offsets in one clocked transient, the rtl bench's scenarios in one simulator process each, the slicer noise deck stopped after its instant, 56 held symbols; pytest beside sign-off
      - ``cpu_s`` of every bench; CI wall time in the README
-     - one variant (CI run of 5e7b13a): lane 22.4 / 24.9 / 25.7 CPU-minutes against 20, blocks 4.6 / 7.9 / 8.0 against 8 (pending ``budget-lane_cost``), the flow 106.8 against 60 (pending ``budget-flow_cost``); met: afe_temp 7.4 against 9, slicer_cal 23.0 against 30, slicer_trim 3.7 against 5, dac_match 4.1 against 5, rtl 2.5 against 3; 241 CPU-minutes before the faults; CI 63.1 minutes (pending ``budget-ci_wall``; 65.3 in the CI run of a535ae5); the 10 dB variant is issue 16
+     - one variant (CI run of fc79647, alone on the machine): lane 8.6 / 9.4 / 9.9 CPU-minutes against 20, blocks 1.9 / 3.2 / 3.2 against 8, afe_temp 3.3 against 9, slicer_cal 10.0 against 30, slicer_trim 1.7 against 5, dac_match 2.1 against 5, rtl 0.8 against 3, the flow 44.2 against 60, all met; afe_offset 1.2; 99.3 CPU-minutes before the faults; CI 22.6 minutes; the flow's wall 20.0 minutes against 15 (pending ``budget-flow_cost``); the CI run of 5e7b13a, beside two design runs, took 63.1 minutes and 241 CPU-minutes; the 10 dB variant is issue 16
 
 Review of revision 3
 --------------------
@@ -356,7 +356,8 @@ Review of the tracked lane and its flow
 ---------------------------------------
 
 Issue 21 took DR-47, DR-48, DR-50, DR-54, DR-58 and the measurement of
-DR-59; the rows whose work belongs to later issues read "not yet".
+DR-59; the rows whose work belongs to later issues read "not yet". The CI
+run named here is that of issue 21, commit fc79647.
 
 .. list-table::
    :header-rows: 1
@@ -373,19 +374,19 @@ DR-59; the rows whose work belongs to later issues read "not yet".
      - high
      - attempts 2 and 3 at the slicer, chosen on slicer_cal's Monte Carlo (one shared tail, tails at 4 x area, a finer trim step, or these together); the step's budget within +-5 % of its zero-reference value withdrawn
      - offset_trimmed over 30 samples a corner, each attempt recorded
-     - not yet (issue 22); offset_trimmed @OFFSET@
+     - not yet (issue 22); offset_trimmed 8.79 / 9.96 / 9.57 mV, met, on the corrected search CM of DR-47 (CI run of fc79647); no slicer attempt made yet
    * - DR-47
      - slicer_cal searched at the corner temperature's common mode (0.852 V at ss_hot) while the logic trains at 25 C (0.894 V)
      - medium
      - the search at the AFE's output CM at 25 C on the corner's process and supply, the measurement at the corner temperature's; both from the AFE's operating points in the same sample
      - ``slicer_cal`` prints ``search_cm_v`` and ``measure_cm_v``; ``tests/test_sample_benches.py``
-     - @DR47@
+     - offset_trimmed 8.79 / 9.96 / 9.57 mV (tt / ss_hot / ff_cold), met; search CM 0.882..0.902 V against the measurement's 0.841..0.859 V at ss_hot, 0.961..0.982 against 0.995..1.018 V at ff_cold (CI run of fc79647); over 300 samples at ss_hot 2 of 298 over 12 mV against 15 of 298 before (design-time run of 8aef646)
    * - DR-48
      - threshold_eye's min of 60 mV could not catch a 12 mV trimmed offset counted twice
      - high
      - the row's min at the plan's 84 mV
      - threshold_eye at every corner
-     - @DR48@
+     - 95.6 / 106.1 / 84.6 mV at the 84 mV min, met; ff_cold by 0.6 mV (CI run of fc79647); the 10 dB variant not yet (issue 16)
    * - DR-49
      - model_match compares the lane with a refit of its own pattern
      - medium
@@ -395,9 +396,9 @@ DR-59; the rows whose work belongs to later issues read "not yet".
    * - DR-50
      - the lane is too dear for two variants (4.7 CPU-s a clocked UI at a 20 ps step cap)
      - medium
-     - @DR50FIX@
+     - a zero-valued PWL source with a corner at each sampling instant (the bench stops if an instant is not a computed point), the step cap 20 -> 30 ps (40 and 50 ps took as many iterations), 131 planned symbols (128 checked), no source corner where a symbol repeats
      - the lane's ``cpu_s`` at every corner; the samples at the instants against the earlier deck's (``samples.txt`` in the run folder)
-     - @DR50@
+     - lane 8.6 / 9.4 / 9.9 CPU-minutes a corner with its blocks, met against 20 and issue 21's 12 (CI run of fc79647, alone on the machine); the transient 15.6 % / 12.3 % cheaper at tt / ss_hot at the same load; the samples moved 1.94 mV at tt and 0.81 at ss_hot against the 20 ps deck, over the 0.3 mV asked, because the 20 ps deck's own samples lie up to 2.3 mV off a 10 ps reference and the new ones 0.41 mV rms (pending ``budget-lane_samples``; design-time runs of b0d4f10 and 5583e65)
    * - DR-51
      - overriding the codes in RUN takes the link down
      - high
@@ -421,7 +422,7 @@ DR-59; the rows whose work belongs to later issues read "not yet".
      - high
      - the bench prints no figure and exits non-zero on no path, a slack beyond +-1e3 ns or an unconstrained endpoint (``check_setup -unconstrained_endpoints``); setup and hold each the worst of both libraries; max slew, capacitance and fanout violations counted (row flow_electrical, max 0); the check found bias_ok's synchroniser unconstrained, now timed under its bound
      - ``tests/test_flow.py`` with three short recorded logs (no path, one unconstrained endpoint, a normal run); the ``flow`` bench
-     - @DR54@
+     - setup +0.224 ns and hold +0.112 ns, each the worse of both libraries, electrical violations 0, DRC 0, LVS 0, met (CI run of fc79647); the three recorded logs give no figure, no figure and the figures (``tests/test_flow.py``); bias_ok's synchroniser, found unconstrained, now timed under its bound
    * - DR-55
      - a STEPS write during a walk wraps its count
      - medium
@@ -445,7 +446,7 @@ DR-59; the rows whose work belongs to later issues read "not yet".
      - medium
      - the lock lists the flow's rows first
      - CI's wall time in the README, with the flow's start and end
-     - @DR58@
+     - the flow started 19 s into CI and ended 20.3 minutes in; CI 22.6 minutes (CI run of fc79647, alone on the machine; 63.1 minutes in that of 5e7b13a beside two design runs); the flow's own wall 20.0 minutes against 15 (pending ``budget-flow_cost``)
 
 Review of revision 4
 --------------------
@@ -465,7 +466,7 @@ Review of revision 4
      - medium
      - measured over mismatch and carried into the eye budget (issue 21); the lane model's slicers carrying it and an RTL scenario at 1 and 3 sigma (issue 23); an AFE offset correction once the specification stands
      - ``afe_offset`` bench, stretch rows afe_offset and afe_offset_sigma (30 samples a corner); ``tests/test_afe_offset.py``
-     - @DR59@; the RTL scenario not yet (issue 23)
+     - the AFE's output offset worst / sigma over 30 samples 11.96 / 4.98, 14.03 / 5.68, 10.78 / 4.72 mV at tt / ss_hot / ff_cold (CI run of fc79647); 3 sigma 17.5..18.3 mV over 300 samples (design-time runs of c76e739) against the plan's 41 mV; 5.3..9.2 mV left at the outer thresholds at 3 sigma (datasheet); the RTL scenario not yet (issue 23)
    * - DR-60
      - a calibration switch in series with each slicer cannot meet both load and RC
      - medium
