@@ -1,13 +1,4 @@
-"""Run a command and print a bench's log beside it as the bench writes it.
-
-    python3 bench/follow.py LOG -- signoff sim signoff/lilpamrx.toml lane --corner tt
-
-`signoff sim` prints its results only once its runs end, while the bench's
-output goes to its run's log (LOG) as it comes. Every line of LOG that is not
-a figure ('name = number', which the results repeat) is printed with the
-minutes since the start, then the command's own output; the exit status is the
-command's.
-"""
+"""Print a bench's log as it grows beside the command that runs it (`make lane`)."""
 import os
 import re
 import select
