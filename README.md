@@ -62,7 +62,10 @@ pending list; faults 3 of 3 caught in 140 s); **wall time 1357 s (22.6
 minutes)**. The flow bench started 19 s in (21:27:04) and ended 20.3 minutes
 in (21:47:01), beside every other bench: the spec group ends with it. Every
 figure below is from that run unless it says otherwise. A bold figure misses
-its row.
+its row. The final tree, commit fefd56c (documents and two bench lines since),
+ran `.ci/run` again the same way: exit 0, every figure of the sign-off table
+the same, wall time 1403 s (23.4 minutes), the flow 20.8 minutes (started
+20 s in).
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
