@@ -1,11 +1,4 @@
-"""Run ngspice on SG13G2 decks and read back what they print.
-
-Under the sign-off tool a bench gets its models, corner and seed from
-$SIGNOFF_HEADER and its cells from $SIGNOFF_NETLIST (`signoff_inputs`), and the
-tool's SPICE_USERINIT_DIR loads the kit's OSDI models. While designing, outside
-the tool, `dev_header` writes the same corner lines from the locked corner
-table and `run_deck` writes a .spiceinit of its own beside the deck.
-"""
+"""Run ngspice on SG13G2 decks and read back what they print."""
 import os
 import re
 import subprocess
@@ -29,6 +22,15 @@ FIGURE = re.compile(rf"^\s*([A-Za-z_][\w.]*)\s*=\s*({NUMBER})\s*$")
 
 class SimError(RuntimeError):
     """ngspice failed or a figure could not be measured."""
+
+
+class NumericalStop(SimError):
+    """ngspice ended an analysis early on its own numerics (time step too small)."""
+
+
+# ngspice's lines when it ends an analysis early; the `resume` after one
+# runs on from where it stopped, so a deck's later reads come from other times
+NUMERICAL = ("timestep too small", "simulation aborted", "simulation(s) aborted")
 
 
 def dev_header(corner="tt", temp=None, seed=1, spec=None, title=None):
@@ -84,8 +86,9 @@ def run_deck(deck, folder, name="run", progress=None):
     With `progress`, the control section first traces time, and
     progress(seconds) is called with the simulated time every few seconds.
 
-    Raises SimError on a non-zero exit, an ngspice error line, or a deck
-    that printed nothing measurable."""
+    Raises NumericalStop when ngspice ended an analysis early, SimError on a
+    non-zero exit, an ngspice error line, or a deck that printed nothing
+    measurable."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     env = dict(os.environ)
@@ -115,9 +118,15 @@ def run_deck(deck, folder, name="run", progress=None):
             raise
     text = log.read_text(errors="replace")
     errtext = err.read_text(errors="replace")
-    errors = [ln for ln in (text + "\n" + errtext).splitlines()
-              if re.match(r"^\s*(Error|ERROR)\b", ln) or "simulation(s) aborted" in ln
+    lines = (text + "\n" + errtext).splitlines()
+    stops = [ln.strip() for ln in lines if any(k in ln.lower() for k in NUMERICAL)]
+    errors = [ln for ln in lines
+              if re.match(r"^\s*(Error|ERROR)\b", ln)
               or "Unknown model type" in ln or "failed" in ln.lower() and "meas" in ln.lower()]
+    # the stop first: the measurements and reads after it fail because of it
+    if stops:
+        raise NumericalStop(f"ngspice ended an analysis early on {sp} (exit {proc.returncode}): "
+                            + "; ".join((stops + errors)[:4]) + f"; see {log}")
     if proc.returncode != 0 or errors:
         raise SimError(f"ngspice failed on {sp} (exit {proc.returncode}): "
                        + "; ".join(errors[:5]) + f"; see {log}")

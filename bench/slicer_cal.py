@@ -1,29 +1,4 @@
-"""Slicer offset calibration with the logic in the loop, one mismatch sample.
-
-    python3 bench/slicer_cal.py                          # under `signoff sim|run` (samples)
-    python3 bench/slicer_cal.py --dev tt --seed 3        # while designing, kit mismatch on
-
-First the AFE's operating point on the same header gives the slicer's input
-CM: at 25 C for the search, at the corner's temperature for the measurement
-(DR-47). Then two ngspice runs on the same header (so the same mismatch
-sample; both print the input pair's threshold shifts and the bench checks
-they agree):
-  1. at 25 C and its CM, zero input and zero reference, rx_offset_cal
-     (Icarus, through d_cosim and rtl/tb/slicer_cal_loop.sv) searches the
-     transistor slicer's trim with one vote a step. d_cosim's Icarus
-     simulation runs once in a process, so this run holds one transient
-     only. The slicer is clocked only in the two cycles that end in each
-     decision the logic reads: the first leaves the tails as a clocked cycle
-     does (a decision from rest moved thresholds up to 0.5 mV);
-  2. at the corner's temperature and its CM, the offset is found by
-     bisection with trim 0 at reference 0, then with the trim found at
-     references 0, +187 and -187 mV (second review, case 3). One transient,
-     the clock running: after the first cycle each is a bisection step,
-     stopped at its read (the falling edge) to set the next input.
-Prints both CMs, the worst absolute trimmed offset, the signed and absolute
-untrimmed offset, the trim found and whether the search ended at full scale,
-and cpu_s.
-"""
+"""Slicer offset calibration with the logic in the loop, one mismatch sample."""
 import argparse
 import os
 import re
@@ -35,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from bench.decks_lane import SRC_CM  # noqa: E402
-from bench.ngspice import CORNERS, SimError, dev_header, run_deck, signoff_inputs  # noqa: E402
+from bench.ngspice import CORNERS, NumericalStop, SimError, dev_header, run_deck, signoff_inputs  # noqa: E402
 
 RTL = [ROOT / "rtl" / "tb" / "slicer_cal_loop.sv", ROOT / "rtl" / "rx_offset_cal.sv"]
 T_TRAIN = 25.0                 # the logic trains at 25 C (the architecture, training temperature)
@@ -86,11 +61,39 @@ READ_AFTER = 1.6e-9
 # after a change moved a threshold by 2.6 mV (line rising) and 6.4 ns after
 # it by 0.13 mV (line falling); the search reads 9.6 ns after one.
 SETTLE_CYCLES = 3
+# reltol 5e-4 and trtol 1: with ngspice's defaults a threshold moved by 0.8
+# mV with the time step. Against reltol 1e-5 and TMAX 50 ps, 16 thresholds
+# (tt samples 1 and 3, ss_hot 1 and 5, fine bisection) moved 0.19 mV at
+# most, as with 1e-4 and 3e-4, for 40 % fewer iterations than 1e-4
+RELTOL = 5e-4
+# Run a deck again at reltol 1e-4 when ngspice stops it on "Timestep too
+# small": about 1 sample in 150 at ss_hot, in a metastable decision (the
+# latch resolving 0.4 ns after the edge, the tail node at 6 mV); the rerun
+# found the same thresholds within one bisection cell (DR-63)
+RELTOL_AGAIN = 1e-4
 
 
 def die(msg):
     print(f"slicer_cal.py: error: {msg}", file=sys.stderr)
     sys.exit(1)
+
+
+RUN_AGAIN = []                 # names of the runs made again at RELTOL_AGAIN
+
+
+def run_tolerant(make, work, name):
+    """run_deck on make(reltol), and once more at RELTOL_AGAIN if ngspice
+    stopped it on its numerics. Returns the figures and the run's name (its
+    log's)."""
+    try:
+        return run_deck(make(RELTOL), work, name=name), name
+    except NumericalStop as e:
+        print(f"note: {name}: {e}; run again at reltol {RELTOL_AGAIN:g}", flush=True)
+        RUN_AGAIN.append(name)
+    try:
+        return run_deck(make(RELTOL_AGAIN), work, name=f"{name}_again"), f"{name}_again"
+    except SimError as e:
+        die(str(e))
 
 
 def clock(vdd, cycles=None):
@@ -104,17 +107,12 @@ def clock(vdd, cycles=None):
     return "pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")"
 
 
-def circuit(includes, vdd, cm, clk=None):
+def circuit(includes, vdd, cm, clk=None, reltol=RELTOL):
     """The slicer between ideal sources: differential input vd and reference vr about cm."""
     return [
         "* lilpamrx slicer_cal",
         *[f".include {f}" for f in includes],
-        # reltol 5e-4 and trtol 1: with ngspice's defaults a threshold moved
-        # by 0.8 mV with the time step. Against reltol 1e-5 and TMAX 50 ps,
-        # 16 thresholds (tt samples 1 and 3, ss_hot 1 and 5, fine bisection)
-        # moved 0.19 mV at most, as with 1e-4 and 3e-4, for 40 % fewer
-        # iterations than 1e-4
-        ".options reltol=5e-4 trtol=1",
+        f".options reltol={reltol:g} trtol=1",
         # Set the SR latch at the operating point: else it rests metastable,
         # reached by gmin stepping in 165 iterations against 24
         f".nodeset v(outp)={vdd} v(outn)=0",
@@ -176,14 +174,17 @@ def afe_cm(work, includes, vdd, temps):
     return [f[f"cm{k}_v"] for k in range(len(temps))]
 
 
-def deck_search(includes, vdd, cm, vvp):
-    """Run 1, at 25 C: rx_offset_cal searches the trim. d_cosim's Icarus
-    simulation runs once a process, so this run holds one transient only."""
+def deck_search(includes, vdd, cm, vvp, reltol=RELTOL):
+    """Run 1, at 25 C: rx_offset_cal searches the trim with one vote a step.
+    d_cosim's Icarus simulation runs once a process, so this run holds one
+    transient only. The slicer is clocked only in the two cycles that end in
+    each decision the logic reads: the first leaves the tails as a clocked
+    cycle does (a decision from rest moved thresholds up to 0.5 mV)."""
     half = vdd / 2
     # each decision read after one at the same trim; the slicer rests in
     # reset through the trim changes and the cycles the logic skips
     clocked = sorted({c for r in SEARCH_READS for c in (r - 1, r)})
-    lines = circuit(includes, vdd, cm, clock(vdd, clocked)) + [
+    lines = circuit(includes, vdd, cm, clock(vdd, clocked), reltol) + [
         # the logic's clock runs on through the slicer's rests
         f"vph0 ph0 0 {clock(vdd)}",
         # logic in the loop; the bridges and the co-simulator get explicit 1 ps delays
@@ -245,7 +246,7 @@ def schedule(cases):
     return read, cycle
 
 
-def deck_measure(includes, vdd, cm, temp, bits, cases):
+def deck_measure(includes, vdd, cm, temp, bits, cases, reltol=RELTOL):
     """Run 2, at the corner's temperature: offsets by bisection with the trim
     found (references 0, +187, -187 mV) and with trim 0 (reference 0).
     Cases are (trim or zero, reference, bracket centre, half width, steps).
@@ -254,7 +255,7 @@ def deck_measure(includes, vdd, cm, temp, bits, cases):
     step, and each starts from a clocked cycle's reset as in the lane."""
     half = vdd / 2
     trimmed = cases[order(cases)[0]][0] != "zero"
-    lines = circuit(includes, vdd, cm)
+    lines = circuit(includes, vdd, cm, reltol=reltol)
     for k in range(6):
         lines.append(f"vt{k} t{k} 0 {vdd if bits[k] and trimmed else 0}")
     # Vectors made before the first analysis live in the const plot, which
@@ -300,9 +301,8 @@ def deck_measure(includes, vdd, cm, temp, bits, cases):
 
 def measure(work, name, includes, vdd, cm, temp, bits, f1, cases):
     """Run 2 (deck_measure) and its checks: the offsets in mV."""
-    text = deck_measure(includes, vdd, cm, temp, bits, cases)
     try:
-        f2 = run_deck(text, work, name=name)
+        f2, name = run_tolerant(lambda r: deck_measure(includes, vdd, cm, temp, bits, cases, r), work, name)
     except SimError as e:
         die(str(e))
     # ngspice reports the analysis again at each resume
@@ -397,13 +397,13 @@ def main():
 
     # run 1: the search at 25 C
     try:
-        f1 = run_deck(deck_search(includes, vdd, search_cm, vvp), work, name="search")
+        f1, search = run_tolerant(lambda r: deck_search(includes, vdd, search_cm, vvp, r), work, "search")
     except SimError as e:
         die(str(e))
-    errtext = (work / "search.err").read_text(errors="replace")
+    errtext = (work / f"{search}.err").read_text(errors="replace")
     if "Unable to open" in errtext or "VVP" in errtext:
         die(f"Icarus did not run the loop: {errtext.strip().splitlines()[0]}")
-    if temps_in((work / "search.log").read_text(errors="replace")) != [T_TRAIN]:
+    if temps_in((work / f"{search}.log").read_text(errors="replace")) != [T_TRAIN]:
         die("the search did not run as one analysis at 25 C")
     need = (["fin_v", "fs_v", "t_first_trim", "t_finished"] + [f"t{k}_v" for k in range(6)]
             + [n for n, _ in SIGNATURE])
@@ -433,6 +433,7 @@ def main():
     print(f"offset_trimmed_mv = {max(abs(o) for o in offs[:len(REFS)]):.3f}")
     print(f"offset_signed_mv = {offs[len(REFS)]:.3f}")
     print(f"offset_untrimmed_mv = {abs(offs[len(REFS)]):.3f}")
+    print(f"runs_again = {len(RUN_AGAIN)}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
 

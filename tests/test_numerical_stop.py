@@ -1,0 +1,76 @@
+"""ngspice's numerical stops: named as such, and slicer_cal's run made again at the tighter tolerance."""
+import stat
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from bench import slicer_cal  # noqa: E402
+from bench.ngspice import NumericalStop, SimError, dev_header, run_deck  # noqa: E402
+
+CASE = ROOT / "tests" / "cases" / "slicer_cal_stop.sp"
+DECK = "* rc\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 10p 10n\nlet vb = v(b)[length(time) - 1]\necho \"vb = $&vb\"\n.endc\n.end\n"
+
+
+def fake_ngspice(folder, err_lines):
+    """An ngspice on PATH that prints a figure, then err_lines on stderr, and exits 0."""
+    exe = folder / "ngspice"
+    lines = "\n".join(f"echo '{ln}' >&2" for ln in err_lines)
+    exe.write_text(f"#!/bin/sh\necho 'vb = 1.0'\n{lines}\nexit 0\n")
+    exe.chmod(exe.stat().st_mode | stat.S_IEXEC)
+
+
+@pytest.mark.parametrize("line", ["doAnalyses: TRAN:  Timestep too small; time = 8.69049e-08, timestep = 5e-22: "
+                                  "trouble with node \"xs.ts\"", "simulation aborted", "tran simulation(s) aborted"])
+def test_stop_lines_raise_numerical_stop(tmp_path, monkeypatch, line):
+    fake_ngspice(tmp_path, [line])
+    monkeypatch.setenv("PATH", f"{tmp_path}:{Path('/usr/bin')}:{Path('/bin')}")
+    with pytest.raises(NumericalStop, match="ended an analysis early"):
+        run_deck(DECK, tmp_path / "run", name="rc")
+
+
+def test_errors_after_a_stop_name_the_stop(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, ["doAnalyses: TRAN:  Timestep too small; time = 4.53386e-08, timestep = 5e-22",
+                            "Error: measure  t_finished  when(WHEN) : out of interval"])
+    monkeypatch.setenv("PATH", f"{tmp_path}:{Path('/usr/bin')}:{Path('/bin')}")
+    with pytest.raises(NumericalStop, match="Timestep too small.*out of interval"):
+        run_deck(DECK, tmp_path / "run", name="rc")
+
+
+def test_error_alone_is_no_numerical_stop(tmp_path, monkeypatch):
+    fake_ngspice(tmp_path, ["Error: no such vector xyz"])
+    monkeypatch.setenv("PATH", f"{tmp_path}:{Path('/usr/bin')}:{Path('/bin')}")
+    with pytest.raises(SimError) as e:
+        run_deck(DECK, tmp_path / "run", name="rc")
+    assert not isinstance(e.value, NumericalStop)
+
+
+def test_run_again_fails_when_the_second_run_fails(tmp_path, monkeypatch):
+    def always(deck, folder, name):
+        raise NumericalStop(f"stopped: {name}")
+    monkeypatch.setattr(slicer_cal, "run_deck", always)
+    monkeypatch.setattr(slicer_cal, "RUN_AGAIN", [])
+    with pytest.raises(SystemExit):
+        slicer_cal.run_tolerant(lambda r: DECK, tmp_path, "measure")
+
+
+def test_sample_138_stops_and_runs_again(tmp_path, monkeypatch):
+    """The recorded measure run stops at 86.9 ns at reltol 5e-4 and, made again
+    at 1e-4, reads every decision at its time (1164.0 ns summed)."""
+    header = tmp_path / "header.spice"
+    text = dev_header("ss_hot", seed=138)
+    for lib in ("cornerMOSlv.lib mos_ss", "cornerMOShv.lib mos_ss", "cornerRES.lib res_wcs",
+                "cornerCAP.lib cap_wcs", "cornerHBT.lib hbt_wcs"):
+        text = text.replace(lib, lib + "_mismatch")
+    header.write_text(text)
+    deck = CASE.read_text().replace("{header}", str(header))
+    assert "reltol=5e-4" in deck
+    monkeypatch.setattr(slicer_cal, "RUN_AGAIN", [])
+    figures, name = slicer_cal.run_tolerant(lambda r: deck.replace("reltol=5e-4", f"reltol={r:g}"),
+                                            tmp_path, "measure")
+    assert slicer_cal.RUN_AGAIN == ["measure"] and name == "measure_again"
+    assert "Timestep too small" in (tmp_path / "measure.err").read_text()
+    assert figures["read_times_ns"] == pytest.approx(1164.0, abs=1e-3)
+    assert figures["offset_case1_mv"] == pytest.approx(-3.7109, abs=0.01)
