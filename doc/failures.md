@@ -225,3 +225,8 @@ fix. Newest issue last.
 ### The lane's transient
 - **The check that breakpoints move the lane's samples by <= 0.3 mV failed at tt (1.94 mV, eyes up to 1.69 mV).** Cause: each instant sits on the firing slicer's kickback (up to 0.5 mV a ps), and the 20 ps deck it was checked against interpolated its own samples up to 2.3 mV off a 10 ps reference. Fix: none to the deck, whose samples lie nearer the reference (0.41 mV rms); the miss stands in `signoff/pending` (budget-lane_samples).
 - **A 40 ps step cap with breakpoints saved nothing over 30 ps.** Cause: rejected steps made up the difference (41,417 against 41,781 iterations), and the SR edges came 8 ps late. Fix: 30 ps.
+
+## Issue 22: the slicer's offset at the threshold
+
+### slicer_cal
+- **Two of 300 samples at ss_hot were lost, one "a stop was missed", one a search that "did not end" (DR-63).** Cause: ngspice stopped the transient on "Timestep too small" in a metastable decision, about 0.4 ns after the clock edge with the tail node at 6 mV (sample 138's measure run at 86.9 ns, sample 257's search run at 45.3 ns); `run_deck` did not match "simulation aborted", so the measure run's later reads came from other times. Fix: `run_deck` raises a numerical stop on those lines, and slicer_cal runs that deck again at reltol 1e-4 and prints runs_again; both samples then finished (3.71 and 11.52 mV).
