@@ -20,7 +20,7 @@ CMS = (0.85, 1.00, 1.15)         # gain2's output CM over corners and -40..105 C
 REFS = (0.0, 0.187, -0.187, 0.300, -0.300)   # refp - refn, V: the data slicers' and the roaming slicer's
 CODES = (0, 1, -1, 31, -31)
 T_TRAIN = 25.0                   # the logic trains at 25 C (the architecture, training temperature)
-JOBS = 2                         # ngspice runs side by side, one run folder each
+JOBS = 1                         # ngspice runs at a time: signoff gives a command bench one core
 STEPS = 8                        # bisection steps: cells of 0.03..0.04 mV at codes 0 and +-1, 0.5 mV at +-31
 # range brackets (V below the threshold at code 0) by |reference| (mV) and
 # whether the code's sign opposes the reference's (the side that reaches
@@ -153,7 +153,7 @@ def main():
             includes = [header, netlist]
             vdd, temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
         temps = [T_TRAIN] if temp == T_TRAIN else [T_TRAIN, temp]
-        # a run for each temperature, CM and reference, two at a time: one deck of all 75
+        # a run for each temperature, CM and reference: one deck of all 75
         # slicers cost 2.2 x the CPU of fifteen of 5 (its time steps follow every decision)
         runs = [(t, cm, ref) for t in temps for ref in REFS for cm in CMS]
         with ThreadPoolExecutor(JOBS) as pool:
