@@ -56,6 +56,11 @@ T_EDGE = 0.1e-9                # first clock edge
 # take it, at the clock's falling edge, and sets the next input there: the
 # stop falls on the clock's breakpoint (5 % fewer iterations than at 1.05 ns)
 READ_AFTER = 1.6e-9
+# Each stop is `time ge` 1 ps before its read, deleted once hit: with `time
+# =` a read was missed when a time point fell 1.8 fs before its breakpoint
+# and the next after the clock's edge (ss_hot sample 292 of the 4 x tails);
+# a `ge` stop that has passed stays true at every later point until deleted
+STOP_EARLY = 1e-12
 # Cycles dropped after the measure run's trim change, which comes at a
 # falling edge: the first read 11.2 ns after the change. A read 3.2 ns
 # after a change moved a threshold by 2.6 mV (line rising) and 6.4 ns after
@@ -246,6 +251,10 @@ def schedule(cases):
     return read, cycle
 
 
+# the stop just hit deleted (stops are numbered from 1 in the deck's order), then on to the next
+RESUME = ["delete $&hit", "let hit = hit + 1", "resume"]
+
+
 def deck_measure(includes, vdd, cm, temp, bits, cases, reltol=RELTOL):
     """Run 2, at the corner's temperature: offsets by bisection with the trim
     found (references 0, +187, -187 mV) and with trim 0 (reference 0).
@@ -262,7 +271,7 @@ def deck_measure(includes, vdd, cm, temp, bits, cases, reltol=RELTOL):
     # every later plot sees; assign them by index only: a plain `let x = ...`
     # after an analysis makes a new x in that analysis's plot.
     ctl = [".control", "let lo = vector(2)", "let hi = vector(2)", f"let got = vector({max(2, len(cases))})",
-           "let at = vector(2)*0"]
+           "let at = vector(2)*0", "let hit = 1"]
     ctl += signature() + [f"option temp={temp}"]
     body = []
     for n in order(cases):
@@ -270,14 +279,14 @@ def deck_measure(includes, vdd, cm, temp, bits, cases, reltol=RELTOL):
         if (which != "zero") != trimmed:
             trimmed = which != "zero"
             body += [f"alter vt{k} dc = {vdd if bits[k] and trimmed else 0}" for k in range(6)]
-            body += ["resume"] * SETTLE_CYCLES
+            body += RESUME * SETTLE_CYCLES
         body += [f"alter vr dc = {ref}",
                  f"let lo[0] = {ref + centre - width!r}",
                  f"let hi[0] = {ref + centre + width!r}",
                  f"repeat {steps}",
                  "  let m = (lo[0] + hi[0])/2",
                  "  alter vd dc = $&m",
-                 "  resume",
+                 *[f"  {ln}" for ln in RESUME],
                  "  let n = length(time) - 1",
                  "  let at[0] = at[0] + 1e9*time[n]",
                  f"  if v(outp)[n] > {half}",
@@ -292,7 +301,7 @@ def deck_measure(includes, vdd, cm, temp, bits, cases, reltol=RELTOL):
     # stopped at every read but the last, where the transient ends; the
     # first cycle starts from the operating point's rest: dropped
     _, cycles = schedule(cases)
-    ctl += [f"stop when time = {read_time(k):.6g}" for k in range(cycles - 1)]
+    ctl += [f"stop when time ge {read_time(k) - STOP_EARLY:.9g}" for k in range(cycles - 1)]
     ctl += [f"tran 25p {read_time(cycles - 1):.6g} 0 {T_MAX:.4g}"] + body
     # the sum of the decisions' read times, ns: a stop missed reads a wrong cycle
     ctl += ["let sum = at[0]", 'echo "read_times_ns = $&sum"']
@@ -319,7 +328,7 @@ def measure(work, name, includes, vdd, cm, temp, bits, f1, cases):
     if missing:
         die(f"measure run did not print {', '.join(missing)}")
     want = sum(1e9 * read_time(k) for k in read)
-    if abs(f2["read_times_ns"] - want) > 1e-3 * len(read):
+    if abs(f2["read_times_ns"] - want) > 2e-3 * len(read):
         die(f"measure run read its decisions at other times (sum {f2['read_times_ns']:.4f} ns "
             f"against {want:.4f} ns): a stop was missed")
     return [f2[f"offset_case{n}_mv"] for n in range(len(cases))]

@@ -1,4 +1,4 @@
-"""ngspice's numerical stops: named as such, and slicer_cal's run made again at the tighter tolerance."""
+"""ngspice's numerical stops, named and run again, and slicer_cal's reads at their stops."""
 import stat
 import sys
 from pathlib import Path
@@ -11,6 +11,7 @@ from bench import slicer_cal  # noqa: E402
 from bench.ngspice import NumericalStop, SimError, dev_header, run_deck  # noqa: E402
 
 CASE = ROOT / "tests" / "cases" / "slicer_cal_stop.sp"
+SLICER_292 = ROOT / "tests" / "cases" / "slicer_cal_292_slicer.sp"
 DECK = "* rc\nV1 a 0 1\nR1 a b 1k\nC1 b 0 1p\n.control\ntran 10p 10n\nlet vb = v(b)[length(time) - 1]\necho \"vb = $&vb\"\n.endc\n.end\n"
 
 
@@ -56,15 +57,21 @@ def test_run_again_fails_when_the_second_run_fails(tmp_path, monkeypatch):
         slicer_cal.run_tolerant(lambda r: DECK, tmp_path, "measure")
 
 
-def test_sample_138_stops_and_runs_again(tmp_path, monkeypatch):
-    """The recorded measure run stops at 86.9 ns at reltol 5e-4 and, made again
-    at 1e-4, reads every decision at its time (1164.0 ns summed)."""
-    header = tmp_path / "header.spice"
-    text = dev_header("ss_hot", seed=138)
+def sample_header(folder, seed):
+    """A ss_hot mismatch sample's header, as slicer_cal --dev writes it."""
+    header = folder / "header.spice"
+    text = dev_header("ss_hot", seed=seed)
     for lib in ("cornerMOSlv.lib mos_ss", "cornerMOShv.lib mos_ss", "cornerRES.lib res_wcs",
                 "cornerCAP.lib cap_wcs", "cornerHBT.lib hbt_wcs"):
         text = text.replace(lib, lib + "_mismatch")
     header.write_text(text)
+    return header
+
+
+def test_sample_138_stops_and_runs_again(tmp_path, monkeypatch):
+    """The recorded measure run stops at 86.9 ns at reltol 5e-4 and, made again
+    at 1e-4, reads every decision at its time (1164.0 ns summed)."""
+    header = sample_header(tmp_path, 138)
     deck = CASE.read_text().replace("{header}", str(header))
     assert "reltol=5e-4" in deck
     monkeypatch.setattr(slicer_cal, "RUN_AGAIN", [])
@@ -74,3 +81,38 @@ def test_sample_138_stops_and_runs_again(tmp_path, monkeypatch):
     assert "Timestep too small" in (tmp_path / "measure.err").read_text()
     assert figures["read_times_ns"] == pytest.approx(1164.0, abs=1e-3)
     assert figures["offset_case1_mv"] == pytest.approx(-3.7109, abs=0.01)
+
+
+def measure_292(folder):
+    """The first measure run of ss_hot sample 292 on the 4 x tails (trim 0,
+    CM 0.84609 V at 105 C): the offsets in mV."""
+    header = sample_header(folder, 292)
+    f1 = dict(sig_m1=-1082.39, sig_m2=-6177.35, sig_m5=-1367.08, sig_m7=-89.7897)
+    cases = ([("trim", r, *slicer_cal.TRIMMED[r][0]) for r in slicer_cal.REFS]
+             + [("zero", 0.0, *slicer_cal.untrimmed_brackets(0)[0])])
+    return slicer_cal.measure(folder, "measure", [header, SLICER_292], 1.14, 0.84609, 105.0, [0] * 6, f1, cases)
+
+
+def test_sample_292_reads_every_decision(tmp_path):
+    assert measure_292(tmp_path) == pytest.approx([0.195, -4.102, 4.492, 0.195], abs=0.01)
+    err = (tmp_path / "measure.err").read_text()
+    assert err.count("condition met") == err.count("stop  when time >=") == 26
+
+
+def test_sample_292_missed_a_read_with_equal_stops(tmp_path, monkeypatch, capsys):
+    """`stop when time =` at the reads, as before: the read at 68.9 ns is missed."""
+    make = slicer_cal.deck_measure
+
+    def equal_stops(*args, **kwargs):
+        deck = make(*args, **kwargs)
+        lines = []
+        for ln in deck.splitlines():
+            if ln.startswith("stop when time ge "):
+                ln = f"stop when time = {float(ln.split()[-1]) + slicer_cal.STOP_EARLY:.6g}"
+            if not ln.strip().startswith("delete "):
+                lines.append(ln)
+        return "\n".join(lines) + "\n"
+    monkeypatch.setattr(slicer_cal, "deck_measure", equal_stops)
+    with pytest.raises(SystemExit):
+        measure_292(tmp_path)
+    assert "a stop was missed" in capsys.readouterr().err
