@@ -283,11 +283,17 @@ def test_measure_deck_reads_one_decision_a_cycle(tmp_path):
     assert cycles == 18 + settle
     deck = slicer_cal.deck_measure([tmp_path / "header.spice"], 1.2, 0.933, 25, [1, 0, 1, 0, 0, 0], cases)
     assert len(re.findall(r"^tran ", deck, re.M)) == 1
-    stops = [float(t) for t in re.findall(r"^stop when time = (\S+)$", deck, re.M)]
-    assert stops == pytest.approx([slicer_cal.read_time(k) for k in range(cycles - 1)], abs=1e-15)
+    stops = [float(t) for t in re.findall(r"^stop when time ge (\S+)$", deck, re.M)]
+    assert stops == pytest.approx([slicer_cal.read_time(k) - 1e-12 for k in range(cycles - 1)], abs=1e-15)
     end = float(re.search(r"^tran \S+ (\S+) ", deck, re.M).group(1))
     assert end == pytest.approx(slicer_cal.read_time(cycles - 1), abs=1e-15)
     # every trim bit low for the untrimmed case, then bits 0 and 2 high
     assert all(re.search(rf"^vt{k} t{k} 0 0$", deck, re.M) for k in range(6))
     assert "alter vt0 dc = 1.2" in deck and "alter vt2 dc = 1.2" in deck
     assert len(re.findall(r"^resume$", deck, re.M)) == settle
+    # each resume deletes the stop just hit, numbered from 1 in the deck's order
+    lines = deck.splitlines()
+    resumes = [i for i, ln in enumerate(lines) if ln.strip() == "resume"]
+    assert all(lines[i - 2].strip() == "delete $&hit" and lines[i - 1].strip() == "let hit = hit + 1"
+               for i in resumes)
+    assert "let hit = 1" in lines[:lines.index(next(ln for ln in lines if ln.startswith("stop when")))]
