@@ -1,11 +1,12 @@
 * slicer: StrongARM comparator with a cross-wired reference pair, 6-bit capacitive trim, NAND SR latch
 .subckt slicer inp inn refp refn clk outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 * clocked tails, one a pair: each pair's current set by its own common mode.
-* W/L 19 (W/L 12: 561 ps decision at ss_hot); 5 x 0.26 um, not 2.5 x 0.13:
-* at +-187 mV reference the two tails' mismatch refers to the input (worst
-* trimmed offset of 7 tt samples 15.5 -> 8.3 mV); costs 20 fF more on clk
-XMts ts clk vss vss sg13_lv_nmos w=5u l=0.26u ng=2
-XMtr tr clk vss vss sg13_lv_nmos w=5u l=0.26u ng=2
+* W/L 19 (W/L 12: 561 ps decision at ss_hot); 10 x 0.52 um, not 5 x 0.26:
+* at +-187 mV reference the two tails' mismatch refers to the input, and 4 x
+* the area halves it (DR-46, attempt 2); costs 79 fF more on clk (112 fF,
+* tt) and 35 uW of clock
+XMts ts clk vss vss sg13_lv_nmos w=10u l=0.52u ng=2
+XMtr tr clk vss vss sg13_lv_nmos w=10u l=0.52u ng=2
 * signal pair: W*L 1.04 um^2 -> 3.8 mV a device; gm/ID 8.6 at 32 uA/um (tt);
 * L 0.13 for the highest fT over the ~50 ps integration
 XM1 da inp ts vss sg13_lv_nmos w=8u l=0.13u ng=4

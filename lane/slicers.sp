@@ -85,12 +85,12 @@ XS11 inp inn hip hin ck3 sr11 srn11 t11_5 t11_4 t11_3 t11_2 t11_1 t11_0 vdd vss 
 XS12 inp inn roamp roamn ck0 sr12 srn12 t12_5 t12_4 t12_3 t12_2 t12_1 t12_0 vdd vss slicer
 .ends slicers
 
-* slicers_clkdummy: the clock-pin devices of one slicer (two 5 x 0.26 um
+* slicers_clkdummy: the clock-pin devices of one slicer (two 10 x 0.52 um
 * tails, four 0.5 um reset PMOS), gates on clk, the rest on the rails: the
 * same gate load as a slicer's clk pin within a few fF.
 .subckt slicers_clkdummy clk vdd vss
-XMdt1 vss clk vss vss sg13_lv_nmos w=5u l=0.26u ng=2
-XMdt2 vss clk vss vss sg13_lv_nmos w=5u l=0.26u ng=2
+XMdt1 vss clk vss vss sg13_lv_nmos w=10u l=0.52u ng=2
+XMdt2 vss clk vss vss sg13_lv_nmos w=10u l=0.52u ng=2
 XMdr1 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMdr2 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
 XMdr3 vdd clk vdd vdd sg13_lv_pmos w=0.5u l=0.13u
