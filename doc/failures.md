@@ -225,3 +225,9 @@ fix. Newest issue last.
 ### The lane's transient
 - **The check that breakpoints move the lane's samples by <= 0.3 mV failed at tt (1.94 mV, eyes up to 1.69 mV).** Cause: each instant sits on the firing slicer's kickback (up to 0.5 mV a ps), and the 20 ps deck it was checked against interpolated its own samples up to 2.3 mV off a 10 ps reference. Fix: none to the deck, whose samples lie nearer the reference (0.41 mV rms); the miss stands in `signoff/pending` (budget-lane_samples).
 - **A 40 ps step cap with breakpoints saved nothing over 30 ps.** Cause: rejected steps made up the difference (41,417 against 41,781 iterations), and the SR edges came 8 ps late. Fix: 30 ps.
+
+## Issue 22: the slicer's attempts (DR-46, DR-63)
+
+### Slicer tails at 4 x area
+- **The clock buffers lost their edge on the new tails (60.6 / 78.2 / 47.0 ps at tt / ss_hot / ff_cold against 40 ps; deck clkbuf_load).** Cause: the 10 x 0.52 um tails put 112 fF on each slicer's clk pin against 33 fF (slicer_power, tt). Fix: stage 1 4 x and stage 2 4.5 x, edge 28.6 / 37.2 / 22.7 ps, delay 94 / 119 / 76 ps; each buffer's power with its load 589 / 508 / 687 uW against 0.2 mW, which the slicers' clock alone (4 x 43..60 uW) exceeds.
+- **The trim step rose over its 2.7 mV at ss_hot (2.63 -> 2.75 mV at 1.15 V CM; slicer_trim).** Cause, from the decks and not isolated by a run of its own: the longer tails discharge da/db more slowly (slicer_noise's window +2..8 ps), and a trim capacitor weighs more over a longer integration; tt 3.13 -> 3.31 and ff_cold 3.56 -> 3.81 mV. Fix: none in this attempt.
