@@ -1,19 +1,19 @@
 * slicer: StrongARM comparator with a cross-wired reference pair, 6-bit capacitive trim, NAND SR latch
 .subckt slicer inp inn refp refn clk outp outn trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
-* clocked tails, one a pair: each pair's current set by its own common mode.
-* W/L 19 (W/L 12: 561 ps decision at ss_hot); 5 x 0.26 um, not 2.5 x 0.13:
-* at +-187 mV reference the two tails' mismatch refers to the input (worst
-* trimmed offset of 7 tt samples 15.5 -> 8.3 mV); costs 20 fF more on clk
-XMts ts clk vss vss sg13_lv_nmos w=5u l=0.26u ng=2
-XMtr tr clk vss vss sg13_lv_nmos w=5u l=0.26u ng=2
+* clocked tail, one for both pairs (DR-46, attempt 3): the tails' mismatch
+* term at +-187 mV goes, but each pair's current now follows its CM against
+* the other's: 0.83 / 0.93 / 0.78 mV of threshold a mV of reference CM error
+* at 187 mV (tt / ss_hot / ff_cold; 0.20 / 0.32 / 0.16 with a tail a pair).
+* The two tails' 10 um at L 0.26: 497 ps at 5 mV (ss_hot), clk 31.4 fF (tt)
+XMt t clk vss vss sg13_lv_nmos w=10u l=0.26u ng=4
 * signal pair: W*L 1.04 um^2 -> 3.8 mV a device; gm/ID 8.6 at 32 uA/um (tt);
 * L 0.13 for the highest fT over the ~50 ps integration
-XM1 da inp ts vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM2 db inn ts vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM1 da inp t vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM2 db inn t vss sg13_lv_nmos w=8u l=0.13u ng=4
 * reference pair, cross-wired (refp acts as inn): same devices and tail, so
 * its gm equals the signal pair's at every corner
-XM3 db refp tr vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM4 da refn tr vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM3 db refp t vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM4 da refn t vss sg13_lv_nmos w=8u l=0.13u ng=4
 * latch: NMOS W/L 15 carries the pairs' ~0.5 mA and starts regeneration at
 * Vgs ~0.7 V; 3 x 0.2 um, not 2 x 0.13: it weighs 1.4 in the input offset,
 * sigma 7.6 -> 5.0 mV a device (noise-deck estimate 16.4 -> 13.2 mV, tt) at
@@ -63,9 +63,9 @@ XLb0 cb0 trim0 t5b fb vdd vss slicer_line
 * binary MOS trim capacitors, gate on da/db, channel on the line. Unit
 * 0.185 x 0.2 um, ~0.28 fF on - off on ~23 fF: one step 1.9..3.6 mV over CM
 * 0.85..1.15 V and the corners (slicer_trim; CM alone moves it 1.35x), the
-* least range 55.1 mV (ss_hot, 0.85 V; 0.18 um: 54.6). L 0.2: at 0.13 the
-* overlap makes "off" 63 % of "on". The smallest cap_cmim (~2.1 fF) is
-* about seven steps
+* least range 54.6 mV (ss_hot, 0.85 V; a tail a pair gave 55.1, and 54.6
+* at 0.18 um). L 0.2: at 0.13 the overlap makes "off" 63 % of "on". The
+* smallest cap_cmim (~2.1 fF) is about seven steps
 XCa4 ca4 da ca4 vss sg13_lv_nmos w=0.185u l=0.2u m=16
 XCa3 ca3 da ca3 vss sg13_lv_nmos w=0.185u l=0.2u m=8
 XCa2 ca2 da ca2 vss sg13_lv_nmos w=0.185u l=0.2u m=4
