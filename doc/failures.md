@@ -225,3 +225,8 @@ fix. Newest issue last.
 ### The lane's transient
 - **The check that breakpoints move the lane's samples by <= 0.3 mV failed at tt (1.94 mV, eyes up to 1.69 mV).** Cause: each instant sits on the firing slicer's kickback (up to 0.5 mV a ps), and the 20 ps deck it was checked against interpolated its own samples up to 2.3 mV off a 10 ps reference. Fix: none to the deck, whose samples lie nearer the reference (0.41 mV rms); the miss stands in `signoff/pending` (budget-lane_samples).
 - **A 40 ps step cap with breakpoints saved nothing over 30 ps.** Cause: rejected steps made up the difference (41,417 against 41,781 iterations), and the SR edges came 8 ps late. Fix: 30 ps.
+
+## The slicer's trimmed offset (DR-46, DR-63)
+
+### One clocked tail for both pairs (attempt 3, commit 36bbc70)
+- **One shared tail left the trimmed offset's distribution where it was, and CI's 30 samples at ss_hot now miss (14.65 mV).** At ss_hot over 300 samples 1 was over 12 mV (worst 14.65 mV); with a dummy keeping every other device's mismatch draw, 2 of 299 (worst 12.70) against 2 of 298 (13.48) with a tail a pair, and the offsets at +-187 mV moved 4.3 mV rms sample by sample. Cause: the tails' term goes, but the two pairs' mean thresholds now differ like a reference CM error at 0.93 mV a mV (187 mV, ss_hot; 0.32 with a tail a pair), about 3.6 mV rms by the kit's Pelgrom figure against 1.2 (an estimate, not a decomposition). The least trim range fell 55.1 -> 54.6 mV (ss_hot, 0.85 V, against 55), and the mid DAC's 12.2 mV CM error (ss, bcs passives, 105 C) now moves its threshold about 2.9 mV. Fix: none in the cell; the figures are in the commit's message.
