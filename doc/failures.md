@@ -234,3 +234,6 @@ fix. Newest issue last.
 ### Slicer tails at 4 x area
 - **The clock buffers lost their edge on the new tails (60.6 / 78.2 / 47.0 ps at tt / ss_hot / ff_cold against 40 ps; deck clkbuf_load).** Cause: the 10 x 0.52 um tails put 112 fF on each slicer's clk pin against 33 fF (slicer_power, tt). Fix: stage 1 4 x and stage 2 4.5 x, edge 28.6 / 37.2 / 22.7 ps, delay 94 / 119 / 76 ps; each buffer's power with its load 589 / 508 / 687 uW against 0.2 mW, which the slicers' clock alone (4 x 43..60 uW) exceeds.
 - **The trim step rose over its 2.7 mV at ss_hot (2.63 -> 2.75 mV at 1.15 V CM; slicer_trim).** Cause, from the decks and not isolated by a run of its own: the longer tails discharge da/db more slowly (slicer_noise's window +2..8 ps), and a trim capacitor weighs more over a longer integration; tt 3.13 -> 3.31 and ff_cold 3.56 -> 3.81 mV. Fix: none in this attempt.
+
+### One clocked tail for both pairs (attempt 3, commit 36bbc70, not taken)
+- **One shared tail left the trimmed offset's distribution where it was, and CI's 30 samples at ss_hot now miss (14.65 mV).** At ss_hot over 300 samples 1 was over 12 mV (worst 14.65 mV); with a dummy keeping every other device's mismatch draw, 2 of 299 (worst 12.70) against 2 of 298 (13.48) with a tail a pair, and the offsets at +-187 mV moved 4.3 mV rms sample by sample. Cause: the tails' term goes, but the two pairs' mean thresholds now differ like a reference CM error at 0.93 mV a mV (187 mV, ss_hot; 0.32 with a tail a pair), about 3.6 mV rms by the kit's Pelgrom figure against 1.2 (an estimate, not a decomposition). The least trim range fell 55.1 -> 54.6 mV (ss_hot, 0.85 V, against 55), and the mid DAC's 12.2 mV CM error (ss, bcs passives, 105 C) now moves its threshold about 2.9 mV. Fix: none in the cell; the figures are in the commit's message.
