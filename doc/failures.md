@@ -230,6 +230,7 @@ fix. Newest issue last.
 
 ### slicer_cal
 - **Two of 300 samples at ss_hot were lost, one "a stop was missed", one a search that "did not end" (DR-63).** Cause: ngspice stopped the transient on "Timestep too small" in a metastable decision, about 0.4 ns after the clock edge with the tail node at 6 mV (sample 138's measure run at 86.9 ns, sample 257's search run at 45.3 ns); `run_deck` did not match "simulation aborted", so the measure run's later reads came from other times. Fix: `run_deck` raises a numerical stop on those lines, and slicer_cal runs that deck again at reltol 1e-4 and prints runs_again; both samples then finished (3.71 and 11.52 mV).
+- **A read was missed with no numerical stop (ss_hot sample 292 on the 4 x tails: "sum 1101.5 ns against 1085.5 ns").** Cause: a time point fell 1.8 fs before the read's breakpoint at 68.9 ns, the next one after the clock's edge, and `stop when time =` matched neither. Fix: each read is a `stop when time ge` 1 ps early, deleted once hit; the sample then read every decision at its time.
 
 ### Slicer tails at 4 x area
 - **The clock buffers lost their edge on the new tails (60.6 / 78.2 / 47.0 ps at tt / ss_hot / ff_cold against 40 ps; deck clkbuf_load).** Cause: the 10 x 0.52 um tails put 112 fF on each slicer's clk pin against 33 fF (slicer_power, tt). Fix: stage 1 4 x and stage 2 4.5 x, edge 28.6 / 37.2 / 22.7 ps, delay 94 / 119 / 76 ps; each buffer's power with its load 589 / 508 / 687 uW against 0.2 mW, which the slicers' clock alone (4 x 43..60 uW) exceeds.
