@@ -10,7 +10,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from bench.decks_lane import SRC_CM  # noqa: E402
-from bench.ngspice import CORNERS, NumericalStop, SimError, dev_header, run_deck, signoff_inputs  # noqa: E402
+from bench.ngspice import CORNERS, SimError, dev_header, run_deck, signoff_inputs  # noqa: E402
 
 RTL = [ROOT / "rtl" / "tb" / "slicer_cal_loop.sv", ROOT / "rtl" / "rx_offset_cal.sv"]
 T_TRAIN = 25.0                 # the logic trains at 25 C (the architecture, training temperature)
@@ -69,36 +69,17 @@ SETTLE_CYCLES = 3
 # reltol 5e-4 and trtol 1: with ngspice's defaults a threshold moved by 0.8
 # mV with the time step. Against reltol 1e-5 and TMAX 50 ps, 16 thresholds
 # (tt samples 1 and 3, ss_hot 1 and 5, fine bisection) moved 0.19 mV at
-# most, as with 1e-4 and 3e-4, for 40 % fewer iterations than 1e-4
-RELTOL = 5e-4
-# Run a deck again at reltol 1e-4 when ngspice stops it on "Timestep too
-# small": about 1 sample in 150 at ss_hot, in a metastable decision (the
-# latch resolving 0.4 ns after the edge, the tail node at 6 mV); the rerun
-# found the same thresholds within one bisection cell (DR-63)
-RELTOL_AGAIN = 1e-4
+# most, as with 1e-4 and 3e-4, for 40 % fewer iterations than 1e-4.
+# vntol 10 uV, not 1 uV: about 1 sample in 150 stopped on "Timestep too
+# small" as a metastable decision resolved, the tail node at 6 mV and the
+# pairs' drains at 10 mV (DR-63); gear stopped as well. With 10 uV those
+# samples ran through, and 32 thresholds of 8 other samples did not move
+OPTIONS = ".options reltol=5e-4 trtol=1 vntol=1e-5"
 
 
 def die(msg):
     print(f"slicer_cal.py: error: {msg}", file=sys.stderr)
     sys.exit(1)
-
-
-RUN_AGAIN = []                 # names of the runs made again at RELTOL_AGAIN
-
-
-def run_tolerant(make, work, name):
-    """run_deck on make(reltol), and once more at RELTOL_AGAIN if ngspice
-    stopped it on its numerics. Returns the figures and the run's name (its
-    log's)."""
-    try:
-        return run_deck(make(RELTOL), work, name=name), name
-    except NumericalStop as e:
-        print(f"note: {name}: {e}; run again at reltol {RELTOL_AGAIN:g}", flush=True)
-        RUN_AGAIN.append(name)
-    try:
-        return run_deck(make(RELTOL_AGAIN), work, name=f"{name}_again"), f"{name}_again"
-    except SimError as e:
-        die(str(e))
 
 
 def clock(vdd, cycles=None):
@@ -112,12 +93,12 @@ def clock(vdd, cycles=None):
     return "pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")"
 
 
-def circuit(includes, vdd, cm, clk=None, reltol=RELTOL):
+def circuit(includes, vdd, cm, clk=None):
     """The slicer between ideal sources: differential input vd and reference vr about cm."""
     return [
         "* lilpamrx slicer_cal",
         *[f".include {f}" for f in includes],
-        f".options reltol={reltol:g} trtol=1",
+        OPTIONS,
         # Set the SR latch at the operating point: else it rests metastable,
         # reached by gmin stepping in 165 iterations against 24
         f".nodeset v(outp)={vdd} v(outn)=0",
@@ -179,7 +160,7 @@ def afe_cm(work, includes, vdd, temps):
     return [f[f"cm{k}_v"] for k in range(len(temps))]
 
 
-def deck_search(includes, vdd, cm, vvp, reltol=RELTOL):
+def deck_search(includes, vdd, cm, vvp):
     """Run 1, at 25 C: rx_offset_cal searches the trim with one vote a step.
     d_cosim's Icarus simulation runs once a process, so this run holds one
     transient only. The slicer is clocked only in the two cycles that end in
@@ -189,7 +170,7 @@ def deck_search(includes, vdd, cm, vvp, reltol=RELTOL):
     # each decision read after one at the same trim; the slicer rests in
     # reset through the trim changes and the cycles the logic skips
     clocked = sorted({c for r in SEARCH_READS for c in (r - 1, r)})
-    lines = circuit(includes, vdd, cm, clock(vdd, clocked), reltol) + [
+    lines = circuit(includes, vdd, cm, clock(vdd, clocked)) + [
         # the logic's clock runs on through the slicer's rests
         f"vph0 ph0 0 {clock(vdd)}",
         # logic in the loop; the bridges and the co-simulator get explicit 1 ps delays
@@ -255,7 +236,7 @@ def schedule(cases):
 RESUME = ["delete $&hit", "let hit = hit + 1", "resume"]
 
 
-def deck_measure(includes, vdd, cm, temp, bits, cases, reltol=RELTOL):
+def deck_measure(includes, vdd, cm, temp, bits, cases):
     """Run 2, at the corner's temperature: offsets by bisection with the trim
     found (references 0, +187, -187 mV) and with trim 0 (reference 0).
     Cases are (trim or zero, reference, bracket centre, half width, steps).
@@ -264,7 +245,7 @@ def deck_measure(includes, vdd, cm, temp, bits, cases, reltol=RELTOL):
     step, and each starts from a clocked cycle's reset as in the lane."""
     half = vdd / 2
     trimmed = cases[order(cases)[0]][0] != "zero"
-    lines = circuit(includes, vdd, cm, reltol=reltol)
+    lines = circuit(includes, vdd, cm)
     for k in range(6):
         lines.append(f"vt{k} t{k} 0 {vdd if bits[k] and trimmed else 0}")
     # Vectors made before the first analysis live in the const plot, which
@@ -311,7 +292,7 @@ def deck_measure(includes, vdd, cm, temp, bits, cases, reltol=RELTOL):
 def measure(work, name, includes, vdd, cm, temp, bits, f1, cases):
     """Run 2 (deck_measure) and its checks: the offsets in mV."""
     try:
-        f2, name = run_tolerant(lambda r: deck_measure(includes, vdd, cm, temp, bits, cases, r), work, name)
+        f2 = run_deck(deck_measure(includes, vdd, cm, temp, bits, cases), work, name=name)
     except SimError as e:
         die(str(e))
     # ngspice reports the analysis again at each resume
@@ -406,13 +387,13 @@ def main():
 
     # run 1: the search at 25 C
     try:
-        f1, search = run_tolerant(lambda r: deck_search(includes, vdd, search_cm, vvp, r), work, "search")
+        f1 = run_deck(deck_search(includes, vdd, search_cm, vvp), work, name="search")
     except SimError as e:
         die(str(e))
-    errtext = (work / f"{search}.err").read_text(errors="replace")
+    errtext = (work / "search.err").read_text(errors="replace")
     if "Unable to open" in errtext or "VVP" in errtext:
         die(f"Icarus did not run the loop: {errtext.strip().splitlines()[0]}")
-    if temps_in((work / f"{search}.log").read_text(errors="replace")) != [T_TRAIN]:
+    if temps_in((work / "search.log").read_text(errors="replace")) != [T_TRAIN]:
         die("the search did not run as one analysis at 25 C")
     need = (["fin_v", "fs_v", "t_first_trim", "t_finished"] + [f"t{k}_v" for k in range(6)]
             + [n for n, _ in SIGNATURE])
@@ -442,7 +423,6 @@ def main():
     print(f"offset_trimmed_mv = {max(abs(o) for o in offs[:len(REFS)]):.3f}")
     print(f"offset_signed_mv = {offs[len(REFS)]:.3f}")
     print(f"offset_untrimmed_mv = {abs(offs[len(REFS)]):.3f}")
-    print(f"runs_again = {len(RUN_AGAIN)}")
     ru = resource.getrusage(resource.RUSAGE_CHILDREN)
     print(f"cpu_s = {ru.ru_utime + ru.ru_stime:.1f}")
 

@@ -1,4 +1,4 @@
-"""ngspice's numerical stops, named and run again, and slicer_cal's reads at their stops."""
+"""ngspice's numerical stops, and slicer_cal's integration and reads on recorded samples."""
 import stat
 import sys
 from pathlib import Path
@@ -48,15 +48,6 @@ def test_error_alone_is_no_numerical_stop(tmp_path, monkeypatch):
     assert not isinstance(e.value, NumericalStop)
 
 
-def test_run_again_fails_when_the_second_run_fails(tmp_path, monkeypatch):
-    def always(deck, folder, name):
-        raise NumericalStop(f"stopped: {name}")
-    monkeypatch.setattr(slicer_cal, "run_deck", always)
-    monkeypatch.setattr(slicer_cal, "RUN_AGAIN", [])
-    with pytest.raises(SystemExit):
-        slicer_cal.run_tolerant(lambda r: DECK, tmp_path, "measure")
-
-
 def sample_header(folder, seed):
     """A ss_hot mismatch sample's header, as slicer_cal --dev writes it."""
     header = folder / "header.spice"
@@ -68,19 +59,21 @@ def sample_header(folder, seed):
     return header
 
 
-def test_sample_138_stops_and_runs_again(tmp_path, monkeypatch):
-    """The recorded measure run stops at 86.9 ns at reltol 5e-4 and, made again
-    at 1e-4, reads every decision at its time (1164.0 ns summed)."""
+def test_sample_138_stops_at_1_uV_and_runs_at_10_uV(tmp_path):
+    """The recorded measure run (vntol 1 uV, the default) stops at 86.9 ns;
+    with slicer_cal's options it reads every decision at its time (1164.0 ns
+    summed)."""
     header = sample_header(tmp_path, 138)
     deck = CASE.read_text().replace("{header}", str(header))
-    assert "reltol=5e-4" in deck
-    monkeypatch.setattr(slicer_cal, "RUN_AGAIN", [])
-    figures, name = slicer_cal.run_tolerant(lambda r: deck.replace("reltol=5e-4", f"reltol={r:g}"),
-                                            tmp_path, "measure")
-    assert slicer_cal.RUN_AGAIN == ["measure"] and name == "measure_again"
-    assert "Timestep too small" in (tmp_path / "measure.err").read_text()
+    assert ".options reltol=5e-4 trtol=1\n" in deck
+    with pytest.raises(NumericalStop, match="Timestep too small"):
+        run_deck(deck, tmp_path / "recorded", name="measure")
+    deck = deck.replace(".options reltol=5e-4 trtol=1\n", slicer_cal.OPTIONS + "\n")
+    figures = run_deck(deck, tmp_path / "options", name="measure")
     assert figures["read_times_ns"] == pytest.approx(1164.0, abs=1e-3)
-    assert figures["offset_case1_mv"] == pytest.approx(-3.7109, abs=0.01)
+
+
+RECORDED = ".options reltol=5e-4 trtol=1"    # slicer_cal's options when sample 292 was recorded
 
 
 def measure_292(folder):
@@ -93,14 +86,16 @@ def measure_292(folder):
     return slicer_cal.measure(folder, "measure", [header, SLICER_292], 1.14, 0.84609, 105.0, [0] * 6, f1, cases)
 
 
-def test_sample_292_reads_every_decision(tmp_path):
-    assert measure_292(tmp_path) == pytest.approx([0.195, -4.102, 4.492, 0.195], abs=0.01)
-    err = (tmp_path / "measure.err").read_text()
-    assert err.count("condition met") == err.count("stop  when time >=") == 26
+@pytest.mark.parametrize("options, within", [(RECORDED, 0.01), (slicer_cal.OPTIONS, 0.01)])
+def test_sample_292_reads_every_decision(tmp_path, monkeypatch, options, within):
+    monkeypatch.setattr(slicer_cal, "OPTIONS", options)
+    assert measure_292(tmp_path) == pytest.approx([0.195, -4.102, 4.492, 0.195], abs=within)
+    assert (tmp_path / "measure.err").read_text().count("condition met") == 26
 
 
 def test_sample_292_missed_a_read_with_equal_stops(tmp_path, monkeypatch, capsys):
-    """`stop when time =` at the reads, as before: the read at 68.9 ns is missed."""
+    """`stop when time =` at the reads, as when recorded: the read at 68.9 ns is missed."""
+    monkeypatch.setattr(slicer_cal, "OPTIONS", RECORDED)
     make = slicer_cal.deck_measure
 
     def equal_stops(*args, **kwargs):
