@@ -111,3 +111,21 @@ def test_sample_292_missed_a_read_with_equal_stops(tmp_path, monkeypatch, capsys
     with pytest.raises(SystemExit):
         measure_292(tmp_path)
     assert "a stop was missed" in capsys.readouterr().err
+
+
+def test_sample_53_stops_and_runs_through_on_its_retry(tmp_path, capsys):
+    """ss_hot sample 53 of the 4 x tails (trim +2, CM 0.848583 V at 105 C)
+    stops at slicer_cal's options and reads every decision on the first
+    retry, which the bench names in a note."""
+    header = sample_header(tmp_path, 53)
+    f1 = dict(sig_m1=2012.52, sig_m2=6761.29, sig_m5=4304.77, sig_m7=-7441.78)
+    cases = ([("trim", r, *slicer_cal.TRIMMED[r][0]) for r in slicer_cal.REFS]
+             + [("zero", 0.0, *slicer_cal.untrimmed_brackets(2)[0])])
+    got = slicer_cal.measure(tmp_path, "measure", [header, SLICER_292], 1.14, 0.848583, 105.0,
+                             [0, 1, 0, 0, 0, 0], f1, cases)
+    assert got == pytest.approx([1.367, 4.102, 0.977, 5.273], abs=0.01)
+    assert "Timestep too small" in (tmp_path / "measure.err").read_text()
+    assert not (tmp_path / "measure_retry2.log").exists()
+    out = capsys.readouterr().out
+    assert "note: ngspice ended run measure early on its numerics: run again as measure_retry1" in out
+    assert "Timestep" not in out and "abort" not in out

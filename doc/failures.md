@@ -229,7 +229,8 @@ fix. Newest issue last.
 ## Issue 22: the slicer's offset at the threshold
 
 ### slicer_cal
-- **Two of 300 samples at ss_hot were lost, one "a stop was missed", one a search that "did not end" (DR-63).** Cause: ngspice stopped the transient on "Timestep too small" in a metastable decision, about 0.4 ns after the clock edge with the tail node at 6 mV (sample 138's measure run at 86.9 ns, sample 257's search run at 45.3 ns); `run_deck` did not match "simulation aborted", so the measure run's later reads came from other times. Fix: `run_deck` raises a numerical stop on those lines, and slicer_cal runs that deck again at reltol 1e-4 and prints runs_again; both samples then finished (3.71 and 11.52 mV).
+- **Two of 300 samples at ss_hot were lost, one "a stop was missed", one a search that "did not end" (DR-63).** Cause: ngspice stopped the transient on "Timestep too small" in a metastable decision, about 0.4 ns after the clock edge with the tail node at 6 mV (sample 138's measure run at 86.9 ns, sample 257's search run at 45.3 ns); `run_deck` did not match "simulation aborted", so the measure run's later reads came from other times. Fix: `run_deck` raises a numerical stop on those lines, and slicer_cal runs at a node tolerance of 10 uV in place of 1 uV, under which both samples finished (3.71 and 11.52 mV).
+- **A node tolerance of 10 uV still left 3 of 900 samples stopping (tt 194, ss_hot 53 and 155 in 300-sample runs of 8ef459c, each the measure run, "trouble with node xs.ts").** Cause: the same metastable decisions; 10 uV had been judged on 3 recorded stops and 8 other samples only. Fix: on a numerical stop slicer_cal runs the deck again at reltol 1e-4, then at a node tolerance of 0.1 mV, each named in a note; all three stops ran through on either, gear not on ss_hot 53.
 - **A read was missed with no numerical stop (ss_hot sample 292 on the 4 x tails: "sum 1101.5 ns against 1085.5 ns").** Cause: a time point fell 1.8 fs before the read's breakpoint at 68.9 ns, the next one after the clock's edge, and `stop when time =` matched neither. Fix: each read is a `stop when time ge` 1 ps early, deleted once hit; the sample then read every decision at its time.
 
 ### Slicer tails at 4 x area
