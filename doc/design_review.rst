@@ -293,8 +293,8 @@ Review of the trained lane
      - a trim found at zero reference is used at 130..190 mV, where its weight has grown (step 2.42 -> 3.13 mV at tt)
      - high
      - a trim whose weight does not depend on the reference: three attempts with a trim in series with the reference (commits 02596c2..934a98c, not taken), none kept: the raised gate runs out of headroom at 1.00 and 1.15 V input CM
-     - ``slicer_trim`` at references 0 and +-187 / +-300 mV (in those commits); offset_trimmed over 30 samples a corner
-     - not reached: the capacitor trim stays (pending ``slicer-trim_reference``); offset_trimmed 8.50 / 12.40 / 7.13 mV, ss_hot open (CI run of c20def4); the series trim gave 14.16 mV at ss_hot
+     - ``slicer_trim`` at references 0, +-187 and +-300 mV, at 25 C and the corner's temperature (issue 22; rows slicer_trim_step_min, _max, _range); offset_trimmed over 30 samples a corner
+     - not reached: the capacitor trim stays; its step 1.71..5.61 mV over CM, reference and temperature against 1.8..2.7 mV, range 50.2 mV at ss, 25 C (CI run of 448e52c; the three rows pending); offset_trimmed met since DR-46 (CI run of 448e52c); the series trim gave 14.16 mV at ss_hot
    * - DR-39
      - the logic's flow cannot close nor run inside CI (setup -1.08 ns, about 70 minutes)
      - high
@@ -336,9 +336,9 @@ Review of revision 3
    * - DR-43
      - a trim beside the reference pair cannot be calibrated at zero reference
      - high
+     - as DR-38; the budget of a step within +-5 % of its zero-reference value withdrawn by DR-46
      - as DR-38
-     - as DR-38
-     - as DR-38: not reached
+     - as DR-38: not reached; the budget no longer judged
    * - DR-44
      - threshold errors counted once in the eye budget; a hysteresis wider than the drift
      - medium
@@ -373,8 +373,8 @@ run named here is that of issue 21, commit fc79647.
      - a trim found at zero reference over-corrects at the threshold (1.64 mV a code at zero reference, 2.42 / 2.60 at +187 / -187 mV and 105 C), and the offset itself moves with the reference
      - high
      - attempts 2 and 3 at the slicer, chosen on slicer_cal's Monte Carlo (one shared tail, tails at 4 x area, a finer trim step, or these together); the step's budget within +-5 % of its zero-reference value withdrawn
-     - offset_trimmed over 30 samples a corner, each attempt recorded
-     - not yet (issue 22); offset_trimmed 8.79 / 9.96 / 9.57 mV, met, on the corrected search CM of DR-47 (CI run of fc79647); no slicer attempt made yet
+     - offset_trimmed over 30 samples a corner, each attempt recorded (the datasheet's attempts table); 300-sample runs at ss_hot
+     - attempt 2 kept: tails 10 x 0.52 um (4cc156e), offset_trimmed 9.96 / 8.79 / 11.13 mV (CI run of 448e52c), 0 of 300 over 12 mV at ss_hot (worst 11.52; 2 of 300, 13.48 mV before) and at tt and ff_cold, clock buffers 4 x (their 0.2 mW budget pending); attempt 3 not taken: one shared tail (36bbc70), 14.65 mV at ss_hot in CI's draw, the pairs' mismatch then acts as a reference CM error; a finer step not tried (below the 1.8 mV minimum)
    * - DR-47
      - slicer_cal searched at the corner temperature's common mode (0.852 V at ss_hot) while the logic trains at 25 C (0.894 V)
      - medium
@@ -470,9 +470,9 @@ Review of revision 4
    * - DR-60
      - a calibration switch in series with each slicer cannot meet both load and RC
      - medium
-     - the search at the operating reference is not taken
-     - none needed
-     - not taken
+     - the search at the operating reference is not taken; the slicer attempts of DR-46 instead
+     - none needed (the review's figures: 13 switches of 30 fF a side double gain2's 340 fF load)
+     - not taken; DR-46's attempt 2 meets offset_trimmed without it
    * - DR-61
      - with the input off the bus for calibration, RUN's first word would carry calibration samples
      - low
@@ -502,9 +502,9 @@ A held-out run of the slicer bench
    * - DR-63
      - the offset row's 30 samples are one draw (15 of 298 samples over 12 mV at ss_hot), and the bench lost 2 of 300 samples to a missed stop
      - high
-     - slicer attempts judged by the distribution (<= 1 % over 12 mV); the bench's stops made robust
-     - a 300-sample run of ``slicer_cal`` at ss_hot
-     - not yet (issue 22)
+     - slicer attempts judged by the distribution (<= 1 % over 12 mV); the bench's stops made robust: a node tolerance of 10 uV (the lost samples were ngspice's "Timestep too small" in a metastable decision, mislabelled as a missed stop), each read a ``stop when time ge`` deleted once hit (a read passed over by 1.8 fs), ngspice's numerical stops named by ``run_deck`` and the deck run again at reltol 1e-4, then at a node tolerance of 0.1 mV
+     - 300-sample runs of ``slicer_cal`` at tt, ss_hot and ff_cold; ``tests/test_numerical_stop.py`` replays samples 138, 292 and 53 (ss_hot)
+     - 0 of 900 samples lost over 300-sample runs at tt, ss_hot and ff_cold (design-time runs of 68cc718; 3 finished on a retry); 0 over 12 mV at each corner, 1 / 2 / 1 over 10 mV, worst 10.74 / 11.52 / 11.13 mV
 
 
 Second review of the plan

@@ -27,59 +27,52 @@ latency-critical path.
 
 ## Status
 
-Issues 15 and 21. The logic tracks temperature in RUN (background adaptation,
-register TRACK) and goes through the kit's stock OpenROAD flow inside CI with
-the kit's filler, DRC and LVS. Since issue 21 the flow's rows stand first in
-the lock, so sign-off starts the flow at once and CI ends a few minutes after
-it; the flow's timing fails without a figure when the timer finds no path, a
-slack beyond +-1e3 ns or an unconstrained endpoint, judges setup and hold
-each at the worse of both libraries, and counts slew, capacitance and fanout
-violations (row flow_electrical). The lane's transient puts a computed point
-on every sampling instant and steps up to 30 ps (from 20), over 131 planned
-symbols; slicer_cal searches at the AFE's common mode at 25 C, where the
-logic trains, and measures at the corner's own, which brought offset_trimmed
-within its 12 mV at every corner; the new `afe_offset` bench measures the
-AFE's output offset that the calibration folds into every trim; threshold_eye
-is judged at the plan's 84 mV; and `make lane` prints its progress as it
-runs.
+Issue 22, the slicer's offset at its thresholds. The slicer's two clocked
+tails are 10 x 0.52 um, four times the area, which halved their mismatch;
+the clock buffers grew 4 x / 4.5 x to drive them. Over 300 mismatch samples
+a corner no slicer's trimmed offset exceeds 12 mV (before, 2 of 300 at
+ss_hot), at 1.8 mW more at tt. A shared tail (attempt 3) was tried and not
+taken. `slicer_cal` no longer loses samples to ngspice: each read is a
+`stop when time ge` deleted once hit, and a numerical stop reruns the deck at
+tighter tolerances, named in a note. `slicer_trim` judges the trim's step and
+range at references 0, +-187 and +-300 mV, at 25 C and at the corner's
+temperature, as the plan asks. The datasheet's section on the slicer's offset
+gives the distributions and each attempt's cost.
 
-Open, each in `signoff/pending` with its figure: the flow's wall time (19.0
-minutes against the architecture's 15; its CPU is within budget); the check of
-the lane's samples against the 20 ps deck (the old deck's own interpolation
-error is larger than the bar); slicer_cal's lost samples in 300-sample runs
-(issue 22); the CTLE's and gain2's saturation margins at the supply ends; the
-trim step at high input CM; the budgets listed there; the 10 dB variant
-(issue 16).
+Open, each in `signoff/pending` with its figure: the trim's step and range
+at the references (one capacitive unit spans 1.71..5.61 mV over CM,
+reference and temperature against 1.8..2.7 mV); the slicer's decision time,
+noise, power and untrimmed sigma over 300 samples, and the clock buffers'
+power; slicer_trim's CPU (8.9 against 5 CPU-minutes); the flow's wall time
+(19.3 minutes against the architecture's 15); the check of the lane's
+samples against the 20 ps deck; the CTLE's and gain2's saturation margins at
+the supply ends; the budgets listed there; the 10 dB variant (issue 16).
 
 ## Results
 
 **The CI run** (`bash .ci/run` on a clean clone with an empty HOME and
-nothing else on the machine, 2026-12-21, 8 cores, ngspice 45, Icarus 13,
-cocotb 2.1) of commit fc79647, 21:26:45..21:49:22 UTC: pytest 174 passed
-(beside sign-off, 157 s); `signoff/ctle.toml` SIGNOFF PASS (faults 2 of 2);
-the lane's configuration SIGNOFF OPEN (spec group 1197 s, every miss on the
-pending list; faults 3 of 3 caught in 140 s); **wall time 1357 s (22.6
-minutes)**. The flow bench started 19 s in (21:27:04) and ended 20.3 minutes
-in (21:47:01), beside every other bench: the spec group ends with it. Every
-figure below is from that run unless it says otherwise. A bold figure misses
-its row. The final tree, commit fefd56c (documents and two bench lines since),
-ran `.ci/run` again the same way: exit 0, every figure of the sign-off table
-the same, wall time 1403 s (23.4 minutes), the flow 20.8 minutes (started
-20 s in).
+nothing else on the machine, 2026-12-22, 8 cores, ngspice 45, Icarus 13,
+cocotb 2.1) of commit 448e52c, 02:19:19..02:40:54 UTC: pytest 184 passed
+(beside sign-off, 170 s); `signoff/ctle.toml` SIGNOFF PASS (faults 2 of 2);
+the lane's configuration SIGNOFF OPEN (spec group 1155 s, every miss on the
+pending list; faults 3 of 3 caught in 122 s); **wall time 1295 s (21.6
+minutes)**. The flow bench started 17 s in and ended 19.5 minutes in
+(02:38:51), beside every other bench. Every figure below is from that run
+unless it says otherwise. A bold figure misses its row.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
 | symbol_errors | 0 | 0 | 0 | 0 | every corner |
 | symbols_checked | >= 127 | 128 | 128 | 128 | every corner |
-| eye_height (smallest of three, slicer inputs) | >= 60 mV | 106.1 | 108.2 | 90.5 | ss_hot |
-| mid_eye_width | >= 0.35 UI | 0.7375 | 0.7313 | 0.7625 | ss_hot |
-| level_ratio (least-squares level fit) | >= 0.90 | 0.972 | 0.964 | 0.973 | ss_hot |
-| latency, pad to word, worst slip | <= 30 ns | 15.43 | 15.38 | 15.48 | ss_hot |
-| energy | <= 10 pJ/bit | 4.50 | 4.18 | 4.93 | tt |
-| model_match | <= 20 % | 2.0 | 0.5 | 0.5 | every corner |
-| ser_model (stretch) | log10 SER <= -12 | -82.5 | -58.0 | -92.7 | gates nothing |
+| eye_height (smallest of three, slicer inputs) | >= 60 mV | 105.7 | 109.5 | 91.1 | ss_hot |
+| mid_eye_width | >= 0.35 UI | 0.7563 | 0.7313 | 0.7625 | ss_hot |
+| level_ratio (least-squares level fit) | >= 0.90 | 0.969 | 0.961 | 0.972 | ss_hot |
+| latency, pad to word, worst slip | <= 30 ns | 15.41 | 15.35 | 15.48 | ss_hot |
+| energy | <= 10 pJ/bit | 5.25 | 4.82 | 5.80 | tt |
+| model_match | <= 20 % | 2.8 | 0.7 | 1.0 | every corner |
+| ser_model (stretch) | log10 SER <= -12 | -82.7 | -36.8 | -116.8 | gates nothing |
 | gain_temp / gain_temp_stretch | <= 2 dB / <= 1 dB | 0.24 | 0.24 | 0.35 | every corner |
-| offset_trimmed (30 samples a corner) | <= 12 mV | 8.79 | 9.96 | 9.57 | every corner |
+| offset_trimmed (30 samples a corner) | <= 12 mV | 9.96 | 8.79 | 11.13 | every corner |
 | rtl_failures / rtl_scenarios | 0 / >= 10 | 0 / 25 | | | tt (no corners) |
 | ctle_peaking (signoff/ctle.toml, extracted) | 6..8 dB | 6.99 | 7.45 | 6.44 | every corner |
 | flow_setup / flow_hold (each the worse of the slow and fast libraries) | >= 0 ns | +0.224 / +0.112 | | | tt (no corners) |
@@ -90,41 +83,42 @@ The project's own rows:
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| threshold_eye (lane: the smallest eye at each phase's trained and tracked thresholds, transistors) | >= 84 mV | 95.6 | 106.1 | 84.6 |
-| threshold_eye_match (the model's eye at the same thresholds) | <= 20 % | 6.49 | 2.23 | 0.63 |
-| ser_thresholds (blocks: the model's SER at the worst phase's thresholds, measured noise, 8 ps rms RJ) | log10 <= -12 | -66.6 | -53.3 | -69.9 |
-| model_eye (the model's smallest eye at the corner's temperature with the tracked codes) | >= 60 mV | 101.9 | 103.8 | 85.1 |
+| threshold_eye (lane: the smallest eye at each phase's trained and tracked thresholds, transistors) | >= 84 mV | 104.1 | 98.3 | 86.2 |
+| threshold_eye_match (the model's eye at the same thresholds) | <= 20 % | 2.14 | 3.78 | 1.22 |
+| ser_thresholds (blocks: the model's SER at the worst phase's thresholds, measured noise, 8 ps rms RJ) | log10 <= -12 | -64.1 | -34.7 | -81.8 |
+| model_eye (the model's smallest eye at the corner's temperature with the tracked codes) | >= 60 mV | 106.3 | 102.1 | 87.2 |
 | level_ratio_cold / level_ratio_hot (afe_temp, static in band, least of 1.14 and 1.26 V) | >= 0.90 | 0.948 / 0.976 | 0.936 / 0.972 | 0.948 / 0.973 |
 | saturation_margin (afe_temp, least of 1.14 and 1.26 V) | >= 0.05 V | **0.011 at 1.14 V (unmet)** | 0.066 | **-0.040 at 1.14 V, 0.010 at 1.26 V (unmet)** |
 | dac_drift / dac_cm (afe_temp) | <= 2 % / <= 10 mV | 0.18 / 2.1 | 0.06 / 2.7 | 0.44 / 2.6 |
-| slicer_trim_step_min / _max / range | 1.8..2.7 mV / >= 55 mV | 2.19 / **3.13** / 62.7 | 1.94 / 2.63 / 55.1 | 2.50 / **3.56** / 71.3 |
+| slicer_trim_step_min / _max / range (references 0, +-187, +-300 mV; 25 C and the corner's temperature) | 1.8..2.7 mV / >= 55 mV | 2.22 / **4.95** / 64.2 | **1.71** / **4.52** / **50.2** | 2.61 / **5.61** / 74.2 |
 | pad_cm_low / pad_cm_high | >= 0.92 / <= 0.98 V | 0.935 / 0.965 | 0.933 / 0.965 | 0.935 / 0.964 |
 | dac_gain_match (30 samples) | <= 2 % | worst 1.44 % (tt) | | |
 | flow_electrical (max slew, capacitance and fanout violations, both libraries) | 0 | 0 | | |
 | afe_offset / afe_offset_sigma (stretch, 30 samples; gate nothing) | 41 / 13.7 mV | 11.96 / 4.98 | 14.03 / 5.68 | 10.78 / 4.72 |
 
-Against the CI run of 5e7b13a, the lane's figures moved by the new transient
-(a computed point at each instant, 30 ps steps; the datasheet's DR-50 section
-gives each move against a 10 ps reference): tt's eye at the thresholds by
--1.7 mV, ss_hot's and ff_cold's figures within 0.4 mV, and symbols_checked
-from 136 to 128 with 131 planned. offset_trimmed moved with slicer_cal's
-search at the training common mode (0.882..0.902 V at ss_hot, where the
-measurement runs at 0.841..0.859 V; 0.961..0.982 against 0.995..1.018 V at
-ff_cold), 12.31 -> 9.96 mV at ss_hot and 7.23 -> 9.57 mV at ff_cold.
+Against the CI run of fc79647 (issue 21, the earlier tails), offset_trimmed
+went 8.79 / 9.96 / 9.57 -> 9.96 / 8.79 / 11.13 mV: each corner's 30 are one
+draw of a distribution whose 300-sample runs (design-time, 68cc718) put 0
+samples over 12 mV at every corner, 1 / 2 / 1 over 10 mV, worst 10.74 /
+11.52 / 11.13 mV. The trim rows are judged at the references since this
+issue (before: reference 0 at the corner's temperature, 2.19..3.56 mV). The
+slicers' clock raised energy by 0.64..0.87 pJ/bit; PHASE moved one code at
+tt and ss_hot, and the eye at the thresholds with it (tt 95.6 -> 104.1,
+ss_hot 106.1 -> 98.3, ff_cold 84.6 -> 86.2 mV).
 
 Conditions: every lane row on the CTLE's compact extraction (the other cells'
 schematics with their wire estimates), with the codes and trims that the logic
 found when trained at 25 C on the lane model of the corner's process and
 supply and then tracked for 20,000 words on the model at the corner's
 temperature (rx_valid low 0 words, 0 errors; codes HI / LO / MID 16 / 16 / 16
--> 16 / 17 / 15 at tt, 20 / 19 / 16 -> 20 / 20 / 16 at ss_hot, 14 / 14 / 16
+unchanged at tt, 19 / 20 / 15 -> 19 / 20 / 16 at ss_hot, 14 / 14 / 16
 unchanged at ff_cold); the transistor lane then runs at the corner's
-temperature. PHASE from the model's pattern eye 9 / 7 / 11; training reached
+temperature. PHASE from the model's pattern eye 8 / 6 / 11; training reached
 RUN with cause 0 at every corner. L3 at the slicer on the model's pulse (25 C)
-211 / 240 / 191 mV, ISI 31 / 38 / 31 mV, of which the slicers see 6.7..7.0 %
+208 / 235 / 193 mV, ISI 28 / 37 / 32 mV, of which the slicers see 6.7..6.9 %
 less at their instant (their own dip); fitted in the lane at the corner's
-temperature 196 / 226 / 174 mV. The PRBS7Q opening over the ideal eye is
-0.77 / 0.68 / 0.72 on the lane model with the dip and 0.848 / 0.745 / 0.815
+temperature 194 / 223 / 175 mV. The PRBS7Q opening over the ideal eye is
+0.78 / 0.70 / 0.73 on the lane model with the dip and 0.848 / 0.745 / 0.815
 on the equaliser's form fitted to the AFE.
 
 CPU of every bench in that run (`cpu_s` summed over its runs, CPU-minutes;
@@ -132,16 +126,16 @@ the architecture's budget for one variant beside it):
 
 | bench | CPU-minutes | budget |
 |---|---|---|
-| lane (tt / ss_hot / ff_cold, its repeated blocks included) | 8.6 / 9.4 / 9.9 | 20 a corner (issue 21's goal 12) |
-| blocks (tt / ss_hot / ff_cold) | 1.88 / 3.15 / 3.20 | 8 a corner |
-| afe_temp (three corners at three supplies) | 3.3 | 9 |
-| afe_offset (30 samples at each of three corners) | 1.2 | |
-| slicer_cal (90 samples) | 10.0 | 30 |
-| slicer_trim | 1.7 | 5 |
-| dac_match (30 samples) | 2.1 | 5 |
-| rtl | 0.8 | 3 |
-| flow | 44.2 | 60 (its wall 20.0 minutes against 15, pending) |
-| sum before the faults | 99.3 | |
+| lane (tt / ss_hot / ff_cold, its repeated blocks included) | 8.9 / 9.9 / 10.0 | 20 a corner (issue 21's goal 12) |
+| blocks (tt / ss_hot / ff_cold) | 1.68 / 2.89 / 2.93 | 8 a corner |
+| afe_temp (three corners at three supplies) | 2.8 | 9 |
+| afe_offset (30 samples at each of three corners) | 1.1 | |
+| slicer_cal (90 samples) | 9.2 | 30 |
+| slicer_trim (15 conditions at tt, 30 at each other corner) | **8.9** | 5 (pending) |
+| dac_match (30 samples) | 2.0 | 5 |
+| rtl | 0.7 | 3 |
+| flow | 41.4 | 60 (its wall 19.3 minutes against 15, pending) |
+| sum before the faults | 102.4 | |
 
 The CI run of 5e7b13a, with two helpers' design runs beside it, took 63.1
 minutes and 241 CPU-minutes before the faults; that of e07ed2a, alone on the

@@ -16,7 +16,7 @@ the README's results section; **[bench C]** a `signoff sim
 signoff/lilpamrx.toml BENCH --corner C` run while designing; **[deck X, C]**
 or "design-time" a plain deck run while designing, `python3 bench/dev.py
 bench/decks/X.sp --corner C`. Design-time figures marked as of this issue
-are from its session (2026-12-21) on the cells as built; rows not touched by
+are from its sessions (2026-12-21 and 22) on the cells as built; rows not touched by
 this issue keep the figures of the earlier sessions (2026-12-20), and a row
 whose cell changed since says so. No figure is a hand estimate unless it
 says so.
@@ -84,45 +84,47 @@ time while rx_valid stays high.
 
 ## Measured at the lane level
 
-The `lane` bench at each corner in the CI run of commit fc79647 (README):
+The `lane` bench at each corner in the CI run of commit 448e52c (README):
 codes and trims found by the logic at 25 C on the corner's process and supply
 and tracked in RUN on the model at the corner's temperature, the lane at the
 corner's temperature, the CTLE's compact extraction, a computed time point at
-each sampling instant (DR-50).
+each sampling instant (DR-50), the slicers' tails at 10 x 0.52 um (issue 22).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | training: state, cause; words tracked, rx_valid low | RUN, 0; 20,000, 0 | RUN, 0; 20,000, 0 | RUN, 0; 20,000, 0 |
-| PHASE | 9 | 7 | 11 |
-| codes hi / lo / mid at 25 C -> tracked hi / lo / mid / roam | 16/16/16 -> 16/17/15/39 | 20/19/16 -> 20/20/16/41 | 14/14/16 -> 14/14/16/38 |
-| L3 / ISI at the slicer, model (25 C), mV | 211 / 31 | 240 / 38 | 191 / 31 |
-| the slicers' dip at the instant, 25 C, % of the node | 7.0 | 6.9 | 6.7 |
+| PHASE | 8 | 6 | 11 |
+| codes hi / lo / mid at 25 C -> tracked hi / lo / mid / roam | 16/16/16 -> 16/16/16/39 | 19/20/15 -> 19/20/16/41 | 14/14/16 -> 14/14/16/38 |
+| L3 / ISI at the slicer, model (25 C), mV | 208 / 28 | 235 / 37 | 193 / 32 |
+| the slicers' dip at the instant, 25 C, % of the node | 6.9 | 6.7 | 6.9 |
 | symbol errors / checked (PRBS7Q, worst of 8 slips) | 0 / 128 | 0 / 128 | 0 / 128 |
-| smallest eye height at the slicer inputs, mV | 106.1 | 108.2 | 90.5 |
-| eye heights low / mid / high, mV | 107.8 / 107.4 / 106.1 | 112.9 / 111.2 / 108.2 | 92.8 / 99.4 / 90.5 |
-| eye at the trained thresholds, smallest, mV | 95.6 | 106.1 | 84.6 |
-| eye at the thresholds, phase 0 / 1 / 2 / 3, mV | 95.6 / 100.4 / 102.5 / 102.2 | 110.0 / 108.8 / 110.7 / 106.1 | 84.7 / 94.7 / 84.6 / 86.1 |
-| the model's eye at the same thresholds, mV | 101.9 | 103.8 | 85.1 |
-| middle-eye width, UI | 0.7375 | 0.7313 | 0.7625 |
-| level ratio, fitted / raw means | 0.972 / 0.943 | 0.964 / 0.934 | 0.973 / 0.949 |
-| L3 in the lane (fitted), mV | 196 | 226 | 174 |
-| model's smallest eye, corner's temperature, tracked codes, mV | 101.9 | 103.8 | 85.1 |
-| model against transistors: opening / at the thresholds | 2.0 / 6.5 % | 0.5 / 2.2 % | 0.5 / 0.6 % |
-| PRBS7Q opening over the ideal eye: lane model (with the dip) / equaliser's form / AFE response | 0.77 / 0.85 / 0.85 | 0.68 / 0.75 / 0.76 | 0.72 / 0.82 / 0.80 |
-| model SER (log10): 1 mV at the pad / worst phase's thresholds, measured noise | -82.5 / -66.6 | -58.0 / -53.3 | -92.7 / -69.9 |
-| noise at the slicer, mV rms | 1.28 | 1.28 | 1.26 |
-| latency pad to word, worst of 8 slips, ns | 15.43 | 15.38 | 15.48 |
-| supply power, mW | 11.3 | 10.4 | 12.3 |
-| energy, pJ/bit | 4.50 | 4.18 | 4.93 |
-| CPU of the run, lane / of it blocks, min | 8.6 / 1.9 | 9.4 / 3.1 | 9.9 / 3.2 |
-| CPU of the blocks bench alone, min | 1.9 | 3.2 | 3.2 |
+| smallest eye height at the slicer inputs, mV | 105.7 | 109.5 | 91.1 |
+| eye heights low / mid / high, mV | 109.7 / 111.0 / 105.7 | 113.9 / 114.8 / 109.5 | 93.4 / 99.3 / 91.1 |
+| eye at the trained thresholds, smallest, mV | 104.1 | 98.3 | 86.2 |
+| eye at the thresholds, phase 0 / 1 / 2 / 3, mV | 106.8 / 107.7 / 104.5 / 104.1 | 112.0 / 111.8 / 98.7 / 98.3 | 86.8 / 94.5 / 86.2 / 86.3 |
+| the model's eye at the same thresholds, mV | 106.3 | 102.1 | 87.2 |
+| middle-eye width, UI | 0.7563 | 0.7313 | 0.7625 |
+| level ratio, fitted / raw means | 0.969 / 0.941 | 0.961 / 0.933 | 0.972 / 0.948 |
+| L3 in the lane (fitted), mV | 194 | 223 | 175 |
+| model's smallest eye, corner's temperature, tracked codes, mV | 106.3 | 102.1 | 87.2 |
+| model against transistors: opening / at the thresholds | 2.8 / 2.1 % | 0.7 / 3.8 % | 1.0 / 1.2 % |
+| PRBS7Q opening over the ideal eye: lane model (with the dip) / equaliser's form / AFE response | 0.78 / 0.85 / 0.85 | 0.70 / 0.75 / 0.76 | 0.73 / 0.82 / 0.80 |
+| model SER (log10): 1 mV at the pad / worst phase's thresholds, measured noise | -82.7 / -64.1 | -36.8 / -34.7 | -116.8 / -81.8 |
+| noise at the slicer, mV rms | 1.34 | 1.31 | 1.31 |
+| latency pad to word, worst of 8 slips, ns | 15.41 | 15.35 | 15.48 |
+| supply power, mW | 13.1 | 12.1 | 14.5 |
+| energy, pJ/bit | 5.25 | 4.82 | 5.80 |
+| CPU of the run, lane / of it blocks, min | 8.9 / 1.7 | 9.9 / 2.9 | 10.0 / 2.9 |
+| CPU of the blocks bench alone, min | 1.7 | 2.9 | 2.9 |
 
-Against the CI run of 5e7b13a (20 ps steps, 140 planned symbols) tt's eye at
-the thresholds fell 1.7 mV (95.6 against 97.3) and ff_cold's 1.1 mV (84.6
-against 85.7); the section on the lane's transient below gives each move
-against a 10 ps reference. The CPU of that run, 22.4 / 24.9 / 25.7 minutes,
-was taken beside two helpers' design runs; alone on the machine the lanes of
-e07ed2a took 15.5 / 17.0 / 17.6.
+Against the CI run of fc79647, on the earlier tails (5 x 0.26 um), the
+slicers' clock (the tails' gates and the buffers grown for them) raised the
+supply power by 1.7..2.2 mW, 0.64..0.87 pJ/bit; PHASE moved one code at tt
+and ss_hot (9 -> 8, 7 -> 6), and the eye at the thresholds with it: tt 95.6
+-> 104.1 mV, ss_hot 106.1 -> 98.3 mV (phases 2 and 3's high eye), ff_cold
+84.6 -> 86.2 mV. The model's SER at ss_hot went from -58.0 to -36.8 (log10;
+the stretch row ser_model, which gates nothing) and at the thresholds from
+-53.3 to -34.7, both far below -12.
 
 Before this issue's equaliser (CI run of b24fe06, the same conditions) the
 smallest eye was 53.9 / **50.4** / 55.7 mV, the middle eye 0.42 / **0.331** /
@@ -298,23 +300,23 @@ four phases with its own trims, and the model's eye at the same thresholds
 and instants. `blocks` prints the model's SER at the thresholds of the worst
 phase with the measured noise and 8 ps rms RJ.
 
-In the CI run of fc79647, on the codes tracked at the corner's temperature
+In the CI run of 448e52c, on the codes tracked at the corner's temperature
 (rows threshold_eye >= 84 mV, the plan's figure since issue 21 (DR-48),
 threshold_eye_match <= 20 % and ser_thresholds <= -12, all met; the model's
 figure in brackets is the smallest of the phase's three eyes):
 
 | phase | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0: low / middle / high eye, transistors (model), mV | 96.4 / 95.6 / 105.9 (103.1) | 117.9 / 111.5 / 110.0 (111.6) | 84.7 / 98.8 / 94.3 (94.8) |
-| 1: low / middle / high eye, transistors (model), mV | 101.9 / 100.4 / 104.6 (101.9) | 108.8 / 117.4 / 122.7 (115.4) | 94.7 / 101.6 / 96.5 (96.1) |
-| 2: low / middle / high eye, transistors (model), mV | 105.5 / 102.8 / 102.5 (103.3) | 116.9 / 110.9 / 110.7 (113.9) | 103.6 / 100.2 / 84.6 (85.1) |
-| 3: low / middle / high eye, transistors (model), mV | 107.1 / 114.6 / 102.2 (103.3) | 120.6 / 128.3 / 106.1 (103.8) | 96.5 / 100.1 / 86.1 (87.5) |
-| smallest, transistors / model, mV | 95.6 / 101.9 | 106.1 / 103.8 | 84.6 / 85.1 |
-| model against transistors (threshold_eye_match) | 6.49 % | 2.23 % | 0.63 % |
-| the specification's opening (eye_height), mV | 106.1 | 108.2 | 90.5 |
-| SER at the worst phase's thresholds, measured noise, 8 ps RJ (log10) | -66.6 | -53.3 | -69.9 |
+| 0: low / middle / high eye, transistors (model), mV | 109.6 / 106.8 / 107.3 (111.1) | 112.0 / 114.8 / 115.3 (119.0) | 86.8 / 101.0 / 93.8 (98.3) |
+| 1: low / middle / high eye, transistors (model), mV | 109.8 / 111.4 / 107.7 (109.8) | 115.8 / 122.1 / 111.8 (112.0) | 94.5 / 100.1 / 96.0 (95.8) |
+| 2: low / middle / high eye, transistors (model), mV | 114.4 / 114.1 / 104.5 (106.3) | 116.4 / 114.8 / 98.7 (102.1) | 105.8 / 99.7 / 86.2 (87.2) |
+| 3: low / middle / high eye, transistors (model), mV | 109.8 / 115.2 / 104.1 (106.3) | 124.8 / 128.3 / 98.3 (102.1) | 97.1 / 98.8 / 86.3 (88.4) |
+| smallest, transistors / model, mV | 104.1 / 106.3 | 98.3 / 102.1 | 86.2 / 87.2 |
+| model against transistors (threshold_eye_match) | 2.14 % | 3.78 % | 1.22 % |
+| the specification's opening (eye_height), mV | 105.7 | 109.5 | 91.1 |
+| SER at the worst phase's thresholds, measured noise, 8 ps RJ (log10) | -64.1 | -34.7 | -81.8 |
 
-ff_cold holds the 84 mV by 0.6 mV. The plan's budget behind that figure
+ff_cold holds the 84 mV by 2.2 mV. The plan's budget behind that figure
 counts a threshold's displacement twice: DAC step, training error and drift
 within 12 mV leave 84 mV on the nominal lane, and a trimmed offset within
 12 mV, also twice, leaves the specification's 60.
@@ -330,7 +332,7 @@ afe_offset and afe_offset_sigma, stretch, 30 samples a corner).
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| worst of 30 / sigma, mV | 11.96 / 4.98 | 14.03 / 5.68 | 10.78 / 4.72 | afe_offset, CI run of fc79647 |
+| worst of 30 / sigma, mV | 11.96 / 4.98 | 14.03 / 5.68 | 10.78 / 4.72 | afe_offset, CI runs of fc79647 and 448e52c (the same) |
 | sigma over 300 samples at 25 C / 3 sigma, mV | 5.86 / 17.6 | 6.11 / 18.3 | 5.84 / 17.5 | design-time `--samples 300` runs of c76e739 |
 | worst of 300, mV | 18.6 | 20.9 | 17.7 | the same runs |
 | drift from 25 C to the corner's temperature, sigma, mV | | 0.78 | 0.57 | the same runs |
@@ -346,6 +348,114 @@ pairs' area, so larger pairs would buy little and the plan's offset correction
 ahead of the slicers is the remedy. At 3 sigma this term takes 5.3..9.2 mV of
 the 12 mV of threshold displacement that the budget above allows, against
 12..20 mV at the plan's 41 mV.
+
+## The slicer's offset at the thresholds (DR-46, DR-63)
+
+The logic searches each slicer's trim at zero reference and 25 C; the data
+slicers then decide at +-187 mV and the roaming slicer up to +-300 mV. There
+the capacitor trim weighs more (it slows da or db, and the reference pair's
+steering sets how much a slowed node costs) and the offset itself holds terms
+that vanish at zero reference: the two clocked tails' mismatch, which the
+reference pair's steering refers to the input. `slicer_cal` measures what is
+left: the trim found by rx_offset_cal in the loop at 25 C, the offset then
+found by bisection at references 0 and +-187 mV at the corner's temperature,
+both at the AFE's output CM (row offset_trimmed, the worst of 30 samples a
+corner).
+
+Since issue 22 the two tails are 10 x 0.52 um, four times the area at the
+same W/L, which halves their mismatch.
+
+| figure | tt | ss_hot | ff_cold | run |
+|---|---|---|---|---|
+| offset_trimmed, worst of 30, mV | 9.96 | 8.79 | 11.13 | slicer_cal, CI run of 448e52c |
+| untrimmed sigma over 30, mV | 10.58 | 9.64 | 11.74 | the same |
+| over 300 samples: over 12 / over 10 mV, worst, mV | 0 / 1, 10.74 | 0 / 2, 11.52 | 0 / 1, 11.13 | design-time `--samples 300` runs of 68cc718 |
+| the worst of each block of 30, mV | 5.66..10.74 | 8.01..11.52 | 6.84..11.13 | the same |
+| rms at reference 0 / +187 / -187 mV over 300, mV | 1.38 / 3.18 / 3.09 | 1.03 / 3.63 / 3.92 | 2.25 / 3.46 / 3.56 | the same |
+| untrimmed sigma over 300, mV | 11.96 | 10.79 | **13.27** | the same |
+| samples lost to the bench | 0 of 300 (1 ran on a retry) | 0 of 300 (2 on a retry) | 0 of 300 | the same |
+
+A lane holds 13 slicers: at 0 of 300 over 12 mV at ss_hot, against 2 of 300
+on the earlier tails, a lane with one slicer over 12 mV goes from about 8 %
+(13 x 0.67 %) to below what 300 samples can show. The untrimmed sigma over
+300 samples misses the plan's 12 mV at ff_cold (pending
+`budget-slicer_offset_sigma`); the input pair and the latch set it, and the
+trim's range covers it.
+
+### Attempts
+
+Each attempt is a commit; its figures are design-time `signoff sim` runs of
+that commit (30 samples a corner as CI runs them, 300 at ss_hot on the same
+seeds) and the slicer's decks, at the corner each deck names.
+
+| | before (5 x 0.26 um, a tail a pair) | attempt 2 (kept): tails 10 x 0.52 um | attempt 3 (not taken): one tail 10 x 0.26 um for both pairs |
+|---|---|---|---|
+| commit | 7da6b96 | 4cc156e | 36bbc70 |
+| offset_trimmed, worst of 30 at tt / ss_hot / ff_cold, mV | 8.79 / 9.96 / 9.57 | 9.96 / 8.79 / 11.13 | 9.96 / **14.65** / 11.13 |
+| 300 at ss_hot: over 12 mV, over 10 mV, worst | 2, 13, 13.48 mV | 0, 2, 11.52 mV | 1, 7, 14.65 mV (other draws; with a dummy device keeping the draws, 2 of 299, 11, 12.70 mV) |
+| rms at +187 / -187 mV, ss_hot, 300 samples | 4.23 / 4.59 mV | 3.69 / 3.91 mV | 4.36 / 4.40 mV (same draws as before, a dummy device kept) |
+| decision at 5 mV, ss_hot (at 187 mV reference) | 497 (507) ps | 506 (513) ps | 497 (503) ps |
+| clock load a slicer, tt / ss_hot / ff_cold | 32.6 / 30.7 / 34.9 fF | 111.6 / 104.9 / 120.2 fF | 31.4 / 29.5 / 33.6 fF |
+| slicer power, toggling, tt / ss_hot / ff_cold | 54 / 49 / 60 uW | 64 / 59 / 70 uW | 54 / 49 / 60 uW |
+| clock buffer with its four slicers, tt / ss_hot / ff_cold | 156 / 136 / 181 uW | 589 / 508 / 687 uW (stage 1 4 x, stage 2 4.5 x: edge 28.6 / 37.2 / 22.7 ps) | unchanged |
+| noise, tt / ss_hot / ff_cold | 1.28 / 1.66 / 1.01 mV rms | 1.34 / 1.74 / 1.04 mV rms | 1.28 / 1.65 / 1.01 mV rms |
+| kickback at 5 / 50 mV, tt | 0.41 / 3.98 mV | 0.43 / 4.08 mV | 0.40 / 3.93 mV |
+| hysteresis, ss_hot | 0 | 0 | 0 |
+| threshold per mV of the reference's CM at 187 mV, tt / ss_hot / ff_cold | 0.20 / 0.32 / 0.16 | not run | 0.83 / 0.93 / 0.78 |
+| least trim range at ss_hot, reference 0, 105 C (0.85 V CM) | 55.1 mV | 55.6 mV | **54.6 mV** |
+| slicer_cal CPU a sample (design-time, under load) | 6.8 s | 7.2 s | 7.0 s |
+
+Attempt 3 takes the tails' term out but turns the two pairs' own mismatch
+into a reference CM error at 0.93 mV a mV (the pairs' mean thresholds differ
+by about 3.8 mV rms), so the offsets at +-187 mV moved 4.3 mV rms sample by
+sample and spread as before; CI's draw at ss_hot misses, and the DACs' CM
+error of 4.4 mV at ff, 1.14 V and 12.2 mV at the crossed corner ss with bcs
+passives (105 C) would cost 1..3 mV more. Attempt 2 costs clock power: 1.8 mW
+more in the four clock buffers, so energy rose from 4.50 to 5.25 pJ/bit at tt
+(CI runs of fc79647 and 448e52c), within the 10, and the buffers' 0.2 mW
+budget is missed (pending `budget-clkbuf_power`). A finer trim step (a seventh
+bit, the range kept >= +-55 mV) was not tried: it needs a step near 0.9 mV,
+below the plan's 1.8 mV minimum (row slicer_trim_step_min).
+
+### The trim at the references
+
+`slicer_trim` judges the trim's step (1.8..2.7 mV) and range (>= 55 mV) at
+input CM 0.85, 1.00 and 1.15 V, at references 0, +-187 and +-300 mV, at 25 C
+and at the corner's temperature (issue 22; before, reference 0 at the
+corner's temperature only). The largest step at each reference (mV; the
+least step and range lie at reference 0, 0.85 V CM):
+
+| reference | tt | ss_hot | ff_cold |
+|---|---|---|---|
+| 0 | 3.28 | 2.78 | 3.86 |
+| +187 / -187 | 3.82 / 3.86 | 3.36 / 3.36 | 4.48 / 4.52 |
+| +300 / -300 | 4.87 / 4.95 | 4.48 / 4.52 | 5.57 / 5.61 |
+| least step / least range | 2.22 / 64.2 | **1.71** / **50.2** (25 C) | 2.61 / 74.2 (-40 C) |
+
+(CI run of 448e52c.) The step grows 1.35 x over the input CM and 1.2..1.4 x from 0 to
++-187 mV, 1.6..2.2 x to +-300 mV; at ss, 25 C, where the logic calibrates, it
+is smallest. One capacitive unit spans 1.71..5.61 mV over these conditions, a
+3.3 x spread against the 1.5 x window of 1.8..2.7 mV: the three rows stand in
+`signoff/pending` with these figures. The ratio of a step at +-187 mV to the
+one at zero reference, which the plan once held to +-5 % (DR-43), is not
+judged since DR-46: a trim of constant weight found at zero reference would
+still leave about 4 mV sigma of the offsets that appear at the reference.
+
+### The bench
+
+The measuring transient stops at each read to set the next input. Two kinds
+of stop lost samples (DR-63): ngspice ended the transient on "Timestep too
+small" as a metastable decision resolved (the tail node at 6 mV, the pairs'
+drains at 10 mV; about 1 sample in 150 at ss_hot), and a read was passed over
+when a time point fell 1.8 fs before its breakpoint. Since issue 22 each read
+is a `stop when time ge` 1 ps early, deleted once hit; the bench runs with a
+node tolerance of 10 uV (not 1 uV), and `run_deck` names a numerical stop,
+after which the bench runs that deck again at reltol 1e-4 and then at a node
+tolerance of 0.1 mV, each named in a note, and fails if the last stops too.
+Over 300 samples at each corner (runs of 68cc718) 3 of 900 samples stopped
+at 10 uV and all three finished on the first retry; on them the option sets
+that ran through agree within two bisection cells (0.8 mV).
+`tests/test_numerical_stop.py` replays samples 138, 292 and 53 of ss_hot.
 
 ## Pulse window and preamble (DR-34)
 
@@ -486,14 +596,14 @@ stands in `signoff/pending`.
 | tbias | vcm 0.95 +-0.03 V, +-0.6 mA | 0.947..0.957 V at the locked corners; **miss** at the other supply ends: 0.886..1.015 V | deck tbias_dc |
 | tbias | vcmo = gain2's output CM | -0.2..+1.9 mV with the replica at gain2's earlier 32 um pair; the replica now follows the 40 um pair (4.44 um), not rerun | design-time deck afe_static |
 | tbias | 0.4 mA; start from en <= 1 us | 0.37 mA; <= 0.45 us | decks tbias_dc, tbias_start |
-| slicer | trim step 1.8..2.7 mV over the input CM range (0.85..1.15 V) | 2.19..**3.13** / 1.94..2.63 / 2.50..**3.56** mV | [bench slicer_trim tt]; ss_hot, ff_cold design-time runs of the same bench |
-| slicer | trim range >= +-55 mV | 62.7 / 55.1 / 71.3 mV | as above |
-| slicer | decision <= 350 ps at 5 mV, ss_hot | 343 / **497** / 243 ps | deck slicer_decision |
-| slicer | noise <= 0.5 mV rms | **miss**: 1.28 / 1.66 / 1.01 mV | deck slicer_noise |
-| slicer | untrimmed offset sigma <= 12 mV | 10.4 / 9.5 / 11.3 mV (30 mismatch samples a corner; 13.3 / 11.4 / 15.4 over 8 samples in earlier design-time runs) | slicer_cal, CI run of fc79647 |
-| slicer | kickback <= 5 mV | 4.0 mV at 50 mV (tt) | deck slicer_kickback |
-| slicer | 35 uW | **miss**: 54 / 49 / 60 uW | deck slicer_power |
-| clkbuf | delay <= 150 ps, 20-80 % edge <= 40 ps, skew <= 10 ps, 0.2 mW (100 ohm, 50 ps source) | 84 / 110 / 66 ps; 29.9 / 39.2 / 23.3 ps; < 0.5 ps; 156 / 136 / 181 uW | deck clkbuf_load |
+| slicer | trim step 1.8..2.7 mV over the input CM range (0.85..1.15 V), at references 0, +-187 and +-300 mV, at 25 C and the corner's temperature | **miss**: 2.22..4.95 / 1.71..4.52 / 2.61..5.61 mV | [CI] slicer_trim; the section on the slicer's offset gives each reference |
+| slicer | trim range >= +-55 mV, the same conditions | 64.2 / **50.2** / 74.2 mV | as above |
+| slicer | decision <= 350 ps at 5 mV, ss_hot | **506** ps at ss_hot (497 on the earlier tails; tt 343, ff_cold 243 ps on those, not rerun) | deck slicer_decision |
+| slicer | noise <= 0.5 mV rms | **miss**: 1.34 / 1.74 / 1.04 mV | deck slicer_noise |
+| slicer | untrimmed offset sigma <= 12 mV | 10.58 / 9.64 / 11.74 mV over 30 mismatch samples a corner; **11.96 / 10.79 / 13.27** over 300 | slicer_cal, CI run of 448e52c; `--samples 300` runs of 68cc718 |
+| slicer | kickback <= 5 mV | 4.1 mV at 50 mV (tt) | deck slicer_kickback |
+| slicer | 35 uW | **miss**: 64 / 59 / 70 uW (the tails' clock 50 / 43 / 60 uW) | deck slicer_power |
+| clkbuf | delay <= 150 ps, 20-80 % edge <= 40 ps, skew <= 10 ps, 0.2 mW (100 ohm, 50 ps source) | 94 / 119 / 76 ps; 28.6 / 37.2 / 22.7 ps; < 0.8 ps; **miss** 589 / 508 / 687 uW with four slicers of 112 fF each | deck clkbuf_load |
 | DACs | LSB 8 / 4 / 10 mV | outer 8.10 / 7.67 / 8.56; mid 4.05 / 3.84 / 4.28; roam 10.13 / 9.58 / 10.70 mV (they follow vdd, as training at the corner's supply expects) | deck dac_temp |
 | DACs | INL <= 0.5 LSB; zero 0 +-0.5 mV | nominal < 0.004 LSB; over 30 mismatch samples at tt <= 0.20 LSB (roam); zero < 1e-6 mV | [bench dac_match tt], an operating point at every code then; the bench now builds every code from the bit weights (`inl_*_superposed_lsb`, within 0.005 LSB of the all-code figures on four samples) |
 | DACs | gain ratio to the roaming DAC within 2 % | nominal <= 0.08 %; 30 samples at tt: worst 1.44 %, mean 0.60 % | [bench dac_match], row dac_gain_match |
@@ -530,14 +640,14 @@ session named. Best figure first.
 - **gain2 compression (1 % at ss_hot, 2 % at -40 C): best 1.37 % / 2.30 % (the earlier 32 um pair at +0.8 dB); built 1.53 % / 2.30 % (deck gain_comp, 40 um pair at +2.5 dB in band for the shelf's depth).** The four linear-range options above; gain1 meets both.
 - **Steering range (2.5 x): best 2.06 x (gain1), gain2 1.48 x (deck gain_comp, this issue).** It needs about 0.37 V of drop, beyond the tails at ss, -40 C, 1.14 V and the pairs' margins; bleeders made compression worse.
 - **CTLE compression (1 % at ss_hot, 3 % at -40 C): 1.18 % at ss_hot, 3.19 % at ss, -40 C, 1.14 V (afe_temp, 0.45 V pad peak).** The first session's 3.4 % / 5.8 % were held by the margin; issue 7 took the drop to 0.19 V; the attempts (8) and (9) on the margin above trade the other way.
-- **Largest trim step (2.7 mV): best 3.13 mV (tt), 3.56 mV (ff_cold).** (1) current-source tails: the step's rise over input CM fell only from 1.26 x to 1.23 x; (2) trim capacitors on the latch nodes: 3.3 x over CM; (3) unit 0.18 -> 0.185 um: centres the range, not the step. Untried: a trim through the input path (binary legs on the reference pair).
-- **A trim whose weight does not depend on the reference (DR-38, DR-43): not reached; the capacitor trim stays.** The capacitor trim's step grows with the reference pair's steering: 2.32 -> 3.00 -> 4.39 mV from 0 to 187 to 300 mV at tt, 0.85 V CM. Three attempts at a trim in series with the reference gates (a resistor R_T in each gate's line, binary currents from the flat DAC bias through it; design-time runs of commits 02596c2..934a98c, kept in the history by d1aa05b and not taken): (1) a sink on one gate, R_T 8.8 kohm: 2.17 -> 2.54 / 1.73 mV at +187 mV (each tail follows its pair's CM); (2) standing sinks on both gates, a constant CM drop: -16 % at 187 mV and -20 % at 300 mV, the threshold 23..44 mV off; (3) CM-neutral banks, one gate lowered and the other raised, R_T 4.4 kohm, 0.256 uA units, every unit always running and steered: within 3.1 % from 0 to +-187 mV at 0.85 V CM (tt) and -5.9 % at +-300 mV (ss, 105 C), but at 1.00 and 1.15 V CM the raised gate sits within 0.1 V of vdd or above it and the step collapses (-20..-69 %); its trimmed offset at ss_hot was 14.16 mV over 30 samples (the capacitor trim's 12.40), slicer_cal cost 58..74 CPU-s a sample and slicer_trim 16..33 minutes of wall. Pending `slicer-trim_reference`; the next try wants the gates' CM held below vdd by more than the trim (a lower reference CM, or a sinking-only trim with its current returned beside the DAC line).
-- **Slicer decision (350 ps at ss_hot): best 497 ps.** Tails 5 x 0.26 um (offset at +-187 mV), latch NMOS 3 x 0.2 um (sigma), reset PMOS 0.5 um (hysteresis); the first lane's three attempts stand (best 494 ps).
-- **Slicer noise (0.5 mV): 1.01..1.66 mV;** the first lane's three attempts stand (best 1.00 mV at tt).
-- **Slicer offset sigma (12 mV): met over 30 samples a corner, 9.5..11.3 mV (CI run of fc79647); 11.4..15.4 mV over 8 samples in earlier design-time runs.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um.
-- **Slicer power (35 uW): 49..60 uW;** no attempt on power itself.
+- **Trim step (1.8..2.7 mV) and range (55 mV) at references 0, +-187 and +-300 mV, at 25 C and the corner's temperature (since issue 22): step 1.71..5.61 mV, range 50.2 mV at ss, 25 C (CI run of 448e52c).** At reference 0 and the corner's temperature alone the step was 1.94..3.56 mV (CI run of fc79647, the earlier tails). (1) current-source tails: the step's rise over input CM fell only from 1.26 x to 1.23 x; (2) trim capacitors on the latch nodes: 3.3 x over CM; (3) unit 0.18 -> 0.185 um: centres the range, not the step; the trims in series with the reference (next item). One capacitive unit spans 3.3 x over these conditions against the window's 1.5 x.
+- **A trim whose weight does not depend on the reference (DR-38, DR-43): not reached; the capacitor trim stays.** The capacitor trim's step grows with the reference pair's steering: 2.32 -> 3.00 -> 4.39 mV from 0 to 187 to 300 mV at tt, 0.85 V CM. Three attempts at a trim in series with the reference gates (a resistor R_T in each gate's line, binary currents from the flat DAC bias through it; design-time runs of commits 02596c2..934a98c, kept in the history by d1aa05b and not taken): (1) a sink on one gate, R_T 8.8 kohm: 2.17 -> 2.54 / 1.73 mV at +187 mV (each tail follows its pair's CM); (2) standing sinks on both gates, a constant CM drop: -16 % at 187 mV and -20 % at 300 mV, the threshold 23..44 mV off; (3) CM-neutral banks, one gate lowered and the other raised, R_T 4.4 kohm, 0.256 uA units, every unit always running and steered: within 3.1 % from 0 to +-187 mV at 0.85 V CM (tt) and -5.9 % at +-300 mV (ss, 105 C), but at 1.00 and 1.15 V CM the raised gate sits within 0.1 V of vdd or above it and the step collapses (-20..-69 %); its trimmed offset at ss_hot was 14.16 mV over 30 samples (the capacitor trim's 12.40), slicer_cal cost 58..74 CPU-s a sample and slicer_trim 16..33 minutes of wall. The budget of a step within +-5 % of its zero-reference value is withdrawn (DR-46); the step's own limits are judged at the references (item above).
+- **Slicer decision (350 ps at ss_hot): 506 ps, best 497 ps.** Tails 10 x 0.52 um since issue 22 (the offset at +-187 mV; 497 ps on 5 x 0.26 um), latch NMOS 3 x 0.2 um (sigma), reset PMOS 0.5 um (hysteresis); the first lane's three attempts stand (best 494 ps).
+- **Slicer noise (0.5 mV): 1.04..1.74 mV;** the first lane's three attempts stand (best 1.00 mV at tt).
+- **Slicer offset sigma (12 mV): 10.58 / 9.64 / 11.74 mV over 30 samples a corner (CI run of 448e52c), but 11.96 / 10.79 / 13.27 mV over 300 (design-time runs of 68cc718): missed at ff_cold.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um, then 10 x 0.52 um (issue 22), which hardly moved it: the input pair and the latch set it.
+- **Slicer power (35 uW): 59..70 uW, 49..60 uW before the 4 x tails;** no attempt on power itself. The clock buffers' 0.2 mW: 508..687 uW on the 4 x tails (156 / 136 / 181 uW before); the four slicers' clock alone draws 4 x 43..60 uW.
 - **vcm at the supply ends off the locked pairings: 0.886..1.015 V.** Process and supply cancel only at the locked corners; a real reference (a diode bandgap) is not built.
-- **Trimmed offset (12 mV): met, 8.79 / 9.96 / 9.57 mV over 30 samples a corner (tt / ss_hot / ff_cold, CI run of fc79647).** Since issue 21 slicer_cal searches at the AFE's output CM at 25 C on the corner's process and supply, where the logic trains, and measures at the corner temperature's (DR-47; both CMs from the AFE's operating points on the sample's own header: 0.882..0.902 against 0.841..0.859 V at ss_hot, 0.961..0.982 against 0.995..1.018 V at ff_cold). That corrects a condition and is no attempt: ss_hot went 12.31 -> 9.96 mV and ff_cold 7.23 -> 9.57 mV. The ss_hot drop is one trim step on one sample that sits on a code boundary (sample 17, code -7 -> -6); the distribution says more: over 300 samples at ss_hot (design-time `--samples 300` run of 8aef646, the same seeds) 2 of 298 are over 12 mV (0.67 %, worst 13.48 mV, the worst of each block of 30 8.4..13.5 mV) against 15 of 298 (worst 15.04 mV) with the old CM; 2 samples of 300 were lost to the bench (pending `bench-slicer_cal_stops`). Attempts before: (1) tails 5 x 0.26 um took the worst of 7 tt samples from 15.5 to 8.3 mV at +-187 mV reference; (2) the trim in series with the reference (above) gave 14.16 mV. The search leaves up to one trim step; the worst samples sit at +-187 mV.
+- **Trimmed offset (12 mV): met, 9.96 / 8.79 / 11.13 mV over 30 samples a corner (tt / ss_hot / ff_cold, CI run of 448e52c), on the 4 x tails (attempt 2).** The attempts and their costs are in the section on the slicer's offset. Before: (1) tails 5 x 0.26 um took the worst of 7 tt samples from 15.5 to 8.3 mV at +-187 mV reference; the search at the training CM (DR-47, issue 21) then met the row at 8.79 / 9.96 / 9.57 mV, 2 of 300 over 12 mV at ss_hot; the trim in series with the reference (above) gave 14.16 mV; (2) tails 10 x 0.52 um, kept: 0 of 300 over 12 mV at ss_hot and at ff_cold; (3) one shared tail, not taken (14.65 mV at ss_hot).
 - **Eye height at ss_hot (60 mV): met by issue 14's equaliser, 108.4 mV (CI run of a535ae5; 106.2 mV in that of c20def4).** Before it: best 54.3 mV, built 50.4 mV on the extraction; the three attempts of issue 7 (gains at +1.6 dB against the level-plan guard, gains at +1.0 dB, the zero capacitor's size and series resistor) could not move a mid-band shelf's ISI, which the equaliser's reshape removed.
 - **The model's own eye (60 mV): met, 101.9 / 103.8 / 85.1 mV (CI run of a535ae5, the slicers' dip in the model and the codes tracked;** 107.8 / 114.6 / 94.0 mV in the CI run of c20def4, 51.8 / 30.7 / 44.3 mV on the first equaliser).
 - **Model against transistors (20 %): met at every corner, 1.1 / 0.4 / 0.3 % (CI run of a535ae5).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (issue 7); (4) 80 UI pulses (issue 14): 11.9 / 9.0 / 8.1 %; (5) the slicers' dip at the instant (issue 15).
@@ -705,7 +815,7 @@ Max slew, capacitance and fanout violations at both libraries are counted as
 fanout count unless `report_check_types -max_fanout` runs first, so the
 script runs it first.
 
-In the CI run of fc79647 (the flow started 19 s into CI, beside the lanes):
+In the CI run of 448e52c (the flow started 17 s into CI, beside the lanes; the same layout and figures as in that of fc79647):
 
 | figure | value | row |
 |---|---|---|
@@ -715,7 +825,7 @@ In the CI run of fc79647 (the flow started 19 s into CI, beside the lanes):
 | max slew, capacitance and fanout violations | 0 | flow_electrical, met |
 | the kit's DRC markers (full rule set) | 0; densities Activ 36.6, GatPoly 25.6, Metal1 47.8, Metal2 38.0, Metal3 43.5, Metal4 50.9, Metal5 52.4, TopMetal1 37.6, TopMetal2 37.7 % | flow_drc, met |
 | the kit's LVS | 0 errors (netlists match) | flow_lvs, met |
-| wall / CPU | 20.0 minutes / 44.2 CPU-minutes: ORFS 10.1 (routing 6.1), the kit's filler 0.9, DRC 8.8 (its extra-rules deck on one core), LVS 2.7 beside it | against 15 / 60 (the wall pending) |
+| wall / CPU | 19.3 minutes / 41.4 CPU-minutes: ORFS 10.4 (routing 6.6), the kit's filler 0.7, DRC 7.8 (its extra-rules deck on one core), LVS 2.3 beside it | against 15 / 60 (the wall pending) |
 
 The slow and fast figures of each slack are from the design-time flow run of
 299dbae (the same layout and figures; the CI run prints only the worse). In
@@ -735,14 +845,17 @@ cost follows the layout's contacts.
 
 ## Energy
 
-11.3 mW from the 1.2 V supply at tt over the checked stretch of the lane run,
-all blocks and the four clock buffers included: **4.50 pJ/bit** against 10
-(10.4 / 12.3 mW, 4.18 / 4.93 pJ/bit at ss_hot / ff_cold; CI runs of c20def4, a535ae5 and fc79647).
+13.1 mW from the 1.2 V supply at tt over the checked stretch of the lane run,
+all blocks and the four clock buffers included: **5.25 pJ/bit** against 10
+(12.1 / 14.5 mW, 4.82 / 5.80 pJ/bit at ss_hot / ff_cold; CI run of 448e52c).
+Before issue 22's slicer tails it was 11.3 mW, 4.50 pJ/bit at tt (CI run of
+fc79647): the tails' clock and the buffers grown for it cost 1.8 mW at tt.
 The AFE with its bias took 7.93 mA at tt, 25 C before this issue (deck
 afe_static: CTLE tails 2.99 mA and its level shift 0.38 mA, gains 1.87 and
 2.33 mA, tbias 0.37 mA); the reshaped CTLE's level shift now sinks 0.19 mA;
-the four DACs 0.46 mA (deck dac_temp); slicers 13 x 54 uW and clock buffers
-4 x 156 uW (decks slicer_power, clkbuf_load, first session).
+the four DACs 0.46 mA (deck dac_temp); slicers 13 x 64 uW and clock buffers
+with their slicers' clock pins 4 x 589 uW (decks slicer_power, clkbuf_load,
+design-time runs on the 4 x tails; 54 and 156 uW before).
 
 ## Registers
 
