@@ -1,8 +1,4 @@
-"""Slicer trim step and range over input CM, reference and temperature.
-
-    python3 bench/slicer_trim.py                 # under `signoff sim|run`
-    python3 bench/slicer_trim.py --dev ss_hot    # while designing (design-time header)
-"""
+"""Slicer trim step and range over input CM, reference and temperature."""
 import argparse
 import csv
 import os
