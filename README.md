@@ -58,7 +58,12 @@ the lane's configuration SIGNOFF OPEN (spec group 1155 s, every miss on the
 pending list; faults 3 of 3 caught in 122 s); **wall time 1295 s (21.6
 minutes)**. The flow bench started 17 s in and ended 19.5 minutes in
 (02:38:51), beside every other bench. Every figure below is from that run
-unless it says otherwise. A bold figure misses its row.
+unless it says otherwise. A bold figure misses its row. The final tree,
+commit 5cd2891 (documents and a bench's opening line since), ran `.ci/run`
+again the same way: exit 0, every figure of the sign-off table the same,
+wall time 1233 s (20.6 minutes), the flow 18.2 minutes, 95.0 CPU-minutes
+before the faults against 102.4 (slicer_trim 7.4, the lanes 7.7 / 8.7 /
+8.9).
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
