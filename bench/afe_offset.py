@@ -1,6 +1,5 @@
 """The AFE's output offset at the slicer bus with the pad idle: one mismatch sample at one corner."""
 import os
-import re
 import resource
 import sys
 from pathlib import Path
@@ -8,6 +7,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from bench.decks_lane import DAC, BenchError, Lane  # noqa: E402
+from bench.ngspice import temps_in  # noqa: E402
 
 T_TRAIN = 25.0      # the logic calibrates and trains at 25 C (the architecture, training)
 SMALL = 0.002       # +-2 mV at the far end, open circuit: the AFE's DC gain
@@ -48,7 +48,7 @@ def need(figs, key):
 def check_temps(log, temp):
     """Three operating points at the corner's temperature, then one at 25 C."""
     want = [temp] * 3 + ([T_TRAIN] if temp != T_TRAIN else [])
-    got = [float(t) for t in re.findall(r"Doing analysis at TEMP = ([-+\d.eE]+)", log)]
+    got = temps_in(log)
     if got != want:
         raise BenchError(f"the operating points ran at {got} C, not {want} C")
 

@@ -33,6 +33,11 @@ class NumericalStop(SimError):
 NUMERICAL = ("timestep too small", "simulation aborted", "simulation(s) aborted")
 
 
+def temps_in(log):
+    """The temperatures of the analyses an ngspice log reports, in order."""
+    return [float(t) for t in re.findall(r"Doing analysis at TEMP = ([-+\d.eE]+)", log)]
+
+
 def dev_header(corner="tt", temp=None, seed=1, spec=None, title=None):
     """Model and corner lines for design-time runs (never used under signoff).
     `spec` gives a corner of its own (process, res, cap, hbt, vdd, temp) in

@@ -10,7 +10,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from bench.decks_lane import SRC_CM  # noqa: E402
-from bench.ngspice import CORNERS, NumericalStop, SimError, dev_header, run_deck, signoff_inputs  # noqa: E402
+from bench.ngspice import (CORNERS, NumericalStop, SimError, dev_header, run_deck, signoff_inputs,  # noqa: E402
+                           temps_in)
 
 RTL = [ROOT / "rtl" / "tb" / "slicer_cal_loop.sv", ROOT / "rtl" / "rx_offset_cal.sv"]
 T_TRAIN = 25.0                 # the logic trains at 25 C (the architecture, training temperature)
@@ -360,9 +361,6 @@ def offsets(work, includes, vdd, cm, temp, bits, f1, code):
                     f"+-{width * 1000:g} mV bracket")
     return offs
 
-
-def temps_in(log):
-    return [float(t) for t in re.findall(r"Doing analysis at TEMP = ([-+\d.eE]+)", log)]
 
 
 def main():

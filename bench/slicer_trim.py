@@ -2,7 +2,6 @@
 import argparse
 import csv
 import os
-import re
 import resource
 import sys
 from concurrent.futures import ThreadPoolExecutor
@@ -10,7 +9,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from bench.ngspice import CORNERS, SimError, dev_header, run_deck, signoff_inputs  # noqa: E402
+from bench.ngspice import CORNERS, SimError, dev_header, run_deck, signoff_inputs, temps_in  # noqa: E402
 
 CMS = (0.85, 1.00, 1.15)         # gain2's output CM over corners and -40..105 C, with margin; the step is monotonic in CM
 REFS = (0.0, 0.187, -0.187, 0.300, -0.300)   # refp - refn, V: the data slicers' and the roaming slicer's
@@ -103,9 +102,6 @@ def deck(includes, vdd, temp, cm, ref):
             ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n"
 
-
-def temps_in(log):
-    return [float(t) for t in re.findall(r"Doing analysis at TEMP = ([-+\d.eE]+)", log)]
 
 
 def thresholds(includes, vdd, temp, cm, ref, work):
