@@ -228,12 +228,16 @@ fix. Newest issue last.
 
 ## Issue 22: the slicer's offset at the threshold
 
+### slicer_trim's cost
+- **slicer_trim took 8.9 CPU-minutes in CI against its 5 (CI run of 448e52c; 1.7 before).** Cause: judging at the references and at 25 C too takes 15 conditions at tt and 30 at each other corner against 3, each 8 transients of 5 slicers. Tried: the read at 0.85 ns (-6 %, one cell moved) and nodesets on the latches (no gain), neither kept. Fix: none yet; pending `budget-slicer_trim_cost`.
+
 ### slicer_cal
 - **Two of 300 samples at ss_hot were lost, one "a stop was missed", one a search that "did not end" (DR-63).** Cause: ngspice stopped the transient on "Timestep too small" in a metastable decision, about 0.4 ns after the clock edge with the tail node at 6 mV (sample 138's measure run at 86.9 ns, sample 257's search run at 45.3 ns); `run_deck` did not match "simulation aborted", so the measure run's later reads came from other times. Fix: `run_deck` raises a numerical stop on those lines, and slicer_cal runs at a node tolerance of 10 uV in place of 1 uV, under which both samples finished (3.71 and 11.52 mV).
 - **A node tolerance of 10 uV still left 3 of 900 samples stopping (tt 194, ss_hot 53 and 155 in 300-sample runs of 8ef459c, each the measure run, "trouble with node xs.ts").** Cause: the same metastable decisions; 10 uV had been judged on 3 recorded stops and 8 other samples only. Fix: on a numerical stop slicer_cal runs the deck again at reltol 1e-4, then at a node tolerance of 0.1 mV, each named in a note; all three stops ran through on either, gear not on ss_hot 53.
 - **A read was missed with no numerical stop (ss_hot sample 292 on the 4 x tails: "sum 1101.5 ns against 1085.5 ns").** Cause: a time point fell 1.8 fs before the read's breakpoint at 68.9 ns, the next one after the clock's edge, and `stop when time =` matched neither. Fix: each read is a `stop when time ge` 1 ps early, deleted once hit; the sample then read every decision at its time.
 
 ### Slicer tails at 4 x area
+- **The untrimmed offset's sigma over 300 samples missed the plan's 12 mV at ff_cold (13.27 mV; 11.96 / 10.79 at tt / ss_hot; runs of 68cc718), while 30 samples gave 11.74.** Cause: the input pair and the latch set it, and the 4 x tails hardly moved it; 30 samples read it low. Fix: none in this issue; pending `budget-slicer_offset_sigma`.
 - **The clock buffers lost their edge on the new tails (60.6 / 78.2 / 47.0 ps at tt / ss_hot / ff_cold against 40 ps; deck clkbuf_load).** Cause: the 10 x 0.52 um tails put 112 fF on each slicer's clk pin against 33 fF (slicer_power, tt). Fix: stage 1 4 x and stage 2 4.5 x, edge 28.6 / 37.2 / 22.7 ps, delay 94 / 119 / 76 ps; each buffer's power with its load 589 / 508 / 687 uW against 0.2 mW, which the slicers' clock alone (4 x 43..60 uW) exceeds.
 - **The trim step rose over its 2.7 mV at ss_hot (2.63 -> 2.75 mV at 1.15 V CM; slicer_trim).** Cause, from the decks and not isolated by a run of its own: the longer tails discharge da/db more slowly (slicer_noise's window +2..8 ps), and a trim capacitor weighs more over a longer integration; tt 3.13 -> 3.31 and ff_cold 3.56 -> 3.81 mV. Fix: none in this attempt.
 
