@@ -63,7 +63,11 @@ commit 5cd2891 (documents and a bench's opening line since), ran `.ci/run`
 again the same way: exit 0, every figure of the sign-off table the same,
 wall time 1233 s (20.6 minutes), the flow 18.2 minutes, 95.0 CPU-minutes
 before the faults against 102.4 (slicer_trim 7.4, the lanes 7.7 / 8.7 /
-8.9).
+8.9). After one shared helper for the benches (commit 4200a3f), commit 9399c96
+ran it once more: exit 0, every figure the same, wall time 1657 s (27.6
+minutes) with every bench 10..30 % slower than in the run of 5cd2891 (117.8
+CPU-minutes before the faults, the flow 24.0 minutes), though nothing else of
+this project ran beside it; the CPU table above keeps the run of 448e52c.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
