@@ -19,7 +19,9 @@ AFE = ROOT / "lane" / "afe.sp"
 # Cells while designing (schematics; signoff/lilpamrx.toml lists the same for
 # the bench): the AFE's, dacbias on iref as in lane/lane.sp (the DACs hang
 # only gates on iref and vcmo), and the slicer
-DEV_CELLS = ("term", "ctle", "gain", "tbias", "dacbias", "slicer")
+DEV_CELLS = ("term", "ctle", "gain", "tbias", "dacbias", "slicer", "clkbuf")
+# the clock pins of phase 0's other three slicers (slicers_clkdummy)
+SLICERS = ROOT / "lane" / "slicers.sp"
 PERIOD = 3.2e-9                # ph0, 312.5 MHz
 T_SEARCH = 91e-9               # done and `finished` at clk_w edge 14 (89.7 ns), margin
 # ph0 cycles (from 0) whose decisions rx_offset_cal reads in the loop of
@@ -62,6 +64,11 @@ READ_AFTER = 1.6e-9
 # and the next after the clock's edge (ss_hot sample 292 of the 4 x tails);
 # a `ge` stop that has passed stays true at every later point until deleted
 STOP_EARLY = 1e-12
+# Cycles dropped after a reference change: the DAC's leg (4.2 kohm) on
+# the pin's 480 fF and the leg's own capacitance, about 2.1 ns; 374 mV
+# (+187 to -187) settles within 0.05 mV in 9 time constants; 12 cycles
+# gave the same thresholds (ss_hot sample 2)
+REF_SETTLE_CYCLES = 6
 # Cycles dropped after the measure run's trim change, which comes at a
 # falling edge: the first read 11.2 ns after the change. A read 3.2 ns
 # after a change moved a threshold by 2.6 mV (line rising) and 6.4 ns after
@@ -98,8 +105,20 @@ def clock(vdd, cycles=None):
     return "pwl(" + " ".join(f"{t:.9g} {v:g}" for t, v in points) + ")"
 
 
-def circuit(includes, vdd, cm, clk=None, options=None):
-    """The slicer between ideal sources: differential input vd and reference vr about cm."""
+def circuit(includes, vdd, cm, vcmo, clk=None, options=None, ref=0.0):
+    """The slicer driven as in the lane: differential input vd about cm
+    through gain2's loads onto the bus, reference vr (from `ref` at the
+    operating point) about vcmo through a threshold DAC's output leg, the
+    clock through phase 0's buffer with its other three slicers' pins."""
+    vr_lines = []
+    for side, sign in (("p", "+"), ("n", "-")):
+        vr_lines += [f"er{side} ref{side}_dac 0 vol='{vcmo} {sign} v(vr)/2'"]
+        # leg: four 1.05 kohm segments from the DAC's common node (dac_outer)
+        vr_lines += [f"xrl{side}{k} {f'ref{side}_dac' if k == 1 else f'ref{side}_{k - 1}'} "
+                     f"{f'ref{side}' if k == 4 else f'ref{side}_{k}'} 0 rppd w=4u l=15.96u b=0"
+                     for k in range(1, 5)]
+        # the DAC's kickback capacitor and the bank's reference wire
+        vr_lines += [f"xck{side} ref{side} vdd cap_cmim w=16.3u l=16.3u", f"cwr{side} ref{side} 0 80f"]
     return [
         "* lilpamrx slicer_cal",
         *[f".include {f}" for f in includes],
@@ -108,13 +127,25 @@ def circuit(includes, vdd, cm, clk=None, options=None):
         # reached by gmin stepping in 165 iterations against 24
         f".nodeset v(outp)={vdd} v(outn)=0",
         f"vdd vdd 0 {vdd}",
-        f"vclk clk 0 {clk or clock(vdd)}",
+        # clock: the bench's phase through 100 ohm into clkbuf, loaded as
+        # phase 0 in the lane (lane/slicers.sp)
+        f"vclk clk_bench 0 {clk or clock(vdd)}",
+        "rclk clk_bench clk_in 100",
+        "xcb clk_in clk vdd 0 clkbuf",
+        "cwck clk 0 20f",
+        *[f"xcd{k} clk vdd 0 slicers_clkdummy" for k in (1, 2, 3)],
         "vd vd 0 0",
-        "vr vr 0 0",
-        f"ep inp 0 vol='{cm} + v(vd)/2'",
-        f"en inn 0 vol='{cm} - v(vd)/2'",
-        f"erp refp 0 vol='{cm} + v(vr)/2'",
-        f"ern refn 0 vol='{cm} - v(vr)/2'",
+        f"vr vr 0 {ref}",
+        # input: gain2's loads (five 2 x 8.6 um rppd, 230 ohm at tt) onto
+        # 150 fF a side of bus; in the lane four slicers of a phase kick
+        # together onto the whole bus
+        f"ep inp_gain 0 vol='{cm} + v(vd)/2'",
+        f"en inn_gain 0 vol='{cm} - v(vd)/2'",
+        "xrip inp_gain inp 0 rppd w=2u l=8.6u b=0 m=5",
+        "xrin inn_gain inn 0 rppd w=2u l=8.6u b=0 m=5",
+        "cbp inp 0 150f",
+        "cbn inn 0 150f",
+        *vr_lines,
         "xs inp inn refp refn clk outp outn t5 t4 t3 t2 t1 t0 vdd 0 slicer",
         "cl outp 0 4f",                     # output wire to the retimer, as in lane/slicers.sp
     ]
@@ -134,9 +165,10 @@ def signature():
 
 
 def deck_cm(includes, vdd, temps):
-    """Run 0: the AFE's output CM, the slicers' input CM in the lane, at each
-    temperature, with the sample's own mismatch in the AFE; the pads at the
-    far end's nominal CM, as afe_temp's rest point."""
+    """Run 0: the AFE's output CM, the slicers' input CM in the lane, and
+    vcmo, the DACs' output CM, at each temperature, with the sample's own
+    mismatch in the AFE; the pads at the far end's nominal CM, as afe_temp's
+    rest point."""
     lines = ["* lilpamrx slicer_cal, AFE common mode", *[f".include {f}" for f in [*includes, AFE]],
              f"vdd vdd 0 {vdd}",
              f"ven en 0 {vdd}",
@@ -146,12 +178,13 @@ def deck_cm(includes, vdd, temps):
              "xbias iref 0 dacbias"]
     ctl = [".control"]
     for k, t in enumerate(temps):
-        ctl += [f"option temp={t}", "op", f"let cm{k} = (v(outp) + v(outn))/2", f'echo "cm{k}_v = $&cm{k}"']
+        ctl += [f"option temp={t}", "op", f"let cm{k} = (v(outp) + v(outn))/2", f'echo "cm{k}_v = $&cm{k}"',
+                f"let vcmo{k} = v(vcmo)", f'echo "vcmo{k}_v = $&vcmo{k}"']
     return "\n".join(lines + ctl + [".endc", ".end"]) + "\n"
 
 
 def afe_cm(work, includes, vdd, temps):
-    """Run 0 (deck_cm) and its checks: the CM at each temperature, V."""
+    """Run 0 (deck_cm) and its checks: the CM and vcmo at each temperature, V."""
     try:
         f = run_deck(deck_cm(includes, vdd, temps), work, name="cm")
     except SimError as e:
@@ -159,13 +192,13 @@ def afe_cm(work, includes, vdd, temps):
     got = temps_in((work / "cm.log").read_text(errors="replace"))
     if len(got) != len(temps) or any(abs(a - b) > 1e-6 for a, b in zip(got, temps)):
         die(f"CM run: analyses at {got} C, expected {list(temps)} C")
-    missing = [f"cm{k}_v" for k in range(len(temps)) if f"cm{k}_v" not in f]
+    missing = [f"{n}{k}_v" for k in range(len(temps)) for n in ("cm", "vcmo") if f"{n}{k}_v" not in f]
     if missing:
         die(f"CM run did not print {', '.join(missing)}")
-    return [f[f"cm{k}_v"] for k in range(len(temps))]
+    return [(f[f"cm{k}_v"], f[f"vcmo{k}_v"]) for k in range(len(temps))]
 
 
-def deck_search(includes, vdd, cm, vvp, options=None):
+def deck_search(includes, vdd, cm, vcmo, vvp, options=None):
     """Run 1, at 25 C: rx_offset_cal searches the trim with one vote a step.
     d_cosim's Icarus simulation runs once a process, so this run holds one
     transient only. The slicer is clocked only in the two cycles that end in
@@ -175,7 +208,7 @@ def deck_search(includes, vdd, cm, vvp, options=None):
     # each decision read after one at the same trim; the slicer rests in
     # reset through the trim changes and the cycles the logic skips
     clocked = sorted({c for r in SEARCH_READS for c in (r - 1, r)})
-    lines = circuit(includes, vdd, cm, clock(vdd, clocked), options) + [
+    lines = circuit(includes, vdd, cm, vcmo, clock(vdd, clocked), options) + [
         # the logic's clock runs on through the slicer's rests
         f"vph0 ph0 0 {clock(vdd)}",
         # logic in the loop; the bridges and the co-simulator get explicit 1 ps delays
@@ -221,17 +254,30 @@ def order(cases):
     return sorted(range(len(cases)), key=lambda n: cases[n][0] != "zero")
 
 
+def settling(cases):
+    """For each case in the run's order: its index, whether the trim changes
+    before it, whether the reference does, and the cycles dropped there."""
+    first = cases[order(cases)[0]]
+    trimmed, ref = first[0] != "zero", first[1]
+    out = []
+    for n in order(cases):
+        which, r = cases[n][:2]
+        trim_change, ref_change = (which != "zero") != trimmed, r != ref
+        trimmed, ref = which != "zero", r
+        drop = max(SETTLE_CYCLES if trim_change else 0, REF_SETTLE_CYCLES if ref_change else 0)
+        out.append((n, trim_change, ref_change, drop))
+    return out
+
+
 def schedule(cases):
     """The cycles of a measure run whose decisions the bisections read (in
     the run's order), and the number of cycles: the first is dropped, and
-    SETTLE_CYCLES after the trim change."""
+    SETTLE_CYCLES after the trim change, REF_SETTLE_CYCLES after a
+    reference change (the more where both change)."""
     read, cycle = [], 1
-    trimmed = cases[order(cases)[0]][0] != "zero"
-    for n in order(cases):
-        which, *_, steps = cases[n]
-        if (which != "zero") != trimmed:
-            trimmed = which != "zero"
-            cycle += SETTLE_CYCLES
+    for n, _, _, drop in settling(cases):
+        cycle += drop
+        steps = cases[n][-1]
         read += range(cycle, cycle + steps)
         cycle += steps
     return read, cycle
@@ -241,7 +287,7 @@ def schedule(cases):
 RESUME = ["delete $&hit", "let hit = hit + 1", "resume"]
 
 
-def deck_measure(includes, vdd, cm, temp, bits, cases, options=None):
+def deck_measure(includes, vdd, cm, vcmo, temp, bits, cases, options=None):
     """Run 2, at the corner's temperature: offsets by bisection with the trim
     found (references 0, +187, -187 mV) and with trim 0 (reference 0).
     Cases are (trim or zero, reference, bracket centre, half width, steps).
@@ -249,8 +295,10 @@ def deck_measure(includes, vdd, cm, temp, bits, cases, options=None):
     decision to read it and set the next input: each cycle is a bisection
     step, and each starts from a clocked cycle's reset as in the lane."""
     half = vdd / 2
-    trimmed = cases[order(cases)[0]][0] != "zero"
-    lines = circuit(includes, vdd, cm, options=options)
+    first = cases[order(cases)[0]]
+    trimmed = first[0] != "zero"
+    # the run starts at the first case's reference, settled at the operating point
+    lines = circuit(includes, vdd, cm, vcmo, options=options, ref=first[1])
     for k in range(6):
         lines.append(f"vt{k} t{k} 0 {vdd if bits[k] and trimmed else 0}")
     # Vectors made before the first analysis live in the const plot, which
@@ -260,13 +308,15 @@ def deck_measure(includes, vdd, cm, temp, bits, cases, options=None):
            "let at = vector(2)*0", "let hit = 1"]
     ctl += signature() + [f"option temp={temp}"]
     body = []
-    for n in order(cases):
+    for n, trim_change, ref_change, drop in settling(cases):
         which, ref, centre, width, steps = cases[n]
-        if (which != "zero") != trimmed:
+        if trim_change:
             trimmed = which != "zero"
             body += [f"alter vt{k} dc = {vdd if bits[k] and trimmed else 0}" for k in range(6)]
-            body += RESUME * SETTLE_CYCLES
-        body += [f"alter vr dc = {ref}",
+        if ref_change:
+            body += [f"alter vr dc = {ref}"]
+        body += RESUME * drop
+        body += [
                  f"let lo[0] = {ref + centre - width!r}",
                  f"let hi[0] = {ref + centre + width!r}",
                  f"repeat {steps}",
@@ -309,10 +359,10 @@ def run_through(make, work, name):
                   f"{name}_retry{k + 1} with {RETRIES[k]}", flush=True)
 
 
-def measure(work, name, includes, vdd, cm, temp, bits, f1, cases):
+def measure(work, name, includes, vdd, cm, vcmo, temp, bits, f1, cases):
     """Run 2 (deck_measure) and its checks: the offsets in mV."""
     try:
-        f2, name = run_through(lambda o: deck_measure(includes, vdd, cm, temp, bits, cases, o), work, name)
+        f2, name = run_through(lambda o: deck_measure(includes, vdd, cm, vcmo, temp, bits, cases, o), work, name)
     except SimError as e:
         die(str(e))
     # ngspice reports the analysis again at each resume
@@ -335,7 +385,7 @@ def measure(work, name, includes, vdd, cm, temp, bits, f1, cases):
     return [f2[f"offset_case{n}_mv"] for n in range(len(cases))]
 
 
-def offsets(work, includes, vdd, cm, temp, bits, f1, code):
+def offsets(work, includes, vdd, cm, vcmo, temp, bits, f1, code):
     """The four offsets in mV, each within the narrowest of its brackets that
     holds it: trimmed at each reference, then untrimmed."""
     plans = [("trim", r, TRIMMED[r]) for r in REFS] + [("zero", 0.0, untrimmed_brackets(code))]
@@ -347,7 +397,7 @@ def offsets(work, includes, vdd, cm, temp, bits, f1, code):
             break
         cases = [(plans[n][0], plans[n][1], *plans[n][2][level[n]]) for n in todo]
         name = "measure" if run == 1 else f"measure{run}"
-        got = measure(work, name, includes, vdd, cm, temp, bits, f1, cases)
+        got = measure(work, name, includes, vdd, cm, vcmo, temp, bits, f1, cases)
         for n, off, (which, ref, centre, width, steps) in zip(todo, got, cases):
             if abs(off - 1000 * centre) < 1000 * (width - CELL):
                 offs[n] = off
@@ -381,19 +431,19 @@ def main():
             hdr = work / "header.spice"
             hdr.write_text(text)
             cells = a.cell or [ROOT / "cells" / f"{c}.sp" for c in DEV_CELLS]
-            includes = [hdr] + [Path(f).resolve() for f in cells]
+            includes = [hdr] + [Path(f).resolve() for f in cells] + [SLICERS]
         else:
             header, netlist = signoff_inputs()
             temp, vdd = float(os.environ["SIGNOFF_TEMP"]), float(os.environ["SIGNOFF_VDD"])
             work = Path(a.work or os.environ.get("SIGNOFF_DIR") or ".").resolve()
             work.mkdir(parents=True, exist_ok=True)
-            includes = [header, netlist]
+            includes = [header, netlist, SLICERS]
     except (SimError, KeyError, ValueError) as e:
         die(str(e))
     # the slicer's input CM: at 25 C at the corner's process and supply, where
     # the logic trains, and at the corner's temperature
     cms = afe_cm(work, includes, vdd, [T_TRAIN] if temp == T_TRAIN else [T_TRAIN, temp])
-    search_cm, measure_cm = cms[0], cms[-1]
+    (search_cm, search_vcmo), (measure_cm, measure_vcmo) = cms[0], cms[-1]
 
     # the loop's Verilog, compiled into this run's folder
     vvp = work / "slicer_cal_loop.vvp"
@@ -404,7 +454,7 @@ def main():
 
     # run 1: the search at 25 C
     try:
-        f1, search = run_through(lambda o: deck_search(includes, vdd, search_cm, vvp, o), work, "search")
+        f1, search = run_through(lambda o: deck_search(includes, vdd, search_cm, search_vcmo, vvp, o), work, "search")
     except SimError as e:
         die(str(e))
     errtext = (work / f"{search}.err").read_text(errors="replace")
@@ -428,10 +478,12 @@ def main():
     code = -mag if bits[5] else mag
 
     # run 2: the offsets at the corner's temperature, same mismatch sample
-    offs = offsets(work, includes, vdd, measure_cm, temp, bits, f1, code)
+    offs = offsets(work, includes, vdd, measure_cm, measure_vcmo, temp, bits, f1, code)
 
     print(f"search_cm_v = {search_cm:.4f}")
     print(f"measure_cm_v = {measure_cm:.4f}")
+    print(f"search_vcmo_v = {search_vcmo:.4f}")
+    print(f"measure_vcmo_v = {measure_vcmo:.4f}")
     print(f"trim_code = {code}")
     print(f"full_scale = {int(f1['fs_v'] > vdd / 2)}")
     for n, ref in enumerate(REFS):

@@ -76,6 +76,25 @@ def test_sample_138_stops_at_1_uV_and_runs_at_10_uV(tmp_path):
 RECORDED = ".options reltol=5e-4 trtol=1"    # slicer_cal's options when sample 292 was recorded
 
 
+def recorded_circuit(includes, vdd, cm, vcmo, clk=None, options=None, ref=0.0):
+    """slicer_cal's circuit when samples 292 and 53 were recorded: the
+    slicer between ideal sources about cm, clocked by the bench's source."""
+    return ["* lilpamrx slicer_cal", *[f".include {f}" for f in includes], options or slicer_cal.OPTIONS,
+            f".nodeset v(outp)={vdd} v(outn)=0", f"vdd vdd 0 {vdd}",
+            f"vclk clk 0 {clk or slicer_cal.clock(vdd)}", "vd vd 0 0", f"vr vr 0 {ref}",
+            f"ep inp 0 vol='{cm} + v(vd)/2'", f"en inn 0 vol='{cm} - v(vd)/2'",
+            f"erp refp 0 vol='{cm} + v(vr)/2'", f"ern refn 0 vol='{cm} - v(vr)/2'",
+            "xs inp inn refp refn clk outp outn t5 t4 t3 t2 t1 t0 vdd 0 slicer", "cl outp 0 4f"]
+
+
+@pytest.fixture
+def recorded(monkeypatch):
+    """The recorded decks: their circuit, and no cycles dropped after a
+    reference change (the references were ideal sources)."""
+    monkeypatch.setattr(slicer_cal, "circuit", recorded_circuit)
+    monkeypatch.setattr(slicer_cal, "REF_SETTLE_CYCLES", 0)
+
+
 def measure_292(folder):
     """The first measure run of ss_hot sample 292 on the 4 x tails (trim 0,
     CM 0.84609 V at 105 C): the offsets in mV."""
@@ -83,17 +102,18 @@ def measure_292(folder):
     f1 = dict(sig_m1=-1082.39, sig_m2=-6177.35, sig_m5=-1367.08, sig_m7=-89.7897)
     cases = ([("trim", r, *slicer_cal.TRIMMED[r][0]) for r in slicer_cal.REFS]
              + [("zero", 0.0, *slicer_cal.untrimmed_brackets(0)[0])])
-    return slicer_cal.measure(folder, "measure", [header, SLICER_292], 1.14, 0.84609, 105.0, [0] * 6, f1, cases)
+    return slicer_cal.measure(folder, "measure", [header, SLICER_292], 1.14, 0.84609, 0.84609, 105.0, [0] * 6,
+                              f1, cases)
 
 
 @pytest.mark.parametrize("options, within", [(RECORDED, 0.01), (slicer_cal.OPTIONS, 0.01)])
-def test_sample_292_reads_every_decision(tmp_path, monkeypatch, options, within):
+def test_sample_292_reads_every_decision(tmp_path, monkeypatch, recorded, options, within):
     monkeypatch.setattr(slicer_cal, "OPTIONS", options)
     assert measure_292(tmp_path) == pytest.approx([0.195, -4.102, 4.492, 0.195], abs=within)
     assert (tmp_path / "measure.err").read_text().count("condition met") == 26
 
 
-def test_sample_292_missed_a_read_with_equal_stops(tmp_path, monkeypatch, capsys):
+def test_sample_292_missed_a_read_with_equal_stops(tmp_path, monkeypatch, recorded, capsys):
     """`stop when time =` at the reads, as when recorded: the read at 68.9 ns is missed."""
     monkeypatch.setattr(slicer_cal, "OPTIONS", RECORDED)
     make = slicer_cal.deck_measure
@@ -113,7 +133,7 @@ def test_sample_292_missed_a_read_with_equal_stops(tmp_path, monkeypatch, capsys
     assert "a stop was missed" in capsys.readouterr().err
 
 
-def test_sample_53_stops_and_runs_through_on_its_retry(tmp_path, capsys):
+def test_sample_53_stops_and_runs_through_on_its_retry(tmp_path, recorded, capsys):
     """ss_hot sample 53 of the 4 x tails (trim +2, CM 0.848583 V at 105 C)
     stops at slicer_cal's options and reads every decision on the first
     retry, which the bench names in a note."""
@@ -121,7 +141,7 @@ def test_sample_53_stops_and_runs_through_on_its_retry(tmp_path, capsys):
     f1 = dict(sig_m1=2012.52, sig_m2=6761.29, sig_m5=4304.77, sig_m7=-7441.78)
     cases = ([("trim", r, *slicer_cal.TRIMMED[r][0]) for r in slicer_cal.REFS]
              + [("zero", 0.0, *slicer_cal.untrimmed_brackets(2)[0])])
-    got = slicer_cal.measure(tmp_path, "measure", [header, SLICER_292], 1.14, 0.848583, 105.0,
+    got = slicer_cal.measure(tmp_path, "measure", [header, SLICER_292], 1.14, 0.848583, 0.848583, 105.0,
                              [0, 1, 0, 0, 0, 0], f1, cases)
     assert got == pytest.approx([1.367, 4.102, 0.977, 5.273], abs=0.01)
     assert "Timestep too small" in (tmp_path / "measure.err").read_text()

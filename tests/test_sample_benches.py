@@ -85,8 +85,8 @@ def test_search_reads_the_clocked_cycles(tmp_path, seed):
 
 def test_search_clocks_each_read_and_the_cycle_before(tmp_path):
     vvp = tmp_path / "loop.vvp"
-    deck = slicer_cal.deck_search([tmp_path / "header.spice"], 1.2, 0.933, vvp)
-    clk = re.search(r"^vclk clk 0 pwl\((.*)\)$", deck, re.M)
+    deck = slicer_cal.deck_search([tmp_path / "header.spice"], 1.2, 0.933, 0.931, vvp)
+    clk = re.search(r"^vclk clk_bench 0 pwl\((.*)\)$", deck, re.M)
     assert clk, "the slicer's clock is not a PWL source"
     values = [float(x) for x in clk.group(1).split()]
     points = list(zip(values[0::2], values[1::2]))
@@ -117,7 +117,7 @@ def test_cm_deck_holds_the_lanes_afe(tmp_path):
     assert f"vpadp padp 0 {slicer_cal.SRC_CM}" in deck and f"vpadn padn 0 {slicer_cal.SRC_CM}" in deck
     temps = re.findall(r"^option temp=(\S+)\nop$", deck, re.M)
     assert [float(t) for t in temps] == [25.0, 105.0]
-    assert re.findall(r'^echo "(cm\d_v) = ', deck, re.M) == ["cm0_v", "cm1_v"]
+    assert re.findall(r'^echo "(\w+\d_v) = ', deck, re.M) == ["cm0_v", "vcmo0_v", "cm1_v", "vcmo1_v"]
     config = tomllib.loads((ROOT / "signoff" / "lilpamrx.toml").read_text())
     cells = next(b["cell"] for b in config["bench"] if b["name"] == "slicer_cal")
     home = {m: f.stem for f in (ROOT / "cells").glob("*.sp")
@@ -145,10 +145,10 @@ def test_cm_run_gives_each_temperatures_cm(tmp_path, monkeypatch):
     def fake(deck, work, name):
         (work / f"{name}.log").write_text("Doing analysis at TEMP = 25.000000 and TNOM = 27.000000\n"
                                           "Doing analysis at TEMP = -40.000000 and TNOM = 27.000000\n")
-        return {"cm0_v": 0.971, "cm1_v": 1.006}
+        return {"cm0_v": 0.971, "cm1_v": 1.006, "vcmo0_v": 0.973, "vcmo1_v": 1.009}
 
     monkeypatch.setattr(slicer_cal, "run_deck", fake)
-    assert slicer_cal.afe_cm(tmp_path, [], 1.26, [25.0, -40.0]) == [0.971, 1.006]
+    assert slicer_cal.afe_cm(tmp_path, [], 1.26, [25.0, -40.0]) == [(0.971, 0.973), (1.006, 1.009)]
 
 
 def printed(transfer, cm=0.0):
@@ -224,7 +224,7 @@ def test_narrow_brackets_end_in_the_full_brackets_cell(monkeypatch):
     +-100 mV in 10 steps gives; only the last bracket's edge stops the bench."""
     runs = []
 
-    def fake(work, name, includes, vdd, cm, temp, bits, f1, cases):
+    def fake(work, name, includes, vdd, cm, vcmo, temp, bits, f1, cases):
         runs.append(name)
         return [bisect(shift[(which, ref)], ref, *bracket) for which, ref, *bracket in cases]
 
@@ -239,7 +239,7 @@ def test_narrow_brackets_end_in_the_full_brackets_cell(monkeypatch):
         untrimmed = code * rng.uniform(1.5e-3, 3.7e-3) + rng.uniform(-0.004, 0.004)
         shift[("zero", 0.0)] = max(-0.099, min(0.099, untrimmed))
         runs.clear()
-        got = slicer_cal.offsets(None, [], 1.2, 0.933, 25, [0] * 6, {}, code)
+        got = slicer_cal.offsets(None, [], 1.2, 0.933, 0.931, 25, [0] * 6, {}, code)
         want = [bisect(shift[("trim", r)], r, *slicer_cal.BRACKET) for r in slicer_cal.REFS]
         want.append(bisect(shift[("zero", 0.0)], 0.0, *slicer_cal.BRACKET))
         assert got == pytest.approx(want, abs=1e-9)
@@ -265,23 +265,28 @@ def test_measure_deck_holds_its_cases(tmp_path, count):
     vector has room for every case, one case included."""
     cases = [("trim", 0.0, 0.0, 0.00625, 6), ("trim", 0.187, 0.0, 0.0125, 7),
              ("trim", -0.187, 0.0, 0.0125, 7), ("zero", 0.0, 0.0, 0.100, 10)][-count:]
-    deck = slicer_cal.deck_measure([tmp_path / "header.spice"], 1.2, 0.933, 25, [0] * 6, cases)
+    deck = slicer_cal.deck_measure([tmp_path / "header.spice"], 1.2, 0.933, 0.931, 25, [0] * 6, cases)
     size = int(re.search(r"^let got = vector\((\d+)\)$", deck, re.M).group(1))
     assert size >= max(2, count)
     assert sorted(int(n) for n in re.findall(r"^let got\[(\d+)\]", deck, re.M)) == list(range(count))
 
 
 def test_measure_deck_reads_one_decision_a_cycle(tmp_path):
-    """One transient; the first cycle and SETTLE_CYCLES after the trim change
-    are dropped, every other cycle is one bisection step, stopped at its read.
-    The untrimmed case runs first, from trim 0."""
+    """One transient; the first cycle, SETTLE_CYCLES after the trim change
+    and REF_SETTLE_CYCLES after the reference's are dropped, every other
+    cycle is one bisection step, stopped at its read. The untrimmed case runs
+    first, from trim 0, at the reference of the operating point."""
     cases = [("trim", 0.0, 0.0, 0.00625, 5), ("trim", 0.187, 0.0, 0.0125, 6), ("zero", 0.0, 0.0, 0.0125, 6)]
     assert slicer_cal.order(cases) == [2, 0, 1]
     read, cycles = slicer_cal.schedule(cases)
-    settle = slicer_cal.SETTLE_CYCLES
-    assert read == list(range(1, 7)) + list(range(7 + settle, 18 + settle))
-    assert cycles == 18 + settle
-    deck = slicer_cal.deck_measure([tmp_path / "header.spice"], 1.2, 0.933, 25, [1, 0, 1, 0, 0, 0], cases)
+    settle, ref_settle = slicer_cal.SETTLE_CYCLES, slicer_cal.REF_SETTLE_CYCLES
+    second = 7 + settle
+    third = second + 5 + ref_settle
+    assert read == list(range(1, 7)) + list(range(second, second + 5)) + list(range(third, third + 6))
+    assert cycles == third + 6
+    deck = slicer_cal.deck_measure([tmp_path / "header.spice"], 1.2, 0.933, 0.931, 25, [1, 0, 1, 0, 0, 0], cases)
+    assert re.search(r"^vr vr 0 0\.0$", deck, re.M)
+    assert deck.count("alter vr dc = ") == 1 and "alter vr dc = 0.187" in deck
     assert len(re.findall(r"^tran ", deck, re.M)) == 1
     stops = [float(t) for t in re.findall(r"^stop when time ge (\S+)$", deck, re.M)]
     assert stops == pytest.approx([slicer_cal.read_time(k) - 1e-12 for k in range(cycles - 1)], abs=1e-15)
@@ -290,7 +295,7 @@ def test_measure_deck_reads_one_decision_a_cycle(tmp_path):
     # every trim bit low for the untrimmed case, then bits 0 and 2 high
     assert all(re.search(rf"^vt{k} t{k} 0 0$", deck, re.M) for k in range(6))
     assert "alter vt0 dc = 1.2" in deck and "alter vt2 dc = 1.2" in deck
-    assert len(re.findall(r"^resume$", deck, re.M)) == settle
+    assert len(re.findall(r"^resume$", deck, re.M)) == settle + ref_settle
     # each resume deletes the stop just hit, numbered from 1 in the deck's order
     lines = deck.splitlines()
     resumes = [i for i, ln in enumerate(lines) if ln.strip() == "resume"]
