@@ -174,9 +174,8 @@ def pulse(lane, temp, name, length=PULSE_CLOCKED):
 def tail(lane, temp, name, length=PULSE_LEN + TAIL_BEYOND):
     """The pulse of `pulse` on the lane without its slicer bank and DACs
     (lane_afe), clocks held low: no kickback, 8 CPU-s for 100 UI at tt
-    against 101 for 20 clocked UI, but early (4 ps at tt: the bank's
-    stand-in is 10 fF an input against 13.3 evaluating, kit notes), so it
-    serves only beyond the clocked window."""
+    against 101 for 20 clocked UI, but its bank is a fixed capacitor
+    (decks_lane.py), so it serves only beyond the clocked window."""
     t_p = T_SRC
     body = "\n".join([lane.lane_instance(QUIET_CODES, subckt="lane_afe"), lane.source(pulse_source(t_p)),
                       lane.clocks(0, run=False)])

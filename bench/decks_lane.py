@@ -84,8 +84,9 @@ class Lane:
         the DC, ac and noise decks: the slicers draw no DC current, and their
         ~600 devices (a bistable SR latch each) make every operating point
         take gmin stepping. Their load on the AFE output stands in as a
-        capacitor a side: 13 inputs at 10 fF (kit notes: 6.4 fF in reset,
-        13.3 fF evaluating) plus the bank's 75 fF input wire.
+        capacitor a side: 13 inputs at 20.4 fF (deck slicer_kickback at tt:
+        20.0 fF in reset, 20.8 fF evaluating, the kickback return's
+        capacitors included) plus the bank's 75 fF input wire.
 
         With dacs False, also without the four DACs, as subcircuit lane_afe,
         for the pattern decks and the AFE's sweep, ac and noise: with the bank
@@ -113,7 +114,7 @@ class Lane:
                 ln = ln.replace("lane", name, 1) if ln.startswith(".subckt") else f".ends {name}"
                 if ln.startswith(".ends"):
                     out += [f"Rsr{i} sr{i} vss 1meg" for i in range(N_SLICERS)]
-                    out += ["Cbankp ainp vss 205f", "Cbankn ainn vss 205f"]
+                    out += ["Cbankp ainp vss 340f", "Cbankn ainn vss 340f"]
                     if not dacs:
                         out += [f"Cdac_iref iref vss {DAC_GATES_IREF}", f"Cdac_vcmo vcmo vss {DAC_GATES_VCMO}"]
             out.append(ln)

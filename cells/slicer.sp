@@ -3,8 +3,8 @@
 * clocked tails, one a pair: each pair's current set by its own common mode.
 * W/L 19 (W/L 12: 561 ps decision at ss_hot); 10 x 0.52 um, not 5 x 0.26:
 * at +-187 mV reference the two tails' mismatch refers to the input, and 4 x
-* the area halves it (DR-46, attempt 2); costs 79 fF more on clk (112 fF,
-* tt) and 35 uW of clock
+* the area halves it (DR-46, attempt 2); costs 79 fF more on clk and 35 uW
+* of clock
 XMts ts clk vss vss sg13_lv_nmos w=10u l=0.52u ng=2
 XMtr tr clk vss vss sg13_lv_nmos w=10u l=0.52u ng=2
 * signal pair: W*L 1.04 um^2 -> 3.8 mV a device; gm/ID 8.6 at 32 uA/um (tt);
@@ -15,6 +15,20 @@ XM2 db inn ts vss sg13_lv_nmos w=8u l=0.13u ng=4
 * its gm equals the signal pair's at every corner
 XM3 db refp tr vss sg13_lv_nmos w=8u l=0.13u ng=4
 XM4 da refn tr vss sg13_lv_nmos w=8u l=0.13u ng=4
+* kickback return: firing, each pair draws its gate charge from its pins,
+* the input's through gain2's 230 ohm, the reference's from the DAC's 480 fF;
+* the pairs' CMs, so their gains, part during the decision, and the threshold
+* moved 8.4 mV at +-187 mV (23..26 mV for a phase's four on a 350 fF bus).
+* MOS capacitors of the pair's size, channel on kd, on in reset, return that
+* charge as kd rises: 2.1 mV (four: 4.2 mV) at most over the corners. A
+* dummy's own mismatch weighs 0.02 in the offset
+XMk1 kd inp kd vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMk2 kd inn kd vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMk3 kd refp kd vss sg13_lv_nmos w=8u l=0.13u ng=4
+XMk4 kd refn kd vss sg13_lv_nmos w=8u l=0.13u ng=4
+* 600 ohm delays their turn-off to the tails' fall: at 1 kohm four slicers
+* on 350 fF moved 9.9 mV at ff_cold
+XRk clk kd vss rppd w=1u l=2.2u b=0
 * latch: NMOS W/L 15 carries the pairs' ~0.5 mA and starts regeneration at
 * Vgs ~0.7 V; 3 x 0.2 um, not 2 x 0.13: it weighs 1.4 in the input offset,
 * sigma 7.6 -> 5.0 mV a device (noise-deck estimate 16.4 -> 13.2 mV, tt) at

@@ -86,8 +86,9 @@ XS12 inp inn roamp roamn ck0 sr12 srn12 t12_5 t12_4 t12_3 t12_2 t12_1 t12_0 vdd 
 .ends slicers
 
 * slicers_clkdummy: the clock-pin devices of one slicer (two 10 x 0.52 um
-* tails, four 0.5 um reset PMOS), gates on clk, the rest on the rails: the
-* same gate load as a slicer's clk pin within a few fF.
+* tails, four 0.5 um reset PMOS), gates on clk, the rest on the rails. The
+* slicer's kickback return (600 ohm to four MOS channels) is left out: with
+* it here the skew to phase 0 grew from 0.12 to 0.57 ps (clkbuf_load, tt).
 .subckt slicers_clkdummy clk vdd vss
 XMdt1 vss clk vss vss sg13_lv_nmos w=10u l=0.52u ng=2
 XMdt2 vss clk vss vss sg13_lv_nmos w=10u l=0.52u ng=2

@@ -72,7 +72,7 @@ def test_quiet_lane_leaves_out_the_slicer_bank(tmp_path):
     for ln in src.splitlines():
         if ln.startswith(("Xafe", "Xd")):
             assert ln in text
-    assert "Cbankp ainp vss 205f" in text and "Rsr12 sr12 vss 1meg" in text
+    assert "Cbankp ainp vss 340f" in text and "Rsr12 sr12 vss 1meg" in text
 
 
 def test_breakpoints_put_a_time_point_on_each_instant(tmp_path):

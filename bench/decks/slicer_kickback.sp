@@ -23,12 +23,12 @@ vrn refn 0 {vcm}
 xk inp inn refp refn clk op on 0 0 0 0 0 0 vdd 0 slicer
 clk op 0 4f
 * the same slicer on a bus loaded like the lane's input bus (13 slicer inputs
-* 6.4..13.3 fF each, ~11 fF on average over a cycle, + 75 fF of wire, see
-* lane/slicers.sp) -> 220 fF a side
+* 19..22 fF each, the kickback return's capacitors included, + 75 fF of
+* wire, see lane/slicers.sp) -> 340 fF a side
 rbp sp inpb 120
 rbn sn innb 120
-cbp inpb 0 220f
-cbn innb 0 220f
+cbp inpb 0 340f
+cbn innb 0 340f
 xkb inpb innb refp refn clk opb onb 0 0 0 0 0 0 vdd 0 slicer
 clkb opb 0 4f
 * capacitance probes: clock low (cl) and high (ch)

@@ -354,68 +354,52 @@ the 12 mV of threshold displacement that the budget above allows, against
 The logic searches each slicer's trim at zero reference and 25 C; the data
 slicers then decide at +-187 mV and the roaming slicer up to +-300 mV. There
 the capacitor trim weighs more (it slows da or db, and the reference pair's
-steering sets how much a slowed node costs) and the offset itself holds terms
-that vanish at zero reference: the two clocked tails' mismatch, which the
-reference pair's steering refers to the input. `slicer_cal` measures what is
-left: the trim found by rx_offset_cal in the loop at 25 C, the offset then
-found by bisection at references 0 and +-187 mV at the corner's temperature,
-both at the AFE's output CM (row offset_trimmed, the worst of 30 samples a
-corner).
+steering sets how much a slowed node costs), and the offset holds terms that
+vanish at zero reference: the two clocked tails' mismatch, which the
+reference pair's steering refers to the input (the tails are 10 x 0.52 um
+for it), and the pairs' kickback into their sources.
 
-Since issue 22 the two tails are 10 x 0.52 um, four times the area at the
-same W/L, which halves their mismatch.
+As the tails fire, each pair draws its gate charge from its pins. The
+input's comes through gain2's 230 ohm and dips within the decision; the
+reference's comes from the DAC's 480 fF and barely moves. The two pairs'
+common modes, and with them their gains, part, and the threshold moves in
+proportion to the reference: 8.4 mV at +-187 mV for one nominal slicer at
+tt, 23..26 mV for phase 0's four slicers on a 350 fF bus. The slicer
+therefore returns that charge: a MOS capacitor of the input pair's size on
+each of its four pins, its channel on a node that follows the clock through
+600 ohm, is on in reset and turns off as the tails fire. The threshold then
+moves at most 2.1 mV for one slicer and 4.2 mV for four, over tt, ss_hot and
+ff_cold (design-time decks on the nominal slicer). The capacitors add no
+offset of their own (5 mV of mismatch on one moves the threshold 0.1 mV);
+they raise the slicer's input to about 20 fF a pin (6.9 in reset and 13.3
+evaluating without them) and its clock pin to 164 fF (112), and the clock
+buffers grew 1.2 x to hold their 40 ps edge.
+
+`slicer_cal` measures what is left with the slicer driven as in the lane:
+its input through gain2's loads onto 150 fF a side of bus, each reference
+pin through a threshold DAC's output leg (4.2 kohm about vcmo) with the
+DAC's 400 fF kickback capacitor and 80 fF of wire, its clock through phase
+0's buffer beside three more slicers' clock pins. The trim is found by
+rx_offset_cal in the loop at 25 C, the offset then by bisection at references
+0 and +-187 mV at the corner's temperature, at the AFE's output CM and vcmo
+there (row offset_trimmed, the worst of 30 samples a corner).
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| offset_trimmed, worst of 30, mV | 9.96 | 8.79 | 11.13 | slicer_cal, CI run of 448e52c |
-| untrimmed sigma over 30, mV | 10.58 | 9.64 | 11.74 | the same |
-| over 300 samples: over 12 / over 10 mV, worst, mV | 0 / 1, 10.74 | 0 / 2, 11.52 | 0 / 1, 11.13 | design-time `--samples 300` runs of 68cc718 |
-| the worst of each block of 30, mV | 5.66..10.74 | 8.01..11.52 | 6.84..11.13 | the same |
-| rms at reference 0 / +187 / -187 mV over 300, mV | 1.38 / 3.18 / 3.09 | 1.03 / 3.63 / 3.92 | 2.25 / 3.46 / 3.56 | the same |
-| untrimmed sigma over 300, mV | 11.96 | 10.79 | **13.27** | the same |
-| samples lost to the bench | 0 of 300 (1 ran on a retry) | 0 of 300 (2 on a retry) | 0 of 300 | the same |
+| offset_trimmed, worst of 30, mV | 8.01 | 10.35 | 8.79 | slicer_cal, CI run of @CI@ |
+| rms at reference 0 / +187 / -187 mV over 30, mV | 1.25 / 3.72 / 3.55 | 1.27 / 4.77 / 5.08 | 2.08 / 3.58 / 3.64 | the same |
+| untrimmed sigma over 30, mV | 14.21 | 12.74 | 16.17 | the same |
+| the same slicer without the charge return: worst of 30, mV (samples over 12 mV) | 18.16 (7) | 20.51 (7) | 22.46 (4) | signoff sim runs of 1ece190 |
 
-A lane holds 13 slicers: at 0 of 300 over 12 mV at ss_hot, against 2 of 300
-on the earlier tails, a lane with one slicer over 12 mV goes from about 8 %
-(13 x 0.67 %) to below what 300 samples can show. The untrimmed sigma over
-300 samples misses the plan's 12 mV at ff_cold (pending
-`budget-slicer_offset_sigma`); the input pair and the latch set it, and the
-trim's range covers it.
-
-### Attempts
-
-Each attempt is a commit; its figures are design-time `signoff sim` runs of
-that commit (30 samples a corner as CI runs them, 300 at ss_hot on the same
-seeds) and the slicer's decks, at the corner each deck names.
-
-| | before (5 x 0.26 um, a tail a pair) | attempt 2 (kept): tails 10 x 0.52 um | attempt 3 (not taken): one tail 10 x 0.26 um for both pairs |
-|---|---|---|---|
-| commit | 7da6b96 | 4cc156e | 36bbc70 |
-| offset_trimmed, worst of 30 at tt / ss_hot / ff_cold, mV | 8.79 / 9.96 / 9.57 | 9.96 / 8.79 / 11.13 | 9.96 / **14.65** / 11.13 |
-| 300 at ss_hot: over 12 mV, over 10 mV, worst | 2, 13, 13.48 mV | 0, 2, 11.52 mV | 1, 7, 14.65 mV (other draws; with a dummy device keeping the draws, 2 of 299, 11, 12.70 mV) |
-| rms at +187 / -187 mV, ss_hot, 300 samples | 4.23 / 4.59 mV | 3.69 / 3.91 mV | 4.36 / 4.40 mV (same draws as before, a dummy device kept) |
-| decision at 5 mV, ss_hot (at 187 mV reference) | 497 (507) ps | 506 (513) ps | 497 (503) ps |
-| clock load a slicer, tt / ss_hot / ff_cold | 32.6 / 30.7 / 34.9 fF | 111.6 / 104.9 / 120.2 fF | 31.4 / 29.5 / 33.6 fF |
-| slicer power, toggling, tt / ss_hot / ff_cold | 54 / 49 / 60 uW | 64 / 59 / 70 uW | 54 / 49 / 60 uW |
-| clock buffer with its four slicers, tt / ss_hot / ff_cold | 156 / 136 / 181 uW | 589 / 508 / 687 uW (stage 1 4 x, stage 2 4.5 x: edge 28.6 / 37.2 / 22.7 ps) | unchanged |
-| noise, tt / ss_hot / ff_cold | 1.28 / 1.66 / 1.01 mV rms | 1.34 / 1.74 / 1.04 mV rms | 1.28 / 1.65 / 1.01 mV rms |
-| kickback at 5 / 50 mV, tt | 0.41 / 3.98 mV | 0.43 / 4.08 mV | 0.40 / 3.93 mV |
-| hysteresis, ss_hot | 0 | 0 | 0 |
-| threshold per mV of the reference's CM at 187 mV, tt / ss_hot / ff_cold | 0.20 / 0.32 / 0.16 | not run | 0.83 / 0.93 / 0.78 |
-| least trim range at ss_hot, reference 0, 105 C (0.85 V CM) | 55.1 mV | 55.6 mV | **54.6 mV** |
-| slicer_cal CPU a sample (design-time, under load) | 6.8 s | 7.2 s | 7.0 s |
-
-Attempt 3 takes the tails' term out but turns the two pairs' own mismatch
-into a reference CM error at 0.93 mV a mV (the pairs' mean thresholds differ
-by about 3.8 mV rms), so the offsets at +-187 mV moved 4.3 mV rms sample by
-sample and spread as before; CI's draw at ss_hot misses, and the DACs' CM
-error of 4.4 mV at ff, 1.14 V and 12.2 mV at the crossed corner ss with bcs
-passives (105 C) would cost 1..3 mV more. Attempt 2 costs clock power: 1.8 mW
-more in the four clock buffers, so energy rose from 4.50 to 5.25 pJ/bit at tt
-(CI runs of fc79647 and 448e52c), within the 10, and the buffers' 0.2 mW
-budget is missed (pending `budget-clkbuf_power`). A finer trim step (a seventh
-bit, the range kept >= +-55 mV) was not tried: it needs a step near 0.9 mV,
-below the plan's 1.8 mV minimum (row slicer_trim_step_min).
+Each corner's 30 samples are one draw: the design-time seeds 1..30 at tt
+(`slicer_cal --dev`) gave a worst of 11.91 mV, and 19.34 mV with the charge
+return's capacitors disconnected on the same draws. Adding the capacitors
+moved every other device's mismatch draw, so the untrimmed sigma over 30,
+now above the plan's 12 mV at each corner (pending
+`budget-slicer_offset_sigma`), is a different draw from the one before; on
+the seeds 1..30 it was 13.8 mV with the return and 13.6 mV without. The
+input pair and the latch set it, and the trim's range (least 50.2 mV)
+covers the worst untrimmed offset of 34.6 mV.
 
 ### The trim at the references
 
@@ -443,7 +427,9 @@ still leave about 4 mV sigma of the offsets that appear at the reference.
 
 ### The bench
 
-The measuring transient stops at each read to set the next input. Two kinds
+The measuring transient stops at each read to set the next input; after
+each change of reference it drops six cycles while the DAC's leg settles
+(about 2.1 ns a time constant; twelve cycles gave the same thresholds). Two kinds
 of stop lost samples (DR-63): ngspice ended the transient on "Timestep too
 small" as a metastable decision resolved (the tail node at 6 mV, the pairs'
 drains at 10 mV; about 1 sample in 150 at ss_hot), and a read was passed over
@@ -600,10 +586,10 @@ stands in `signoff/pending`.
 | slicer | trim range >= +-55 mV, the same conditions | 64.2 / **50.2** / 74.2 mV | as above |
 | slicer | decision <= 350 ps at 5 mV, ss_hot | **506** ps at ss_hot (497 on the earlier tails; tt 343, ff_cold 243 ps on those, not rerun) | deck slicer_decision |
 | slicer | noise <= 0.5 mV rms | **miss**: 1.34 / 1.74 / 1.04 mV | deck slicer_noise |
-| slicer | untrimmed offset sigma <= 12 mV | 10.58 / 9.64 / 11.74 mV over 30 mismatch samples a corner; **11.96 / 10.79 / 13.27** over 300 | slicer_cal, CI run of 448e52c; `--samples 300` runs of 68cc718 |
-| slicer | kickback <= 5 mV | 4.1 mV at 50 mV (tt) | deck slicer_kickback |
-| slicer | 35 uW | **miss**: 64 / 59 / 70 uW (the tails' clock 50 / 43 / 60 uW) | deck slicer_power |
-| clkbuf | delay <= 150 ps, 20-80 % edge <= 40 ps, skew <= 10 ps, 0.2 mW (100 ohm, 50 ps source) | 94 / 119 / 76 ps; 28.6 / 37.2 / 22.7 ps; < 0.8 ps; **miss** 589 / 508 / 687 uW with four slicers of 112 fF each | deck clkbuf_load |
+| slicer | untrimmed offset sigma <= 12 mV | **14.21 / 12.74 / 16.17** mV over 30 mismatch samples a corner | slicer_cal, CI run of @CI@ |
+| slicer | kickback <= 5 mV | 3.9 / 2.7 / 4.3 mV at 50 mV; input CM 16.9 / 15.6 / 19.0 mV (23.5 / 19.3 / 29.4 without the charge return) | deck slicer_kickback |
+| slicer | 35 uW | **miss**: 64 / 59 / 70 uW (its clock pin, 164 / 158 / 173 fF, another 74 / 64 / 86 uW) | deck slicer_power |
+| clkbuf | delay <= 150 ps, 20-80 % edge <= 40 ps, skew <= 10 ps, 0.2 mW (100 ohm, 50 ps source) | 96 / 120 / 78 ps; 29.5 / 39.1 / 23.7 ps; < 0.2 ps; **miss** 747 / 650 / 866 uW with four slicers of 164 fF each | deck clkbuf_load |
 | DACs | LSB 8 / 4 / 10 mV | outer 8.10 / 7.67 / 8.56; mid 4.05 / 3.84 / 4.28; roam 10.13 / 9.58 / 10.70 mV (they follow vdd, as training at the corner's supply expects) | deck dac_temp |
 | DACs | INL <= 0.5 LSB; zero 0 +-0.5 mV | nominal < 0.004 LSB; over 30 mismatch samples at tt <= 0.20 LSB (roam); zero < 1e-6 mV | [bench dac_match tt], an operating point at every code then; the bench now builds every code from the bit weights (`inl_*_superposed_lsb`, within 0.005 LSB of the all-code figures on four samples) |
 | DACs | gain ratio to the roaming DAC within 2 % | nominal <= 0.08 %; 30 samples at tt: worst 1.44 %, mean 0.60 % | [bench dac_match], row dac_gain_match |
@@ -644,10 +630,10 @@ session named. Best figure first.
 - **A trim whose weight does not depend on the reference (DR-38, DR-43): not reached; the capacitor trim stays.** The capacitor trim's step grows with the reference pair's steering: 2.32 -> 3.00 -> 4.39 mV from 0 to 187 to 300 mV at tt, 0.85 V CM. Three attempts at a trim in series with the reference gates (a resistor R_T in each gate's line, binary currents from the flat DAC bias through it; design-time runs of commits 02596c2..934a98c, kept in the history by d1aa05b and not taken): (1) a sink on one gate, R_T 8.8 kohm: 2.17 -> 2.54 / 1.73 mV at +187 mV (each tail follows its pair's CM); (2) standing sinks on both gates, a constant CM drop: -16 % at 187 mV and -20 % at 300 mV, the threshold 23..44 mV off; (3) CM-neutral banks, one gate lowered and the other raised, R_T 4.4 kohm, 0.256 uA units, every unit always running and steered: within 3.1 % from 0 to +-187 mV at 0.85 V CM (tt) and -5.9 % at +-300 mV (ss, 105 C), but at 1.00 and 1.15 V CM the raised gate sits within 0.1 V of vdd or above it and the step collapses (-20..-69 %); its trimmed offset at ss_hot was 14.16 mV over 30 samples (the capacitor trim's 12.40), slicer_cal cost 58..74 CPU-s a sample and slicer_trim 16..33 minutes of wall. The budget of a step within +-5 % of its zero-reference value is withdrawn (DR-46); the step's own limits are judged at the references (item above).
 - **Slicer decision (350 ps at ss_hot): 506 ps, best 497 ps.** Tails 10 x 0.52 um since issue 22 (the offset at +-187 mV; 497 ps on 5 x 0.26 um), latch NMOS 3 x 0.2 um (sigma), reset PMOS 0.5 um (hysteresis); the first lane's three attempts stand (best 494 ps).
 - **Slicer noise (0.5 mV): 1.04..1.74 mV;** the first lane's three attempts stand (best 1.00 mV at tt).
-- **Slicer offset sigma (12 mV): 10.58 / 9.64 / 11.74 mV over 30 samples a corner (CI run of 448e52c), but 11.96 / 10.79 / 13.27 mV over 300 (design-time runs of 68cc718): missed at ff_cold.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um, then 10 x 0.52 um (issue 22), which hardly moved it: the input pair and the latch set it.
-- **Slicer power (35 uW): 59..70 uW, 49..60 uW before the 4 x tails;** no attempt on power itself. The clock buffers' 0.2 mW: 508..687 uW on the 4 x tails (156 / 136 / 181 uW before); the four slicers' clock alone draws 4 x 43..60 uW.
+- **Slicer offset sigma (12 mV): 14.21 / 12.74 / 16.17 mV over 30 samples a corner (CI run of @CI@): missed.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um, then 10 x 0.52 um (issue 22), which hardly moved it: the input pair and the latch set it. The kickback return's capacitors changed every device's draw but add no offset of their own (the section on the slicer's offset).
+- **Slicer power (35 uW): 59..70 uW;** no attempt on power itself. The clock buffers' 0.2 mW: 650..866 uW with four slicer clock pins of 158..173 fF; the four slicers' clock alone draws 4 x 64..86 uW.
 - **vcm at the supply ends off the locked pairings: 0.886..1.015 V.** Process and supply cancel only at the locked corners; a real reference (a diode bandgap) is not built.
-- **Trimmed offset (12 mV): met, 9.96 / 8.79 / 11.13 mV over 30 samples a corner (tt / ss_hot / ff_cold, CI run of 448e52c), on the 4 x tails (attempt 2).** The attempts and their costs are in the section on the slicer's offset. Before: (1) tails 5 x 0.26 um took the worst of 7 tt samples from 15.5 to 8.3 mV at +-187 mV reference; the search at the training CM (DR-47, issue 21) then met the row at 8.79 / 9.96 / 9.57 mV, 2 of 300 over 12 mV at ss_hot; the trim in series with the reference (above) gave 14.16 mV; (2) tails 10 x 0.52 um, kept: 0 of 300 over 12 mV at ss_hot and at ff_cold; (3) one shared tail, not taken (14.65 mV at ss_hot).
+- **Trimmed offset (12 mV): met, 8.01 / 10.35 / 8.79 mV over 30 samples a corner (tt / ss_hot / ff_cold, CI run of @CI@), with the slicer driven as in the lane and its kickback returned.** Driven so, the slicer without the charge return missed at every corner (18.16 / 20.51 / 22.46 mV). The tails are 10 x 0.52 um for the tails' term at the references (issue 22).
 - **Eye height at ss_hot (60 mV): met by issue 14's equaliser, 108.4 mV (CI run of a535ae5; 106.2 mV in that of c20def4).** Before it: best 54.3 mV, built 50.4 mV on the extraction; the three attempts of issue 7 (gains at +1.6 dB against the level-plan guard, gains at +1.0 dB, the zero capacitor's size and series resistor) could not move a mid-band shelf's ISI, which the equaliser's reshape removed.
 - **The model's own eye (60 mV): met, 101.9 / 103.8 / 85.1 mV (CI run of a535ae5, the slicers' dip in the model and the codes tracked;** 107.8 / 114.6 / 94.0 mV in the CI run of c20def4, 51.8 / 30.7 / 44.3 mV on the first equaliser).
 - **Model against transistors (20 %): met at every corner, 1.1 / 0.4 / 0.3 % (CI run of a535ae5).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (issue 7); (4) 80 UI pulses (issue 14): 11.9 / 9.0 / 8.1 %; (5) the slicers' dip at the instant (issue 15).
