@@ -505,7 +505,12 @@ A held-out run of the slicer bench
      - slicer attempts judged by the distribution (<= 1 % over 12 mV); the bench's stops made robust: a node tolerance of 10 uV (the lost samples were ngspice's "Timestep too small" in a metastable decision, mislabelled as a missed stop), each read a ``stop when time ge`` deleted once hit (a read passed over by 1.8 fs), ngspice's numerical stops named by ``run_deck`` and the deck run again at reltol 1e-4, then at a node tolerance of 0.1 mV
      - 300-sample runs of ``slicer_cal`` at tt, ss_hot and ff_cold; ``tests/test_numerical_stop.py`` replays samples 138, 292 and 53 (ss_hot)
      - 0 of 900 samples lost over 300-sample runs at tt, ss_hot and ff_cold (design-time runs of 68cc718; 3 finished on a retry); 0 over 12 mV at each corner, 1 / 2 / 1 over 10 mV, worst 10.74 / 11.52 / 11.13 mV
-
+   * - issue 30
+     - ideal sources hid the slicer's kickback; driven as in the lane, offset_trimmed 18..22 mV
+     - high
+     - MOS capacitors return the pairs' gate charge
+     - ``slicer_cal`` drives as the lane
+     - 8.01 / 10.35 / 8.79 mV (CI run of @CI@)
 
 Second review of the plan
 -------------------------

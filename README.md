@@ -27,24 +27,24 @@ latency-critical path.
 
 ## Status
 
-Issue 22, the slicer's offset at its thresholds. The slicer's two clocked
-tails are 10 x 0.52 um, four times the area, which halved their mismatch;
-the clock buffers grew 4 x / 4.5 x to drive them. Over 300 mismatch samples
-a corner no slicer's trimmed offset exceeds 12 mV (before, 2 of 300 at
-ss_hot), at 1.8 mW more at tt. A shared tail (attempt 3) was tried and not
-taken. `slicer_cal` no longer loses samples to ngspice: each read is a
-`stop when time ge` deleted once hit, and a numerical stop reruns the deck at
-tighter tolerances, named in a note. `slicer_trim` judges the trim's step and
-range at references 0, +-187 and +-300 mV, at 25 C and at the corner's
-temperature, as the plan asks. The datasheet's section on the slicer's offset
-gives the distributions and each attempt's cost.
+Issue 30, the slicer's offset when it is driven as the lane drives it.
+`slicer_cal` now feeds the slicer's input through gain2's loads onto the
+bus, each reference pin through a threshold DAC's output leg and kickback
+capacitor, and its clock through phase 0's buffer. So driven, the slicer's
+kickback moved its threshold in proportion to the reference, and
+offset_trimmed missed at every corner (18.2 / 20.5 / 22.5 mV). The slicer
+now returns that charge: a MOS capacitor of the input pair's size on each
+pin, switched by the clock through 600 ohm. offset_trimmed is met on the
+driven bench. Its input load rose to about 20 fF a pin and its clock pin to
+164 fF, so the clock buffers grew 1.2 x. The datasheet's section on the
+slicer's offset gives the figures.
 
 Open, each in `signoff/pending` with its figure: the trim's step and range
 at the references (one capacitive unit spans 1.71..5.61 mV over CM,
 reference and temperature against 1.8..2.7 mV); the slicer's decision time,
-noise, power and untrimmed sigma over 300 samples, and the clock buffers'
-power; slicer_trim's CPU (8.9 against 5 CPU-minutes); the flow's wall time
-(19.3 minutes against the architecture's 15); the check of the lane's
+noise, power and untrimmed sigma, and the clock buffers' power;
+slicer_trim's CPU (8.9 against 5 CPU-minutes); the flow's wall time (19.3
+minutes against the architecture's 15); the check of the lane's
 samples against the 20 ps deck; the CTLE's and gain2's saturation margins at
 the supply ends; the budgets listed there; the 10 dB variant (issue 16).
 
