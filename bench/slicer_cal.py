@@ -110,15 +110,15 @@ def circuit(includes, vdd, cm, vcmo, clk=None, options=None, ref=0.0):
     through gain2's loads onto the bus, reference vr (from `ref` at the
     operating point) about vcmo through a threshold DAC's output leg, the
     clock through phase 0's buffer with its other three slicers' pins."""
-    vr_lines = []
+    legs = []
     for side, sign in (("p", "+"), ("n", "-")):
-        vr_lines += [f"er{side} ref{side}_dac 0 vol='{vcmo} {sign} v(vr)/2'"]
+        nodes = [f"ref{side}_dac", f"ref{side}_1", f"ref{side}_2", f"ref{side}_3", f"ref{side}"]
+        legs += [f"er{side} {nodes[0]} 0 vol='{vcmo} {sign} v(vr)/2'"]
         # leg: four 1.05 kohm segments from the DAC's common node (dac_outer)
-        vr_lines += [f"xrl{side}{k} {f'ref{side}_dac' if k == 1 else f'ref{side}_{k - 1}'} "
-                     f"{f'ref{side}' if k == 4 else f'ref{side}_{k}'} 0 rppd w=4u l=15.96u b=0"
-                     for k in range(1, 5)]
+        legs += [f"xrl{side}{k} {a} {b} 0 rppd w=4u l=15.96u b=0"
+                 for k, (a, b) in enumerate(zip(nodes, nodes[1:]), 1)]
         # the DAC's kickback capacitor and the bank's reference wire
-        vr_lines += [f"xck{side} ref{side} vdd cap_cmim w=16.3u l=16.3u", f"cwr{side} ref{side} 0 80f"]
+        legs += [f"xck{side} ref{side} vdd cap_cmim w=16.3u l=16.3u", f"cwr{side} ref{side} 0 80f"]
     return [
         "* lilpamrx slicer_cal",
         *[f".include {f}" for f in includes],
@@ -145,7 +145,7 @@ def circuit(includes, vdd, cm, vcmo, clk=None, options=None, ref=0.0):
         "xrin inn_gain inn 0 rppd w=2u l=8.6u b=0 m=5",
         "cbp inp 0 150f",
         "cbn inn 0 150f",
-        *vr_lines,
+        *legs,
         "xs inp inn refp refn clk outp outn t5 t4 t3 t2 t1 t0 vdd 0 slicer",
         "cl outp 0 4f",                     # output wire to the retimer, as in lane/slicers.sp
     ]
@@ -315,25 +315,24 @@ def deck_measure(includes, vdd, cm, vcmo, temp, bits, cases, options=None):
             body += [f"alter vt{k} dc = {vdd if bits[k] and trimmed else 0}" for k in range(6)]
         if ref_change:
             body += [f"alter vr dc = {ref}"]
-        body += RESUME * drop
-        body += [
-                 f"let lo[0] = {ref + centre - width!r}",
-                 f"let hi[0] = {ref + centre + width!r}",
-                 f"repeat {steps}",
-                 "  let m = (lo[0] + hi[0])/2",
-                 "  alter vd dc = $&m",
-                 *[f"  {ln}" for ln in RESUME],
-                 "  let n = length(time) - 1",
-                 "  let at[0] = at[0] + 1e9*time[n]",
-                 f"  if v(outp)[n] > {half}",
-                 "    let hi[0] = m",
-                 "  else",
-                 "    let lo[0] = m",
-                 "  end",
-                 "end",
-                 f"let got[{n}] = 1000*((lo[0] + hi[0])/2 - {ref})",
-                 f"let th = got[{n}]",
-                 f'echo "offset_case{n}_mv = $&th"']
+        body += RESUME * drop + [
+            f"let lo[0] = {ref + centre - width!r}",
+            f"let hi[0] = {ref + centre + width!r}",
+            f"repeat {steps}",
+            "  let m = (lo[0] + hi[0])/2",
+            "  alter vd dc = $&m",
+            *[f"  {ln}" for ln in RESUME],
+            "  let n = length(time) - 1",
+            "  let at[0] = at[0] + 1e9*time[n]",
+            f"  if v(outp)[n] > {half}",
+            "    let hi[0] = m",
+            "  else",
+            "    let lo[0] = m",
+            "  end",
+            "end",
+            f"let got[{n}] = 1000*((lo[0] + hi[0])/2 - {ref})",
+            f"let th = got[{n}]",
+            f'echo "offset_case{n}_mv = $&th"']
     # stopped at every read but the last, where the transient ends; the
     # first cycle starts from the operating point's rest: dropped
     _, cycles = schedule(cases)
