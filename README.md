@@ -52,36 +52,27 @@ the supply ends; the budgets listed there; the 10 dB variant (issue 16).
 
 **The CI run** (`bash .ci/run` on a clean clone with an empty HOME and
 nothing else on the machine, 2026-12-22, 8 cores, ngspice 45, Icarus 13,
-cocotb 2.1) of commit 448e52c, 02:19:19..02:40:54 UTC: pytest 184 passed
-(beside sign-off, 170 s); `signoff/ctle.toml` SIGNOFF PASS (faults 2 of 2);
-the lane's configuration SIGNOFF OPEN (spec group 1155 s, every miss on the
-pending list; faults 3 of 3 caught in 122 s); **wall time 1295 s (21.6
-minutes)**. The flow bench started 17 s in and ended 19.5 minutes in
-(02:38:51), beside every other bench. Every figure below is from that run
-unless it says otherwise. A bold figure misses its row. The final tree,
-commit 5cd2891 (documents and a bench's opening line since), ran `.ci/run`
-again the same way: exit 0, every figure of the sign-off table the same,
-wall time 1233 s (20.6 minutes), the flow 18.2 minutes, 95.0 CPU-minutes
-before the faults against 102.4 (slicer_trim 7.4, the lanes 7.7 / 8.7 /
-8.9). After one shared helper for the benches (commit 4200a3f), commit 9399c96
-ran it once more: exit 0, every figure the same, wall time 1657 s (27.6
-minutes) with every bench 10..30 % slower than in the run of 5cd2891 (117.8
-CPU-minutes before the faults, the flow 24.0 minutes), though nothing else of
-this project ran beside it; the CPU table above keeps the run of 448e52c.
+cocotb 2.1) of commit cd1986f, 22:35:17..22:52:12 UTC: pytest 184 passed
+(beside sign-off, 139 s); `signoff/ctle.toml` SIGNOFF PASS (faults 2 of 2);
+the lane's configuration SIGNOFF OPEN (spec group 910 s, every miss on the
+pending list; faults 3 of 3 caught in 89 s); **wall time 1015 s (16.9
+minutes)**. The flow bench ran from 15 s in to 15.4 minutes in (22:50:42),
+beside every other bench. Every figure below is from that run unless it says
+otherwise. A bold figure misses its row.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
 | symbol_errors | 0 | 0 | 0 | 0 | every corner |
 | symbols_checked | >= 127 | 128 | 128 | 128 | every corner |
-| eye_height (smallest of three, slicer inputs) | >= 60 mV | 105.7 | 109.5 | 91.1 | ss_hot |
-| mid_eye_width | >= 0.35 UI | 0.7563 | 0.7313 | 0.7625 | ss_hot |
-| level_ratio (least-squares level fit) | >= 0.90 | 0.969 | 0.961 | 0.972 | ss_hot |
-| latency, pad to word, worst slip | <= 30 ns | 15.41 | 15.35 | 15.48 | ss_hot |
-| energy | <= 10 pJ/bit | 5.25 | 4.82 | 5.80 | tt |
-| model_match | <= 20 % | 2.8 | 0.7 | 1.0 | every corner |
-| ser_model (stretch) | log10 SER <= -12 | -82.7 | -36.8 | -116.8 | gates nothing |
+| eye_height (smallest of three, slicer inputs) | >= 60 mV | 112.2 | 112.5 | 93.4 | ss_hot |
+| mid_eye_width | >= 0.35 UI | 0.7375 | 0.7125 | 0.7438 | ss_hot |
+| level_ratio (least-squares level fit) | >= 0.90 | 0.970 | 0.965 | 0.970 | ss_hot |
+| latency, pad to word, worst slip | <= 30 ns | 15.46 | 15.40 | 15.53 | ss_hot |
+| energy | <= 10 pJ/bit | 5.48 | 5.02 | 6.06 | tt |
+| model_match | <= 20 % | 1.1 | 0.1 | 1.2 | every corner |
+| ser_model (stretch) | log10 SER <= -12 | -112.0 | -78.6 | -173.3 | gates nothing |
 | gain_temp / gain_temp_stretch | <= 2 dB / <= 1 dB | 0.24 | 0.24 | 0.35 | every corner |
-| offset_trimmed (30 samples a corner) | <= 12 mV | 9.96 | 8.79 | 11.13 | every corner |
+| offset_trimmed (30 samples a corner, the slicer driven as in the lane) | <= 12 mV | 8.01 | 10.35 | 8.79 | every corner |
 | rtl_failures / rtl_scenarios | 0 / >= 10 | 0 / 25 | | | tt (no corners) |
 | ctle_peaking (signoff/ctle.toml, extracted) | 6..8 dB | 6.99 | 7.45 | 6.44 | every corner |
 | flow_setup / flow_hold (each the worse of the slow and fast libraries) | >= 0 ns | +0.224 / +0.112 | | | tt (no corners) |
@@ -92,10 +83,10 @@ The project's own rows:
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| threshold_eye (lane: the smallest eye at each phase's trained and tracked thresholds, transistors) | >= 84 mV | 104.1 | 98.3 | 86.2 |
-| threshold_eye_match (the model's eye at the same thresholds) | <= 20 % | 2.14 | 3.78 | 1.22 |
-| ser_thresholds (blocks: the model's SER at the worst phase's thresholds, measured noise, 8 ps rms RJ) | log10 <= -12 | -64.1 | -34.7 | -81.8 |
-| model_eye (the model's smallest eye at the corner's temperature with the tracked codes) | >= 60 mV | 106.3 | 102.1 | 87.2 |
+| threshold_eye (lane: the smallest eye at each phase's trained and tracked thresholds, transistors) | >= 84 mV | 107.5 | 111.6 | 89.6 |
+| threshold_eye_match (the model's eye at the same thresholds) | <= 20 % | 1.18 | 1.19 | 0.79 |
+| ser_thresholds (blocks: the model's SER at the worst phase's thresholds, measured noise, 8 ps rms RJ) | log10 <= -12 | -83.0 | -69.1 | -113.9 |
+| model_eye (the model's smallest eye at the corner's temperature with the tracked codes) | >= 60 mV | 108.8 | 110.3 | 90.3 |
 | level_ratio_cold / level_ratio_hot (afe_temp, static in band, least of 1.14 and 1.26 V) | >= 0.90 | 0.948 / 0.976 | 0.936 / 0.972 | 0.948 / 0.973 |
 | saturation_margin (afe_temp, least of 1.14 and 1.26 V) | >= 0.05 V | **0.011 at 1.14 V (unmet)** | 0.066 | **-0.040 at 1.14 V, 0.010 at 1.26 V (unmet)** |
 | dac_drift / dac_cm (afe_temp) | <= 2 % / <= 10 mV | 0.18 / 2.1 | 0.06 / 2.7 | 0.44 / 2.6 |
@@ -105,29 +96,28 @@ The project's own rows:
 | flow_electrical (max slew, capacitance and fanout violations, both libraries) | 0 | 0 | | |
 | afe_offset / afe_offset_sigma (stretch, 30 samples; gate nothing) | 41 / 13.7 mV | 11.96 / 4.98 | 14.03 / 5.68 | 10.78 / 4.72 |
 
-Against the CI run of fc79647 (issue 21, the earlier tails), offset_trimmed
-went 8.79 / 9.96 / 9.57 -> 9.96 / 8.79 / 11.13 mV: each corner's 30 are one
-draw of a distribution whose 300-sample runs (design-time, 68cc718) put 0
-samples over 12 mV at every corner, 1 / 2 / 1 over 10 mV, worst 10.74 /
-11.52 / 11.13 mV. The trim rows are judged at the references since this
-issue (before: reference 0 at the corner's temperature, 2.19..3.56 mV). The
-slicers' clock raised energy by 0.64..0.87 pJ/bit; PHASE moved one code at
-tt and ss_hot, and the eye at the thresholds with it (tt 95.6 -> 104.1,
-ss_hot 106.1 -> 98.3, ff_cold 84.6 -> 86.2 mV).
+Against the CI run of 448e52c (issue 22: the slicer without its kickback
+return, offset_trimmed judged between ideal sources), the lane's bus carries
+about 135 fF more a side, so the AFE's output arrives later and PHASE moved
+two codes at every corner (8 / 6 / 11 -> 10 / 8 / 13); the slicers' own dip
+at their instant halved (6.7..6.9 -> 3.1..3.8 % of the node), and the eyes at
+the thresholds rose (104.1 / 98.3 / 86.2 -> 107.5 / 111.6 / 89.6 mV). The
+clock buffers grown for the slicers' heavier clock pins cost 0.23 pJ/bit at
+tt.
 
 Conditions: every lane row on the CTLE's compact extraction (the other cells'
 schematics with their wire estimates), with the codes and trims that the logic
 found when trained at 25 C on the lane model of the corner's process and
 supply and then tracked for 20,000 words on the model at the corner's
-temperature (rx_valid low 0 words, 0 errors; codes HI / LO / MID 16 / 16 / 16
-unchanged at tt, 19 / 20 / 15 -> 19 / 20 / 16 at ss_hot, 14 / 14 / 16
+temperature (rx_valid low 0 words, 0 errors; codes HI / LO / MID 17 / 16 / 16
+-> 17 / 17 / 16 at tt, 20 / 20 / 16 unchanged at ss_hot, 14 / 14 / 16
 unchanged at ff_cold); the transistor lane then runs at the corner's
-temperature. PHASE from the model's pattern eye 8 / 6 / 11; training reached
+temperature. PHASE from the model's pattern eye 10 / 8 / 13; training reached
 RUN with cause 0 at every corner. L3 at the slicer on the model's pulse (25 C)
-208 / 235 / 193 mV, ISI 28 / 37 / 32 mV, of which the slicers see 6.7..6.9 %
+208 / 236 / 191 mV, ISI 28 / 35 / 31 mV, of which the slicers see 3.1..3.8 %
 less at their instant (their own dip); fitted in the lane at the corner's
-temperature 194 / 223 / 175 mV. The PRBS7Q opening over the ideal eye is
-0.78 / 0.70 / 0.73 on the lane model with the dip and 0.848 / 0.745 / 0.815
+temperature 200 / 228 / 182 mV. The PRBS7Q opening over the ideal eye is
+0.82 / 0.71 / 0.75 on the lane model with the dip and 0.854 / 0.753 / 0.813
 on the equaliser's form fitted to the AFE.
 
 CPU of every bench in that run (`cpu_s` summed over its runs, CPU-minutes;
@@ -135,16 +125,16 @@ the architecture's budget for one variant beside it):
 
 | bench | CPU-minutes | budget |
 |---|---|---|
-| lane (tt / ss_hot / ff_cold, its repeated blocks included) | 8.9 / 9.9 / 10.0 | 20 a corner (issue 21's goal 12) |
-| blocks (tt / ss_hot / ff_cold) | 1.68 / 2.89 / 2.93 | 8 a corner |
-| afe_temp (three corners at three supplies) | 2.8 | 9 |
-| afe_offset (30 samples at each of three corners) | 1.1 | |
-| slicer_cal (90 samples) | 9.2 | 30 |
-| slicer_trim (15 conditions at tt, 30 at each other corner) | **8.9** | 5 (pending) |
-| dac_match (30 samples) | 2.0 | 5 |
-| rtl | 0.7 | 3 |
-| flow | 41.4 | 60 (its wall 19.3 minutes against 15, pending) |
-| sum before the faults | 102.4 | |
+| lane (tt / ss_hot / ff_cold, its repeated blocks included) | 6.7 / 7.5 / 7.6 | 20 a corner (issue 21's goal 12) |
+| blocks (tt / ss_hot / ff_cold) | 1.40 / 2.32 / 2.38 | 8 a corner |
+| afe_temp (three corners at three supplies) | 2.4 | 9 |
+| afe_offset (30 samples at each of three corners) | 0.9 | |
+| slicer_cal (90 samples, the slicer driven as in the lane) | 18.6 | 30 |
+| slicer_trim (15 conditions at tt, 30 at each other corner) | **6.2** | 5 (pending) |
+| dac_match (30 samples) | 1.5 | 5 |
+| rtl | 0.5 | 3 |
+| flow | 31.8 | 60 (its wall 15.2 minutes against 15, pending) |
+| sum before the faults | 89.5 | |
 
 The CI run of 5e7b13a, with two helpers' design runs beside it, took 63.1
 minutes and 241 CPU-minutes before the faults; that of e07ed2a, alone on the

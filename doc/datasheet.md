@@ -84,7 +84,7 @@ time while rx_valid stays high.
 
 ## Measured at the lane level
 
-The `lane` bench at each corner in the CI run of commit 448e52c (README):
+The `lane` bench at each corner in the CI run of commit cd1986f (README):
 codes and trims found by the logic at 25 C on the corner's process and supply
 and tracked in RUN on the model at the corner's temperature, the lane at the
 corner's temperature, the CTLE's compact extraction, a computed time point at
@@ -93,38 +93,38 @@ each sampling instant (DR-50), the slicers' tails at 10 x 0.52 um (issue 22).
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | training: state, cause; words tracked, rx_valid low | RUN, 0; 20,000, 0 | RUN, 0; 20,000, 0 | RUN, 0; 20,000, 0 |
-| PHASE | 8 | 6 | 11 |
-| codes hi / lo / mid at 25 C -> tracked hi / lo / mid / roam | 16/16/16 -> 16/16/16/39 | 19/20/15 -> 19/20/16/41 | 14/14/16 -> 14/14/16/38 |
-| L3 / ISI at the slicer, model (25 C), mV | 208 / 28 | 235 / 37 | 193 / 32 |
-| the slicers' dip at the instant, 25 C, % of the node | 6.9 | 6.7 | 6.9 |
+| PHASE | 10 | 8 | 13 |
+| codes hi / lo / mid at 25 C -> tracked hi / lo / mid / roam | 17/16/16 -> 17/17/16/38 | 20/20/16 -> 20/20/16/41 | 14/14/16 -> 14/14/16/37 |
+| L3 / ISI at the slicer, model (25 C), mV | 208 / 28 | 236 / 35 | 191 / 31 |
+| the slicers' dip at the instant, 25 C, % of the node | 3.5 | 3.8 | 3.1 |
 | symbol errors / checked (PRBS7Q, worst of 8 slips) | 0 / 128 | 0 / 128 | 0 / 128 |
-| smallest eye height at the slicer inputs, mV | 105.7 | 109.5 | 91.1 |
-| eye heights low / mid / high, mV | 109.7 / 111.0 / 105.7 | 113.9 / 114.8 / 109.5 | 93.4 / 99.3 / 91.1 |
-| eye at the trained thresholds, smallest, mV | 104.1 | 98.3 | 86.2 |
-| eye at the thresholds, phase 0 / 1 / 2 / 3, mV | 106.8 / 107.7 / 104.5 / 104.1 | 112.0 / 111.8 / 98.7 / 98.3 | 86.8 / 94.5 / 86.2 / 86.3 |
-| the model's eye at the same thresholds, mV | 106.3 | 102.1 | 87.2 |
-| middle-eye width, UI | 0.7563 | 0.7313 | 0.7625 |
-| level ratio, fitted / raw means | 0.969 / 0.941 | 0.961 / 0.933 | 0.972 / 0.948 |
-| L3 in the lane (fitted), mV | 194 | 223 | 175 |
-| model's smallest eye, corner's temperature, tracked codes, mV | 106.3 | 102.1 | 87.2 |
-| model against transistors: opening / at the thresholds | 2.8 / 2.1 % | 0.7 / 3.8 % | 1.0 / 1.2 % |
-| PRBS7Q opening over the ideal eye: lane model (with the dip) / equaliser's form / AFE response | 0.78 / 0.85 / 0.85 | 0.70 / 0.75 / 0.76 | 0.73 / 0.82 / 0.80 |
-| model SER (log10): 1 mV at the pad / worst phase's thresholds, measured noise | -82.7 / -64.1 | -36.8 / -34.7 | -116.8 / -81.8 |
-| noise at the slicer, mV rms | 1.34 | 1.31 | 1.31 |
-| latency pad to word, worst of 8 slips, ns | 15.41 | 15.35 | 15.48 |
-| supply power, mW | 13.1 | 12.1 | 14.5 |
-| energy, pJ/bit | 5.25 | 4.82 | 5.80 |
-| CPU of the run, lane / of it blocks, min | 8.9 / 1.7 | 9.9 / 2.9 | 10.0 / 2.9 |
-| CPU of the blocks bench alone, min | 1.7 | 2.9 | 2.9 |
+| smallest eye height at the slicer inputs, mV | 112.2 | 112.5 | 93.4 |
+| eye heights low / mid / high, mV | 116.3 / 115.9 / 112.2 | 116.4 / 116.5 / 112.5 | 98.9 / 103.7 / 93.4 |
+| eye at the trained thresholds, smallest, mV | 107.5 | 111.6 | 89.6 |
+| eye at the thresholds, phase 0 / 1 / 2 / 3, mV | 108.7 / 112.0 / 107.5 / 108.2 | 117.6 / 111.6 / 112.5 / 111.6 | 97.8 / 89.6 / 92.2 / 97.3 |
+| the model's eye at the same thresholds, mV | 108.8 | 110.3 | 90.3 |
+| middle-eye width, UI | 0.7375 | 0.7125 | 0.7438 |
+| level ratio, fitted / raw means | 0.970 / 0.941 | 0.965 / 0.935 | 0.970 / 0.945 |
+| L3 in the lane (fitted), mV | 200 | 227 | 182 |
+| model's smallest eye, corner's temperature, tracked codes, mV | 108.8 | 110.3 | 90.3 |
+| model against transistors: opening / at the thresholds | 1.1 / 1.2 % | 0.1 / 1.2 % | 1.2 / 0.8 % |
+| PRBS7Q opening over the ideal eye: lane model (with the dip) / equaliser's form / AFE response | 0.82 / 0.85 / 0.85 | 0.71 / 0.75 / 0.77 | 0.75 / 0.81 / 0.80 |
+| model SER (log10): 1 mV at the pad / worst phase's thresholds, measured noise | -112.0 / -83.0 | -78.6 / -69.1 | -173.3 / -113.9 |
+| noise at the slicer, mV rms | 1.32 | 1.29 | 1.30 |
+| latency pad to word, worst of 8 slips, ns | 15.46 | 15.40 | 15.53 |
+| supply power, mW | 13.7 | 12.5 | 15.2 |
+| energy, pJ/bit | 5.48 | 5.02 | 6.06 |
+| CPU of the run, lane / of it blocks, min | 6.7 / 1.4 | 7.5 / 2.4 | 7.6 / 2.4 |
+| CPU of the blocks bench alone, min | 1.4 | 2.3 | 2.4 |
 
-Against the CI run of fc79647, on the earlier tails (5 x 0.26 um), the
-slicers' clock (the tails' gates and the buffers grown for them) raised the
-supply power by 1.7..2.2 mW, 0.64..0.87 pJ/bit; PHASE moved one code at tt
-and ss_hot (9 -> 8, 7 -> 6), and the eye at the thresholds with it: tt 95.6
--> 104.1 mV, ss_hot 106.1 -> 98.3 mV (phases 2 and 3's high eye), ff_cold
-84.6 -> 86.2 mV. The model's SER at ss_hot went from -58.0 to -36.8 (log10;
-the stretch row ser_model, which gates nothing) and at the thresholds from
--53.3 to -34.7, both far below -12.
+Against the CI run of 448e52c, before the slicer's kickback return (issue
+30), the bus carries about 135 fF more a side and the AFE's output arrives
+later: PHASE moved two codes at every corner (8 / 6 / 11 -> 10 / 8 / 13). The
+slicers' dip at their instant halved (6.7..6.9 -> 3.1..3.8 %), the eyes at
+the thresholds rose (104.1 / 98.3 / 86.2 -> 107.5 / 111.6 / 89.6 mV) and the
+model's SER at ss_hot went from -36.8 to -78.6 (log10). The clock buffers,
+grown for the slicers' heavier clock pins, raised the supply power by
+0.5..0.7 mW (5.25 -> 5.48 pJ/bit at tt).
 
 Before this issue's equaliser (CI run of b24fe06, the same conditions) the
 smallest eye was 53.9 / **50.4** / 55.7 mV, the middle eye 0.42 / **0.331** /
@@ -300,23 +300,23 @@ four phases with its own trims, and the model's eye at the same thresholds
 and instants. `blocks` prints the model's SER at the thresholds of the worst
 phase with the measured noise and 8 ps rms RJ.
 
-In the CI run of 448e52c, on the codes tracked at the corner's temperature
+In the CI run of cd1986f, on the codes tracked at the corner's temperature
 (rows threshold_eye >= 84 mV, the plan's figure since issue 21 (DR-48),
 threshold_eye_match <= 20 % and ser_thresholds <= -12, all met; the model's
 figure in brackets is the smallest of the phase's three eyes):
 
 | phase | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0: low / middle / high eye, transistors (model), mV | 109.6 / 106.8 / 107.3 (111.1) | 112.0 / 114.8 / 115.3 (119.0) | 86.8 / 101.0 / 93.8 (98.3) |
-| 1: low / middle / high eye, transistors (model), mV | 109.8 / 111.4 / 107.7 (109.8) | 115.8 / 122.1 / 111.8 (112.0) | 94.5 / 100.1 / 96.0 (95.8) |
-| 2: low / middle / high eye, transistors (model), mV | 114.4 / 114.1 / 104.5 (106.3) | 116.4 / 114.8 / 98.7 (102.1) | 105.8 / 99.7 / 86.2 (87.2) |
-| 3: low / middle / high eye, transistors (model), mV | 109.8 / 115.2 / 104.1 (106.3) | 124.8 / 128.3 / 98.3 (102.1) | 97.1 / 98.8 / 86.3 (88.4) |
-| smallest, transistors / model, mV | 104.1 / 106.3 | 98.3 / 102.1 | 86.2 / 87.2 |
-| model against transistors (threshold_eye_match) | 2.14 % | 3.78 % | 1.22 % |
-| the specification's opening (eye_height), mV | 105.7 | 109.5 | 91.1 |
-| SER at the worst phase's thresholds, measured noise, 8 ps RJ (log10) | -64.1 | -34.7 | -81.8 |
+| 0: low / middle / high eye, transistors (model), mV | 111.7 / 113.1 / 108.7 (109.3) | 127.4 / 117.6 / 118.7 (116.2) | 99.9 / 104.2 / 97.8 (97.5) |
+| 1: low / middle / high eye, transistors (model), mV | 113.2 / 115.2 / 112.0 (111.6) | 111.6 / 121.8 / 124.8 (118.0) | 93.6 / 106.3 / 89.6 (90.3) |
+| 2: low / middle / high eye, transistors (model), mV | 117.5 / 117.1 / 107.5 (108.8) | 121.3 / 115.3 / 112.5 (114.5) | 113.8 / 103.1 / 92.2 (92.3) |
+| 3: low / middle / high eye, transistors (model), mV | 116.3 / 118.7 / 108.2 (108.8) | 124.3 / 130.6 / 111.6 (110.3) | 97.3 / 105.5 / 99.9 (99.8) |
+| smallest, transistors / model, mV | 107.5 / 108.8 | 111.6 / 110.3 | 89.6 / 90.3 |
+| model against transistors (threshold_eye_match) | 1.18 % | 1.19 % | 0.79 % |
+| the specification's opening (eye_height), mV | 112.2 | 112.5 | 93.4 |
+| SER at the worst phase's thresholds, measured noise, 8 ps RJ (log10) | -83.0 | -69.1 | -113.9 |
 
-ff_cold holds the 84 mV by 2.2 mV. The plan's budget behind that figure
+ff_cold holds the 84 mV by 5.6 mV. The plan's budget behind that figure
 counts a threshold's displacement twice: DAC step, training error and drift
 within 12 mV leave 84 mV on the nominal lane, and a trimmed offset within
 12 mV, also twice, leaves the specification's 60.
@@ -332,7 +332,7 @@ afe_offset and afe_offset_sigma, stretch, 30 samples a corner).
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| worst of 30 / sigma, mV | 11.96 / 4.98 | 14.03 / 5.68 | 10.78 / 4.72 | afe_offset, CI runs of fc79647 and 448e52c (the same) |
+| worst of 30 / sigma, mV | 11.96 / 4.98 | 14.03 / 5.68 | 10.78 / 4.72 | afe_offset, CI runs of fc79647, 448e52c and cd1986f (the same) |
 | sigma over 300 samples at 25 C / 3 sigma, mV | 5.86 / 17.6 | 6.11 / 18.3 | 5.84 / 17.5 | design-time `--samples 300` runs of c76e739 |
 | worst of 300, mV | 18.6 | 20.9 | 17.7 | the same runs |
 | drift from 25 C to the corner's temperature, sigma, mV | | 0.78 | 0.57 | the same runs |
@@ -386,7 +386,7 @@ there (row offset_trimmed, the worst of 30 samples a corner).
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| offset_trimmed, worst of 30, mV | 8.01 | 10.35 | 8.79 | slicer_cal, CI run of @CI@ |
+| offset_trimmed, worst of 30, mV | 8.01 | 10.35 | 8.79 | slicer_cal, CI run of cd1986f |
 | rms at reference 0 / +187 / -187 mV over 30, mV | 1.25 / 3.72 / 3.55 | 1.27 / 4.77 / 5.08 | 2.08 / 3.58 / 3.64 | the same |
 | untrimmed sigma over 30, mV | 14.21 | 12.74 | 16.17 | the same |
 | the same slicer without the charge return: worst of 30, mV (samples over 12 mV) | 18.16 (7) | 20.51 (7) | 22.46 (4) | signoff sim runs of 1ece190 |
@@ -416,7 +416,7 @@ least step and range lie at reference 0, 0.85 V CM):
 | +300 / -300 | 4.87 / 4.95 | 4.48 / 4.52 | 5.57 / 5.61 |
 | least step / least range | 2.22 / 64.2 | **1.71** / **50.2** (25 C) | 2.61 / 74.2 (-40 C) |
 
-(CI run of 448e52c.) The step grows 1.35 x over the input CM and 1.2..1.4 x from 0 to
+(CI runs of 448e52c and cd1986f, the same.) The step grows 1.35 x over the input CM and 1.2..1.4 x from 0 to
 +-187 mV, 1.6..2.2 x to +-300 mV; at ss, 25 C, where the logic calibrates, it
 is smallest. One capacitive unit spans 1.71..5.61 mV over these conditions, a
 3.3 x spread against the 1.5 x window of 1.8..2.7 mV: the three rows stand in
@@ -586,7 +586,7 @@ stands in `signoff/pending`.
 | slicer | trim range >= +-55 mV, the same conditions | 64.2 / **50.2** / 74.2 mV | as above |
 | slicer | decision <= 350 ps at 5 mV, ss_hot | **506** ps at ss_hot (497 on the earlier tails; tt 343, ff_cold 243 ps on those, not rerun) | deck slicer_decision |
 | slicer | noise <= 0.5 mV rms | **miss**: 1.34 / 1.74 / 1.04 mV | deck slicer_noise |
-| slicer | untrimmed offset sigma <= 12 mV | **14.21 / 12.74 / 16.17** mV over 30 mismatch samples a corner | slicer_cal, CI run of @CI@ |
+| slicer | untrimmed offset sigma <= 12 mV | **14.21 / 12.74 / 16.17** mV over 30 mismatch samples a corner | slicer_cal, CI run of cd1986f |
 | slicer | kickback <= 5 mV | 3.9 / 2.7 / 4.3 mV at 50 mV; input CM 16.9 / 15.6 / 19.0 mV (23.5 / 19.3 / 29.4 without the charge return) | deck slicer_kickback |
 | slicer | 35 uW | **miss**: 64 / 59 / 70 uW (its clock pin, 164 / 158 / 173 fF, another 74 / 64 / 86 uW) | deck slicer_power |
 | clkbuf | delay <= 150 ps, 20-80 % edge <= 40 ps, skew <= 10 ps, 0.2 mW (100 ohm, 50 ps source) | 96 / 120 / 78 ps; 29.5 / 39.1 / 23.7 ps; < 0.2 ps; **miss** 747 / 650 / 866 uW with four slicers of 164 fF each | deck clkbuf_load |
@@ -626,14 +626,14 @@ session named. Best figure first.
 - **gain2 compression (1 % at ss_hot, 2 % at -40 C): best 1.37 % / 2.30 % (the earlier 32 um pair at +0.8 dB); built 1.53 % / 2.30 % (deck gain_comp, 40 um pair at +2.5 dB in band for the shelf's depth).** The four linear-range options above; gain1 meets both.
 - **Steering range (2.5 x): best 2.06 x (gain1), gain2 1.48 x (deck gain_comp, this issue).** It needs about 0.37 V of drop, beyond the tails at ss, -40 C, 1.14 V and the pairs' margins; bleeders made compression worse.
 - **CTLE compression (1 % at ss_hot, 3 % at -40 C): 1.18 % at ss_hot, 3.19 % at ss, -40 C, 1.14 V (afe_temp, 0.45 V pad peak).** The first session's 3.4 % / 5.8 % were held by the margin; issue 7 took the drop to 0.19 V; the attempts (8) and (9) on the margin above trade the other way.
-- **Trim step (1.8..2.7 mV) and range (55 mV) at references 0, +-187 and +-300 mV, at 25 C and the corner's temperature (since issue 22): step 1.71..5.61 mV, range 50.2 mV at ss, 25 C (CI run of 448e52c).** At reference 0 and the corner's temperature alone the step was 1.94..3.56 mV (CI run of fc79647, the earlier tails). (1) current-source tails: the step's rise over input CM fell only from 1.26 x to 1.23 x; (2) trim capacitors on the latch nodes: 3.3 x over CM; (3) unit 0.18 -> 0.185 um: centres the range, not the step; the trims in series with the reference (next item). One capacitive unit spans 3.3 x over these conditions against the window's 1.5 x.
+- **Trim step (1.8..2.7 mV) and range (55 mV) at references 0, +-187 and +-300 mV, at 25 C and the corner's temperature (since issue 22): step 1.71..5.61 mV, range 50.2 mV at ss, 25 C (CI runs of 448e52c and cd1986f).** At reference 0 and the corner's temperature alone the step was 1.94..3.56 mV (CI run of fc79647, the earlier tails). (1) current-source tails: the step's rise over input CM fell only from 1.26 x to 1.23 x; (2) trim capacitors on the latch nodes: 3.3 x over CM; (3) unit 0.18 -> 0.185 um: centres the range, not the step; the trims in series with the reference (next item). One capacitive unit spans 3.3 x over these conditions against the window's 1.5 x.
 - **A trim whose weight does not depend on the reference (DR-38, DR-43): not reached; the capacitor trim stays.** The capacitor trim's step grows with the reference pair's steering: 2.32 -> 3.00 -> 4.39 mV from 0 to 187 to 300 mV at tt, 0.85 V CM. Three attempts at a trim in series with the reference gates (a resistor R_T in each gate's line, binary currents from the flat DAC bias through it; design-time runs of commits 02596c2..934a98c, kept in the history by d1aa05b and not taken): (1) a sink on one gate, R_T 8.8 kohm: 2.17 -> 2.54 / 1.73 mV at +187 mV (each tail follows its pair's CM); (2) standing sinks on both gates, a constant CM drop: -16 % at 187 mV and -20 % at 300 mV, the threshold 23..44 mV off; (3) CM-neutral banks, one gate lowered and the other raised, R_T 4.4 kohm, 0.256 uA units, every unit always running and steered: within 3.1 % from 0 to +-187 mV at 0.85 V CM (tt) and -5.9 % at +-300 mV (ss, 105 C), but at 1.00 and 1.15 V CM the raised gate sits within 0.1 V of vdd or above it and the step collapses (-20..-69 %); its trimmed offset at ss_hot was 14.16 mV over 30 samples (the capacitor trim's 12.40), slicer_cal cost 58..74 CPU-s a sample and slicer_trim 16..33 minutes of wall. The budget of a step within +-5 % of its zero-reference value is withdrawn (DR-46); the step's own limits are judged at the references (item above).
 - **Slicer decision (350 ps at ss_hot): 506 ps, best 497 ps.** Tails 10 x 0.52 um since issue 22 (the offset at +-187 mV; 497 ps on 5 x 0.26 um), latch NMOS 3 x 0.2 um (sigma), reset PMOS 0.5 um (hysteresis); the first lane's three attempts stand (best 494 ps).
 - **Slicer noise (0.5 mV): 1.04..1.74 mV;** the first lane's three attempts stand (best 1.00 mV at tt).
-- **Slicer offset sigma (12 mV): 14.21 / 12.74 / 16.17 mV over 30 samples a corner (CI run of @CI@): missed.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um, then 10 x 0.52 um (issue 22), which hardly moved it: the input pair and the latch set it. The kickback return's capacitors changed every device's draw but add no offset of their own (the section on the slicer's offset).
+- **Slicer offset sigma (12 mV): 14.21 / 12.74 / 16.17 mV over 30 samples a corner (CI run of cd1986f): missed.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um, then 10 x 0.52 um (issue 22), which hardly moved it: the input pair and the latch set it. The kickback return's capacitors changed every device's draw but add no offset of their own (the section on the slicer's offset).
 - **Slicer power (35 uW): 59..70 uW;** no attempt on power itself. The clock buffers' 0.2 mW: 650..866 uW with four slicer clock pins of 158..173 fF; the four slicers' clock alone draws 4 x 64..86 uW.
 - **vcm at the supply ends off the locked pairings: 0.886..1.015 V.** Process and supply cancel only at the locked corners; a real reference (a diode bandgap) is not built.
-- **Trimmed offset (12 mV): met, 8.01 / 10.35 / 8.79 mV over 30 samples a corner (tt / ss_hot / ff_cold, CI run of @CI@), with the slicer driven as in the lane and its kickback returned.** Driven so, the slicer without the charge return missed at every corner (18.16 / 20.51 / 22.46 mV). The tails are 10 x 0.52 um for the tails' term at the references (issue 22).
+- **Trimmed offset (12 mV): met, 8.01 / 10.35 / 8.79 mV over 30 samples a corner (tt / ss_hot / ff_cold, CI run of cd1986f), with the slicer driven as in the lane and its kickback returned.** Driven so, the slicer without the charge return missed at every corner (18.16 / 20.51 / 22.46 mV). The tails are 10 x 0.52 um for the tails' term at the references (issue 22).
 - **Eye height at ss_hot (60 mV): met by issue 14's equaliser, 108.4 mV (CI run of a535ae5; 106.2 mV in that of c20def4).** Before it: best 54.3 mV, built 50.4 mV on the extraction; the three attempts of issue 7 (gains at +1.6 dB against the level-plan guard, gains at +1.0 dB, the zero capacitor's size and series resistor) could not move a mid-band shelf's ISI, which the equaliser's reshape removed.
 - **The model's own eye (60 mV): met, 101.9 / 103.8 / 85.1 mV (CI run of a535ae5, the slicers' dip in the model and the codes tracked;** 107.8 / 114.6 / 94.0 mV in the CI run of c20def4, 51.8 / 30.7 / 44.3 mV on the first equaliser).
 - **Model against transistors (20 %): met at every corner, 1.1 / 0.4 / 0.3 % (CI run of a535ae5).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (issue 7); (4) 80 UI pulses (issue 14): 11.9 / 9.0 / 8.1 %; (5) the slicers' dip at the instant (issue 15).
@@ -801,7 +801,7 @@ Max slew, capacitance and fanout violations at both libraries are counted as
 fanout count unless `report_check_types -max_fanout` runs first, so the
 script runs it first.
 
-In the CI run of 448e52c (the flow started 17 s into CI, beside the lanes; the same layout and figures as in that of fc79647):
+In the CI run of cd1986f (the flow started 16 s into CI, beside the lanes; the same layout and figures as in those of fc79647 and 448e52c):
 
 | figure | value | row |
 |---|---|---|
@@ -811,7 +811,7 @@ In the CI run of 448e52c (the flow started 17 s into CI, beside the lanes; the s
 | max slew, capacitance and fanout violations | 0 | flow_electrical, met |
 | the kit's DRC markers (full rule set) | 0; densities Activ 36.6, GatPoly 25.6, Metal1 47.8, Metal2 38.0, Metal3 43.5, Metal4 50.9, Metal5 52.4, TopMetal1 37.6, TopMetal2 37.7 % | flow_drc, met |
 | the kit's LVS | 0 errors (netlists match) | flow_lvs, met |
-| wall / CPU | 19.3 minutes / 41.4 CPU-minutes: ORFS 10.4 (routing 6.6), the kit's filler 0.7, DRC 7.8 (its extra-rules deck on one core), LVS 2.3 beside it | against 15 / 60 (the wall pending) |
+| wall / CPU | 15.2 minutes / 31.8 CPU-minutes: ORFS 7.7 (routing 4.8), the kit's filler 0.6, DRC 6.6 (its extra-rules deck on one core), LVS 2.0 beside it | against 15 / 60 (the wall pending) |
 
 The slow and fast figures of each slack are from the design-time flow run of
 299dbae (the same layout and figures; the CI run prints only the worse). In
@@ -831,17 +831,17 @@ cost follows the layout's contacts.
 
 ## Energy
 
-13.1 mW from the 1.2 V supply at tt over the checked stretch of the lane run,
-all blocks and the four clock buffers included: **5.25 pJ/bit** against 10
-(12.1 / 14.5 mW, 4.82 / 5.80 pJ/bit at ss_hot / ff_cold; CI run of 448e52c).
-Before issue 22's slicer tails it was 11.3 mW, 4.50 pJ/bit at tt (CI run of
-fc79647): the tails' clock and the buffers grown for it cost 1.8 mW at tt.
-The AFE with its bias took 7.93 mA at tt, 25 C before this issue (deck
-afe_static: CTLE tails 2.99 mA and its level shift 0.38 mA, gains 1.87 and
-2.33 mA, tbias 0.37 mA); the reshaped CTLE's level shift now sinks 0.19 mA;
-the four DACs 0.46 mA (deck dac_temp); slicers 13 x 64 uW and clock buffers
-with their slicers' clock pins 4 x 589 uW (decks slicer_power, clkbuf_load,
-design-time runs on the 4 x tails; 54 and 156 uW before).
+13.7 mW from the 1.2 V supply at tt over the checked stretch of the lane run,
+all blocks and the four clock buffers included: **5.48 pJ/bit** against 10
+(12.6 / 15.2 mW, 5.02 / 6.06 pJ/bit at ss_hot / ff_cold; CI run of cd1986f).
+The AFE with its bias took 7.93 mA at tt, 25 C before issue 14's reshape
+(deck afe_static: CTLE tails 2.99 mA and its level shift 0.38 mA, gains 1.87
+and 2.33 mA, tbias 0.37 mA); the reshaped CTLE's level shift now sinks
+0.19 mA; the four DACs 0.46 mA (deck dac_temp); slicers 13 x 64 uW and clock
+buffers with their slicers' clock pins 4 x 747 uW (decks slicer_power,
+clkbuf_load, design-time runs of issue 30's slicer). The slicers' clock pins,
+164 fF each with the tails of issue 22 and the kickback return of issue 30,
+set most of the buffers' power.
 
 ## Registers
 
