@@ -21,7 +21,7 @@ XM4 da refn tr vss sg13_lv_nmos w=8u l=0.13u ng=4
 * moved 8.4 mV at +-187 mV (23..26 mV for a phase's four on a 350 fF bus).
 * MOS capacitors of the pair's size, channel on kd, on in reset, return that
 * charge as kd rises: 2.1 mV (four: 4.2 mV) at most over the corners. A
-* dummy's own mismatch weighs 0.02 in the offset
+* capacitor's own mismatch weighs 0.02 in the offset
 XMk1 kd inp kd vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMk2 kd inn kd vss sg13_lv_nmos w=8u l=0.13u ng=4
 XMk3 kd refp kd vss sg13_lv_nmos w=8u l=0.13u ng=4
