@@ -369,7 +369,9 @@ therefore returns that charge: a MOS capacitor of the input pair's size on
 each of its four pins, its channel on a node that follows the clock through
 600 ohm, is on in reset and turns off as the tails fire. The threshold then
 moves at most 2.1 mV for one slicer and 4.2 mV for four, over tt, ss_hot and
-ff_cold (design-time decks on the nominal slicer). The capacitors add no
+ff_cold. These figures are design-time runs of an edited copy of
+`slicer_cal`'s measure deck (not committed): the nominal slicer at trim 0,
+alone and beside phase 0's three other slicers at their references. The capacitors add no
 offset of their own (5 mV of mismatch on one moves the threshold 0.1 mV);
 they raise the slicer's input to about 20 fF a pin (6.9 in reset and 13.3
 evaluating without them) and its clock pin to 164 fF (112), and the clock

@@ -250,6 +250,6 @@ fix. Newest issue last.
 - **offset_trimmed was judged with the slicer between ideal sources, so its kickback had no impedance to act on (9.96 / 8.79 / 11.13 mV in CI).** Driven as the lane drives it (input through gain2's 230 ohm onto 150 fF, references through the DAC's 4.2 kohm leg and 480 fF, clock through clkbuf), the same slicer gave 18.16 / 20.51 / 22.46 mV, 7 / 7 / 4 of 30 samples over 12 mV (signoff sim runs of 1ece190). Fix: the bench drives it so; six cycles are dropped after each reference change for the leg to settle.
 
 ### Slicer
-- **The threshold moved with the reference: 8.4 mV at +-187 mV for a nominal slicer at tt, 23..26 mV for a phase's four slicers on a 350 fF bus.** Cause: as the tails fire, each pair draws its gate charge from its pins; the input dips through 230 ohm within the decision, the reference barely moves on its 480 fF, so the two pairs' CMs and gains part and the threshold shifts in proportion to the reference. The trim, found at reference 0, cannot hold it. Fix: MOS capacitors of the pair's size on each of the four pins, channel on a node kd that follows clk through 600 ohm, on in reset and off once kd has risen, return the charge the pairs draw.
-- **Tried on the way (design-time decks, nominal slicer, threshold less reference at +-187 mV):** capacitors on the input pins only: -7 / +7 mV, as the reference pair's own kick then stands alone; kd straight on clk: 2.2 / 6.5 mV at tt / ss_hot, the capacitors letting go before the tails fire; kd through two inverters: 4..6 mV, too late; kd through an NMOS pass device: 8..18 mV for four slicers, kd stopping at vdd - VT; kd through 1 kohm: 1.7 mV for one slicer but 9.9 mV for four on 350 fF at ff_cold; 500 ohm: 2.1 / 3.2 mV. 600 ohm: 2.1 / 4.2 mV at most.
+- **The threshold moved with the reference: 8.4 mV at +-187 mV for a nominal slicer at tt, 23..26 mV for a phase's four slicers on a 350 fF bus (design-time runs of an edited copy of slicer_cal's measure deck, not committed).** Cause: as the tails fire, each pair draws its gate charge from its pins; the input dips through 230 ohm within the decision, the reference barely moves on its 480 fF, so the two pairs' CMs and gains part and the threshold shifts in proportion to the reference. The trim, found at reference 0, cannot hold it. Fix: MOS capacitors of the pair's size on each of the four pins, channel on a node kd that follows clk through 600 ohm, on in reset and off once kd has risen, return the charge the pairs draw.
+- **Tried on the way (the same edited deck, nominal slicer, threshold less reference at +-187 mV):** capacitors on the input pins only: -7 / +7 mV, as the reference pair's own kick then stands alone; kd straight on clk: 2.2 / 6.5 mV at tt / ss_hot, the capacitors letting go before the tails fire; kd through two inverters: 4..6 mV, too late; kd through an NMOS pass device: 8..18 mV for four slicers, kd stopping at vdd - VT; kd through 1 kohm: 1.7 mV for one slicer but 9.9 mV for four on 350 fF at ff_cold; 500 ohm: 2.1 / 3.2 mV. 600 ohm: 2.1 / 4.2 mV at most.
 - **The capacitors raised the slicer's input load to 20 fF a pin (6.9 in reset and 13.3 evaluating before) and its clock pin to 164 fF (112), so the clock buffers' edge reached 42.1 ps at ss_hot against 40.** Fix: both buffer stages 1.2 x (39.1 ps); each buffer with its slicers 747 / 650 / 866 uW at tt / ss_hot / ff_cold (589 / 508 / 687 before). The lane's bus stand-in in the quiet decks went from 205 to 340 fF a side, and afe_temp's slicer load from 13.3 to 20.8 fF.
