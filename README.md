@@ -58,12 +58,12 @@ the lane's configuration SIGNOFF OPEN (spec group 910 s, every miss on the
 pending list; faults 3 of 3 caught in 89 s); **wall time 1015 s (16.9
 minutes)**. The flow bench ran from 15 s in to 15.4 minutes in (22:50:42),
 beside every other bench. Every figure below is from that run unless it says
-otherwise. A bold figure misses its row. The final tree's code, commit 5a044cf
-(a bench tidied to the same decks and a comment since; documents and the
-pending list's texts after it),
-ran `.ci/run` again the same way: exit 0, every figure of the sign-off table
-the same, wall time 975 s (16.3 minutes), the flow 14.5 minutes, 84.0
-CPU-minutes before the faults (slicer_cal 16.8, slicer_trim 5.8).
+otherwise. A bold figure misses its row. The final tree's code, commit
+5a044cf (a bench tidied to the same decks and a comment since; documents and
+the pending list's texts after it), ran `.ci/run` again the same way: exit 0,
+every figure of the sign-off table the same, wall time 975 s (16.3 minutes),
+the flow 14.5 minutes, 84.0 CPU-minutes before the faults (slicer_cal 16.8,
+slicer_trim 5.8).
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
