@@ -3,12 +3,12 @@
 #   make test    the tests (pytest) beside the sign-off runs over every corner
 # Both install what they need first (make setup). Other targets: tables,
 # channel, rtl, rtl-case, crossed, signoff, layout, extracted, layout-plot,
-# signoff-ctle, long-runs, equaliser, flow, clean.
+# signoff-ctle, long-runs, offset-run, equaliser, flow, clean.
 
 PYTHON ?= python3
 SIGNOFF_CFG = signoff/lilpamrx.toml
 
-.PHONY: all setup lane test pytest signoff tables channel rtl rtl-case crossed long-runs flow clean equaliser
+.PHONY: all setup lane test pytest signoff tables channel rtl rtl-case crossed long-runs offset-run flow clean equaliser
 
 all: lane
 
@@ -84,6 +84,13 @@ crossed:
 # build/long_runs/, plots into doc/plots/ (phase_scan.png, ser_longrun.png).
 long-runs: extracted
 	$(PYTHON) bench/long_runs.py --plots
+
+# The slicer's trimmed offset over 300 mismatch samples a corner, outside CI:
+# slicer_cal under signoff sim at tt, ss_hot and ff_cold, about 80 CPU-minutes
+# and 12 minutes of wall a corner on 8 cores; the table goes to
+# doc/slicer_offset_run.md (committed), each sample's log to build/offset_run/.
+offset-run: extracted
+	$(PYTHON) bench/offset_run.py
 
 # The logic through the kit's stock OpenROAD flow (flow/), then timing, the
 # kit's filler, DRC and LVS, as the flow bench runs them under sign-off: about
