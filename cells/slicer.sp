@@ -7,25 +7,28 @@
 * of clock
 XMts ts clk vss vss sg13_lv_nmos w=10u l=0.52u ng=2
 XMtr tr clk vss vss sg13_lv_nmos w=10u l=0.52u ng=2
-* signal pair: W*L 1.04 um^2 -> 3.8 mV a device; gm/ID 8.6 at 32 uA/um (tt);
-* L 0.13 for the highest fT over the ~50 ps integration
-XM1 da inp ts vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM2 db inn ts vss sg13_lv_nmos w=8u l=0.13u ng=4
+* signal pair: 6 x 0.18 um (W/L 33), W*L 1.08 um^2 -> 3.75 mV a device.
+* Low W/L for linearity at the thresholds, where the trim found at zero
+* reference must hold: at +-187 mV the pairs' devices weigh 0.88..1.13 in the
+* offset and the da/db trim 1.15..1.27 x its zero-reference weight (ss_hot;
+* 8 x 0.13 um: 0.81..1.15 and 1.25..1.38 x)
+XM1 da inp ts vss sg13_lv_nmos w=6u l=0.18u ng=4
+XM2 db inn ts vss sg13_lv_nmos w=6u l=0.18u ng=4
 * reference pair, cross-wired (refp acts as inn): same devices and tail, so
 * its gm equals the signal pair's at every corner
-XM3 db refp tr vss sg13_lv_nmos w=8u l=0.13u ng=4
-XM4 da refn tr vss sg13_lv_nmos w=8u l=0.13u ng=4
+XM3 db refp tr vss sg13_lv_nmos w=6u l=0.18u ng=4
+XM4 da refn tr vss sg13_lv_nmos w=6u l=0.18u ng=4
 * kickback return: firing, each pair draws its gate charge from its pins,
 * the input's through gain2's 230 ohm, the reference's from the DAC's 480 fF;
 * the pairs' CMs, so their gains, part during the decision, and the threshold
 * moved 8.4 mV at +-187 mV (23..26 mV for a phase's four on a 350 fF bus).
 * MOS capacitors of the pair's size, channel on kd, on in reset, return that
-* charge as kd rises: 2.1 mV (four: 4.2 mV) at most over the corners. A
-* capacitor's own mismatch weighs 0.02 in the offset
-XMk1 kd inp kd vss sg13_lv_nmos w=8u l=0.13u ng=4
-XMk2 kd inn kd vss sg13_lv_nmos w=8u l=0.13u ng=4
-XMk3 kd refp kd vss sg13_lv_nmos w=8u l=0.13u ng=4
-XMk4 kd refn kd vss sg13_lv_nmos w=8u l=0.13u ng=4
+* charge as kd rises: a nominal slicer 0.54 mV off its reference at +-187 mV
+* (ss_hot). A capacitor's own mismatch weighs 0.02 in the offset
+XMk1 kd inp kd vss sg13_lv_nmos w=6u l=0.18u ng=4
+XMk2 kd inn kd vss sg13_lv_nmos w=6u l=0.18u ng=4
+XMk3 kd refp kd vss sg13_lv_nmos w=6u l=0.18u ng=4
+XMk4 kd refn kd vss sg13_lv_nmos w=6u l=0.18u ng=4
 * 600 ohm delays their turn-off to the tails' fall: at 1 kohm four slicers
 * on 350 fF moved 9.9 mV at ff_cold
 XRk clk kd vss rppd w=1u l=2.2u b=0
@@ -110,6 +113,14 @@ Cwda da vss 4f
 Cwdb db vss 4f
 Cwxa xa vss 2f
 Cwxb xb vss 2f
+* Metal1..Metal3 finger capacitors: they buy back the noise of the lower
+* pre-gain, 2.08 -> 1.78 mV at ss_hot (1.74 on 8 x 0.13 um pairs), for 10 ps
+* of decision and 4.1 uW; 4 fF on da/db is the cheaper in power, 1.5 fF on
+* xa/xb in time
+Cfda da vss 4f
+Cfdb db vss 4f
+Cfxa xa vss 1.5f
+Cfxb xb vss 1.5f
 .ends slicer
 
 * slicer_inv: inverter, sizes from the instance

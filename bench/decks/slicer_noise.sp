@@ -157,8 +157,8 @@ let wgt5 = abs($o5/gg)
 let wgt7 = abs($o7/gg)
 * Pelgrom: sigma(Vth) = A/sqrt(W L) per device, A = 3.9 mV um (nmos),
 * 2.2 mV um (pmos) from the kit's mismatch model; four pair devices
-* (8 x 0.13 um), two latch nmos (3 x 0.2), two latch pmos (1 x 0.13)
-let s1 = 3.9/sqrt(8*0.13)
+* (6 x 0.18 um), two latch nmos (3 x 0.2), two latch pmos (1 x 0.13)
+let s1 = 3.9/sqrt(6*0.18)
 let s5 = 3.9/sqrt(3*0.2)
 let s7 = 2.2/sqrt(1*0.13)
 let sig = sqrt(4*(wgt1*s1)^2 + 2*(wgt5*s5)^2 + 2*(wgt7*s7)^2)
