@@ -42,29 +42,28 @@ def sigma(xs):
 
 
 def run(corner, folder=None):
-    """signoff sim at one corner over SAMPLES samples, or the samples of a
-    finished run's folder; each sample's log kept under build/offset_run/CORNER
-    (the next run empties signoff's folder)."""
-    keep = KEEP / corner
+    """signoff sim at one corner over SAMPLES samples, each sample's log kept
+    under build/offset_run/CORNER (the next run empties signoff's folder); or
+    the samples of a finished run's folder, read in place."""
+    keep = None
     if folder is None:
         r = subprocess.run(["signoff", "sim", CONFIG, "slicer_cal", "--corner", corner, "--samples", str(SAMPLES)],
                            cwd=ROOT, capture_output=True, text=True)
         # exit 1: a row missed, which this run is here to count
         if r.returncode not in (0, 1):
             die(f"signoff sim at {corner} exited {r.returncode}: {(r.stderr or r.stdout).strip()[-400:]}")
+        keep = KEEP / corner
         shutil.rmtree(keep, ignore_errors=True)
         keep.mkdir(parents=True)
         (keep / "signoff.log").write_text(r.stdout + r.stderr)
-    else:
-        shutil.rmtree(keep, ignore_errors=True)
-        keep.mkdir(parents=True)
     samples = []
     for n in range(1, SAMPLES + 1):
         log = (folder or RUN) / f"{corner}_sample_{n}" / "command.log"
         if not log.exists():
             die(f"{corner} sample {n} left no command.log")
         text = log.read_text(errors="replace")
-        shutil.copy(log, keep / f"sample_{n}.log")
+        if keep:
+            shutil.copy(log, keep / f"sample_{n}.log")
         got = {k: float(v) for k, v in FIGURE.findall(text)}
         missing = [k for k in NEEDED if k not in got]
         if missing:

@@ -253,3 +253,10 @@ fix. Newest issue last.
 - **The threshold moved with the reference: 8.4 mV at +-187 mV for a nominal slicer at tt, 23..26 mV for a phase's four slicers on a 350 fF bus (design-time runs of an edited copy of slicer_cal's measure deck, not committed).** Cause: as the tails fire, each pair draws its gate charge from its pins; the input dips through 230 ohm within the decision, the reference barely moves on its 480 fF, so the two pairs' CMs and gains part and the threshold shifts in proportion to the reference. The trim, found at reference 0, cannot hold it. Fix: MOS capacitors of the pair's size on each of the four pins, channel on a node kd that follows clk through 600 ohm, on in reset and off once kd has risen, return the charge the pairs draw.
 - **Tried on the way (the same edited deck, nominal slicer, threshold less reference at +-187 mV):** capacitors on the input pins only: -7 / +7 mV, as the reference pair's own kick then stands alone; kd straight on clk: 2.2 / 6.5 mV at tt / ss_hot, the capacitors letting go before the tails fire; kd through two inverters: 4..6 mV, too late; kd through an NMOS pass device: 8..18 mV for four slicers, kd stopping at vdd - VT; kd through 1 kohm: 1.7 mV for one slicer but 9.9 mV for four on 350 fF at ff_cold; 500 ohm: 2.1 / 3.2 mV. 600 ohm: 2.1 / 4.2 mV at most.
 - **The capacitors raised the slicer's input load to 20 fF a pin (6.9 in reset and 13.3 evaluating before) and its clock pin to 164 fF (112), so the clock buffers' edge reached 42.1 ps at ss_hot against 40.** Fix: both buffer stages 1.2 x (39.1 ps); each buffer with its slicers 747 / 650 / 866 uW at tt / ss_hot / ff_cold (589 / 508 / 687 before). The lane's bus stand-in in the quiet decks went from 205 to 340 fF a side, and afe_temp's slicer load from 13.3 to 20.8 fF.
+
+## Issue 33: the slicer's trimmed offset over 300 samples
+
+### Slicer
+- **Over 300 samples at ss_hot the trimmed offset reached 16.21 mV, 5 samples over 12 mV, while CI's 30 gave 10.35 mV (`make offset-run` table of 38564cb).** Cause: the trim is found at zero reference, and on 8 x 0.13 um pairs (W/L 62) the pairs are not linear at +-187 mV: there each pair device weighed 0.81..1.15 in the offset and the da/db trim 1.25..1.38 x its zero-reference weight, so the trim missed by about 0.3 x the pairs' own offset; the slicer also turned the AFE output's CM against vcmo (sigma 6.2 mV a sample) into 0.46 mV a mV of threshold (ss_hot; sensitivity runs of an edited copy of slicer_cal's measure deck, not committed). Fix: pairs and their kickback-return capacitors 6 x 0.18 um (W/L 33): weights 0.88..1.13, trim 1.15..1.27 x, 0.33 mV a mV; 4 fF of metal fingers on da/db and 1.5 fF on xa/xb hold the noise (1.78 against 1.74 mV at ss_hot).
+- **Tried on the way (64 design-time seeds at ss_hot, `slicer_cal --dev`, the same draws; sigma after trim at +187 / -187 mV, 4.99 / 5.34 on the old cell):** a 1.5 kohm resistor between the two tails, which took the tails' own mismatch out of the sensitivity runs: 5.24 / 5.83, its CM conversion rising to 0.58 mV a mV, and 4.00 / 4.16 on the 6 x 0.20 um pairs (3.74 / 3.63 without); 6 x 0.20 um pairs alone: 3.91 / 4.06 but noise 2.18 mV; with 6 fF more on da/db: 3.74 / 3.63, noise +10.7 % at ff_cold and power +9.7 %; larger pairs at the old W/L (10 x 0.16, 11.3 x 0.184 um): noise 2.01 / 2.19 mV (decks only).
+- **Not changed: the AFE output's CM against vcmo.** Its sigma (6.2..7.2 mV a sample) comes from the mirrors of gain2 and of its replica in tbias; replica mirrors 4 x the area cut it to 5.8 mV but moved its mean by 3.8 mV (64 design-time seeds, an op run), so it is left for its own change.
