@@ -373,8 +373,8 @@ run named here is that of issue 21, commit fc79647.
      - a trim found at zero reference over-corrects at the threshold (1.64 mV a code at zero reference, 2.42 / 2.60 at +187 / -187 mV and 105 C), and the offset itself moves with the reference
      - high
      - attempts 2 and 3 at the slicer, chosen on slicer_cal's Monte Carlo (one shared tail, tails at 4 x area, a finer trim step, or these together); the step's budget within +-5 % of its zero-reference value withdrawn
-     - offset_trimmed over 30 samples a corner, each attempt recorded (the failure notes, issue 22); 300-sample runs at ss_hot
-     - attempt 2 kept: tails 10 x 0.52 um (4cc156e), offset_trimmed 9.96 / 8.79 / 11.13 mV (CI run of 448e52c), 0 of 300 over 12 mV at ss_hot (worst 11.52; 2 of 300, 13.48 mV before) and at tt and ff_cold, clock buffers 4 x (their 0.2 mW budget pending); attempt 3 not taken: one shared tail (36bbc70), 14.65 mV at ss_hot in CI's draw, the pairs' mismatch then acts as a reference CM error; a finer step not tried (below the 1.8 mV minimum); since issue 30 judged on the driven bench with the kickback return: 8.01 / 10.35 / 8.79 mV (CI run of cd1986f)
+     - offset_trimmed over 30 samples a corner, each attempt recorded (the failure notes, issues 22 and 33); 300-sample runs a corner (``make offset-run``)
+     - attempt 2 kept: tails 10 x 0.52 um (4cc156e), offset_trimmed 9.96 / 8.79 / 11.13 mV (CI run of 448e52c), 0 of 300 over 12 mV at ss_hot (worst 11.52; 2 of 300, 13.48 mV before) and at tt and ff_cold, clock buffers 4 x (their 0.2 mW budget pending); attempt 3 not taken: one shared tail (36bbc70), 14.65 mV at ss_hot in CI's draw, the pairs' mismatch then acts as a reference CM error; a finer step not tried (below the 1.8 mV minimum); since issue 30 judged on the driven bench with the kickback return; since issue 33 the pairs 6 x 0.18 um for their linearity at the references: 8.40 / 8.01 / 8.79 mV (CI run of bce1024), 0 of 300 over 12 mV at each corner (``make offset-run`` of 7014d84)
    * - DR-47
      - slicer_cal searched at the corner temperature's common mode (0.852 V at ss_hot) while the logic trains at 25 C (0.894 V)
      - medium
@@ -511,6 +511,12 @@ A held-out run of the slicer bench
      - MOS capacitors return the pairs' gate charge
      - ``slicer_cal`` drives as the lane
      - 8.01 / 10.35 / 8.79 mV (CI run of cd1986f)
+   * - issue 33
+     - over 300 samples at ss_hot the trimmed offset reached 16.2 mV: the pairs are not linear at +-187 mV
+     - medium
+     - pairs 6 x 0.18 um, finger capacitors for the noise
+     - ``make offset-run``
+     - 0 of 300 over 12 mV at each corner; worst 11.91 mV (run of 7014d84)
 
 Second review of the plan
 -------------------------

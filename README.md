@@ -27,57 +27,57 @@ latency-critical path.
 
 ## Status
 
-Issue 30, the slicer's offset when it is driven as the lane drives it.
-`slicer_cal` now feeds the slicer's input through gain2's loads onto the
-bus, each reference pin through a threshold DAC's output leg and kickback
-capacitor, and its clock through phase 0's buffer. So driven, the slicer's
-kickback moved its threshold in proportion to the reference, and
-offset_trimmed missed at every corner (18.2 / 20.5 / 22.5 mV). The slicer
-now returns that charge: a MOS capacitor of the input pair's size on each
-pin, switched by the clock through 600 ohm. offset_trimmed is met on the
-driven bench. Its input load rose to about 20 fF a pin and its clock pin to
-164 fF, so the clock buffers grew 1.2 x. The datasheet's section on the
+Issue 33, the slicer's trimmed offset over more samples than CI's. Over 300
+mismatch samples at ss_hot (`make offset-run`, table in
+`doc/slicer_offset_run.md`) the slicer of issue 30 reached 16.2 mV after trim,
+5 samples over the 12 mV of offset_trimmed, while CI's 30 gave 10.4 mV. The
+trim is found at zero reference and used at +-187 mV, where the 8 x 0.13 um
+pairs leaned: their devices weighed 0.81..1.15 in the offset and the trim
+1.25..1.38 x its weight at zero. The pairs are now 6 x 0.18 um, flatter at the
+thresholds, with 4 fF of metal fingers on da/db and 1.5 fF on xa/xb for the
+noise that the lower pre-gain cost. Over 300 samples a corner the worst is
+now 11.52 / 11.52 / 11.91 mV at tt / ss_hot / ff_cold, none over 12 mV; CI's
+30 samples a corner remain one draw. The trim's least step (1.98 mV) and
+range (58.2 mV) now hold at every corner. The datasheet's section on the
 slicer's offset gives the figures.
 
-Open, each in `signoff/pending` with its figure: the trim's step and range
-at the references (one capacitive unit spans 1.71..5.61 mV over CM,
-reference and temperature against 1.8..2.7 mV); the slicer's decision time,
+Open, each in `signoff/pending` with its figure: the trim's largest step at
+the references (4.32..5.68 mV against 2.7 mV); the slicer's decision time,
 noise, power and untrimmed sigma, and the clock buffers' power;
-slicer_trim's CPU (8.9 against 5 CPU-minutes); the flow's wall time (19.3
-minutes against the architecture's 15); the check of the lane's
-samples against the 20 ps deck; the CTLE's and gain2's saturation margins at
-the supply ends; the budgets listed there; the 10 dB variant (issue 16).
+slicer_trim's CPU; the flow's wall time against the architecture's 15
+minutes; the check of the lane's samples against the 20 ps deck; the CTLE's
+and gain2's saturation margins at the supply ends; the budgets listed there;
+the 10 dB variant (issue 16).
 
 ## Results
 
 **The CI run** (`bash .ci/run` on a clean clone with an empty HOME and
-nothing else on the machine, 2026-12-22, 8 cores, ngspice 45, Icarus 13,
-cocotb 2.1) of commit cd1986f, 22:35:17..22:52:12 UTC: pytest 184 passed
-(beside sign-off, 139 s); `signoff/ctle.toml` SIGNOFF PASS (faults 2 of 2);
-the lane's configuration SIGNOFF OPEN (spec group 910 s, every miss on the
-pending list; faults 3 of 3 caught in 89 s); **wall time 1015 s (16.9
-minutes)**. The flow bench ran from 15 s in to 15.4 minutes in (22:50:42),
-beside every other bench. Every figure below is from that run unless it says
-otherwise. A bold figure misses its row. The final tree's code, commit
-5a044cf (a bench tidied to the same decks and a comment since; documents and
-the pending list's texts after it), ran `.ci/run` again the same way: exit 0,
-every figure of the sign-off table the same, wall time 975 s (16.3 minutes),
-the flow 14.5 minutes, 84.0 CPU-minutes before the faults (slicer_cal 16.8,
-slicer_trim 5.8).
+nothing else on the machine, 2026-12-23, 8 cores, ngspice 45, Icarus 13,
+cocotb 2.1) of commit bce1024, 06:49:37..07:19:16 UTC: pytest 186 passed
+(beside sign-off, 230 s); `signoff/ctle.toml` SIGNOFF PASS (faults 2 of 2);
+the lane's configuration SIGNOFF OPEN (spec group 1591 s, every miss on the
+pending list; faults 3 of 3 caught in 161 s); **wall time 1779 s (29.7
+minutes)**. The flow bench, beside every other bench, set the spec group's
+time. Every figure below is from that run unless it says otherwise; every
+sign-off figure was the same in the run of 60768fd before it (1542 s). A
+bold figure misses its row. The machine ran slower this day: slicer_trim on
+the earlier slicer took 119 CPU-s at tt against 72 in the CI run of cd1986f
+(16.9 minutes, 89.5 CPU-minutes before the faults) a day earlier.
 
 | row (specification) | limit | tt | ss_hot | ff_cold | judged at |
 |---|---|---|---|---|---|
 | symbol_errors | 0 | 0 | 0 | 0 | every corner |
 | symbols_checked | >= 127 | 128 | 128 | 128 | every corner |
-| eye_height (smallest of three, slicer inputs) | >= 60 mV | 112.2 | 112.5 | 93.4 | ss_hot |
-| mid_eye_width | >= 0.35 UI | 0.7375 | 0.7125 | 0.7438 | ss_hot |
-| level_ratio (least-squares level fit) | >= 0.90 | 0.970 | 0.965 | 0.970 | ss_hot |
+| eye_height (smallest of three, slicer inputs) | >= 60 mV | 111.1 | 111.2 | 92.4 | ss_hot |
+| mid_eye_width | >= 0.35 UI | 0.7438 | 0.7188 | 0.7500 | ss_hot |
+| level_ratio (least-squares level fit) | >= 0.90 | 0.972 | 0.962 | 0.978 | ss_hot |
 | latency, pad to word, worst slip | <= 30 ns | 15.46 | 15.40 | 15.53 | ss_hot |
-| energy | <= 10 pJ/bit | 5.48 | 5.02 | 6.06 | tt |
-| model_match | <= 20 % | 1.1 | 0.1 | 1.2 | every corner |
-| ser_model (stretch) | log10 SER <= -12 | -112.0 | -78.6 | -173.3 | gates nothing |
+| energy | <= 10 pJ/bit | 5.48 | 5.02 | 6.07 | tt |
+| model_match | <= 20 % | 1.3 | 0.3 | 1.5 | every corner |
+| ser_model (stretch) | log10 SER <= -12 | -115.3 | -88.3 | -172.4 | gates nothing |
 | gain_temp / gain_temp_stretch | <= 2 dB / <= 1 dB | 0.24 | 0.24 | 0.35 | every corner |
-| offset_trimmed (30 samples a corner, the slicer driven as in the lane) | <= 12 mV | 8.01 | 10.35 | 8.79 | every corner |
+| offset_trimmed (30 samples a corner, one draw; the slicer driven as in the lane) | <= 12 mV | 8.40 | 8.01 | 8.79 | every corner |
+| the same over 300 samples a corner (`make offset-run` of 7014d84, outside CI) | <= 12 mV | 11.52 | 11.52 | 11.91 | every corner |
 | rtl_failures / rtl_scenarios | 0 / >= 10 | 0 / 25 | | | tt (no corners) |
 | ctle_peaking (signoff/ctle.toml, extracted) | 6..8 dB | 6.99 | 7.45 | 6.44 | every corner |
 | flow_setup / flow_hold (each the worse of the slow and fast libraries) | >= 0 ns | +0.224 / +0.112 | | | tt (no corners) |
@@ -88,58 +88,55 @@ The project's own rows:
 
 | row | limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| threshold_eye (lane: the smallest eye at each phase's trained and tracked thresholds, transistors) | >= 84 mV | 107.5 | 111.6 | 89.6 |
-| threshold_eye_match (the model's eye at the same thresholds) | <= 20 % | 1.18 | 1.19 | 0.79 |
-| ser_thresholds (blocks: the model's SER at the worst phase's thresholds, measured noise, 8 ps rms RJ) | log10 <= -12 | -83.0 | -69.1 | -113.9 |
-| model_eye (the model's smallest eye at the corner's temperature with the tracked codes) | >= 60 mV | 108.8 | 110.3 | 90.3 |
+| threshold_eye (lane: the smallest eye at each phase's trained and tracked thresholds, transistors) | >= 84 mV | 105.5 | 108.3 | 91.6 |
+| threshold_eye_match (the model's eye at the same thresholds) | <= 20 % | 0.99 | 0.91 | 0.52 |
+| ser_thresholds (blocks: the model's SER at the worst phase's thresholds, measured noise, 8 ps rms RJ) | log10 <= -12 | -83.2 | -72.7 | -110.6 |
+| model_eye (the model's smallest eye at the corner's temperature with the tracked codes) | >= 60 mV | 106.5 | 107.3 | 92.1 |
 | level_ratio_cold / level_ratio_hot (afe_temp, static in band, least of 1.14 and 1.26 V) | >= 0.90 | 0.948 / 0.976 | 0.936 / 0.972 | 0.948 / 0.973 |
 | saturation_margin (afe_temp, least of 1.14 and 1.26 V) | >= 0.05 V | **0.011 at 1.14 V (unmet)** | 0.066 | **-0.040 at 1.14 V, 0.010 at 1.26 V (unmet)** |
 | dac_drift / dac_cm (afe_temp) | <= 2 % / <= 10 mV | 0.18 / 2.1 | 0.06 / 2.7 | 0.44 / 2.6 |
-| slicer_trim_step_min / _max / range (references 0, +-187, +-300 mV; 25 C and the corner's temperature) | 1.8..2.7 mV / >= 55 mV | 2.22 / **4.95** / 64.2 | **1.71** / **4.52** / **50.2** | 2.61 / **5.61** / 74.2 |
+| slicer_trim_step_min / _max / range (references 0, +-187, +-300 mV; 25 C and the corner's temperature) | 1.8..2.7 mV / >= 55 mV | 2.54 / **4.87** / 73.2 | 1.98 / **4.32** / 58.2 | 2.89 / **5.68** / 83.1 |
 | pad_cm_low / pad_cm_high | >= 0.92 / <= 0.98 V | 0.935 / 0.965 | 0.933 / 0.965 | 0.935 / 0.964 |
 | dac_gain_match (30 samples) | <= 2 % | worst 1.44 % (tt) | | |
 | flow_electrical (max slew, capacitance and fanout violations, both libraries) | 0 | 0 | | |
 | afe_offset / afe_offset_sigma (stretch, 30 samples; gate nothing) | 41 / 13.7 mV | 11.96 / 4.98 | 14.03 / 5.68 | 10.78 / 4.72 |
 
-Against the CI run of 448e52c (issue 22: the slicer without its kickback
-return, offset_trimmed judged between ideal sources), the lane's bus carries
-about 135 fF more a side, so the AFE's output arrives later and PHASE moved
-two codes at every corner (8 / 6 / 11 -> 10 / 8 / 13); the slicers' own dip
-at their instant halved (6.7..6.9 -> 3.1..3.8 % of the node), and the eyes at
-the thresholds rose (104.1 / 98.3 / 86.2 -> 107.5 / 111.6 / 89.6 mV). The
-clock buffers grown for the slicers' heavier clock pins cost 0.23 pJ/bit at
-tt.
+Against the CI run of cd1986f (the 8 x 0.13 um pairs of issue 30), the
+slicers' own dip at their instant rose from 3.1..3.8 to 4.1..4.7 % of the
+node, the smallest eye moved -1.1 / -1.3 / -1.0 mV and the eye at the
+thresholds -2.0 / -3.3 / +2.0 mV; PHASE, the latency and the energy did not
+move. The trim's least step and range now hold.
 
 Conditions: every lane row on the CTLE's compact extraction (the other cells'
 schematics with their wire estimates), with the codes and trims that the logic
 found when trained at 25 C on the lane model of the corner's process and
 supply and then tracked for 20,000 words on the model at the corner's
-temperature (rx_valid low 0 words, 0 errors; codes HI / LO / MID 17 / 16 / 16
+temperature (rx_valid low 0 words, 0 errors; codes HI / LO / MID 17 / 16 / 17
 -> 17 / 17 / 16 at tt, 20 / 20 / 16 unchanged at ss_hot, 14 / 14 / 16
 unchanged at ff_cold); the transistor lane then runs at the corner's
 temperature. PHASE from the model's pattern eye 10 / 8 / 13; training reached
 RUN with cause 0 at every corner. L3 at the slicer on the model's pulse (25 C)
-208 / 236 / 191 mV, ISI 28 / 35 / 31 mV, of which the slicers see 3.1..3.8 %
+209 / 237 / 192 mV, ISI 29 / 36 / 31 mV, of which the slicers see 4.1..4.7 %
 less at their instant (their own dip); fitted in the lane at the corner's
-temperature 200 / 228 / 182 mV. The PRBS7Q opening over the ideal eye is
-0.82 / 0.71 / 0.75 on the lane model with the dip and 0.854 / 0.753 / 0.813
-on the equaliser's form fitted to the AFE.
+temperature 200 / 228 / 180 mV. The PRBS7Q opening over the ideal eye is
+0.81 / 0.70 / 0.74 on the lane model with the dip and 0.85 / 0.75 / 0.81 on
+the equaliser's form fitted to the AFE.
 
 CPU of every bench in that run (`cpu_s` summed over its runs, CPU-minutes;
 the architecture's budget for one variant beside it):
 
 | bench | CPU-minutes | budget |
 |---|---|---|
-| lane (tt / ss_hot / ff_cold, its repeated blocks included) | 6.7 / 7.5 / 7.6 | 20 a corner (issue 21's goal 12) |
-| blocks (tt / ss_hot / ff_cold) | 1.40 / 2.32 / 2.38 | 8 a corner |
-| afe_temp (three corners at three supplies) | 2.4 | 9 |
-| afe_offset (30 samples at each of three corners) | 0.9 | |
-| slicer_cal (90 samples, the slicer driven as in the lane) | 18.6 | 30 |
-| slicer_trim (15 conditions at tt, 30 at each other corner) | **6.2** | 5 (pending) |
-| dac_match (30 samples) | 1.5 | 5 |
-| rtl | 0.5 | 3 |
-| flow | 31.8 | 60 (its wall 15.2 minutes against 15, pending) |
-| sum before the faults | 89.5 | |
+| lane (tt / ss_hot / ff_cold, its repeated blocks included) | 10.8 / 12.2 / 12.5 | 20 a corner (issue 21's goal 12) |
+| blocks (tt / ss_hot / ff_cold) | 2.30 / 3.73 / 3.73 | 8 a corner |
+| afe_temp (three corners at three supplies) | 4.2 | 9 |
+| afe_offset (30 samples at each of three corners) | 1.5 | |
+| slicer_cal (90 samples, the slicer driven as in the lane) | 29.1 | 30 |
+| slicer_trim (15 conditions at tt, 30 at each other corner, three at a time) | **12.6** | 5 (pending) |
+| dac_match (30 samples) | 3.0 | 5 |
+| rtl | 0.9 | 3 |
+| flow | 53.2 | 60 (its wall 26.5 minutes against 15, pending) |
+| sum before the faults | 149.6 | |
 
 The CI run of 5e7b13a, with two helpers' design runs beside it, took 63.1
 minutes and 241 CPU-minutes before the faults; that of e07ed2a, alone on the

@@ -84,47 +84,46 @@ time while rx_valid stays high.
 
 ## Measured at the lane level
 
-The `lane` bench at each corner in the CI run of commit cd1986f (README):
+The `lane` bench at each corner in the CI run of commit 60768fd (README):
 codes and trims found by the logic at 25 C on the corner's process and supply
 and tracked in RUN on the model at the corner's temperature, the lane at the
 corner's temperature, the CTLE's compact extraction, a computed time point at
-each sampling instant (DR-50), the slicers' tails at 10 x 0.52 um (issue 22).
+each sampling instant (DR-50), the slicers' pairs at 6 x 0.18 um (issue 33).
 
 | figure | tt | ss_hot | ff_cold |
 |---|---|---|---|
 | training: state, cause; words tracked, rx_valid low | RUN, 0; 20,000, 0 | RUN, 0; 20,000, 0 | RUN, 0; 20,000, 0 |
 | PHASE | 10 | 8 | 13 |
-| codes hi / lo / mid at 25 C -> tracked hi / lo / mid / roam | 17/16/16 -> 17/17/16/38 | 20/20/16 -> 20/20/16/41 | 14/14/16 -> 14/14/16/37 |
-| L3 / ISI at the slicer, model (25 C), mV | 208 / 28 | 236 / 35 | 191 / 31 |
-| the slicers' dip at the instant, 25 C, % of the node | 3.5 | 3.8 | 3.1 |
+| codes hi / lo / mid at 25 C -> tracked hi / lo / mid / roam | 17/16/17 -> 17/17/16/38 | 20/20/16 -> 20/20/16/41 | 14/14/16 -> 14/14/16/37 |
+| L3 / ISI at the slicer, model (25 C), mV | 209 / 29 | 237 / 36 | 192 / 31 |
+| the slicers' dip at the instant, 25 C, % of the node | 4.1 | 4.7 | 4.6 |
 | symbol errors / checked (PRBS7Q, worst of 8 slips) | 0 / 128 | 0 / 128 | 0 / 128 |
-| smallest eye height at the slicer inputs, mV | 112.2 | 112.5 | 93.4 |
-| eye heights low / mid / high, mV | 116.3 / 115.9 / 112.2 | 116.4 / 116.5 / 112.5 | 98.9 / 103.7 / 93.4 |
-| eye at the trained thresholds, smallest, mV | 107.5 | 111.6 | 89.6 |
-| eye at the thresholds, phase 0 / 1 / 2 / 3, mV | 108.7 / 112.0 / 107.5 / 108.2 | 117.6 / 111.6 / 112.5 / 111.6 | 97.8 / 89.6 / 92.2 / 97.3 |
-| the model's eye at the same thresholds, mV | 108.8 | 110.3 | 90.3 |
-| middle-eye width, UI | 0.7375 | 0.7125 | 0.7438 |
-| level ratio, fitted / raw means | 0.970 / 0.941 | 0.965 / 0.935 | 0.970 / 0.945 |
-| L3 in the lane (fitted), mV | 200 | 227 | 182 |
-| model's smallest eye, corner's temperature, tracked codes, mV | 108.8 | 110.3 | 90.3 |
-| model against transistors: opening / at the thresholds | 1.1 / 1.2 % | 0.1 / 1.2 % | 1.2 / 0.8 % |
-| PRBS7Q opening over the ideal eye: lane model (with the dip) / equaliser's form / AFE response | 0.82 / 0.85 / 0.85 | 0.71 / 0.75 / 0.77 | 0.75 / 0.81 / 0.80 |
-| model SER (log10): 1 mV at the pad / worst phase's thresholds, measured noise | -112.0 / -83.0 | -78.6 / -69.1 | -173.3 / -113.9 |
-| noise at the slicer, mV rms | 1.32 | 1.29 | 1.30 |
+| smallest eye height at the slicer inputs, mV | 111.1 | 111.2 | 92.4 |
+| eye heights low / mid / high, mV | 115.2 / 114.6 / 111.1 | 113.1 / 114.2 / 111.2 | 99.6 / 102.5 / 92.4 |
+| eye at the trained thresholds, smallest, mV | 105.5 | 108.3 | 91.6 |
+| eye at the thresholds, phase 0 / 1 / 2 / 3, mV | 110.2 / 111.3 / 105.5 / 107.7 | 115.5 / 108.3 / 112.4 / 110.1 | 100.0 / 91.6 / 93.3 / 96.1 |
+| the model's eye at the same thresholds, mV | 106.5 | 107.3 | 92.1 |
+| middle-eye width, UI | 0.7438 | 0.7188 | 0.7500 |
+| level ratio, fitted / raw means | 0.972 / 0.942 | 0.962 / 0.932 | 0.978 / 0.951 |
+| L3 in the lane (fitted), mV | 200 | 228 | 180 |
+| model's smallest eye, corner's temperature, tracked codes, mV | 106.5 | 107.3 | 92.1 |
+| model against transistors: opening / at the thresholds | 1.3 / 1.0 % | 0.3 / 0.9 % | 1.5 / 0.5 % |
+| PRBS7Q opening over the ideal eye: lane model (with the dip) / equaliser's form / AFE response | 0.81 / 0.85 / 0.85 | 0.70 / 0.75 / 0.77 | 0.74 / 0.81 / 0.80 |
+| model SER (log10): 1 mV at the pad / worst phase's thresholds, measured noise | -115.3 / -83.2 | -88.3 / -72.7 | -172.4 / -110.6 |
+| noise at the slicer, mV rms | 1.36 | 1.37 | 1.32 |
 | latency pad to word, worst of 8 slips, ns | 15.46 | 15.40 | 15.53 |
 | supply power, mW | 13.7 | 12.5 | 15.2 |
-| energy, pJ/bit | 5.48 | 5.02 | 6.06 |
-| CPU of the run, lane / of it blocks, min | 6.7 / 1.4 | 7.5 / 2.4 | 7.6 / 2.4 |
-| CPU of the blocks bench alone, min | 1.4 | 2.3 | 2.4 |
+| energy, pJ/bit | 5.48 | 5.02 | 6.07 |
+| CPU of the run, lane / of it blocks, min (CI run of bce1024) | 10.8 / 2.2 | 12.2 / 3.7 | 12.5 / 3.7 |
+| CPU of the blocks bench alone, min (the same run) | 2.3 | 3.7 | 3.7 |
 
-Against the CI run of 448e52c, before the slicer's kickback return (issue
-30), the bus carries about 135 fF more a side and the AFE's output arrives
-later: PHASE moved two codes at every corner (8 / 6 / 11 -> 10 / 8 / 13). The
-slicers' dip at their instant halved (6.7..6.9 -> 3.1..3.8 %), the eyes at
-the thresholds rose (104.1 / 98.3 / 86.2 -> 107.5 / 111.6 / 89.6 mV) and the
-model's SER at ss_hot went from -36.8 to -78.6 (log10). The clock buffers,
-grown for the slicers' heavier clock pins, raised the supply power by
-0.5..0.7 mW (5.25 -> 5.48 pJ/bit at tt).
+Against the CI run of cd1986f, on the 8 x 0.13 um pairs of issue 30, the
+slicers' dip at their instant rose from 3.1..3.8 to 4.1..4.7 % of the node,
+the smallest eye moved from 112.2 / 112.5 / 93.4 to 111.1 / 111.2 / 92.4 mV,
+the eye at the thresholds from 107.5 / 111.6 / 89.6 to 105.5 / 108.3 / 91.6
+mV and the PRBS7Q opening from 0.82 / 0.71 / 0.75 to 0.81 / 0.70 / 0.74;
+PHASE, the codes but tt's middle one at 25 C, the latency and the energy did
+not move.
 
 Before this issue's equaliser (CI run of b24fe06, the same conditions) the
 smallest eye was 53.9 / **50.4** / 55.7 mV, the middle eye 0.42 / **0.331** /
@@ -300,23 +299,23 @@ four phases with its own trims, and the model's eye at the same thresholds
 and instants. `blocks` prints the model's SER at the thresholds of the worst
 phase with the measured noise and 8 ps rms RJ.
 
-In the CI run of cd1986f, on the codes tracked at the corner's temperature
+In the CI run of 60768fd, on the codes tracked at the corner's temperature
 (rows threshold_eye >= 84 mV, the plan's figure since issue 21 (DR-48),
 threshold_eye_match <= 20 % and ser_thresholds <= -12, all met; the model's
 figure in brackets is the smallest of the phase's three eyes):
 
 | phase | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0: low / middle / high eye, transistors (model), mV | 111.7 / 113.1 / 108.7 (109.3) | 127.4 / 117.6 / 118.7 (116.2) | 99.9 / 104.2 / 97.8 (97.5) |
-| 1: low / middle / high eye, transistors (model), mV | 113.2 / 115.2 / 112.0 (111.6) | 111.6 / 121.8 / 124.8 (118.0) | 93.6 / 106.3 / 89.6 (90.3) |
-| 2: low / middle / high eye, transistors (model), mV | 117.5 / 117.1 / 107.5 (108.8) | 121.3 / 115.3 / 112.5 (114.5) | 113.8 / 103.1 / 92.2 (92.3) |
-| 3: low / middle / high eye, transistors (model), mV | 116.3 / 118.7 / 108.2 (108.8) | 124.3 / 130.6 / 111.6 (110.3) | 97.3 / 105.5 / 99.9 (99.8) |
-| smallest, transistors / model, mV | 107.5 / 108.8 | 111.6 / 110.3 | 89.6 / 90.3 |
-| model against transistors (threshold_eye_match) | 1.18 % | 1.19 % | 0.79 % |
-| the specification's opening (eye_height), mV | 112.2 | 112.5 | 93.4 |
-| SER at the worst phase's thresholds, measured noise, 8 ps RJ (log10) | -83.0 | -69.1 | -113.9 |
+| 0: low / middle / high eye, transistors (model), mV | 114.2 / 112.6 / 110.2 (107.4) | 130.4 / 115.5 / 120.6 (114.9) | 100.0 / 104.1 / 100.4 (99.7) |
+| 1: low / middle / high eye, transistors (model), mV | 111.3 / 113.5 / 113.3 (110.4) | 108.3 / 119.6 / 121.4 (116.2) | 96.3 / 103.8 / 91.6 (92.1) |
+| 2: low / middle / high eye, transistors (model), mV | 113.6 / 114.2 / 105.5 (107.5) | 117.9 / 112.9 / 112.4 (114.5) | 114.2 / 102.1 / 93.3 (94.1) |
+| 3: low / middle / high eye, transistors (model), mV | 116.3 / 116.6 / 107.7 (106.5) | 120.8 / 130.7 / 110.1 (107.3) | 98.0 / 102.8 / 96.1 (97.8) |
+| smallest, transistors / model, mV | 105.5 / 106.5 | 108.3 / 107.3 | 91.6 / 92.1 |
+| model against transistors (threshold_eye_match) | 0.99 % | 0.91 % | 0.52 % |
+| the specification's opening (eye_height), mV | 111.1 | 111.2 | 92.4 |
+| SER at the worst phase's thresholds, measured noise, 8 ps RJ (log10) | -83.2 | -72.7 | -110.6 |
 
-ff_cold holds the 84 mV by 5.6 mV. The plan's budget behind that figure
+ff_cold holds the 84 mV by 7.6 mV. The plan's budget behind that figure
 counts a threshold's displacement twice: DAC step, training error and drift
 within 12 mV leave 84 mV on the nominal lane, and a trimmed offset within
 12 mV, also twice, leaves the specification's 60.
@@ -332,7 +331,7 @@ afe_offset and afe_offset_sigma, stretch, 30 samples a corner).
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| worst of 30 / sigma, mV | 11.96 / 4.98 | 14.03 / 5.68 | 10.78 / 4.72 | afe_offset, CI runs of fc79647, 448e52c and cd1986f (the same) |
+| worst of 30 / sigma, mV | 11.96 / 4.98 | 14.03 / 5.68 | 10.78 / 4.72 | afe_offset, CI runs of fc79647, 448e52c, cd1986f and bce1024 (the same) |
 | sigma over 300 samples at 25 C / 3 sigma, mV | 5.86 / 17.6 | 6.11 / 18.3 | 5.84 / 17.5 | design-time `--samples 300` runs of c76e739 |
 | worst of 300, mV | 18.6 | 20.9 | 17.7 | the same runs |
 | drift from 25 C to the corner's temperature, sigma, mV | | 0.78 | 0.57 | the same runs |
@@ -353,29 +352,36 @@ the 12 mV of threshold displacement that the budget above allows, against
 
 The logic searches each slicer's trim at zero reference and 25 C; the data
 slicers then decide at +-187 mV and the roaming slicer up to +-300 mV. There
-the capacitor trim weighs more (it slows da or db, and the reference pair's
-steering sets how much a slowed node costs), and the offset holds terms that
-vanish at zero reference: the two clocked tails' mismatch, which the
-reference pair's steering refers to the input (the tails are 10 x 0.52 um
-for it), and the pairs' kickback into their sources.
+the offset holds terms that vanish at zero reference. As a pair leans, its
+leaning device weighs more in the offset and the other less, and the trim
+on da/db weighs more than at zero reference; so the trim, sized for the
+sum, misses by a fraction of the pairs' own offset. The pairs are therefore
+6 x 0.18 um (W/L 33): at +-187 mV their devices weigh 0.88..1.13 and the trim
+1.15..1.27 x its zero-reference weight at ss_hot, against 0.81..1.15 and
+1.25..1.38 x on 8 x 0.13 um pairs (sensitivity runs of an edited copy of
+`slicer_cal`'s measure deck, not committed). Their lower pre-gain raised the
+noise; 4 fF of metal fingers on da/db and 1.5 fF on xa/xb bring it back
+(slicer_noise 1.78 mV at ss_hot, 1.74 before). The two clocked tails'
+mismatch, which the reference pair's steering refers to the input, is held
+by their 10 x 0.52 um area. A CM difference between the input and the
+references moves the threshold 0.33 mV a mV at 187 mV (ss_hot; 0.46 on the
+earlier pairs): over the 300 samples at ss_hot the AFE output's CM and vcmo
+differ by 6.2 mV sigma, through the mirrors of gain2 and its replica.
 
 As the tails fire, each pair draws its gate charge from its pins. The
 input's comes through gain2's 230 ohm and dips within the decision; the
 reference's comes from the DAC's 480 fF and barely moves. The two pairs'
-common modes, and with them their gains, part, and the threshold moves in
-proportion to the reference: 8.4 mV at +-187 mV for one nominal slicer at
-tt, 23..26 mV for phase 0's four slicers on a 350 fF bus. The slicer
-therefore returns that charge: a MOS capacitor of the input pair's size on
-each of its four pins, its channel on a node that follows the clock through
-600 ohm, is on in reset and turns off as the tails fire. The threshold then
-moves at most 2.1 mV for one slicer and 4.2 mV for four, over tt, ss_hot and
-ff_cold. These figures are design-time runs of an edited copy of
-`slicer_cal`'s measure deck (not committed): the nominal slicer at trim 0,
-alone and beside phase 0's three other slicers at their references. The capacitors add no
-offset of their own (5 mV of mismatch on one moves the threshold 0.1 mV);
-they raise the slicer's input to about 20 fF a pin (6.9 in reset and 13.3
-evaluating without them) and its clock pin to 164 fF (112), and the clock
-buffers grew 1.2 x to hold their 40 ps edge.
+common modes, and with them their gains, would part, and the threshold move
+in proportion to the reference (8.4 mV at +-187 mV for one nominal slicer
+at tt on the earlier pairs). The slicer therefore returns that charge: a MOS
+capacitor of the input pair's size on each of its four pins, its channel on
+a node that follows the clock through 600 ohm, is on in reset and turns off
+as the tails fire. A nominal slicer then sits within 0.54 mV of its
+reference at +-187 mV at ss_hot (the same edited deck); the case of four
+slicers on one bus (4.2 mV at most on the earlier pairs) was not run again.
+The capacitors add no offset of their own; the slicer's input is 18.9..20.7
+fF a pin evaluating (slicer_kickback) and its clock pin 158 / 151 / 167 fF
+(slicer_power; 164 / 158 / 173 on the earlier pairs).
 
 `slicer_cal` measures what is left with the slicer driven as in the lane:
 its input through gain2's loads onto 150 fF a side of bus, each reference
@@ -384,24 +390,21 @@ DAC's 400 fF kickback capacitor and 80 fF of wire, its clock through phase
 0's buffer beside three more slicers' clock pins. The trim is found by
 rx_offset_cal in the loop at 25 C, the offset then by bisection at references
 0 and +-187 mV at the corner's temperature, at the AFE's output CM and vcmo
-there (row offset_trimmed, the worst of 30 samples a corner).
+there. The row offset_trimmed takes the worst of 30 samples a corner, one
+draw; `make offset-run` takes 300 a corner (doc/slicer_offset_run.md).
 
 | figure | tt | ss_hot | ff_cold | run |
 |---|---|---|---|---|
-| offset_trimmed, worst of 30, mV | 8.01 | 10.35 | 8.79 | slicer_cal, CI run of cd1986f |
-| rms at reference 0 / +187 / -187 mV over 30, mV | 1.25 / 3.72 / 3.55 | 1.27 / 4.77 / 5.08 | 2.08 / 3.58 / 3.64 | the same |
-| untrimmed sigma over 30, mV | 14.21 | 12.74 | 16.17 | the same |
-| the same slicer without the charge return: worst of 30, mV (samples over 12 mV) | 18.16 (7) | 20.51 (7) | 22.46 (4) | signoff sim runs of 1ece190 |
+| offset_trimmed, worst of 300, mV | 11.52 | 11.52 | 11.91 | `make offset-run` of 7014d84 |
+| samples over 12 mV / over 10 mV, of 300 | 0 / 2 | 0 / 3 | 0 / 2 | the same |
+| sigma after trim at reference 0 / +187 / -187 mV over 300, mV | 1.53 / 3.03 / 2.99 | 1.26 / 3.61 / 3.77 | 2.66 / 3.62 / 3.46 | the same |
+| untrimmed sigma over 300, mV | 12.55 | 11.24 | 14.31 | the same |
+| offset_trimmed, worst of 30 (one draw), mV | 8.40 | 8.01 | 8.79 | slicer_cal, CI runs of 60768fd and bce1024 |
+| the 8 x 0.13 um pairs: worst of 300, mV (samples over 12 mV) | | 16.21 (5) | | `make offset-run` table of 38564cb |
 
-Each corner's 30 samples are one draw: the design-time seeds 1..30 at tt
-(`slicer_cal --dev`) gave a worst of 11.91 mV, and 19.34 mV with the charge
-return's capacitors disconnected on the same draws. Adding the capacitors
-moved every other device's mismatch draw, so the untrimmed sigma over 30,
-now above the plan's 12 mV at each corner (pending
-`budget-slicer_offset_sigma`), is a different draw from the one before; on
-the seeds 1..30 it was 13.8 mV with the return and 13.6 mV without. The
-input pair and the latch set it, and the trim's range (least 50.2 mV)
-covers the worst untrimmed offset of 34.6 mV.
+The untrimmed sigma stands above the plan's 12 mV (pending
+`budget-slicer_offset_sigma`); the input pair and the latch set it, and the
+trim's range (least 58.2 mV) covers the worst untrimmed offset.
 
 ### The trim at the references
 
@@ -413,15 +416,17 @@ least step and range lie at reference 0, 0.85 V CM):
 
 | reference | tt | ss_hot | ff_cold |
 |---|---|---|---|
-| 0 | 3.28 | 2.78 | 3.86 |
-| +187 / -187 | 3.82 / 3.86 | 3.36 / 3.36 | 4.48 / 4.52 |
-| +300 / -300 | 4.87 / 4.95 | 4.48 / 4.52 | 5.57 / 5.61 |
-| least step / least range | 2.22 / 64.2 | **1.71** / **50.2** (25 C) | 2.61 / 74.2 (-40 C) |
+| 0 | 3.82 | 3.28 | 4.51 |
+| +187 / -187 | 4.21 / 4.21 | 3.63 / 3.67 | 4.94 / 4.98 |
+| +300 / -300 | 4.83 / 4.87 | 4.29 / 4.32 | 5.64 / 5.68 |
+| least step / least range | 2.54 / 73.2 | 1.98 / 58.2 (25 C) | 2.89 / 83.1 (-40 C) |
 
-(CI runs of 448e52c and cd1986f, the same.) The step grows 1.35 x over the input CM and 1.2..1.4 x from 0 to
-+-187 mV, 1.6..2.2 x to +-300 mV; at ss, 25 C, where the logic calibrates, it
-is smallest. One capacitive unit spans 1.71..5.61 mV over these conditions, a
-3.3 x spread against the 1.5 x window of 1.8..2.7 mV: the three rows stand in
+(CI run of 60768fd.) The step grows over the input CM and 1.1..1.2 x from 0
+to +-187 mV, 1.3 x to +-300 mV (1.6..2.2 x on the earlier 8 x 0.13 um
+pairs); at ss, 25 C, where the logic calibrates, it is smallest. The least
+step and the range hold at every corner; the largest step does not: one
+capacitive unit spans 1.98..5.68 mV over these conditions, a 2.9 x spread
+against the 1.5 x window of 1.8..2.7 mV, and slicer_trim_step_max stands in
 `signoff/pending` with these figures. The ratio of a step at +-187 mV to the
 one at zero reference, which the plan once held to +-5 % (DR-43), is not
 judged since DR-46: a trim of constant weight found at zero reference would
@@ -584,14 +589,14 @@ stands in `signoff/pending`.
 | tbias | vcm 0.95 +-0.03 V, +-0.6 mA | 0.947..0.957 V at the locked corners; **miss** at the other supply ends: 0.886..1.015 V | deck tbias_dc |
 | tbias | vcmo = gain2's output CM | -0.2..+1.9 mV with the replica at gain2's earlier 32 um pair; the replica now follows the 40 um pair (4.44 um), not rerun | design-time deck afe_static |
 | tbias | 0.4 mA; start from en <= 1 us | 0.37 mA; <= 0.45 us | decks tbias_dc, tbias_start |
-| slicer | trim step 1.8..2.7 mV over the input CM range (0.85..1.15 V), at references 0, +-187 and +-300 mV, at 25 C and the corner's temperature | **miss**: 2.22..4.95 / 1.71..4.52 / 2.61..5.61 mV | [CI] slicer_trim; the section on the slicer's offset gives each reference |
-| slicer | trim range >= +-55 mV, the same conditions | 64.2 / **50.2** / 74.2 mV | as above |
-| slicer | decision <= 350 ps at 5 mV, ss_hot | **506** ps at ss_hot (497 on the earlier tails; tt 343, ff_cold 243 ps on those, not rerun) | deck slicer_decision |
-| slicer | noise <= 0.5 mV rms | **miss**: 1.34 / 1.74 / 1.04 mV | deck slicer_noise |
-| slicer | untrimmed offset sigma <= 12 mV | **14.21 / 12.74 / 16.17** mV over 30 mismatch samples a corner | slicer_cal, CI run of cd1986f |
-| slicer | kickback <= 5 mV | 3.9 / 2.7 / 4.3 mV at 50 mV; input CM 16.9 / 15.6 / 19.0 mV (23.5 / 19.3 / 29.4 without the charge return) | deck slicer_kickback |
-| slicer | 35 uW | **miss**: 64 / 59 / 70 uW (its clock pin, 164 / 158 / 173 fF, another 74 / 64 / 86 uW) | deck slicer_power |
-| clkbuf | delay <= 150 ps, 20-80 % edge <= 40 ps, skew <= 10 ps, 0.2 mW (100 ohm, 50 ps source) | 96 / 120 / 78 ps; 29.5 / 39.1 / 23.7 ps; < 0.2 ps; **miss** 747 / 650 / 866 uW with four slicers of 164 fF each | deck clkbuf_load |
+| slicer | trim step 1.8..2.7 mV over the input CM range (0.85..1.15 V), at references 0, +-187 and +-300 mV, at 25 C and the corner's temperature | **miss**: 2.54..4.87 / 1.98..4.32 / 2.89..5.68 mV | [CI] slicer_trim; the section on the slicer's offset gives each reference |
+| slicer | trim range >= +-55 mV, the same conditions | 73.2 / 58.2 / 83.1 mV | as above |
+| slicer | decision <= 350 ps at 5 mV, ss_hot | **528** ps at ss_hot; tt 362, ff_cold 254 ps (506 / 348 / 246 on the 8 x 0.13 um pairs) | deck slicer_decision, design-time runs of 7014d84 |
+| slicer | noise <= 0.5 mV rms | **miss**: 1.37 / 1.78 / 1.07 mV | deck slicer_noise, the same runs |
+| slicer | untrimmed offset sigma <= 12 mV | **14.00 / 12.51 / 15.96** mV over 30 mismatch samples a corner; **12.55** / 11.24 / **14.31** over 300 | slicer_cal, CI run of 60768fd; `make offset-run` of 7014d84 |
+| slicer | kickback <= 5 mV | 2.5 / 1.5 / 3.6 mV at 50 mV; input CM 17.0 / 15.6 / 18.8 mV | deck slicer_kickback, design-time runs of 7014d84 |
+| slicer | 35 uW | **miss**: 67 / 62 / 74 uW (its clock pin another 71 / 62 / 83 uW) | deck slicer_power, design-time runs of 7014d84 |
+| clkbuf | delay <= 150 ps, 20-80 % edge <= 40 ps, skew <= 10 ps, 0.2 mW (100 ohm, 50 ps source) | 96 / 120 / 78 ps; 29.7 / 39.2 / 23.8 ps; < 0.2 ps; **miss** 736 / 640 / 854 uW with four slicers | deck clkbuf_load, design-time runs of 7014d84 |
 | DACs | LSB 8 / 4 / 10 mV | outer 8.10 / 7.67 / 8.56; mid 4.05 / 3.84 / 4.28; roam 10.13 / 9.58 / 10.70 mV (they follow vdd, as training at the corner's supply expects) | deck dac_temp |
 | DACs | INL <= 0.5 LSB; zero 0 +-0.5 mV | nominal < 0.004 LSB; over 30 mismatch samples at tt <= 0.20 LSB (roam); zero < 1e-6 mV | [bench dac_match tt], an operating point at every code then; the bench now builds every code from the bit weights (`inl_*_superposed_lsb`, within 0.005 LSB of the all-code figures on four samples) |
 | DACs | gain ratio to the roaming DAC within 2 % | nominal <= 0.08 %; 30 samples at tt: worst 1.44 %, mean 0.60 % | [bench dac_match], row dac_gain_match |
@@ -628,14 +633,14 @@ session named. Best figure first.
 - **gain2 compression (1 % at ss_hot, 2 % at -40 C): best 1.37 % / 2.30 % (the earlier 32 um pair at +0.8 dB); built 1.53 % / 2.30 % (deck gain_comp, 40 um pair at +2.5 dB in band for the shelf's depth).** The four linear-range options above; gain1 meets both.
 - **Steering range (2.5 x): best 2.06 x (gain1), gain2 1.48 x (deck gain_comp, this issue).** It needs about 0.37 V of drop, beyond the tails at ss, -40 C, 1.14 V and the pairs' margins; bleeders made compression worse.
 - **CTLE compression (1 % at ss_hot, 3 % at -40 C): 1.18 % at ss_hot, 3.19 % at ss, -40 C, 1.14 V (afe_temp, 0.45 V pad peak).** The first session's 3.4 % / 5.8 % were held by the margin; issue 7 took the drop to 0.19 V; the attempts (8) and (9) on the margin above trade the other way.
-- **Trim step (1.8..2.7 mV) and range (55 mV) at references 0, +-187 and +-300 mV, at 25 C and the corner's temperature (since issue 22): step 1.71..5.61 mV, range 50.2 mV at ss, 25 C (CI runs of 448e52c and cd1986f).** At reference 0 and the corner's temperature alone the step was 1.94..3.56 mV (CI run of fc79647, the earlier tails). (1) current-source tails: the step's rise over input CM fell only from 1.26 x to 1.23 x; (2) trim capacitors on the latch nodes: 3.3 x over CM; (3) unit 0.18 -> 0.185 um: centres the range, not the step; the trims in series with the reference (next item). One capacitive unit spans 3.3 x over these conditions against the window's 1.5 x.
+- **Trim step (1.8..2.7 mV) at references 0, +-187 and +-300 mV, at 25 C and the corner's temperature (since issue 22): step 1.98..5.68 mV (CI run of 60768fd); the range (58.2 mV at least) holds since the 6 x 0.18 um pairs of issue 33.** At reference 0 and the corner's temperature alone the step was 1.94..3.56 mV (CI run of fc79647, the earlier tails). (1) current-source tails: the step's rise over input CM fell only from 1.26 x to 1.23 x; (2) trim capacitors on the latch nodes: 3.3 x over CM; (3) unit 0.18 -> 0.185 um: centres the range, not the step; the trims in series with the reference (next item). One capacitive unit spans 2.9 x over these conditions against the window's 1.5 x.
 - **A trim whose weight does not depend on the reference (DR-38, DR-43): not reached; the capacitor trim stays.** The capacitor trim's step grows with the reference pair's steering: 2.32 -> 3.00 -> 4.39 mV from 0 to 187 to 300 mV at tt, 0.85 V CM. Three attempts at a trim in series with the reference gates (a resistor R_T in each gate's line, binary currents from the flat DAC bias through it; design-time runs of commits 02596c2..934a98c, kept in the history by d1aa05b and not taken): (1) a sink on one gate, R_T 8.8 kohm: 2.17 -> 2.54 / 1.73 mV at +187 mV (each tail follows its pair's CM); (2) standing sinks on both gates, a constant CM drop: -16 % at 187 mV and -20 % at 300 mV, the threshold 23..44 mV off; (3) CM-neutral banks, one gate lowered and the other raised, R_T 4.4 kohm, 0.256 uA units, every unit always running and steered: within 3.1 % from 0 to +-187 mV at 0.85 V CM (tt) and -5.9 % at +-300 mV (ss, 105 C), but at 1.00 and 1.15 V CM the raised gate sits within 0.1 V of vdd or above it and the step collapses (-20..-69 %); its trimmed offset at ss_hot was 14.16 mV over 30 samples (the capacitor trim's 12.40), slicer_cal cost 58..74 CPU-s a sample and slicer_trim 16..33 minutes of wall. The budget of a step within +-5 % of its zero-reference value is withdrawn (DR-46); the step's own limits are judged at the references (item above).
-- **Slicer decision (350 ps at ss_hot): 506 ps, best 497 ps.** Tails 10 x 0.52 um since issue 22 (the offset at +-187 mV; 497 ps on 5 x 0.26 um), latch NMOS 3 x 0.2 um (sigma), reset PMOS 0.5 um (hysteresis); the first lane's three attempts stand (best 494 ps).
-- **Slicer noise (0.5 mV): 1.04..1.74 mV;** the first lane's three attempts stand (best 1.00 mV at tt).
-- **Slicer offset sigma (12 mV): 14.21 / 12.74 / 16.17 mV over 30 samples a corner (CI run of cd1986f): missed.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um, then 10 x 0.52 um (issue 22), which hardly moved it: the input pair and the latch set it. The kickback return's capacitors changed every device's draw but add no offset of their own (the section on the slicer's offset).
-- **Slicer power (35 uW): 59..70 uW;** no attempt on power itself. The clock buffers' 0.2 mW: 650..866 uW with four slicer clock pins of 158..173 fF; the four slicers' clock alone draws 4 x 64..86 uW.
+- **Slicer decision (350 ps at ss_hot): 528 ps, best 497 ps.** Tails 10 x 0.52 um since issue 22 (the offset at +-187 mV; 497 ps on 5 x 0.26 um), pairs 6 x 0.18 um with finger capacitors since issue 33 (the offset at +-187 mV; 506 ps on 8 x 0.13 um), latch NMOS 3 x 0.2 um (sigma), reset PMOS 0.5 um (hysteresis); the first lane's three attempts stand (best 494 ps).
+- **Slicer noise (0.5 mV): 1.07..1.78 mV (1.04..1.74 on the 8 x 0.13 um pairs);** the first lane's three attempts stand (best 1.00 mV at tt).
+- **Slicer offset sigma (12 mV): 14.00 / 12.51 / 15.96 mV over 30 samples a corner (CI run of 60768fd), 12.55 / 11.24 / 14.31 mV over 300 (`make offset-run` of 7014d84): missed.** Latch NMOS 3 x 0.2 um took tt from 21.4 to 15.9 mV on the same samples; tails 5 x 0.26 um, then 10 x 0.52 um (issue 22), which hardly moved it: the input pair and the latch set it. The kickback return's capacitors changed every device's draw but add no offset of their own (the section on the slicer's offset).
+- **Slicer power (35 uW): 62..74 uW;** no attempt on power itself. The clock buffers' 0.2 mW: 640..854 uW with four slicer clock pins; the four slicers' clock alone draws 4 x 62..83 uW.
 - **vcm at the supply ends off the locked pairings: 0.886..1.015 V.** Process and supply cancel only at the locked corners; a real reference (a diode bandgap) is not built.
-- **Trimmed offset (12 mV): met, 8.01 / 10.35 / 8.79 mV over 30 samples a corner (tt / ss_hot / ff_cold, CI run of cd1986f), with the slicer driven as in the lane and its kickback returned.** Driven so, the slicer without the charge return missed at every corner (18.16 / 20.51 / 22.46 mV). The tails are 10 x 0.52 um for the tails' term at the references (issue 22).
+- **Trimmed offset (12 mV): met, 8.40 / 8.01 / 8.79 mV over 30 samples a corner (tt / ss_hot / ff_cold, CI run of 60768fd) and 11.52 / 11.52 / 11.91 mV over 300 (`make offset-run` of 7014d84), with the slicer driven as in the lane and its kickback returned.** Driven so, the slicer without the charge return missed at every corner (18.16 / 20.51 / 22.46 mV). The tails are 10 x 0.52 um for the tails' term at the references (issue 22), the pairs 6 x 0.18 um for their linearity there (issue 33: the 8 x 0.13 um pairs reached 16.21 mV over 300 samples at ss_hot).
 - **Eye height at ss_hot (60 mV): met by issue 14's equaliser, 108.4 mV (CI run of a535ae5; 106.2 mV in that of c20def4).** Before it: best 54.3 mV, built 50.4 mV on the extraction; the three attempts of issue 7 (gains at +1.6 dB against the level-plan guard, gains at +1.0 dB, the zero capacitor's size and series resistor) could not move a mid-band shelf's ISI, which the equaliser's reshape removed.
 - **The model's own eye (60 mV): met, 101.9 / 103.8 / 85.1 mV (CI run of a535ae5, the slicers' dip in the model and the codes tracked;** 107.8 / 114.6 / 94.0 mV in the CI run of c20def4, 51.8 / 30.7 / 44.3 mV on the first equaliser).
 - **Model against transistors (20 %): met at every corner, 1.1 / 0.4 / 0.3 % (CI run of a535ae5).** (1) pulses with the clocks running at L2 (DR-20): 84 % at tt; (2) the large-signal correction: 20.0 / 26.7 / 16.2 %; (3) the CTLE no longer saturating (issue 7); (4) 80 UI pulses (issue 14): 11.9 / 9.0 / 8.1 %; (5) the slicers' dip at the instant (issue 15).
@@ -813,7 +818,7 @@ In the CI run of cd1986f (the flow started 16 s into CI, beside the lanes; the s
 | max slew, capacitance and fanout violations | 0 | flow_electrical, met |
 | the kit's DRC markers (full rule set) | 0; densities Activ 36.6, GatPoly 25.6, Metal1 47.8, Metal2 38.0, Metal3 43.5, Metal4 50.9, Metal5 52.4, TopMetal1 37.6, TopMetal2 37.7 % | flow_drc, met |
 | the kit's LVS | 0 errors (netlists match) | flow_lvs, met |
-| wall / CPU | 15.2 minutes / 31.8 CPU-minutes: ORFS 7.7 (routing 4.8), the kit's filler 0.6, DRC 6.6 (its extra-rules deck on one core), LVS 2.0 beside it | against 15 / 60 (the wall pending) |
+| wall / CPU | 15.2 minutes / 31.8 CPU-minutes: ORFS 7.7 (routing 4.8), the kit's filler 0.6, DRC 6.6 (its extra-rules deck on one core), LVS 2.0 beside it; 26.5 minutes / 53.2 CPU-minutes in the CI run of bce1024 on a slower day (ORFS 12.0, DRC 13.3, LVS 4.6), the same figures | against 15 / 60 (the wall pending) |
 
 The slow and fast figures of each slack are from the design-time flow run of
 299dbae (the same layout and figures; the CI run prints only the worse). In
@@ -835,15 +840,15 @@ cost follows the layout's contacts.
 
 13.7 mW from the 1.2 V supply at tt over the checked stretch of the lane run,
 all blocks and the four clock buffers included: **5.48 pJ/bit** against 10
-(12.6 / 15.2 mW, 5.02 / 6.06 pJ/bit at ss_hot / ff_cold; CI run of cd1986f).
+(12.5 / 15.2 mW, 5.02 / 6.07 pJ/bit at ss_hot / ff_cold; CI run of 60768fd).
 The AFE with its bias took 7.93 mA at tt, 25 C before issue 14's reshape
 (deck afe_static: CTLE tails 2.99 mA and its level shift 0.38 mA, gains 1.87
 and 2.33 mA, tbias 0.37 mA); the reshaped CTLE's level shift now sinks
-0.19 mA; the four DACs 0.46 mA (deck dac_temp); slicers 13 x 64 uW and clock
-buffers with their slicers' clock pins 4 x 747 uW (decks slicer_power,
-clkbuf_load, design-time runs of issue 30's slicer). The slicers' clock pins,
-164 fF each with the tails of issue 22 and the kickback return of issue 30,
-set most of the buffers' power.
+0.19 mA; the four DACs 0.46 mA (deck dac_temp); slicers 13 x 67 uW and clock
+buffers with their slicers' clock pins 4 x 736 uW (decks slicer_power,
+clkbuf_load, design-time runs of 7014d84). The slicers' clock pins, with the
+tails of issue 22 and the kickback return of issue 30, set most of the
+buffers' power.
 
 ## Registers
 

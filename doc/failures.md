@@ -260,3 +260,6 @@ fix. Newest issue last.
 - **Over 300 samples at ss_hot the trimmed offset reached 16.21 mV, 5 samples over 12 mV, while CI's 30 gave 10.35 mV (`make offset-run` table of 38564cb).** Cause: the trim is found at zero reference, and on 8 x 0.13 um pairs (W/L 62) the pairs are not linear at +-187 mV: there each pair device weighed 0.81..1.15 in the offset and the da/db trim 1.25..1.38 x its zero-reference weight, so the trim missed by about 0.3 x the pairs' own offset; the slicer also turned the AFE output's CM against vcmo (sigma 6.2 mV a sample) into 0.46 mV a mV of threshold (ss_hot; sensitivity runs of an edited copy of slicer_cal's measure deck, not committed). Fix: pairs and their kickback-return capacitors 6 x 0.18 um (W/L 33): weights 0.88..1.13, trim 1.15..1.27 x, 0.33 mV a mV; 4 fF of metal fingers on da/db and 1.5 fF on xa/xb hold the noise (1.78 against 1.74 mV at ss_hot).
 - **Tried on the way (64 design-time seeds at ss_hot, `slicer_cal --dev`, the same draws; sigma after trim at +187 / -187 mV, 4.99 / 5.34 on the old cell):** a 1.5 kohm resistor between the two tails, which took the tails' own mismatch out of the sensitivity runs: 5.24 / 5.83, its CM conversion rising to 0.58 mV a mV, and 4.00 / 4.16 on the 6 x 0.20 um pairs (3.74 / 3.63 without); 6 x 0.20 um pairs alone: 3.91 / 4.06 but noise 2.18 mV; with 6 fF more on da/db: 3.74 / 3.63, noise +10.7 % at ff_cold and power +9.7 %; larger pairs at the old W/L (10 x 0.16, 11.3 x 0.184 um): noise 2.01 / 2.19 mV (decks only).
 - **Not changed: the AFE output's CM against vcmo.** Its sigma (6.2..7.2 mV a sample) comes from the mirrors of gain2 and of its replica in tbias; replica mirrors 4 x the area cut it to 5.8 mV but moved its mean by 3.8 mV (64 design-time seeds, an op run), so it is left for its own change.
+
+### slicer_trim
+- **A CI run of 60768fd stopped slicer_trim at ss_hot and ff_cold on the bench's 5-minute limit (1717 s, SIGNOFF FAIL); the run before it, of the same commit, passed (1542 s).** Cause: the bench ran one ngspice at a time, and a corner's 30 runs took 4.7 minutes at ss_hot with nothing beside it on this machine (282 CPU-s; 255 on the 8 x 0.13 um pairs, 144 in the CI run of cd1986f a day earlier). Fix: three runs at a time, 96 s of wall at ss_hot.
