@@ -1,23 +1,23 @@
 """The slicer's trimmed offset over 300 mismatch samples a corner, outside CI (make offset-run)."""
 import argparse
 import datetime
-import math
-import re
 import shutil
+import statistics
 import subprocess
 import sys
 import tomllib
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from bench.ngspice import CORNERS, figures_of  # noqa: E402
+
 CONFIG = "signoff/lilpamrx.toml"
 LIMITS = ROOT / "signoff" / "lilpamrx.limits.toml"
 RUN = ROOT / "build" / "signoff" / "lilpamrx.sim.slicer_cal" / "spec" / "slicer_cal"
 KEEP = ROOT / "build" / "offset_run"
 SAMPLES = 300
-CORNERS = ("tt", "ss_hot", "ff_cold")
 WATCH = 10.0                   # mV: the count of samples past it shows the margin
-FIGURE = re.compile(r"^(\w+) = ([-+\d.eE]+)$", re.M)
 NEEDED = ("trim_code", "offset_trimmed_ref0_mv", "offset_trimmed_refpos_mv", "offset_trimmed_refneg_mv",
           "offset_trimmed_mv", "offset_signed_mv", "cpu_s")
 
@@ -33,12 +33,6 @@ def limit():
     if len(rows) != 1 or "max" not in rows[0]:
         die(f"{LIMITS.name} holds no single offset_trimmed row with a max")
     return float(rows[0]["max"])
-
-
-def sigma(xs):
-    """Standard deviation about the mean, as signoff's sigma statistic."""
-    mean = sum(xs) / len(xs)
-    return math.sqrt(sum((x - mean) ** 2 for x in xs) / (len(xs) - 1))
 
 
 def run(corner, folder=None):
@@ -64,7 +58,7 @@ def run(corner, folder=None):
         text = log.read_text(errors="replace")
         if keep:
             shutil.copy(log, keep / f"sample_{n}.log")
-        got = {k: float(v) for k, v in FIGURE.findall(text)}
+        got = figures_of(text)
         missing = [k for k in NEEDED if k not in got]
         if missing:
             die(f"{corner} sample {n} did not print {', '.join(missing)}")
@@ -82,8 +76,8 @@ def summary(corner, samples, bar):
         "worst_sample": worst + 1,
         "over": sum(t > bar for t in trimmed),
         "over_watch": sum(t > WATCH for t in trimmed),
-        "sigma": [sigma([s[f"offset_trimmed_{k}_mv"] for s in samples]) for k in ("ref0", "refpos", "refneg")],
-        "untrimmed_sigma": sigma([s["offset_signed_mv"] for s in samples]),
+        "sigma": [statistics.stdev([s[f"offset_trimmed_{k}_mv"] for s in samples]) for k in ("ref0", "refpos", "refneg")],
+        "untrimmed_sigma": statistics.stdev([s["offset_signed_mv"] for s in samples]),
         "retried": sum(s["retried"] for s in samples),
         "cpu_min": sum(s["cpu_s"] for s in samples) / 60,
     }
